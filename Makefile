@@ -57,3 +57,5 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+include rtl/Makefile.inc
