@@ -48,6 +48,9 @@ oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/oscillator build/plots
 	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/oscillator) $(PY) benches/oscillator.py --plot build/plots/tuning.png
 
+idac-step: setup
+	$(PY) benches/idac_step.py --corner $(CORNER)
+
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
 	$(PY) -m pytest tests -q

@@ -1,0 +1,205 @@
+* ---------------------------------------------------------------------------
+* idac.sp: base current and segmented DAC into the control node
+* ---------------------------------------------------------------------------
+.subckt idac vdd vss ibias code7 code6 code5 code4 code3 code2 code1 code0
++ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl
+
+* ---------------------------------------------------------------- nmos mirrors from ibias
+XMB0  ibias ibias vss vss sg13_lv_nmos w=8u l=2u      $ 20 uA at gm/ID 13, L=2u for 1/f noise
+XMB1  ictl  ibias vss vss sg13_lv_nmos w=7.6u l=2u m=4 $ base current less the pedestal
+XMB2  pref  ibias vss vss sg13_lv_nmos w=5.4u l=2u    $ 13 uA, one DAC cell, sets the 30% span
+XMB3  vgd   ibias vss vss sg13_lv_nmos w=2.4u l=2u    $ about 5 uA for the divider gate bias
+
+* ---------------------------------------------------------------- pmos cell reference
+XMP0  pref  pref  vdd vdd sg13_lv_pmos w=36u l=8u     $ 13 uA, L=8u so the route barely moves it
+XCP0  pref  vdd   cap_cmim w=8u l=8u                  $ quiet cell gates, about 0.1 pF
+
+* ---------------------------------------------------------------- divider gate bias
+* vgd sits one part Vsg under sd, 0.5 V below vdd, so div lands near 0.7 V and
+* every cell source and cascode stays saturated at 1.14 V.
+XRD   vdd   sd    vss rppd w=0.5u l=220u b=0           $ 112 kOhm, 0.5 V at 4.5 uA
+XMPR  vgd   vgd   sd  sd  sg13_lv_pmos w=2u l=8u m=32 $ part replica at four times part density
+XCVG  vgd   vss   cap_cmim w=8u l=8u                  $ holds vgd through part switching
+
+* ---------------------------------------------------------------- unary cells
+* Each 13 uA cell goes whole to out, through the divider, or to the dump. The
+* long source and its cascode keep the cell current the same on every route,
+* so the divided cell fills the gap to the next code exactly. Route and steering
+* switches into out and dump are nmos because those nodes sit near 0.3 V.
+XS1  x1 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ unary source, copy of XMP0
+XC1  c1 vgd  x1  vdd sg13_lv_pmos w=24u l=4u          $ cascode, Vsg 0.25 V above a part
+XF1  c1  t1   out  vss sg13_lv_nmos w=4u l=0.13u     $ route switches, under 10 mV at 13 uA
+XD1  c1  gf1  div  vss sg13_lv_nmos w=4u l=0.13u
+XP1  c1  t1   div  vdd sg13_lv_pmos w=4u l=0.13u     $ div sits near 0.7 V, so this route needs both types
+XE1  c1  vss  dump vss sg13_lv_nmos w=4u l=0.13u     $ first cell is never dumped
+
+XS2  x2 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC2  c2 vgd  x2  vdd sg13_lv_pmos w=24u l=4u
+XF2  c2  t2   out  vss sg13_lv_nmos w=4u l=0.13u
+XD2  c2  dv2  div  vss sg13_lv_nmos w=4u l=0.13u
+XP2  c2  gd2  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE2  c2  gf1  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS3  x3 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC3  c3 vgd  x3  vdd sg13_lv_pmos w=24u l=4u
+XF3  c3  t3   out  vss sg13_lv_nmos w=4u l=0.13u
+XD3  c3  dv3  div  vss sg13_lv_nmos w=4u l=0.13u
+XP3  c3  gd3  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE3  c3  gf2  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS4  x4 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC4  c4 vgd  x4  vdd sg13_lv_pmos w=24u l=4u
+XF4  c4  t4   out  vss sg13_lv_nmos w=4u l=0.13u
+XD4  c4  dv4  div  vss sg13_lv_nmos w=4u l=0.13u
+XP4  c4  gd4  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE4  c4  gf3  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS5  x5 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC5  c5 vgd  x5  vdd sg13_lv_pmos w=24u l=4u
+XF5  c5  t5   out  vss sg13_lv_nmos w=4u l=0.13u
+XD5  c5  dv5  div  vss sg13_lv_nmos w=4u l=0.13u
+XP5  c5  gd5  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE5  c5  gf4  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS6  x6 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC6  c6 vgd  x6  vdd sg13_lv_pmos w=24u l=4u
+XF6  c6  t6   out  vss sg13_lv_nmos w=4u l=0.13u
+XD6  c6  dv6  div  vss sg13_lv_nmos w=4u l=0.13u
+XP6  c6  gd6  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE6  c6  gf5  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS7  x7 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC7  c7 vgd  x7  vdd sg13_lv_pmos w=24u l=4u
+XF7  c7  t7   out  vss sg13_lv_nmos w=4u l=0.13u
+XD7  c7  dv7  div  vss sg13_lv_nmos w=4u l=0.13u
+XP7  c7  gd7  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE7  c7  gf6  dump vss sg13_lv_nmos w=4u l=0.13u
+
+XS8  x8 pref vdd vdd sg13_lv_pmos w=36u l=8u
+XC8  c8 vgd  x8  vdd sg13_lv_pmos w=24u l=4u
+XF8  c8  vss  out  vss sg13_lv_nmos w=4u l=0.13u     $ last cell is never whole, load only
+XD8  c8  t7   div  vss sg13_lv_nmos w=4u l=0.13u
+XP8  c8  gf7  div  vdd sg13_lv_pmos w=4u l=0.13u
+XE8  c8  gf7  dump vss sg13_lv_nmos w=4u l=0.13u
+
+* ---------------------------------------------------------------- pedestal
+* One more cell always flows into out, so the output mirror never runs in weak
+* inversion, where its ratio bows with the drain voltages.
+XS9  x9 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ copy of a unary cell
+XC9  out vgd x9  vdd sg13_lv_pmos w=24u l=4u
+
+* ---------------------------------------------------------------- thermometer decode
+XT1  t1  code7 code6 code5 vdd vss sg13g2_or3_1
+XT2  t2  code7 code6 vdd vss sg13g2_or2_1
+XT3  t3  code6 code5 code7 vdd vss sg13g2_a21o_1
+XT4  t4  code7 vdd vss sg13g2_buf_1
+XT5N gf5 code6 code5 code7 vdd vss sg13g2_o21ai_1
+XT6  t6  code7 code6 vdd vss sg13g2_and2_1
+XT7  t7  code7 code6 code5 vdd vss sg13g2_and3_1
+XT5  t5  gf5 vdd vss sg13g2_inv_1
+
+XG1  gf1 t1 vdd vss sg13g2_inv_1
+XG2  gf2 t2 vdd vss sg13g2_inv_1
+XG3  gf3 t3 vdd vss sg13g2_inv_1
+XG4  gf4 t4 vdd vss sg13g2_inv_1
+XG6  gf6 t6 vdd vss sg13g2_inv_1
+XG7  gf7 t7 vdd vss sg13g2_inv_1
+
+* divider route of cell k when t(k-1) is high and t(k) is low
+XH2  dv2 t2 t1 vdd vss sg13g2_nor2b_1
+XH3  dv3 t3 t2 vdd vss sg13g2_nor2b_1
+XH4  dv4 t4 t3 vdd vss sg13g2_nor2b_1
+XH5  dv5 t5 t4 vdd vss sg13g2_nor2b_1
+XH6  dv6 t6 t5 vdd vss sg13g2_nor2b_1
+XH7  dv7 t7 t6 vdd vss sg13g2_nor2b_1
+
+XJ2  gd2 dv2 vdd vss sg13g2_inv_1
+XJ3  gd3 dv3 vdd vss sg13g2_inv_1
+XJ4  gd4 dv4 vdd vss sg13g2_inv_1
+XJ5  gd5 dv5 vdd vss sg13g2_inv_1
+XJ6  gd6 dv6 vdd vss sg13g2_inv_1
+XJ7  gd7 dv7 vdd vss sg13g2_inv_1
+
+* ---------------------------------------------------------------- divider
+* 256 equal parts share the routed cell's current. Binary slices take 8 to 128
+* parts and each sub cell one part, so one unit device sets every weight.
+XQ0  q0  vgd div div sg13_lv_pmos w=2u l=8u m=8        $ part 2u x 8u, 1.2% sigma at 51 nA
+XQ1  q1  vgd div div sg13_lv_pmos w=2u l=8u m=16
+XQ2  q2  vgd div div sg13_lv_pmos w=2u l=8u m=32
+XQ3  q3  vgd div div sg13_lv_pmos w=2u l=8u m=64
+XQ4  q4  vgd div div sg13_lv_pmos w=2u l=8u m=128
+XU0  u0  vgd div div sg13_lv_pmos w=2u l=8u
+XU1  u1  vgd div div sg13_lv_pmos w=2u l=8u
+XU2  u2  vgd div div sg13_lv_pmos w=2u l=8u
+XU3  u3  vgd div div sg13_lv_pmos w=2u l=8u
+XU4  u4  vgd div div sg13_lv_pmos w=2u l=8u
+XU5  u5  vgd div div sg13_lv_pmos w=2u l=8u
+XU6  u6  vgd div div sg13_lv_pmos w=2u l=8u
+XU7  u7  vgd div div sg13_lv_pmos w=2u l=8u
+
+* ---------------------------------------------------------------- steering
+XAQ0 q0 bq0  out  vss sg13_lv_nmos w=1u l=0.13u m=2    $ switch widths follow the slice current
+XBQ0 q0 bq0n dump vss sg13_lv_nmos w=1u l=0.13u m=2
+XAQ1 q1 bq1  out  vss sg13_lv_nmos w=1u l=0.13u m=2
+XBQ1 q1 bq1n dump vss sg13_lv_nmos w=1u l=0.13u m=2
+XAQ2 q2 bq2  out  vss sg13_lv_nmos w=1u l=0.13u m=2
+XBQ2 q2 bq2n dump vss sg13_lv_nmos w=1u l=0.13u m=2
+XAQ3 q3 bq3  out  vss sg13_lv_nmos w=1u l=0.13u m=4
+XBQ3 q3 bq3n dump vss sg13_lv_nmos w=1u l=0.13u m=4
+XAQ4 q4 bq4  out  vss sg13_lv_nmos w=1u l=0.13u m=8
+XBQ4 q4 bq4n dump vss sg13_lv_nmos w=1u l=0.13u m=8
+XAU0 u0 bu0  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU0 u0 bu0n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU1 u1 bu1  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU1 u1 bu1n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU2 u2 bu2  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU2 u2 bu2n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU3 u3 bu3  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU3 u3 bu3n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU4 u4 bu4  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU4 u4 bu4n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU5 u5 bu5  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU5 u5 bu5n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU6 u6 bu6  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU6 u6 bu6n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAU7 u7 bu7  out  vss sg13_lv_nmos w=0.5u l=0.13u
+XBU7 u7 bu7n dump vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ---------------------------------------------------------------- bit drivers
+XNQ0 bq0n code0 vdd vss sg13g2_inv_1
+XPQ0 bq0  bq0n  vdd vss sg13g2_inv_1
+XNQ1 bq1n code1 vdd vss sg13g2_inv_1
+XPQ1 bq1  bq1n  vdd vss sg13g2_inv_1
+XNQ2 bq2n code2 vdd vss sg13g2_inv_1
+XPQ2 bq2  bq2n  vdd vss sg13g2_inv_1
+XNQ3 bq3n code3 vdd vss sg13g2_inv_1
+XPQ3 bq3  bq3n  vdd vss sg13g2_inv_1
+XNQ4 bq4n code4 vdd vss sg13g2_inv_1
+XPQ4 bq4  bq4n  vdd vss sg13g2_inv_1
+XNU0 bu0n sub0  vdd vss sg13g2_inv_1
+XPU0 bu0  bu0n  vdd vss sg13g2_inv_1
+XNU1 bu1n sub1  vdd vss sg13g2_inv_1
+XPU1 bu1  bu1n  vdd vss sg13g2_inv_1
+XNU2 bu2n sub2  vdd vss sg13g2_inv_1
+XPU2 bu2  bu2n  vdd vss sg13g2_inv_1
+XNU3 bu3n sub3  vdd vss sg13g2_inv_1
+XPU3 bu3  bu3n  vdd vss sg13g2_inv_1
+XNU4 bu4n sub4  vdd vss sg13g2_inv_1
+XPU4 bu4  bu4n  vdd vss sg13g2_inv_1
+XNU5 bu5n sub5  vdd vss sg13g2_inv_1
+XPU5 bu5  bu5n  vdd vss sg13g2_inv_1
+XNU6 bu6n sub6  vdd vss sg13g2_inv_1
+XPU6 bu6  bu6n  vdd vss sg13g2_inv_1
+XNU7 bu7n sub7  vdd vss sg13g2_inv_1
+XPU7 bu7  bu7n  vdd vss sg13g2_inv_1
+
+* ---------------------------------------------------------------- output mirror
+* The DAC runs at four times its output current and mirrors down, so the
+* divider parts work at 51 nA, and the dump diode holds the unused current at
+* the same drain voltage.
+XNO  out  out  vss vss sg13_lv_nmos w=32u l=8u m=4    $ 13 to 117 uA, four output units
+XND  dump dump vss vss sg13_lv_nmos w=32u l=8u m=4    $ twin of XNO for the dump
+XNM  ictl out  vss vss sg13_lv_nmos w=32u l=8u        $ 3 to 29 uA into the control node
+XWO  out  vss  cparasitic c=10f                        $ route from the divider
+XWI  ictl vss  cparasitic c=10f                        $ route to the vco
+.ends idac
