@@ -44,7 +44,7 @@ XWlead    lead      vss cparasitic c=12f
 XWmain    main      vss cparasitic c=15f
 XWlag     lag       vss cparasitic c=12f
 XWcnt     cnt       vss cparasitic c=12f
-XWdlead   div_lead  vss cparasitic c=10f
+XWdlead   div_lead  vss cparasitic c=12f
 XWdmain   div_main  vss cparasitic c=15f
 XWdlag    div_lag   vss cparasitic c=12f
 XWdhalf   div_half  vss cparasitic c=8f
