@@ -28,6 +28,18 @@ def build(preset, folder):
     return binary
 
 
+def start_outputs(preset):
+    """DAC bits that the logic drives out of reset at an accumulator value, code7 first."""
+    code = preset >> 10
+    eighths = (preset >> 7) & 7
+    thermometer = [1 if index < eighths else 0 for index in range(7)]
+    return bits_msb(code, 8) + [0] + thermometer[::-1]
+
+
+def bits_msb(value, width):
+    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+
+
 def loop_logic_lines(preset, gain, load_until, vdd, folder=None):
     """SPICE lines placing the logic between clk_logic, late and the DAC inputs.
 
@@ -71,9 +83,26 @@ def loop_logic_lines(preset, gain, load_until, vdd, folder=None):
         f"Alogic [{' '.join(digital_in)}]",
         f"+ [{' '.join('d_' + name for name in OUTPUTS)}] nevlock_logic",
         f".model nevlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{binary}\"] delay=150p",
+        "* The co-simulation gives its first output after time zero, so the",
+        "* operating point would see every DAC line low. Each output is held at",
+        "* its preset bit until 0.5 ns, so the run starts from the preset DAC.",
+        f"Vlogic_hold  logic_hold        0 PWL(0 0 0.5n 0 0.55n {vdd:g})",
+        "Alogic_hold [logic_hold] [d_hold] nevlock_logic_in",
+        "Alogic_holdb d_hold d_hold_b nevlock_logic_not",
+        ".model nevlock_logic_not d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model nevlock_logic_or d_or(rise_delay=1p fall_delay=1p)",
+        ".model nevlock_logic_and d_and(rise_delay=1p fall_delay=1p)",
+    ]
+    start_bits = {name: bit for name, bit in zip(OUTPUTS, start_outputs(preset))}
+    for name in OUTPUTS:
+        if start_bits[name]:
+            lines.append(f"Alogic_start_{name} [d_{name} d_hold_b] g_{name} nevlock_logic_or")
+        else:
+            lines.append(f"Alogic_start_{name} [d_{name} d_hold] g_{name} nevlock_logic_and")
+    lines += [
         "* One kit inverter drives each DAC line, so the bridge takes the",
         "* inverted logic output.",
-        f"Alogic_out [{' '.join('~d_' + name for name in OUTPUTS)}]",
+        f"Alogic_out [{' '.join('~g_' + name for name in OUTPUTS)}]",
         f"+ [{' '.join('logic_' + name + '_bar' for name in OUTPUTS)}] nevlock_logic_out",
         f".model nevlock_logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
     ]

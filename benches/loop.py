@@ -1,0 +1,779 @@
+# ---------------------------------------------------------------------------
+# loop.py: closed loop from preset codes, settling and transistor runs
+# ---------------------------------------------------------------------------
+"""Closed-loop bench at one corner.
+
+A whole transistor loop costs about 5 CPU-s per simulated ns here, so 2 us
+would take hours. The bench therefore uses the two-run form. The settling run
+closes the loop for 2 us with the oscillator, taps and divider behavioural,
+fitted to this corner's transistor ring, and every other block as transistors.
+The transistor run has every block as transistors and lasts ten reference
+cycles from lock with a small phase error. Each printed figure names its run.
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from cosim import CosimError, loop_logic_lines  # noqa: E402
+from measure import MeasureError, edges, lock, power, spur, wave  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+
+# ---------------------------------------------------------------- run plan
+F_REF         = 50e6
+N_DIV         = 10
+FRACTION      = 1024
+GAIN_LOCKED   = 2
+EDGE          = 100e-12
+DIV_RELEASE   = 20e-9
+EARLY_REF     = (2e-9,)
+
+SETTLE_ERROR  = 300e-12
+SETTLE_TIME   = 1.2e-6
+LOCK_SPAN     = 0.6e-6
+SETTLE_TOL    = 5e-12
+PRESET_TRIES  = 4
+
+CHECK_ERROR   = 100e-12
+CHECK_CYCLES  = 10
+CHECK_TRIES   = 2
+
+ACQUIRE_LSB   = 6
+ACQUIRE_TIME  = 0.5e-6
+ACQUIRE_GAIN  = 0
+POWER_N       = 12
+POWER_SPAN    = 20e-9
+
+FIT_CODES     = (0, 128, 255)
+FIT_WINDOW    = 5
+FIT_SETTLE    = 10e-9
+FIT_RESIDUAL  = 0.01
+
+SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(spine)", "v(xpll.ictl)",
+                 "v(code0)", "v(sub7)"]
+CHECK_SAVED   = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(xpll.main)", "v(spine)",
+                 "v(xpll.ictl)", "i(vdd)"]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- ngspice
+def run_deck(text, workdir, name):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    content = log.read_text(errors="replace")
+    bad = [line for line in content.splitlines()
+           if line.lower().startswith("error") or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or bad:
+        tail = "\n".join((bad or content.splitlines())[-10:])
+        raise RunError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    return content
+
+
+def pwl_pulses(rises, high, vdd, stop):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    points.append((max(stop, points[-1][0] + EDGE), 0.0))
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def static_inputs(setup, band, code=None, acq=0):
+    vdd = setup["vdd"]
+    lines = [f"Vacq acq 0 {acq * vdd:g}"]
+    for index, level in enumerate(bits(band, 3)):
+        lines.append(f"Vband{index} band{index} 0 {level * vdd:g}")
+    for index, level in enumerate(bits(setup.get("n_div", N_DIV), 4)):
+        lines.append(f"Vndiv{index} ndiv{index} 0 {level * vdd:g}")
+    if code is not None:
+        for index, level in enumerate(bits(code, 8)):
+            lines.append(f"Vcode{index} code{index} 0 {level * vdd:g}")
+        for index in range(8):
+            lines.append(f"Vsub{index} sub{index} 0 0")
+    return lines
+
+
+# ---------------------------------------------------------------- ring characterisation
+def control_currents(setup, workdir, codes):
+    """I_ctl and V(ictl) at each DAC code from the operating point of the real control path."""
+    vdd = setup["vdd"]
+    lines = [
+        "nevlock control current",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        "Vdd vdd 0 {vdd}",
+        "Vrst rst_n 0 {vdd}",
+        "Vlow low 0 0",
+        *static_inputs(setup, 3, code=codes[0]),
+        "Xbias vdd 0 rst_n ibias bias",
+        "Xidac vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0",
+        "+ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 sink idac",
+        "Xpump vdd 0 low low acq sink pump",
+        "* ammeter between the sinks and the ring's reference load",
+        "Vsense ictl sink 0",
+        "Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco",
+        ".control",
+        "option numdgt=9",
+    ]
+    previous = codes[0]
+    for code in codes:
+        for index, (old, new) in enumerate(zip(bits(previous, 8), bits(code, 8))):
+            if old != new:
+                lines.append(f"alter Vcode{index} dc={new * vdd:g}")
+        previous = code
+        lines += ["op", "let isense = i(vsense)", "let vctl = v(ictl)",
+                  f"echo \"point {code} $&isense $&vctl\"", "destroy all"]
+    lines += [".endc", ".end"]
+    log = run_deck("\n".join(lines) + "\n", workdir, "control")
+    points = {}
+    for line in log.splitlines():
+        if line.startswith("point "):
+            _, code, current, voltage = line.split()
+            points[int(code)] = (float(current), float(voltage))
+    if sorted(points) != sorted(codes):
+        raise RunError(f"the control path run gave codes {sorted(points)}, not {sorted(codes)}")
+    return points
+
+
+def characterise(setup, workdir, runs):
+    """Transistor ring and taps at each (band, I_ctl): frequency and V(ictl)."""
+    vdd = setup["vdd"]
+    band0, current0 = runs[0]
+    lines = [
+        "nevlock ring characterisation",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        "Vdd vdd 0 {vdd}",
+        *static_inputs(setup, band0),
+        "* the control current as the DAC and pump sink it",
+        f"Isink ictl 0 {current0:.6e}",
+        "Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco",
+        "Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps",
+        "XWictl ictl 0 cparasitic c=25f",
+        "* next stages: the divider's retimers, the counter and the spine driver",
+        "XLlead lead_l lead vdd 0 sg13g2_inv_1",
+        "XLmain main_l main vdd 0 sg13g2_inv_2",
+        "XLlag lag_l lag vdd 0 sg13g2_inv_1",
+        "XLcnt cnt_l cnt vdd 0 sg13g2_inv_2",
+        "XWlead lead 0 cparasitic c=12f",
+        "XWmain main 0 cparasitic c=15f",
+        "XWlag lag 0 cparasitic c=12f",
+        "XWcnt cnt 0 cparasitic c=12f",
+        f".ic v(p0)={vdd:.3f} v(p5)={vdd - 0.3:.3f}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "option numdgt=9",
+    ]
+    stop = FIT_SETTLE + FIT_WINDOW / 300e6
+    previous = band0
+    for index, (band, current) in enumerate(runs):
+        for bit, (old, new) in enumerate(zip(bits(previous, 3), bits(band, 3))):
+            if old != new:
+                lines.append(f"alter Vband{bit} dc={new * vdd:g}")
+        previous = band
+        lines += [f"alter Isink dc={current:.6e}", f"tran 5p {stop:.4e} 0 10p",
+                  f"wrdata char{index}.txt v(main) v(ictl)", "destroy all"]
+        (workdir / f"char{index}.txt").unlink(missing_ok=True)
+    lines += [".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", workdir, f"char{len(runs)}_{band0}")
+
+    results = []
+    for index, (band, current) in enumerate(runs):
+        table = wave.read_wrdata(workdir / f"char{index}.txt", ["v(main)", "v(ictl)"])
+        time = table["time"]
+        rises = edges.crossings(time, table["v(main)"], vdd / 2, "rise")
+        rises = rises[rises > FIT_SETTLE]
+        if len(rises) < 4:
+            raise RunError(f"band {band} at {current * 1e6:.1f} uA: {len(rises)} ring edges after settling")
+        keep = time > rises[0]
+        results.append({"frequency": edges.mean_frequency(rises), "current": current,
+                        "voltage": float(np.mean(table["v(ictl)"][keep]))})
+    return results
+
+
+def choose_band(setup, workdir, target, control):
+    """Band whose mid-code frequency lies nearest the target, in ratio."""
+    current = control[128][0]
+    results = characterise(setup, workdir, [(band, current) for band in range(8)])
+    mid = {band: result["frequency"] for band, result in enumerate(results)}
+    band = min(mid, key=lambda b: abs(math.log(mid[b] / target)))
+    return band, mid
+
+
+def fit_ring(points, vdd):
+    """Power law f = f0 (I / I0)^s and square-law load I = k (vdd - V - vt)^2."""
+    current = np.array([points[c]["current"] for c in sorted(points)])
+    frequency = np.array([points[c]["frequency"] for c in sorted(points)])
+    voltage = np.array([points[c]["voltage"] for c in sorted(points)])
+    if np.any(current <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RunError(f"ring characterisation is not monotonic: {points}")
+    slope, offset = np.polyfit(np.log(current), np.log(frequency), 1)
+    i0 = float(np.exp(np.mean(np.log(current))))
+    f0 = float(np.exp(offset + slope * math.log(i0)))
+    residual = np.max(np.abs(np.exp(offset + slope * np.log(current)) / frequency - 1))
+    gain, intercept = np.polyfit(vdd - voltage, np.sqrt(current), 1)
+    if residual > FIT_RESIDUAL or gain <= 0:
+        raise RunError(f"ring fit residual {residual:.4f} or load gain {gain:.3g} out of range")
+    return {"f0": f0, "i0": i0, "slope": float(slope), "beta": float(gain ** 2),
+            "vt": float(-intercept / gain), "residual": float(residual)}
+
+
+def code_for(points, target):
+    codes = np.array(sorted(points), dtype=float)
+    frequency = np.array([points[c]["frequency"] for c in sorted(points)])
+    if not frequency[0] <= target <= frequency[-1]:
+        raise RunError(f"target {target / 1e6:.2f} MHz lies outside the band's "
+                       f"{frequency[0] / 1e6:.2f} to {frequency[-1] / 1e6:.2f} MHz")
+    return float(np.interp(target, frequency, codes))
+
+
+# ---------------------------------------------------------------- behavioural blocks
+def control_capacitor(netlist):
+    """The cap_cmim on the ring's control node, as the vco subcircuit draws it."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt vco .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise RunError("no vco subcircuit in the netlist")
+    found = re.search(r"^X\S+\s+ictl\s+vdd\s+cap_cmim\s+(w=\S+)\s+(l=\S+)", body.group(0), re.M)
+    if not found:
+        raise RunError("no cap_cmim from ictl to vdd in the vco subcircuit")
+    return f"{found.group(1)} {found.group(2)}"
+
+
+def fitted_models(fit, clock_to_q, capacitor):
+    """Oscillator, taps and divider for the settling run, fitted to this corner.
+
+    The divider's outputs are smooth functions of the ring's phase, counted
+    from the reset release, so the run carries no digital events at the ring's
+    rate. Lead, main and lag sit at 0, 0.2 and 0.4 of a cycle, each retimer
+    adds the measured flop delay, and div_half is a one-cycle pulse at the
+    mid-count, as the transistor divider gives it.
+    """
+    centre = 0.5
+    width = 0.5 / N_DIV
+    lines = [
+        ".subckt ring_model vdd vss ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt",
+        "+ div_lead div_main div_lag div_half",
+        f".param beta={fit['beta']:.6e} vth={fit['vt']:.6f} soft=0.02 delay={clock_to_q:.4e}",
+        "Bload load vss V=beta*pwr(soft*ln(1 + exp(min((v(vdd,ictl) - vth)/soft, 40)))"
+        " + max(v(vdd,ictl) - vth - 40*soft, 0), 2)",
+        "Bdiode vdd ictl I=v(load,vss)",
+        f"XCpole ictl vdd cap_cmim {capacitor}",
+        f"Bfreq freq vss V=1e-9*{fit['f0']:.6e}*pwr(max(v(load,vss), 1e-9)/{fit['i0']:.6e}, {fit['slope']:.6f})",
+        "* phase and count in cycles on 1 nF, fed with 1 nA per Hz",
+        "Bphase vss phase I=(time > 0 ? v(freq,vss) : 0)",
+        "Cphase phase vss 1n",
+        "Rphase phase vss 1e18",
+        "Bcount vss count I=((time > 0) && (v(rst_n,vss) > 0.5*v(vdd,vss)) ? v(freq,vss) : 0)",
+        "Ccount count vss 1n",
+        "Rcount count vss 1e18",
+        "Bshift shift vss V=delay*1e9*v(freq,vss)",
+        f"Bgate gate vss V=0.5*(1 + tanh(20*(v(count,vss) - {N_DIV / 2 + 0.45:.3f})))",
+    ]
+    lines += [
+        "* Only main leaves the model as a clock. The other phases feed nothing",
+        "* outside it, so they are held at mid-rail to spare the time step.",
+        "Bmain main vss V=0.5*v(vdd,vss)*(1 + tanh(12.7*sin(6.283185307179586*(v(phase,vss) - 0.2))))",
+    ]
+    for name in [f"p{index}" for index in range(10)] + ["lead", "lag", "cnt"]:
+        lines.append(f"B{name} {name} vss V=0.5*v(vdd,vss)")
+    for name, tap in (("div_lead", 0.0), ("div_main", 0.2), ("div_lag", 0.4)):
+        lines.append(f"B{name} {name} vss V=v(vdd,vss)*v(gate,vss)*0.5*(1 + tanh(127*sin(6.283185307179586*"
+                     f"((v(count,vss) - {tap} - v(shift,vss))/{N_DIV} - 1))))")
+    lines.append("Bdiv_half div_half vss V=v(vdd,vss)*(1 - v(gate,vss) + v(gate,vss)*0.5*(1 + tanh(400*("
+                 f"cos(6.283185307179586*((v(count,vss) - 0.2 - v(shift,vss))/{N_DIV} - {centre:.4f}))"
+                 f" - {math.cos(2 * math.pi * width):.6f}))))")
+    lines.append(".ends ring_model")
+    return "\n".join(lines) + "\n"
+
+
+def settling_top(vdd):
+    """Top level with the oscillator, taps and divider replaced by the fitted model."""
+    top = (ROOT / "ip" / "nevlock.sp").read_text()
+    for name in ("vco", "taps", "divider"):
+        pattern = re.compile(rf"^X{name}\b.*\n(?:\+.*\n)*", re.M)
+        top, found = pattern.subn("", top, count=1)
+        if found != 1:
+            raise RunError(f"no {name} instance in the top level")
+    model = ("Xring vdd vss ictl div_rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt\n"
+             "+ div_lead div_main div_lag div_half ring_model\n")
+    top = top.replace("Xclkbuf ", model + "Xclkbuf ", 1)
+    return top.replace(".subckt nevlock ", ".subckt nevlock_settling ").replace(".ends nevlock", ".ends nevlock_settling")
+
+
+def clock_to_q(setup, workdir):
+    """Transistor dffr clock-to-output delay into a retimer's load."""
+    text = "\n".join([
+        "nevlock flop delay",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk 0 PWL(0 0 2n 0 {2e-9 + 50e-12:.4e} {{vdd}})",
+        "Vd d 0 {vdd}",
+        "Vclr clr 0 0",
+        "Xff vdd 0 d clk clr q qb dffr",
+        "XWq q 0 cparasitic c=15f",
+        "Xload ql q vdd 0 sg13g2_inv_1",
+        ".ic v(q)=0",
+        ".options method=trap",
+        ".tran 1p 4n 0 2p",
+        ".control",
+        "run",
+        "meas tran tclk when v(clk)=0.5*vdd rise=1",
+        "meas tran tq when v(q)=0.5*vdd rise=1",
+        "let delay = tq - tclk",
+        "echo \"clock_to_q = $&delay\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = run_deck(text, workdir, "flop")
+    for line in log.splitlines():
+        if line.startswith("clock_to_q = "):
+            value = float(line.split("=")[1])
+            if 0 < value < 1e-9:
+                return value
+            raise RunError(f"flop clock-to-output {value:g} s is outside 0 to 1 ns")
+    raise RunError("the flop run printed no clock_to_q")
+
+
+# ---------------------------------------------------------------- loop decks
+def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
+              acq=0):
+    vdd = setup["vdd"]
+    lines = [
+        "nevlock closed loop",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        top_text,
+        models,
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "* reference through its source impedance",
+        f"Vrefsrc refsrc 0 PWL({pwl_pulses(ref_rises, 0.5 / F_REF, vdd, stop)})",
+        "Rref refsrc ref 50",
+        "XCref ref vss cparasitic c=50f",
+        "Vrst rst_n 0 {vdd}",
+        f"Vdivrst divrstsrc 0 PWL(0 0 {DIV_RELEASE:.6e} 0 {DIV_RELEASE + EDGE:.6e} {vdd})",
+        "Rdivrst divrstsrc div_rst_n 1k",
+        *static_inputs(setup, setup["band"], acq=acq),
+        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"]),
+        f"Xpll vdd vss ref rst_n div_rst_n spine clk_logic late in_window div_main acq",
+        "+ band2 band1 band0 ndiv3 ndiv2 ndiv1 ndiv0",
+        "+ code7 code6 code5 code4 code3 code2 code1 code0",
+        f"+ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 {top_name}",
+        "* next-stage loads",
+        "Xload_dm div_main_load div_main vdd vss sg13g2_inv_1",
+        "Xload_iw in_window_load in_window vdd vss sg13g2_inv_1",
+        "* A pA-level shunt on every node settles the bias loop's operating point.",
+        ".options klu method=trap minbreak=1e-14 rshunt=1e12",
+        f".save {' '.join(saved)}",
+        f".tran 10p {stop:.6e} 0 {tmax:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "option numdgt=12",
+        "run",
+        f"wrdata {data_file} {' '.join(saved)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
+    """Loop deck with the reference held back: ring frequency and first feedback edge."""
+    stop = DIV_RELEASE + (setup.get("n_div", N_DIV) + 6) / (N_DIV * F_REF)
+    saved = ["v(xpll.main)", "v(div_main)"]
+    run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
+             workdir, name)
+    table = wave.read_wrdata(workdir / f"{name}.txt", saved)
+    half = setup["vdd"] / 2
+    main = edges.crossings(table["time"], table["v(xpll.main)"], half, "rise")
+    div = edges.crossings(table["time"], table["v(div_main)"], half, "rise")
+    div = div[div > DIV_RELEASE]
+    if len(div) == 0:
+        raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
+    # The ring settles with the control node's pole after its start, so only the
+    # last few periods before the first window count.
+    steady = main[(main > max(10e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
+    return edges.mean_frequency(steady), float(div[0])
+
+
+def preset_search(setup, workdir, label, top_name, top_text, models, eighths, slope, tmax, tries):
+    """Preset in eighths of an LSB that puts the free-running ring on N f_ref."""
+    target = setup.get("n_div", N_DIV) * F_REF
+    history = []
+    for attempt in range(tries):
+        eighths = min(max(eighths, 0), 255 * 8 + 7)
+        frequency, first = free_run(setup, workdir, f"{label}{attempt}", top_name, top_text, models,
+                                    eighths * FRACTION // 8, tmax)
+        history.append((eighths / 8, frequency))
+        step = int(round(8 * (target - frequency) / slope))
+        if step == 0:
+            break
+        eighths += step
+    else:
+        eighths = int(round(8 * history[-1][0]))
+    return eighths, frequency, first, history
+
+
+def reference_delay(setup, workdir):
+    """Delay from the reference pin to ref_t with the flop's clear released."""
+    vdd = setup["vdd"]
+    text = "\n".join([
+        "nevlock reference path",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        "Vdd vdd 0 {vdd}",
+        f"Vrefsrc refsrc 0 PWL(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd} 6n {vdd} {6e-9 + EDGE:.4e} 0)",
+        "Rref refsrc ref 50",
+        "XCref ref 0 cparasitic c=50f",
+        f"Vhalf div_half 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+        "Vlow low 0 0",
+        "Xref vdd 0 ref div_half ref_t ref_c clk_logic refbuf",
+        "Xdet vdd 0 ref_t ref_c low low e1 e2 in_window detector",
+        "* the loads that the top level and the logic put on the reference flop's outputs",
+        "Xclk clk_load clk_logic vdd 0 sg13g2_inv_1",
+        "XWclk clk_logic 0 cparasitic c=20f",
+        "XWref_t ref_t 0 cparasitic c=8f",
+        "XWref_c ref_c 0 cparasitic c=8f",
+        ".options method=trap",
+        ".tran 1p 8n 0 5p",
+        ".control",
+        "run",
+        "meas tran tref when v(ref)=0.5*vdd rise=1",
+        "meas tran tq when v(ref_t)=0.5*vdd rise=1",
+        "let delay = tq - tref",
+        "echo \"ref_delay = $&delay\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = run_deck(text, workdir, "refpath")
+    for line in log.splitlines():
+        if line.startswith("ref_delay = "):
+            value = float(line.split("=")[1])
+            if 0 < value < 1e-9:
+                return value
+            raise RunError(f"reference path delay {value:g} s is outside 0 to 1 ns")
+    raise RunError("the reference path run printed no ref_delay")
+
+
+# ---------------------------------------------------------------- measurements
+def offsets_of(table, half, start):
+    ref_t = edges.crossings(table["time"], table["v(xpll.ref_t)"], half, "rise")
+    div = edges.crossings(table["time"], table["v(div_main)"], half, "rise")
+    ref_t = ref_t[ref_t > start - 1e-9]
+    if len(ref_t) < 2 or len(div) < 2:
+        raise RunError(f"{len(ref_t)} reference and {len(div)} feedback edges: the loop never ran")
+    return ref_t, div, lock.cycle_offsets(ref_t, div)
+
+
+def assess_settling(table, start, stop, vdd):
+    half = vdd / 2
+    time = table["time"]
+    ref_t, div, offsets = offsets_of(table, half, start)
+    spine_edges = edges.crossings(time, table["v(spine)"], half, "rise")
+    reads = np.clip(ref_t + 0.5 / F_REF, time[0], time[-1])
+    flags = (np.interp(reads, time, table["v(in_window)"]) > half).astype(int)
+    window_start = stop - LOCK_SPAN
+    verdict = lock.assess_lock(ref_t, div, spine_edges, flags, F_REF, N_DIV, window_start, stop - 0.5 / F_REF)
+    try:
+        settle = lock.settle_time(offsets, ref_t, SETTLE_TOL)
+    except MeasureError as failure:
+        verdict["reasons"].append(f"offset not settled: {failure}")
+        verdict["locked"] = False
+        settle = None
+    in_span = (spine_edges > window_start) & (spine_edges < stop)
+    spur_dbc = spur.reference_spur_dbc(spine_edges[in_span], F_REF, N_DIV * F_REF)
+    return {"verdict": verdict, "offsets": offsets, "times": ref_t, "settle": settle, "spur_dbc": spur_dbc}
+
+
+def assess_check(table, start, stop, vdd):
+    """Ten cycles on transistors: right count, and a correction of the right sign."""
+    half = vdd / 2
+    time = table["time"]
+    ref_t, div, offsets = offsets_of(table, half, start)
+    main = edges.crossings(time, table["v(xpll.main)"], half, "rise")
+    div = div[div > start - 2e-9]
+    counts = [int(np.count_nonzero((main > a) & (main <= b))) for a, b in zip(div[:-1], div[1:])]
+    reads = ref_t + 0.5 / F_REF
+    reads = reads[reads < time[-1]]
+    decisions = (np.interp(reads, time, table["v(late)"]) > half).astype(int)
+    power_mw = power.average_power_mw(time, table["i(vdd)"], vdd, ref_t[len(ref_t) // 2], stop)
+    count_ok = len(counts) >= CHECK_CYCLES - 1 and all(c == N_DIV for c in counts)
+    first, last = offsets[0], offsets[min(len(offsets), CHECK_CYCLES) - 1]
+    shrinking = first > 0 and 0 <= last < 0.5 * first
+    late_ok = all(d == 1 for d, o in zip(decisions, offsets) if o > 20e-12)
+    return {"counts": counts, "offsets": offsets, "decisions": decisions, "times": ref_t,
+            "count_ok": count_ok, "sign_ok": shrinking and late_ok, "power_mw": power_mw}
+
+
+def plot(settling, start, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    axis.plot((settling["times"][: len(settling["offsets"])] - start) * 1e6, settling["offsets"] * 1e12, ".-",
+              markersize=3)
+    axis.set_xlabel("time from the first reference edge (us)")
+    axis.set_ylabel("div_main - ref_t (ps)")
+    axis.set_title(f"Lock transient, settling run, schematic, {corner}, N = {N_DIV}")
+    axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+
+# ---------------------------------------------------------------- the two runs
+def run_setup(setup, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches/lib/spiceinit", folder / ".spiceinit")
+    return dict(setup, workdir=folder, logic=folder / "logic")
+
+
+def settling_run(setup, folder, models, code, slope, delay_ref):
+    """Behavioural ring and divider fitted to this corner, every other block on transistors."""
+    setup = run_setup(setup, folder)
+    top = settling_top(setup["vdd"])
+    eighths, frequency, first, history = preset_search(
+        setup, folder, "preset", "nevlock_settling", top, models, int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
+    start = first - SETTLE_ERROR - delay_ref
+    rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(SETTLE_TIME * F_REF) + 1)]
+    stop = start + SETTLE_TIME
+    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, 20e-12, SETTLE_SAVED, "settle.txt",
+                       eighths * FRACTION // 8), folder, "settle")
+    result = assess_settling(wave.read_wrdata(folder / "settle.txt", SETTLE_SAVED), start, stop, setup["vdd"])
+    result["eighths"] = eighths
+    return result, (start, history)
+
+
+def transistor_run(setup, folder, code, slope, delay_ref):
+    """Every block on transistors for ten reference cycles from lock."""
+    setup = run_setup(setup, folder)
+    top = (ROOT / "ip" / "nevlock.sp").read_text()
+    eighths, frequency, first, history = preset_search(
+        setup, folder, "preset", "nevlock", top, "", int(round(8 * code)), slope, 20e-12, CHECK_TRIES)
+    start = first - CHECK_ERROR - delay_ref
+    rises = list(EARLY_REF) + [start + k / F_REF for k in range(CHECK_CYCLES + 1)]
+    stop = start + (CHECK_CYCLES + 0.2) / F_REF
+    run_deck(loop_deck(setup, "nevlock", top, "", rises, stop, 20e-12, CHECK_SAVED, "check.txt",
+                       eighths * FRACTION // 8), folder, "check")
+    result = assess_check(wave.read_wrdata(folder / "check.txt", CHECK_SAVED), start, stop, setup["vdd"])
+    return result, history
+
+
+
+def power_run(setup, folder, band, code):
+    """Every block on transistors at N = 12 with the reference held back: supply power near 600 MHz."""
+    setup = run_setup(setup, folder)
+    setup.update(band=band, n_div=POWER_N)
+    top = (ROOT / "ip" / "nevlock.sp").read_text()
+    stop = DIV_RELEASE + POWER_SPAN
+    saved = ["v(xpll.main)", "i(vdd)"]
+    run_deck(loop_deck(setup, "nevlock", top, "", list(EARLY_REF), stop, 20e-12, saved, "power.txt",
+                       int(round(8 * code)) * FRACTION // 8), folder, "power")
+    table = wave.read_wrdata(folder / "power.txt", saved)
+    main = edges.crossings(table["time"], table["v(xpll.main)"], setup["vdd"] / 2, "rise")
+    frequency = edges.mean_frequency(main[main > DIV_RELEASE + 2e-9])
+    return power.average_power_mw(table["time"], table["i(vdd)"], setup["vdd"], DIV_RELEASE + 2e-9, stop), frequency
+
+
+def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
+    """Settling deck at the acquisition gain with the acquisition leg on, preset offset_lsb from lock."""
+    setup = run_setup(setup, folder)
+    top = settling_top(setup["vdd"])
+    start_code = eighths + 8 * offset_lsb
+    frequency, first = free_run(setup, folder, "start", "nevlock_settling", top, models,
+                                start_code * FRACTION // 8, 20e-12)
+    start = first - delay_ref
+    rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(ACQUIRE_TIME * F_REF) + 1)]
+    stop = start + ACQUIRE_TIME
+    saved = ["v(xpll.ref_t)", "v(div_main)", "v(clk_logic)"] + [f"v(code{k})" for k in range(8)] + \
+            [f"v(sub{k})" for k in range(8)]
+    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, 20e-12, saved, "acquire.txt",
+                       start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1), folder, "acquire")
+    table = wave.read_wrdata(folder / "acquire.txt", saved)
+    half = setup["vdd"] / 2
+    time = table["time"]
+    clocks = edges.crossings(time, table["v(clk_logic)"], half, "rise")
+    reads = clocks[-4:] + 5e-9
+    reads = reads[reads < time[-1]]
+    if len(reads) < 2:
+        raise RunError(f"{folder.name}: too few logic clocks to read the final DAC code")
+    codes = []
+    for read in reads:
+        code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
+        subs = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
+        codes.append(code + subs / 8)
+    ref_t, div, offsets = offsets_of(table, half, start)
+    return {"start": start_code / 8, "final": float(np.mean(codes)), "offsets": offsets}
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise RunError("no values to pick the worst from")
+    return max(values, key=abs)
+
+
+# ---------------------------------------------------------------- main
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--acquire", action="store_true",
+                        help="acquisition gain and leg from presets 6 LSB either side of lock")
+    args = parser.parse_args(argv)
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        sys.exit(f"loop.py: environment variable {missing} is not set")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches/lib/spiceinit", workdir / ".spiceinit")
+    vdd = header_vdd(header)
+    setup = {"header": header, "netlist": netlist, "vdd": vdd, "workdir": workdir, "logic": workdir / "logic"}
+    target = N_DIV * F_REF
+
+    try:
+        # ring and control path on transistors
+        control = control_currents(setup, workdir, FIT_CODES)
+        band, mid = choose_band(setup, workdir, target, control)
+        setup["band"] = band
+        measured = characterise(setup, workdir, [(band, control[code][0]) for code in FIT_CODES])
+        points = {code: result for code, result in zip(FIT_CODES, measured)}
+        fit = fit_ring(points, vdd)
+        code = code_for(points, target)
+        slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
+        delay_q = clock_to_q(setup, workdir)
+        delay_ref = reference_delay(setup, workdir)
+        models = fitted_models(fit, delay_q, control_capacitor(netlist))
+
+        if args.acquire:
+            preset_setup = run_setup(setup, workdir / "preset")
+            eighths, frequency, first, history = preset_search(
+                preset_setup, workdir / "preset", "preset", "nevlock_settling", settling_top(vdd), models,
+                int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
+                                               eighths, delay_ref, sign * ACQUIRE_LSB)
+                        for direction, sign in (("up", 1), ("down", -1))}
+                runs = {direction: job.result() for direction, job in jobs.items()}
+            report_acquire(runs, eighths, band, fit)
+            return
+
+        # the 600 MHz band for the power run
+        power_target = POWER_N * F_REF
+        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / power_target)))
+        measured = characterise(setup, workdir, [(band_power, control[c][0]) for c in FIT_CODES])
+        points_power = {c: result for c, result in zip(FIT_CODES, measured)}
+        code_power = code_for(points_power, power_target)
+
+        # the runs share nothing but the preset estimates, so they run side by side
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            settling_job = pool.submit(settling_run, setup, workdir / "settling", models, code, slope, delay_ref)
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
+            power_job = pool.submit(power_run, setup, workdir / "power", band_power, code_power)
+            settling, (start, history) = settling_job.result()
+            check, history_t = check_job.result()
+            power_n12, frequency_n12 = power_job.result()
+    except (RunError, MeasureError, CosimError) as failure:
+        sys.exit(f"loop.py: {failure}")
+
+    verdict = settling["verdict"]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    settle_us = (settling["settle"] - start) * 1e6 if settling["settle"] is not None else float("nan")
+    print(f"# band {band}; mid-code frequencies (MHz): "
+          + ", ".join(f"{b}: {f / 1e6:.1f}" for b, f in sorted(mid.items())))
+    print(f"# ring fit: f0 {fit['f0'] / 1e6:.2f} MHz at {fit['i0'] * 1e6:.2f} uA, slope {fit['slope']:.3f}, "
+          f"residual {100 * fit['residual']:.2f}%; flop {delay_q * 1e12:.1f} ps, reference path {delay_ref * 1e12:.1f} ps")
+    for label, runs in (("settling", history), ("transistor", history_t)):
+        for code_value, freq in runs:
+            print(f"# {label} preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
+    for reason in verdict["reasons"]:
+        print(f"# settling run: {reason}")
+    print("# transistor run counts " + " ".join(str(c) for c in check["counts"]))
+    print("# transistor run offsets (ps) " + " ".join(f"{o * 1e12:.1f}" for o in check["offsets"]))
+    print("# transistor run decisions " + " ".join(str(d) for d in check["decisions"]))
+    settled_locked = verdict["locked"]
+    print(f"locked = {1 if settled_locked and check['count_ok'] and check['sign_ok'] else 0}")
+    print(f"settling_locked = {1 if settled_locked else 0}")
+    print(f"transistor_count_ok = {1 if check['count_ok'] else 0}")
+    print(f"transistor_sign_ok = {1 if check['sign_ok'] else 0}")
+    print(f"settle_us = {settle_us:.3f}")
+    print(f"initial_offset_ps = {settling['offsets'][0] * 1e12:.1f}")
+    print(f"final_offset_ps = {verdict['offset_mean_ps']:.2f}")
+    print(f"offset_span_ps = {verdict['offset_span_ps']:.2f}")
+    print(f"freq_error_ppm = {verdict['freq_error_ppm']:.2f}")
+    print(f"spur_dbc = {settling['spur_dbc']:.2f}")
+    print(f"# power at N = {N_DIV} in the transistor run {check['power_mw']:.3f} mW; at N = {POWER_N}, "
+          f"{frequency_n12 / 1e6:.1f} MHz, {power_n12:.3f} mW")
+    print(f"power_n{N_DIV}_mw = {check['power_mw']:.3f}")
+    print(f"power_n{POWER_N}_mw = {power_n12:.3f}")
+    print(f"power_mw = {worst_magnitude([check['power_mw'], power_n12]):.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_code = {settling['eighths'] / 8:.3f}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    if args.plot:
+        args.plot.parent.mkdir(parents=True, exist_ok=True)
+        plot(settling, start, args.plot, corner)
+
+
+def report_acquire(runs, eighths, band, fit):
+    residuals = {}
+    for direction, run in runs.items():
+        residuals[direction] = run["final"] - eighths / 8
+        print(f"# acquisition {direction}: preset {run['start']:.3f}, final code {run['final']:.3f}, "
+              f"lock code {eighths / 8:.3f}; offsets (ps) "
+              + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
+    print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")
+    print(f"acquire_residual_lsb = {abs(worst_magnitude(residuals.values())):.3f}")
+    print(f"preset_band = {band}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+
+
+
+def header_vdd(header):
+    for line in Path(header).read_text().splitlines():
+        if line.replace(" ", "").startswith(".paramvdd="):
+            return float(line.split("=")[1])
+    raise SystemExit(f"loop.py: no '.param vdd=' line in {header}")
+
+
+if __name__ == "__main__":
+    main()
