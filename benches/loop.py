@@ -529,7 +529,7 @@ def assess_check(table, start, stop, vdd):
     reads = ref_t + 0.5 / F_REF
     reads = reads[reads < time[-1]]
     decisions = (np.interp(reads, time, table["v(late)"]) > half).astype(int)
-    power_mw = power.average_power_mw(time, table["i(vdd)"], vdd, ref_t[len(ref_t) // 2], stop)
+    power_mw = power.average_power_mw(time, table["i(vdd)"], vdd, ref_t[len(ref_t) // 2], min(stop, time[-1]))
     count_ok = len(counts) >= CHECK_CYCLES - 1 and all(c == N_DIV for c in counts)
     first, last = offsets[0], offsets[min(len(offsets), CHECK_CYCLES) - 1]
     shrinking = first > 0 and 0 <= last < 0.5 * first

@@ -1,0 +1,380 @@
+# ---------------------------------------------------------------------------
+# oscillator.py: ring frequency over bands and DAC codes
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError  # noqa: E402
+from measure.bands import CODES, band_table  # noqa: E402
+from measure.edges import crossings, mean_frequency, period_stats  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
+
+BANDS = tuple(range(8))
+F_TOP = 1.1e9
+RATIO = 1.13
+DAC_SPAN = 0.30
+SLOPE = 0.7
+MARGIN = 1.08
+FIRST_SPREAD = 1.8
+POINTS_PER_CYCLE = 50
+WINDOW_CYCLES = 5
+T_SETTLE = 4e-9
+T_START = 60e-9
+START_WINDOW = 15e-9
+START_EDGES = 3
+START_POINTS = 30
+T_RELEASE = 0.5e-9
+T_EDGE = 0.1e-9
+KICK = 300e-6
+T_KICK = 0.1e-9
+LEAST_EDGES = 5
+PERIOD_SPREAD = 0.01
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement of the bench that failed."""
+
+
+# ---------------------------------------------------------------- deck
+def _bits(value, width):
+    return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def _levels(band, code):
+    levels = {f"band{k}": bit for k, bit in zip((2, 1, 0), _bits(band, 3))}
+    levels.update({f"code{7 - k}": bit for k, bit in enumerate(_bits(code, 8))})
+    levels.update({f"sub{k}": 0 for k in range(8)})
+    return levels
+
+
+def _has_stdcells(netlist):
+    try:
+        text = Path(netlist).read_text(errors="replace").lower()
+    except OSError:
+        return False
+    return ".subckt sg13g2_inv_1 " in text
+
+
+def run_timing(fastest, slowest):
+    """Largest time step and stop time for a run between two frequencies.
+
+    The step gives POINTS_PER_CYCLE at the fastest, and the window after
+    T_SETTLE holds WINDOW_CYCLES at the slowest.
+    """
+    return 1 / (POINTS_PER_CYCLE * fastest), T_SETTLE + WINDOW_CYCLES / slowest
+
+
+def deck(header, netlist, runs, vdd, control_current=None, start="kick"):
+    """ngspice deck running every (band, code, step, stop, wave) of runs in one session.
+
+    With start="kick" each run starts from the operating point and a short
+    current pulse sets the ring off. With start="reset" there is one run,
+    which releases rst_n (or ramps the bench current) after the operating
+    point, so the ring must start by itself. With control_current
+    (A) the ictl node is sunk by a kit NMOS mirror from an ideal bench current
+    in place of bias and idac, for sizing runs.
+    """
+    if start not in ("kick", "reset"):
+        raise BenchError(f"start {start!r} is neither 'kick' nor 'reset'")
+    if start == "reset" and len(runs) != 1:
+        raise BenchError("a reset start takes exactly one run")
+    first = _levels(*runs[0][:2])
+    lines = [
+        "oscillator bands and codes",
+        f".include {header}",
+    ]
+    if not _has_stdcells(netlist):
+        lines.append(f".include {STDCELLS}")
+    lines += [
+        f".include {netlist}",
+        "",
+        "* supply and static inputs",
+        "VDD vdd 0 {vdd}",
+    ]
+
+    # static inputs through 1 k, as from a register's output
+    for name, bit in first.items():
+        lines.append(f"V{name} {name}_drive 0 {vdd * bit:.4f}")
+        lines.append(f"R{name} {name} {name}_drive 1k")
+
+    lines.append("")
+    release = f"PWL(0 0 {T_RELEASE:.3e} 0 {T_RELEASE + T_EDGE:.3e} {{}})"
+    if control_current is None:
+        rst = release.format("{vdd}") if start == "reset" else "{vdd}"
+        lines += [
+            "* control current",
+            f"VRST rst_drive 0 {rst}",
+            "Rrst_n rst_n rst_drive 1k",
+            "Xbias vdd 0 rst_n ibias bias",
+            "Xidac vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0",
+            "+ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl idac",
+            "XWibias ibias 0 cparasitic c=15f",
+        ]
+    else:
+        value = f"{control_current:.6e}"
+        source = release.format(value) if start == "reset" else value
+        lines += [
+            "* control current from a bench mirror",
+            f"ICTL vdd cmir {source}",
+            "XMCA cmir cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2",
+            "XMCB ictl cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2",
+        ]
+
+    lines += [
+        "",
+        "* oscillator and taps",
+        "Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco",
+        "Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps",
+        "",
+        "* next stages and routes",
+        "XMPUMP pump_d ictl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1",
+        "XMPUMPD pump_d pump_d 0 0 sg13_lv_nmos w=1u l=0.26u ng=1",
+        "XWictl ictl 0 cparasitic c=25f",
+        "XLlead lead_l lead vdd 0 sg13g2_inv_1",
+        "XLmain main_l main vdd 0 sg13g2_inv_1",
+        "XLspine spine_l main vdd 0 sg13g2_inv_1",
+        "XLlag lag_l lag vdd 0 sg13g2_inv_1",
+        "XLcnt cnt_l cnt vdd 0 sg13g2_inv_4",
+        "XWlead lead 0 cparasitic c=12f",
+        "XWmain main 0 cparasitic c=15f",
+        "XWlag lag 0 cparasitic c=12f",
+        "XWcnt cnt 0 cparasitic c=12f",
+        "",
+    ]
+    if start == "kick":
+        lines += [
+            "* A short current pulse out of p0 sets the ring off at once. An .ic on the",
+            "* ring costs the operating point twice the iterations.",
+            f"IKICK p0 0 PWL(0 0 {T_EDGE:.3e} {KICK:.3e} {T_EDGE + T_KICK:.3e} {KICK:.3e} "
+            f"{2 * T_EDGE + T_KICK:.3e} 0)",
+            "",
+        ]
+    lines += [
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    previous = first
+    for band, code, step, stop, wave in runs:
+        levels = _levels(band, code)
+        for name, bit in levels.items():
+            if bit != previous[name]:
+                lines.append(f"alter V{name} dc={vdd * bit:.4f}")
+        previous = levels
+        lines += [
+            f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+            f"wrdata {wave} v(main)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- runs
+def _run(workdir, name, text):
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                            capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
+                or "timestep too small" in lowered:
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def main_frequency(wave, vdd, t_start):
+    """Main tap frequency in Hz from its rising edges after t_start."""
+    data = read_wrdata(wave, ["main"])
+    keep = data["time"] >= t_start
+    edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
+    if len(edges) < LEAST_EDGES:
+        raise MeasureError(f"{Path(wave).name}: {len(edges)} rising edges of main after "
+                           f"{t_start * 1e9:.1f} ns, at least {LEAST_EDGES} are needed")
+    mean, spread = period_stats(edges)
+    if spread > PERIOD_SPREAD * mean:
+        raise MeasureError(f"{Path(wave).name}: periods spread {100 * spread / mean:.2f}% rms, "
+                           "so the ring has not settled")
+    return mean_frequency(edges)
+
+
+def _prepare(header, netlist, workdir, vdd):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    for path in (header, netlist, STDCELLS):
+        if not path.is_file():
+            raise BenchError(f"no such file: {path}")
+    if vdd is None:
+        vdd = header_vdd(header)
+    return header, netlist, workdir, vdd
+
+
+def expected_frequency(top, band, code):
+    """Frequency expected at band and code from the measured top (band 7, code 255)."""
+    current = (1 + DAC_SPAN * code / 256) / (1 + DAC_SPAN * 255 / 256)
+    return top * RATIO ** (band - 7) * current ** SLOPE
+
+
+def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
+                  control_current=None):
+    """Main tap frequency in Hz for every band and code, as {band: {code: Hz}}.
+
+    The top band's highest code runs first with a cautious step and window.
+    Every other run takes its step and window from that frequency, and they
+    all share one ngspice session.
+    """
+    header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
+    first = (max(bands), max(codes))
+    wave = f"osc_b{first[0]}_c{first[1]}.txt"
+    (workdir / wave).unlink(missing_ok=True)
+    probe = [(*first, *run_timing(F_TOP, F_TOP / FIRST_SPREAD), wave)]
+    _run(workdir, "osc_probe", deck(header, netlist, probe, vdd, control_current))
+    measured = main_frequency(workdir / wave, vdd, T_SETTLE)
+    top = measured / expected_frequency(1.0, *first)
+
+    runs = []
+    for band in sorted(bands, reverse=True):
+        for code in sorted(codes, reverse=True):
+            if (band, code) == first:
+                continue
+            expected = expected_frequency(top, band, code)
+            wave = f"osc_b{band}_c{code}.txt"
+            (workdir / wave).unlink(missing_ok=True)
+            runs.append((band, code, *run_timing(expected, expected / MARGIN), wave))
+    if runs:
+        _run(workdir, "osc_bands", deck(header, netlist, runs, vdd, control_current))
+
+    table = {band: {} for band in sorted(bands)}
+    table[first[0]][first[1]] = measured
+    for band, code, _, _, wave in runs:
+        table[band][code] = main_frequency(workdir / wave, vdd, T_SETTLE)
+    return {band: dict(sorted(row.items())) for band, row in table.items()}
+
+
+def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_current=None):
+    """Rising edges of main in the last START_WINDOW of a run from reset release.
+
+    The ring gets no kick here, so it must start by itself as the control
+    current comes up. Fewer than START_EDGES edges fail the bench.
+    """
+    header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
+    wave = workdir / "osc_start.txt"
+    wave.unlink(missing_ok=True)
+    step = 1 / (START_POINTS * F_TOP * RATIO ** (band - 7))
+    _run(workdir, "osc_start", deck(header, netlist, [(band, code, step, T_START, wave.name)],
+                                    vdd, control_current, start="reset"))
+    data = read_wrdata(wave, ["main"])
+    keep = data["time"] >= T_START - START_WINDOW
+    edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
+    if len(edges) < START_EDGES:
+        raise MeasureError(f"{wave.name}: the ring did not start from reset release, "
+                           f"{len(edges)} rising edges of main in the last "
+                           f"{START_WINDOW * 1e9:.0f} ns of {T_START * 1e9:.0f} ns")
+    return len(edges)
+
+
+def header_vdd(header):
+    """Supply voltage from the header's .param vdd line."""
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 4 and words[0].lower() == ".param" and words[1].lower() == "vdd" \
+                and words[2] == "=":
+            try:
+                value = float(words[3])
+            except ValueError:
+                break
+            if 0.5 < value < 2.0:
+                return value
+            break
+    raise BenchError(f"{header}: no usable '.param vdd=<volts>' line")
+
+
+# ---------------------------------------------------------------- report
+def report_lines(table):
+    """The bench's figures as 'name = number' lines, frequencies in MHz."""
+    result = band_table(table)
+    lines = [
+        f"f_low_mhz = {result['f_low'] / 1e6:.2f}",
+        f"f_high_mhz = {result['f_high'] / 1e6:.2f}",
+        f"overlap_pct = {result['overlap_pct']:.2f}",
+    ]
+    for band, row in sorted(result["bands"].items()):
+        lines += [
+            f"band{band}_low_mhz = {row['low'] / 1e6:.2f}",
+            f"band{band}_high_mhz = {row['high'] / 1e6:.2f}",
+            f"band{band}_span_pct = {row['span_pct']:.2f}",
+        ]
+    for pair in result["pairs"]:
+        lines.append(f"overlap{pair['lower']}{pair['upper']}_pct = {pair['overlap_pct']:.2f}")
+    return lines
+
+
+def plot(table, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for band in sorted(table):
+        codes = sorted(table[band])
+        axes.plot(codes, [table[band][c] / 1e6 for c in codes], "o-", label=f"band {band}")
+    axes.axhspan(400, 600, color="0.9", zorder=0)
+    axes.set_xlabel("DAC code")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title(title)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", type=Path)
+    args = parser.parse_args(argv)
+
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"oscillator.py: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
+        places = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  os.environ["SIGNOFF_DIR"])
+        check_start(*places, vdd=vdd)
+        table = measure_bands(*places, vdd=vdd)
+        lines = report_lines(table)
+    except (BenchError, MeasureError, OSError, ValueError) as error:
+        print(f"oscillator.py: {error}", file=sys.stderr)
+        return 1
+
+    for line in lines:
+        print(line)
+    if args.plot:
+        plot(table, args.plot, f"Tuning curves, {corner}, schematic")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+* ---------------------------------------------------------------------------
+* vco.sp: five-stage symmetric-load ring with band bank
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- delay cell
+* Non-inverting from inp to outp. Each load is a diode PMOS beside a PMOS at
+* vbp, so the swing runs from vdd down to vbp.
+.subckt vco_stage vdd vss vbp vbn inp inn outp outn
+XM1 outn inp  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
+XM2 outp inn  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
+XM3 outn outn vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
+XM4 outn vbp  vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
+XM5 outp outp vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
+XM6 outp vbp  vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
+XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output resistance
+.ends vco_stage
+
+* ---------------------------------------------------------------- band cells of one phase
+* Cell k is switched in while band < k. The caps grow by 13% per step from
+* the top, so each band is the same frequency ratio above the one below.
+.subckt vco_bank p t1 t2 t3 t4 t5 t6 t7 vss
+XC1 p  b1 cap_cmim w=3.53u  l=3.53u    $ 18.7 fF
+XC2 p  b2 cap_cmim w=3.32u  l=3.32u    $ 16.5 fF
+XC3 p  b3 cap_cmim w=3.13u  l=3.13u    $ 14.7 fF
+XC4 p  b4 cap_cmim w=2.94u  l=2.94u    $ 13.0 fF
+XC5 p  b5 cap_cmim w=2.785u l=2.785u   $ 11.6 fF
+XC6 p  b6 cap_cmim w=2.615u l=2.615u   $ 10.3 fF
+XC7 p  b7 cap_cmim w=2.465u l=2.465u   $ 9.1 fF
+XM1 b1 t1 vss vss sg13_lv_nmos w=0.93u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM2 b2 t2 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM3 b3 t3 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM4 b4 t4 vss vss sg13_lv_nmos w=0.65u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM5 b5 t5 vss vss sg13_lv_nmos w=0.58u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM6 b6 t6 vss vss sg13_lv_nmos w=0.51u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM7 b7 t7 vss vss sg13_lv_nmos w=0.46u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XCF p  vss cap_cmim w=1.55u  l=1.55u    $ 3.6 fF, places the top band
+.ends vco_bank
+
+* ---------------------------------------------------------------- oscillator
+.subckt vco vdd vss ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
+
+* Control node
+XMR   ictl ictl vdd  vdd sg13_lv_pmos w=16u l=0.26u ng=4  $ reference load, the pump copies 1/8 of it
+XCR   ictl vdd  cap_cmim w=38u l=38u                      $ 2.2 pF, pole near 50 MHz
+XWR   ictl vss  cparasitic c=10f
+
+* Replica half cell
+XR1 rep   vdd  rtail vss sg13_lv_nmos w=4u    l=0.13u ng=2  $ copy of the delay cell, input on
+XR3 rep   rep  vdd   vdd sg13_lv_pmos w=20.8u l=0.26u ng=4  $ copy of the delay cell
+XR4 rep   ictl vdd   vdd sg13_lv_pmos w=20.8u l=0.26u ng=4  $ copy of the delay cell
+XR7 rtail vbn  vss   vss sg13_lv_nmos w=16u   l=0.5u  ng=4  $ copy of the delay cell
+
+* Replica amplifier
+* The amplifier's tail comes from a copy of I_ctl, so it is biased whenever
+* the ring has a control current and needs no start-up circuit.
+XA1 amid  rep   atail vss sg13_lv_nmos w=8u l=0.5u  ng=2  $ gm/ID near 14 at 35 uA
+XA2 vbn   ictl  atail vss sg13_lv_nmos w=8u l=0.5u  ng=2  $ gm/ID near 14 at 35 uA
+XA3 amid  amid  vdd   vdd sg13_lv_pmos w=4u l=0.5u  ng=1  $ mirror load
+XA4 vbn   amid  vdd   vdd sg13_lv_pmos w=4u l=0.5u  ng=1  $ mirror load
+XA5 atail abias vss   vss sg13_lv_nmos w=6u l=0.5u  ng=1  $ 3x the bias diode
+XA6 abias abias vss   vss sg13_lv_nmos w=2u l=0.5u  ng=1  $ bias diode
+XA7 abias ictl  vdd   vdd sg13_lv_pmos w=4u l=0.26u ng=1  $ I_ctl/4
+
+* Ring, twisted at stage 0
+XS0 vdd vss ictl vbn p9 p4 p0 p5 vco_stage
+XS1 vdd vss ictl vbn p0 p5 p1 p6 vco_stage
+XS2 vdd vss ictl vbn p1 p6 p2 p7 vco_stage
+XS3 vdd vss ictl vbn p2 p7 p3 p8 vco_stage
+XS4 vdd vss ictl vbn p3 p8 p4 p9 vco_stage
+
+* Band decoder
+* Thermometer t_k = (band < k), so band 7 switches every cell out.
+XD1 t1 band2 band1 band0 vdd vss sg13g2_nor3_1        $ static lines, smallest cells
+XD2 t2 band2 band1 vdd vss sg13g2_nor2_1              $ static lines, smallest cells
+XD3 t3 band1 band0 band2 vdd vss sg13g2_a21oi_1       $ static lines, smallest cells
+XD4 t4 band2 vdd vss sg13g2_inv_1                     $ static lines, smallest cells
+XD5 t5 band1 band0 band2 vdd vss sg13g2_o21ai_1       $ static lines, smallest cells
+XD6 t6 band2 band1 vdd vss sg13g2_nand2_1             $ static lines, smallest cells
+XD7 t7 band2 band1 band0 vdd vss sg13g2_nand3_1       $ static lines, smallest cells
+
+* Band bank
+XB0 p0 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB1 p1 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB2 p2 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB3 p3 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB4 p4 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB5 p5 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB6 p6 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB7 p7 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB8 p8 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+XB9 p9 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
+
+* Start-up asymmetry
+* A perfectly balanced ring can sit at its operating point in simulation.
+* This small extra cap on one phase turns the common-mode settling at power-up
+* into a differential kick. It sits on stage 0, whose delay moves no tap
+* against another, so lead, main and lag stay evenly spaced.
+XCK   p5   vss  cap_cmim w=1.2u l=1.2u                    $ 2 fF, 3% of the node at band 7
+
+* Phase wiring
+XW0 p0 vss cparasitic c=8f
+XW1 p1 vss cparasitic c=8f
+XW2 p2 vss cparasitic c=8f
+XW3 p3 vss cparasitic c=8f
+XW4 p4 vss cparasitic c=8f
+XW5 p5 vss cparasitic c=8f
+XW6 p6 vss cparasitic c=8f
+XW7 p7 vss cparasitic c=8f
+XW8 p8 vss cparasitic c=8f
+XW9 p9 vss cparasitic c=8f
+.ends vco

@@ -1,0 +1,3 @@
+* typ_1p20V_27C
+.lib /models/cornerMOSlv.lib mos_tt
+.temp 27

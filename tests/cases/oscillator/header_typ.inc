@@ -1,0 +1,4 @@
+* typ_1p20V_27C
+.lib /models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
