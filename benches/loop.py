@@ -42,8 +42,8 @@ DIV_RELEASE   = 20e-9
 EARLY_REF     = (2e-9,)
 
 SETTLE_ERROR  = 300e-12
-SETTLE_TIME   = 1.2e-6
-LOCK_SPAN     = 0.6e-6
+SETTLE_TIME   = 1.0e-6
+LOCK_SPAN     = 0.4e-6
 SETTLE_TOL    = 5e-12
 PRESET_TRIES  = 4
 
@@ -328,14 +328,39 @@ def settling_top(vdd):
     return top.replace(".subckt nevlock ", ".subckt nevlock_settling ").replace(".ends nevlock", ".ends nevlock_settling")
 
 
-def clock_to_q(setup, workdir):
-    """Transistor dffr clock-to-output delay into a retimer's load."""
+def edge_delay(setup, workdir, name, circuit, start, stop, step):
+    """Delay between the first rising edges of start and stop in a short deck."""
     text = "\n".join([
-        "nevlock flop delay",
+        f"nevlock {name} delay",
         f".include {setup['header']}",
         f".include {setup['netlist']}",
         f".include {STDCELLS}",
         "Vdd vdd 0 {vdd}",
+        *circuit,
+        ".options method=trap",
+        f".tran 1p {step * 800:.3e} 0 {step:.3e}",
+        ".control",
+        "run",
+        f"meas tran tstart when v({start})=0.5*vdd rise=1",
+        f"meas tran tstop when v({stop})=0.5*vdd rise=1",
+        "let delay = tstop - tstart",
+        "echo \"delay = $&delay\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = run_deck(text, workdir, name)
+    for line in log.splitlines():
+        if line.startswith("delay = "):
+            value = float(line.split("=")[1])
+            if 0 < value < 1e-9:
+                return value
+            raise RunError(f"{name} delay {value:g} s is outside 0 to 1 ns")
+    raise RunError(f"the {name} run printed no delay")
+
+
+def clock_to_q(setup, workdir):
+    """Transistor dffr clock-to-output delay into a retimer's load."""
+    return edge_delay(setup, workdir, "flop", [
         f"Vclk clk 0 PWL(0 0 2n 0 {2e-9 + 50e-12:.4e} {{vdd}})",
         "Vd d 0 {vdd}",
         "Vclr clr 0 0",
@@ -343,25 +368,7 @@ def clock_to_q(setup, workdir):
         "XWq q 0 cparasitic c=15f",
         "Xload ql q vdd 0 sg13g2_inv_1",
         ".ic v(q)=0",
-        ".options method=trap",
-        ".tran 1p 4n 0 2p",
-        ".control",
-        "run",
-        "meas tran tclk when v(clk)=0.5*vdd rise=1",
-        "meas tran tq when v(q)=0.5*vdd rise=1",
-        "let delay = tq - tclk",
-        "echo \"clock_to_q = $&delay\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    log = run_deck(text, workdir, "flop")
-    for line in log.splitlines():
-        if line.startswith("clock_to_q = "):
-            value = float(line.split("=")[1])
-            if 0 < value < 1e-9:
-                return value
-            raise RunError(f"flop clock-to-output {value:g} s is outside 0 to 1 ns")
-    raise RunError("the flop run printed no clock_to_q")
+    ], "clk", "q", 5e-12)
 
 
 # ---------------------------------------------------------------- loop decks
@@ -449,12 +456,7 @@ def preset_search(setup, workdir, label, top_name, top_text, models, eighths, sl
 def reference_delay(setup, workdir):
     """Delay from the reference pin to ref_t with the flop's clear released."""
     vdd = setup["vdd"]
-    text = "\n".join([
-        "nevlock reference path",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {STDCELLS}",
-        "Vdd vdd 0 {vdd}",
+    return edge_delay(setup, workdir, "refpath", [
         f"Vrefsrc refsrc 0 PWL(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd} 6n {vdd} {6e-9 + EDGE:.4e} 0)",
         "Rref refsrc ref 50",
         "XCref ref 0 cparasitic c=50f",
@@ -467,25 +469,7 @@ def reference_delay(setup, workdir):
         "XWclk clk_logic 0 cparasitic c=20f",
         "XWref_t ref_t 0 cparasitic c=8f",
         "XWref_c ref_c 0 cparasitic c=8f",
-        ".options method=trap",
-        ".tran 1p 8n 0 5p",
-        ".control",
-        "run",
-        "meas tran tref when v(ref)=0.5*vdd rise=1",
-        "meas tran tq when v(ref_t)=0.5*vdd rise=1",
-        "let delay = tq - tref",
-        "echo \"ref_delay = $&delay\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    log = run_deck(text, workdir, "refpath")
-    for line in log.splitlines():
-        if line.startswith("ref_delay = "):
-            value = float(line.split("=")[1])
-            if 0 < value < 1e-9:
-                return value
-            raise RunError(f"reference path delay {value:g} s is outside 0 to 1 ns")
-    raise RunError("the reference path run printed no ref_delay")
+    ], "ref", "ref_t", 10e-12)
 
 
 # ---------------------------------------------------------------- measurements
