@@ -24,14 +24,20 @@ rtl-bench: $(RTL_DIR)/nevlock_core_tb.vvp
 	$(VVP) -n $<
 
 # ---------------------------------------------------------------- d_cosim
-# Always rebuilt, because COSIM_START (the accumulator's value out of reset,
-# in 1/1024 LSB) is compiled in and a stale build would keep the old one.
+# Verilator through ngspice's vlnggen. Icarus under d_cosim hung in its
+# start-up handshake in about one run in three when several ran side by side.
+# ngspice's own option parser takes any -G, so START (the accumulator's value
+# out of reset, in 1/1024 LSB) is written into a copy of the wrapper instead.
+# Always rebuilt, because a stale build would keep the old START.
 cosim:
+	rm -rf $(COSIM_DIR)/nevlock_cosim_obj_dir $(COSIM_DIR)/nevlock_cosim.so
 	mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s nevlock_cosim -Pnevlock_cosim.START=$(COSIM_START) \
-	    -o $(COSIM_DIR)/nevlock_cosim.vvp $(RTL_SOURCES) benches/cosim/nevlock_cosim.sv
+	sed "s/START = 18'h20000/START = 18'd$(COSIM_START)/" benches/cosim/nevlock_cosim.sv > $(COSIM_DIR)/nevlock_cosim.v
+	grep -q "START = 18'd$(COSIM_START)" $(COSIM_DIR)/nevlock_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen nevlock_cosim.v $(abspath $(RTL_SOURCES)) > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/nevlock_cosim.so
 
-# The deck runs inside COSIM_DIR, where d_cosim finds nevlock_cosim.vvp.
+# The deck runs inside COSIM_DIR, where d_cosim finds nevlock_cosim.so.
 cosim-demo: cosim
 	cp benches/lib/spiceinit $(COSIM_DIR)/.spiceinit
 	$(PYTHON) benches/lib/header.py typ_1p20V_27C > $(COSIM_DIR)/hdr.inc

@@ -65,7 +65,7 @@ def decode(path):
 
 
 def test_demo_deck_steps_the_code(tmp_path):
-    for name in ("iverilog", "ngspice", "make"):
+    for name in ("verilator", "ngspice", "make"):
         if shutil.which(name) is None:
             pytest.fail(f"{name} is not installed, so the d_cosim demonstration cannot run")
     result = subprocess.run(
@@ -73,7 +73,7 @@ def test_demo_deck_steps_the_code(tmp_path):
         cwd=ROOT, capture_output=True, text=True, timeout=900,
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert (tmp_path / "nevlock_cosim.vvp").is_file()
+    assert (tmp_path / "nevlock_cosim.so").is_file()
     rows = decode(tmp_path / "demo.txt")
     for (edge, code, sub, what), (found_code, found_sub) in zip(EXPECTED, rows):
         assert (found_code, found_sub) == (code, sub), f"edge {edge} ({what})"
@@ -141,7 +141,7 @@ wrdata lines.txt v(clk_logic) v(late) {outputs}
 
 
 def test_loop_lines_start_at_preset_and_step(tmp_path):
-    for name in ("iverilog", "ngspice", "make"):
+    for name in ("verilator", "ngspice", "make"):
         if shutil.which(name) is None:
             pytest.fail(f"{name} is not installed, so the loop lines cannot run")
     preset = 100 * 1024 + 3 * 128

@@ -16,13 +16,13 @@ class CosimError(RuntimeError):
 
 
 def build(preset, folder):
-    """Compile the logic with its reset value at preset, returning the vvp path."""
+    """Compile the logic with its reset value at preset, returning the shared library's path."""
     folder = Path(folder).resolve()
     result = subprocess.run(
         ["make", "-f", "rtl/Makefile.inc", "cosim", f"COSIM_DIR={folder}", f"COSIM_START={preset}"],
         cwd=ROOT, capture_output=True, text=True,
     )
-    binary = folder / "nevlock_cosim.vvp"
+    binary = folder / "nevlock_cosim.so"
     if result.returncode != 0 or not binary.is_file():
         raise CosimError(f"logic build failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     return binary
@@ -68,7 +68,8 @@ def loop_logic_lines(preset, gain, load_until, vdd, folder=None):
         "* integral path logic",
         "* The logic gets its own reset pulse, because Icarus starts every",
         "* register unknown and only a reset held low at the start clears it.",
-        f"Vlogic_rst   logic_rst_n       0 PWL(0 0 1n 0 1.05n {vdd:g})",
+        "* Verilator acts on events only, so the reset starts high and falls at 0.1 ns.",
+        f"Vlogic_rst   logic_rst_n       0 PWL(0 {vdd:g} 0.1n {vdd:g} 0.15n 0 1n 0 1.05n {vdd:g})",
         f"Vlogic_gain1 logic_gain1       0 {level(gain >> 1)}",
         f"Vlogic_gain0 logic_gain0       0 {level(gain & 1)}",
         f"Vlogic_load  logic_preset_load 0 PWL(0 {vdd:g} {load_until:.6e} {vdd:g} {load_until + 50e-12:.6e} 0)",
@@ -82,14 +83,15 @@ def loop_logic_lines(preset, gain, load_until, vdd, folder=None):
         f".model nevlock_logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
         f"Alogic [{' '.join(digital_in)}]",
         f"+ [{' '.join('d_' + name for name in OUTPUTS)}] nevlock_logic",
-        f".model nevlock_logic d_cosim simulation=\"ivlng\" sim_args=[\"{binary}\"] delay=150p",
-        "* The co-simulation gives its first output after time zero, so the",
-        "* operating point would see every DAC line low. Each output is held at",
-        "* its preset bit until 0.5 ns, so the run starts from the preset DAC.",
-        f"Vlogic_hold  logic_hold        0 PWL(0 0 0.5n 0 0.55n {vdd:g})",
-        "Alogic_hold [logic_hold] [d_hold] nevlock_logic_in",
-        "Alogic_holdb d_hold d_hold_b nevlock_logic_not",
-        ".model nevlock_logic_not d_inverter(rise_delay=1p fall_delay=1p)",
+        f".model nevlock_logic d_cosim simulation=\"{binary}\" delay=150p",
+        "* The co-simulation gives no output at the operating point, and Verilator",
+        "* passes its reset value out only at the first clock edge. Each output is",
+        "* held at its preset bit until 1 ns after that edge, so the run starts",
+        "* from the preset DAC.",
+        "Alogic_one_d logic_one_d nevlock_logic_pullup",
+        ".model nevlock_logic_pullup d_pullup",
+        "Alogic_hold logic_one_d d_clk_logic NULL NULL d_hold d_hold_b nevlock_logic_hold",
+        ".model nevlock_logic_hold d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)",
         ".model nevlock_logic_or d_or(rise_delay=1p fall_delay=1p)",
         ".model nevlock_logic_and d_and(rise_delay=1p fall_delay=1p)",
     ]

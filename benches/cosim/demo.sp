@@ -60,7 +60,7 @@ acore [d_clk_logic d_rst_n d_late d_gain1 d_gain0 d_preset_load
 +      d_sub7 d_sub6 d_sub5 d_sub4 d_sub3 d_sub2 d_sub1 d_sub0] nevlock_logic
 
 * delay stands for a kit flop's clock-to-output time
-.model nevlock_logic d_cosim simulation="ivlng" sim_args=["nevlock_cosim.vvp"] delay=150p
+.model nevlock_logic d_cosim simulation="./nevlock_cosim.so" delay=150p
 
 adac [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +     d_sub7 d_sub6 d_sub5 d_sub4 d_sub3 d_sub2 d_sub1 d_sub0]
