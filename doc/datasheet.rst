@@ -1,0 +1,237 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst: nevlock fabric-clock PLL datasheet
+.. ---------------------------------------------------------------------------
+
+==============================================
+nevlock 400 to 600 MHz fabric-clock PLL
+==============================================
+
+1. Description
+==============
+
+nevlock multiplies a 50 MHz reference by N = 8 to 12 and drives a 0.5 pF clock
+spine at 400 to 600 MHz. It is built on IHP SG13G2 1.2 V devices (sg13_lv_nmos,
+sg13_lv_pmos, rppd and cap_cmim) and its logic is synthesisable SystemVerilog.
+
+The phase detector is the modified Costas loop of "A Modified Costas Loop for
+Clock Recovery and Frequency Synthesis" (Amourah and Geiger, Section 2). The
+divided clock is retimed by the lead, main and lag ring phases, which sit two
+ring stages (72 degrees) either side of the main output. Two AND mixers open a
+window between div_lead and div_lag and split it at the reference edge into an
+early pulse e1 and a late pulse e2. Their difference drives a proportional pump
+into the ring's control current, so the detector gain is twice that of a plain
+pump inside the window and saturates, with the right sign, out to half a
+reference period.
+
+The integral path is digital. A sampler integrates e1 and e2 on two capacitors
+and decides once per reference cycle which pulse was wider. The decision steps
+an accumulator of 8 integer and 10 fractional bits, which sets an 8-bit current
+DAC with eight 1/8-LSB cells, one of them dithered by a first-order sigma-delta
+modulator. The oscillator is a five-stage ring of symmetric-load cells with a
+replica-bias loop (Maneatis, "Low-Jitter Process-Independent DLL and PLL Based
+on Self-Biased Techniques") and a 3-bit cap_cmim band bank.
+
+2. Blocks
+=========
+
+Each block is one subcircuit under ip/, and ip/nevlock.sp joins them. The
+blocks are listed below with their state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Function
+     - State
+   * - refbuf
+     - reference receiver, reference flop set by ref and cleared by div_half
+     - schematic
+   * - bias
+     - rppd-referenced base current with start-up
+     - schematic, first cut
+   * - idac
+     - base current and 8-bit DAC spanning 30% of it, eight 1/8-LSB cells
+     - schematic
+   * - vco
+     - five symmetric-load stages, replica bias, 3-bit band bank
+     - schematic
+   * - taps
+     - differential-to-CMOS converters for lead, main, lag and cnt
+     - schematic
+   * - divider
+     - programmable counter on cnt, retimed by lead, main and lag
+     - schematic
+   * - detector
+     - window mixers and in_window flops
+     - schematic
+   * - pump
+     - proportional pump of I_ctl/8 and the 2/8 acquisition leg
+     - schematic
+   * - sampler
+     - integrating sampler and latch, fired after div_lag
+     - schematic
+   * - clkbuf
+     - inverter chain into the 0.5 pF spine model
+     - schematic
+   * - dcc, dutydet
+     - duty-cycle corrector and detector
+     - not designed
+   * - logic (rtl/)
+     - decision synchronizer, accumulator, sigma-delta DAC driver
+     - RTL; sequencer, band search and registers not written
+
+3. Ports
+========
+
+The analog top level has the ports below. In simulation the logic runs in
+ngspice's d_cosim beside it, so the logic's nets are ports too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V within 5%
+   * - ref
+     - in
+     - 50 MHz reference
+   * - rst_n
+     - in
+     - bias enable, active low reset
+   * - div_rst_n
+     - in
+     - divider reset, released by the sequencer
+   * - spine
+     - out
+     - clock into the 0.5 pF spine
+   * - band2..band0
+     - in
+     - oscillator band, frequency rises with the code
+   * - ndiv3..ndiv0
+     - in
+     - divide ratio N, 8 to 12
+   * - code7..code0, sub7..sub0
+     - in
+     - DAC code and the eight 1/8-LSB cells
+   * - acq
+     - in
+     - acquisition pump leg enable
+   * - clk_logic, late, in_window, div_main
+     - out
+     - logic clock (inverted reference), sampler decision, lock window flag, feedback clock
+
+4. Performance
+==============
+
+The figures below come from the schematic, with the kit's junction areas and
+estimated wire loads, at the corners of signoff/nevlock.limits.toml. No figure
+comes from an extracted layout yet. Each names the bench and run that made it,
+as described in section 5.
+
+PERFORMANCE_TABLE
+
+Figures that the specification asks for and that no bench gives yet are listed
+in signoff/pending with their reasons: integrated jitter, static phase error
+with mismatch, duty cycle after correction, lock time from reset, proportional
+bandwidth and peaking, the model's agreement with the transistor loop, the
+logic's testbench and the logic's timing.
+
+5. Verification
+===============
+
+5.1 Oscillator bench
+--------------------
+
+benches/oscillator.py runs bias, idac, vco and taps on transistors, with
+kit-inverter loads for the divider and the spine driver, at every band and at
+DAC codes 0, 128 and 255. It prints f_low_mhz (band 0, code 0), f_high_mhz
+(band 7, code 255) and overlap_pct, the least overlap of adjacent bands as a
+share of the narrower band's span, with each band's span and overlap beside
+them. A separate run from reset with no kick shows that the ring starts by
+itself.
+
+5.2 Loop bench
+--------------
+
+A loop of every block on transistors costs about 5 CPU-s per simulated
+nanosecond here (1,300 PSP devices), so the loop bench uses the two-run form.
+Both runs start from preset codes at N = 10 and a 50 MHz reference with 100 ps
+edges behind 50 ohm.
+
+First the bench characterises the corner's transistor ring. The operating
+point of bias, idac and pump gives I_ctl at codes 0, 128 and 255, and
+transient runs of vco and taps at those currents give the frequency and the
+control voltage. The band whose mid-code frequency is nearest 500 MHz is kept.
+A power law f = f0 (I/I0)^s and a square-law control load are fitted to it,
+and the clock-to-output delay of the dffr cell and the reference path delay are
+measured.
+
+The settling run replaces vco, taps and divider by a behavioural model with the
+fitted law, whose divider outputs follow the ring's phase with the measured flop
+delay. Every other block (refbuf, bias, idac, pump, detector, sampler, clkbuf)
+is on transistors and the logic runs in d_cosim. The preset is found by free
+runs with the reference held back, to within 1/16 LSB. The run then starts
+with the reference 300 ps ahead of div_main and lasts 1 us at the locked gain
+of 1/1024 LSB per decision. It is locked when, over its last 0.4 us
+(20 reference cycles), three things hold.
+
+* in_window is high at every logic clock edge, half a reference period after
+  ref_t.
+* The mean spine frequency is within 100 ppm of N times the reference.
+* The offset div_main - ref_t varies by less than 40 ps.
+
+settle_us is the time after which the offset stays within 5 ps of its final
+mean. spur_dbc is the reference sideband of the spine's rising edges over the
+same 0.4 us.
+
+The transistor run has every block on transistors, with its own preset search.
+It starts with main 100 ps late and lasts ten reference cycles. It passes when
+each feedback period holds exactly N main edges, when the offset falls to less
+than half its first value without changing sign, and when the sampler calls
+late in every cycle where main is more than 20 ps late. power_n10_mw is the
+supply power over its second half.
+
+A third run puts every block on transistors at N = 12 in the band nearest
+600 MHz, with the reference held back, and gives power_n12_mw. power_mw is the
+larger of the two. Neither includes the duty-cycle corrector, which is not
+designed, nor the logic.
+
+locked is 1 only when the settling run is locked and the transistor run
+passes. The three runs go side by side on one thread each.
+
+5.3 Acquisition runs
+--------------------
+
+`loop.py --acquire` uses the settling run's deck at the acquisition gain of
+1/2 LSB per decision, with the acquisition pump leg on, from presets 6 LSB
+above and below the lock code, for 0.5 us each. acquire_residual_lsb is the
+larger distance of the final code from the lock code. This run checks the
+sign and gain of the integral path from the sampler through the logic into the
+DAC on transistors, which the locked-gain runs cannot, since 50 decisions at
+1/1024 LSB move the DAC by 0.05 LSB.
+
+5.4 Block benches
+-----------------
+
+The block benches below were run outside CI while the blocks were designed.
+Their figures are in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - What it checks
+   * - ``make idac-step``
+     - the DAC from accumulator value 127 to 129 in 1/64-LSB steps
+   * - benches/detector_check.py
+     - detector, pump and sampler over the reference phase at 400 and 600 MHz
+   * - benches/divider_check.py
+     - every N from 8 to 12 at 300 and 750 MHz, and the edge order of the retimers
+   * - rtl testbench (Icarus, in ``make test``)
+     - gains, saturation, preset, thermometer, sigma-delta mean, synchronizer
