@@ -52,6 +52,7 @@ CHECK_CYCLES  = 10
 CHECK_TRIES   = 2
 
 ACQUIRE_LSB   = 6
+ACQUIRE_CORNER = "typ_1p20V_27C"
 ACQUIRE_TIME  = 0.5e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
@@ -623,6 +624,21 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     return {"start": start_code / 8, "final": float(np.mean(codes)), "offsets": offsets}
 
 
+def acquisition(setup, workdir, models, code, slope, delay_ref):
+    """Preset on the settling deck, then the acquisition runs from either side of it."""
+    folder = workdir / "acquire_preset"
+    preset_setup = run_setup(setup, folder)
+    eighths, frequency, first, history = preset_search(
+        preset_setup, folder, "preset", "nevlock_settling", settling_top(setup["vdd"]), models,
+        int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
+                                       eighths, delay_ref, sign * ACQUIRE_LSB)
+                for direction, sign in (("up", 1), ("down", -1))}
+        runs = {direction: job.result() for direction, job in jobs.items()}
+    return runs, eighths
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = list(values)
@@ -635,8 +651,6 @@ def worst_magnitude(values):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=Path)
-    parser.add_argument("--acquire", action="store_true",
-                        help="acquisition gain and leg from presets 6 LSB either side of lock")
     args = parser.parse_args(argv)
 
     try:
@@ -666,19 +680,6 @@ def main(argv=None):
         delay_ref = reference_delay(setup, workdir)
         models = fitted_models(fit, delay_q, control_capacitor(netlist))
 
-        if args.acquire:
-            preset_setup = run_setup(setup, workdir / "preset")
-            eighths, frequency, first, history = preset_search(
-                preset_setup, workdir / "preset", "preset", "nevlock_settling", settling_top(vdd), models,
-                int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
-                                               eighths, delay_ref, sign * ACQUIRE_LSB)
-                        for direction, sign in (("up", 1), ("down", -1))}
-                runs = {direction: job.result() for direction, job in jobs.items()}
-            report_acquire(runs, eighths, band, fit)
-            return
-
         # the 600 MHz band for the power run
         power_target = POWER_N * F_REF
         band_power = min(mid, key=lambda b: abs(math.log(mid[b] / power_target)))
@@ -687,13 +688,17 @@ def main(argv=None):
         code_power = code_for(points_power, power_target)
 
         # the runs share nothing but the preset estimates, so they run side by side
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=4) as pool:
             settling_job = pool.submit(settling_run, setup, workdir / "settling", models, code, slope, delay_ref)
             check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
             power_job = pool.submit(power_run, setup, workdir / "power", band_power, code_power)
+            acquire_job = None
+            if corner == ACQUIRE_CORNER:
+                acquire_job = pool.submit(acquisition, setup, workdir, models, code, slope, delay_ref)
             settling, (start, history) = settling_job.result()
             check, history_t = check_job.result()
             power_n12, frequency_n12 = power_job.result()
+            acquired = acquire_job.result() if acquire_job else None
     except (RunError, MeasureError, CosimError) as failure:
         sys.exit(f"loop.py: {failure}")
 
@@ -730,26 +735,24 @@ def main(argv=None):
     print(f"power_mw = {worst_magnitude([check['power_mw'], power_n12]):.3f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {settling['eighths'] / 8:.3f}")
+    if acquired:
+        report_acquire(*acquired)
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     if args.plot:
         args.plot.parent.mkdir(parents=True, exist_ok=True)
         plot(settling, start, args.plot, corner)
 
 
-def report_acquire(runs, eighths, band, fit):
+def report_acquire(runs, eighths):
     residuals = {}
     for direction, run in runs.items():
         residuals[direction] = run["final"] - eighths / 8
         print(f"# acquisition {direction}: preset {run['start']:.3f}, final code {run['final']:.3f}, "
               f"lock code {eighths / 8:.3f}; offsets (ps) "
               + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
     print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")
     print(f"acquire_residual_lsb = {abs(worst_magnitude(residuals.values())):.3f}")
-    print(f"preset_band = {band}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-
 
 
 def header_vdd(header):

@@ -235,3 +235,66 @@ Their figures are in section 6.
      - every N from 8 to 12 at 300 and 750 MHz, and the edge order of the retimers
    * - rtl testbench (Icarus, in ``make test``)
      - gains, saturation, preset, thermometer, sigma-delta mean, synchronizer
+
+6. Block figures
+================
+
+The block benches were run once each while the blocks were designed, outside
+CI. All figures are from the schematic with estimated wire loads and without
+mismatch. They are listed below by block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Block
+     - Figure
+     - Run
+   * - idac
+     - I_base 81.8 uA at code 0, span 30.2%, LSB 96.5 nA; monotonic from 127 to 129 in 1/64-LSB steps with a
+       largest step of 0.035 LSB; DNL -0.027 to +0.074 LSB and end-point INL 0 to +2.4 LSB over all codes
+     - ``make idac-step``, typ_1p20V_27C
+   * - idac
+     - largest step 0.040 LSB (slow), 0.030 LSB (fast), monotonic at both
+     - ``benches/idac_step.py --corner``
+   * - bias
+     - 18.5, 19.3 and 20.8 uA at -40, 27 and 125 C (typical process); reaches 90% within 6 to 19 ns of rst_n
+     - bias start-up runs, three corners
+   * - vco, taps
+     - vco 1.96 mW and taps 0.42 mW at band 4, code 128; main 2.5 ps from the centre of the lead-lag window
+     - oscillator scratch runs, typ_1p20V_27C
+   * - pump
+     - Ich 0.996, 0.947 and 1.048 of I_ctl/8 at typ, slow and fast; up and down currents within 0.02%
+     - benches/detector_check.py
+   * - detector
+     - gain 1.97 to 1.99 times Ich per unit of time offset inside the window, one sign out to half a reference
+       period; in_window from -395 to +400 ps at 400 MHz
+     - benches/detector_check.py, three corners
+   * - sampler
+     - decision flips at -8.1, +1.0 and -14.5 ps (400 MHz) at typ, slow and fast
+     - benches/detector_check.py
+   * - dffr, divider
+     - clock-to-q 103 to 107 ps at typ (147 to 151 slow, 75 to 77 fast); every N from 8 to 12 at 300 and
+       750 MHz; retimer spacing 0.198 to 0.201 of a period
+     - benches/divider_check.py, three corners
+   * - clkbuf
+     - 95 and 83 ps rise and fall at the spine's driver end at 600 MHz, 0.67 mW
+     - clkbuf transient, typ_1p20V_27C
+   * - logic
+     - 22,416 checks with no failure, including the decision swept across the clock edge in 50 ps steps
+     - rtl testbench in ``make test``
+
+7. Limitations
+==============
+
+The release is a schematic first cut. The points below are known and stand in
+signoff/pending.
+
+* The fixed-code frequency moves -7% and +12% from 27 C to -40 and 125 C at the
+  typical process, so a loop locked at one temperature extreme cannot follow to
+  the other within the DAC's span. The bias's temperature slope must be set
+  against the ring's.
+* The sequencer, band search, lock detection, watchdog and register block are
+  not written, so the loop starts from codes that the bench presets.
+* The duty-cycle corrector and its detector are not designed.
+* No mismatch run, noise estimate, phase-domain model or layout exists yet.

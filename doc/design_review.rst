@@ -122,8 +122,11 @@ was checked against the design as built, and the table gives the outcome.
    * - SR-2
      - The 2 us loop run passes with the integral path dead or inverted, because 100 decisions at 1/1024 LSB move
        the DAC by only 0.1 LSB.
-     - SR2_OUTCOME
-     - SR2_ACTION
+     - fixed
+     - The transistor run checks that the sampler calls late in every cycle where main is late, and the
+       acquisition runs (section 5.3 of the datasheet) start the settling run's deck 6 LSB above and below lock
+       at 1/2 LSB per decision with the acquisition leg on. The accumulator must end within 1 LSB of the lock
+       code, a row of the project's own (integral_acquisition) at the typical corner.
    * - SR-3
      - Writing a new N through the register port does not restart band search, so the loop cannot reach the new
        frequency.
@@ -138,5 +141,7 @@ was checked against the design as built, and the table gives the outcome.
        in signoff/pending.
    * - SR-5
      - Power and duty benches fix no output frequency, so they can pass at 400 MHz and fail at 600 MHz.
-     - SR5_OUTCOME
-     - SR5_ACTION
+     - fixed for power, not built for duty
+     - The loop bench adds a transistor run at N = 12 in the band nearest 600 MHz, and power_mw is the larger
+       of the N = 10 and N = 12 figures. The corrector's bench must run at N = 12 and check its range at N = 8;
+       that rule stands with the duty-cycle row in signoff/pending.
