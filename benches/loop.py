@@ -53,6 +53,7 @@ CHECK_TRIES   = 2
 
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = "typ_1p20V_27C"
+RUN_CORNERS   = ("typ_1p20V_27C",)
 ACQUIRE_TIME  = 0.5e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
@@ -660,6 +661,10 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"loop.py: environment variable {missing} is not set")
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in RUN_CORNERS:
+        # The bench takes about 50 minutes at one corner and the three corners
+        # would not fit in CI side by side, so only the typical corner runs.
+        sys.exit(f"loop.py: not run at {corner}: this release runs the loop bench at {', '.join(RUN_CORNERS)} only")
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches/lib/spiceinit", workdir / ".spiceinit")
     vdd = header_vdd(header)

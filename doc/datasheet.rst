@@ -202,14 +202,14 @@ larger of the two. Neither includes the duty-cycle corrector, which is not
 designed, nor the logic.
 
 locked is 1 only when the settling run is locked and the transistor run
-passes. The three runs go side by side on one thread each.
+passes. The runs go side by side on one thread each.
 
 5.3 Acquisition runs
 --------------------
 
-`loop.py --acquire` uses the settling run's deck at the acquisition gain of
-1/2 LSB per decision, with the acquisition pump leg on, from presets 6 LSB
-above and below the lock code, for 0.5 us each. acquire_residual_lsb is the
+At the typical corner the loop bench also uses the settling run's deck at the
+acquisition gain of 1/2 LSB per decision, with the acquisition pump leg on,
+from presets 6 LSB above and below the lock code, for 0.5 us each. acquire_residual_lsb is the
 larger distance of the final code from the lock code. This run checks the
 sign and gain of the integral path from the sampler through the logic into the
 DAC on transistors, which the locked-gain runs cannot, since 50 decisions at
