@@ -133,7 +133,77 @@ estimated wire loads, at the corners of signoff/nevlock.limits.toml. No figure
 comes from an extracted layout yet. Each names the bench and run that made it,
 as described in section 5.
 
-PERFORMANCE_TABLE
+The performance table follows. Corners not run are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+   * - lowest frequency, band 0, code 0 (MHz) (oscillator)
+     - 270.9
+     - 241.3
+     - 331.3
+     - at most 400
+   * - highest frequency, band 7, code 255 (MHz) (oscillator)
+     - 785.0
+     - 714.6
+     - 906.9
+     - at least 600
+   * - least band overlap (% of narrower span) (oscillator)
+     - 38.3
+     - 30.1
+     - 43.5
+     - at least 10
+   * - band span (% of low frequency) (oscillator)
+     - 21.6 to 22.2
+     - 20.0 to 20.7
+     - 21.4 to 22.4
+     - -
+   * - locked, both runs (1 = yes) (loop: settling and transistor runs)
+     - 0
+     - not run
+     - not run
+     - 1
+   * - settling time to within 5 ps of a 300 ps step (us) (loop: settling run)
+     - 0.400
+     - not run
+     - not run
+     - at most 0.6
+   * - reference-to-div_main offset in lock, span (ps) (loop: settling run)
+     - 33.69, 2.49
+     - not run
+     - not run
+     - span under 40
+   * - reference spur (dBc) (loop: settling run, spine edges)
+     - -56.13
+     - not run
+     - not run
+     - at most -30
+   * - transistor run: count right, correction of right sign (loop: transistor run)
+     - 1, 0
+     - not run
+     - not run
+     - 1, 1
+   * - power at N = 10 and N = 12, corrector excluded (mW) (loop: transistor and 600 MHz runs)
+     - 3.653, 3.593
+     - not run
+     - not run
+     - at most 12
+   * - integral path, residual after a 6 LSB start error (LSB) (loop: acquisition runs)
+     - 0.750
+     - not run
+     - not run
+     - at most 1
+   * - loop bench CPU time (min) (loop)
+     - 99.55
+     - 
+     - 
+     - -
 
 Figures that the specification asks for and that no bench gives yet are listed
 in signoff/pending with their reasons: integrated jitter, static phase error

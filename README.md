@@ -27,10 +27,26 @@ five-stage symmetric-load ring with replica bias and a 3-bit band bank.
 
 ## Results
 
-The table gives the figures of the present schematic. Each names the run
-that made it; the corner names are those of signoff/nevlock.limits.toml.
+The figures below are from the schematic with estimated wire loads. Oscillator
+figures come from the oscillator bench at each corner, and loop figures from
+the loop bench at typ_1p20V_27C, all from one `signoff run signoff/nevlock.toml`
+on a clean clone (the datasheet's section 5.2 names each run). The loop bench
+was not run at the slow and fast corners.
 
-RESULTS_TABLE
+| figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench and run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0, code 0 (MHz) | 270.9 | 241.3 | 331.3 | at most 400 | oscillator |
+| highest frequency, band 7, code 255 (MHz) | 785.0 | 714.6 | 906.9 | at least 600 | oscillator |
+| least band overlap (% of narrower span) | 38.3 | 30.1 | 43.5 | at least 10 | oscillator |
+| band span (% of low frequency) | 21.6 to 22.2 | 20.0 to 20.7 | 21.4 to 22.4 | | oscillator |
+| locked, both runs (1 = yes) | 0 | not run | not run | 1 | loop: settling and transistor runs |
+| settling time to within 5 ps of a 300 ps step (us) | 0.400 | not run | not run | at most 0.6 | loop: settling run |
+| reference-to-div_main offset in lock, span (ps) | 33.69, 2.49 | not run | not run | span under 40 | loop: settling run |
+| reference spur (dBc) | -56.13 | not run | not run | at most -30 | loop: settling run, spine edges |
+| transistor run: count right, correction of right sign | 1, 0 | not run | not run | 1, 1 | loop: transistor run |
+| power at N = 10 and N = 12, corrector excluded (mW) | 3.653, 3.593 | not run | not run | at most 12 | loop: transistor and 600 MHz runs |
+| integral path, residual after a 6 LSB start error (LSB) | 0.750 | not run | not run | at most 1 | loop: acquisition runs |
+| loop bench CPU time (min) | 99.55 | | | | loop |
 
 ## Commands
 
