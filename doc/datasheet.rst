@@ -205,6 +205,13 @@ The performance table follows. Corners not run are marked so.
      - 
      - -
 
+doc/plots/tuning.png shows every band's frequency at codes 0, 128 and 255 at
+typ_1p20V_27C, from the oscillator bench's --plot option (schematic).
+doc/plots/lock_transient.png shows div_main - ref_t in each reference cycle of
+the typical-corner settling run of the sign-off run above, drawn by the loop
+bench's plot function (schematic, behavioural ring and divider fitted to the
+transistor ring).
+
 Figures that the specification asks for and that no bench gives yet are listed
 in signoff/pending with their reasons: integrated jitter, static phase error
 with mismatch, duty cycle after correction, lock time from reset, proportional
