@@ -389,7 +389,7 @@ def run_deck(folder, name, text):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

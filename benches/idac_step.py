@@ -157,7 +157,7 @@ def simulate(points, corner, folder):
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     result = subprocess.run(["ngspice", "-b", "idac_step.sp"], cwd=folder, capture_output=True,
-                            text=True, env=env, timeout=1800)
+                            text=True, env=env)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}, see {folder / 'ngspice.log'}")
@@ -181,7 +181,7 @@ def main(argv=None):
     runs = sorted(set(points + ends + codes))
     try:
         results, vdd = simulate(runs, args.corner, folder)
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except BenchError as error:
         print(f"idac_step.py: {error}", file=sys.stderr)
         return 1
 

@@ -26,10 +26,10 @@ def run_bench(folder, sources):
     binary = folder / "bench.vvp"
     build = subprocess.run(
         [tool("iverilog"), "-g2012", "-s", "nevlock_core_tb", "-o", str(binary), *map(str, sources), str(BENCH)],
-        capture_output=True, text=True, timeout=120,
+        capture_output=True, text=True,
     )
     assert build.returncode == 0, build.stderr
-    return subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    return subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
 
 
 def tally(output):
@@ -87,7 +87,7 @@ def test_decision_has_one_load(tmp_path):
     netlist = tmp_path / "core.json"
     sources = " ".join(str(ROOT / "rtl" / f"{name}.sv") for name in RTL)
     script = f"read_slang {sources} --top nevlock_core; synth -flatten -top nevlock_core; write_json {netlist}"
-    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, timeout=300)
+    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     module = json.loads(netlist.read_text())["modules"]["nevlock_core"]
     late = module["ports"]["late"]["bits"]

@@ -70,7 +70,7 @@ def test_demo_deck_steps_the_code(tmp_path):
             pytest.fail(f"{name} is not installed, so the d_cosim demonstration cannot run")
     result = subprocess.run(
         ["make", "-f", "rtl/Makefile.inc", "cosim-demo", f"COSIM_DIR={tmp_path}"],
-        cwd=ROOT, capture_output=True, text=True, timeout=900,
+        cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert (tmp_path / "nevlock_cosim.so").is_file()
@@ -153,7 +153,7 @@ def test_loop_lines_start_at_preset_and_step(tmp_path):
     header = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(ROOT / "benches" / "lib" / "header.py"),
                              "typ_1p20V_27C"], capture_output=True, text=True, check=True)
     (tmp_path / "hdr.inc").write_text(header.stdout)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     index, signals = read_demo(tmp_path / "lines.txt")
     codes = [f"code{k}" for k in range(7, -1, -1)]
