@@ -1,0 +1,9 @@
+# DAC and bias: first-cut failures
+
+- The bias amplifier's PMOS input pair sat in triode with the mirror gate at 0.65 V and left a 50 to 90 mV offset. A mirror in strong inversion (2.5 um / 2 um) moved the gate to about 0.45 V.
+- A resistor across the beta-multiplier diode only steepened the temperature slope (1.95 times from -40 to 125 C). It was replaced by a blend of a rising and a falling current held by a transistor amplifier.
+- The cascode's Vsg left the unit sources at 70 mV and halved the span. A wider cascode with a resistor-set gate fixed it.
+- Channel-length modulation made a cell's current depend on its route, 0.22 LSB at 127 to 128. Sources of 8 um and cascodes of 4 um length brought it to 0.02 LSB.
+- PMOS steering switches barely turned on at the slow corner (129 fell by 0.08 LSB), so the switches are NMOS. The NMOS divider-route switch turned off at fast and cold through body effect (a 2.7 LSB step), so it is a transmission gate.
+- The output mirror in weak inversion bowed the transfer by 6.3 LSB. L = 8 um and a fixed 13 uA through the mirror brought it to 2.4 LSB.
+- Open: a code step overshoots by about 1.4 LSB and recovers over 200 ns, because the divider gate node carries about 30 pF. A stronger driver for that node is the fix.
