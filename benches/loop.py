@@ -38,7 +38,7 @@ N_DIV         = 10
 FRACTION      = 1024
 GAIN_LOCKED   = 2
 EDGE          = 100e-12
-DIV_RELEASE   = 20e-9
+DIV_RELEASE   = 40e-9
 EARLY_REF     = (2e-9,)
 
 SETTLE_ERROR  = 300e-12
@@ -48,20 +48,24 @@ SETTLE_TOL    = 5e-12
 PRESET_TRIES  = 4
 
 CHECK_ERROR   = 100e-12
-CHECK_CYCLES  = 10
+CHECK_CYCLES  = 12
 CHECK_TRIES   = 2
+CHECK_RATIO   = 0.95
+CHECK_RMS     = 3e-12
+SAMPLER_BAND  = 20e-12
 
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = "typ_1p20V_27C"
-RUN_CORNERS   = ("typ_1p20V_27C",)
 ACQUIRE_TIME  = 0.5e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
+POWER_CORNER  = "typ_1p20V_27C"
 POWER_SPAN    = 20e-9
 
 FIT_CODES     = (0, 128, 255)
 FIT_WINDOW    = 5
-FIT_SETTLE    = 10e-9
+FIT_SETTLE    = 25e-9
+CHOOSE_SETTLE = 10e-9
 FIT_RESIDUAL  = 0.01
 
 SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(spine)", "v(xpll.ictl)",
@@ -162,7 +166,7 @@ def control_currents(setup, workdir, codes):
     return points
 
 
-def characterise(setup, workdir, runs):
+def characterise(setup, workdir, runs, settle=None):
     """Transistor ring and taps at each (band, I_ctl): frequency and V(ictl)."""
     vdd = setup["vdd"]
     band0, current0 = runs[0]
@@ -193,7 +197,8 @@ def characterise(setup, workdir, runs):
         "set wr_singlescale",
         "option numdgt=9",
     ]
-    stop = FIT_SETTLE + FIT_WINDOW / 300e6
+    settle = FIT_SETTLE if settle is None else settle
+    stop = settle + FIT_WINDOW / 300e6
     previous = band0
     for index, (band, current) in enumerate(runs):
         for bit, (old, new) in enumerate(zip(bits(previous, 3), bits(band, 3))):
@@ -211,7 +216,7 @@ def characterise(setup, workdir, runs):
         table = wave.read_wrdata(workdir / f"char{index}.txt", ["v(main)", "v(ictl)"])
         time = table["time"]
         rises = edges.crossings(time, table["v(main)"], vdd / 2, "rise")
-        rises = rises[rises > FIT_SETTLE]
+        rises = rises[rises > settle]
         if len(rises) < 4:
             raise RunError(f"band {band} at {current * 1e6:.1f} uA: {len(rises)} ring edges after settling")
         keep = time > rises[0]
@@ -223,7 +228,7 @@ def characterise(setup, workdir, runs):
 def choose_band(setup, workdir, target, control):
     """Band whose mid-code frequency lies nearest the target, in ratio."""
     current = control[128][0]
-    results = characterise(setup, workdir, [(band, current) for band in range(8)])
+    results = characterise(setup, workdir, [(band, current) for band in range(8)], settle=CHOOSE_SETTLE)
     mid = {band: result["frequency"] for band, result in enumerate(results)}
     band = min(mid, key=lambda b: abs(math.log(mid[b] / target)))
     return band, mid
@@ -269,21 +274,22 @@ def control_capacitor(netlist):
     return f"{found.group(1)} {found.group(2)}"
 
 
-def fitted_models(fit, clock_to_q, capacitor):
+def fitted_models(fit, timing, capacitor):
     """Oscillator, taps and divider for the settling run, fitted to this corner.
 
     The divider's outputs are smooth functions of the ring's phase, counted
     from the reset release, so the run carries no digital events at the ring's
-    rate. Lead, main and lag sit at 0, 0.2 and 0.4 of a cycle, each retimer
-    adds the measured flop delay, and div_half is a one-cycle pulse at the
-    mid-count, as the transistor divider gives it.
+    rate. div_main follows the main tap by the measured delay, and div_lead,
+    div_lag and div_half sit where the transistor divider puts them relative
+    to div_main, in cycles of the ring at the measured period.
     """
-    centre = 0.5
-    width = 0.5 / N_DIV
+    period = timing["period"]
+    centre = 0.5 * (timing["half_rise"] + timing["half_fall"]) / (N_DIV * period)
+    width = 0.5 * (timing["half_fall"] - timing["half_rise"]) / (N_DIV * period)
     lines = [
         ".subckt ring_model vdd vss ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt",
         "+ div_lead div_main div_lag div_half",
-        f".param beta={fit['beta']:.6e} vth={fit['vt']:.6f} soft=0.02 delay={clock_to_q:.4e}",
+        f".param beta={fit['beta']:.6e} vth={fit['vt']:.6f} soft=0.02 delay={timing['main']:.4e}",
         "Bload load vss V=beta*pwr(soft*ln(1 + exp(min((v(vdd,ictl) - vth)/soft, 40)))"
         " + max(v(vdd,ictl) - vth - 40*soft, 0), 2)",
         "Bdiode vdd ictl I=v(load,vss)",
@@ -306,11 +312,15 @@ def fitted_models(fit, clock_to_q, capacitor):
     ]
     for name in [f"p{index}" for index in range(10)] + ["lead", "lag", "cnt"]:
         lines.append(f"B{name} {name} vss V=0.5*v(vdd,vss)")
-    for name, tap in (("div_lead", 0.0), ("div_main", 0.2), ("div_lag", 0.4)):
-        lines.append(f"B{name} {name} vss V=v(vdd,vss)*v(gate,vss)*0.5*(1 + tanh(127*sin(6.283185307179586*"
-                     f"((v(count,vss) - {tap} - v(shift,vss))/{N_DIV} - 1))))")
+    lines.append("* Each output's edge has the 20 to 80% rise time of the transistor retimer's,")
+    lines.append("* since the detector's gate delays depend on it: steep = 1.386 N T / (2 pi t_rise).")
+    for name, place in (("lead", 0.2 + timing["lead"] / period), ("main", 0.2),
+                        ("lag", 0.2 + timing["lag"] / period)):
+        steep = 1.386 * N_DIV * period / (2 * math.pi * timing[f"rise_{name}"])
+        lines.append(f"Bdiv_{name} div_{name} vss V=v(vdd,vss)*v(gate,vss)*0.5*(1 + tanh({steep:.2f}*sin(6.283185307179586*"
+                     f"((v(count,vss) - {place:.5f} - v(shift,vss))/{N_DIV} - 1))))")
     lines.append("Bdiv_half div_half vss V=v(vdd,vss)*(1 - v(gate,vss) + v(gate,vss)*0.5*(1 + tanh(400*("
-                 f"cos(6.283185307179586*((v(count,vss) - 0.2 - v(shift,vss))/{N_DIV} - {centre:.4f}))"
+                 f"cos(6.283185307179586*((v(count,vss) - 0.2 - v(shift,vss))/{N_DIV} - {centre:.5f}))"
                  f" - {math.cos(2 * math.pi * width):.6f}))))")
     lines.append(".ends ring_model")
     return "\n".join(lines) + "\n"
@@ -360,17 +370,112 @@ def edge_delay(setup, workdir, name, circuit, start, stop, step):
     raise RunError(f"the {name} run printed no delay")
 
 
-def clock_to_q(setup, workdir):
-    """Transistor dffr clock-to-output delay into a retimer's load."""
-    return edge_delay(setup, workdir, "flop", [
-        f"Vclk clk 0 PWL(0 0 2n 0 {2e-9 + 50e-12:.4e} {{vdd}})",
-        "Vd d 0 {vdd}",
-        "Vclr clr 0 0",
-        "Xff vdd 0 d clk clr q qb dffr",
-        "XWq q 0 cparasitic c=15f",
-        "Xload ql q vdd 0 sg13g2_inv_1",
-        ".ic v(q)=0",
-    ], "clk", "q", 5e-12)
+def divider_timing(setup, workdir, band, current):
+    """Transistor ring, taps and divider at one control current: where the divider's edges fall.
+
+    Returns the main tap's period and, relative to div_main's rising edge, the
+    rising edges of div_lead and div_lag and both edges of div_half, and the
+    delay from the main tap's last rising edge to div_main. The detector,
+    sampler and spine driver load the outputs as in the top level.
+    """
+    vdd = setup["vdd"]
+    release = 10e-9
+    stop = release + 2 / F_REF + 2e-9
+    saved = ["v(main)", "v(div_lead)", "v(div_main)", "v(div_lag)", "v(div_half)"]
+    lines = [
+        "nevlock divider timing",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {STDCELLS}",
+        "Vdd vdd 0 {vdd}",
+        *static_inputs(setup, band),
+        f"Vdivrst divrstsrc 0 PWL(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})",
+        "Rdivrst divrstsrc div_rst_n 1k",
+        f"Isink ictl 0 {current:.6e}",
+        "Vrefhigh ref_t 0 {vdd}",
+        "Vreflow ref_c 0 0",
+        "Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco",
+        "Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps",
+        "Xdivider vdd 0 cnt lead main lag ndiv3 ndiv2 ndiv1 ndiv0 div_rst_n",
+        "+ div_lead div_main div_lag div_half divider",
+        "* next stages as in the top level",
+        "Xdetector vdd 0 ref_t ref_c div_lead div_lag e1 e2 in_window detector",
+        "Xsampler vdd 0 e1 e2 div_lag late sampler",
+        "Xclkbuf vdd 0 main spine clkbuf",
+        "Xrefbuf vdd 0 ref_c div_half ref_ft ref_fc clk_logic refbuf",
+        "Xload_dm div_main_load div_main vdd 0 sg13g2_inv_1",
+        "XWictl ictl 0 cparasitic c=25f",
+        "XWlead lead 0 cparasitic c=12f",
+        "XWmain main 0 cparasitic c=15f",
+        "XWlag lag 0 cparasitic c=12f",
+        "XWcnt cnt 0 cparasitic c=12f",
+        "XWdlead div_lead 0 cparasitic c=12f",
+        "XWdmain div_main 0 cparasitic c=15f",
+        "XWdlag div_lag 0 cparasitic c=12f",
+        "XWdhalf div_half 0 cparasitic c=8f",
+        f".ic v(p0)={vdd:.3f} v(p5)={vdd - 0.3:.3f}",
+        ".options klu method=trap",
+        f".save {' '.join(saved)}",
+        f".tran 5p {stop:.4e} 0 10p",
+        ".control",
+        "set wr_singlescale",
+        "option numdgt=12",
+        "run",
+        f"wrdata divtiming.txt {' '.join(saved)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run_deck("\n".join(lines) + "\n", workdir, "divtiming")
+    table = wave.read_wrdata(workdir / "divtiming.txt", saved)
+    return edge_positions(table, vdd, release)
+
+
+def edge_positions(table, vdd, release):
+    """Divider edge positions from the second feedback cycle after the reset's release."""
+    half = vdd / 2
+    time = table["time"]
+    main = edges.crossings(time, table["v(main)"], half, "rise")
+    div_main = edges.crossings(time, table["v(div_main)"], half, "rise")
+    div_main = div_main[div_main > release]
+    if len(div_main) < 2:
+        raise RunError(f"divider timing: {len(div_main)} div_main edges after the reset's release, 2 are needed")
+    anchor = div_main[1]
+
+    def nearest(name, kind):
+        found = edges.crossings(time, table[name], half, kind)
+        found = found[found > div_main[0] + 1e-9]
+        if len(found) == 0:
+            raise RunError(f"divider timing: no {kind} edge of {name} after the first feedback cycle")
+        return float(found[np.argmin(np.abs(found - anchor))] if kind == "rise" else found[0])
+
+    before = main[main < anchor]
+    steady = main[(main > div_main[0]) & (main < anchor)]
+    if len(before) == 0 or len(steady) < 3:
+        raise RunError("divider timing: too few main edges around the second feedback cycle")
+    half_rise = nearest("v(div_half)", "rise")
+    half_fall = edges.crossings(time, table["v(div_half)"], half, "fall")
+    half_fall = half_fall[half_fall > half_rise]
+    if len(half_fall) == 0:
+        raise RunError("divider timing: div_half does not fall after it rises")
+    timing = {"period": float(np.mean(np.diff(steady))), "main": float(anchor - before[-1]),
+              "lead": nearest("v(div_lead)", "rise") - anchor, "lag": nearest("v(div_lag)", "rise") - anchor,
+              "half_rise": half_rise - anchor, "half_fall": float(half_fall[0]) - anchor}
+    for name in ("lead", "main", "lag"):
+        signal = table[f"v(div_{name})"]
+        low = edges.crossings(time, signal, 0.2 * vdd, "rise")
+        high = edges.crossings(time, signal, 0.8 * vdd, "rise")
+        centre = anchor + (timing[name] if name != "main" else 0.0)
+        low = low[np.abs(low - centre) < 0.5e-9]
+        high = high[np.abs(high - centre) < 0.5e-9]
+        if len(low) != 1 or len(high) != 1 or not high[0] > low[0]:
+            raise RunError(f"divider timing: no single 20 to 80% rise of div_{name} at its edge")
+        timing[f"rise_{name}"] = float(high[0] - low[0])
+    period = timing["period"]
+    if not (0 < timing["main"] < period and -period < timing["lead"] < 0 < timing["lag"] < period
+            and 0 < timing["half_rise"] < timing["half_fall"] < N_DIV * period):
+        raise RunError(f"divider timing out of order: {timing}")
+    return timing
 
 
 # ---------------------------------------------------------------- loop decks
@@ -505,7 +610,7 @@ def assess_settling(table, start, stop, vdd):
 
 
 def assess_check(table, start, stop, vdd):
-    """Ten cycles on transistors: right count, and a correction of the right sign."""
+    """Cycles on transistors: right count, window held, an approach to a lock point, sampler of the right sign."""
     half = vdd / 2
     time = table["time"]
     ref_t, div, offsets = offsets_of(table, half, start)
@@ -515,13 +620,19 @@ def assess_check(table, start, stop, vdd):
     reads = ref_t + 0.5 / F_REF
     reads = reads[reads < time[-1]]
     decisions = (np.interp(reads, time, table["v(late)"]) > half).astype(int)
+    flags = (np.interp(reads, time, table["v(in_window)"]) > half).astype(int)
     power_mw = power.average_power_mw(time, table["i(vdd)"], vdd, ref_t[len(ref_t) // 2], min(stop, time[-1]))
     count_ok = len(counts) >= CHECK_CYCLES - 1 and all(c == N_DIV for c in counts)
-    first, last = offsets[0], offsets[min(len(offsets), CHECK_CYCLES) - 1]
-    shrinking = first > 0 and 0 <= last < 0.5 * first
-    late_ok = all(d == 1 for d, o in zip(decisions, offsets) if o > 20e-12)
-    return {"counts": counts, "offsets": offsets, "decisions": decisions, "times": ref_t,
-            "count_ok": count_ok, "sign_ok": shrinking and late_ok, "power_mw": power_mw}
+    window_ok = len(flags) >= CHECK_CYCLES - 1 and bool(np.all(flags == 1))
+    fit = lock.approach(offsets)
+    distance = np.abs(offsets - fit["lock"])
+    approach_ok = (fit["ratio"] <= CHECK_RATIO and fit["rms"] <= CHECK_RMS
+                   and distance[-1] <= 0.5 * distance[0])
+    sampler_ok = all((d == 1 if o > SAMPLER_BAND else d == 0) for d, o in zip(decisions, offsets)
+                     if abs(o) > SAMPLER_BAND)
+    return {"counts": counts, "offsets": offsets, "decisions": decisions, "flags": flags, "times": ref_t,
+            "fit": fit, "count_ok": count_ok, "window_ok": window_ok, "approach_ok": approach_ok,
+            "sampler_ok": sampler_ok, "power_mw": power_mw}
 
 
 def plot(settling, start, path, corner):
@@ -564,7 +675,7 @@ def settling_run(setup, folder, models, code, slope, delay_ref):
 
 
 def transistor_run(setup, folder, code, slope, delay_ref):
-    """Every block on transistors for ten reference cycles from lock."""
+    """Every block on transistors for CHECK_CYCLES reference cycles from near lock."""
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
     eighths, frequency, first, history = preset_search(
@@ -591,7 +702,8 @@ def power_run(setup, folder, band, code):
     table = wave.read_wrdata(folder / "power.txt", saved)
     main = edges.crossings(table["time"], table["v(xpll.main)"], setup["vdd"] / 2, "rise")
     frequency = edges.mean_frequency(main[main > DIV_RELEASE + 2e-9])
-    return power.average_power_mw(table["time"], table["i(vdd)"], setup["vdd"], DIV_RELEASE + 2e-9, stop), frequency
+    return power.average_power_mw(table["time"], table["i(vdd)"], setup["vdd"], DIV_RELEASE + 2e-9,
+                                  min(stop, table["time"][-1])), frequency
 
 
 def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
@@ -661,10 +773,6 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"loop.py: environment variable {missing} is not set")
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in RUN_CORNERS:
-        # The bench takes about 50 minutes at one corner and the three corners
-        # would not fit in CI side by side, so only the typical corner runs.
-        sys.exit(f"loop.py: not run at {corner}: this release runs the loop bench at {', '.join(RUN_CORNERS)} only")
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches/lib/spiceinit", workdir / ".spiceinit")
     vdd = header_vdd(header)
@@ -676,33 +784,47 @@ def main(argv=None):
         control = control_currents(setup, workdir, FIT_CODES)
         band, mid = choose_band(setup, workdir, target, control)
         setup["band"] = band
-        measured = characterise(setup, workdir, [(band, control[code][0]) for code in FIT_CODES])
+        # The divider's timing needs only a current near the target's; the
+        # power law's usual slope of 0.75 gives it from the mid-code point.
+        near = control[128][0] * (target / mid[band]) ** (1 / 0.75)
+        power_target = POWER_N * F_REF
+        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / power_target)))
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
+                                  [(band, control[c][0]) for c in FIT_CODES])
+            timing_job = pool.submit(divider_timing, run_setup(setup, workdir / "timing"), workdir / "timing",
+                                     band, near)
+            ref_job = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"), workdir / "refpath")
+            # The specification gives power at the typical corner only, so the
+            # 600 MHz power run is made there alone.
+            power_fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit_power"), workdir / "fit_power",
+                                        [(band_power, control[c][0]) for c in FIT_CODES]) \
+                if corner == POWER_CORNER else None
+            measured = fit_job.result()
+            timing = timing_job.result()
+            delay_ref = ref_job.result()
+            measured_power = power_fit_job.result() if power_fit_job else None
         points = {code: result for code, result in zip(FIT_CODES, measured)}
         fit = fit_ring(points, vdd)
         code = code_for(points, target)
         slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
-        delay_q = clock_to_q(setup, workdir)
-        delay_ref = reference_delay(setup, workdir)
-        models = fitted_models(fit, delay_q, control_capacitor(netlist))
-
-        # the 600 MHz band for the power run
-        power_target = POWER_N * F_REF
-        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / power_target)))
-        measured = characterise(setup, workdir, [(band_power, control[c][0]) for c in FIT_CODES])
-        points_power = {c: result for c, result in zip(FIT_CODES, measured)}
-        code_power = code_for(points_power, power_target)
+        models = fitted_models(fit, timing, control_capacitor(netlist))
+        code_power = None
+        if measured_power:
+            code_power = code_for({c: r for c, r in zip(FIT_CODES, measured_power)}, power_target)
 
         # the runs share nothing but the preset estimates, so they run side by side
         with ThreadPoolExecutor(max_workers=4) as pool:
             settling_job = pool.submit(settling_run, setup, workdir / "settling", models, code, slope, delay_ref)
             check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
-            power_job = pool.submit(power_run, setup, workdir / "power", band_power, code_power)
+            power_job = pool.submit(power_run, setup, workdir / "power", band_power, code_power) \
+                if corner == POWER_CORNER else None
             acquire_job = None
             if corner == ACQUIRE_CORNER:
                 acquire_job = pool.submit(acquisition, setup, workdir, models, code, slope, delay_ref)
             settling, (start, history) = settling_job.result()
             check, history_t = check_job.result()
-            power_n12, frequency_n12 = power_job.result()
+            power_n12, frequency_n12 = power_job.result() if power_job else (None, None)
             acquired = acquire_job.result() if acquire_job else None
     except (RunError, MeasureError, CosimError) as failure:
         sys.exit(f"loop.py: {failure}")
@@ -713,31 +835,52 @@ def main(argv=None):
     print(f"# band {band}; mid-code frequencies (MHz): "
           + ", ".join(f"{b}: {f / 1e6:.1f}" for b, f in sorted(mid.items())))
     print(f"# ring fit: f0 {fit['f0'] / 1e6:.2f} MHz at {fit['i0'] * 1e6:.2f} uA, slope {fit['slope']:.3f}, "
-          f"residual {100 * fit['residual']:.2f}%; flop {delay_q * 1e12:.1f} ps, reference path {delay_ref * 1e12:.1f} ps")
+          f"residual {100 * fit['residual']:.2f}%; reference path {delay_ref * 1e12:.1f} ps")
+    print(f"# divider on transistors at {1e-6 / timing['period']:.1f} MHz, from div_main (ps): div_lead "
+          f"{timing['lead'] * 1e12:.1f}, div_lag {timing['lag'] * 1e12:.1f}, div_half {timing['half_rise'] * 1e12:.0f} to "
+          f"{timing['half_fall'] * 1e12:.0f}; main tap to div_main {timing['main'] * 1e12:.1f}; 20 to 80% rise of "
+          f"div_lead, div_main, div_lag {timing['rise_lead'] * 1e12:.0f}, {timing['rise_main'] * 1e12:.0f}, "
+          f"{timing['rise_lag'] * 1e12:.0f}")
     for label, runs in (("settling", history), ("transistor", history_t)):
         for code_value, freq in runs:
             print(f"# {label} preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
     for reason in verdict["reasons"]:
         print(f"# settling run: {reason}")
+    fit_t = check["fit"]
+    fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
     print("# transistor run counts " + " ".join(str(c) for c in check["counts"]))
     print("# transistor run offsets (ps) " + " ".join(f"{o * 1e12:.1f}" for o in check["offsets"]))
     print("# transistor run decisions " + " ".join(str(d) for d in check["decisions"]))
+    print("# transistor run in_window " + " ".join(str(f) for f in check["flags"]))
+    print(f"# approach fits, lock point and ratio a cycle: transistor run {fit_t['lock'] * 1e12:.1f} ps, "
+          f"{fit_t['ratio']:.3f} (rms {fit_t['rms'] * 1e12:.2f} ps); settling run over its first "
+          f"{CHECK_CYCLES + 1} cycles {fit_s['lock'] * 1e12:.1f} ps, {fit_s['ratio']:.3f} (rms {fit_s['rms'] * 1e12:.2f} ps)")
     settled_locked = verdict["locked"]
-    print(f"locked = {1 if settled_locked and check['count_ok'] and check['sign_ok'] else 0}")
+    transistor_ok = check["count_ok"] and check["window_ok"] and check["approach_ok"] and check["sampler_ok"]
+    print(f"locked = {1 if settled_locked and transistor_ok else 0}")
     print(f"settling_locked = {1 if settled_locked else 0}")
     print(f"transistor_count_ok = {1 if check['count_ok'] else 0}")
-    print(f"transistor_sign_ok = {1 if check['sign_ok'] else 0}")
+    print(f"transistor_window_ok = {1 if check['window_ok'] else 0}")
+    print(f"transistor_approach_ok = {1 if check['approach_ok'] else 0}")
+    print(f"transistor_sampler_ok = {1 if check['sampler_ok'] else 0}")
+    print(f"transistor_ratio = {fit_t['ratio']:.3f}")
+    print(f"transistor_lock_ps = {fit_t['lock'] * 1e12:.1f}")
+    print(f"lock_point_gap_ps = {(fit_t['lock'] - verdict['offset_mean_ps'] * 1e-12) * 1e12:.1f}")
     print(f"settle_us = {settle_us:.3f}")
     print(f"initial_offset_ps = {settling['offsets'][0] * 1e12:.1f}")
     print(f"final_offset_ps = {verdict['offset_mean_ps']:.2f}")
     print(f"offset_span_ps = {verdict['offset_span_ps']:.2f}")
     print(f"freq_error_ppm = {verdict['freq_error_ppm']:.2f}")
     print(f"spur_dbc = {settling['spur_dbc']:.2f}")
-    print(f"# power at N = {N_DIV} in the transistor run {check['power_mw']:.3f} mW; at N = {POWER_N}, "
-          f"{frequency_n12 / 1e6:.1f} MHz, {power_n12:.3f} mW")
     print(f"power_n{N_DIV}_mw = {check['power_mw']:.3f}")
-    print(f"power_n{POWER_N}_mw = {power_n12:.3f}")
-    print(f"power_mw = {worst_magnitude([check['power_mw'], power_n12]):.3f}")
+    if power_n12 is not None:
+        print(f"# power at N = {N_DIV} in the transistor run {check['power_mw']:.3f} mW; at N = {POWER_N}, "
+              f"{frequency_n12 / 1e6:.1f} MHz, {power_n12:.3f} mW")
+        print(f"power_n{POWER_N}_mw = {power_n12:.3f}")
+        print(f"power_mw = {worst_magnitude([check['power_mw'], power_n12]):.3f}")
+    else:
+        print(f"# no N = {POWER_N} power run at {corner}: the specification gives power at {POWER_CORNER} only")
+        print(f"power_mw = {check['power_mw']:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {settling['eighths'] / 8:.3f}")
     if acquired:

@@ -133,7 +133,13 @@ estimated wire loads, at the corners of signoff/nevlock.limits.toml. No figure
 comes from an extracted layout yet. Each names the bench and run that made it,
 as described in section 5.
 
-The performance table follows. Corners not run are marked so.
+The performance table follows. Oscillator figures come from the oscillator
+bench in a whole signoff run on a clean clone, made before this release's
+changes to the loop bench (the circuits in ip/ have not changed since); loop
+figures from the loop bench run on its own at each
+corner on the committed sources (make lock-run at typ_1p20V_27C, and
+benches/loop.py with the same corner inputs at the other two). Corners not run
+are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -165,58 +171,73 @@ The performance table follows. Corners not run are marked so.
      - 21.4 to 22.4
      - -
    * - locked, both runs (1 = yes) (loop: settling and transistor runs)
+     - 1
      - 0
-     - not run
-     - not run
+     - 1
      - 1
    * - settling time to within 5 ps of a 300 ps step (us) (loop: settling run)
      - 0.400
-     - not run
-     - not run
-     - at most 0.6
+     - 0.501
+     - 0.380
+     - at most 0.6 at typ
    * - reference-to-div_main offset in lock, span (ps) (loop: settling run)
-     - 33.69, 2.49
-     - not run
-     - not run
+     - -18.40, 2.38
+     - -22.04, 3.90
+     - -19.42, 2.87
      - span under 40
    * - reference spur (dBc) (loop: settling run, spine edges)
-     - -56.13
-     - not run
-     - not run
+     - -55.53
+     - -55.43
+     - -55.31
      - at most -30
-   * - transistor run: count right, correction of right sign (loop: transistor run)
-     - 1, 0
-     - not run
-     - not run
-     - 1, 1
+   * - transistor run: count, window, approach, sampler sign (loop: transistor run)
+     - 1, 1, 1, 1
+     - 1, 1, 1, 0
+     - 1, 1, 1, 1
+     - all 1
+   * - transistor run: lock point (ps), error kept a cycle (loop: transistor run)
+     - -38.7, 0.847
+     - -90.4, 0.905
+     - -21.2, 0.810
+     - ratio at most 0.95
+   * - transistor lock point less settling run's offset (ps) (loop: both runs)
+     - -20.3
+     - -68.3
+     - -1.8
+     - printed only
    * - power at N = 10 and N = 12, corrector excluded (mW) (loop: transistor and 600 MHz runs)
-     - 3.653, 3.593
-     - not run
-     - not run
-     - at most 12
+     - 3.652, 3.616
+     - 3.151, not run
+     - 4.135, not run
+     - at most 12 at typ
    * - integral path, residual after a 6 LSB start error (LSB) (loop: acquisition runs)
      - 0.750
      - not run
      - not run
      - at most 1
    * - loop bench CPU time (min) (loop)
-     - 99.55
-     - 
-     - 
+     - 123.75
+     - 66.04
+     - 90.41
      - -
+
+At slow_1p14V_125C the sampler calls late down to -28 ps, outside the
+transistor run's 20 ps band, so locked is 0 there; the transistor loop's lock
+point also lies 68 ps below the settling run's. Section 5.2 and the
+design-failure note on the loop's lock point give the causes found.
 
 doc/plots/tuning.png shows every band's frequency at codes 0, 128 and 255 at
 typ_1p20V_27C, from the oscillator bench's --plot option (schematic).
 doc/plots/lock_transient.png shows div_main - ref_t in each reference cycle of
-the typical-corner settling run of the sign-off run above, drawn by the loop
+the typical-corner settling run of make lock-run above, drawn by the loop
 bench's plot function (schematic, behavioural ring and divider fitted to the
-transistor ring).
+transistor ring and divider).
 
 Figures that the specification asks for and that no bench gives yet are listed
-in signoff/pending with their reasons: integrated jitter, static phase error
-with mismatch, duty cycle after correction, lock time from reset, proportional
-bandwidth and peaking, the model's agreement with the transistor loop, the
-logic's testbench and the logic's timing.
+in signoff/pending with their reasons: lock at the slow corner, integrated
+jitter, static phase error with mismatch, duty cycle after correction, lock
+time from reset, proportional bandwidth and peaking, the model's agreement with
+the transistor loop, the logic's testbench and the logic's timing.
 
 5. Verification
 ===============
@@ -245,12 +266,16 @@ point of bias, idac and pump gives I_ctl at codes 0, 128 and 255, and
 transient runs of vco and taps at those currents give the frequency and the
 control voltage. The band whose mid-code frequency is nearest 500 MHz is kept.
 A power law f = f0 (I/I0)^s and a square-law control load are fitted to it,
-and the clock-to-output delay of the dffr cell and the reference path delay are
-measured.
+and the reference path delay is measured. A short transient of the transistor
+vco, taps and divider at the control current for 500 MHz, loaded by the
+detector, sampler, reference buffer and spine driver, gives where div_lead,
+div_lag and div_half fall relative to div_main, the delay from the main tap to
+div_main, and the 20 to 80% rise time of each retimer output.
 
 The settling run replaces vco, taps and divider by a behavioural model with the
-fitted law, whose divider outputs follow the ring's phase with the measured flop
-delay. Every other block (refbuf, bias, idac, pump, detector, sampler, clkbuf)
+fitted law, whose divider outputs follow the ring's phase at those measured
+places and with those rise times: the detector's gate delays depend on the
+rise time, and the lock point on both. Every other block (refbuf, bias, idac, pump, detector, sampler, clkbuf)
 is on transistors and the logic runs in d_cosim. The preset is found by free
 runs with the reference held back, to within 1/16 LSB. The run then starts
 with the reference 300 ps ahead of div_main and lasts 1 us at the locked gain
@@ -267,19 +292,40 @@ mean. spur_dbc is the reference sideband of the spine's rising edges over the
 same 0.4 us.
 
 The transistor run has every block on transistors, with its own preset search.
-It starts with main 100 ps late and lasts ten reference cycles. It passes when
-each feedback period holds exactly N main edges, when the offset falls to less
-than half its first value without changing sign, and when the sampler calls
-late in every cycle where main is more than 20 ps late. power_n10_mw is the
-supply power over its second half.
+It starts with main about 100 ps late and lasts twelve reference cycles. A
+loop this short cannot show the 0.4 us hold of the settling run, so it is
+judged on its approach instead. The offsets are fitted to
+offset(k) = lock + a r^k, giving the transistor loop's own lock point and the
+part r of the error that each cycle keeps. It passes when all of these hold.
 
-A third run puts every block on transistors at N = 12 in the band nearest
-600 MHz, with the reference held back, and gives power_n12_mw. power_mw is the
-larger of the two. Neither includes the duty-cycle corrector, which is not
+* Each feedback period holds exactly N main edges.
+* in_window is high at every logic clock edge.
+* r is at most 0.95, the fit's rms residual is at most 3 ps, and the last
+  offset lies less than half as far from the lock point as the first.
+* The sampler calls late in every cycle where main is more than 20 ps late,
+  and early in every cycle where it is more than 20 ps early.
+
+power_n10_mw is the supply power over its second half. The bench prints the
+transistor loop's lock point and its distance from the settling run's final
+offset (lock_point_gap_ps); that distance is printed, not judged.
+
+The preset searches release the divider's reset 40 ns into the run and take
+the ring's frequency from the periods just before the first window, after the
+control node has settled from the start of oscillation. The transistor ring's
+frequency keeps rising slowly after that, by 126 ppm from 40 to 290 ns at
+typ_1p20V_27C, which moves the transistor run's own lock point down; the band
+bank's floating bottom plates are the likely cause (see the design-failure
+note on the loop's lock point).
+
+At the typical corner, where the specification gives power, a third run puts
+every block on transistors at N = 12 in the band nearest 600 MHz, with the
+reference held back, and gives power_n12_mw. power_mw is the
+larger of the two there, and power_n10_mw at the other corners. Neither includes the duty-cycle corrector, which is not
 designed, nor the logic.
 
 locked is 1 only when the settling run is locked and the transistor run
-passes. The runs go side by side on one thread each.
+passes. The runs go side by side on one thread each. The bench runs at all
+three corners in CI.
 
 5.3 Acquisition runs
 --------------------

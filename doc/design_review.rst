@@ -70,9 +70,10 @@ run does not exist yet and the item stands in signoff/pending.
      - high
      - Start at the locked gain from preset codes. The whole transistor loop was then measured at about 5 CPU-s
        per simulated ns (1,300 PSP devices), so the two-run form replaces it: a settling run with the ring and
-       divider behavioural, fitted to the corner's transistor ring, and ten reference cycles on transistors.
-     - The loop bench in CI at the typical corner. Its lock check on transistors is still open (signoff/pending), and
-       the slow and fast corners are not run yet.
+       divider behavioural, fitted to the corner's transistor ring and divider, and twelve reference cycles on
+       transistors judged by their approach to a lock point.
+     - The loop bench in CI at all three corners. The typical and fast corners lock; at the slow corner the sampler's
+       balance in the loop lies outside the check's 20 ps band, listed in signoff/pending.
    * - DR-7
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium

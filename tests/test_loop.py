@@ -92,21 +92,26 @@ def test_missing_control_capacitor_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- transistor run check
-def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None):
-    """Square waves for ref_t, div_main, main and late with the given per-cycle offsets."""
+def pulses(time, rises, high, edge):
+    """Trapezoid pulses of the given rise times, widths and edge time on a time grid."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge, 0, 1)
+        down = np.clip((time - rise - high) / edge, 0, 1)
+        value = np.maximum(value, VDD * (up - down))
+    return value
+
+
+def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None, window_miss=None):
+    """Square waves for ref_t, div_main, main, late and in_window with the given per-cycle offsets."""
     period = 1 / f_ref
     step = 10e-12
     time = np.arange(0, (len(offsets) + 0.5) * period, step)
     ref_rises = 5e-9 + period * np.arange(len(offsets))
     div_rises = ref_rises + np.asarray(offsets)
 
-    def wave(rises, high, edge=50e-12):
-        value = np.zeros_like(time)
-        for rise in rises:
-            up = np.clip((time - rise) / edge, 0, 1)
-            down = np.clip((time - rise - high) / edge, 0, 1)
-            value = np.maximum(value, VDD * (up - down))
-        return value
+    def wave(rises, high):
+        return pulses(time, rises, high, 50e-12)
 
     main_rises = []
     for index, rise in enumerate(div_rises):
@@ -114,38 +119,154 @@ def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None):
         end = div_rises[index + 1] if index + 1 < len(div_rises) else rise + period
         main_rises += list(rise + (end - rise) * np.arange(count) / count)
     late_wave = np.zeros_like(time)
-    for rise, decision in zip(ref_rises, late):
+    window = np.zeros_like(time)
+    for index, (rise, decision) in enumerate(zip(ref_rises, late)):
         late_wave[(time >= rise + 1e-9) & (time < rise + period + 1e-9)] = decision * VDD
+        window[(time >= rise + 1e-9) & (time < rise + period + 1e-9)] = 0 if index == window_miss else VDD
     current = -np.full_like(time, 5e-3)
     table = {"time": time, "v(xpll.ref_t)": wave(ref_rises, period / 2), "v(div_main)": wave(div_rises, period / 2),
-             "v(xpll.main)": wave(main_rises, 0.5 / (n_div * f_ref)), "v(late)": late_wave, "i(vdd)": current}
+             "v(xpll.main)": wave(main_rises, 0.5 / (n_div * f_ref)), "v(late)": late_wave,
+             "v(in_window)": window, "i(vdd)": current}
     return table, ref_rises[0], time[-1]
 
 
-def test_check_passes_a_shrinking_late_error():
-    offsets = [100e-12 * 0.8 ** k for k in range(10)]
-    table, start, stop = check_table(offsets, [1] * 10)
+CYCLES = loop.CHECK_CYCLES + 1
+
+
+def approach(lock_point, first, ratio):
+    return [lock_point + (first - lock_point) * ratio ** k for k in range(CYCLES)]
+
+
+def sampler(offsets):
+    return [1 if o > 0 else 0 for o in offsets]
+
+
+def test_check_passes_an_approach_through_zero():
+    offsets = approach(-30e-12, 60e-12, 0.85)
+    table, start, stop = check_table(offsets, sampler(offsets))
     result = loop.assess_check(table, start, stop, VDD)
-    assert result["count_ok"] and result["sign_ok"]
+    assert result["count_ok"] and result["window_ok"] and result["approach_ok"] and result["sampler_ok"]
+    assert result["fit"]["lock"] == pytest.approx(-30e-12, abs=2e-12)
+    assert result["fit"]["ratio"] == pytest.approx(0.85, abs=0.02)
     assert result["power_mw"] == pytest.approx(6.0, rel=1e-6)
-    assert result["offsets"][0] == pytest.approx(100e-12, abs=1e-12)
+    assert result["offsets"][0] == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_check_passes_an_approach_from_below():
+    offsets = approach(20e-12, -90e-12, 0.8)
+    table, start, stop = check_table(offsets, sampler(offsets))
+    result = loop.assess_check(table, start, stop, VDD)
+    assert result["approach_ok"] and result["sampler_ok"]
+    assert result["fit"]["lock"] == pytest.approx(20e-12, abs=2e-12)
 
 
 def test_check_fails_a_growing_error():
-    offsets = [100e-12 * 1.1 ** k for k in range(10)]
-    table, start, stop = check_table(offsets, [1] * 10)
-    assert not loop.assess_check(table, start, stop, VDD)["sign_ok"]
+    offsets = [20e-12 * 1.1 ** k for k in range(CYCLES)]
+    table, start, stop = check_table(offsets, [1] * CYCLES)
+    assert not loop.assess_check(table, start, stop, VDD)["approach_ok"]
+
+
+def test_check_fails_a_ringing_error():
+    offsets = [-10e-12 + 60e-12 * (-0.97) ** k for k in range(CYCLES)]
+    table, start, stop = check_table(offsets, sampler(offsets))
+    assert not loop.assess_check(table, start, stop, VDD)["approach_ok"]
 
 
 def test_check_fails_an_inverted_decision():
-    offsets = [100e-12 * 0.8 ** k for k in range(10)]
-    table, start, stop = check_table(offsets, [0] * 10)
-    assert not loop.assess_check(table, start, stop, VDD)["sign_ok"]
+    offsets = approach(-30e-12, 60e-12, 0.85)
+    table, start, stop = check_table(offsets, [1 - d for d in sampler(offsets)])
+    assert not loop.assess_check(table, start, stop, VDD)["sampler_ok"]
+
+
+def test_check_fails_a_sampler_stuck_late():
+    offsets = approach(-60e-12, 60e-12, 0.7)
+    table, start, stop = check_table(offsets, [1] * CYCLES)
+    assert not loop.assess_check(table, start, stop, VDD)["sampler_ok"]
+
+
+def test_check_leaves_decisions_near_zero_unjudged():
+    offsets = approach(0.0, 15e-12, 0.8)
+    table, start, stop = check_table(offsets, [0] * CYCLES)
+    assert loop.assess_check(table, start, stop, VDD)["sampler_ok"]
+
+
+def test_check_fails_a_window_miss():
+    offsets = approach(-30e-12, 60e-12, 0.85)
+    table, start, stop = check_table(offsets, sampler(offsets), window_miss=5)
+    result = loop.assess_check(table, start, stop, VDD)
+    assert not result["window_ok"]
+    assert result["flags"][5] == 0
 
 
 def test_check_fails_a_miscount():
-    offsets = [100e-12 * 0.8 ** k for k in range(10)]
-    table, start, stop = check_table(offsets, [1] * 10, extra_main=4)
+    offsets = approach(-30e-12, 60e-12, 0.85)
+    table, start, stop = check_table(offsets, sampler(offsets), extra_main=4)
     result = loop.assess_check(table, start, stop, VDD)
     assert not result["count_ok"]
     assert 11 in result["counts"]
+
+
+# ---------------------------------------------------------------- divider edge positions
+def divider_table(lead=-380e-12, lag=430e-12, main_delay=140e-12, half=(9.0e-9, 11.0e-9), period=2e-9):
+    """main at 500 MHz and the divider's outputs placed around each div_main edge."""
+    step = 5e-12
+    time = np.arange(0, 70e-9, step)
+    release = 20e-9
+    main_rises = np.arange(1e-9, 70e-9, period)
+    div_main = main_rises[(main_rises > release + 3e-9)][::10][:3] + main_delay
+
+    def wave(rises, high):
+        return pulses(time, rises, high, 30e-12)
+
+    table = {"time": time, "v(main)": wave(main_rises, period / 2),
+             "v(div_main)": wave(div_main, 10 * period / 2), "v(div_lead)": wave(div_main + lead, 10 * period / 2),
+             "v(div_lag)": wave(div_main + lag, 10 * period / 2),
+             "v(div_half)": wave(div_main + half[0], half[1] - half[0])}
+    return table, release
+
+
+def test_edge_positions_of_a_known_divider():
+    table, release = divider_table()
+    timing = loop.edge_positions(table, VDD, release)
+    assert timing["period"] == pytest.approx(2e-9, rel=1e-3)
+    assert timing["lead"] == pytest.approx(-380e-12, abs=2e-12)
+    assert timing["lag"] == pytest.approx(430e-12, abs=2e-12)
+    assert timing["main"] == pytest.approx(140e-12, abs=2e-12)
+    assert timing["half_rise"] == pytest.approx(9.0e-9, abs=5e-12)
+    assert timing["half_fall"] == pytest.approx(11.0e-9, abs=5e-12)
+
+
+def test_edge_positions_tell_lead_and_lag_apart():
+    table, release = divider_table(lead=-450e-12, lag=350e-12)
+    timing = loop.edge_positions(table, VDD, release)
+    assert timing["lead"] == pytest.approx(-450e-12, abs=2e-12)
+    assert timing["lag"] == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_edge_positions_refuse_swapped_lead_and_lag():
+    table, release = divider_table(lead=400e-12, lag=-400e-12)
+    with pytest.raises(loop.RunError):
+        loop.edge_positions(table, VDD, release)
+
+
+def test_edge_positions_refuse_a_dead_divider():
+    table, release = divider_table()
+    table["v(div_main)"] = np.zeros_like(table["time"])
+    with pytest.raises(loop.RunError):
+        loop.edge_positions(table, VDD, release)
+
+
+def test_edge_positions_give_each_rise_time():
+    table, release = divider_table()
+    time = table["time"]
+    timing0 = loop.edge_positions(table, VDD, release)
+    # slow the measured div_lag edge to a 200 ps ramp about the same mid-point
+    rises = np.flatnonzero((table["v(div_lag)"][:-1] < VDD / 2) & (table["v(div_lag)"][1:] >= VDD / 2))
+    lag_mid = time[rises[1]]
+    near = np.abs(time - lag_mid) < 0.5e-9
+    table["v(div_lag)"][near] = np.clip((time[near] - lag_mid) / 200e-12 + 0.5, 0, 1) * VDD
+    timing = loop.edge_positions(table, VDD, release)
+    assert timing0["rise_lag"] == pytest.approx(0.6 * 30e-12, abs=3e-12)
+    assert timing["rise_lag"] == pytest.approx(0.6 * 200e-12, abs=5e-12)
+    assert timing["rise_lead"] == pytest.approx(timing0["rise_lead"], abs=1e-12)
+    assert timing["lag"] == pytest.approx(timing0["lag"], abs=5e-12)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.lock import assess_lock, cycle_offsets, settle_time
+from measure.lock import approach, assess_lock, cycle_offsets, settle_time
 
 F_REF = 50e6
 N_DIV = 10
@@ -144,3 +144,46 @@ def test_bad_settle_inputs():
         settle_time([1.0, 2.0], TIMES, 5.0)
     with pytest.raises(MeasureError, match="tolerance"):
         settle_time(np.zeros(12), TIMES, 0.0)
+
+
+# ---------------------------------------------------------------- approach to a lock point
+def test_approach_of_a_decay_from_above():
+    k = np.arange(12)
+    fit = approach(-50e-12 + 100e-12 * 0.8 ** k)
+    assert fit["lock"] == pytest.approx(-50e-12, abs=0.2e-12)
+    assert fit["ratio"] == pytest.approx(0.8, abs=0.002)
+    assert fit["amplitude"] == pytest.approx(100e-12, rel=0.01)
+    assert fit["rms"] < 1e-14
+
+
+def test_approach_of_a_decay_from_below():
+    k = np.arange(12)
+    fit = approach(30e-12 - 80e-12 * 0.6 ** k)
+    assert fit["lock"] == pytest.approx(30e-12, abs=0.2e-12)
+    assert fit["ratio"] == pytest.approx(0.6, abs=0.002)
+    assert fit["amplitude"] == pytest.approx(-80e-12, rel=0.01)
+
+
+def test_approach_ratios_differ_in_both_orders():
+    k = np.arange(10)
+    slow = approach(60e-12 * 0.9 ** k)
+    fast = approach(60e-12 * 0.45 ** k)
+    assert slow["ratio"] == pytest.approx(0.9, abs=0.002)
+    assert fast["ratio"] == pytest.approx(0.45, abs=0.002)
+
+
+def test_approach_of_a_drift_hits_the_grid_end():
+    fit = approach(10e-12 * np.arange(10))
+    assert fit["ratio"] > 0.99
+
+
+def test_approach_of_an_oscillation_leaves_a_residual():
+    k = np.arange(12)
+    fit = approach(40e-12 * (-1.0) ** k)
+    assert fit["rms"] > 30e-12
+
+
+@pytest.mark.parametrize("values", [[1e-12, 2e-12, 3e-12], [1e-12, float("nan"), 0, 0, 0], [[1e-12] * 5]])
+def test_bad_approach_inputs(values):
+    with pytest.raises(MeasureError):
+        approach(values)

@@ -98,3 +98,30 @@ def settle_time(offsets, times, tolerance, final_fraction=0.25):
         raise MeasureError(f"the last offset is {offsets[-1] - final_mean:.3e} from the final mean, "
                            f"outside the tolerance {tolerance:.3e}, so the run has not settled")
     return float(times[outside[-1] + 1])
+
+
+def approach(offsets, r_low=0.2, r_high=0.995, steps=1591):
+    """Fit offsets[k] = lock + a r^k: the lock point, the ratio r kept per cycle, and the rms residual.
+
+    r is searched on a grid from r_low to r_high, with lock and a fitted by least
+    squares at each r. A ratio on either end of the grid means that the offsets
+    do not approach a point within it, and is returned as found, for the caller
+    to reject.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 4:
+        raise MeasureError(f"{offsets.size} offsets, at least 4 are needed to fit an approach")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("non-finite offset")
+    if not 0 < r_low < r_high < 1:
+        raise MeasureError(f"ratio bounds {r_low!r} and {r_high!r} must satisfy 0 < low < high < 1")
+    k = np.arange(len(offsets), dtype=float)
+    best = None
+    for ratio in np.linspace(r_low, r_high, steps):
+        basis = np.vstack([np.ones_like(k), ratio ** k]).T
+        coef, *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+        rms = float(np.sqrt(np.mean((offsets - basis @ coef) ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, float(ratio), float(coef[0]), float(coef[1]))
+    rms, ratio, lock_point, amplitude = best
+    return {"lock": lock_point, "ratio": ratio, "amplitude": amplitude, "rms": rms}
