@@ -68,6 +68,10 @@ FIT_SETTLE    = 25e-9
 CHOOSE_SETTLE = 10e-9
 FIT_RESIDUAL  = 0.01
 
+# the top level's estimated routes on the four tap outputs
+TAP_WIRES     = ["XWlead lead 0 cparasitic c=12f", "XWmain main 0 cparasitic c=15f",
+                 "XWlag lag 0 cparasitic c=12f", "XWcnt cnt 0 cparasitic c=12f"]
+
 SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(spine)", "v(xpll.ictl)",
                  "v(code0)", "v(sub7)"]
 CHECK_SAVED   = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(xpll.main)", "v(spine)",
@@ -187,10 +191,7 @@ def characterise(setup, workdir, runs, settle=None):
         "XLmain main_l main vdd 0 sg13g2_inv_2",
         "XLlag lag_l lag vdd 0 sg13g2_inv_1",
         "XLcnt cnt_l cnt vdd 0 sg13g2_inv_2",
-        "XWlead lead 0 cparasitic c=12f",
-        "XWmain main 0 cparasitic c=15f",
-        "XWlag lag 0 cparasitic c=12f",
-        "XWcnt cnt 0 cparasitic c=12f",
+        *TAP_WIRES,
         f".ic v(p0)={vdd:.3f} v(p5)={vdd - 0.3:.3f}",
         ".options method=trap",
         ".control",
@@ -405,10 +406,7 @@ def divider_timing(setup, workdir, band, current):
         "Xrefbuf vdd 0 ref_c div_half ref_ft ref_fc clk_logic refbuf",
         "Xload_dm div_main_load div_main vdd 0 sg13g2_inv_1",
         "XWictl ictl 0 cparasitic c=25f",
-        "XWlead lead 0 cparasitic c=12f",
-        "XWmain main 0 cparasitic c=15f",
-        "XWlag lag 0 cparasitic c=12f",
-        "XWcnt cnt 0 cparasitic c=12f",
+        *TAP_WIRES,
         "XWdlead div_lead 0 cparasitic c=12f",
         "XWdmain div_main 0 cparasitic c=15f",
         "XWdlag div_lag 0 cparasitic c=12f",
@@ -442,24 +440,24 @@ def edge_positions(table, vdd, release):
         raise RunError(f"divider timing: {len(div_main)} div_main edges after the reset's release, 2 are needed")
     anchor = div_main[1]
 
-    def nearest(name, kind):
-        found = edges.crossings(time, table[name], half, kind)
+    def nearest(name):
+        found = edges.crossings(time, table[name], half, "rise")
         found = found[found > div_main[0] + 1e-9]
         if len(found) == 0:
-            raise RunError(f"divider timing: no {kind} edge of {name} after the first feedback cycle")
-        return float(found[np.argmin(np.abs(found - anchor))] if kind == "rise" else found[0])
+            raise RunError(f"divider timing: no rising edge of {name} after the first feedback cycle")
+        return float(found[np.argmin(np.abs(found - anchor))])
 
     before = main[main < anchor]
     steady = main[(main > div_main[0]) & (main < anchor)]
     if len(before) == 0 or len(steady) < 3:
         raise RunError("divider timing: too few main edges around the second feedback cycle")
-    half_rise = nearest("v(div_half)", "rise")
+    half_rise = nearest("v(div_half)")
     half_fall = edges.crossings(time, table["v(div_half)"], half, "fall")
     half_fall = half_fall[half_fall > half_rise]
     if len(half_fall) == 0:
         raise RunError("divider timing: div_half does not fall after it rises")
     timing = {"period": float(np.mean(np.diff(steady))), "main": float(anchor - before[-1]),
-              "lead": nearest("v(div_lead)", "rise") - anchor, "lag": nearest("v(div_lag)", "rise") - anchor,
+              "lead": nearest("v(div_lead)") - anchor, "lag": nearest("v(div_lag)") - anchor,
               "half_rise": half_rise - anchor, "half_fall": float(half_fall[0]) - anchor}
     for name in ("lead", "main", "lag"):
         signal = table[f"v(div_{name})"]
@@ -826,6 +824,7 @@ def main(argv=None):
             check, history_t = check_job.result()
             power_n12, frequency_n12 = power_job.result() if power_job else (None, None)
             acquired = acquire_job.result() if acquire_job else None
+        fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
     except (RunError, MeasureError, CosimError) as failure:
         sys.exit(f"loop.py: {failure}")
 
@@ -847,7 +846,6 @@ def main(argv=None):
     for reason in verdict["reasons"]:
         print(f"# settling run: {reason}")
     fit_t = check["fit"]
-    fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
     print("# transistor run counts " + " ".join(str(c) for c in check["counts"]))
     print("# transistor run offsets (ps) " + " ".join(f"{o * 1e12:.1f}" for o in check["offsets"]))
     print("# transistor run decisions " + " ".join(str(d) for d in check["decisions"]))
