@@ -120,3 +120,313 @@ async def startup_n11(dut):
 @cocotb.test()
 async def startup_n12(dut):
     await startup_case(dut, 12)
+
+
+# ---------------------------------------------------------------- band search
+def frequency(params_, band, code):
+    return float(np.interp(code, params_["codes"], params_["bands"][band]))
+
+
+async def run_until_state(bench, state, step=None, limit=40e-6):
+    record = await bench.run(limit, until=lambda r: r.state == state and (step is None or r.step == step))
+    check(record is not None, f"state {state} step {step} not reached")
+    return record
+
+
+async def midway_case(dut, error):
+    p = params()
+    ndiv = 10
+    lower = min(range(7), key=lambda b: abs(math.log(math.sqrt(centre(p, b) * centre(p, b + 1)) / (ndiv * TARGET))))
+    target = math.sqrt(centre(p, lower) * centre(p, lower + 1))
+    bench = await start(dut, ndiv, f_ref=target / ndiv)
+
+    # one feedback edge added or swallowed in the last search count
+    await run_until_state(bench, BAND_SEARCH, step=2)
+    await bench.run(40 * 2 * bench.half)
+    if error > 0:
+        period = bench.rises[-1] - bench.rises[-2]
+        later = math.ceil((bench.plant.time - bench.rises[-1]) / period) + 1
+        bench.extra.append(bench.rises[-1] + (later + 0.75) * period)
+    else:
+        bench.swallow.append(bench.plant.time)
+    record = await run_until_state(bench, ACQUIRE)
+    control = dut.logic_dut.sequence_control
+    counts = f"counts {int(control.below_count.value)} and {int(control.above_count.value)}"
+    await bench.run(2 * bench.half)
+    preset = bench.records[-1].code
+    locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    report(dut, f"midway {error:+d} count: bands {lower}/{lower + 1}, {counts}, band {record.band}, preset code {preset}, "
+                f"lock_us = {(locked.time - bench.release) * 1e6 if locked else float('nan'):.2f}")
+    check(record.band in (lower, lower + 1), f"band {record.band}")
+    check(32 <= preset <= 223, f"preset code {preset} outside 32 to 223")
+    check(locked is not None and locked.time - bench.release <= LOCK_LIMIT, "no lock within 20 us")
+    check(not any(r.cal_fail for r in bench.records), "cal_fail")
+
+
+@cocotb.test()
+async def midway_count_high(dut):
+    await midway_case(dut, +1)
+
+
+@cocotb.test()
+async def midway_count_low(dut):
+    await midway_case(dut, -1)
+
+
+# ---------------------------------------------------------------- calibration failure
+async def outside_case(dut, low):
+    p = params()
+    ndiv = 8 if low else 12
+    f_ref = 0.93 * frequency(p, 0, 0) / ndiv if low else 1.07 * frequency(p, 7, 255) / ndiv
+    bench = await start(dut, ndiv, f_ref=f_ref)
+    failed = await bench.run(60e-6, until=lambda r: r.cal_fail == 1)
+    check(failed is not None, "no cal_fail within 60 us")
+    await bench.run(10e-6)
+    check(not any(r.lock for r in bench.records), "lock asserted")
+    check(bench.records[-1].state == FAILED and bench.records[-1].cal_fail, "not held in failure")
+    report(dut, f"outside {'low' if low else 'high'}: cal_fail at "
+                f"{(failed.time - bench.release) * 1e6:.2f} us in band {failed.band}, no lock")
+
+    # a new N that the bands reach clears cal_fail at the write and locks
+    reach = 12 if low else 8
+    count = len(bench.records)
+    await bench.write(ADDR_NDIV, reach)
+    after = bench.records[count:]
+    written = next(r for r in after if r.state == BAND_SEARCH)
+    check(written.cal_fail == 0 and written.lock == 0, "cal_fail not cleared at the write")
+    check(all(r.cal_fail for r in after[:after.index(written)]), "cal_fail cleared before the write")
+    # every count of the sequence takes longer at this reference
+    limit = LOCK_LIMIT * TARGET / f_ref
+    locked = await bench.run(limit, until=lambda r: r.lock == 1)
+    check(locked is not None, f"no lock at N = {reach} within {limit * 1e6:.1f} us of the write")
+    report(dut, f"outside {'low' if low else 'high'}: N = {reach} written, cal_fail cleared at the write, "
+                f"relock_us = {(locked.time - written.time) * 1e6:.2f} at {f_ref / 1e6:.2f} MHz")
+
+
+@cocotb.test()
+async def outside_bands_low(dut):
+    await outside_case(dut, True)
+
+
+@cocotb.test()
+async def outside_bands_high(dut):
+    await outside_case(dut, False)
+
+
+# ---------------------------------------------------------------- change of N
+CHAIN = [8, 9, 8, 10, 8, 11, 8, 12, 9, 10, 9, 11, 9, 12, 10, 11, 10, 12, 11, 12, 8]
+
+
+@cocotb.test()
+async def ndiv_every_change(dut):
+    p = params()
+    bench, _ = await lock_from_reset(dut, CHAIN[0])
+    misses = []
+    for old, new in zip(CHAIN, CHAIN[1:]):
+        await bench.run(1e-6)
+        count = len(bench.records)
+        await bench.write(ADDR_NDIV, new)
+        edge = next((r for r in bench.records[count:] if r.state == BAND_SEARCH), None)
+        if edge is None or edge.lock or edge.cal_fail or int(dut.lock.value):
+            misses.append(f"{old}->{new}: lock or cal_fail not cleared at the write")
+            continue
+        start_time = edge.time
+        locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+        if locked is None:
+            misses.append(f"{old}->{new}: no relock")
+            await bench.reset()
+            await bench.run(8 * bench.half)
+            await bench.write(ADDR_NDIV, new)
+            await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+            continue
+        relock = locked.time - start_time
+        if locked.band not in nearest_bands(p, new * TARGET):
+            misses.append(f"{old}->{new}: band {locked.band}")
+        report(dut, f"ndiv {old}->{new}: relock_us = {relock * 1e6:.2f} band {locked.band}")
+    check(not misses, "; ".join(misses))
+
+
+# ---------------------------------------------------------------- lost reference
+async def lost_case(dut, level):
+    bench, _ = await lock_from_reset(dut, 10)
+    await bench.run(2e-6)
+
+    # a rising boundary stops it low, a falling one stops it high
+    while bench.boundary % 2 != (1 if level else 0):
+        await bench.step()
+    stop = bench.boundary * bench.half
+    last_edge = stop - bench.half
+    resume = stop + 3e-6 + (bench.half if level else 0)
+    bench.stop_reference(stop, resume, level)
+    frozen = bench.records[-1].value
+    await bench.run(resume - stop)
+
+    # a stopped-high reference falls half a cycle before it rises again
+    after = [f for f in bench.feedback if last_edge < f[0] < resume - bench.half]
+    dropped = next((k for k, f in enumerate(after) if f[1] == 0), None)
+    check(dropped is not None, "lock held with no reference")
+    check(dropped + 1 <= 8, f"lock fell after {dropped + 1} feedback cycles")
+    check(all(f[2] == frozen for f in after), "accumulator moved with no reference")
+    check(after[-1][3] == 1, "watchdog not set")
+
+    locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    back = [r for r in bench.records if r.time > resume]
+    check(any(r.state == REF_LOST for r in back), "reference loss not seen on return")
+    check(locked is not None and locked.time - resume <= LOCK_LIMIT, "no relock within 20 us")
+    report(dut, f"reference stopped {'high' if level else 'low'}: lock fell after {dropped + 1} feedback "
+                f"cycles, relock_us = {(locked.time - resume) * 1e6:.2f}")
+
+
+@cocotb.test()
+async def reference_lost_low(dut):
+    await lost_case(dut, 0)
+
+
+@cocotb.test()
+async def reference_lost_high(dut):
+    await lost_case(dut, 1)
+
+
+@cocotb.test()
+async def reset_without_reference(dut):
+    bench = LoopBench(dut, params())
+    bench.stop_reference(0.0, 4e-6, 0)
+    await bench.reset()
+    await bench.run(2e-6)
+    for name in ("code", "sub", "band", "ndiv", "acq", "lock", "cal_fail"):
+        check(getattr(dut, name).value.is_resolvable, f"{name} unknown with no reference")
+    check(int(dut.lock.value) == 0 and int(dut.cal_fail.value) == 0, "lock or cal_fail with no reference")
+    check(int(dut.logic_dut.watchdog_lost.value) == 1, "watchdog not set with no reference")
+    locked = await bench.run(LOCK_LIMIT + 2e-6, until=lambda r: r.lock == 1)
+    check(locked is not None and locked.time - 4e-6 <= LOCK_LIMIT, "no lock within 20 us of the reference")
+    report(dut, f"reset without reference: lock_us = {(locked.time - 4e-6) * 1e6:.2f} after it starts")
+
+
+# ---------------------------------------------------------------- rails
+def drift_to(bench, p, band, code, ndiv=10):
+    """Scale the ring so that code in band gives N times the reference."""
+    bench.plant.drift = ndiv * bench.plant.f_ref / frequency(p, band, code)
+
+
+@cocotb.test()
+async def rail_in_acquisition(dut):
+    p = params()
+    bench = await start(dut, 10)
+    band = (await run_until_state(bench, PRESET, step=0)).band
+
+    # the lock point moves to code 250 before the preset counts, then 0.8% beyond the top code
+    drift_to(bench, p, band, 250)
+    await run_until_state(bench, ACQUIRE)
+    bench.plant.drift *= 1 - 0.008
+    moved = await bench.run(20e-6, until=lambda r: r.state == PRESET)
+    check(moved is not None, "no move from the rail")
+    rail = [r for r in bench.records if r.time < moved.time and r.code == 255 and r.value >= 255 * LSB + 896]
+    locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    report(dut, f"rail in acquisition: band {band} -> {moved.band} after {len(rail)} decisions at the rail, "
+                f"relock_us = {(locked.time - moved.time) * 1e6 if locked else float('nan'):.2f}")
+    check(len(rail) >= 32, f"moved after {len(rail)} decisions at the rail")
+    check(moved.band == band + 1, f"moved from band {band} to {moved.band}")
+    check(locked is not None and not any(r.cal_fail for r in bench.records), "no lock or cal_fail")
+
+
+@cocotb.test()
+async def rail_in_lock(dut):
+    p = params()
+    bench = await start(dut, 10)
+    band = (await run_until_state(bench, PRESET, step=0)).band
+
+    # lock just under the top code, then a drift of 0.2% beyond it
+    drift_to(bench, p, band, 253)
+    near = await bench.run(40e-6, until=lambda r: r.lock == 1 and r.gain == 2)
+    check(near is not None and near.code >= 250 and near.band == band, "no lock near the top code")
+    bench.plant.drift *= 1 - 0.0022
+    moved = await bench.run(80e-6, until=lambda r: r.state == PRESET)
+    check(moved is not None, "no move from the rail in lock")
+    before = [r for r in bench.records if r.time < moved.time][-1]
+    check(before.state == LOCKED, f"left state {before.state}, not locked, for the move")
+    locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    report(dut, f"rail in lock: band {band} -> {moved.band}, "
+                f"relock_us = {(locked.time - moved.time) * 1e6 if locked else float('nan'):.2f}")
+    check(moved.band == band + 1, f"moved from band {band} to {moved.band}")
+    check(locked is not None and not any(r.cal_fail for r in bench.records), "no lock or cal_fail")
+
+
+@cocotb.test()
+async def preset_onto_rail(dut):
+    p = params()
+    bench = await start(dut, 10)
+    record = await run_until_state(bench, PRESET, step=0)
+    band = record.band
+
+    # the ring moves so that the lock point sits at code 245, and the high
+    # count of the preset loses one edge, which puts the preset on the rail
+    drift_to(bench, p, band, 245)
+    await run_until_state(bench, PRESET, step=1)
+    await bench.run(60 * 2 * bench.half)
+    bench.swallow.append(bench.plant.time)
+    await run_until_state(bench, ACQUIRE)
+    await bench.run(2 * bench.half)
+    record = bench.records[-1]
+    locked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    report(dut, f"preset one count off: preset code {record.code} in band {band}, final band "
+                f"{bench.records[-1].band}, lock {'yes' if locked else 'no'}")
+    check(record.code == 255, f"preset code {record.code}, not on the rail")
+    check(locked is not None, "no lock")
+    check(bench.records[-1].band == band, "band moved on a touch of the rail")
+    check(not any(r.cal_fail for r in bench.records), "cal_fail")
+
+
+# ---------------------------------------------------------------- gains at lock
+@cocotb.test()
+async def gains_at_lock(dut):
+    bench, _ = await lock_from_reset(dut, 10, seed=7)
+    await bench.run(3e-6)
+    records = bench.records
+    edge = next(k for k, r in enumerate(records) if r.lock)
+    steps = [records[k].value - records[k - 1].value for k in range(1, len(records))]
+    acquiring = [k for k in range(1, edge) if records[k - 1].state == ACQUIRE and records[k].state == ACQUIRE]
+    check(all(abs(steps[k - 1]) == 512 for k in acquiring[2:]), "acquisition step is not 1/2 LSB")
+    check(records[edge - 1].acq == 1 and records[edge].acq == 0, "acq does not fall with lock")
+    check(abs(steps[edge - 1]) == 512, "the decision at the lock edge is not at the acquisition gain")
+    track = steps[edge:edge + 64]
+    check(all(abs(s) == 64 for s in track), f"gain after lock: {sorted(set(map(abs, track)))}")
+    check(all(abs(s) == 1 for s in steps[edge + 64:]), "gain after 64 locked cycles is not 1/1024 LSB")
+
+    run = 0
+    for record in records[:edge + 1]:
+        run = run + 1 if record.in_window else 0
+    window_run = 0
+    for record in reversed(records[:edge]):
+        if not record.in_window:
+            break
+        window_run += 1
+    check(window_run == 64, f"lock declared after {window_run} cycles in window")
+    report(dut, f"gains at lock: 1/2 LSB to the lock edge, 64 x 1/16, then 1/1024; window run {window_run}")
+
+
+# ---------------------------------------------------------------- decision at the clock edge
+@cocotb.test()
+async def decision_across_edge(dut):
+    bench, _ = await lock_from_reset(dut, 10, seed=5)
+    await bench.run(3e-6)
+    offsets = [step * 50e-12 for step in range(-10, 11)]
+    plan = []
+
+    def force(bench_, start):
+        if bench_.boundary % 2 == 0 and plan:
+            offset, level = plan.pop(0)
+            bench_.push(start + bench_.half + offset, "late_forced", level)
+
+    for offset in offsets:
+        for repeat in range(4):
+            plan.append((offset, (repeat + 1) % 2))
+    first = len(bench.records)
+    bench.decision = force
+    await bench.run(len(plan) * 2 * bench.half + 8 * bench.half)
+    bench.decision = None
+    records = bench.records[first - 1:]
+    gains = {0: 512, 1: 64, 2: 1, 3: 0}
+    bad = [k for k in range(1, len(records))
+           if abs(records[k].value - records[k - 1].value) != gains[records[k - 1].gain]]
+    check(not bad, f"{len(bad)} updates not exactly one step")
+    report(dut, f"decision across the clock edge: {len(records) - 1} updates, each one step")

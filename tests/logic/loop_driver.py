@@ -46,6 +46,8 @@ class Record:
     code: int
     cal_fail: int
     gain: int
+    in_window: int
+    step: int
 
 
 @dataclass
@@ -72,6 +74,7 @@ class LoopBench:
         self.swallow = []
         self.decision = None
         self.release = None
+        self.feedback = []
 
     # ------------------------------------------------------------- reference
     def stop_reference(self, stop, resume, level):
@@ -112,7 +115,8 @@ class LoopBench:
             lock=value_of(dut.lock, "lock"), acq=value_of(dut.acq, "acq"),
             state=value_of(logic.state, "state"), band=value_of(dut.band, "band"),
             code=value_of(dut.code, "code"), cal_fail=value_of(dut.cal_fail, "cal_fail"),
-            gain=value_of(logic.gain, "gain")))
+            gain=value_of(logic.gain, "gain"), in_window=value_of(logic.in_window_sync, "in_window_sync"),
+            step=value_of(logic.sequence_control.step, "step")))
 
     # ------------------------------------------------------------- events
     def schedule(self, edges, ndiv, frequency):
@@ -137,7 +141,15 @@ class LoopBench:
             await self.wait_until(max(time, self.now_ps * 1e-12))
             if name == "late" and self.decision is not None:
                 continue
+            if name == "late_forced":
+                name = "late"
             getattr(self.dut, name).value = value
+            if name == "div_main" and value == 1:
+                await Timer(1, unit="ps")
+                self.now_ps += 1
+                self.feedback.append((self.now_ps * 1e-12, value_of(self.dut.lock, "lock"),
+                                      value_of(self.dut.logic_dut.core.accumulator.value, "accumulator"),
+                                      value_of(self.dut.logic_dut.watchdog_lost, "watchdog")))
 
     async def step(self):
         """One half reference cycle from the present boundary."""
@@ -153,8 +165,6 @@ class LoopBench:
         inputs = self.inputs()
         stop = start + self.half
         frequency = self.plant.dac_frequency(inputs.band, inputs.code, inputs.sub) * self.plant.drift
-        if self.plant.time < start + READ_DELAY:
-            self.plant.advance(start + READ_DELAY, inputs)
         edges = self.plant.advance(stop, inputs)
         self.schedule(edges, inputs.ndiv, frequency)
         await self.fire(stop)
