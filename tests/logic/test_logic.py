@@ -23,7 +23,7 @@ def run_bench(build_dir, testcase=None, extra_env=None):
                  hdl_toplevel="logic_tb", build_dir=build_dir, timescale=("1ns", "1ps"),
                  always=True, build_args=["-g2012"])
     results = runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build_dir,
-                          test_dir=HERE, testcase=testcase, results_xml=str(build_dir / "results.xml"),
+                          test_dir=build_dir, testcase=testcase, results_xml=str(build_dir / "results.xml"),
                           extra_env={"PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] + sys.path),
                                      **(extra_env or {})})
     passed, failed = [], []
