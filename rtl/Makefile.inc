@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile.inc: logic bench and d_cosim build of the integral path
+# Makefile.inc: logic benches and d_cosim build of the integral path
 # ---------------------------------------------------------------------------
 PYTHON      ?= .venv/bin/python
 IVERILOG    ?= iverilog
@@ -9,11 +9,16 @@ PDK_ROOT    ?= /opt/pdk
 
 RTL_SOURCES := rtl/reset_synchronizer.sv rtl/decision_synchronizer.sv \
                rtl/integral_accumulator.sv rtl/dac_driver.sv rtl/nevlock_core.sv
+LOGIC_SOURCES := $(RTL_SOURCES) rtl/bit_synchronizer.sv rtl/gray_synchronizer.sv \
+                 rtl/feedback_counter.sv rtl/reference_watchdog.sv rtl/register_block.sv \
+                 rtl/sequencer.sv rtl/nevlock_logic.sv
 RTL_DIR     ?= build/rtl
+LOGIC_DIR   ?= build/logic
 COSIM_DIR   ?= build/cosim
 COSIM_START ?= 131072
+PLANT       ?= tests/cases/logic/plant_typ.json
 
-.PHONY: rtl-bench cosim cosim-demo
+.PHONY: rtl-bench logic-bench logic-reset lock-time cosim cosim-demo
 
 # ---------------------------------------------------------------- bench
 $(RTL_DIR)/nevlock_core_tb.vvp: $(RTL_SOURCES) tests/rtl/nevlock_core_tb.sv
@@ -22,6 +27,22 @@ $(RTL_DIR)/nevlock_core_tb.vvp: $(RTL_SOURCES) tests/rtl/nevlock_core_tb.sv
 
 rtl-bench: $(RTL_DIR)/nevlock_core_tb.vvp
 	$(VVP) -n $<
+
+# ---------------------------------------------------------------- whole logic
+logic-bench:
+	$(PYTHON) -m pytest tests/logic/test_logic.py -q
+
+$(LOGIC_DIR)/reset.vvp: $(LOGIC_SOURCES) tests/rtl/nevlock_logic_reset_tb.sv
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -Wall -s nevlock_logic_reset_tb -o $@ $^
+
+logic-reset: $(LOGIC_DIR)/reset.vvp
+	$(VVP) -n $< > $(LOGIC_DIR)/reset.log
+	grep '^reset_unknowns = ' $(LOGIC_DIR)/reset.log
+	grep -q '^reset_unknowns = 0$$' $(LOGIC_DIR)/reset.log
+
+lock-time:
+	$(PYTHON) benches/lock_time.py --params $(PLANT)
 
 # ---------------------------------------------------------------- d_cosim
 # Verilator through ngspice's vlnggen. Icarus under d_cosim hung in its

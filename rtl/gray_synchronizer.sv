@@ -24,10 +24,14 @@ module gray_synchronizer #(
             stable  <= capture;
         end
 
-    always_comb begin
-        binary[WIDTH-1] = stable[WIDTH-1];
+    function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] gray_code);
+        logic [WIDTH-1:0] result;
+        result[WIDTH-1] = gray_code[WIDTH-1];
         for (int k = WIDTH - 2; k >= 0; k--)
-            binary[k] = binary[k+1] ^ stable[k];
-    end
+            result[k] = result[k+1] ^ gray_code[k];
+        return result;
+    endfunction
+
+    assign binary = to_binary(stable);
 
 endmodule

@@ -130,11 +130,8 @@ module sequencer #(
                                                       : 9'(PRESET_WINDOW) - low_count;
     assign trial      = {remainder[9:0], dividend[15]} - {1'b0, divisor};
 
-    always_comb
-        if (negative)
-            preset_code = quotient > 16'(PRESET_LOW) ? 8'd0 : PRESET_LOW - quotient[7:0];
-        else
-            preset_code = quotient > 16'(8'd255 - PRESET_LOW) ? 8'd255 : PRESET_LOW + quotient[7:0];
+    assign preset_code = negative ? (quotient > 16'(PRESET_LOW) ? 8'd0 : PRESET_LOW - quotient[7:0])
+                                  : (quotient > 16'(8'd255 - PRESET_LOW) ? 8'd255 : PRESET_LOW + quotient[7:0]);
 
     // ------------------------------------------------------------- sequence
     task automatic start_search();

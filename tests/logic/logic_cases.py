@@ -50,10 +50,10 @@ async def start(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, plant=None):
     return bench
 
 
-async def lock_from_reset(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0):
+async def lock_from_reset(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, limit=LOCK_LIMIT + 2e-6):
     bench = await start(dut, ndiv, f_ref, seed, phase)
-    record = await bench.run(LOCK_LIMIT + 2e-6, until=lambda r: r.lock == 1)
-    check(record is not None, f"N = {ndiv}: no lock within {LOCK_LIMIT * 1e6:.0f} us of reset")
+    record = await bench.run(limit, until=lambda r: r.lock == 1)
+    check(record is not None, f"N = {ndiv}: no lock within {limit * 1e6:.0f} us of reset")
     return bench, record.time - bench.release
 
 

@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# test_logic_benches.py: interface check and lock sweep parsing
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import lock_time  # noqa: E402
+import logic  # noqa: E402
+
+CELLS = ("refbuf", "divider", "detector", "pump", "sampler", "idac", "vco")
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_interface_of_the_blocks_is_complete(tmp_path):
+    text = "".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS)
+    assert logic.interface_misses(netlist(tmp_path, text)) == []
+
+
+def test_interface_names_a_missing_port_and_block(tmp_path):
+    text = "".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS if cell != "pump")
+    text = text.replace("band2 band1 band0", "band2 band1 bandx")
+    assert logic.interface_misses(netlist(tmp_path, text)) == ["vco.band0", "pump (no subcircuit)"]
+
+
+def test_interface_joins_continuation_lines(tmp_path):
+    text = ".subckt idac vdd vss code7 code6 code5 code4\n+ code3 code2 code1 code0 sub7 sub6 sub5 sub4\n" \
+           "+ sub3 sub2 sub1 sub0 ictl\n.ends\n"
+    ports = logic.subcircuit_ports(netlist(tmp_path, text))
+    assert ports["idac"][-1] == "ictl" and len(ports["idac"]) == 19
+
+
+def sweep(times):
+    return [f"lock {n} {seed} 0.0 {t}" for (n, seed), t in times.items()]
+
+
+def test_worst_lock_takes_the_largest_in_either_order():
+    times = {(n, seed): 10.0 + n / 100 + seed / 1000 for n in range(8, 13) for seed in (1, 2, 3)}
+    times[(9, 2)] = 17.5
+    worst, _ = lock_time.worst_lock(sweep(times))
+    assert worst == 17.5
+    worst, _ = lock_time.worst_lock(list(reversed(sweep(times))))
+    assert worst == 17.5
+
+
+def test_worst_lock_fails_without_lock_or_with_missing_runs():
+    lines = sweep({(n, seed): 12.0 for n in range(8, 13) for seed in (1, 2, 3)})
+    with pytest.raises(ValueError):
+        lock_time.worst_lock(lines[:-1])
+    with pytest.raises(ValueError):
+        lock_time.worst_lock(lines[:-1] + ["lock 12 3 0.0 none"])
+    with pytest.raises(ValueError):
+        lock_time.worst_lock(lines + ["lock 12 3"])
