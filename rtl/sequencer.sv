@@ -51,9 +51,10 @@ module sequencer #(
     localparam int RAIL_CYCLES   = 32;
     localparam int LOSS_MISSES   = 4;
 
-    // With 13% between band centres, a band-1 count below 68 of 64 lies
-    // nearer the target than band 0's, which band search never counts.
-    localparam int NEAR_ABOVE    = 68;
+    // Nearness is a ratio, since the bands are equal steps in frequency. With
+    // 13% between band centres, a band-1 count up to 68 of 64 lies nearer the
+    // target than band 0's, which band search never counts.
+    localparam int NEAR_ABOVE    = 69;
 
     localparam logic [7:0] PRESET_LOW  = 8'd64;
     localparam logic [7:0] PRESET_HIGH = 8'd192;
@@ -66,6 +67,7 @@ module sequencer #(
     logic [8:0]  below_count;
     logic        below_valid;
     logic [8:0]  above_count;
+    logic [17:0] count_product;
     logic        above_valid;
     logic [8:0]  low_count;
     logic [9:0]  count_rise;
@@ -95,7 +97,8 @@ module sequencer #(
     logic        dividing;
 
     // ------------------------------------------------------------- window count
-    assign window_count = feedback_count - snapshot;
+    assign window_count  = feedback_count - snapshot;
+    assign count_product = above_count * below_count;
 
     // ------------------------------------------------------------- rails
     // A code within an eighth of an LSB of either end counts as a rail.
@@ -252,7 +255,7 @@ module sequencer #(
                         end
                         if (step == 2'd3) begin
                             if (above_valid && below_valid &&
-                                above_count - 9'(SEARCH_WINDOW) < 9'(SEARCH_WINDOW) - below_count)
+                                count_product < 18'(SEARCH_WINDOW * SEARCH_WINDOW))
                                 band <= band + 1'b1;
                             else if (above_valid && !below_valid && above_count < 9'(NEAR_ABOVE))
                                 band <= 3'd1;

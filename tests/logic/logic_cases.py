@@ -41,8 +41,8 @@ def nearest_bands(params_, target):
     return {band for band, value in distance.items() if value <= best + math.log(1 + 1.5 / 64)}
 
 
-async def start(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, plant=None):
-    bench = LoopBench(dut, plant or params(), seed=seed, phase=phase, f_ref=f_ref)
+async def start(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, plant=None, duty=0.5):
+    bench = LoopBench(dut, plant or params(), seed=seed, phase=phase, f_ref=f_ref, duty=duty)
     await bench.reset()
     await bench.run(8 * bench.half)
     if ndiv != 10:
@@ -50,8 +50,8 @@ async def start(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, plant=None):
     return bench
 
 
-async def lock_from_reset(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, limit=LOCK_LIMIT + 2e-6):
-    bench = await start(dut, ndiv, f_ref, seed, phase)
+async def lock_from_reset(dut, ndiv, f_ref=TARGET, seed=1, phase=0.0, limit=LOCK_LIMIT + 2e-6, duty=0.5):
+    bench = await start(dut, ndiv, f_ref, seed, phase, duty=duty)
     record = await bench.run(limit, until=lambda r: r.lock == 1)
     check(record is not None, f"N = {ndiv}: no lock within {limit * 1e6:.0f} us of reset")
     return bench, record.time - bench.release
@@ -72,11 +72,11 @@ def report(dut, message):
 
 
 # ---------------------------------------------------------------- start-up and lock
-async def startup_case(dut, ndiv):
+async def startup_case(dut, ndiv, duty=0.5):
     p = params()
-    bench, lock_time = await lock_from_reset(dut, ndiv)
+    bench, lock_time = await lock_from_reset(dut, ndiv, duty=duty)
     target = ndiv * TARGET
-    report(dut, f"startup N={ndiv}: lock_us = {lock_time * 1e6:.2f} band {int(dut.band.value)} "
+    report(dut, f"startup N={ndiv}{'' if duty == 0.5 else f' at {duty:.0%} duty'}: lock_us = {lock_time * 1e6:.2f} band {int(dut.band.value)} "
                 f"code {int(dut.code.value)}")
     check(lock_time <= LOCK_LIMIT, f"lock after {lock_time * 1e6:.2f} us")
     check(int(dut.band.value) in nearest_bands(p, target),
@@ -90,6 +90,11 @@ async def startup_case(dut, ndiv):
     check(await bench.read(ADDR_CODE) == int(dut.code.value), "code read-back")
     status = await bench.read(ADDR_STATUS)
     check(status & 1 == 1 and status & 2 == 0 and (status >> 4) & 7 == LOCKED, f"status {status:#04x}")
+
+    # ratios outside 8 to 12 and a rewrite of the same N are not changes
+    for value in (7, 13, 0x10 | ndiv, ndiv):
+        await bench.write(ADDR_NDIV, value)
+    check(await bench.read(ADDR_NDIV) == ndiv and int(dut.lock.value) == 1, "a write that is no change of N")
 
     # the ring averages exactly N times the reference once locked
     late = [t for t in bench.rises if t > bench.plant.time - 2e-6]
@@ -120,6 +125,16 @@ async def startup_n11(dut):
 @cocotb.test()
 async def startup_n12(dut):
     await startup_case(dut, 12)
+
+
+@cocotb.test()
+async def startup_duty_30(dut):
+    await startup_case(dut, 12, duty=0.3)
+
+
+@cocotb.test()
+async def startup_duty_70(dut):
+    await startup_case(dut, 8, duty=0.7)
 
 
 # ---------------------------------------------------------------- band search
@@ -254,7 +269,7 @@ async def lost_case(dut, level):
     # a rising boundary stops it low, a falling one stops it high
     while bench.boundary % 2 != (1 if level else 0):
         await bench.step()
-    stop = bench.boundary * bench.half
+    stop = bench.boundary_time(bench.boundary)
     last_edge = stop - bench.half
     resume = stop + 3e-6 + (bench.half if level else 0)
     bench.stop_reference(stop, resume, level)
@@ -415,7 +430,7 @@ async def decision_across_edge(dut):
     def force(bench_, start):
         if bench_.boundary % 2 == 0 and plan:
             offset, level = plan.pop(0)
-            bench_.push(start + bench_.half + offset, "late_forced", level)
+            bench_.push(bench_.boundary_time(bench_.boundary + 1) + offset, "late_forced", level)
 
     for offset in offsets:
         for repeat in range(4):

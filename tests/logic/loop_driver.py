@@ -58,10 +58,12 @@ class Gap:
 
 
 class LoopBench:
-    def __init__(self, dut, params, seed=1, phase=0.0, f_ref=None):
+    def __init__(self, dut, params, seed=1, phase=0.0, f_ref=None, duty=0.5):
         self.dut = dut
         self.plant = Plant(params, seed=seed, phase=phase, f_ref=f_ref)
-        self.half = self.plant.reference.period / 2
+        self.period = self.plant.reference.period
+        self.half = self.period / 2
+        self.duty = duty
         self.gaps = []
         self.events = []
         self.order = itertools.count()
@@ -82,11 +84,15 @@ class LoopBench:
         self.gaps.append(Gap(stop, resume, level))
         self.plant.reference.gaps.append((stop, resume))
 
+    def boundary_time(self, boundary):
+        """Rising edges at even boundaries, falling edges at odd ones."""
+        return (boundary // 2 + (self.duty if boundary % 2 else 0.0)) * self.period
+
     def level_at(self, boundary):
-        time = boundary * self.half
+        time = self.boundary_time(boundary)
         for gap in self.gaps:
             if gap.stop - 1e-15 <= time < gap.resume - 1e-15:
-                if abs(time - (gap.resume - self.half)) < 1e-15:
+                if abs(time - (gap.resume - (1 - self.duty) * self.period)) < 1e-15:
                     return 0
                 return gap.level
         return 1 - boundary % 2
@@ -152,8 +158,8 @@ class LoopBench:
                                       value_of(self.dut.logic_dut.watchdog_lost, "watchdog")))
 
     async def step(self):
-        """One half reference cycle from the present boundary."""
-        start = self.boundary * self.half
+        """From the present reference edge to the next."""
+        start = self.boundary_time(self.boundary)
         await self.wait_until(start)
         self.dut.ref_in.value = self.level_at(self.boundary)
         if self.decision is not None:
@@ -163,7 +169,7 @@ class LoopBench:
         if falling and self.release is not None:
             self.record()
         inputs = self.inputs()
-        stop = start + self.half
+        stop = self.boundary_time(self.boundary + 1)
         frequency = self.plant.dac_frequency(inputs.band, inputs.code, inputs.sub) * self.plant.drift
         edges = self.plant.advance(stop, inputs)
         self.schedule(edges, inputs.ndiv, frequency)
@@ -172,8 +178,8 @@ class LoopBench:
 
     async def run(self, duration, until=None):
         """Half cycles for duration, or until until(record) holds at a clk_logic edge."""
-        stop = self.boundary * self.half + duration
-        while self.boundary * self.half < stop - 1e-15:
+        stop = self.boundary_time(self.boundary) + duration
+        while self.boundary_time(self.boundary) < stop - 1e-15:
             count = len(self.records)
             await self.step()
             if until is not None and len(self.records) > count and until(self.records[-1]):
@@ -185,7 +191,7 @@ class LoopBench:
         self.dut.rst_n.value = 0
         await self.run(2 * cycles * self.half)
         self.dut.rst_n.value = 1
-        self.release = self.boundary * self.half
+        self.release = self.boundary_time(self.boundary)
 
     async def write(self, address, data):
         """A register write taken at the next clk_logic edge."""

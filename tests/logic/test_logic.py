@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_logic.py: logic bench build and run under pytest
 # ---------------------------------------------------------------------------
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -20,14 +19,17 @@ def run_bench(build_dir, testcase=None, extra_env=None, module="logic_cases", lo
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     logs = {} if log is None else {"log_file": build_dir / log}
+    # The runner passes its own sys.path to the simulator as PYTHONPATH.
+    for place in (str(ROOT), str(HERE)):
+        if place not in sys.path:
+            sys.path.insert(0, place)
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / f"{name}.sv" for name in SOURCES] + [HERE / "logic_tb.sv"],
                  hdl_toplevel="logic_tb", build_dir=build_dir, timescale=("1ns", "1ps"),
                  always=True, build_args=["-g2012"], **({"log_file": build_dir / "build.log"} if log else {}))
     results = runner.test(test_module=module, hdl_toplevel="logic_tb", build_dir=build_dir,
                           test_dir=build_dir, testcase=testcase, results_xml=str(build_dir / "results.xml"),
-                          extra_env={"PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] + sys.path),
-                                     **(extra_env or {})}, **logs)
+                          extra_env=dict(extra_env or {}), **logs)
     passed, failed = [], []
     for case in ElementTree.parse(results).getroot().iter("testcase"):
         bad = case.find("failure") is not None or case.find("error") is not None
