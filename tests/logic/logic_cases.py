@@ -426,11 +426,15 @@ async def decision_across_edge(dut):
     await bench.run(3e-6)
     offsets = [step * 50e-12 for step in range(-10, 11)]
     plan = []
+    forced = []
 
+    # the decision changes at each clock edge plus an offset, 4 edges an offset
     def force(bench_, start):
         if bench_.boundary % 2 == 0 and plan:
             offset, level = plan.pop(0)
-            bench_.push(bench_.boundary_time(bench_.boundary + 1) + offset, "late_forced", level)
+            edge = bench_.boundary_time(bench_.boundary + 1)
+            bench_.push(edge + offset, "late_forced", level)
+            forced.append((edge + offset, level))
 
     for offset in offsets:
         for repeat in range(4):
@@ -441,7 +445,20 @@ async def decision_across_edge(dut):
     bench.decision = None
     records = bench.records[first - 1:]
     gains = {0: 512, 1: 64, 2: 1, 3: 0}
-    bad = [k for k in range(1, len(records))
-           if abs(records[k].value - records[k - 1].value) != gains[records[k - 1].gain]]
+    steps = [records[k].value - records[k - 1].value for k in range(1, len(records))]
+    bad = [k for k in range(1, len(records)) if abs(steps[k - 1]) != gains[records[k - 1].gain]]
     check(not bad, f"{len(bad)} updates not exactly one step")
-    report(dut, f"decision across the clock edge: {len(records) - 1} updates, each one step")
+
+    # an edge takes the last change before it and steps two edges later
+    wrong = 0
+    judged = 0
+    for k in range(3, len(records)):
+        edge = records[k - 2].time
+        if forced[0][0] > edge or any(abs(time - edge) < 1e-12 for time, _ in forced):
+            continue
+        level = [value for time, value in forced if time < edge][-1]
+        judged += 1
+        wrong += (steps[k - 1] > 0) != bool(level)
+    check(judged >= 60 and wrong == 0, f"{wrong} of {judged} updates against the decision sampled")
+    report(dut, f"decision across the clock edge: {len(records) - 1} updates, each one step; "
+                f"{judged} judged by the decision at their edge, {wrong} wrong")
