@@ -203,6 +203,7 @@ def main(argv=None):
     print(f"idac_base_ua      = {zero * 1e6:.3f}")
     print(f"idac_full_ua      = {full * 1e6:.3f}")
     print(f"idac_lsb_na       = {lsb * 1e9:.3f}")
+    print(f"idac_span_pct     = {100 * (full - zero) / zero:.2f}")
     print(f"idac_min_step_lsb = {smallest:.5f}")
     print(f"idac_power_mw     = {power * 1e3:.4f}")
     print(f"ictl_v            = {results[(128, 0, 0)][1]:.4f}")

@@ -6,8 +6,8 @@
 
 * ---------------------------------------------------------------- nmos mirrors from ibias
 XMB0  ibias ibias vss vss sg13_lv_nmos w=8u l=2u      $ 20 uA at gm/ID 13, L=2u for 1/f noise
-XMB1  ictl  ibias vss vss sg13_lv_nmos w=7.6u l=2u m=4 $ base current less the pedestal
-XMB2  pref  ibias vss vss sg13_lv_nmos w=5.4u l=2u    $ 13 uA, one DAC cell, sets the 30% span
+XMB1  ictl  ibias vss vss sg13_lv_nmos w=6.8u l=2u m=4 $ base current less the pedestal
+XMB2  pref  ibias vss vss sg13_lv_nmos w=5.5u l=2u    $ 13 uA, one DAC cell, sets the 55% span
 XMB3  vgd   ibias vss vss sg13_lv_nmos w=2.4u l=2u    $ about 5 uA for the divider gate bias
 
 * ---------------------------------------------------------------- pmos cell reference
@@ -194,12 +194,12 @@ XNU7 bu7n sub7  vdd vss sg13g2_inv_1
 XPU7 bu7  bu7n  vdd vss sg13g2_inv_1
 
 * ---------------------------------------------------------------- output mirror
-* The DAC runs at four times its output current and mirrors down, so the
-* divider parts work at 51 nA, and the dump diode holds the unused current at
-* the same drain voltage.
-XNO  out  out  vss vss sg13_lv_nmos w=32u l=8u m=4    $ 13 to 117 uA, four output units
-XND  dump dump vss vss sg13_lv_nmos w=32u l=8u m=4    $ twin of XNO for the dump
-XNM  ictl out  vss vss sg13_lv_nmos w=32u l=8u        $ 3 to 29 uA into the control node
+* The DAC runs at two and a half times its output current and mirrors down,
+* so the divider parts work at 51 nA, and the dump diode holds the unused
+* current at the same drain voltage. Code 255 adds 55% of the base.
+XNO  out  out  vss vss sg13_lv_nmos w=25.6u l=8u m=5  $ 13 to 117 uA, five output units
+XND  dump dump vss vss sg13_lv_nmos w=25.6u l=8u m=5  $ twin of XNO for the dump
+XNM  ictl out  vss vss sg13_lv_nmos w=25.6u l=8u m=2  $ 2/5 of out, 5 to 47 uA into the control node
 XWO  out  vss  cparasitic c=10f                        $ route from the divider
 XWI  ictl vss  cparasitic c=10f                        $ route to the vco
 .ends idac
