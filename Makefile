@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run oscillator idac-step signoff clean
+.PHONY: all setup build test lock-run oscillator idac-step idac-carries drift signoff clean
 
 all: setup lock-run
 
@@ -50,6 +50,14 @@ oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)
+
+idac-carries: setup
+	$(PY) benches/idac_step.py --carries --corner $(CORNER)
+
+# POINT is typ, slow, fast, ss_wcs_low, ff_bcs_low, ss_bcs or ff_wcs
+POINT ?= typ
+drift: setup
+	$(PY) benches/drift.py --point $(POINT)
 
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
