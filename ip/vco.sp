@@ -18,22 +18,28 @@ XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output r
 * ---------------------------------------------------------------- band cells of one phase
 * Cell k is switched in while band < k. The caps grow by 13% per step from
 * the top, so each band is the same frequency ratio above the one below.
-.subckt vco_bank p t1 t2 t3 t4 t5 t6 t7 vss
-XC1 p  b1 cap_cmim w=3.53u  l=3.53u    $ 18.7 fF
-XC2 p  b2 cap_cmim w=3.32u  l=3.32u    $ 16.5 fF
-XC3 p  b3 cap_cmim w=3.13u  l=3.13u    $ 14.7 fF
-XC4 p  b4 cap_cmim w=2.94u  l=2.94u    $ 13.0 fF
-XC5 p  b5 cap_cmim w=2.785u l=2.785u   $ 11.6 fF
-XC6 p  b6 cap_cmim w=2.615u l=2.615u   $ 10.3 fF
-XC7 p  b7 cap_cmim w=2.465u l=2.465u   $ 9.1 fF
-XM1 b1 t1 vss vss sg13_lv_nmos w=0.93u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM2 b2 t2 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM3 b3 t3 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM4 b4 t4 vss vss sg13_lv_nmos w=0.65u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM5 b5 t5 vss vss sg13_lv_nmos w=0.58u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM6 b6 t6 vss vss sg13_lv_nmos w=0.51u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM7 b7 t7 vss vss sg13_lv_nmos w=0.46u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XCF p  vss cap_cmim w=1.55u  l=1.55u    $ 3.6 fF, places the top band
+.subckt vco_bank p t1 t2 t3 t4 t5 t6 t7 vdd vss
+XC1 p  b1 cap_cmim w=3.615u l=3.615u   $ 19.6 fF
+XC2 p  b2 cap_cmim w=3.355u l=3.355u   $ 16.9 fF
+XC3 p  b3 cap_cmim w=3.3u   l=3.3u     $ 16.3 fF
+XC4 p  b4 cap_cmim w=3.055u l=3.055u   $ 14.0 fF
+XC5 p  b5 cap_cmim w=2.91u  l=2.91u    $ 12.7 fF
+XC6 p  b6 cap_cmim w=2.75u  l=2.75u    $ 11.4 fF
+XC7 p  b7 cap_cmim w=2.62u  l=2.62u    $ 10.3 fF
+XM1 b1 t1 vss vss sg13_lv_nmos w=0.98u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM2 b2 t2 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM3 b3 t3 vss vss sg13_lv_nmos w=0.82u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM4 b4 t4 vss vss sg13_lv_nmos w=0.7u  l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM5 b5 t5 vss vss sg13_lv_nmos w=0.64u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM6 b6 t6 vss vss sg13_lv_nmos w=0.57u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM7 b7 t7 vss vss sg13_lv_nmos w=0.51u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XH1 b1 t1 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH2 b2 t2 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH3 b3 t3 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH4 b4 t4 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH5 b5 t5 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH6 b6 t6 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH7 b7 t7 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
 .ends vco_bank
 
 * ---------------------------------------------------------------- oscillator
@@ -51,15 +57,14 @@ XR4 rep   ictl vdd   vdd sg13_lv_pmos w=20.8u l=0.26u ng=4  $ copy of the delay 
 XR7 rtail vbn  vss   vss sg13_lv_nmos w=16u   l=0.5u  ng=4  $ copy of the delay cell
 
 * Replica amplifier
-* The amplifier's tail comes from a copy of I_ctl, so it is biased whenever
-* the ring has a control current and needs no start-up circuit.
-XA1 amid  rep   atail vss sg13_lv_nmos w=8u l=0.5u  ng=2  $ gm/ID near 14 at 35 uA
-XA2 vbn   ictl  atail vss sg13_lv_nmos w=8u l=0.5u  ng=2  $ gm/ID near 14 at 35 uA
-XA3 amid  amid  vdd   vdd sg13_lv_pmos w=4u l=0.5u  ng=1  $ mirror load
-XA4 vbn   amid  vdd   vdd sg13_lv_pmos w=4u l=0.5u  ng=1  $ mirror load
-XA5 atail abias vss   vss sg13_lv_nmos w=6u l=0.5u  ng=1  $ 3x the bias diode
-XA6 abias abias vss   vss sg13_lv_nmos w=2u l=0.5u  ng=1  $ bias diode
-XA7 abias ictl  vdd   vdd sg13_lv_pmos w=4u l=0.26u ng=1  $ I_ctl/4
+* The pair is PMOS so that vbn may sit below ictl. An NMOS pair left its
+* own drain 0.1 V at fast and hot, where ictl rises to 0.77 V and vbn falls
+* to 0.46 V, and the replica then missed ictl by 42 mV.
+XA1 amid  rep   atail vdd sg13_lv_pmos w=8u l=0.5u  ng=2  $ weak inversion, keeps the tail out of triode
+XA2 vbn   ictl  atail vdd sg13_lv_pmos w=8u l=0.5u  ng=2  $ weak inversion, keeps the tail out of triode
+XA3 amid  amid  vss   vss sg13_lv_nmos w=2u l=1u    ng=1  $ near the tails' density, so amid tracks vbn
+XA4 vbn   amid  vss   vss sg13_lv_nmos w=2u l=1u    ng=1  $ near the tails' density, so amid tracks vbn
+XA5 atail ictl  vdd   vdd sg13_lv_pmos w=4u l=0.26u ng=1  $ I_ctl/4, biased whenever the ring is
 
 * Ring, twisted at stage 0
 XS0 vdd vss ictl vbn p9 p4 p0 p5 vco_stage
@@ -79,23 +84,16 @@ XD6 t6 band2 band1 vdd vss sg13g2_nand2_1             $ static lines, smallest c
 XD7 t7 band2 band1 band0 vdd vss sg13g2_nand3_1       $ static lines, smallest cells
 
 * Band bank
-XB0 p0 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB1 p1 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB2 p2 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB3 p3 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB4 p4 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB5 p5 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB6 p6 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB7 p7 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB8 p8 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-XB9 p9 t1 t2 t3 t4 t5 t6 t7 vss vco_bank
-
-* Start-up asymmetry
-* A perfectly balanced ring can sit at its operating point in simulation.
-* This small extra cap on one phase turns the common-mode settling at power-up
-* into a differential kick. It sits on stage 0, whose delay moves no tap
-* against another, so lead, main and lag stay evenly spaced.
-XCK   p5   vss  cap_cmim w=1.2u l=1.2u                    $ 2 fF, 3% of the node at band 7
+XB0 p0 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB1 p1 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB2 p2 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB3 p3 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB4 p4 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB5 p5 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB6 p6 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB7 p7 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB8 p8 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
+XB9 p9 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 
 * Phase wiring
 XW0 p0 vss cparasitic c=8f
