@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run oscillator idac-step signoff clean
+.PHONY: all setup build test lock-run oscillator freerun idac-step signoff clean
 
 all: setup lock-run
 
@@ -47,6 +47,17 @@ lock-run: setup $(RUN)/header.spice $(RUN)/cells.spice
 oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/oscillator build/plots
 	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/oscillator) $(PY) benches/oscillator.py --plot build/plots/tuning.png
+
+# 1 us of the free-running ring and taps, outside CI
+freerun: $(RUN)/header.spice
+	mkdir -p $(RUN)/freerun
+	cp benches/lib/spiceinit $(RUN)/freerun/.spiceinit
+	cp $(RUN)/header.spice benches/vco_freerun.sp $(RUN)/freerun/
+	echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $(RUN)/freerun/stdcells.spice
+	cat ip/vco.sp ip/taps.sp > $(RUN)/freerun/cells.spice
+	cd $(RUN)/freerun && ngspice -b vco_freerun.sp > freerun.log 2>&1
+	! grep -iE "^error|failed|aborted" $(RUN)/freerun/freerun.log
+	grep -E "^[a-z0-9_]+ = " $(RUN)/freerun/freerun.log
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)

@@ -2,7 +2,9 @@
 # oscillator.py: ring frequency over bands and DAC codes
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -23,13 +25,15 @@ SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
 BANDS = tuple(range(8))
 F_TOP = 1.1e9
 RATIO = 1.13
-DAC_SPAN = 0.30
-SLOPE = 0.7
-MARGIN = 1.08
+DAC_SPAN = 0.54
+SLOPE = 0.8
+MARGIN = 1.1
 FIRST_SPREAD = 1.8
-POINTS_PER_CYCLE = 50
+POINTS_PER_CYCLE = 40
 WINDOW_CYCLES = 5
+SEGMENT_CYCLES = 3
 T_SETTLE = 4e-9
+T_SEGMENT_SETTLE = 0.7e-9
 T_START = 60e-9
 START_WINDOW = 15e-9
 START_EDGES = 3
@@ -38,6 +42,8 @@ T_RELEASE = 0.5e-9
 T_EDGE = 0.1e-9
 KICK = 300e-6
 T_KICK = 0.1e-9
+NOISE_KICK = 20e-6
+NOISE_PERIOD = 5e-9
 LEAST_EDGES = 5
 PERIOD_SPREAD = 0.01
 
@@ -75,21 +81,57 @@ def run_timing(fastest, slowest):
     return 1 / (POINTS_PER_CYCLE * fastest), T_SETTLE + WINDOW_CYCLES / slowest
 
 
-def deck(header, netlist, runs, vdd, control_current=None, start="kick"):
-    """ngspice deck running every (band, code, step, stop, wave) of runs in one session.
+def sweep_timing(expected):
+    """Segment starts, largest step and stop time for bands run one after another.
 
-    With start="kick" each run starts from the operating point and a short
-    current pulse sets the ring off. With start="reset" there is one run,
-    which releases rst_n (or ramps the bench current) after the operating
-    point, so the ring must start by itself. With control_current
-    (A) the ictl node is sunk by a kit NMOS mirror from an ideal bench current
-    in place of bias and idac, for sizing runs.
+    expected lists (band, Hz) in run order. The first segment holds T_SETTLE
+    after the kick, every later one T_SEGMENT_SETTLE after its band change,
+    and each then SEGMENT_CYCLES periods at the frequency less MARGIN.
+    """
+    if not expected:
+        raise BenchError("a sweep needs at least one band")
+    starts = []
+    now = 0.0
+    for index, (band, frequency) in enumerate(expected):
+        settle = T_SETTLE if index == 0 else T_SEGMENT_SETTLE
+        starts.append((band, now, now + settle))
+        now += settle + SEGMENT_CYCLES * MARGIN / frequency
+    step = 1 / (POINTS_PER_CYCLE * MARGIN * max(f for _, f in expected))
+    return starts, step, now
+
+
+def _band_source(name, bit_of, segments, vdd):
+    """PWL of one band bit over segments [(band, start, measure_from), ...]."""
+    level = vdd * bit_of(segments[0][0])
+    points = [(0.0, level)]
+    for band, start, _ in segments[1:]:
+        new = vdd * bit_of(band)
+        if new != level:
+            points += [(start, level), (start + T_EDGE, new)]
+            level = new
+    if len(points) == 1:
+        return f"V{name} {name}_drive 0 {level:.4f}"
+    return f"V{name} {name}_drive 0 PWL(" + " ".join(f"{a:.4e} {b:.4f}" for a, b in points) + ")"
+
+
+def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current=None,
+         start="kick"):
+    """ngspice deck of one run at one DAC code over the bands of segments.
+
+    segments lists (band, start, measure_from) in time order, and the band
+    bits switch at each start. With start="kick" the run starts from the
+    operating point and a short current pulse sets the ring off. With
+    start="reset" rst_n is released (or the bench current ramped) after the
+    operating point, and a small pulse every NOISE_PERIOD stands in for the
+    device noise that starts a real ring. With control_current (A) the ictl
+    node is sunk by a kit NMOS mirror from an ideal bench current in place of
+    bias and idac, for sizing runs.
     """
     if start not in ("kick", "reset"):
         raise BenchError(f"start {start!r} is neither 'kick' nor 'reset'")
-    if start == "reset" and len(runs) != 1:
-        raise BenchError("a reset start takes exactly one run")
-    first = _levels(*runs[0][:2])
+    if not segments:
+        raise BenchError("a run needs at least one band segment")
+    levels = _levels(segments[0][0], code)
     lines = [
         "oscillator bands and codes",
         f".include {header}",
@@ -103,9 +145,13 @@ def deck(header, netlist, runs, vdd, control_current=None, start="kick"):
         "VDD vdd 0 {vdd}",
     ]
 
-    # static inputs through 1 k, as from a register's output
-    for name, bit in first.items():
-        lines.append(f"V{name} {name}_drive 0 {vdd * bit:.4f}")
+    # inputs through 1 k, as from a register's output
+    for name, bit in levels.items():
+        if name.startswith("band"):
+            k = int(name[4:])
+            lines.append(_band_source(name, lambda band, k=k: (band >> k) & 1, segments, vdd))
+        else:
+            lines.append(f"V{name} {name}_drive 0 {vdd * bit:.4f}")
         lines.append(f"R{name} {name} {name}_drive 1k")
 
     lines.append("")
@@ -160,26 +206,24 @@ def deck(header, netlist, runs, vdd, control_current=None, start="kick"):
             f"{2 * T_EDGE + T_KICK:.3e} 0)",
             "",
         ]
+    else:
+        lines += [
+            "* noise stand-in, since the devices are silent in a transient",
+            f"INOISE p0 0 PULSE(0 {NOISE_KICK:.3e} {T_RELEASE:.3e} {T_EDGE:.3e} {T_EDGE:.3e} "
+            f"{T_KICK:.3e} {NOISE_PERIOD:.3e})",
+            "",
+        ]
     lines += [
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+        f"wrdata {wave} v(main)",
+        ".endc",
+        ".end",
     ]
-    previous = first
-    for band, code, step, stop, wave in runs:
-        levels = _levels(band, code)
-        for name, bit in levels.items():
-            if bit != previous[name]:
-                lines.append(f"alter V{name} dc={vdd * bit:.4f}")
-        previous = levels
-        lines += [
-            f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-            f"wrdata {wave} v(main)",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -199,14 +243,16 @@ def _run(workdir, name, text):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def main_frequency(wave, vdd, t_start):
-    """Main tap frequency in Hz from its rising edges after t_start."""
+def main_frequency(wave, vdd, t_start, t_stop=None, least=LEAST_EDGES):
+    """Main tap frequency in Hz from its rising edges between t_start and t_stop."""
     data = read_wrdata(wave, ["main"])
     keep = data["time"] >= t_start
+    if t_stop is not None:
+        keep &= data["time"] <= t_stop
     edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
-    if len(edges) < LEAST_EDGES:
+    if len(edges) < least:
         raise MeasureError(f"{Path(wave).name}: {len(edges)} rising edges of main after "
-                           f"{t_start * 1e9:.1f} ns, at least {LEAST_EDGES} are needed")
+                           f"{t_start * 1e9:.1f} ns, at least {least} are needed")
     mean, spread = period_stats(edges)
     if spread > PERIOD_SPREAD * mean:
         raise MeasureError(f"{Path(wave).name}: periods spread {100 * spread / mean:.2f}% rms, "
@@ -228,10 +274,32 @@ def _prepare(header, netlist, workdir, vdd):
     return header, netlist, workdir, vdd
 
 
+def dac_current(code):
+    """Control current at code, relative to code 0."""
+    return 1 + DAC_SPAN * code / 256
+
+
 def expected_frequency(top, band, code):
     """Frequency expected at band and code from the measured top (band 7, code 255)."""
-    current = (1 + DAC_SPAN * code / 256) / (1 + DAC_SPAN * 255 / 256)
-    return top * RATIO ** (band - 7) * current ** SLOPE
+    return top * RATIO ** (band - 7) * (dac_current(code) / dac_current(255)) ** SLOPE
+
+
+def next_frequency(measured, code):
+    """Frequency expected at code from a band's measured {code: Hz}.
+
+    Two measured codes give the band's own slope against the DAC current,
+    one code is scaled with SLOPE.
+    """
+    if not measured:
+        raise BenchError("no measured code to start from")
+    nearest = sorted(measured, key=lambda known: abs(known - code))
+    near = nearest[0]
+    slope = SLOPE
+    if len(nearest) > 1:
+        far = nearest[1]
+        slope = math.log(measured[near] / measured[far]) / \
+            math.log(dac_current(near) / dac_current(far))
+    return measured[near] * (dac_current(code) / dac_current(near)) ** slope
 
 
 def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
@@ -239,49 +307,50 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
     """Main tap frequency in Hz for every band and code, as {band: {code: Hz}}.
 
     The top band's highest code runs first with a cautious step and window.
-    Every other run takes its step and window from that frequency, and they
-    all share one ngspice session.
+    Each code then gets one run that steps down through the bands, with its
+    step and segments taken from that frequency. Bands only step down, so a
+    cell's plate is only ever pulled to vss by its switch and never waits on
+    its holder.
     """
     header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
     first = (max(bands), max(codes))
     wave = f"osc_b{first[0]}_c{first[1]}.txt"
     (workdir / wave).unlink(missing_ok=True)
-    probe = [(*first, *run_timing(F_TOP, F_TOP / FIRST_SPREAD), wave)]
-    _run(workdir, "osc_probe", deck(header, netlist, probe, vdd, control_current))
-    measured = main_frequency(workdir / wave, vdd, T_SETTLE)
-    top = measured / expected_frequency(1.0, *first)
-
-    runs = []
-    for band in sorted(bands, reverse=True):
-        for code in sorted(codes, reverse=True):
-            if (band, code) == first:
-                continue
-            expected = expected_frequency(top, band, code)
-            wave = f"osc_b{band}_c{code}.txt"
-            (workdir / wave).unlink(missing_ok=True)
-            runs.append((band, code, *run_timing(expected, expected / MARGIN), wave))
-    if runs:
-        _run(workdir, "osc_bands", deck(header, netlist, runs, vdd, control_current))
+    step, stop = run_timing(F_TOP, F_TOP / FIRST_SPREAD)
+    _run(workdir, "osc_probe", deck(header, netlist, first[1], [(first[0], 0.0, T_SETTLE)],
+                                    step, stop, wave, vdd, control_current))
+    top = main_frequency(workdir / wave, vdd, T_SETTLE) / expected_frequency(1.0, *first)
 
     table = {band: {} for band in sorted(bands)}
-    table[first[0]][first[1]] = measured
-    for band, code, _, _, wave in runs:
-        table[band][code] = main_frequency(workdir / wave, vdd, T_SETTLE)
+    for code in sorted(codes, reverse=True):
+        order = sorted(bands, reverse=True)
+        segments, step, stop = sweep_timing(
+            [(band, next_frequency(table[band], code) if table[band]
+              else expected_frequency(top, band, code)) for band in order])
+        wave = f"osc_c{code}.txt"
+        (workdir / wave).unlink(missing_ok=True)
+        _run(workdir, f"osc_c{code}", deck(header, netlist, code, segments, step, stop, wave,
+                                           vdd, control_current))
+        ends = [start for _, start, _ in segments[1:]] + [stop]
+        for (band, _, begin), end in zip(segments, ends):
+            table[band][code] = main_frequency(workdir / wave, vdd, begin, end,
+                                               SEGMENT_CYCLES)
     return {band: dict(sorted(row.items())) for band, row in table.items()}
 
 
 def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_current=None):
     """Rising edges of main in the last START_WINDOW of a run from reset release.
 
-    The ring gets no kick here, so it must start by itself as the control
-    current comes up. Fewer than START_EDGES edges fail the bench.
+    The ring gets only the small noise stand-in here, so it must grow into
+    oscillation by itself as the control current comes up. Fewer than
+    START_EDGES edges fail the bench.
     """
     header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
     wave = workdir / "osc_start.txt"
     wave.unlink(missing_ok=True)
     step = 1 / (START_POINTS * F_TOP * RATIO ** (band - 7))
-    _run(workdir, "osc_start", deck(header, netlist, [(band, code, step, T_START, wave.name)],
-                                    vdd, control_current, start="reset"))
+    _run(workdir, "osc_start", deck(header, netlist, code, [(band, 0.0, 0.0)], step, T_START,
+                                    wave.name, vdd, control_current, start="reset"))
     data = read_wrdata(wave, ["main"])
     keep = data["time"] >= T_START - START_WINDOW
     edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
@@ -328,6 +397,12 @@ def report_lines(table):
     return lines
 
 
+def child_cpu_minutes():
+    """CPU minutes of every finished child process, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def plot(table, path, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -371,6 +446,7 @@ def main(argv=None):
 
     for line in lines:
         print(line)
+    print(f"cpu_min = {child_cpu_minutes():.2f}")
     if args.plot:
         plot(table, args.plot, f"Tuning curves, {corner}, schematic")
     return 0

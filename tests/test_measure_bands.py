@@ -61,7 +61,11 @@ def test_gap_is_negative():
 @pytest.mark.parametrize("freqs, message", [
     (bands((400, 450, 500)), "two bands"),
     ({0: FIRST[0], 2: FIRST[1]}, "numbered"),
-    ({0: {0: 400 * MHZ, 255: 500 * MHZ}, 1: FIRST[1]}, "code"),
+    ({0: {0: 400 * MHZ, 255: 500 * MHZ}, 1: FIRST[1]}, "codes"),
+    ({0: FIRST[0], 1: {0: 480 * MHZ, 64: 510 * MHZ, 255: 600 * MHZ}}, "band 0 has"),
+    ({0: {0: 400 * MHZ, 128: 450 * MHZ, 192: 500 * MHZ}, 1: FIRST[1]}, "codes"),
+    ({0: FIRST[0], 1: {0: 480 * MHZ, 128: "fast", 255: 600 * MHZ}}, "not a number"),
+    ({0: FIRST[0], 1: [480 * MHZ, 540 * MHZ, 600 * MHZ]}, "dict of code"),
     (bands((400, 450, 500), (600, 540, 480)), "rise with code"),
     (bands((480, 540, 600), (400, 450, 500)), "above band 0"),
     (bands((400, 450, 500), (0, 540, 600)), "not positive"),
@@ -71,6 +75,35 @@ def test_gap_is_negative():
 def test_bad_band_tables(freqs, message):
     with pytest.raises(MeasureError, match=message):
         band_table(freqs)
+
+
+# five codes a band
+
+def five(*rows):
+    return {band: dict(zip((0, 64, 128, 192, 255), (value * MHZ for value in row)))
+            for band, row in enumerate(rows)}
+
+
+def test_five_codes_take_the_ends():
+    table = band_table(five((300, 320, 340, 360, 390), (340, 362, 385, 410, 440)))
+    assert table["f_low"] == 300 * MHZ
+    assert table["f_high"] == 440 * MHZ
+    assert table["bands"][0]["span_pct"] == pytest.approx(30.0)
+    assert table["bands"][1]["span_pct"] == pytest.approx(100 * 100 / 340)
+    assert table["overlap_pct"] == pytest.approx(100 * 50 / 90)
+
+
+def test_five_codes_must_rise():
+    with pytest.raises(MeasureError, match="rise with code"):
+        band_table(five((300, 320, 319, 360, 390), (340, 362, 385, 410, 440)))
+
+
+def test_five_codes_interpolate_between_neighbours():
+    freqs = five((300, 320, 340, 360, 390), (340, 362, 385, 410, 440))
+    band, code, expected = pick_band_code(freqs, 357 * MHZ)
+    assert band == 0
+    assert code == 182
+    assert expected == pytest.approx((340 + 20 * 54 / 64) * MHZ)
 
 
 # band and code choice

@@ -60,26 +60,77 @@ def test_levels_low_bits():
     assert [levels[f"code{k}"] for k in range(8)] == [1, 1, 0, 0, 0, 0, 0, 0]
 
 
-def test_deck_alters_only_changed_bits():
-    runs = [(7, 0, 2e-11, 2e-8, "a.txt"), (7, 255, 2e-11, 2e-8, "b.txt")]
-    text = oscillator.deck(Path("h.inc"), Path("n.sp"), runs, VDD)
-    assert "alter Vcode0 dc=1.2000" in text
-    assert "alter Vband0" not in text
-    assert text.count("tran ") == 2
+def test_deck_steps_band_bits_at_segment_starts():
+    segments = [(7, 0.0, 3e-9), (6, 10e-9, 10.7e-9), (5, 20e-9, 20.7e-9)]
+    text = oscillator.deck(Path("h.inc"), Path("n.sp"), 255, segments, 2e-11, 3e-8, "a.txt", VDD)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vband")}
+    # band2 stays high, band1 falls at 20 ns, band0 falls at 10 ns and rises at 20 ns
+    assert lines["Vband2"] == "Vband2 band2_drive 0 1.2000"
+    assert lines["Vband1"] == "Vband1 band1_drive 0 PWL(0.0000e+00 1.2000 2.0000e-08 1.2000 " \
+                              "2.0100e-08 0.0000)"
+    assert lines["Vband0"] == "Vband0 band0_drive 0 PWL(0.0000e+00 1.2000 1.0000e-08 1.2000 " \
+                              "1.0100e-08 0.0000 2.0000e-08 0.0000 2.0100e-08 1.2000)"
+    assert "Vcode0 code0_drive 0 1.2000" in text
+    assert text.count("tran ") == 1
     assert "IKICK p0 0 PWL" in text
+    assert "INOISE" not in text
     assert "VRST rst_drive 0 {vdd}" in text
 
 
-def test_reset_deck_releases_rst_n_without_kick():
-    runs = [(0, 0, 5e-11, 6e-8, "s.txt")]
-    text = oscillator.deck(Path("h.inc"), Path("n.sp"), runs, VDD, start="reset")
+def test_deck_sets_code_bits_msb_first():
+    text = oscillator.deck(Path("h.inc"), Path("n.sp"), 64, [(3, 0.0, 3e-9)], 2e-11, 2e-8,
+                           "a.txt", VDD)
+    assert "Vcode6 code6_drive 0 1.2000" in text
+    assert "Vcode7 code7_drive 0 0.0000" in text
+    assert "Vcode0 code0_drive 0 0.0000" in text
+
+
+def test_reset_deck_releases_rst_n_with_noise_stand_in():
+    text = oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [(0, 0.0, 0.0)], 5e-11, 6e-8,
+                           "s.txt", VDD, start="reset")
     assert "IKICK" not in text
+    assert "INOISE p0 0 PULSE(0 2.000e-05" in text
     assert "VRST rst_drive 0 PWL(0 0 5.000e-10 0 6.000e-10 {vdd})" in text
+
+
+def test_deck_refuses_bad_start_and_empty_segments():
     with pytest.raises(oscillator.BenchError):
-        oscillator.deck(Path("h.inc"), Path("n.sp"), runs * 2, VDD, start="reset")
+        oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [(0, 0.0, 0.0)], 5e-11, 6e-8,
+                        "s.txt", VDD, start="cold")
+    with pytest.raises(oscillator.BenchError):
+        oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [], 5e-11, 6e-8, "s.txt", VDD)
 
 
 # timing
+
+def test_sweep_timing():
+    segments, step, stop = oscillator.sweep_timing([(7, 800e6), (6, 400e6)])
+    first = oscillator.T_SETTLE + oscillator.SEGMENT_CYCLES * oscillator.MARGIN / 800e6
+    second = oscillator.T_SEGMENT_SETTLE + oscillator.SEGMENT_CYCLES * oscillator.MARGIN / 400e6
+    assert segments[0] == (7, 0.0, pytest.approx(oscillator.T_SETTLE))
+    assert segments[1][0] == 6
+    assert segments[1][1] == pytest.approx(first)
+    assert segments[1][2] == pytest.approx(first + oscillator.T_SEGMENT_SETTLE)
+    assert stop == pytest.approx(first + second)
+    assert step == pytest.approx(1 / (oscillator.POINTS_PER_CYCLE * oscillator.MARGIN * 800e6))
+    with pytest.raises(oscillator.BenchError):
+        oscillator.sweep_timing([])
+
+
+def test_next_frequency_takes_the_band_slope():
+    low, high = oscillator.dac_current(192), oscillator.dac_current(255)
+    measured = {255: 600e6, 192: 600e6 * (low / high) ** 0.5}
+    expected = 600e6 * (oscillator.dac_current(128) / high) ** 0.5
+    assert oscillator.next_frequency(measured, 128) == pytest.approx(expected)
+
+
+def test_next_frequency_from_one_code():
+    ratio = oscillator.dac_current(192) / oscillator.dac_current(255)
+    assert oscillator.next_frequency({255: 700e6}, 192) == \
+        pytest.approx(700e6 * ratio ** oscillator.SLOPE)
+    with pytest.raises(oscillator.BenchError):
+        oscillator.next_frequency({}, 192)
+
 
 def test_run_timing():
     step, stop = oscillator.run_timing(1e9, 0.5e9)
@@ -112,6 +163,18 @@ def test_frequency_skips_start(tmp_path):
     rises = np.concatenate([early, late])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.4e-9, 30e-9)
     assert oscillator.main_frequency(wave, VDD, 6.2e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_frequency_of_one_segment(tmp_path):
+    # 400 MHz up to 20 ns, then 500 MHz
+    first = np.arange(0.5e-9, 20e-9, 2.5e-9)
+    second = np.arange(first[-1] + 2e-9, 40e-9, 2e-9)
+    rises = np.concatenate([first, second])
+    wave = write_clock(tmp_path / "w.txt", rises, rises + 0.8e-9, 40e-9)
+    assert oscillator.main_frequency(wave, VDD, 1e-9, 19e-9, 4) == pytest.approx(400e6, rel=1e-4)
+    assert oscillator.main_frequency(wave, VDD, 21e-9, 40e-9, 4) == pytest.approx(500e6, rel=1e-4)
+    with pytest.raises(MeasureError, match="rising edges"):
+        oscillator.main_frequency(wave, VDD, 21e-9, 26e-9, 4)
 
 
 def test_unsettled_ring_fails(tmp_path):
@@ -159,10 +222,10 @@ def test_report_lines():
 
 
 def test_stdcells_included_once(tmp_path):
-    runs = [(7, 0, 2e-11, 2e-8, "a.txt")]
     bare = tmp_path / "bare.sp"
     bare.write_text(".subckt vco vdd vss\n.ends vco\n")
     with_cells = tmp_path / "cells.sp"
     with_cells.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
-    assert "sg13g2_stdcell.spice" in oscillator.deck(Path("h.inc"), bare, runs, VDD)
-    assert "sg13g2_stdcell.spice" not in oscillator.deck(Path("h.inc"), with_cells, runs, VDD)
+    args = (7, [(7, 0.0, 3e-9)], 2e-11, 2e-8, "a.txt", VDD)
+    assert "sg13g2_stdcell.spice" in oscillator.deck(Path("h.inc"), bare, *args)
+    assert "sg13g2_stdcell.spice" not in oscillator.deck(Path("h.inc"), with_cells, *args)
