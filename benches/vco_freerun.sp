@@ -52,14 +52,15 @@ set wr_vecnames
 option numdgt=9
 tran 40p 1u 0 40p
 let half = v(vdd)[0] / 2
+let ring = v(p2) - v(p7)
 
 * 160 periods early and late, timed on the differential phase behind main
 * (p2 against p7), whose smooth zero crossing interpolates between time
 * steps far better than main's sharp edges do.
-meas tran early_a when v(p2,p7)=0 rise=1   td=100n
-meas tran early_b when v(p2,p7)=0 rise=161 td=100n
-meas tran late_a  when v(p2,p7)=0 rise=1   td=560n
-meas tran late_b  when v(p2,p7)=0 rise=161 td=560n
+meas tran early_a when ring=0 rise=1   td=100n
+meas tran early_b when ring=0 rise=161 td=100n
+meas tran late_a  when ring=0 rise=1   td=560n
+meas tran late_b  when ring=0 rise=161 td=560n
 meas tran main_a  when v(main)=$&half rise=1   td=560n
 meas tran main_b  when v(main)=$&half rise=161 td=560n
 

@@ -8,10 +8,10 @@
 .subckt vco_stage vdd vss vbp vbn inp inn outp outn
 XM1 outn inp  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
 XM2 outp inn  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
-XM3 outn outn vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
-XM4 outn vbp  vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
-XM5 outp outp vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
-XM6 outp vbp  vdd  vdd sg13_lv_pmos w=20.8u l=0.26u ng=4   $ 1.3x reference, tail = 2.6 I_ctl
+XM3 outn outn vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
+XM4 outn vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
+XM5 outp outp vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
+XM6 outp vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
 XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output resistance
 .ends vco_stage
 
@@ -19,20 +19,20 @@ XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output r
 * Cell k is switched in while band < k. The caps grow by 13% per step from
 * the top, so each band is the same frequency ratio above the one below.
 .subckt vco_bank p t1 t2 t3 t4 t5 t6 t7 vdd vss
-XC1 p  b1 cap_cmim w=3.615u l=3.615u   $ 19.6 fF
-XC2 p  b2 cap_cmim w=3.355u l=3.355u   $ 16.9 fF
-XC3 p  b3 cap_cmim w=3.3u   l=3.3u     $ 16.3 fF
-XC4 p  b4 cap_cmim w=3.055u l=3.055u   $ 14.0 fF
-XC5 p  b5 cap_cmim w=2.91u  l=2.91u    $ 12.7 fF
-XC6 p  b6 cap_cmim w=2.75u  l=2.75u    $ 11.4 fF
-XC7 p  b7 cap_cmim w=2.62u  l=2.62u    $ 10.3 fF
-XM1 b1 t1 vss vss sg13_lv_nmos w=0.98u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM2 b2 t2 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM3 b3 t3 vss vss sg13_lv_nmos w=0.82u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM4 b4 t4 vss vss sg13_lv_nmos w=0.7u  l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM5 b5 t5 vss vss sg13_lv_nmos w=0.64u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM6 b6 t6 vss vss sg13_lv_nmos w=0.57u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XM7 b7 t7 vss vss sg13_lv_nmos w=0.51u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XC1 p  b1 cap_cmim w=3.865u l=3.865u   $ 22.4 fF
+XC2 p  b2 cap_cmim w=3.56u  l=3.56u    $ 19.0 fF
+XC3 p  b3 cap_cmim w=3.4u   l=3.4u     $ 17.3 fF
+XC4 p  b4 cap_cmim w=3.19u  l=3.19u    $ 15.2 fF
+XC5 p  b5 cap_cmim w=3.035u l=3.035u   $ 13.8 fF
+XC6 p  b6 cap_cmim w=2.9u   l=2.9u     $ 12.6 fF
+XC7 p  b7 cap_cmim w=2.75u  l=2.75u    $ 11.4 fF
+XM1 b1 t1 vss vss sg13_lv_nmos w=1.12u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM2 b2 t2 vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM3 b3 t3 vss vss sg13_lv_nmos w=0.87u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM4 b4 t4 vss vss sg13_lv_nmos w=0.76u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM5 b5 t5 vss vss sg13_lv_nmos w=0.69u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM6 b6 t6 vss vss sg13_lv_nmos w=0.63u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
+XM7 b7 t7 vss vss sg13_lv_nmos w=0.57u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
 XH1 b1 t1 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
 XH2 b2 t2 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
 XH3 b3 t3 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
@@ -52,8 +52,8 @@ XWR   ictl vss  cparasitic c=10f
 
 * Replica half cell
 XR1 rep   vdd  rtail vss sg13_lv_nmos w=4u    l=0.13u ng=2  $ copy of the delay cell, input on
-XR3 rep   rep  vdd   vdd sg13_lv_pmos w=20.8u l=0.26u ng=4  $ copy of the delay cell
-XR4 rep   ictl vdd   vdd sg13_lv_pmos w=20.8u l=0.26u ng=4  $ copy of the delay cell
+XR3 rep   rep  vdd   vdd sg13_lv_pmos w=24u   l=0.26u ng=4  $ copy of the delay cell
+XR4 rep   ictl vdd   vdd sg13_lv_pmos w=24u   l=0.26u ng=4  $ copy of the delay cell
 XR7 rtail vbn  vss   vss sg13_lv_nmos w=16u   l=0.5u  ng=4  $ copy of the delay cell
 
 * Replica amplifier

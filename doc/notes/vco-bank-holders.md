@@ -1,0 +1,7 @@
+# Oscillator: holding the bank's off plates
+
+A bank cell whose NMOS switch is off left its cap_cmim bottom plate with no DC path but the switch's junction, and in a free run at the typical corner the plates wandered by tens of millivolts while the ring's frequency crept. Each cell now has a PMOS from its plate to vdd whose gate is the cell's own thermometer line, so it conducts exactly while the switch is off.
+
+The first holder was a thin-oxide PMOS of 0.15 by 8 µm, which gives 380 kΩ at fast and cold. Band 7 at 90 µA then ran at 528 MHz instead of 708 MHz at the typical corner, and band 4 at 428 instead of 488 MHz. The holder's channel is a long RC line, and the kit's quasi-static model puts half its gate charge on the drain, about 4.5 fF to the thermometer line, so every off cell stayed half in the ring. The holder is now a thick-oxide PMOS of 0.15 by 3 µm. Its on-resistance is 347 kΩ at fast and cold and about 1 MΩ at slow and hot, and its admittance at 600 MHz is 3.0 µS with 1.2 fF, a quarter of the thin-oxide device's capacitance at the same resistance.
+
+A held plate carries the ring's swing through its cap, and the holder's channel conducts more while the plate is above vdd than while it is below. The plate therefore settles below vdd by about the square of its swing over four times the holder's overdrive, which is roughly 60 mV at the typical corner. The offset is set within about 10 ns by the holder and the plate's capacitance and does not move afterwards.
