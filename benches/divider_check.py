@@ -15,13 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from measure.edges import crossings  # noqa: E402
+from measure.edges import crossings, transition_times  # noqa: E402
 from measure.power import average_power_mw  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BLOCKS = ["dffr", "divider", "refbuf"]
+BLOCKS = ["dffr", "divider", "refbuf", "detector", "sampler"]
 CORNERS = ["typ_1p20V_27C", "slow_1p14V_125C", "fast_1p26V_m40C"]
 
 # ---------------------------------------------------------------- run plan
@@ -36,6 +36,9 @@ REF_HIGH    = 2.5e-9
 REF_FIRST   = 6.3e-9
 REF_EDGE    = 100e-12
 STEPS       = 50
+ROUTES      = {"ref_t": "8f", "ref_c": "8f", "div_lead": "12f", "div_main": "15f",
+               "div_lag": "12f", "div_half": "8f", "e1": "10f", "e2": "10f",
+               "clk_logic": "20f", "late": "10f", "win": "10f"}
 
 # ---------------------------------------------------------------- limits
 START_CYCLES   = 3       # first div_main within N + this many cnt edges
@@ -46,6 +49,8 @@ HALF_LATE      = 1.0     # ... to N/2 + this cycles after div_main
 HALF_CLEAR     = 1.0     # div_half low this many cycles before div_lead
 REF_DELAY      = 0.6e-9  # ref to ref_t, div_half to ref_t clear, ref to clk_logic
 COMPLEMENT_TOL = 50e-12  # ref_t rise to ref_c fall
+EDGE_LIMIT     = 60e-12  # 20 to 80% at the detector inputs, slow corner
+EDGE_NAMES     = ("div_lead", "div_main", "div_lag", "ref_t", "ref_c")
 
 
 class RunError(RuntimeError):
@@ -324,6 +329,55 @@ def divider_power(time, current, mains, vdd):
     return average_power_mw(time, current, vdd, mains[1], mains[-1], sign=1)
 
 
+def output_edges(waves, vdd, release):
+    """Edge places and 20 to 80% times of the retimed outputs.
+
+    waves holds time, lead, main, lag, div_lead, div_main and div_lag. Each
+    output's rise is placed against the last rise of its own tap before it
+    (clock to output, mean over the run), and window_middle is the middle of
+    the div_lead and div_lag rises less the div_main rise, mean over the
+    divide periods. Rise and fall times are the slowest seen after release.
+    """
+    names = ["lead", "main", "lag", "div_lead", "div_main", "div_lag"]
+    time = _need(waves, names)
+    if not vdd > 0:
+        raise MeasureError(f"vdd {vdd!r} must be positive")
+    if not time[0] < release < time[-1]:
+        raise MeasureError(f"release {release!r} lies outside the run")
+    w = {name: np.asarray(waves[name], dtype=float) for name in names}
+    figures = {}
+    rises = {}
+    for tap in ("lead", "main", "lag"):
+        out = "div_" + tap
+        edges = _rises(time, w[out], vdd / 2, release)
+        clocks = _rises(time, w[tap], vdd / 2)
+        if len(edges) < 2:
+            raise MeasureError(f"{len(edges)} {out} rises after release, at least 2 needed")
+        delays = []
+        for edge in edges:
+            before = clocks[clocks < edge]
+            if len(before) == 0:
+                raise MeasureError(f"{out} rises at {edge:g} before any {tap} edge")
+            delays.append(edge - before[-1])
+        rises[out] = edges
+        figures[f"{out}_delay"] = float(np.mean(delays))
+        for direction in ("rise", "fall"):
+            starts, lengths = transition_times(time, w[out], 0.2 * vdd, 0.8 * vdd, direction)
+            lengths = lengths[starts > release]
+            if len(lengths) == 0:
+                raise MeasureError(f"no whole {direction} of {out} after release")
+            figures[f"{out}_{direction}"] = float(np.max(lengths))
+    middles = []
+    for m in rises["div_main"]:
+        lead = rises["div_lead"][np.argmin(np.abs(rises["div_lead"] - m))]
+        lag = rises["div_lag"][np.argmin(np.abs(rises["div_lag"] - m))]
+        if not lead < m < lag:
+            raise MeasureError(f"div_main rise at {m:g} does not lie between div_lead and div_lag")
+        middles.append(0.5 * (lead + lag) - m)
+    figures["window_middle"] = float(np.mean(middles))
+    return figures
+
+
 # ---------------------------------------------------------------- decks
 def pulse(vdd, delay, period):
     return f"pulse(0 {vdd:g} {delay:g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:g} {period:g})"
@@ -366,9 +420,14 @@ def deck(header, vdd, frequency, divides, data_file):
                   f"rref_{tag} sref ref_{tag} 50",
                   f"Xref_{tag} vdd vss ref_{tag} div_half_{tag} ref_t_{tag} ref_c_{tag} "
                   f"clk_logic_{tag} refbuf"]
-        # next stages: a detector or logic gate on each output
-        for name in ("div_lead", "div_main", "div_lag", "ref_t", "ref_c", "clk_logic"):
-            lines.append(f"Xg{name}_{tag} g{name}_{tag} {name}_{tag} vdd vss sg13g2_inv_1")
+        # next stages with the top level's routes
+        lines += [f"Xdet_{tag} vdd vss ref_t_{tag} ref_c_{tag} div_lead_{tag} div_lag_{tag} "
+                  f"e1_{tag} e2_{tag} win_{tag} detector",
+                  f"Xsam_{tag} vdd vss e1_{tag} e2_{tag} div_lag_{tag} late_{tag} sampler",
+                  f"Xlog_{tag} q_{tag} qn_{tag} div_main_{tag} vss vdd vdd vss sg13g2_dfrbp_1",
+                  f"Xclk_{tag} qc_{tag} qcn_{tag} clk_logic_{tag} vss vdd vdd vss sg13g2_dfrbp_1"]
+        for name, load in ROUTES.items():
+            lines.append(f"XR{name}_{tag} {name}_{tag} vss cparasitic c={load}")
         saved += [f"{name}_{tag}" for name in ("cnt", "lead", "main", "lag", "div_lead",
                                                "div_main", "div_lag", "div_half", "ref",
                                                "ref_t", "ref_c", "clk_logic")]
@@ -400,10 +459,10 @@ def run_deck(folder, name, text):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def write_header(folder, corner):
+def write_header(folder, corner, options=()):
     header = folder / f"{corner}.inc"
-    result = subprocess.run([sys.executable, str(ROOT / "benches/lib/header.py"), corner],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/lib/header.py"), corner,
+                             *options], capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(result.stderr.strip() or f"header.py failed for {corner}")
     header.write_text(result.stdout)
@@ -428,6 +487,21 @@ def run_point(folder, corner, header, vdd, frequency, divides):
                     "div_half", "ref", "ref_t", "ref_c", "clk_logic"):
             view[key] = waves[f"{key}_{tag}"]
         figures, faults = check_divider(view, period, n, RELEASE, vdd)
+        if not faults:
+            figures.update(output_edges(view, vdd, RELEASE))
+            for name in ("ref_t", "ref_c"):
+                for direction in ("rise", "fall"):
+                    starts, lengths = transition_times(waves["time"], view[name], 0.2 * vdd,
+                                                       0.8 * vdd, direction)
+                    if len(lengths):
+                        figures[f"{name}_{direction}"] = float(np.max(lengths))
+            for key in [f"{name}_{direction}" for name in EDGE_NAMES
+                        for direction in ("rise", "fall")]:
+                if key not in figures:
+                    faults.append(f"no whole {key} edge")
+                elif figures[key] > EDGE_LIMIT:
+                    faults.append(f"{key} {figures[key] * 1e12:.0f} ps, over "
+                                  f"{EDGE_LIMIT * 1e12:.0f} ps")
         ref_figures, ref_faults = check_refbuf(view, vdd)
         figures.update(ref_figures)
         faults += [f"refbuf: {f}" for f in ref_faults]
@@ -452,6 +526,13 @@ def show(corner, frequency, results, cpu):
             if key in f:
                 text.append(f"{key} {f[key] * scale:.3f}{unit}")
         print("  " + "  ".join(text))
+        edges = [f"{key} {f[key] * 1e12:.1f}ps" for key in
+                 ("div_lead_delay", "div_main_delay", "div_lag_delay", "window_middle",
+                  "div_lead_rise", "div_main_rise", "div_lag_rise", "div_lead_fall",
+                  "div_main_fall", "div_lag_fall", "ref_t_rise", "ref_c_fall")
+                 if key in f]
+        if edges:
+            print("    " + "  ".join(edges))
         for fault in faults:
             print(f"    fault: {fault}")
 
@@ -467,6 +548,11 @@ def main(argv=None):
     parser.add_argument("--search", action="store_true",
                         help="step up through the search frequencies to the first failure, "
                              "instead of the default frequencies")
+    parser.add_argument("--temp", help="temperature in C, in place of the corner's")
+    parser.add_argument("--vdd", help="supply in V, in place of the corner's")
+    parser.add_argument("--process", help="MOS process, in place of the corner's")
+    parser.add_argument("--res", help="resistor corner, wcs or bcs")
+    parser.add_argument("--cap", help="capacitor corner, wcs or bcs")
     parser.add_argument("--run", type=Path, default=Path("/tmp/divider_check"),
                         help="run folder")
     args = parser.parse_args(argv)
@@ -478,7 +564,9 @@ def main(argv=None):
     failed = False
     total = 0.0
     for corner in corners:
-        header, vdd = write_header(args.run, corner)
+        options = [f"--{key}={getattr(args, key)}" for key in ("temp", "vdd", "process", "res", "cap")
+                   if getattr(args, key) is not None]
+        header, vdd = write_header(args.run, corner, options)
         for frequency in frequencies:
             results, cpu = run_point(args.run, corner, header, vdd, frequency, divides)
             total += cpu

@@ -20,6 +20,11 @@ XMdrp   vdd    ref_n    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ one NAND
 XMdcn   vss    ref_c    vss   vss  sg13_lv_nmos w=5.5u l=0.13u ng=1   $ inverter and NAND3 pin, as on ref_t
 XMdcp   vdd    ref_c    vdd   vdd  sg13_lv_pmos w=8u   l=0.13u ng=1   $ inverter and NAND3 pin, as on ref_t
 
+* div_lead carries a copy of the sampler's input on div_lag, so the two
+* buffered edges see the same load.
+XMsln   vss    div_lead vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1   $ sampler firing inverter on div_lag
+XMslp   vdd    div_lead vdd   vdd  sg13_lv_pmos w=1u   l=0.4u  ng=1   $ sampler firing inverter on div_lag
+
 * ---------------------------------------------------------------- mixers
 * Each pulse opens at the top of its stack and closes at the bottom. Opening
 * then discharges only the output, and closing recharges the output and both

@@ -75,3 +75,13 @@ XM40 qb    sq    vss  vss  sg13_lv_nmos w=2.2u l=0.13u ng=1   $ low trip, so qb 
 XM41 qb    sq    vdd  vdd  sg13_lv_pmos w=1.4u l=0.13u ng=1   $ qb rise is never timed
 
 .ends dffr
+
+* ---------------------------------------------------------------- output buffer
+* The retimers and the reference flop each leave through this buffer, so the
+* detector sees equal delays and edges from all four.
+.subckt dffr_buf vdd vss a y
+XM1 mid a   vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ taper 4 from the flop output
+XM2 mid a   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1   $ 2x N for equal edges
+XM3 y   mid vss vss sg13_lv_nmos w=6u   l=0.13u ng=2   $ 40 fF well under 60 ps at the slow corner
+XM4 y   mid vdd vdd sg13_lv_pmos w=12u  l=0.13u ng=4   $ 2x N for equal edges
+.ends dffr_buf

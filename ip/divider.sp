@@ -75,6 +75,48 @@ XM12 q   qd   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ drives the next-state
 XM13 q   qd   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ 2x N for equal edges
 .ends divider_tspc
 
+* ---------------------------------------------------------------- retimers
+* The three retimers and their output buffers, a cell of their own so that
+* the detector bench can drive them without the counter.
+.subckt divider_retime vdd vss x lead main lag rst div_lead div_main div_lag
+Xrl  vdd vss x lead rst rl rlb dffr
+Xrm  vdd vss x main rst rm rmb dffr
+Xrg  vdd vss x lag  rst rg rgb dffr
+
+* Clock load dummies
+* lag also clocks the last flop, so lead and main each carry one idle flop
+* to keep the three phase loads equal.
+Xyl  vdd vss vss lead vdd yl ylb dffr
+Xym  vdd vss vss main vdd ym ymb dffr
+
+* Output buffers
+* Each complement drives a buffer of its own into the same load as the
+* true side, as the reference flop does, so that clock-to-output delays match.
+Xbl  vdd vss rl  div_lead dffr_buf
+Xbm  vdd vss rm  div_main dffr_buf
+Xbg  vdd vss rg  div_lag  dffr_buf
+Xbli vdd vss rlb dlb      dffr_buf
+Xbmi vdd vss rmb dmb      dffr_buf
+Xbgi vdd vss rgb dgb      dffr_buf
+
+* div_main goes only to the logic, so it carries dummy gate area
+* that keeps its buffer's delay with the other two.
+XMdn  vss div_main vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1   $ 0.45 um2, with P about half of div_lag's gate area
+XMdp  vdd div_main vdd vdd sg13_lv_pmos w=3u   l=0.3u ng=1   $ 0.9 um2, its route is 3 fF longer
+
+* Routes
+XWrl  rl  vss cparasitic c=2f                        $ flop to buffer, local
+XWrm  rm  vss cparasitic c=2f                        $ flop to buffer, local
+XWrg  rg  vss cparasitic c=2f                        $ flop to buffer, local
+XWrlb rlb vss cparasitic c=2f                        $ flop to buffer, local
+XWrmb rmb vss cparasitic c=2f                        $ flop to buffer, local
+XWrgb rgb vss cparasitic c=2f                        $ flop to buffer, local
+XWlb  dlb vss cparasitic c=25f                       $ a detector input and its route
+XWmb  dmb vss cparasitic c=25f                       $ a detector input and its route
+XWgb  dgb vss cparasitic c=25f                       $ a detector input and its route
+
+.ends divider_retime
+
 * ---------------------------------------------------------------- divider
 * The count runs down from N to 1 and reloads N. States 0 and 1 both reload,
 * so the cleared state 0 starts a full count on the first cnt edge. x is high
@@ -150,24 +192,6 @@ XWx  x  vss cparasitic c=3f                          $ short net to the retimers
 XWxb xb vss cparasitic c=1f                          $ unused output, local
 
 * ---------------------------------------------------------------- retimers
-Xrl  vdd vss x lead rst div_lead dlb dffr
-Xrm  vdd vss x main rst div_main dmb dffr
-Xrg  vdd vss x lag  rst div_lag  dgb dffr
-
-* Clock load dummies
-* lag also clocks the last flop, so lead and main each carry one idle flop
-* to keep the three phase loads equal.
-Xyl  vdd vss vss lead vdd yl ylb dffr
-Xym  vdd vss vss main vdd ym ymb dffr
-
-* Routes
-* The unused complements carry the same load as the true outputs, as the
-* reference flop does, so that clock-to-output delays match.
-XWl  div_lead vss cparasitic c=10f                   $ route to detector and sampler
-XWm  div_main vss cparasitic c=10f                   $ route to the logic
-XWg  div_lag  vss cparasitic c=10f                   $ route to detector and sampler
-XWlb dlb      vss cparasitic c=10f                   $ matches ref_c
-XWmb dmb      vss cparasitic c=10f                   $ matches ref_c
-XWgb dgb      vss cparasitic c=10f                   $ matches ref_c
+Xrt  vdd vss x lead main lag rst div_lead div_main div_lag divider_retime
 
 .ends divider

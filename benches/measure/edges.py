@@ -69,3 +69,33 @@ def mean_frequency(edge_times):
     index = np.arange(len(edges), dtype=float)
     centred = edges - np.mean(edges)
     return float(np.sum(centred * (index - np.mean(index))) / np.sum(centred ** 2))
+
+
+def transition_times(time, value, low, high, direction="rise"):
+    """Start times and durations of every full transition between low and high.
+
+    A rise runs from a crossing of low upward to the next crossing of high,
+    and a fall from high downward to low. A transition cut by the start or
+    end of the record is left out.
+    """
+    if not high > low:
+        raise MeasureError(f"high level {high!r} is not above low level {low!r}")
+    if direction == "rise":
+        starts = crossings(time, value, low, "rise")
+        ends = crossings(time, value, high, "rise")
+    elif direction == "fall":
+        starts = crossings(time, value, high, "fall")
+        ends = crossings(time, value, low, "fall")
+    else:
+        raise MeasureError(f"direction {direction!r} is neither 'rise' nor 'fall'")
+    begin, length = [], []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) == 0:
+            break
+        restart = starts[(starts > start) & (starts < later[0])]
+        if len(restart):
+            continue
+        begin.append(start)
+        length.append(later[0] - start)
+    return np.asarray(begin, dtype=float), np.asarray(length, dtype=float)

@@ -1,0 +1,227 @@
+* detector bench: static phase error by a trim search of the reference delay
+* ---------------------------------------------------------------------------
+* detector.sp: reference trim search for balanced sampler decisions
+* ---------------------------------------------------------------------------
+* Run from a folder holding header.inc (a corner's models, as written by
+* benches/lib/header.py) and cells.inc (the kit's standard cells and the
+* cells of ip/), with ngspice -b detector.sp.
+
+.include header.inc
+.include cells.inc
+
+* ---------------------------------------------------------------- operating point
+.param fvco    = 500e6
+.param tvco    = {1 / fvco}
+.param tref    = {10 * tvco}
+.param duty    = 0.5
+.param swing   = 0.48
+.param tedge   = {0.25 * tvco}
+.param rring   = 2k
+.param tphase  = 0.2n
+.param release = 0.3n
+.param trim    = 0
+.param ictl    = 100u
+
+vdd   vdd   0 {vdd}
+vss   vss   0 0
+
+* ---------------------------------------------------------------- ring phases
+* Trapezoids from vdd down to about vbp, with the ring's 20 to 80% edge of
+* 0.15 T, through the symmetric load's output resistance. p(k) lags p0 by
+* k T/10, and p(k+5) is the complement of p(k).
+vp0 sp0 0 pulse({vdd*(1-swing)} {vdd} {tphase + 0 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp1 sp1 0 pulse({vdd*(1-swing)} {vdd} {tphase + 1 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp2 sp2 0 pulse({vdd*(1-swing)} {vdd} {tphase + 2 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp3 sp3 0 pulse({vdd*(1-swing)} {vdd} {tphase + 3 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp4 sp4 0 pulse({vdd*(1-swing)} {vdd} {tphase + 4 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp5 sp5 0 pulse({vdd} {vdd*(1-swing)} {tphase + 0 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp6 sp6 0 pulse({vdd} {vdd*(1-swing)} {tphase + 1 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp7 sp7 0 pulse({vdd} {vdd*(1-swing)} {tphase + 2 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp8 sp8 0 pulse({vdd} {vdd*(1-swing)} {tphase + 3 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+vp9 sp9 0 pulse({vdd} {vdd*(1-swing)} {tphase + 4 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+rp0 sp0 p0 {rring}
+rp1 sp1 p1 {rring}
+rp2 sp2 p2 {rring}
+rp3 sp3 p3 {rring}
+rp4 sp4 p4 {rring}
+rp5 sp5 p5 {rring}
+rp6 sp6 p6 {rring}
+rp7 sp7 p7 {rring}
+rp8 sp8 p8 {rring}
+rp9 sp9 p9 {rring}
+XWp0 p0 vss cparasitic c=8f
+XWp1 p1 vss cparasitic c=8f
+XWp2 p2 vss cparasitic c=8f
+XWp3 p3 vss cparasitic c=8f
+XWp4 p4 vss cparasitic c=8f
+XWp5 p5 vss cparasitic c=8f
+XWp6 p6 vss cparasitic c=8f
+XWp7 p7 vss cparasitic c=8f
+XWp8 p8 vss cparasitic c=8f
+XWp9 p9 vss cparasitic c=8f
+
+* ---------------------------------------------------------------- reference
+* trim moves the reference edge against the main edge that the window is
+* centred on, the ring's second.
+vref  sref 0 pulse(0 {vdd} {tphase + 1.42 * tvco + trim} 100p 100p {duty * tref - 100p} {tref})
+rref  sref ref 50
+
+* ---------------------------------------------------------------- divider state
+* The counter is left out. The last flop is loaded with a one before the
+* first lag edge, so the retimers open the window on the second lead edge.
+* div_half clears the reference flop until the counter's mid-count would.
+vrst  srst  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
+vnext snext 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+vhalf shalf 0 pwl(0 0 {release + 0.4n} 0 {release + 0.45n} {vdd})
+Xrst  rst   srst  vdd vss sg13g2_inv_1
+Xnext xnext snext vdd vss sg13g2_inv_1
+Xhalf div_half shalf vdd vss sg13g2_inv_1
+Xfx   vdd vss xnext lag rst x xb dffr
+XWx   x  vss cparasitic c=3f
+XWxb  xb vss cparasitic c=1f
+
+* ---------------------------------------------------------------- blocks
+Xtaps     vdd vss p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
+Xretime   vdd vss x lead main lag rst div_lead div_main div_lag divider_retime
+Xrefbuf   vdd vss ref div_half ref_t ref_c clk_logic refbuf
+Xdetector vdd vss ref_t ref_c div_lead div_lag e1 e2 in_window detector
+Xpump     vdd vss e1 e2 vss ictl pump
+Xsampler  vdd vss e1 e2 div_lag late sampler
+
+* ---------------------------------------------------------------- next stages
+* A kit inverter stands for each logic flop's input pin, and one for the
+* clock buffer's input on main. cnt carries the gate area of the counter's
+* four flop clocks as a fixed load, since the counter is left out.
+Xclkin  spine_in main      vdd vss sg13g2_inv_1
+Xlate   late_in  late      vdd vss sg13g2_inv_1
+Xwin    win_in   in_window vdd vss sg13g2_inv_1
+Xfb     fb_in    div_main  vdd vss sg13g2_inv_1
+Xlogic  logic_in clk_logic vdd vss sg13g2_inv_2
+XLcnt   cnt       vss cparasitic c=17f
+
+* Control node as the oscillator presents it, with a bench sink
+XPload  ictl  ictl  vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
+XCctl   ictl  vdd   cap_cmim w=38u l=38u
+Isink   vdd   nsink {ictl}
+XMsr    nsink nsink vss vss sg13_lv_nmos w=4u l=1u
+XMsk    ictl  nsink vss vss sg13_lv_nmos w=4u l=1u
+
+* ---------------------------------------------------------------- wire loads
+XWictl  ictl      vss cparasitic c=25f
+XWref_t ref_t     vss cparasitic c=8f
+XWref_c ref_c     vss cparasitic c=8f
+XWe1    e1        vss cparasitic c=10f
+XWe2    e2        vss cparasitic c=10f
+XWlead  lead      vss cparasitic c=12f
+XWmain  main      vss cparasitic c=15f
+XWlag   lag       vss cparasitic c=12f
+XWcnt   cnt       vss cparasitic c=12f
+XWdlead div_lead  vss cparasitic c=12f
+XWdmain div_main  vss cparasitic c=15f
+XWdlag  div_lag   vss cparasitic c=12f
+XWdhalf div_half  vss cparasitic c=8f
+XWlate  late      vss cparasitic c=10f
+XWwin   in_window vss cparasitic c=10f
+XWclk   clk_logic vss cparasitic c=20f
+
+
+* ---------------------------------------------------------------- trim search
+* Each run releases the divider and reads the sampler's decision on the
+* first window. The first run, at zero trim, finds the reference's offset
+* and centres the bracket on it, then bisection halves the bracket. The
+* search state is kept in variables, since every tran starts a new plot.
+.control
+set span  = 128e-12
+set steps = 7
+set tstop = 5.2e-9
+
+set count = 0
+set low   = 0
+set high  = 0
+set off_low  = 1
+set off_high = 1
+while $count <= $steps
+  if $count = 0
+    let trim = 0
+  else
+    let trim = 0.5 * ($low + $high)
+  end
+  alterparam trim = $&trim
+  reset
+  tran 5p $tstop 0 20p
+  let supply = v(vdd)[0]
+  let level  = 0.5 * supply
+
+  let t_dm = -1
+  let t_mn = -1
+  let t_rc = -1
+  let t_dl = -1
+  let t_dg = -1
+  let t_rt = -1
+  let dec  = -1
+  meas tran t_dm when v(div_main)=$&level rise=1
+  meas tran t_dl when v(div_lead)=$&level rise=1
+  meas tran t_dg when v(div_lag)=$&level rise=1
+  meas tran t_rt when v(ref_t)=$&level rise=1
+  meas tran t_rc when v(xrefbuf.rclk)=$&level rise=1
+  let from = t_dm - 0.9e-9
+  meas tran t_mn when v(main)=$&level rise=1 from=$&from
+  let at = t_dg + 1.1e-9
+  if at > $tstop
+    echo "detector bench: the run ends before the decision at trim $&trim"
+    quit 1
+  end
+  meas tran dec find v(late) at=$&at
+  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or dec < 0
+    echo "detector bench: a measure failed at trim $&trim"
+    quit 1
+  end
+  if dec > 0.8 * supply
+    let late = 1
+  else
+    if dec < 0.2 * supply
+      let late = 0
+    else
+      echo "detector bench: undecided late level $&dec at trim $&trim"
+      quit 1
+    end
+  end
+  let offset = t_rc - t_mn
+  echo "trim_step $count trim = $&trim offset = $&offset late = $&late"
+
+  if $count = 0
+    let low  = trim - offset - $span
+    let high = trim - offset + $span
+    set low  = "$&low"
+    set high = "$&high"
+    let window = 1e12 * (0.5 * (t_dl + t_dg) - t_dm)
+    let skew = 1e12 * ((t_rt - t_rc) - (t_dm - t_mn))
+    echo "window_middle_ps = $&window"
+    echo "clock_to_output_skew_ps = $&skew"
+  else
+    if late = 1
+      set low = "$&trim"
+      set off_low = "$&offset"
+    else
+      set high = "$&trim"
+      set off_high = "$&offset"
+    end
+  end
+  destroy all
+  let next = $count + 1
+  set count = "$&next"
+end
+
+let off_low  = $off_low
+let off_high = $off_high
+if off_low > 0.5 or off_high > 0.5
+  echo "detector bench: the decision did not change sign inside the bracket"
+  quit 1
+end
+let balance = 1e12 * 0.5 * (off_low + off_high)
+let spread  = 1e12 * (off_high - off_low)
+echo "phase_error_ps = $&balance"
+echo "bracket_ps = $&spread"
+.endc
+
+.end
