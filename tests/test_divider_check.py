@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from divider_check import check_divider, check_refbuf, divider_power
+from divider_check import check_divider, check_refbuf, divider_power, output_edges
 from measure import MeasureError
 
 VDD = 1.2
@@ -209,3 +209,49 @@ def test_power_needs_three_edges():
     time = np.linspace(0.0, 100e-9, 101)
     with pytest.raises(MeasureError, match="at least 3"):
         divider_power(time, np.ones_like(time), np.array([5e-9, 25e-9]), VDD)
+
+
+# ---------------------------------------------------------------- output edges
+def edge_waves(lead_delay=250e-12, main_delay=250e-12, lag_delay=250e-12):
+    """Divider waves whose outputs follow their taps by the given delays."""
+    waves = divider_waves(10)
+    time = waves["time"]
+    mains = 1e-9 + 0.2 * PERIOD + 2 * PERIOD + 10 * PERIOD * np.arange(3)
+    for tap, delay, shift in (("lead", lead_delay, -0.2), ("main", main_delay, 0.0),
+                              ("lag", lag_delay, 0.2)):
+        outs = [m + shift * PERIOD for m in mains if m + 6 * PERIOD < time[-1]]
+        waves["div_" + tap] = square(time, [t + delay for t in outs],
+                                     [t + delay + 5 * PERIOD for t in outs])
+    return waves
+
+
+def test_output_edges_known_delays_and_middle():
+    figures = output_edges(edge_waves(240e-12, 250e-12, 270e-12), VDD, RELEASE)
+    assert figures["div_lead_delay"] == pytest.approx(240e-12, abs=1e-12)
+    assert figures["div_main_delay"] == pytest.approx(250e-12, abs=1e-12)
+    assert figures["div_lag_delay"] == pytest.approx(270e-12, abs=1e-12)
+    assert figures["window_middle"] == pytest.approx(5e-12, abs=1e-12)
+    assert figures["div_lead_rise"] == pytest.approx(0.6 * RAMP, abs=1e-12)
+
+
+def test_output_edges_middle_sign_in_both_orders():
+    early = output_edges(edge_waves(270e-12, 250e-12, 240e-12), VDD, RELEASE)
+    late = output_edges(edge_waves(240e-12, 250e-12, 270e-12), VDD, RELEASE)
+    assert early["window_middle"] == pytest.approx(5e-12, abs=1e-12)
+    assert late["window_middle"] == pytest.approx(5e-12, abs=1e-12)
+    skewed = output_edges(edge_waves(250e-12, 280e-12, 250e-12), VDD, RELEASE)
+    assert skewed["window_middle"] == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_output_edges_swapped_lead_and_lag_raise():
+    waves = edge_waves()
+    waves["div_lead"], waves["div_lag"] = waves["div_lag"], waves["div_lead"]
+    with pytest.raises(MeasureError):
+        output_edges(waves, VDD, RELEASE)
+
+
+def test_output_edges_missing_vector_raises():
+    waves = edge_waves()
+    del waves["div_main"]
+    with pytest.raises(MeasureError):
+        output_edges(waves, VDD, RELEASE)

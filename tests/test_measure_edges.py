@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.edges import crossings, mean_frequency, period_stats
+from measure.edges import crossings, mean_frequency, period_stats, transition_times
 
 FREQUENCY = 437e6
 PERIOD = 1.0 / FREQUENCY
@@ -86,3 +86,36 @@ def test_too_few_edges():
         period_stats([0.0, 1e-9])
     with pytest.raises(MeasureError, match="rise strictly"):
         mean_frequency([0.0, 2e-9, 1e-9])
+
+
+# transition_times
+
+def trapezoid(rise, fall, ramp_up, ramp_down, stop=10e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    up = np.clip((time - rise) / ramp_up, 0.0, 1.0)
+    down = np.clip((time - fall) / ramp_down, 0.0, 1.0)
+    return time, 1.2 * (up - down)
+
+
+def test_transition_times_of_known_ramps():
+    time, value = trapezoid(2e-9, 6e-9, 100e-12, 50e-12)
+    starts, lengths = transition_times(time, value, 0.24, 0.96, "rise")
+    np.testing.assert_allclose(lengths, [60e-12], atol=0.01e-12)
+    np.testing.assert_allclose(starts, [2.02e-9], atol=0.01e-12)
+    starts, lengths = transition_times(time, value, 0.24, 0.96, "fall")
+    np.testing.assert_allclose(lengths, [30e-12], atol=0.01e-12)
+    np.testing.assert_allclose(starts, [6.01e-9], atol=0.01e-12)
+
+
+def test_transition_cut_by_the_record_is_left_out():
+    time, value = trapezoid(-50e-12, 6e-9, 100e-12, 50e-12)
+    starts, lengths = transition_times(time, value, 0.24, 0.96, "rise")
+    assert len(lengths) == 0
+
+
+def test_transition_levels_out_of_order_raise():
+    time, value = trapezoid(2e-9, 6e-9, 100e-12, 50e-12)
+    with pytest.raises(MeasureError):
+        transition_times(time, value, 0.96, 0.24, "rise")
+    with pytest.raises(MeasureError):
+        transition_times(time, value, 0.24, 0.96, "up")
