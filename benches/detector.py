@@ -28,9 +28,11 @@ HOLD_SPREAD = 8e-12    # offset less trim, across the runs of one sample
 LEAST_STEPS = 4
 WIDEST_BRACKET = 5e-12
 FIGURES = ("window_middle_ps", "clock_to_output_skew_ps")
+UNDECIDED = 2
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-STEP = re.compile(rf"^trim_step (\d+) trim = ({NUMBER}) offset = ({NUMBER}) late = ([01])\s*$")
+STEP = re.compile(rf"^trim_step (\d+) trim = ({NUMBER}) offset = ({NUMBER}) "
+                  r"late = (0|1|undecided)\s*$")
 FIGURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 
@@ -58,7 +60,8 @@ def read_log(text):
                 raise MeasureError(f"unreadable step line '{line}'")
             if int(match.group(1)) != len(steps):
                 raise MeasureError(f"step {match.group(1)} out of order")
-            steps.append((float(match.group(2)), float(match.group(3)), int(match.group(4))))
+            late = UNDECIDED if match.group(4) == "undecided" else int(match.group(4))
+            steps.append((float(match.group(2)), float(match.group(3)), late))
             continue
         match = FIGURE.match(line)
         if match and match.group(1).endswith("_ps"):
@@ -73,12 +76,14 @@ def balance(steps):
 
     steps holds (trim, offset, late) of every run of one sample: trim is the
     reference source's shift, offset the reference flop's clock edge less
-    the main edge, late the decision (1 while the reference is early). The
-    flip lies midway between the largest trim still called late and the
-    smallest called early, and offset less trim, the same in every run of a
-    sample, turns it into an offset; its median over the runs is taken, as
-    each crossing carries a little time-step error. Returns (balance,
-    bracket, hold), hold being the spread of offset less trim.
+    the main edge, late the decision (1 while the reference is early, 0
+    when late, UNDECIDED when the latch had not settled). The flip lies
+    midway between the largest trim still called late and the smallest
+    called early, or at the one undecided run, which must be the last.
+    offset less trim, the same in every run of a sample, turns it into an
+    offset; its median over the runs is taken, as each crossing carries a
+    little time-step error. Returns (balance, bracket, hold), hold being the
+    spread of offset less trim.
     """
     if len(steps) < LEAST_STEPS:
         raise MeasureError(f"{len(steps)} runs, at least {LEAST_STEPS} needed")
@@ -87,23 +92,32 @@ def balance(steps):
     decisions = np.array([s[2] for s in steps])
     if not (np.all(np.isfinite(trims)) and np.all(np.isfinite(offsets))):
         raise MeasureError("non-finite trim or offset")
-    if not set(decisions.tolist()) <= {0, 1}:
-        raise MeasureError("decisions must be 0 or 1")
-    if np.all(decisions == 1) or np.all(decisions == 0):
-        raise MeasureError(f"every decision is {decisions[0]}, the balance lies outside the runs")
+    if not set(decisions.tolist()) <= {0, 1, UNDECIDED}:
+        raise MeasureError("decisions must be 0, 1 or undecided")
+    undecided = np.flatnonzero(decisions == UNDECIDED)
+    if len(undecided) > 1 or (len(undecided) == 1 and undecided[0] != len(steps) - 1):
+        raise MeasureError("an undecided run must be the last and only one")
     late = trims[decisions == 1]
     early = trims[decisions == 0]
-    if np.max(late) >= np.min(early):
+    if len(undecided) == 0 and (len(late) == 0 or len(early) == 0):
+        raise MeasureError(f"every decision is {decisions[0]}, the balance lies outside the runs")
+    if len(late) and len(early) and np.max(late) >= np.min(early):
         raise MeasureError(f"decisions are not monotonic in the trim: late up to "
                            f"{np.max(late) * 1e12:.1f} ps, early from {np.min(early) * 1e12:.1f} ps")
-    bracket = float(np.min(early) - np.max(late))
+    if len(undecided):
+        flip = float(trims[-1])
+        if (len(late) and np.max(late) >= flip) or (len(early) and np.min(early) <= flip):
+            raise MeasureError("the undecided run lies outside the decided ones")
+        bracket = 0.0
+    else:
+        flip = 0.5 * float(np.max(late) + np.min(early))
+        bracket = float(np.min(early) - np.max(late))
     if bracket > WIDEST_BRACKET:
         raise MeasureError(f"the search ended {bracket * 1e12:.1f} ps wide")
     hold = float(np.ptp(offsets - trims))
     if hold > HOLD_SPREAD:
         raise MeasureError(f"offset less trim spreads {hold * 1e12:.1f} ps over the runs, "
                            "so the runs did not keep one sample")
-    flip = 0.5 * float(np.max(late) + np.min(early))
     return flip + float(np.median(offsets - trims)), bracket, hold
 
 

@@ -125,11 +125,19 @@ XWwin   in_window vss cparasitic c=10f
 XWclk   clk_logic vss cparasitic c=20f
 
 
+* The sampler's capacitors start precharged, as the previous reference cycle
+* leaves them. Left to the operating point they would sit wherever their
+* switches' leakage puts them, which mismatch moves by tens of millivolts.
+.ic v(xsampler.capa)={vdd} v(xsampler.capb)={vdd}
+.options noopiter
+
 * ---------------------------------------------------------------- trim search
 * Each run releases the divider and reads the sampler's decision on the
 * first window. The first run, at zero trim, finds the reference's offset
-* and centres the bracket on it, then bisection halves the bracket. The
-* search state is kept in variables, since every tran starts a new plot.
+* and centres the bracket on it, then bisection halves the bracket. A
+* decision still undecided when it is read marks the balance itself and
+* ends the search. The search state is kept in variables, since every tran
+* starts a new plot.
 .control
 set span  = 128e-12
 set steps = 7
@@ -176,18 +184,19 @@ while $count <= $steps
     echo "detector bench: a measure failed at trim $&trim"
     quit 1
   end
+  let offset = t_rc - t_mn
   if dec > 0.8 * supply
     let late = 1
+    echo "trim_step $count trim = $&trim offset = $&offset late = 1"
   else
     if dec < 0.2 * supply
       let late = 0
+      echo "trim_step $count trim = $&trim offset = $&offset late = 0"
     else
-      echo "detector bench: undecided late level $&dec at trim $&trim"
-      quit 1
+      let late = 2
+      echo "trim_step $count trim = $&trim offset = $&offset late = undecided"
     end
   end
-  let offset = t_rc - t_mn
-  echo "trim_step $count trim = $&trim offset = $&offset late = $&late"
 
   if $count = 0
     let low  = trim - offset - $span
@@ -202,13 +211,19 @@ while $count <= $steps
     if late = 1
       set low = "$&trim"
       set off_low = "$&offset"
-    else
+    end
+    if late = 0
       set high = "$&trim"
       set off_high = "$&offset"
     end
   end
   destroy all
   let next = $count + 1
+  if late = 2
+    set off_low = "$&offset"
+    set off_high = "$&offset"
+    let next = $steps + 1
+  end
   set count = "$&next"
 end
 

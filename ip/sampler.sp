@@ -15,7 +15,7 @@ XMbb    nb     nb     vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ tail refere
 * One tail, steered to A by e1, to B by e2 and to the dummy otherwise. Each
 * switch takes the current while its gate is above vm, so both widths are
 * read at the same threshold.
-XMtail  com    nb     vss  vss  sg13_lv_nmos w=2u   l=1u    m=3    $ 3x reference, 45 uA for 0.5 V/ns
+XMtail  com    nb     vss  vss  sg13_lv_nmos w=2u   l=1u    m=6    $ 6x reference, 90 uA for 1 V/ns, 1 mV a ps of width
 XMswa   capa   e1     com  vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ 5 fF on e1, full steer above vm
 XMswb   capb   e2     com  vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ same as A
 XMswd   vdd    vm     com  vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ same as A
@@ -52,13 +52,13 @@ XMpb    capb   pre_n  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ same as A
 
 * ---------------------------------------------------------------- latch
 * oa falls when A is higher, that is when e2 was the wider pulse.
-XMlt    tl     fire   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ tail switch
-XMla    xa     capa   tl   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1   $ 1 um2 pair, 16 mV at 3 sigma
-XMlb    xb     capb   tl   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1   $ same as A
-XMlc    oa     ob     xa   vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ cross-coupled N
-XMld    ob     oa     xb   vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ cross-coupled N
-XMle    oa     ob     vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ cross-coupled P
-XMlf    ob     oa     vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ cross-coupled P
+XMlt    tl     fire   vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ tail switch
+XMla    xa     capa   tl   vss  sg13_lv_nmos w=4u   l=0.5u  ng=1   $ 2 um2 pair, 8 mV at 3 sigma
+XMlb    xb     capb   tl   vss  sg13_lv_nmos w=4u   l=0.5u  ng=1   $ same as A
+XMlc    oa     ob     xa   vss  sg13_lv_nmos w=3u   l=0.26u ng=1   $ cross-coupled N, 0.8 um2 for matching
+XMld    ob     oa     xb   vss  sg13_lv_nmos w=3u   l=0.26u ng=1   $ cross-coupled N, 0.8 um2 for matching
+XMle    oa     ob     vdd  vdd  sg13_lv_pmos w=3u   l=0.26u ng=1   $ cross-coupled P, 0.8 um2 for matching
+XMlf    ob     oa     vdd  vdd  sg13_lv_pmos w=3u   l=0.26u ng=1   $ cross-coupled P, 0.8 um2 for matching
 XMlg    oa     fire   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1   $ reset
 XMlh    ob     fire   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1   $ reset
 XMli    xa     fire   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1   $ reset

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from detector import balance, read_log
+from detector import UNDECIDED, balance, read_log
 from measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "detector"
@@ -107,3 +107,30 @@ def test_empty_log_has_no_balance():
     steps, _ = read_log("")
     with pytest.raises(MeasureError):
         balance(steps)
+
+
+def test_undecided_last_run_marks_the_balance():
+    steps = search(10.5 * PS, 50 * PS, TRIMS[:-1])
+    steps.append((10.5 * PS, 60.5 * PS, UNDECIDED))
+    value, bracket, _ = balance(steps)
+    assert value == pytest.approx(60.5 * PS, abs=1e-15)
+    assert bracket == 0
+
+
+def test_undecided_run_before_the_last_fails():
+    steps = search(10.5 * PS, 50 * PS, TRIMS)
+    steps[3] = (steps[3][0], steps[3][1], UNDECIDED)
+    with pytest.raises(MeasureError, match="last"):
+        balance(steps)
+
+
+def test_undecided_run_outside_the_decided_ones_fails():
+    steps = search(10.5 * PS, 50 * PS, TRIMS[:-1])
+    steps.append((30 * PS, 80 * PS, UNDECIDED))
+    with pytest.raises(MeasureError, match="outside"):
+        balance(steps)
+
+
+def test_undecided_line_is_read():
+    steps, _ = read_log("trim_step 0 trim = 0 offset = 1e-12 late = undecided\n")
+    assert steps == [(0.0, 1e-12, UNDECIDED)]

@@ -1,0 +1,15 @@
+# Divider outputs: slow and unequal edges into the detector
+
+The first cut drove div_lead, div_main and div_lag straight from the retimers' outputs, which were sized for a 10 fF route and one gate. Into the detector, the sampler and the top level's 12 to 15 fF routes, div_lead rose in 161 ps and div_lag in 207 ps (20 to 80%) at slow_1p14V_125C. The window's middle then sat 30 ps after div_main and the sampler balanced near -31 ps in the transistor loop.
+
+Each retimer now drives its output through a two-stage buffer (1.5/3 µm, then 6/12 µm), and each complement drives an identical buffer into 25 fF, so that the three flops stay loaded alike. The reference flop's outputs pass through the same buffer, so that its clock-to-output delay still cancels against the retimers'. div_lead carries a copy of the sampler's input on div_lag, and div_main a dummy gate in the divider, so that the three buffers see close to the same load.
+
+The divider check (benches/divider_check.py, N = 10 at 500 MHz, schematic with estimated wire loads, detector and sampler as loads) gives the figures below. Times are 20 to 80% edges, delays are from each tap's rising edge, and the window's middle is measured against div_main.
+
+| corner | div_lead rise, fall (ps) | div_main rise, fall (ps) | div_lag rise, fall (ps) | ref_t rise (ps) | delays lead, main, lag (ps) | window middle (ps) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C   | 44.2, 44.4 | 40.2, 45.5 | 34.5, 32.9 | 46.0 | 191.5, 189.8, 188.5 | +1.6 |
+| slow_1p14V_125C | 51.8, 44.2 | 49.4, 44.4 | 54.5, 52.6 | 49.7 | 267.3, 266.0, 264.7 | +0.5 |
+| fast_1p26V_m40C | 35.3, 33.5 | 34.0, 33.4 | 27.4, 22.9 | 35.4 | 141.2, 140.0, 140.1 | +0.7 |
+
+The divider with its buffers draws 0.18 mW at the typical corner at 500 MHz.
