@@ -51,6 +51,11 @@ oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)
 
+.PHONY: detector-bench
+detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
+	mkdir -p $(RUN)/detector
+	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/detector) $(PY) benches/detector.py
+
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
 	$(PY) -m pytest tests -q
