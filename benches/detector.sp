@@ -141,7 +141,7 @@ XWclk   clk_logic vss cparasitic c=20f
 .control
 set span  = 128e-12
 set steps = 7
-set tstop = 5.2e-9
+set tstop = 6e-9
 
 set count = 0
 set low   = 0
@@ -174,7 +174,7 @@ while $count <= $steps
   meas tran t_rc when v(xrefbuf.rclk)=$&level rise=1
   let from = t_dm - 0.9e-9
   meas tran t_mn when v(main)=$&level rise=1 from=$&from
-  let at = t_dg + 1.1e-9
+  let at = t_dg + 1.7e-9
   if at > $tstop
     echo "detector bench: the run ends before the decision at trim $&trim"
     quit 1
@@ -217,7 +217,6 @@ while $count <= $steps
       set off_high = "$&offset"
     end
   end
-  destroy all
   let next = $count + 1
   if late = 2
     set off_low = "$&offset"
@@ -225,6 +224,7 @@ while $count <= $steps
     let next = $steps + 1
   end
   set count = "$&next"
+  destroy all
 end
 
 let off_low  = $off_low
