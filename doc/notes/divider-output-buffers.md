@@ -13,3 +13,7 @@ The divider check (benches/divider_check.py, N = 10 at 500 MHz, schematic with e
 | fast_1p26V_m40C | 35.3, 33.5 | 34.0, 33.4 | 27.4, 22.9 | 35.4 | 141.2, 140.0, 140.1 | +0.7 |
 
 The divider with its buffers draws 0.18 mW at the typical corner at 500 MHz.
+
+The divider still counts correctly for N = 8 to 12 at the ring's highest frequency plus 10% at each corner: 800 MHz at slow_1p14V_125C, 1.0 GHz at typ_1p20V_27C and 1.1 GHz at fast_1p26V_m40C, with the same edges as above within a few ps. It draws 0.35 to 0.42 mW at 1.0 GHz at the typical corner. The fast run needed the direct operating-point iteration skipped (noopiter), as the bench's five dividers did not converge at -40 °C without it.
+
+One check still misses at slow_1p14V_125C, 800 MHz, N = 11. There the bench's free-running reference rose 0.21 ns before div_half released the reference flop's clear, and ref_t rose 0.68 ns after the reference edge, beyond the check's 0.6 ns. The flop's clock arrived within its recovery time of the clear's release. In lock the reference edge sits at the window, about N/2 periods from div_half, so this race can only occur away from lock. The case is kept in the check as a listed miss.
