@@ -70,6 +70,11 @@ POINT ?= typ
 drift: setup
 	$(PY) benches/drift.py --point $(POINT)
 
+.PHONY: detector-bench
+detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
+	mkdir -p $(RUN)/detector
+	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/detector) $(PY) benches/detector.py
+
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
 	$(PY) -m pytest tests -q
