@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run oscillator idac-step signoff clean
+.PHONY: all setup build test lock-run lock-long oscillator idac-step signoff clean
 
 all: setup lock-run
 
@@ -43,6 +43,13 @@ CORNER_ENV = SIGNOFF_HEADER=$(abspath $(RUN)/header.spice) SIGNOFF_NETLIST=$(abs
 lock-run: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/loop build/plots
 	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop) $(PY) benches/loop.py --plot build/plots/lock_transient.png
+
+# Two microseconds of settling, twenty transistor cycles, and the acquisition
+# and 600 MHz power runs at the chosen corner: about three times CI's loop bench.
+lock-long: setup $(RUN)/header.spice $(RUN)/cells.spice
+	mkdir -p $(RUN)/loop_long
+	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop_long) LOOP_SETTLE_US=2.0 LOOP_CHECK_CYCLES=20 \
+		LOOP_EXTRA_CORNER=$(CORNER) $(PY) benches/loop.py
 
 oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/oscillator build/plots

@@ -5,10 +5,11 @@
 
 A whole transistor loop costs about 5 CPU-s per simulated ns here, so 2 us
 would take hours. The bench therefore uses the two-run form. The settling run
-closes the loop for 2 us with the oscillator, taps and divider behavioural,
-fitted to this corner's transistor ring, and every other block as transistors.
-The transistor run has every block as transistors and lasts ten reference
-cycles from lock with a small phase error. Each printed figure names its run.
+closes the loop for 0.8 us with the oscillator, taps and divider behavioural,
+fitted to this corner's transistor ring, and every other block in the loop as
+transistors. The transistor run has every block as transistors and lasts ten
+reference cycles from lock with a small phase error. Each printed figure names
+its run.
 """
 import argparse
 import math
@@ -18,6 +19,8 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,28 +41,31 @@ N_DIV         = 10
 FRACTION      = 1024
 GAIN_LOCKED   = 2
 EDGE          = 100e-12
-DIV_RELEASE   = 40e-9
+DIV_RELEASE   = 16e-9
 EARLY_REF     = (2e-9,)
+WORKERS       = int(os.environ.get("LOOP_WORKERS", "2"))
 
 SETTLE_ERROR  = 300e-12
-SETTLE_TIME   = 1.0e-6
-LOCK_SPAN     = 0.4e-6
+SETTLE_TIME   = float(os.environ.get("LOOP_SETTLE_US", "0.8")) * 1e-6
+LOCK_SPAN     = 0.2e-6
 SETTLE_TOL    = 5e-12
+SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
 CHECK_ERROR   = 100e-12
-CHECK_CYCLES  = 12
-CHECK_TRIES   = 2
+CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
+CHECK_TRIES   = 1
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
 SAMPLER_BAND  = 20e-12
+SPUR_CYCLES   = 8
 
 ACQUIRE_LSB   = 6
-ACQUIRE_CORNER = "typ_1p20V_27C"
+ACQUIRE_CORNER = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
 ACQUIRE_TIME  = 0.5e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
-POWER_CORNER  = "typ_1p20V_27C"
+POWER_CORNER  = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
 POWER_SPAN    = 20e-9
 
 FIT_CODES     = (0, 128, 255)
@@ -72,10 +78,20 @@ FIT_RESIDUAL  = 0.01
 TAP_WIRES     = ["XWlead lead 0 cparasitic c=12f", "XWmain main 0 cparasitic c=15f",
                  "XWlag lag 0 cparasitic c=12f", "XWcnt cnt 0 cparasitic c=12f"]
 
-SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(spine)", "v(xpll.ictl)",
+# the customer's clock spine, 0.5 pF and 75 Ohm in three pi sections
+SPINE_LOAD    = ["XCspine0 spine vss cparasitic c=83f", "XRspine1 spine spine1 Rparasitic r=25",
+                 "XCspine1 spine1 vss cparasitic c=167f", "XRspine2 spine1 spine2 Rparasitic r=25",
+                 "XCspine2 spine2 vss cparasitic c=167f", "XRspine3 spine2 spine3 Rparasitic r=25",
+                 "XCspine3 spine3 vss cparasitic c=83f"]
+
+PHASE_NODE    = "v(xpll.xring.phase)"
+SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", PHASE_NODE, "v(xpll.ictl)",
                  "v(code0)", "v(sub7)"]
-CHECK_SAVED   = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(xpll.main)", "v(spine)",
-                 "v(xpll.ictl)", "i(vdd)"]
+CHECK_SAVED   = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(xpll.main)", "v(xpll.lead)",
+                 "v(xpll.lag)", "v(spine)", "v(xpll.ictl)", "i(vdd)"]
+
+RUN_TIMES     = []
+RUN_TIMES_LOCK = threading.Lock()
 
 
 class RunError(RuntimeError):
@@ -87,16 +103,22 @@ def run_deck(text, workdir, name):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log = workdir / f"{name}.log"
+    started = clock.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with RUN_TIMES_LOCK:
+        RUN_TIMES.append((f"{workdir.name}/{name}", (usage.ru_utime + usage.ru_stime) / 60,
+                          (clock.monotonic() - started) / 60))
     content = log.read_text(errors="replace")
     bad = [line for line in content.splitlines()
            if line.lower().startswith("error") or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         tail = "\n".join((bad or content.splitlines())[-10:])
-        raise RunError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+        raise RunError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}")
     return content
 
 
@@ -307,11 +329,11 @@ def fitted_models(fit, timing, capacitor):
         f"Bgate gate vss V=0.5*(1 + tanh(20*(v(count,vss) - {N_DIV / 2 + 0.45:.3f})))",
     ]
     lines += [
-        "* Only main leaves the model as a clock. The other phases feed nothing",
-        "* outside it, so they are held at mid-rail to spare the time step.",
-        "Bmain main vss V=0.5*v(vdd,vss)*(1 + tanh(12.7*sin(6.283185307179586*(v(phase,vss) - 0.2))))",
+        "* The ring's phases feed nothing outside the model, so they are held at",
+        "* mid-rail to spare the time step. main would rise where phase = k + 0.2,",
+        "* and the bench reads its edges from the phase node.",
     ]
-    for name in [f"p{index}" for index in range(10)] + ["lead", "lag", "cnt"]:
+    for name in [f"p{index}" for index in range(10)] + ["lead", "main", "lag", "cnt"]:
         lines.append(f"B{name} {name} vss V=0.5*v(vdd,vss)")
     lines.append("* Each output's edge has the 20 to 80% rise time of the transistor retimer's,")
     lines.append("* since the detector's gate delays depend on it: steep = 1.386 N T / (2 pi t_rise).")
@@ -328,7 +350,11 @@ def fitted_models(fit, timing, capacitor):
 
 
 def settling_top(vdd):
-    """Top level with the oscillator, taps and divider replaced by the fitted model."""
+    """Top level with the oscillator, taps and divider replaced by the fitted model.
+
+    The spine driver is left out, since its edges would only copy the model's
+    main phase at the ring's rate and set the run's time step.
+    """
     top = (ROOT / "ip" / "nevlock.sp").read_text()
     for name in ("vco", "taps", "divider"):
         pattern = re.compile(rf"^X{name}\b.*\n(?:\+.*\n)*", re.M)
@@ -337,7 +363,9 @@ def settling_top(vdd):
             raise RunError(f"no {name} instance in the top level")
     model = ("Xring vdd vss ictl div_rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt\n"
              "+ div_lead div_main div_lag div_half ring_model\n")
-    top = top.replace("Xclkbuf ", model + "Xclkbuf ", 1)
+    top, found = re.subn(r"^Xclkbuf\b.*\n", model + "Rspine spine vss 1e6\n", top, count=1, flags=re.M)
+    if found != 1:
+        raise RunError("no clkbuf instance in the top level")
     return top.replace(".subckt nevlock ", ".subckt nevlock_settling ").replace(".ends nevlock", ".ends nevlock_settling")
 
 
@@ -403,6 +431,7 @@ def divider_timing(setup, workdir, band, current):
         "Xdetector vdd 0 ref_t ref_c div_lead div_lag e1 e2 in_window detector",
         "Xsampler vdd 0 e1 e2 div_lag late sampler",
         "Xclkbuf vdd 0 main spine clkbuf",
+        *[line.replace(" vss ", " 0 ") for line in SPINE_LOAD],
         "Xrefbuf vdd 0 ref_c div_half ref_ft ref_fc clk_logic refbuf",
         "Xload_dm div_main_load div_main vdd 0 sg13g2_inv_1",
         "XWictl ictl 0 cparasitic c=25f",
@@ -480,6 +509,14 @@ def edge_positions(table, vdd, release):
 def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
               acq=0):
     vdd = setup["vdd"]
+    transistor_ring = []
+    if top_name == "nevlock":
+        transistor_ring = [
+            "* the spine as the clock buffer's load",
+            *SPINE_LOAD,
+            "* ring start from initial conditions",
+            f".ic v(xpll.p0)={vdd:.3f} v(xpll.p5)={vdd - 0.3:.3f}",
+        ]
     lines = [
         "nevlock closed loop",
         f".include {setup['header']}",
@@ -505,6 +542,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         "* next-stage loads",
         "Xload_dm div_main_load div_main vdd vss sg13g2_inv_1",
         "Xload_iw in_window_load in_window vdd vss sg13g2_inv_1",
+        *transistor_ring,
         "* A pA-level shunt on every node settles the bias loop's operating point.",
         ".options klu method=trap minbreak=1e-14 rshunt=1e12",
         f".save {' '.join(saved)}",
@@ -523,20 +561,20 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
 
 def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     """Loop deck with the reference held back: ring frequency and first feedback edge."""
-    stop = DIV_RELEASE + (setup.get("n_div", N_DIV) + 6) / (N_DIV * F_REF)
-    saved = ["v(xpll.main)", "v(div_main)"]
+    stop = DIV_RELEASE + (setup.get("n_div", N_DIV) + 4) / (N_DIV * F_REF)
+    saved = [main_node(top_name), "v(div_main)"]
     run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
              workdir, name)
     table = wave.read_wrdata(workdir / f"{name}.txt", saved)
     half = setup["vdd"] / 2
-    main = edges.crossings(table["time"], table["v(xpll.main)"], half, "rise")
+    main = main_edges(table, setup["vdd"])
     div = edges.crossings(table["time"], table["v(div_main)"], half, "rise")
     div = div[div > DIV_RELEASE]
     if len(div) == 0:
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
     # The ring settles with the control node's pole after its start, so only the
     # last few periods before the first window count.
-    steady = main[(main > max(10e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
+    steady = main[(main > max(8e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
     return edges.mean_frequency(steady), float(div[0])
 
 
@@ -578,6 +616,17 @@ def reference_delay(setup, workdir):
 
 
 # ---------------------------------------------------------------- measurements
+def main_node(top_name):
+    return "v(xpll.main)" if top_name == "nevlock" else PHASE_NODE
+
+
+def main_edges(table, vdd):
+    """Rising edges of the main tap, or of the fitted ring's main phase where the run saved that."""
+    if PHASE_NODE in table:
+        return edges.phase_times(table["time"], table[PHASE_NODE], 0.2)
+    return edges.crossings(table["time"], table["v(xpll.main)"], vdd / 2, "rise")
+
+
 def offsets_of(table, half, start):
     ref_t = edges.crossings(table["time"], table["v(xpll.ref_t)"], half, "rise")
     div = edges.crossings(table["time"], table["v(div_main)"], half, "rise")
@@ -591,19 +640,19 @@ def assess_settling(table, start, stop, vdd):
     half = vdd / 2
     time = table["time"]
     ref_t, div, offsets = offsets_of(table, half, start)
-    spine_edges = edges.crossings(time, table["v(spine)"], half, "rise")
+    main = main_edges(table, vdd)
     reads = np.clip(ref_t + 0.5 / F_REF, time[0], time[-1])
     flags = (np.interp(reads, time, table["v(in_window)"]) > half).astype(int)
     window_start = stop - LOCK_SPAN
-    verdict = lock.assess_lock(ref_t, div, spine_edges, flags, F_REF, N_DIV, window_start, stop - 0.5 / F_REF)
+    verdict = lock.assess_lock(ref_t, div, main, flags, F_REF, N_DIV, window_start, stop - 0.5 / F_REF)
     try:
         settle = lock.settle_time(offsets, ref_t, SETTLE_TOL)
     except MeasureError as failure:
         verdict["reasons"].append(f"offset not settled: {failure}")
         verdict["locked"] = False
         settle = None
-    in_span = (spine_edges > window_start) & (spine_edges < stop)
-    spur_dbc = spur.reference_spur_dbc(spine_edges[in_span], F_REF, N_DIV * F_REF)
+    in_span = (main > window_start) & (main < stop)
+    spur_dbc = spur.reference_spur_dbc(main[in_span], F_REF, N_DIV * F_REF)
     return {"verdict": verdict, "offsets": offsets, "times": ref_t, "settle": settle, "spur_dbc": spur_dbc}
 
 
@@ -620,6 +669,13 @@ def assess_check(table, start, stop, vdd):
     decisions = (np.interp(reads, time, table["v(late)"]) > half).astype(int)
     flags = (np.interp(reads, time, table["v(in_window)"]) > half).astype(int)
     power_mw = power.average_power_mw(time, table["i(vdd)"], vdd, ref_t[len(ref_t) // 2], min(stop, time[-1]))
+    spine = edges.crossings(time, table["v(spine)"], half, "rise")
+    spur_end = ref_t[CHECK_CYCLES] if len(ref_t) > CHECK_CYCLES else time[-1]
+    spine_span = spine[(spine >= spur_end - SPUR_CYCLES / F_REF) & (spine < spur_end)]
+    spur_dbc = spur.reference_spur_dbc(spine_span, F_REF, N_DIV * F_REF)
+    spine_rise, spine_fall = edge_times_20_80(time, table["v(spine)"], vdd, ref_t[len(ref_t) // 2])
+    spacing = tap_spacing(edges.crossings(time, table["v(xpll.lead)"], half, "rise"), main,
+                          edges.crossings(time, table["v(xpll.lag)"], half, "rise"), ref_t[len(ref_t) // 2])
     count_ok = len(counts) >= CHECK_CYCLES - 1 and all(c == N_DIV for c in counts)
     window_ok = len(flags) >= CHECK_CYCLES - 1 and bool(np.all(flags == 1))
     fit = lock.approach(offsets)
@@ -630,7 +686,42 @@ def assess_check(table, start, stop, vdd):
                      if abs(o) > SAMPLER_BAND)
     return {"counts": counts, "offsets": offsets, "decisions": decisions, "flags": flags, "times": ref_t,
             "fit": fit, "count_ok": count_ok, "window_ok": window_ok, "approach_ok": approach_ok,
-            "sampler_ok": sampler_ok, "power_mw": power_mw}
+            "sampler_ok": sampler_ok, "power_mw": power_mw, "spur_dbc": spur_dbc, "spine_rise": spine_rise,
+            "spine_fall": spine_fall, "spacing": spacing, "frequency": edges.mean_frequency(main[main > start])}
+
+
+def edge_times_20_80(time, signal, vdd, after):
+    """Mean 20 to 80% rise and 80 to 20% fall times of a clock after a given time."""
+    low_rise = edges.crossings(time, signal, 0.2 * vdd, "rise")
+    high_rise = edges.crossings(time, signal, 0.8 * vdd, "rise")
+    high_fall = edges.crossings(time, signal, 0.8 * vdd, "fall")
+    low_fall = edges.crossings(time, signal, 0.2 * vdd, "fall")
+    rises = [high_rise[high_rise > t][0] - t for t in low_rise[low_rise > after] if np.any(high_rise > t)]
+    falls = [low_fall[low_fall > t][0] - t for t in high_fall[high_fall > after] if np.any(low_fall > t)]
+    if len(rises) < 3 or len(falls) < 3:
+        raise RunError(f"{len(rises)} rises and {len(falls)} falls to time, at least 3 of each are needed")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
+def tap_spacing(lead, main, lag, after):
+    """Mean lead-to-main and main-to-lag delays of the rising edges, each main edge with its own neighbours."""
+    main = np.asarray(main)
+    main = main[main > after]
+    lead = np.asarray(lead)
+    lag = np.asarray(lag)
+    early, late = [], []
+    for index in range(len(main) - 1):
+        before = lead[(lead < main[index]) & (lead > main[index] - (main[index + 1] - main[index]))]
+        behind = lag[(lag > main[index]) & (lag < main[index + 1])]
+        if len(before) != 1 or len(behind) != 1:
+            raise RunError(f"main edge at {main[index]:.4e} s has {len(before)} lead and {len(behind)} lag "
+                           "edges within a period")
+        early.append(main[index] - before[0])
+        late.append(behind[0] - main[index])
+    if len(early) < 3:
+        raise RunError(f"{len(early)} main edges to space the taps against, at least 3 are needed")
+    period = float(np.mean(np.diff(main)))
+    return {"lead_main": float(np.mean(early)), "main_lag": float(np.mean(late)), "period": period}
 
 
 def plot(settling, start, path, corner):
@@ -661,11 +752,12 @@ def settling_run(setup, folder, models, code, slope, delay_ref):
     setup = run_setup(setup, folder)
     top = settling_top(setup["vdd"])
     eighths, frequency, first, history = preset_search(
-        setup, folder, "preset", "nevlock_settling", top, models, int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
+        setup, folder, "preset", "nevlock_settling", top, models, int(round(8 * code)), slope, SETTLE_TMAX,
+        PRESET_TRIES)
     start = first - SETTLE_ERROR - delay_ref
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(SETTLE_TIME * F_REF) + 1)]
     stop = start + SETTLE_TIME
-    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, 20e-12, SETTLE_SAVED, "settle.txt",
+    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, SETTLE_SAVED, "settle.txt",
                        eighths * FRACTION // 8), folder, "settle")
     result = assess_settling(wave.read_wrdata(folder / "settle.txt", SETTLE_SAVED), start, stop, setup["vdd"])
     result["eighths"] = eighths
@@ -673,18 +765,33 @@ def settling_run(setup, folder, models, code, slope, delay_ref):
 
 
 def transistor_run(setup, folder, code, slope, delay_ref):
-    """Every block on transistors for CHECK_CYCLES reference cycles from near lock."""
+    """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
+
+    One free run gives the first feedback edge, and the reference is placed
+    CHECK_ERROR ahead of it at the fit's preset code, with no second preset.
+    """
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
     eighths, frequency, first, history = preset_search(
         setup, folder, "preset", "nevlock", top, "", int(round(8 * code)), slope, 20e-12, CHECK_TRIES)
     start = first - CHECK_ERROR - delay_ref
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(CHECK_CYCLES + 1)]
-    stop = start + (CHECK_CYCLES + 0.2) / F_REF
+    stop = start + (CHECK_CYCLES + 0.1) / F_REF
     run_deck(loop_deck(setup, "nevlock", top, "", rises, stop, 20e-12, CHECK_SAVED, "check.txt",
                        eighths * FRACTION // 8), folder, "check")
     result = assess_check(wave.read_wrdata(folder / "check.txt", CHECK_SAVED), start, stop, setup["vdd"])
+    result["eighths"] = eighths
     return result, history
+
+
+def preset_current(setup, folder, eighths):
+    """I_ctl at a preset in eighths of an LSB, from the control path's operating point at its two codes."""
+    setup = run_setup(setup, folder)
+    code = eighths // 8
+    codes = [code, code + 1] if code < 255 else [code - 1, code]
+    points = control_currents(setup, folder, codes)
+    fraction = (eighths - 8 * codes[0]) / 8
+    return points[codes[0]][0] + fraction * (points[codes[1]][0] - points[codes[0]][0])
 
 
 
@@ -710,13 +817,13 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     top = settling_top(setup["vdd"])
     start_code = eighths + 8 * offset_lsb
     frequency, first = free_run(setup, folder, "start", "nevlock_settling", top, models,
-                                start_code * FRACTION // 8, 20e-12)
+                                start_code * FRACTION // 8, SETTLE_TMAX)
     start = first - delay_ref
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(ACQUIRE_TIME * F_REF) + 1)]
     stop = start + ACQUIRE_TIME
     saved = ["v(xpll.ref_t)", "v(div_main)", "v(clk_logic)"] + [f"v(code{k})" for k in range(8)] + \
             [f"v(sub{k})" for k in range(8)]
-    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, 20e-12, saved, "acquire.txt",
+    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, saved, "acquire.txt",
                        start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1), folder, "acquire")
     table = wave.read_wrdata(folder / "acquire.txt", saved)
     half = setup["vdd"] / 2
@@ -735,19 +842,23 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     return {"start": start_code / 8, "final": float(np.mean(codes)), "offsets": offsets}
 
 
-def acquisition(setup, workdir, models, code, slope, delay_ref):
-    """Preset on the settling deck, then the acquisition runs from either side of it."""
-    folder = workdir / "acquire_preset"
-    preset_setup = run_setup(setup, folder)
-    eighths, frequency, first, history = preset_search(
-        preset_setup, folder, "preset", "nevlock_settling", settling_top(setup["vdd"]), models,
-        int(round(8 * code)), slope, 20e-12, PRESET_TRIES)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
-                                       eighths, delay_ref, sign * ACQUIRE_LSB)
+def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, band_power, control):
+    """Settling run, then at their corners the acquisition runs from its preset and the 600 MHz power run."""
+    settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref)
+    acquired = None
+    if corner == ACQUIRE_CORNER:
+        eighths = settling["eighths"]
+        runs = {direction: acquire_run(setup, workdir / f"acquire_{direction}", models, eighths, delay_ref,
+                                       sign * ACQUIRE_LSB)
                 for direction, sign in (("up", 1), ("down", -1))}
-        runs = {direction: job.result() for direction, job in jobs.items()}
-    return runs, eighths
+        acquired = (runs, eighths)
+    power_n12 = None
+    if corner == POWER_CORNER:
+        measured = characterise(run_setup(setup, workdir / "fit_power"), workdir / "fit_power",
+                                [(band_power, control[c][0]) for c in FIT_CODES])
+        code_power = code_for({c: r for c, r in zip(FIT_CODES, measured)}, POWER_N * F_REF)
+        power_n12 = power_run(setup, workdir / "power", band_power, code_power)
+    return settling, start, history, acquired, power_n12
 
 
 def worst_magnitude(values):
@@ -776,6 +887,7 @@ def main(argv=None):
     vdd = header_vdd(header)
     setup = {"header": header, "netlist": netlist, "vdd": vdd, "workdir": workdir, "logic": workdir / "logic"}
     target = N_DIV * F_REF
+    started = clock.monotonic()
 
     try:
         # ring and control path on transistors
@@ -785,45 +897,35 @@ def main(argv=None):
         # The divider's timing needs only a current near the target's; the
         # power law's usual slope of 0.75 gives it from the mid-code point.
         near = control[128][0] * (target / mid[band]) ** (1 / 0.75)
-        power_target = POWER_N * F_REF
-        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / power_target)))
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / (POWER_N * F_REF))))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
                                   [(band, control[c][0]) for c in FIT_CODES])
             timing_job = pool.submit(divider_timing, run_setup(setup, workdir / "timing"), workdir / "timing",
                                      band, near)
             ref_job = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"), workdir / "refpath")
-            # The specification gives power at the typical corner only, so the
-            # 600 MHz power run is made there alone.
-            power_fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit_power"), workdir / "fit_power",
-                                        [(band_power, control[c][0]) for c in FIT_CODES]) \
-                if corner == POWER_CORNER else None
             measured = fit_job.result()
             timing = timing_job.result()
             delay_ref = ref_job.result()
-            measured_power = power_fit_job.result() if power_fit_job else None
         points = {code: result for code, result in zip(FIT_CODES, measured)}
         fit = fit_ring(points, vdd)
         code = code_for(points, target)
         slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
         models = fitted_models(fit, timing, control_capacitor(netlist))
-        code_power = None
-        if measured_power:
-            code_power = code_for({c: r for c, r in zip(FIT_CODES, measured_power)}, power_target)
+        check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
 
-        # the runs share nothing but the preset estimates, so they run side by side
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            settling_job = pool.submit(settling_run, setup, workdir / "settling", models, code, slope, delay_ref)
+        # The transistor run is the longest, so it has a worker to itself and
+        # the behavioural runs follow one another on the other.
+        with ThreadPoolExecutor(max_workers=max(2, WORKERS)) as pool:
             check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
-            power_job = pool.submit(power_run, setup, workdir / "power", band_power, code_power) \
-                if corner == POWER_CORNER else None
-            acquire_job = None
-            if corner == ACQUIRE_CORNER:
-                acquire_job = pool.submit(acquisition, setup, workdir, models, code, slope, delay_ref)
-            settling, (start, history) = settling_job.result()
+            lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
+                                   band_power, control)
+            current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
+            settling, start, history, acquired, power_n12 = lane_job.result()
             check, history_t = check_job.result()
-            power_n12, frequency_n12 = power_job.result() if power_job else (None, None)
-            acquired = acquire_job.result() if acquire_job else None
+            check_current = current_job.result()
+        if check["eighths"] != check_eighths:
+            raise RunError(f"the transistor run preset {check['eighths']} eighths, not {check_eighths}")
         fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
     except (RunError, MeasureError, CosimError) as failure:
         sys.exit(f"loop.py: {failure}")
@@ -846,6 +948,7 @@ def main(argv=None):
     for reason in verdict["reasons"]:
         print(f"# settling run: {reason}")
     fit_t = check["fit"]
+    spacing = check["spacing"]
     print("# transistor run counts " + " ".join(str(c) for c in check["counts"]))
     print("# transistor run offsets (ps) " + " ".join(f"{o * 1e12:.1f}" for o in check["offsets"]))
     print("# transistor run decisions " + " ".join(str(d) for d in check["decisions"]))
@@ -853,6 +956,13 @@ def main(argv=None):
     print(f"# approach fits, lock point and ratio a cycle: transistor run {fit_t['lock'] * 1e12:.1f} ps, "
           f"{fit_t['ratio']:.3f} (rms {fit_t['rms'] * 1e12:.2f} ps); settling run over its first "
           f"{CHECK_CYCLES + 1} cycles {fit_s['lock'] * 1e12:.1f} ps, {fit_s['ratio']:.3f} (rms {fit_s['rms'] * 1e12:.2f} ps)")
+    print(f"# transistor run case: band {band}, N = {N_DIV}, preset code {check['eighths'] / 8:.3f}, "
+          f"I_ctl {check_current * 1e6:.2f} uA at the preset, main {check['frequency'] / 1e6:.3f} MHz, "
+          f"a {CHECK_ERROR * 1e12:.0f} ps phase step at the locked gains")
+    print(f"# taps in the transistor run: lead to main {spacing['lead_main'] * 1e12:.1f} ps, main to lag "
+          f"{spacing['main_lag'] * 1e12:.1f} ps, period {spacing['period'] * 1e12:.1f} ps")
+    print(f"# spine in the transistor run: 20 to 80% rise {check['spine_rise'] * 1e12:.1f} ps, "
+          f"80 to 20% fall {check['spine_fall'] * 1e12:.1f} ps")
     settled_locked = verdict["locked"]
     transistor_ok = check["count_ok"] and check["window_ok"] and check["approach_ok"] and check["sampler_ok"]
     print(f"locked = {1 if settled_locked and transistor_ok else 0}")
@@ -862,20 +972,49 @@ def main(argv=None):
     print(f"transistor_approach_ok = {1 if check['approach_ok'] else 0}")
     print(f"transistor_sampler_ok = {1 if check['sampler_ok'] else 0}")
     print(f"transistor_ratio = {fit_t['ratio']:.3f}")
+    print(f"transistor_share_removed = {1 - fit_t['ratio']:.3f}")
     print(f"transistor_lock_ps = {fit_t['lock'] * 1e12:.1f}")
+    print(f"transistor_band = {band}")
+    print(f"transistor_n_div = {N_DIV}")
+    print(f"transistor_code = {check['eighths'] / 8:.3f}")
+    print(f"transistor_ictl_ua = {check_current * 1e6:.3f}")
+    print(f"transistor_freq_mhz = {check['frequency'] / 1e6:.4f}")
+    print(f"settling_share_removed = {1 - fit_s['ratio']:.3f}")
     print(f"lock_point_gap_ps = {(fit_t['lock'] - verdict['offset_mean_ps'] * 1e-12) * 1e12:.1f}")
+    print(f"lead_to_main_ps = {spacing['lead_main'] * 1e12:.1f}")
+    print(f"main_to_lag_ps = {spacing['main_lag'] * 1e12:.1f}")
+    print(f"div_lead_ps = {timing['lead'] * 1e12:.1f}")
+    print(f"div_lag_ps = {timing['lag'] * 1e12:.1f}")
+    print(f"div_lead_rise_ps = {timing['rise_lead'] * 1e12:.1f}")
+    print(f"div_main_rise_ps = {timing['rise_main'] * 1e12:.1f}")
+    print(f"div_lag_rise_ps = {timing['rise_lag'] * 1e12:.1f}")
+    print(f"spine_rise_ps = {check['spine_rise'] * 1e12:.1f}")
+    print(f"spine_fall_ps = {check['spine_fall'] * 1e12:.1f}")
     print(f"settle_us = {settle_us:.3f}")
     print(f"initial_offset_ps = {settling['offsets'][0] * 1e12:.1f}")
     print(f"final_offset_ps = {verdict['offset_mean_ps']:.2f}")
     print(f"offset_span_ps = {verdict['offset_span_ps']:.2f}")
     print(f"freq_error_ppm = {verdict['freq_error_ppm']:.2f}")
-    print(f"spur_dbc = {settling['spur_dbc']:.2f}")
+    spurs = {"settling run, fitted ring's main edges over its last "
+             f"{LOCK_SPAN * 1e6:.1f} us": settling["spur_dbc"],
+             f"transistor run, spine edges over its last {SPUR_CYCLES} cycles": check["spur_dbc"]}
+    for label, value in spurs.items():
+        print(f"# reference spur, {label}: {value:.2f} dBc")
+    print(f"spur_settling_dbc = {settling['spur_dbc']:.2f}")
+    print(f"spur_transistor_dbc = {check['spur_dbc']:.2f}")
+    try:
+        worst_spur = spur.larger_spur(spurs)
+    except MeasureError as failure:
+        sys.exit(f"loop.py: {failure}")
+    print(f"# spur_dbc from the {worst_spur[0]}")
+    print(f"spur_dbc = {worst_spur[1]:.2f}")
     print(f"power_n{N_DIV}_mw = {check['power_mw']:.3f}")
     if power_n12 is not None:
+        power_value, frequency_n12 = power_n12
         print(f"# power at N = {N_DIV} in the transistor run {check['power_mw']:.3f} mW; at N = {POWER_N}, "
-              f"{frequency_n12 / 1e6:.1f} MHz, {power_n12:.3f} mW")
-        print(f"power_n{POWER_N}_mw = {power_n12:.3f}")
-        print(f"power_mw = {worst_magnitude([check['power_mw'], power_n12]):.3f}")
+              f"{frequency_n12 / 1e6:.1f} MHz, {power_value:.3f} mW")
+        print(f"power_n{POWER_N}_mw = {power_value:.3f}")
+        print(f"power_mw = {worst_magnitude([check['power_mw'], power_value]):.3f}")
     else:
         print(f"# no N = {POWER_N} power run at {corner}: the specification gives power at {POWER_CORNER} only")
         print(f"power_mw = {check['power_mw']:.3f}")
@@ -883,7 +1022,10 @@ def main(argv=None):
     print(f"preset_code = {settling['eighths'] / 8:.3f}")
     if acquired:
         report_acquire(*acquired)
+    for name, cpu_run, wall_run in sorted(RUN_TIMES):
+        print(f"# run {name}: {cpu_run:.2f} CPU-min, {wall_run:.2f} min on the wall")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"wall_min = {(clock.monotonic() - started) / 60:.2f}")
     if args.plot:
         args.plot.parent.mkdir(parents=True, exist_ok=True)
         plot(settling, start, args.plot, corner)

@@ -18,18 +18,4 @@ XP4 spine a3 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
 * ---------------------------------------------------------------- local wires
 XWA2 a2 vss cparasitic c=3f                               $ stage to stage routing
 XWA3 a3 vss cparasitic c=8f
-
-* ---------------------------------------------------------------- spine
-* The spine is modelled here, so the port spine is its driver end and far is
-* the other end. Three pi sections carry 0.5 pF and 75 Ohm in all.
-* The resistors are the body of the kit's Rparasitic (its corner factor
-* res_rpara and temperature coefficient), written out because signoff resolves
-* only cparasitic among the kit's wire elements.
-XCS0 spine vss cparasitic c=83f
-RS1  spine s1  r={25*res_rpara} tc1=3.53e-3
-XCS1 s1    vss cparasitic c=167f
-RS2  s1    s2  r={25*res_rpara} tc1=3.53e-3
-XCS2 s2    vss cparasitic c=167f
-RS3  s2    far r={25*res_rpara} tc1=3.53e-3
-XCS3 far   vss cparasitic c=83f
 .ends clkbuf

@@ -102,8 +102,9 @@ def pulses(time, rises, high, edge):
     return value
 
 
-def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None, window_miss=None):
-    """Square waves for ref_t, div_main, main, late and in_window with the given per-cycle offsets."""
+def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None, window_miss=None, spine_dbc=None,
+                lead=400e-12, lag=420e-12):
+    """Square waves for ref_t, div_main, the taps, spine, late and in_window with the given per-cycle offsets."""
     period = 1 / f_ref
     step = 10e-12
     time = np.arange(0, (len(offsets) + 0.5) * period, step)
@@ -124,8 +125,15 @@ def check_table(offsets, late, n_div=10, f_ref=50e6, extra_main=None, window_mis
         late_wave[(time >= rise + 1e-9) & (time < rise + period + 1e-9)] = decision * VDD
         window[(time >= rise + 1e-9) & (time < rise + period + 1e-9)] = 0 if index == window_miss else VDD
     current = -np.full_like(time, 5e-3)
+    main_rises = np.array(main_rises)
+    spine_rises = main_rises + 150e-12
+    if spine_dbc is not None:
+        peak = 2.0 * 10 ** (spine_dbc / 20.0) / (2 * np.pi * n_div * f_ref)
+        spine_rises = spine_rises + peak * np.sin(2 * np.pi * f_ref * spine_rises + 0.4)
+    high = 0.5 / (n_div * f_ref)
     table = {"time": time, "v(xpll.ref_t)": wave(ref_rises, period / 2), "v(div_main)": wave(div_rises, period / 2),
-             "v(xpll.main)": wave(main_rises, 0.5 / (n_div * f_ref)), "v(late)": late_wave,
+             "v(xpll.main)": wave(main_rises, high), "v(xpll.lead)": wave(main_rises - lead, high),
+             "v(xpll.lag)": wave(main_rises + lag, high), "v(spine)": wave(spine_rises, high), "v(late)": late_wave,
              "v(in_window)": window, "i(vdd)": current}
     return table, ref_rises[0], time[-1]
 
@@ -196,6 +204,43 @@ def test_check_fails_a_window_miss():
     result = loop.assess_check(table, start, stop, VDD)
     assert not result["window_ok"]
     assert result["flags"][5] == 0
+
+
+def test_check_reads_the_spur_from_the_spine():
+    offsets = [-20e-12] * CYCLES
+    table, start, stop = check_table(offsets, sampler(offsets), spine_dbc=-40.0)
+    assert loop.assess_check(table, start, stop, VDD)["spur_dbc"] == pytest.approx(-40.0, abs=0.5)
+    table, start, stop = check_table(offsets, sampler(offsets), spine_dbc=-52.0)
+    assert loop.assess_check(table, start, stop, VDD)["spur_dbc"] == pytest.approx(-52.0, abs=0.5)
+
+
+def test_check_gives_tap_spacing_and_spine_edges():
+    offsets = approach(-30e-12, 60e-12, 0.85)
+    table, start, stop = check_table(offsets, sampler(offsets), lead=380e-12, lag=430e-12)
+    result = loop.assess_check(table, start, stop, VDD)
+    assert result["spacing"]["lead_main"] == pytest.approx(380e-12, abs=1e-12)
+    assert result["spacing"]["main_lag"] == pytest.approx(430e-12, abs=1e-12)
+    assert result["spine_rise"] == pytest.approx(30e-12, abs=1e-12)
+    assert result["spine_fall"] == pytest.approx(30e-12, abs=1e-12)
+    assert result["frequency"] == pytest.approx(500e6, rel=1e-3)
+
+
+def test_tap_spacing_tells_lead_and_lag_apart():
+    main = 1e-9 + 2e-9 * np.arange(8)
+    spacing = loop.tap_spacing(main - 350e-12, main, main + 450e-12, 0.0)
+    assert spacing["lead_main"] == pytest.approx(350e-12)
+    assert spacing["main_lag"] == pytest.approx(450e-12)
+    swapped = loop.tap_spacing(main - 450e-12, main, main + 350e-12, 0.0)
+    assert swapped["lead_main"] == pytest.approx(450e-12)
+    assert swapped["main_lag"] == pytest.approx(350e-12)
+
+
+def test_tap_spacing_refuses_a_missing_tap():
+    main = 1e-9 + 2e-9 * np.arange(8)
+    with pytest.raises(loop.RunError):
+        loop.tap_spacing(main[:3] - 400e-12, main, main + 400e-12, 0.0)
+    with pytest.raises(loop.RunError):
+        loop.tap_spacing(main - 400e-12, main[:2], main + 400e-12, 0.0)
 
 
 def test_check_fails_a_miscount():

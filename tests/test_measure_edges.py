@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.edges import crossings, mean_frequency, period_stats
+from measure.edges import crossings, mean_frequency, period_stats, phase_times
 
 FREQUENCY = 437e6
 PERIOD = 1.0 / FREQUENCY
@@ -86,3 +86,27 @@ def test_too_few_edges():
         period_stats([0.0, 1e-9])
     with pytest.raises(MeasureError, match="rise strictly"):
         mean_frequency([0.0, 2e-9, 1e-9])
+
+
+# ---------------------------------------------------------------- phase passes
+def test_phase_times_of_a_ring_started_late():
+    time = np.linspace(0, 12e-9, 601)
+    phase = np.where(time > 1e-9, (time - 1e-9) * 500e6, 0.0)
+    found = phase_times(time, phase, 0.2)
+    assert found[:3] == pytest.approx([1.4e-9, 3.4e-9, 5.4e-9], abs=1e-15)
+    assert len(found) == 6
+
+
+def test_phase_times_follow_the_offset_and_frequency():
+    time = np.linspace(0, 10e-9, 1001)
+    phase = time * 400e6
+    assert phase_times(time, phase, 0.5)[:2] == pytest.approx([1.25e-9, 3.75e-9], abs=1e-15)
+    assert phase_times(time, phase, 0.0)[0] == pytest.approx(2.5e-9, abs=1e-15)
+
+
+def test_phase_times_refuse_a_falling_phase():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError, match="falls"):
+        phase_times(time, -time * 500e6, 0.2)
+    with pytest.raises(MeasureError):
+        phase_times(time[:5], time * 500e6, 0.2)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spur import reference_spur_dbc
+from measure.spur import larger_spur, reference_spur_dbc
 
 F_REF = 50e6
 F_OUT = 500e6
@@ -54,3 +54,29 @@ def test_bad_spur_inputs():
         reference_spur_dbc(edges(-40.0), 0.0, F_OUT)
     with pytest.raises(MeasureError, match="resolve"):
         reference_spur_dbc(np.arange(100) * 15e-9, F_REF, F_OUT)
+
+
+# ---------------------------------------------------------------- larger of two runs
+def test_larger_spur_in_both_orders():
+    settling, transistor = ("settling run", -55.5), ("transistor run", -47.2)
+    assert larger_spur(dict([settling, transistor])) == transistor
+    assert larger_spur(dict([transistor, settling])) == transistor
+    assert larger_spur({"a": -38.0, "b": -61.0}) == ("a", -38.0)
+    assert larger_spur({"b": -61.0, "a": -38.0}) == ("a", -38.0)
+
+
+def test_larger_spur_takes_measured_spurs():
+    figures = {"settling run": reference_spur_dbc(edges(-52.0), F_REF, F_OUT),
+               "transistor run": reference_spur_dbc(edges(-44.0), F_REF, F_OUT)}
+    name, value = larger_spur(figures)
+    assert name == "transistor run"
+    assert value == pytest.approx(-44.0, abs=0.05)
+
+
+def test_larger_spur_refuses_missing_or_garbled_figures():
+    with pytest.raises(MeasureError, match="no spur"):
+        larger_spur({})
+    with pytest.raises(MeasureError, match="not a level"):
+        larger_spur({"settling run": -50.0, "transistor run": float("nan")})
+    with pytest.raises(MeasureError, match="not a level"):
+        larger_spur({"settling run": "-50"})

@@ -1,30 +1,53 @@
 # ---------------------------------------------------------------------------
 # __init__.py: integral path logic lines for a loop deck
 # ---------------------------------------------------------------------------
+import hashlib
 import numbers
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = 1 << 18
 OUTPUTS = [f"code{k}" for k in range(7, -1, -1)] + [f"sub{k}" for k in range(7, -1, -1)]
+BUILD_LOCK = threading.Lock()
 
 
 class CosimError(RuntimeError):
     pass
 
 
+def build_key(preset):
+    digest = hashlib.sha256(f"start {preset}\n".encode())
+    sources = [ROOT / "benches/cosim/nevlock_cosim.sv"] + sorted((ROOT / "rtl").rglob("*"))
+    for path in sources:
+        if path.is_file():
+            digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()
+
+
 def build(preset, folder):
-    """Compile the logic with its reset value at preset, returning the shared library's path."""
+    """Compile the logic with its reset value at preset, returning the shared library's path.
+
+    A folder that already holds a build of the same sources and preset is
+    used again, since a Verilator build costs about 12 CPU-s.
+    """
     folder = Path(folder).resolve()
-    result = subprocess.run(
-        ["make", "-f", "rtl/Makefile.inc", "cosim", f"COSIM_DIR={folder}", f"COSIM_START={preset}"],
-        cwd=ROOT, capture_output=True, text=True,
-    )
     binary = folder / "nevlock_cosim.so"
-    if result.returncode != 0 or not binary.is_file():
-        raise CosimError(f"logic build failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    stamp = folder / "build.key"
+    key = build_key(preset)
+    with BUILD_LOCK:
+        if binary.is_file() and stamp.is_file() and stamp.read_text() == key:
+            return binary
+        stamp.unlink(missing_ok=True)
+        result = subprocess.run(
+            ["make", "-f", "rtl/Makefile.inc", "cosim", f"COSIM_DIR={folder}", f"COSIM_START={preset}"],
+            cwd=ROOT, capture_output=True, text=True,
+        )
+        if result.returncode != 0 or not binary.is_file():
+            raise CosimError(f"logic build failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+        stamp.write_text(key)
     return binary
 
 

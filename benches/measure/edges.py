@@ -69,3 +69,26 @@ def mean_frequency(edge_times):
     index = np.arange(len(edges), dtype=float)
     centred = edges - np.mean(edges)
     return float(np.sum(centred * (index - np.mean(index))) / np.sum(centred ** 2))
+
+
+def phase_times(time, phase, offset=0.0):
+    """Times at which a phase in cycles passes offset plus each whole number, by linear interpolation.
+
+    The phase must never fall. Flat stretches, such as a phase held before its
+    oscillator starts, are allowed.
+    """
+    time, phase = _series(time, phase)
+    if np.any(np.diff(phase) < 0):
+        raise MeasureError("phase falls, so it is no oscillator's phase")
+    levels = np.arange(np.floor(phase[0] - offset) + 1, np.floor(phase[-1] - offset) + 1) + offset
+    if len(levels) == 0:
+        return np.zeros(0)
+    after = np.searchsorted(phase, levels, side="left")
+    before = after - 1
+    if before[0] < 0:
+        levels, before, after = levels[1:], before[1:], after[1:]
+    p0 = phase[before]
+    p1 = phase[after]
+    t0 = time[before]
+    t1 = time[after]
+    return t0 + (levels - p0) * (t1 - t0) / (p1 - p0)

@@ -40,3 +40,15 @@ def reference_spur_dbc(edge_times, f_ref, f_out):
     if beta == 0.0:
         return float("-inf")
     return float(20.0 * np.log10(beta / 2.0))
+
+
+def larger_spur(figures):
+    """The larger (worse) of named spur figures in dBc, as (name, value)."""
+    figures = dict(figures)
+    if not figures:
+        raise MeasureError("no spur figures to choose from")
+    for name, value in figures.items():
+        if not isinstance(value, (int, float)) or math.isnan(value) or value == math.inf:
+            raise MeasureError(f"spur figure {name!r} is {value!r}, not a level in dBc")
+    name = max(figures, key=lambda key: figures[key])
+    return name, float(figures[name])
