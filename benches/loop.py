@@ -42,6 +42,7 @@ FRACTION      = 1024
 GAIN_LOCKED   = 2
 EDGE          = 100e-12
 DIV_RELEASE   = 16e-9
+FREE_PERIODS  = 8
 EARLY_REF     = (2e-9,)
 WORKERS       = int(os.environ.get("LOOP_WORKERS", "2"))
 
@@ -249,12 +250,29 @@ def characterise(setup, workdir, runs, settle=None):
 
 
 def choose_band(setup, workdir, target, control):
-    """Band whose mid-code frequency lies nearest the target, in ratio."""
+    """Band whose mid-code frequency lies nearest the target, in ratio, by a binary search."""
     current = control[128][0]
-    results = characterise(setup, workdir, [(band, current) for band in range(8)], settle=CHOOSE_SETTLE)
-    mid = {band: result["frequency"] for band, result in enumerate(results)}
-    band = min(mid, key=lambda b: abs(math.log(mid[b] / target)))
-    return band, mid
+    mid = {}
+
+    def frequency(band):
+        if band not in mid:
+            mid[band] = characterise(setup, workdir, [(band, current)], settle=CHOOSE_SETTLE)[0]["frequency"]
+        return mid[band]
+
+    return nearest_band(frequency, target), mid
+
+
+def nearest_band(frequency, target, bands=8):
+    """Nearest band in ratio for a frequency that rises with the band, from a bracket of two neighbours."""
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequency(middle) <= target:
+            low = middle
+        else:
+            high = middle - 1
+    neighbours = [band for band in (low, low + 1) if band < bands]
+    return min(neighbours, key=lambda band: abs(math.log(frequency(band) / target)))
 
 
 def fit_ring(points, vdd):
@@ -561,7 +579,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
 
 def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     """Loop deck with the reference held back: ring frequency and first feedback edge."""
-    stop = DIV_RELEASE + (setup.get("n_div", N_DIV) + 4) / (N_DIV * F_REF)
+    stop = DIV_RELEASE + FREE_PERIODS / (N_DIV * F_REF)
     saved = [main_node(top_name), "v(div_main)"]
     run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
              workdir, name)
@@ -842,7 +860,7 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     return {"start": start_code / 8, "final": float(np.mean(codes)), "offsets": offsets}
 
 
-def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, band_power, control):
+def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control):
     """Settling run, then at their corners the acquisition runs from its preset and the 600 MHz power run."""
     settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref)
     acquired = None
@@ -854,7 +872,9 @@ def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, ban
         acquired = (runs, eighths)
     power_n12 = None
     if corner == POWER_CORNER:
-        measured = characterise(run_setup(setup, workdir / "fit_power"), workdir / "fit_power",
+        power_setup = run_setup(setup, workdir / "fit_power")
+        band_power, _ = choose_band(power_setup, workdir / "fit_power", POWER_N * F_REF, control)
+        measured = characterise(power_setup, workdir / "fit_power",
                                 [(band_power, control[c][0]) for c in FIT_CODES])
         code_power = code_for({c: r for c, r in zip(FIT_CODES, measured)}, POWER_N * F_REF)
         power_n12 = power_run(setup, workdir / "power", band_power, code_power)
@@ -897,29 +917,28 @@ def main(argv=None):
         # The divider's timing needs only a current near the target's; the
         # power law's usual slope of 0.75 gives it from the mid-code point.
         near = control[128][0] * (target / mid[band]) ** (1 / 0.75)
-        band_power = min(mid, key=lambda b: abs(math.log(mid[b] / (POWER_N * F_REF))))
+
+        # The transistor run is the longest, so it starts as soon as the fit
+        # and the reference path are known, and the behavioural runs follow
+        # one another on the other worker once the divider's timing is in.
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
                                   [(band, control[c][0]) for c in FIT_CODES])
             timing_job = pool.submit(divider_timing, run_setup(setup, workdir / "timing"), workdir / "timing",
                                      band, near)
-            ref_job = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"), workdir / "refpath")
             measured = fit_job.result()
-            timing = timing_job.result()
-            delay_ref = ref_job.result()
-        points = {code: result for code, result in zip(FIT_CODES, measured)}
-        fit = fit_ring(points, vdd)
-        code = code_for(points, target)
-        slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
-        models = fitted_models(fit, timing, control_capacitor(netlist))
-        check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
-
-        # The transistor run is the longest, so it has a worker to itself and
-        # the behavioural runs follow one another on the other.
-        with ThreadPoolExecutor(max_workers=max(2, WORKERS)) as pool:
+            points = {code: result for code, result in zip(FIT_CODES, measured)}
+            fit = fit_ring(points, vdd)
+            code = code_for(points, target)
+            slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
+            check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
+            delay_ref = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"),
+                                    workdir / "refpath").result()
             check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
+            timing = timing_job.result()
+            models = fitted_models(fit, timing, control_capacitor(netlist))
             lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
-                                   band_power, control)
+                                   control)
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
             settling, start, history, acquired, power_n12 = lane_job.result()
             check, history_t = check_job.result()

@@ -315,3 +315,35 @@ def test_edge_positions_give_each_rise_time():
     assert timing["rise_lag"] == pytest.approx(0.6 * 200e-12, abs=5e-12)
     assert timing["rise_lead"] == pytest.approx(timing0["rise_lead"], abs=1e-12)
     assert timing["lag"] == pytest.approx(timing0["lag"], abs=5e-12)
+
+
+# ---------------------------------------------------------------- band choice
+def band_frequencies(base=380e6, step=1.13):
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return base * step ** band
+
+    return frequency, asked
+
+
+@pytest.mark.parametrize("band", range(8))
+def test_nearest_band_finds_each_band_centre(band):
+    frequency, asked = band_frequencies()
+    assert loop.nearest_band(frequency, 380e6 * 1.13 ** band * 1.01) == band
+    assert loop.nearest_band(frequency, 380e6 * 1.13 ** band * 0.99) == band
+    assert len(set(asked)) <= 5
+
+
+def test_nearest_band_between_two_centres():
+    frequency, _ = band_frequencies()
+    low, high = 380e6 * 1.13 ** 3, 380e6 * 1.13 ** 4
+    assert loop.nearest_band(frequency, low * 1.05) == 3
+    assert loop.nearest_band(frequency, high / 1.05) == 4
+
+
+def test_nearest_band_outside_every_band():
+    frequency, _ = band_frequencies()
+    assert loop.nearest_band(frequency, 100e6) == 0
+    assert loop.nearest_band(frequency, 2e9) == 7
