@@ -42,7 +42,9 @@ FRACTION      = 1024
 GAIN_LOCKED   = 2
 EDGE          = 100e-12
 DIV_RELEASE   = 16e-9
-FREE_PERIODS  = 8
+# The transistor divider's first edge comes two ring periods after its
+# release, and the fitted model's a whole count later.
+FREE_PERIODS  = {"nevlock": 8, "nevlock_settling": N_DIV + 4}
 EARLY_REF     = (2e-9,)
 WORKERS       = int(os.environ.get("LOOP_WORKERS", "2"))
 
@@ -93,6 +95,8 @@ CHECK_SAVED   = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", "v(x
 
 RUN_TIMES     = []
 RUN_TIMES_LOCK = threading.Lock()
+ACTIVE_RUNS   = set()
+STOPPING      = threading.Event()
 
 
 class RunError(RuntimeError):
@@ -106,11 +110,16 @@ def run_deck(text, workdir, name):
     log = workdir / f"{name}.log"
     started = clock.monotonic()
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        with RUN_TIMES_LOCK:
+            if STOPPING.is_set():
+                raise RunError(f"{deck} not started, since another run failed")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            ACTIVE_RUNS.add(process)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     with RUN_TIMES_LOCK:
+        ACTIVE_RUNS.discard(process)
         RUN_TIMES.append((f"{workdir.name}/{name}", (usage.ru_utime + usage.ru_stime) / 60,
                           (clock.monotonic() - started) / 60))
     content = log.read_text(errors="replace")
@@ -121,6 +130,14 @@ def run_deck(text, workdir, name):
         tail = "\n".join((bad or content.splitlines())[-10:])
         raise RunError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}")
     return content
+
+
+def stop_runs():
+    """End the bench's running simulations and refuse new ones, once one run has failed."""
+    with RUN_TIMES_LOCK:
+        STOPPING.set()
+        for process in ACTIVE_RUNS:
+            process.terminate()
 
 
 def pwl_pulses(rises, high, vdd, stop):
@@ -579,7 +596,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
 
 def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     """Loop deck with the reference held back: ring frequency and first feedback edge."""
-    stop = DIV_RELEASE + FREE_PERIODS / (N_DIV * F_REF)
+    stop = DIV_RELEASE + FREE_PERIODS[top_name] / (N_DIV * F_REF)
     saved = [main_node(top_name), "v(div_main)"]
     run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
              workdir, name)
@@ -889,6 +906,45 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def closed_loop_runs(setup, workdir, control, band, near, target, corner):
+    """Ring fit, divider timing and reference path, then the transistor and behavioural runs side by side.
+
+    The transistor run is the longest, so it starts as soon as the fit and
+    the reference path are known, and the behavioural runs follow one another
+    on the other worker once the divider's timing is in. A failed run ends
+    the others at once.
+    """
+    vdd = setup["vdd"]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
+                                  [(band, control[c][0]) for c in FIT_CODES])
+            timing_job = pool.submit(divider_timing, run_setup(setup, workdir / "timing"), workdir / "timing",
+                                     band, near)
+            measured = fit_job.result()
+            points = {code: result for code, result in zip(FIT_CODES, measured)}
+            fit = fit_ring(points, vdd)
+            code = code_for(points, target)
+            slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
+            check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
+            delay_ref = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"),
+                                    workdir / "refpath").result()
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
+            timing = timing_job.result()
+            models = fitted_models(fit, timing, control_capacitor(setup["netlist"]))
+            lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
+                                   control)
+            current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
+            settling, start, history, acquired, power_n12 = lane_job.result()
+            check, history_t = check_job.result()
+            check_current = current_job.result()
+        except BaseException:
+            stop_runs()
+            raise
+    return (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
+            check_current)
+
+
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser()
@@ -918,31 +974,9 @@ def main(argv=None):
         # power law's usual slope of 0.75 gives it from the mid-code point.
         near = control[128][0] * (target / mid[band]) ** (1 / 0.75)
 
-        # The transistor run is the longest, so it starts as soon as the fit
-        # and the reference path are known, and the behavioural runs follow
-        # one another on the other worker once the divider's timing is in.
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
-                                  [(band, control[c][0]) for c in FIT_CODES])
-            timing_job = pool.submit(divider_timing, run_setup(setup, workdir / "timing"), workdir / "timing",
-                                     band, near)
-            measured = fit_job.result()
-            points = {code: result for code, result in zip(FIT_CODES, measured)}
-            fit = fit_ring(points, vdd)
-            code = code_for(points, target)
-            slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
-            check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
-            delay_ref = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"),
-                                    workdir / "refpath").result()
-            check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
-            timing = timing_job.result()
-            models = fitted_models(fit, timing, control_capacitor(netlist))
-            lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
-                                   control)
-            current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
-            settling, start, history, acquired, power_n12 = lane_job.result()
-            check, history_t = check_job.result()
-            check_current = current_job.result()
+        runs = closed_loop_runs(setup, workdir, control, band, near, target, corner)
+        (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
+         check_current) = runs
         if check["eighths"] != check_eighths:
             raise RunError(f"the transistor run preset {check['eighths']} eighths, not {check_eighths}")
         fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
