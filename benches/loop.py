@@ -41,7 +41,7 @@ N_DIV         = 10
 FRACTION      = 1024
 GAIN_LOCKED   = 2
 EDGE          = 100e-12
-DIV_RELEASE   = 16e-9
+DIV_RELEASE   = 10e-9
 # The transistor divider's first edge comes two ring periods after its
 # release, and the fitted model's a whole count later.
 FREE_PERIODS  = {"nevlock": 8, "nevlock_settling": N_DIV + 4}
@@ -82,10 +82,13 @@ TAP_WIRES     = ["XWlead lead 0 cparasitic c=12f", "XWmain main 0 cparasitic c=1
                  "XWlag lag 0 cparasitic c=12f", "XWcnt cnt 0 cparasitic c=12f"]
 
 # the customer's clock spine, 0.5 pF and 75 Ohm in three pi sections
-SPINE_LOAD    = ["XCspine0 spine vss cparasitic c=83f", "XRspine1 spine spine1 Rparasitic r=25",
-                 "XCspine1 spine1 vss cparasitic c=167f", "XRspine2 spine1 spine2 Rparasitic r=25",
-                 "XCspine2 spine2 vss cparasitic c=167f", "XRspine3 spine2 spine3 Rparasitic r=25",
-                 "XCspine3 spine3 vss cparasitic c=83f"]
+SPINE_LOAD    = ["XCspine0 spine  vss    cparasitic c=83f    $ half a section's 167 fF at the driver",
+                 "XRspine1 spine  spine1 Rparasitic r=25     $ a third of 75 Ohm",
+                 "XCspine1 spine1 vss    cparasitic c=167f   $ a third of 0.5 pF",
+                 "XRspine2 spine1 spine2 Rparasitic r=25     $ a third of 75 Ohm",
+                 "XCspine2 spine2 vss    cparasitic c=167f   $ a third of 0.5 pF",
+                 "XRspine3 spine2 spine3 Rparasitic r=25     $ a third of 75 Ohm",
+                 "XCspine3 spine3 vss    cparasitic c=83f    $ half a section's 167 fF at the far end"]
 
 PHASE_NODE    = "v(xpll.xring.phase)"
 SETTLE_SAVED  = ["v(xpll.ref_t)", "v(div_main)", "v(in_window)", "v(late)", PHASE_NODE, "v(xpll.ictl)",
@@ -246,7 +249,7 @@ def characterise(setup, workdir, runs, settle=None):
             if old != new:
                 lines.append(f"alter Vband{bit} dc={new * vdd:g}")
         previous = band
-        lines += [f"alter Isink dc={current:.6e}", f"tran 5p {stop:.4e} 0 10p",
+        lines += [f"alter Isink dc={current:.6e}", f"tran 5p {stop:.4e} 0 20p",
                   f"wrdata char{index}.txt v(main) v(ictl)", "destroy all"]
         (workdir / f"char{index}.txt").unlink(missing_ok=True)
     lines += [".endc", ".end"]
@@ -266,10 +269,10 @@ def characterise(setup, workdir, runs, settle=None):
     return results
 
 
-def choose_band(setup, workdir, target, control):
+def choose_band(setup, workdir, target, control, known=None):
     """Band whose mid-code frequency lies nearest the target, in ratio, by a binary search."""
     current = control[128][0]
-    mid = {}
+    mid = dict(known or {})
 
     def frequency(band):
         if band not in mid:
@@ -290,6 +293,18 @@ def nearest_band(frequency, target, bands=8):
             high = middle - 1
     neighbours = [band for band in (low, low + 1) if band < bands]
     return min(neighbours, key=lambda band: abs(math.log(frequency(band) / target)))
+
+
+def power_code(control, frequency, target, slope_law):
+    """DAC code that moves a band from its mid-code frequency to the target, by the fitted power law.
+
+    The power run needs a ring near the target rather than on it, so the band's
+    own fit is left out. The run measures the frequency it ran at.
+    """
+    current = control[128][0] * (target / frequency) ** (1 / slope_law)
+    codes = sorted(control)
+    currents = [control[c][0] for c in codes]
+    return float(np.clip(np.interp(current, currents, codes), 0, 255))
 
 
 def fit_ring(points, vdd):
@@ -466,7 +481,7 @@ def divider_timing(setup, workdir, band, current):
         "Xdetector vdd 0 ref_t ref_c div_lead div_lag e1 e2 in_window detector",
         "Xsampler vdd 0 e1 e2 div_lag late sampler",
         "Xclkbuf vdd 0 main spine clkbuf",
-        *[line.replace(" vss ", " 0 ") for line in SPINE_LOAD],
+        *[re.sub(r"\bvss\b", "0", line) for line in SPINE_LOAD],
         "Xrefbuf vdd 0 ref_c div_half ref_ft ref_fc clk_logic refbuf",
         "Xload_dm div_main_load div_main vdd 0 sg13g2_inv_1",
         "XWictl ictl 0 cparasitic c=25f",
@@ -478,7 +493,7 @@ def divider_timing(setup, workdir, band, current):
         f".ic v(p0)={vdd:.3f} v(p5)={vdd - 0.3:.3f}",
         ".options klu method=trap",
         f".save {' '.join(saved)}",
-        f".tran 5p {stop:.4e} 0 10p",
+        f".tran 5p {stop:.4e} 0 20p",
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
@@ -609,7 +624,7 @@ def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
     # The ring settles with the control node's pole after its start, so only the
     # last few periods before the first window count.
-    steady = main[(main > max(8e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
+    steady = main[(main > max(4e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
     return edges.mean_frequency(steady), float(div[0])
 
 
@@ -864,20 +879,24 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     half = setup["vdd"] / 2
     time = table["time"]
     clocks = edges.crossings(time, table["v(clk_logic)"], half, "rise")
-    reads = clocks[-4:] + 5e-9
+    reads = clocks[clocks > start] + 5e-9
     reads = reads[reads < time[-1]]
-    if len(reads) < 2:
-        raise RunError(f"{folder.name}: too few logic clocks to read the final DAC code")
+    if len(reads) < 8:
+        raise RunError(f"{folder.name}: too few logic clocks to read the DAC code")
     codes = []
     for read in reads:
         code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
         subs = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
         codes.append(code + subs / 8)
+    codes = np.array(codes)
+    final = float(np.mean(codes[-4:]))
+    away = np.flatnonzero(np.abs(codes - final) > 1)
+    settled = reads[away[-1] + 1] - start if len(away) and away[-1] + 1 < len(reads) else reads[0] - start
     ref_t, div, offsets = offsets_of(table, half, start)
-    return {"start": start_code / 8, "final": float(np.mean(codes)), "offsets": offsets}
+    return {"start": start_code / 8, "final": final, "offsets": offsets, "settled": float(settled)}
 
 
-def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control):
+def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control, mid, slope_law):
     """Settling run, then at their corners the acquisition runs from its preset and the 600 MHz power run."""
     settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref)
     acquired = None
@@ -889,11 +908,9 @@ def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, con
         acquired = (runs, eighths)
     power_n12 = None
     if corner == POWER_CORNER:
-        power_setup = run_setup(setup, workdir / "fit_power")
-        band_power, _ = choose_band(power_setup, workdir / "fit_power", POWER_N * F_REF, control)
-        measured = characterise(power_setup, workdir / "fit_power",
-                                [(band_power, control[c][0]) for c in FIT_CODES])
-        code_power = code_for({c: r for c, r in zip(FIT_CODES, measured)}, POWER_N * F_REF)
+        power_setup = run_setup(setup, workdir / "band_power")
+        band_power, mid = choose_band(power_setup, workdir / "band_power", POWER_N * F_REF, control, mid)
+        code_power = power_code(control, mid[band_power], POWER_N * F_REF, slope_law)
         power_n12 = power_run(setup, workdir / "power", band_power, code_power)
     return settling, start, history, acquired, power_n12
 
@@ -906,7 +923,7 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
-def closed_loop_runs(setup, workdir, control, band, near, target, corner):
+def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
     """Ring fit, divider timing and reference path, then the transistor and behavioural runs side by side.
 
     The transistor run is the longest, so it starts as soon as the fit and
@@ -933,7 +950,7 @@ def closed_loop_runs(setup, workdir, control, band, near, target, corner):
             timing = timing_job.result()
             models = fitted_models(fit, timing, control_capacitor(setup["netlist"]))
             lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
-                                   control)
+                                   control, mid, fit["slope"])
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
             settling, start, history, acquired, power_n12 = lane_job.result()
             check, history_t = check_job.result()
@@ -974,7 +991,7 @@ def main(argv=None):
         # power law's usual slope of 0.75 gives it from the mid-code point.
         near = control[128][0] * (target / mid[band]) ** (1 / 0.75)
 
-        runs = closed_loop_runs(setup, workdir, control, band, near, target, corner)
+        runs = closed_loop_runs(setup, workdir, control, band, mid, near, target, corner)
         (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
          check_current) = runs
         if check["eighths"] != check_eighths:
@@ -1089,7 +1106,8 @@ def report_acquire(runs, eighths):
     for direction, run in runs.items():
         residuals[direction] = run["final"] - eighths / 8
         print(f"# acquisition {direction}: preset {run['start']:.3f}, final code {run['final']:.3f}, "
-              f"lock code {eighths / 8:.3f}; offsets (ps) "
+              f"lock code {eighths / 8:.3f}, within 1 LSB of the final code from {run['settled'] * 1e6:.3f} us; "
+              "offsets (ps) "
               + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
     print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
     print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")

@@ -347,3 +347,19 @@ def test_nearest_band_outside_every_band():
     frequency, _ = band_frequencies()
     assert loop.nearest_band(frequency, 100e6) == 0
     assert loop.nearest_band(frequency, 2e9) == 7
+
+
+# ---------------------------------------------------------------- power run code
+CONTROL = {0: (80e-6, 0.6), 128: (100e-6, 0.62), 255: (125e-6, 0.64)}
+
+
+def test_power_code_by_the_power_law():
+    expected = 128 + (100 * (600 / 560) ** (1 / 0.75) - 100) / 25 * 127
+    assert loop.power_code(CONTROL, 560e6, 600e6, 0.75) == pytest.approx(expected, abs=1e-6)
+    below = 128 - (100 - 100 * (600 / 640) ** (1 / 0.75)) / 20 * 128
+    assert loop.power_code(CONTROL, 640e6, 600e6, 0.75) == pytest.approx(below, abs=1e-6)
+
+
+def test_power_code_stays_on_the_dac():
+    assert loop.power_code(CONTROL, 400e6, 600e6, 0.75) == 255
+    assert loop.power_code(CONTROL, 800e6, 600e6, 0.75) == 0
