@@ -44,11 +44,12 @@ lock-run: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/loop build/plots
 	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop) $(PY) benches/loop.py --plot build/plots/lock_transient.png
 
-# Two microseconds of settling, twenty transistor cycles, and the acquisition
-# and 600 MHz power runs at the chosen corner: about three times CI's loop bench.
+# Two microseconds of settling, twenty transistor cycles, 1.5 us acquisition
+# runs and the 600 MHz power run at the chosen corner: about three times CI's
+# loop bench.
 lock-long: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/loop_long
-	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop_long) LOOP_SETTLE_US=2.0 LOOP_CHECK_CYCLES=20 \
+	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop_long) LOOP_SETTLE_US=2.0 LOOP_CHECK_CYCLES=20 LOOP_ACQUIRE_US=1.5 \
 		LOOP_EXTRA_CORNER=$(CORNER) $(PY) benches/loop.py
 
 oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice

@@ -65,7 +65,7 @@ SPUR_CYCLES   = 8
 
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
-ACQUIRE_TIME  = 0.5e-6
+ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.5")) * 1e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
 POWER_CORNER  = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
