@@ -1,0 +1,18 @@
+# Loop bench: run time cut to fit CI
+
+The first loop bench took 124 CPU-minutes at typ_1p20V_27C (47 minutes on the wall), 66 at slow_1p14V_125C and 90 at fast_1p26V_m40C, more than half of CI's whole budget. Most of it went to simulated time that no figure needed: two preset free runs and twelve cycles of the whole transistor loop, one after the other, a 1 us settling run whose spine driver set its time step, and a preset search of its own for the acquisition runs.
+
+The bench now runs the following, with two workers:
+
+| run | deck | simulated time | change |
+|---|---|---|---|
+| band choice | ring and taps | 27 ns per band, three or four bands | binary search over the bands instead of all eight |
+| ring fit, divider timing | ring, taps, divider and next stages | 42 ns per code, 52 ns | 20 ps step limit instead of 10 ps |
+| transistor run | whole transistor top | one 24 ns free run, then ten cycles from 14 ns | one preset run, divider released at 10 ns with the ring started from initial conditions |
+| settling run | fitted ring, taps and divider | 0.8 us after its presets | spine driver left out, edges read from the model's phase node, hold shown from 0.6 to 0.8 us |
+| acquisition runs (typ only) | settling deck | 0.5 us each | preset taken from the settling run's search |
+| 600 MHz power run (typ only) | whole transistor top | 32 ns | code set by the fitted power law, no fit of its own |
+
+The transistor run starts as soon as the ring fit and the reference path are known and has a worker to itself, and the behavioural runs follow one another on the other worker. The Verilator build of the logic is reused for runs with the same preset. Each run's CPU and wall time is printed. The whole transistor top costs about 4.5 CPU-s per simulated ns at the typical corner whatever the step limit, because the step is set by the truncation error on the ring's and divider's edges.
+
+A settling run with a 100 ps step limit gave the same settling time (0.400 us), spur (−54.99 against −55.02 dBc) and offsets within 2 ps, but ran only about 10% faster, so the 40 ps limit was kept.
