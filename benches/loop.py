@@ -892,8 +892,10 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     final = float(np.mean(codes[-4:]))
     away = np.flatnonzero(np.abs(codes - final) > 1)
     settled = reads[away[-1] + 1] - start if len(away) and away[-1] + 1 < len(reads) else reads[0] - start
+    late_half = codes[reads > start + ACQUIRE_TIME / 2]
     ref_t, div, offsets = offsets_of(table, half, start)
-    return {"start": start_code / 8, "final": final, "offsets": offsets, "settled": float(settled)}
+    return {"start": start_code / 8, "final": final, "offsets": offsets, "settled": float(settled),
+            "swing": (float(np.min(late_half)), float(np.max(late_half)))}
 
 
 def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control, mid, slope_law):
@@ -1109,6 +1111,10 @@ def report_acquire(runs, eighths):
               f"lock code {eighths / 8:.3f}, within 1 LSB of the final code from {run['settled'] * 1e6:.3f} us; "
               "offsets (ps) "
               + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
+    for direction, run in runs.items():
+        low, high = run["swing"]
+        print(f"# acquisition {direction}: code from {low:.3f} to {high:.3f} over the run's second half")
+    print(f"acquire_swing_lsb = {max(run['swing'][1] - run['swing'][0] for run in runs.values()):.3f}")
     print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
     print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")
     print(f"acquire_residual_lsb = {abs(worst_magnitude(residuals.values())):.3f}")
