@@ -564,8 +564,9 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         transistor_ring = [
             "* the spine as the clock buffer's load",
             *SPINE_LOAD,
-            "* ring start from initial conditions",
-            f".ic v(xpll.p0)={vdd:.3f} v(xpll.p5)={vdd - 0.3:.3f}",
+            "* The ring starts from initial conditions inside its swing. With p0 held",
+            "* at vdd the whole top's operating point found no solution at fast_1p26V_m40C.",
+            f".ic v(xpll.p0)={vdd - 0.15:.3f} v(xpll.p5)={vdd - 0.45:.3f}",
         ]
     lines = [
         "nevlock closed loop",
