@@ -1,0 +1,531 @@
+# ---------------------------------------------------------------------------
+# model.py: block figures of one corner and the phase-domain model
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import detector, noise, pll  # noqa: E402
+from model.loop import ModelError  # noqa: E402
+
+DECKS     = ROOT / "benches" / "model"
+SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
+STDCELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOCK_TIME = ROOT / "benches" / "lock_time.py"
+
+# ---------------------------------------------------------------- run plan
+F_REF         = 50e6
+CODES         = (0, 64, 128, 192, 255)
+END_CODES     = (0, 255)
+END_TEMPS     = (-40, 125)
+BANDS         = tuple(range(8))
+WORKERS       = 2
+
+RING_POINTS   = 60
+RING_SETTLE   = 4e-9
+RING_PERIODS  = 4
+RING_GUESS    = 650e6
+BAND_RATIO    = 1.13
+
+NOISE_BAND    = 4
+KICKS         = 20
+KICK_CHARGE   = 2e-15
+KICK_WIDTH    = 10e-12
+KICK_EDGE     = 10e-12
+KICK_STEPS    = 80
+BIAS_POINTS   = 8
+RING_NODES    = 10
+
+SWEEP_WINDOWS = (-1.5, -0.5, -0.25, 0.0, 0.25, 0.5, 1.5)
+LINEAR_SPAN   = 0.5
+THRESHOLD_SPAN = 32e-12
+THRESHOLD_STEPS = 5
+
+CONTROL_GROUPS = {"bias": ("xbias.",), "dac": ("xidac.",), "pump": ("xpump.",),
+                  "reference_load": ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr")}
+RING_EXCLUDED  = ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr", "xvco.xd", "xpump.")
+
+
+class BenchError(RuntimeError):
+    """A simulation or a reading of its output that failed."""
+
+
+# ---------------------------------------------------------------- runs
+def _has_stdcells(netlist):
+    text = Path(netlist).read_text(errors="replace").lower()
+    return ".subckt sg13g2_inv_1 " in text
+
+
+def corner_header(header, temp, path):
+    """The corner's header with its .temp line set to temp."""
+    lines = Path(header).read_text().splitlines()
+    found = False
+    for index, line in enumerate(lines):
+        if line.strip().lower().startswith(".temp"):
+            lines[index] = f".temp {temp:g}"
+            found = True
+    if not found:
+        lines.append(f".temp {temp:g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def prepare(setup, folder, temp):
+    """Run folder holding corner.inc for temp and the project's .spiceinit."""
+    folder = Path(setup["workdir"]) / folder
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    header = corner_header(setup["header"], temp, folder / "header.inc")
+    lines = [f".include {header.name}"]
+    if not _has_stdcells(setup["netlist"]):
+        lines.append(f".include {STDCELLS}")
+    lines.append(f".include {Path(setup['netlist']).resolve()}")
+    (folder / "corner.inc").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(setup, deck, folder, temp, params):
+    """One ngspice run of a deck with its point.inc, returning the log text."""
+    folder = prepare(setup, folder, temp)
+    shutil.copy(DECKS / deck, folder / deck)
+    values = " ".join(f"{k}={v:.6g}" if isinstance(v, float) else f"{k}={v}" for k, v in params.items())
+    (folder / "point.inc").write_text(f".param {values}\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{folder.name}/{deck}: ngspice failed ({result.returncode}): "
+                         + (bad[0] if bad else "see run.log"))
+    return text
+
+
+def read_values(text, names, source):
+    """Values printed as 'name = number' by meas or print, every one required."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.M | re.I)
+        if not found:
+            raise BenchError(f"{source}: no value of {name}, a measure failed")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise BenchError(f"{source}: {name} is {found[-1]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is not finite")
+        values[name] = value
+    return values
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+# ---------------------------------------------------------------- control current and ring
+def dac_currents(setup, temp, codes=CODES):
+    def job(code):
+        def call():
+            text = run(setup, "dac.sp", f"dac_{temp}_{code}", temp, {"band": NOISE_BAND, "code": code})
+            return read_values(text, ["i(vsense)", "v(ictl)"], f"dac.sp code {code} at {temp} C")
+        return call
+    results = parallel([job(code) for code in codes])
+    return ({c: r["i(vsense)"] for c, r in zip(codes, results)},
+            {c: r["v(ictl)"] for c, r in zip(codes, results)})
+
+
+def ring_frequency(setup, temp, band, current, guess):
+    """Main tap frequency at band and control current, one retry with a longer run."""
+    for stretch in (1.3, 2.6):
+        stop = RING_SETTLE + (RING_PERIODS + 1.5) * stretch / guess
+        params = {"band": band, "ictl_set": current, "tstep": 1 / (RING_POINTS * 1.15 * guess), "tstop": stop,
+                  "tmeas": RING_SETTLE, "periods": RING_PERIODS}
+        text = run(setup, "ring.sp", f"ring_{temp}_{band}_{current:.4e}", temp, params)
+        try:
+            return read_values(text, ["freq_hz"], f"ring.sp band {band} at {temp} C")["freq_hz"]
+        except BenchError:
+            continue
+    raise BenchError(f"ring.sp band {band} at {temp} C: no frequency after two run lengths")
+
+
+def tuning_table(setup, temp, codes):
+    """Ring frequency at codes of every band, with the DAC's current at every code."""
+    currents, voltages = dac_currents(setup, temp, CODES)
+
+    def job(band, code):
+        spread = 0.85 + 0.3 * code / 255
+        guess = RING_GUESS * BAND_RATIO ** (band - 7) * spread
+        return lambda: ring_frequency(setup, temp, band, currents[code], guess)
+    points = [(b, c) for b in BANDS for c in codes]
+    frequencies = parallel([job(b, c) for b, c in points])
+    table = {b: {} for b in BANDS}
+    for (band, code), frequency in zip(points, frequencies):
+        table[band][code] = frequency
+    return table, currents, voltages
+
+
+def fill_codes(table, currents):
+    """Ring frequency at the codes not run at a temperature end.
+
+    ln f is taken as a polynomial in ln I_ctl through the measured codes (a
+    line through codes 0 and 255), with I_ctl measured at every code. The
+    rails, where the headroom is read, are measured, not filled.
+    """
+    filled = {}
+    for band, row in table.items():
+        codes = sorted(row)
+        x = np.log([currents[c] for c in codes])
+        y = np.log([row[c] for c in codes])
+        fit = np.polyfit(x, y, len(codes) - 1)
+        filled[band] = {c: (row[c] if c in row else float(np.exp(np.polyval(fit, math.log(currents[c])))))
+                        for c in sorted(currents)}
+    return filled
+
+
+# ---------------------------------------------------------------- pump and detector
+def pump_currents(setup, temp, vctl):
+    text = run(setup, "pump.sp", "pump", temp, {"vctl": vctl})
+    names = ["idle_a", "early_a", "late_a", "acq_idle_a", "acq_early_a", "acq_late_a"]
+    value = read_values(text, names, "pump.sp")
+    up, down = value["late_a"] - value["idle_a"], value["idle_a"] - value["early_a"]
+    acq_up = value["acq_late_a"] - value["acq_idle_a"]
+    acq_down = value["acq_idle_a"] - value["acq_early_a"]
+    if min(up, down, acq_up, acq_down) <= 0:
+        raise BenchError("pump.sp: a pulse moves the pump current the wrong way")
+    return {"ich": (up + down) / 2, "ich_up": up, "ich_down": down, "ich_acq": (acq_up + acq_down) / 2}
+
+
+def detector_sweep(setup, temp, vctl, window):
+    def job(offset):
+        def call():
+            text = run(setup, "detector.sp", f"detector_{offset * 1e12:+.2f}ps", temp,
+                       {"vctl": vctl, "window": window, "offset": offset})
+            return read_values(text, ["pump_a", "late_v"], f"detector.sp offset {offset:.3e}")
+        return call
+    offsets = [scale * window for scale in SWEEP_WINDOWS]
+    results = parallel([job(o) for o in offsets])
+    averages = [r["pump_a"] for r in results]
+    measured = detector.gain(offsets, averages, 1 / F_REF, LINEAR_SPAN * window)
+
+    # sampler threshold by bisection
+    low, high = -THRESHOLD_SPAN, THRESHOLD_SPAN
+    decisions = {}
+    for offset in (low, high):
+        decisions[offset] = job(offset)()["late_v"] > setup["vdd"] / 2
+    if decisions[low] or not decisions[high]:
+        raise BenchError(f"sampler decision does not turn from early to late within "
+                         f"+-{THRESHOLD_SPAN * 1e12:.0f} ps")
+    for _ in range(THRESHOLD_STEPS):
+        middle = (low + high) / 2
+        decisions[middle] = job(middle)()["late_v"] > setup["vdd"] / 2
+        low, high = (low, middle) if decisions[middle] else (middle, high)
+    points = sorted(decisions)
+    threshold = detector.threshold(points, [int(decisions[p]) for p in points])
+    return {"gain": measured, "offsets": offsets, "averages": averages,
+            "threshold": threshold, "resolution": high - low}
+
+
+# ---------------------------------------------------------------- ring noise
+def isf(setup, temp, current, frequency):
+    period = 1 / frequency
+    kick_period = 2 * period + period / KICKS
+    stop = RING_SETTLE + period / 3 + KICKS * kick_period + 2 * period
+    amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    base = {"band": NOISE_BAND, "ictl_set": current, "tstep": period / KICK_STEPS, "tstop": stop,
+            "kick_start": RING_SETTLE + period / 3, "kick_width": KICK_WIDTH, "kick_period": kick_period}
+
+    def job(name, amp):
+        return lambda: run(setup, "isf.sp", name, temp, {**base, "kick_amp": amp})
+    parallel([job("isf_free", 0.0), job("isf_kicked", amplitude)])
+    free = read_wave(Path(setup["workdir"]) / "isf_free" / "isf_wave.txt")
+    kicked = read_wave(Path(setup["workdir"]) / "isf_kicked" / "isf_wave.txt")
+    reference = noise.rising_crossings(free["time"], free["v(p0)"] - free["v(p5)"])
+    edges = noise.rising_crossings(kicked["time"], kicked["v(p0)"] - kicked["v(p5)"])
+    kicks = base["kick_start"] + kick_period * np.arange(KICKS)
+    phases, sensitivity, measured_period = noise.kick_sensitivity(reference, edges, kicks, KICK_CHARGE)
+    return {"phases": phases, "isf": sensitivity, "period": measured_period, "free": free,
+            "reference": reference}
+
+
+def read_wave(path):
+    if not path.is_file():
+        raise BenchError(f"{path}: no waveform written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: too few lines")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: columns do not match the header or hold a non-number")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def read_noise(path):
+    """Frequency, input-referred total and each device's output noise from wrdata.
+
+    Names of the kit's resistors hold spaces, so a header word that opens no
+    new vector continues the last name.
+    """
+    if not path.is_file():
+        raise BenchError(f"{path}: no noise spectrum written")
+    lines = path.read_text().splitlines()
+    names = []
+    for word in lines[0].split():
+        if names and not word.startswith(("onoise_", "inoise_", "frequency")):
+            names[-1] += " " + word
+        else:
+            names.append(word)
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.ndim != 2 or len(data) < 10 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: columns do not match the header")
+    known = set(names)
+    devices = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_n."):
+            continue
+        last = name.rsplit(".", 1)[-1]
+        parts = [p for p in range(len(last)) if last[p] == "_"]
+        head = name[: len(name) - len(last)]
+        if any(head + last[:p] in known for p in parts):
+            continue
+        devices[name[len("onoise_n."):]] = data[:, index]
+    for needed in ("inoise_spectrum", "onoise_spectrum"):
+        if needed not in known:
+            raise BenchError(f"{path}: no {needed}")
+    frequency = data[:, 0]
+    scale = (data[:, names.index("inoise_spectrum")] / data[:, names.index("onoise_spectrum")]) ** 2
+    if not devices or not np.all(np.isfinite(scale)):
+        raise BenchError(f"{path}: no device noise or a non-finite transfer")
+    return frequency, scale, devices
+
+
+def grouped(scale, devices, prefixes=None, excluded=()):
+    """Input-referred current density (A^2/Hz) of the devices whose path starts with a prefix."""
+    total = 0.0
+    for name, density in devices.items():
+        if prefixes is not None and not name.startswith(prefixes):
+            continue
+        if name.startswith(excluded):
+            continue
+        total = total + density ** 2 * scale
+    if isinstance(total, float):
+        raise BenchError(f"no device noise under {prefixes}")
+    return total
+
+
+def ring_noise(setup, temp, current, sensitivity):
+    free, reference = sensitivity["free"], sensitivity["reference"]
+    period = sensitivity["period"]
+    start = reference[-3]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    points = []
+    for phase in phases:
+        moment = start + phase * period
+        point = {"band": NOISE_BAND, "ictl_set": current}
+        for k in range(RING_NODES):
+            point[f"v{k}"] = float(np.interp(moment, free["time"], free[f"v(p{k})"]))
+        points.append(point)
+
+    def job(index, point):
+        def call():
+            run(setup, "ring_noise.sp", f"ring_noise_{index}", temp, point)
+            return read_noise(Path(setup["workdir"]) / f"ring_noise_{index}" / "noise_point.txt")
+        return call
+    results = parallel([job(i, p) for i, p in enumerate(points)])
+    white, flicker = [], []
+    for frequency, scale, devices in results:
+        density = grouped(scale, devices, excluded=RING_EXCLUDED)
+        w, f = noise.white_flicker_fit(frequency, density)
+        white.append(w)
+        flicker.append(f)
+    return phases, np.array(white), np.array(flicker)
+
+
+def control_noise(setup, temp):
+    run(setup, "ctl_noise.sp", "ctl_noise", temp, {"band": NOISE_BAND, "code": 128})
+    frequency, scale, devices = read_noise(Path(setup["workdir"]) / "ctl_noise" / "noise_point.txt")
+    groups = {}
+    for name, prefixes in CONTROL_GROUPS.items():
+        groups[name] = noise.white_flicker_fit(frequency, grouped(scale, devices, prefixes))
+    return groups
+
+
+# ---------------------------------------------------------------- measurement
+def measure(setup):
+    """Block figures of the corner, as the model's parameter dictionary."""
+    temp = setup["temp"]
+    table, currents, voltages = tuning_table(setup, temp, CODES)
+    params = {"corner": setup["corner"], "kind": "schematic", "source": "benches/model.py",
+              "temp": temp, "f_ref_hz": F_REF, "codes": list(CODES),
+              "tuning": {str(temp): table}, "currents": {str(temp): currents},
+              "vctl": voltages}
+    for end in END_TEMPS:
+        if end == temp:
+            continue
+        end_table, end_currents, _ = tuning_table(setup, end, END_CODES)
+        params["tuning"][str(end)] = fill_codes(end_table, end_currents)
+        params["currents"][str(end)] = end_currents
+    for end in END_TEMPS:
+        if end == temp:
+            params["tuning"][str(end)] = table
+            params["currents"][str(end)] = currents
+
+    pump = pump_currents(setup, temp, voltages[128])
+    pump["i_ctl"] = currents[128]
+    params["pump"] = pump
+
+    band, code = pll.lock_point(params, temp, pll.NOMINAL_N)
+    window = 1 / (5 * pll.NOMINAL_N * F_REF)
+    sweep = detector_sweep(setup, temp, voltages[128], window)
+    params["detector"] = {"gain": sweep["gain"], "offsets": sweep["offsets"], "averages": sweep["averages"]}
+    params["sampler_offset_s"] = sweep["threshold"]
+    params["sampler_resolution_s"] = sweep["resolution"]
+
+    frequency = table[NOISE_BAND][128]
+    sensitivity = isf(setup, temp, currents[128], frequency)
+    phases, white, flicker = ring_noise(setup, temp, currents[128], sensitivity)
+    params["ring"] = {"band": NOISE_BAND, "code": 128, "i_ctl": currents[128],
+                      "slope": pll.local_slope(params, temp, NOISE_BAND, 128),
+                      "isf_phases": sensitivity["phases"].tolist(), "isf": sensitivity["isf"].tolist(),
+                      "period": sensitivity["period"], "bias_phases": phases.tolist(),
+                      "white": white.tolist(), "flicker": flicker.tolist(), "nodes": RING_NODES}
+    params["control"] = {name: list(v) for name, v in control_noise(setup, temp).items()}
+    params["lock_point"] = {"band": band, "code": code}
+    return params
+
+
+def phase_step_share(params, band, code, n_div, i_ctl=None):
+    """The model's share of a phase step removed per reference cycle."""
+    return pll.phase_step_share(params, band, code, n_div, i_ctl)
+
+
+# ---------------------------------------------------------------- lock time
+def plant_file(params, path):
+    """The per-cycle plant's parameters, as agreed with the logic's runner."""
+    temp = str(params["temp"])
+    bands = [[params["tuning"][temp][b][c] for c in CODES] for b in BANDS]
+    slope = pll.local_slope(params, params["temp"], params["lock_point"]["band"], 128)
+    data = {"corner": params["corner"], "kind": "schematic", "source": params["source"],
+            "f_ref_hz": F_REF, "codes": list(CODES), "bands": bands, "slope": slope,
+            "pump_fraction": params["pump"]["ich"] / params["pump"]["i_ctl"],
+            "pump_fraction_acq": params["pump"]["ich_acq"] / params["pump"]["i_ctl"],
+            "detector_gain_ratio": pll.gain_ratio(params),
+            "sampler_offset_s": params["sampler_offset_s"],
+            "sampler_noise_s": params.get("sigma_s", 0.0)}
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def lock_time(params, workdir):
+    if not LOCK_TIME.is_file():
+        raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so the lock time can't be run")
+    path = plant_file(params, Path(workdir) / "plant.json")
+    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    (Path(workdir) / "lock_time.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"lock_time.py failed ({result.returncode}), see lock_time.log")
+    return read_values(result.stdout, ["lock_time_us"], "lock_time.py")["lock_time_us"]
+
+
+# ---------------------------------------------------------------- report
+def report(params, figures, headroom, lock_us):
+    ideal = pll.loop_ideal(params)
+    lines = [
+        "# jitter_ps is an estimate from the ring's ISF and .noise device noise, since ngspice has",
+        "# no periodic noise analysis and its devices are silent in transient",
+        f"jitter_ps = {figures['jitter'] * 1e12:.3f}",
+        f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.4f}",
+        f"peaking_db = {figures['peaking_1']:.3f}",
+        f"ramp_headroom_lsb = {headroom['least']:.2f}",
+        f"detector_gain_ua_per_rad = {params['detector']['gain'] * 1e6:.4f}",
+        f"ideal_gain_ua_per_rad = {ideal * 1e6:.4f}",
+    ]
+    if lock_us is not None:
+        lines.append(f"lock_time_us = {lock_us:.3f}")
+    for name, value in figures["jitter_by_source"].items():
+        lines.append(f"# jitter from {name}: {value * 1e12:.3f} ps rms")
+    lines.append("# not included: reference, detector, sampler and divider noise")
+    lines.append(f"# sampler sigma {figures['sigma'] * 1e12:.2f} ps, floored at 2 ps")
+    lines.append(f"# peaking at 0.5 sigma {figures['peaking_0.5']:.3f} dB, at 2 sigma {figures['peaking_2']:.3f} dB")
+    lines.append(f"# bandwidth taken at N = {figures['bandwidth_n']}")
+    for n, point in figures["points"].items():
+        lines.append(f"# N = {n}: band {point['band']}, code {point['code']:.1f}, share {point['share']:.4f}, "
+                     f"bandwidth {point['bandwidth'] / 1e6:.3f} MHz, peaking {point['peaking_1']:.3f} dB, "
+                     f"LSB {point['lsb'] * 100:.4f} %")
+    pump = params["pump"]
+    lines.append(f"# Ich {pump['ich'] * 1e6:.3f} uA (up {pump['ich_up'] * 1e6:.3f}, down {pump['ich_down'] * 1e6:.3f}), "
+                 f"acquisition {pump['ich_acq'] * 1e6:.3f} uA, I_ctl {pump['i_ctl'] * 1e6:.3f} uA at code 128")
+    lines.append(f"# sampler threshold {params['sampler_offset_s'] * 1e12:.2f} ps "
+                 f"(within {params['sampler_resolution_s'] * 1e12:.1f} ps)")
+    for name in ("cold_to_hot", "hot_to_cold"):
+        least, (target, band, first, last) = headroom[name]
+        lines.append(f"# ramp {name}: {least:.1f} LSB at {target / 1e6:.2f} MHz, band {band}, "
+                     f"code {first:.1f} then {last:.1f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", type=Path, help="write the measured parameters here as JSON")
+    args = parser.parse_args(argv)
+    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
+    if missing:
+        print(f"model.py: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    failure = None
+    lines = []
+    try:
+        setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                 "workdir": os.environ["SIGNOFF_DIR"],
+                 "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+                 "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+        if setup["temp"] == int(setup["temp"]):
+            setup["temp"] = int(setup["temp"])
+        params = measure(setup)
+        figures = pll.figures(params)
+        params["sigma_s"] = figures["sigma"]
+        headroom = pll.ramp_headroom(params)
+        if args.params:
+            args.params.write_text(json.dumps(params, indent=1, default=float) + "\n")
+        try:
+            lock_us = lock_time(params, setup["workdir"])
+        except (BenchError, OSError) as error:
+            lock_us, failure = None, error
+        lines = report(params, figures, headroom, lock_us)
+    except (BenchError, ModelError, OSError, KeyError, ValueError) as error:
+        failure = error
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for line in lines:
+        print(line)
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    if failure is not None:
+        print(f"model.py: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# test_model.py: phase-domain model against known answers
+# ---------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import detector, loop, noise, ramp  # noqa: E402
+from model.loop import ModelError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# ---------------------------------------------------------------- detector gain
+def pulse_pair(offset, window, pump, period, swapped=False):
+    """Pump current of one cycle: -Ich through e1, +Ich through e2, back to back.
+
+    Each step is written as two points 1 fs apart.
+    """
+    early, late = (pump, -pump) if swapped else (-pump, pump)
+    tick = 1e-15
+    points = [(-period / 2, 0), (-window, 0), (-window + tick, early), (-offset, early),
+              (-offset + tick, late), (window, late), (window + tick, 0), (period / 2, 0)]
+    time, current = zip(*points)
+    return np.array(time), np.array(current, dtype=float)
+
+
+def sweep_gain(pump, swapped=False):
+    period, window = 20e-9, 400e-12
+    offsets = np.linspace(-200e-12, 200e-12, 9)
+    averages = []
+    for offset in offsets:
+        time, current = pulse_pair(offset, window, pump, period, swapped)
+        averages.append(detector.cycle_averages(time, current, [time[0]], time[-1] - time[0])[0])
+    return detector.gain(offsets, averages, period, 250e-12)
+
+
+def test_detector_gain_of_a_pulse_pair_is_twice_a_plain_pump():
+    pump = 12e-6
+    measured = sweep_gain(pump)
+    assert measured == pytest.approx(2 * pump / (2 * math.pi), rel=0.01)
+    assert detector.ideal_gain(pump) == pytest.approx(2 * pump / (2 * math.pi))
+
+
+def test_detector_gain_sign_follows_the_pulses():
+    assert sweep_gain(12e-6, swapped=True) < 0
+
+
+def test_detector_gain_needs_points_inside_the_span():
+    with pytest.raises(ModelError):
+        detector.gain([-1e-9, 1e-9], [0.0, 1.0], 20e-9, 250e-12)
+
+
+def test_sampler_threshold_between_the_decisions():
+    assert detector.threshold([-4e-12, -2e-12, 0, 2e-12], [0, 0, 1, 1]) == pytest.approx(-1e-12)
+    with pytest.raises(ModelError):
+        detector.threshold([-2e-12, 0, 2e-12], [1, 0, 1])
+
+
+# ---------------------------------------------------------------- loop
+def second_order(frequency, zeta, natural):
+    s = 2j * np.pi * frequency
+    return (2 * zeta * natural * s + natural ** 2) / (s ** 2 + 2 * zeta * natural * s + natural ** 2)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.9])
+def test_loop_matches_a_textbook_second_order_case(zeta):
+    f_ref = 1e10
+    natural = 2 * np.pi * 1e6
+    share = 2 * zeta * natural / f_ref
+    integral = (natural / f_ref) ** 2
+    frequency = np.logspace(4, 8, 20000)
+    expected = np.abs(second_order(frequency, zeta, natural))
+    closed = 20 * math.log10(expected.max())
+    corner = natural * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1)) / (2 * np.pi)
+    assert loop.bandwidth(share, integral, f_ref) == pytest.approx(corner, rel=0.01)
+    assert loop.peaking_db(share, integral, f_ref) == pytest.approx(closed, rel=0.02, abs=0.01)
+
+
+def test_proportional_map_bandwidth():
+    share = loop.proportional_share(0.7, 1 / 8)
+    assert share == pytest.approx(0.175)
+    theta = math.acos((1 + (1 - share) ** 2 - 2 * share ** 2) / (2 * (1 - share)))
+    assert loop.bandwidth(share) == pytest.approx(theta / (2 * math.pi) * 50e6, rel=1e-4)
+    assert loop.peaking_db(share) == 0.0
+
+
+def test_bang_bang_gain_is_floored():
+    assert loop.bang_bang_gain(1e-12) == pytest.approx(math.sqrt(2 / math.pi) / 2e-12)
+    assert loop.bang_bang_gain(8e-12) == pytest.approx(math.sqrt(2 / math.pi) / 8e-12)
+
+
+def test_smaller_sigma_peaks_more():
+    share = loop.proportional_share(0.7, 1 / 8)
+    peaks = [loop.peaking_db(share, loop.integral_per_cycle(0.0013, 1 / 64, sigma)) for sigma in (4e-12, 8e-12)]
+    assert peaks[0] > peaks[1] > 0
+
+
+# ---------------------------------------------------------------- impulse sensitivity
+def sensitivity(phase):
+    return 2e3 * np.sin(2 * np.pi * phase) + 5e2
+
+
+def kicked_wave(charge, kicks, period, stop, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = time / period
+    for kick in kicks:
+        shift = sensitivity((kick / period) % 1.0) * charge
+        phase = phase - np.where(time > kick, shift / period, 0.0)
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_isf_of_a_synthetic_ring_wave():
+    period, charge = 2e-9, 2e-15
+    kicks = 3e-9 + (2 * period + period / 10) * np.arange(10)
+    stop = kicks[-1] + 3 * period
+    time, free = kicked_wave(0.0, [], period, stop)
+    _, kicked = kicked_wave(charge, kicks, period, stop)
+    phases, found, measured = noise.kick_sensitivity(noise.rising_crossings(time, free),
+                                                     noise.rising_crossings(time, kicked), kicks, charge)
+    assert measured == pytest.approx(period, rel=1e-4)
+    assert found == pytest.approx(sensitivity(phases), rel=0.02, abs=10)
+
+
+def test_isf_fails_on_a_lost_edge():
+    with pytest.raises(ModelError):
+        noise.kick_sensitivity([1e-9, 3e-9, 5e-9, 7e-9], [1e-9, 3e-9, 6.2e-9, 7e-9], [2e-9], 1e-15)
+
+
+def test_ring_rates_scale_with_nodes_and_sensitivity():
+    a, b = noise.ring_rates([0, 0.5], [1e3, 1e3], [0.0, 0.5], [4e-24, 4e-24], [1e-15, 1e-15], 10)
+    assert a == pytest.approx(10 * 1e6 * 4e-24)
+    assert b == pytest.approx(10 * (1e3 * math.sqrt(1e-15)) ** 2)
+
+
+def test_white_and_flicker_fit():
+    frequency = np.logspace(3, 9, 61)
+    white, flicker = noise.white_flicker_fit(frequency, 1e-24 + 1e-19 / frequency)
+    assert white == pytest.approx(1e-24, rel=1e-3)
+    assert flicker == pytest.approx(1e-19, rel=1e-3)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(ModelError):
+        noise.rising_crossings([0, 1, 2], [0, float("nan"), 1])
+    with pytest.raises(ModelError):
+        noise.rising_crossings([0, 2, 1], [0, 1, 0])
+
+
+# ---------------------------------------------------------------- temperature ramp
+def hand_tuning(scale):
+    """Two bands 13% apart, ln f linear in code with 0.1% a code, times scale."""
+    return ramp.Tuning({b: {c: scale * 400e6 * 1.13 ** b * math.exp(0.001 * c) for c in (0, 128, 255)}
+                        for b in (0, 1)})
+
+
+def test_ramp_headroom_of_a_hand_made_case():
+    cold, hot = hand_tuning(1.0), hand_tuning(1.02)
+    target = 400e6 * math.exp(0.001 * 128)
+    assert ramp.searched_bands(cold, target, count_error=0) == [0]
+    least, worst = ramp.headroom(cold, hot, [target], count_error=0)
+    drift = math.log(1.02) / 0.001
+    assert worst[2] == pytest.approx(128)
+    assert worst[3] == pytest.approx(128 - drift)
+    assert least == pytest.approx(min(128 - drift, 255 - 128))
+
+
+def test_ramp_takes_the_worse_direction_in_either_order():
+    cold, hot = hand_tuning(1.0), hand_tuning(1.05)
+    goals = [400e6 * math.exp(0.001 * 200)]
+    drift = math.log(1.05) / 0.001
+    rise, rise_case = ramp.headroom(cold, hot, goals, count_error=0)
+    fall, fall_case = ramp.headroom(hot, cold, goals, count_error=0)
+    assert rise_case[1] == 1 and fall_case[1] == 0
+    assert rise == pytest.approx(200 - 1000 * math.log(1.13) - drift)
+    assert fall == pytest.approx(255 - 200)
+
+
+def test_count_error_can_pick_the_next_band():
+    tuning = hand_tuning(1.0)
+    middle = math.sqrt(tuning.centre(0) * tuning.centre(1))
+    assert ramp.searched_bands(tuning, middle * 1.001, count_error=0) == [1]
+    assert ramp.searched_bands(tuning, middle * 1.001, count_error=1) == [0, 1]
+
+
+def test_code_past_a_rail_is_extrapolated():
+    tuning = hand_tuning(1.0)
+    assert tuning.code_for(0, 400e6 * math.exp(0.001 * 300)) == pytest.approx(300)
+    assert tuning.code_for(0, 400e6 * math.exp(-0.001 * 20)) == pytest.approx(-20)
