@@ -440,7 +440,7 @@ def plant_file(params, path):
 
 def lock_time(params, workdir):
     if not LOCK_TIME.is_file():
-        raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so the lock time can't be run")
+        raise BenchError(f"{LOCK_TIME} is missing, so the lock time can't be run")
     path = plant_file(params, Path(workdir) / "plant.json")
     result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(path)], cwd=ROOT,
                             capture_output=True, text=True)

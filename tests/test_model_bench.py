@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py: model bench readers on known and broken output
+# ---------------------------------------------------------------------------
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT))
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+from model import noise  # noqa: E402
+
+
+def test_measured_values_are_read():
+    text = (CASES / "meas_ok.log").read_text()
+    values = bench.read_values(text, ["freq_hz", "ictl_a"], "meas_ok.log")
+    assert values == {"freq_hz": pytest.approx(4.94966e8), "ictl_a": pytest.approx(9.466581e-5)}
+
+
+def test_failed_measure_fails():
+    text = (CASES / "meas_failed.log").read_text()
+    with pytest.raises(bench.BenchError):
+        bench.read_values(text, ["freq_hz"], "meas_failed.log")
+    with pytest.raises(bench.BenchError):
+        bench.read_values(text, ["ictl_a"], "meas_failed.log")
+
+
+def test_noise_by_device_group():
+    frequency, scale, devices = bench.read_noise(CASES / "noise_two_devices.txt")
+    assert sorted(devices) == ["xbias.xr1.nr1", "xidac.xmb0.nsg13_lv_nmos"]
+    dac = noise.white_flicker_fit(frequency, bench.grouped(scale, devices, ("xidac.",)))
+    resistor = noise.white_flicker_fit(frequency, bench.grouped(scale, devices, ("xbias.",)))
+    assert dac == pytest.approx((1e-24, 1e-19), rel=1e-3)
+    assert resistor[0] == pytest.approx(1e-24, rel=1e-3)
+    assert resistor[1] == pytest.approx(0, abs=1e-25)
+    with pytest.raises(bench.BenchError):
+        bench.grouped(scale, devices, ("xpump.",))
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short_row.txt", "no_such_file.txt"])
+def test_broken_noise_output_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.read_noise(CASES / name)
+
+
+def test_broken_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(p0)\n 0 0.1\n 1e-12 nan\n 2e-12 0.3\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_wave(path)
+    with pytest.raises(bench.BenchError):
+        bench.read_wave(tmp_path / "missing.txt")
+
+
+def test_corner_header_takes_the_temperature(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    text = bench.corner_header(header, -40, tmp_path / "cold.inc").read_text()
+    assert ".temp -40" in text and ".temp 27" not in text and ".param vdd=1.2" in text
+
+
+def plant_params():
+    tuning = {b: {c: 400e6 * 1.13 ** (b - 2) * (1 + 0.0012 * c) for c in bench.CODES} for b in bench.BANDS}
+    return {"corner": "typ_1p20V_27C", "source": "test", "temp": 27, "f_ref_hz": 50e6,
+            "tuning": {"27": tuning}, "currents": {"27": {c: 80e-6 + 0.2e-6 * c for c in bench.CODES}},
+            "pump": {"ich": 12e-6, "ich_acq": 36e-6, "i_ctl": 96e-6},
+            "detector": {"gain": 3.8e-6}, "sampler_offset_s": 1e-12, "sigma_s": 3e-12,
+            "lock_point": {"band": 4, "code": 128}}
+
+
+def test_lock_time_needs_its_runner(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "LOCK_TIME", tmp_path / "lock_time.py")
+    with pytest.raises(bench.BenchError):
+        bench.lock_time(plant_params(), tmp_path)
+
+
+@pytest.mark.parametrize("body", ["print('lock_time_us = none')", "import sys; sys.exit(3)", "print('done')"])
+def test_lock_time_fails_on_a_bad_runner(tmp_path, monkeypatch, body):
+    runner = tmp_path / "lock_time.py"
+    runner.write_text(body + "\n")
+    monkeypatch.setattr(bench, "LOCK_TIME", runner)
+    with pytest.raises(bench.BenchError):
+        bench.lock_time(plant_params(), tmp_path)
+
+
+def test_plant_file_carries_the_measured_figures(tmp_path):
+    import json
+    data = json.loads(bench.plant_file(plant_params(), tmp_path / "plant.json").read_text())
+    assert data["pump_fraction"] == pytest.approx(0.125)
+    assert data["pump_fraction_acq"] == pytest.approx(0.375)
+    assert data["detector_gain_ratio"] == pytest.approx(3.8e-6 / (2 * 12e-6 / (2 * np.pi)))
+    assert len(data["bands"]) == 8 and len(data["bands"][0]) == 5
