@@ -164,13 +164,18 @@ def ring_frequency(setup, temp, band, current, guess):
     raise BenchError(f"ring.sp band {band} at {temp} C: no frequency after two run lengths")
 
 
-def tuning_table(setup, temp, codes):
-    """Ring frequency at codes of every band, with the DAC's current at every code."""
+def tuning_table(setup, temp, codes, known=None):
+    """Ring frequency at codes of every band, with the DAC's current at every code.
+
+    known, a table at another temperature, sets each run's length.
+    """
     currents, voltages = dac_currents(setup, temp, CODES)
 
     def job(band, code):
-        spread = 0.85 + 0.3 * code / 255
-        guess = RING_GUESS * BAND_RATIO ** (band - 7) * spread
+        if known is not None:
+            guess = known[band][code]
+        else:
+            guess = RING_GUESS * BAND_RATIO ** (band - 7) * (0.85 + 0.3 * code / 255)
         return lambda: ring_frequency(setup, temp, band, currents[code], guess)
     points = [(b, c) for b in BANDS for c in codes]
     frequencies = parallel([job(b, c) for b, c in points])
@@ -373,18 +378,23 @@ def control_noise(setup, temp):
 
 
 # ---------------------------------------------------------------- measurement
-def measure(setup):
-    """Block figures of the corner, as the model's parameter dictionary."""
+def measure(setup, full=True):
+    """Block figures of the corner, as the model's parameter dictionary.
+
+    setup holds header, netlist, workdir, corner, temp and vdd. With full
+    False only what the phase-step prediction needs is run: the tuning at the
+    corner's temperature, the pump and the detector sweep.
+    """
     temp = setup["temp"]
     table, currents, voltages = tuning_table(setup, temp, CODES)
     params = {"corner": setup["corner"], "kind": "schematic", "source": "benches/model.py",
               "temp": temp, "f_ref_hz": F_REF, "codes": list(CODES),
               "tuning": {str(temp): table}, "currents": {str(temp): currents},
               "vctl": voltages}
-    for end in END_TEMPS:
+    for end in END_TEMPS if full else ():
         if end == temp:
             continue
-        end_table, end_currents, _ = tuning_table(setup, end, END_CODES)
+        end_table, end_currents, _ = tuning_table(setup, end, END_CODES, table)
         params["tuning"][str(end)] = fill_codes(end_table, end_currents)
         params["currents"][str(end)] = end_currents
     for end in END_TEMPS:
@@ -403,6 +413,10 @@ def measure(setup):
     params["sampler_offset_s"] = sweep["threshold"]
     params["sampler_resolution_s"] = sweep["resolution"]
 
+    params["lock_point"] = {"band": band, "code": code}
+    if not full:
+        return params
+
     frequency = table[NOISE_BAND][128]
     sensitivity = isf(setup, temp, currents[128], frequency)
     phases, white, flicker = ring_noise(setup, temp, currents[128], sensitivity)
@@ -412,12 +426,15 @@ def measure(setup):
                       "period": sensitivity["period"], "bias_phases": phases.tolist(),
                       "white": white.tolist(), "flicker": flicker.tolist(), "nodes": RING_NODES}
     params["control"] = {name: list(v) for name, v in control_noise(setup, temp).items()}
-    params["lock_point"] = {"band": band, "code": code}
     return params
 
 
 def phase_step_share(params, band, code, n_div, i_ctl=None):
-    """The model's share of a phase step removed per reference cycle."""
+    """The model's share of a phase step removed per reference cycle.
+
+    params comes from measure(setup) at the same corner, band and code are
+    the transistor run's, and i_ctl (A) its control current if known.
+    """
     return pll.phase_step_share(params, band, code, n_div, i_ctl)
 
 
@@ -489,7 +506,7 @@ def report(params, figures, headroom, lock_us):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--params", type=Path, help="write the measured parameters here as JSON")
+    parser.add_argument("--params", type=Path, help="also write the measured parameters here as JSON")
     args = parser.parse_args(argv)
     missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
     if missing:
@@ -508,8 +525,10 @@ def main(argv=None):
         figures = pll.figures(params)
         params["sigma_s"] = figures["sigma"]
         headroom = pll.ramp_headroom(params)
+        saved = json.dumps(params, indent=1, default=float) + "\n"
+        (Path(setup["workdir"]) / "model_params.json").write_text(saved)
         if args.params:
-            args.params.write_text(json.dumps(params, indent=1, default=float) + "\n")
+            args.params.write_text(saved)
         try:
             lock_us = lock_time(params, setup["workdir"])
         except (BenchError, OSError) as error:
