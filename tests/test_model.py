@@ -193,3 +193,33 @@ def test_code_past_a_rail_is_extrapolated():
     tuning = hand_tuning(1.0)
     assert tuning.code_for(0, 400e6 * math.exp(0.001 * 300)) == pytest.approx(300)
     assert tuning.code_for(0, 400e6 * math.exp(-0.001 * 20)) == pytest.approx(-20)
+
+
+# ---------------------------------------------------------------- phase-step prediction
+def power_law_params(slope):
+    codes = (0, 64, 128, 192, 255)
+    currents = {c: 80e-6 * (1 + 0.55 * c / 256) for c in codes}
+    tuning = {b: {c: 300e6 * 1.13 ** b * (currents[c] / 80e-6) ** slope for c in codes} for b in range(8)}
+    return {"temp": 27, "f_ref_hz": 50e6, "tuning": {"27": tuning}, "currents": {"27": currents},
+            "pump": {"ich": 0.125 * currents[128], "i_ctl": currents[128]},
+            "detector": {"gain": 0.9 * 2 * 0.125 * currents[128] / (2 * math.pi)}}
+
+
+@pytest.mark.parametrize("slope", [0.6, 0.8])
+def test_phase_step_share_from_the_measured_figures(slope):
+    from model import pll
+    params = power_law_params(slope)
+    assert pll.local_slope(params, 27, 3, 100) == pytest.approx(slope, rel=1e-9)
+    share = pll.phase_step_share(params, 3, 100, 10)
+    assert share == pytest.approx(2 * slope * 0.125 * 0.9, rel=1e-9)
+    with pytest.raises(ModelError):
+        pll.phase_step_share(params, 3, 100, 13)
+
+
+def test_lock_point_picks_the_nearest_band_centre():
+    from model import pll
+    params = power_law_params(0.7)
+    band, code = pll.lock_point(params, 27, 10)
+    centres = [abs(math.log(params["tuning"]["27"][b][128] / 500e6)) for b in range(8)]
+    assert band == int(np.argmin(centres))
+    assert ramp.Tuning(params["tuning"]["27"]).frequency(band, code) == pytest.approx(500e6, rel=1e-9)
