@@ -19,7 +19,7 @@ Vlow low 0 0
 * The ring's control node is held at vctl, so each source reads what its pump
 * takes from the node: idle, early pulse, late pulse, then the same three
 * with the acquisition leg on.
-Vidle   n_idle   0 {vctl}
+Vidle   n_idle   0 {vctl}   $ the ring's control node at mid-code
 Vearly  n_early  0 {vctl}
 Vlate   n_late   0 {vctl}
 Vaidle  n_aidle  0 {vctl}

@@ -18,33 +18,33 @@ Vdd vdd 0 {vdd}
 Vband2 band2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vband1 band1_drive 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vband0 band0_drive 0 {vdd*(band - 2*floor(band/2))}
-Rband2 band2 band2_drive 1k
-Rband1 band1 band1_drive 1k
-Rband0 band0 band0_drive 1k
+Rband2 band2 band2_drive 1k   $ register output
+Rband1 band1 band1_drive 1k   $ register output
+Rband0 band0 band0_drive 1k   $ register output
 Vlow low 0 0
 
 * ---------------------------------------------------------------- control current
-Isink dac_out 0 {ictl_set}
+Isink dac_out 0 {ictl_set}   $ the DAC's measured current at a code
 Vsense ictl dac_out 0
 
 * ---------------------------------------------------------------- oscillator, taps and pump
 Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
 Xpump vdd 0 low low low ictl pump
-XWictl ictl 0 cparasitic c=25f
+XWictl ictl 0 cparasitic c=25f   $ control route to ring and pump
 
 * ---------------------------------------------------------------- next stages and routes
-XLmain spine_in main vdd 0 sg13g2_inv_1
-XLcnt cnt_load cnt vdd 0 sg13g2_inv_4
-XWlead lead 0 cparasitic c=12f
-XWmain main 0 cparasitic c=15f
-XWlag lag 0 cparasitic c=12f
-XWcnt cnt 0 cparasitic c=12f
+XLmain spine_in main vdd 0 sg13g2_inv_1   $ clock buffer input
+XLcnt cnt_load cnt vdd 0 sg13g2_inv_4   $ divider's first TSPC stage
+XWlead lead 0 cparasitic c=12f   $ route to the divider's retimer
+XWmain main 0 cparasitic c=15f   $ route to retimer and clock buffer
+XWlag lag 0 cparasitic c=12f   $ route to the divider's retimer
+XWcnt cnt 0 cparasitic c=12f   $ route to the divider's counter
 
 * ---------------------------------------------------------------- start
 * A short current pulse out of p0 sets the ring off without an .ic, which
 * would double the operating point's iterations.
-Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)
+Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 
 .options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
