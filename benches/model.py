@@ -18,6 +18,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+# This file shares its name with the model package, and benches/ often comes
+# first on sys.path. Imported as "model", it stands in for the package, so
+# model.detector, model.acquisition and the rest still resolve.
+if __name__ == "model":
+    __path__ = [str(ROOT / "model")]
+
 from model import detector, noise, pll  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 
