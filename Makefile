@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run oscillator freerun idac-step signoff clean
+.PHONY: all setup build test lock-run oscillator freerun idac-step phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -61,6 +61,13 @@ freerun: $(RUN)/header.spice
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)
+
+MODEL_RUN := build/signoff/nevlock.sim.model/spec/model/$(CORNER)
+
+phase-noise-plot: setup
+	signoff sim signoff/nevlock.toml model --corner $(CORNER)
+	$(PY) doc/plots/phase_noise.py $(MODEL_RUN)/model_params.json \
+		--run "signoff sim signoff/nevlock.toml model --corner $(CORNER), schematic"
 
 # ---------------------------------------------------------------- tests and sign-off
 test: setup

@@ -223,3 +223,15 @@ def test_lock_point_picks_the_nearest_band_centre():
     centres = [abs(math.log(params["tuning"]["27"][b][128] / 500e6)) for b in range(8)]
     assert band == int(np.argmin(centres))
     assert ramp.Tuning(params["tuning"]["27"]).frequency(band, code) == pytest.approx(500e6, rel=1e-9)
+
+
+# ---------------------------------------------------------------- describing function
+@pytest.mark.parametrize("frequency", [1.0e6, 1.5e6, 2.0e6])
+def test_noisy_per_cycle_run_agrees_with_the_describing_function(frequency):
+    from model import cycle
+    share, lsb, step, sigma = 0.19, 0.0013, 1 / 64, 8e-12
+    integral = loop.integral_per_cycle(lsb, step, sigma)
+    expected = 20 * math.log10(abs(loop.closed_loop(frequency, share, integral)))
+    found = np.mean([cycle.transfer(frequency, 1e-12, 60000, share, lsb, step, sigma, seed) for seed in (1, 2)])
+    assert expected > 2
+    assert 20 * math.log10(found) == pytest.approx(expected, abs=1.0)
