@@ -58,7 +58,7 @@ def main(argv=None):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel(f"L(f) at {carrier / 1e6:.0f} MHz (dBc/Hz)")
     axes.set_title(f"Output phase noise by source, model estimate, {params['corner']}\n{args.run}",
-                   fontsize=9)
+                   fontsize=8)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
