@@ -5,3 +5,5 @@ The model bench's first run at the typical corner (schematic blocks before the D
 The cause is flicker noise of the control current. Any fractional noise of the base current reaches the ring's frequency scaled by the slope s (0.75 here), and the proportional loop, at 1.7 MHz, suppresses it only as f/f_bw below its bandwidth. The bias's flicker numerator at the control node was 9.2e-16 A², that is 0.30 nA/√Hz at 10 kHz on 95 µA, and it alone gives about 50 ps. At 10 kHz the largest parts come from the bias amplifier's input pair (XMI1 and XMI2, 4 µm² each, 0.14 nA/√Hz each at the control node), then the mirror XMPB, the ring's reference load XMR and the amplifier's loads. Nothing filters the ibias line between the bias and the DAC's mirrors.
 
 The fix lies in the bias and the DAC, not in the model: a large-area input pair and mirror in the bias, and an RC filter of rppd and cap_cmim on the mirror gate that feeds the base current and the DAC cells, with its corner well below 10 kHz. The ring's own 12 ps also exceeds its 6 ps share, so the loads' flicker needs the longer devices the plan asks for. The jitter row stays unmet until then.
+
+After the ring's bank gained its hold devices and the DAC was widened, the estimate was 60.8, 66.7 and 50.6 ps at the typical, slow and fast corners. At the typical corner the bias gave 54.5 ps, the reference load and replica 20.8 ps, the pump 12.2 ps, the DAC 11.0 ps and the ring's own devices 5.2 ps.
