@@ -121,6 +121,12 @@ def corner_sigma(params, share, lsb, frequency):
 
 
 # ---------------------------------------------------------------- figures
+def worst_bandwidth(bandwidths, low=1e6, high=3e6):
+    """The N whose bandwidth lies nearest a limit, as a ratio."""
+    margin = {n: min(value / low, high / value) for n, value in bandwidths.items()}
+    return min(margin, key=margin.get)
+
+
 def figures(params):
     """Loop figures of the corner, with the per-source and per-N detail."""
     f_ref = params["f_ref_hz"]
@@ -141,8 +147,7 @@ def figures(params):
             point[f"bandwidth_total_{scale:g}"] = loop.bandwidth(share, integral, f_ref)
         result["points"][n_div] = point
 
-    margin = {n: min(p["bandwidth"] / 1e6, 3e6 / p["bandwidth"]) for n, p in result["points"].items()}
-    worst = min(margin, key=margin.get)
+    worst = worst_bandwidth({n: p["bandwidth"] for n, p in result["points"].items()})
     result["bandwidth"] = result["points"][worst]["bandwidth"]
     result["bandwidth_n"] = worst
     for scale in SIGMA_SCALES:

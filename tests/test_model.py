@@ -235,3 +235,11 @@ def test_noisy_per_cycle_run_agrees_with_the_describing_function(frequency):
     found = np.mean([cycle.transfer(frequency, 1e-12, 60000, share, lsb, step, sigma, seed) for seed in (1, 2)])
     assert expected > 2
     assert 20 * math.log10(found) == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("order", [(8, 12), (12, 8)])
+def test_bandwidth_nearest_a_limit_is_reported(order):
+    from model import pll
+    low, high = order
+    assert pll.worst_bandwidth({low: 1.1e6, high: 2.6e6}) == low
+    assert pll.worst_bandwidth({low: 1.6e6, high: 2.9e6}) == high
