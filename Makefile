@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run oscillator freerun idac-step phase-noise-plot signoff clean
+.PHONY: all setup build test lock-run oscillator freerun idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -61,6 +61,14 @@ freerun: $(RUN)/header.spice
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)
+
+idac-carries: setup
+	$(PY) benches/idac_step.py --carries --corner $(CORNER)
+
+# POINT is typ, slow, fast, ss_wcs_low, ff_bcs_low, ss_bcs or ff_wcs
+POINT ?= typ
+drift: setup
+	$(PY) benches/drift.py --point $(POINT)
 
 MODEL_RUN := build/signoff/nevlock.sim.model/spec/model/$(CORNER)
 
