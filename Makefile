@@ -77,6 +77,11 @@ phase-noise-plot: setup
 	$(PY) doc/plots/phase_noise.py $(MODEL_RUN)/model_params.json \
 		--run "signoff sim signoff/nevlock.toml model --corner $(CORNER), schematic"
 
+.PHONY: detector-bench
+detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
+	mkdir -p $(RUN)/detector
+	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/detector) $(PY) benches/detector.py
+
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
 	$(PY) -m pytest tests -q
