@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run lock-long oscillator freerun idac-step idac-carries drift signoff clean
+.PHONY: all setup build test lock-run lock-long oscillator freerun idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -77,6 +77,13 @@ idac-carries: setup
 POINT ?= typ
 drift: setup
 	$(PY) benches/drift.py --point $(POINT)
+
+MODEL_RUN := build/signoff/nevlock.sim.model/spec/model/$(CORNER)
+
+phase-noise-plot: setup
+	signoff sim signoff/nevlock.toml model --corner $(CORNER)
+	$(PY) doc/plots/phase_noise.py $(MODEL_RUN)/model_params.json \
+		--run "signoff sim signoff/nevlock.toml model --corner $(CORNER), schematic"
 
 .PHONY: detector-bench
 detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
