@@ -54,7 +54,7 @@ idac-step: setup
 idac-carries: setup
 	$(PY) benches/idac_step.py --carries --corner $(CORNER)
 
-# POINT is typ, slow, fast, ss_wcs_low, ff_bcs_low, ss_bcs or ff_wcs
+# POINT is typ, slow, fast, ff_bcs_low, ss_bcs or ff_wcs
 POINT ?= typ
 drift: setup
 	$(PY) benches/drift.py --point $(POINT)

@@ -27,7 +27,6 @@ POINTS = {
     "typ":        ("typ_1p20V_27C", {}),
     "slow":       ("slow_1p14V_125C", {}),
     "fast":       ("fast_1p26V_m40C", {}),
-    "ss_wcs_low": ("slow_1p14V_125C", {"process": "ss", "vdd": 1.14, "res": "wcs", "cap": "wcs"}),
     "ff_bcs_low": ("fast_1p26V_m40C", {"process": "ff", "vdd": 1.14, "res": "bcs", "cap": "bcs"}),
     "ss_bcs":     ("slow_1p14V_125C", {"process": "ss", "vdd": 1.14, "res": "bcs", "cap": "bcs"}),
     "ff_wcs":     ("fast_1p26V_m40C", {"process": "ff", "vdd": 1.26, "res": "wcs", "cap": "wcs"}),

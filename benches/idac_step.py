@@ -4,20 +4,36 @@
 import argparse
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
 import header  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
 
 FRACTION_BITS = 10
 STEP_UNITS = 16                     # 1/64 LSB in accumulator units
 START_CODE = 127
 STOP_CODE = 129
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CARRIES = tuple(range(32, 256, 32))
+CARRY_DECK = ROOT / "benches" / "idac_carry.sp"
+CARRY_CODES = ROOT / "benches" / "carry_codes.spice"
+CARRY_STOP = 1400e-9
+LEAD_HOLD = 80e-9                   # after each jump to the code below a carry
+STEP_HOLD = 60e-9                   # after each one-code step
+FINAL_WINDOW = 5e-9
+SETTLE_BAND = 0.25                  # LSB
+EDGE = 50e-12
 
 
 class BenchError(Exception):
@@ -165,14 +181,209 @@ def simulate(points, corner, folder):
     return {point: row for point, row in zip(points, rows)}, vdd
 
 
+# ---------------------------------------------------------------- carry steps
+def carry_schedule(carries=CARRIES, lead=LEAD_HOLD, hold=STEP_HOLD):
+    """Code changes as (time, code) and the one-code steps as (time, from, to, end).
+
+    Each carry c is approached from c - 1, held for lead, stepped up to c and
+    back down, each held for hold.
+    """
+    changes = []
+    steps = []
+    time = 0.0
+    for carry in carries:
+        if not 0 < carry <= 255:
+            raise BenchError(f"carry {carry} outside 1..255")
+        changes.append((time, carry - 1))
+        time += lead
+        changes.append((time, carry))
+        steps.append((time, carry - 1, carry, time + hold))
+        time += hold
+        changes.append((time, carry - 1))
+        steps.append((time, carry, carry - 1, time + hold))
+        time += hold
+    return changes, steps, time
+
+
+def carry_sources(changes, edge=EDGE):
+    """The code bits as PWL sources through 1 kOhm, the text of carry_codes.spice."""
+    lines = [
+        "* " + "-" * 75,
+        "* carry_codes.spice: code sequence of idac_carry.sp",
+        "* " + "-" * 75,
+        "* Written by benches/idac_step.py (carry_sources); do not edit by hand.",
+    ]
+    for bit in range(7, -1, -1):
+        points = []
+        level = None
+        for time, code in changes:
+            new = (code >> bit) & 1
+            if level is None:
+                points.append(f"0 {{{new}*vdd}}")
+            elif new != level:
+                points.append(f"{time * 1e9:.3f}n {{{level}*vdd}}")
+                points.append(f"{(time + edge) * 1e9:.3f}n {{{new}*vdd}}")
+            level = new
+        lines.append(f"Vc{bit} code{bit}_d 0 PWL({' '.join(points)})")
+        lines.append(f"Rc{bit} code{bit} code{bit}_d 1k")
+    return "\n".join(lines) + "\n"
+
+
+def _window_mean(time, value, start, stop):
+    keep = (time >= start) & (time < stop)
+    if np.count_nonzero(keep) < 3:
+        raise BenchError(f"fewer than three samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def step_response(time, current, steps, window=FINAL_WINDOW, band=SETTLE_BAND):
+    """Overshoot and settling of each one-code step, in LSB and seconds.
+
+    The LSB is the mean code step between the lowest and highest codes held.
+    Overshoot is the largest excursion past the final value in the step's
+    direction, and settling is the last time after the step that the current
+    lies more than band LSB from its final value.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 10:
+        raise BenchError("waveform missing or malformed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise BenchError("non-finite sample in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("time does not rise")
+    if not steps:
+        raise BenchError("no steps to measure")
+    if steps[-1][3] > time[-1] + 1e-12 or steps[0][0] - window < time[0]:
+        raise BenchError("the waveform does not cover every step")
+
+    finals = {}
+    for start, before, after, end in steps:
+        finals.setdefault(before, _window_mean(time, current, start - window, start))
+        finals[after] = _window_mean(time, current, end - window, end)
+    low, high = min(finals), max(finals)
+    lsb = (finals[high] - finals[low]) / (high - low) if high > low else 0.0
+    if not lsb > 1e-6 * max(abs(v) for v in finals.values()):
+        raise BenchError("the held codes give no rising LSB")
+
+    results = []
+    for start, before, after, end in steps:
+        initial = _window_mean(time, current, start - window, start)
+        final = _window_mean(time, current, end - window, end)
+        sign = 1.0 if after > before else -1.0
+        keep = (time > start) & (time < end)
+        error = (current[keep] - final) / lsb
+        overshoot = max(0.0, float(np.max(sign * error)))
+        outside = np.flatnonzero(np.abs(error) > band)
+        settle = float(time[keep][outside[-1]] - start) if len(outside) else 0.0
+        results.append({
+            "from": before, "to": after,
+            "step_lsb": (final - initial) / lsb,
+            "overshoot_lsb": overshoot,
+            "settle_s": settle,
+        })
+    return results, lsb
+
+
+def worst_step(results):
+    """The step with the largest overshoot and the one with the longest settling."""
+    if not results:
+        raise BenchError("no step results")
+    overshoot = max(results, key=lambda r: r["overshoot_lsb"])
+    settle = max(results, key=lambda r: r["settle_s"])
+    return overshoot, settle
+
+
+def simulate_carries(corner, folder, header_file=None, netlist=None):
+    """Run the carry deck at a corner, or on the sign-off's header and netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches" / "lib" / "spiceinit", folder / ".spiceinit")
+    if header_file:
+        if Path(header_file).resolve() != (folder / "header.spice").resolve():
+            shutil.copy(header_file, folder / "header.spice")
+    else:
+        (folder / "header.spice").write_text(header.header(corner))
+    if netlist:
+        cells = Path(netlist).read_text(errors="replace")
+    else:
+        cells = (ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "idac.sp").read_text()
+    if not (folder / "cells.spice").exists() or \
+            (folder / "cells.spice").resolve() != Path(netlist or "").resolve():
+        (folder / "cells.spice").write_text(cells)
+    changes, steps, stop = carry_schedule()
+    if abs(stop - CARRY_STOP) > 1e-12:
+        raise BenchError(f"sequence ends at {stop * 1e9:.1f} ns, the deck at {CARRY_STOP * 1e9:.1f} ns")
+    (folder / "carry_codes.spice").write_text(carry_sources(changes))
+    text = CARRY_DECK.read_text()
+    if ".subckt sg13g2_inv_1 " in cells.lower():
+        text = "\n".join(line for line in text.splitlines()
+                          if not (line.startswith(".include") and "sg13g2_stdcell" in line)) + "\n"
+    (folder / "idac_carry.sp").write_text(text)
+    wave = folder / "idac_carry.txt"
+    wave.unlink(missing_ok=True)
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice not found")
+    result = subprocess.run(["ngspice", "-b", "idac_carry.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}, see {folder / 'ngspice.log'}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lower().startswith("error") or "timestep too small" in line.lower():
+            raise BenchError(f"idac_carry: {line.strip()}")
+    try:
+        data = read_wrdata(wave, ["i(vring)"])
+    except MeasureError as error:
+        raise BenchError(str(error)) from error
+    return step_response(data["time"], data["i(vring)"], steps)
+
+
+def carry_report(results, lsb):
+    lines = [f"carry_lsb_na = {lsb * 1e9:.3f}"]
+    for r in results:
+        name = f"{r['from']}_{r['to']}"
+        lines.append(f"carry_{name}_step_lsb = {r['step_lsb']:.4f}")
+        lines.append(f"carry_{name}_overshoot_lsb = {r['overshoot_lsb']:.4f}")
+        lines.append(f"carry_{name}_settle_ns = {r['settle_s'] * 1e9:.2f}")
+    overshoot, settle = worst_step(results)
+    lines.append(f"carry_overshoot_lsb = {overshoot['overshoot_lsb']:.4f}")
+    lines.append(f"carry_settle_ns = {settle['settle_s'] * 1e9:.2f}")
+    return lines
+
+
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typ_1p20V_27C")
     parser.add_argument("--out", default=str(ROOT / "build" / "idac_step"))
     parser.add_argument("--codes", action="store_true", help="also sweep every code for INL and DNL")
+    parser.add_argument("--carries", action="store_true",
+                        help="step across every unary carry in a transient instead")
     args = parser.parse_args(argv)
     folder = Path(args.out)
+
+    if args.carries:
+        places = [os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+        if any(places) and not all(places):
+            print("idac_step.py: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR go together",
+                  file=sys.stderr)
+            return 2
+        corner = os.environ.get("SIGNOFF_CORNER", args.corner) if all(places) else args.corner
+        try:
+            if all(places):
+                results, lsb = simulate_carries(corner, Path(places[2]), places[0], places[1])
+            else:
+                results, lsb = simulate_carries(corner, folder / "carries")
+            lines = carry_report(results, lsb)
+        except (BenchError, OSError) as error:
+            print(f"idac_step.py: {error}", file=sys.stderr)
+            return 1
+        print(f"corner {corner}", file=sys.stderr)
+        for line in lines:
+            print(line)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3f}")
+        return 0
 
     values = list(range(START_CODE << FRACTION_BITS, (STOP_CODE << FRACTION_BITS) + 1, STEP_UNITS))
     points = needed_points(values)

@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,3 +153,97 @@ def test_simulation_without_ngspice_fails(monkeypatch, tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(SystemExit):
         idac_step.simulate([(0, 0, 0)], "nokit_corner", tmp_path)
+
+
+# ---------------------------------------------------------------- carry steps
+def carry_wave(schedule, lsb, overshoots, tau=4e-9, dt=0.1e-9):
+    """Current holding code * lsb, with each one-code step overshooting by the given LSB."""
+    changes, steps, stop = schedule
+    time = np.arange(0.0, stop + dt / 2, dt)
+    codes = np.zeros_like(time)
+    for start, code in changes:
+        codes[time >= start] = code
+    extra = np.zeros_like(time)
+    for (start, before, after, _), overshoot in zip(steps, overshoots):
+        after_step = time > start
+        sign = 1.0 if after > before else -1.0
+        extra[after_step] = sign * overshoot * np.exp(-(time[after_step] - start) / tau)
+    return time, lsb * (codes + extra)
+
+
+def test_schedule_steps_up_and_down_at_every_carry():
+    _, steps, stop = idac_step.carry_schedule()
+    pairs = [(before, after) for _, before, after, _ in steps]
+    assert pairs[:2] == [(31, 32), (32, 31)]
+    assert (127, 128) in pairs and (128, 127) in pairs
+    assert (223, 224) in pairs and (224, 223) in pairs
+    assert len(pairs) == 14
+    assert stop == pytest.approx(idac_step.CARRY_STOP)
+
+
+def test_committed_code_sequence_matches_its_generator():
+    changes, _, _ = idac_step.carry_schedule()
+    assert idac_step.CARRY_CODES.read_text() == idac_step.carry_sources(changes)
+
+
+def test_code_sources_switch_the_right_bits():
+    text = idac_step.carry_sources([(0.0, 31), (80e-9, 32)])
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vc")}
+    assert "80.000n {0*vdd} 80.050n {1*vdd}" in lines["Vc5"]
+    assert "80.000n {1*vdd} 80.050n {0*vdd}" in lines["Vc0"]
+    assert lines["Vc7"].endswith("PWL(0 {0*vdd})")
+
+
+def test_known_overshoot_and_settling():
+    schedule = idac_step.carry_schedule(carries=(32, 64), lead=40e-9, hold=40e-9)
+    steps = schedule[1]
+    time, current = carry_wave(schedule, 1e-7, [1.0, 0.5, 0.0, 2.0])
+    results, lsb = idac_step.step_response(time, current, steps)
+    assert lsb == pytest.approx(1e-7, rel=1e-3)
+    assert [r["overshoot_lsb"] for r in results] == pytest.approx([1.0, 0.5, 0.0, 2.0], abs=0.03)
+    # exp(-t/tau) falls to 1/4 LSB at tau * ln(4 * overshoot)
+    expected = [4e-9 * np.log(4.0), 4e-9 * np.log(2.0), 0.0, 4e-9 * np.log(8.0)]
+    assert [r["settle_s"] for r in results] == pytest.approx(expected, abs=0.15e-9)
+    assert [r["step_lsb"] for r in results] == pytest.approx([1, -1, 1, -1], abs=1e-3)
+
+
+def test_overshoot_is_taken_in_the_step_direction():
+    schedule = idac_step.carry_schedule(carries=(32,), lead=40e-9, hold=40e-9)
+    steps = schedule[1]
+    time, current = carry_wave(schedule, 1e-7, [-0.6, 0.0])
+    results, _ = idac_step.step_response(time, current, steps)
+    assert results[0]["overshoot_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert results[0]["settle_s"] > 3e-9
+
+
+@pytest.mark.parametrize("values", [[0.3, 1.2], [1.2, 0.3]])
+def test_worst_step_in_either_order(values):
+    results = [{"overshoot_lsb": v, "settle_s": v * 1e-8} for v in values]
+    overshoot, settle = idac_step.worst_step(results)
+    assert overshoot["overshoot_lsb"] == 1.2
+    assert settle["settle_s"] == pytest.approx(1.2e-8)
+
+
+def test_step_response_refuses_bad_waveforms():
+    schedule = idac_step.carry_schedule(carries=(32,), lead=40e-9, hold=40e-9)
+    steps = schedule[1]
+    time, current = carry_wave(schedule, 1e-7, [1.0, 1.0])
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(BenchError):
+        idac_step.step_response(time, broken, steps)
+    with pytest.raises(BenchError):
+        idac_step.step_response(time[::-1], current, steps)
+    with pytest.raises(BenchError):
+        idac_step.step_response(time[: len(time) // 2], current[: len(time) // 2], steps)
+    with pytest.raises(BenchError):
+        idac_step.step_response(time, np.full_like(current, 1e-7), steps)
+    with pytest.raises(BenchError):
+        idac_step.worst_step([])
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    wave = tmp_path / "idac_carry.txt"
+    wave.write_text((CASES / "idac_carry_garbled.txt").read_text())
+    with pytest.raises(idac_step.MeasureError):
+        idac_step.read_wrdata(wave, ["i(vring)"])
