@@ -6,5 +6,6 @@
 - Channel-length modulation made a cell's current depend on its route, 0.22 LSB at 127 to 128. Sources of 8 um and cascodes of 4 um length brought it to 0.02 LSB.
 - PMOS steering switches barely turned on at the slow corner (129 fell by 0.08 LSB), so the switches are NMOS. The NMOS divider-route switch turned off at fast and cold through body effect (a 2.7 LSB step), so it is a transmission gate.
 - The output mirror in weak inversion bowed the transfer by 6.3 LSB. L = 8 um and a fixed 13 uA through the mirror brought it to 2.4 LSB.
-- The DAC added 30% of the base on top of it, so mid-code sat at 1.15 times the base and its reach was only +9% and -9.5% in frequency. The output mirror now passes 2/5 of the DAC's current instead of 1/4, with the cell current raised 2% and the base mirror cut so that code 128 keeps its current. The span is 54.4% of the base (74.1 to 114.5 uA), and band 4 runs at 413.6, 496.3 and 570.7 MHz at codes 0, 128 and 255 (typical corner, 27 C, schematic), a reach of -16.7% and +15.0%.
-- Open: a code step overshoots by about 1.4 LSB and recovers over 200 ns, because the divider gate node carries about 30 pF. A stronger driver for that node is the fix.
+- The DAC added 30% of the base on top of it, so mid-code sat at 1.15 times the base and its reach was only +9% and -9.5% in frequency. The output mirror now passes 2/5 of the DAC's current instead of 1/4, with the cell current raised 2% and the base mirror cut so that code 128 keeps its current. The span is 54.4% of the base (74.5 to 115.1 uA with the present bias), and band 4 runs at 415.2, 498.2 and 573.1 MHz at codes 0, 128 and 255 (typical corner, 27 C, schematic), a reach of -16.7% and +15.0%.
+- The bias's temperature slope was set against the ring's, a quarter PTAT and three quarters CTAT, with a lifted branch return and a kick that lets go at every corner. Its failures and the drift at each corner are in the note on the bias's temperature slope.
+- Open: a code step at a unary carry overshoots by up to 8.6 LSB and takes about 50 ns to come within 1/4 LSB, mostly from the binary slices' drain charge moving between dump and out, which sit 95 mV apart. The note on the carry steps gives the figures, the cause and the changes tried.
