@@ -69,7 +69,7 @@ XM36 sak   clkb  sa   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ keeper gate, min
 XM37 sak   clk   sa   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   $ keeper gate, minimum
 
 * Outputs
-XM38 q     sa    vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ 10 fF route plus a gate
+XM38 q     sa    vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ an output buffer, or a route plus a gate
 XM39 q     sa    vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   $ 2x N for equal edges
 XM40 qb    sq    vss  vss  sg13_lv_nmos w=2.2u l=0.13u ng=1   $ low trip, so qb falls as q rises
 XM41 qb    sq    vdd  vdd  sg13_lv_pmos w=1.4u l=0.13u ng=1   $ qb rise is never timed
