@@ -148,7 +148,7 @@ def parallel(jobs):
 def dac_currents(setup, temp, codes=CODES):
     def job(code):
         def call():
-            text = run(setup, "dac.sp", f"dac_{temp}_{code}", temp, {"band": NOISE_BAND, "code": code})
+            text = run(setup, "dac.sp", f"dac_{temp}_{code}", temp, {"code": code})
             return read_values(text, ["i(vsense)", "v(ictl)"], f"dac.sp code {code} at {temp} C")
         return call
     results = parallel([job(code) for code in codes])

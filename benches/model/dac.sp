@@ -5,7 +5,7 @@ nevlock model bench: DAC current into the ring's control node at one code
 
 * ---------------------------------------------------------------- corner and point
 * Run from a folder holding corner.inc and point.inc, for example
-* .param band=4 code=128
+* .param code=128
 .include corner.inc
 .include point.inc
 
@@ -13,12 +13,6 @@ nevlock model bench: DAC current into the ring's control node at one code
 Vdd vdd 0 {vdd}
 Vrst rst_drive 0 {vdd}
 Rrst rst_n rst_drive 1k   $ register output
-Vband2 band2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
-Vband1 band1_drive 0 {vdd*(floor(band/2) - 2*floor(band/4))}
-Vband0 band0_drive 0 {vdd*(band - 2*floor(band/2))}
-Rband2 band2 band2_drive 1k   $ register output
-Rband1 band1 band1_drive 1k   $ register output
-Rband0 band0 band0_drive 1k   $ register output
 Vcode7 code7_drive 0 {vdd*(floor(code/128) - 2*floor(code/256))}
 Vcode6 code6_drive 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 Vcode5 code5_drive 0 {vdd*(floor(code/32) - 2*floor(code/64))}
@@ -44,7 +38,10 @@ Xidac vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0
 + sub sub sub sub sub sub sub sub dac_out idac
 XWibias ibias 0 cparasitic c=15f   $ route from bias to idac
 Vsense ictl dac_out 0
-Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
+* The ring's only DC load on ictl is its reference load, so a copy of it
+* stands in here. The whole ring's operating point, an unstable balance,
+* failed to converge at the slow corner and -40 C.
+XMR ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4   $ copy of the ring's reference load
 Xpump vdd 0 low low low ictl pump
 XWictl ictl 0 cparasitic c=25f   $ control route to ring and pump
 
