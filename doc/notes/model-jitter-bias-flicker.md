@@ -6,4 +6,4 @@ The cause is flicker noise of the control current. Any fractional noise of the b
 
 The fix lies in the bias and the DAC, not in the model: a large-area input pair and mirror in the bias, and an RC filter of rppd and cap_cmim on the mirror gate that feeds the base current and the DAC cells, with its corner well below 10 kHz. The ring's own 12 ps also exceeds its 6 ps share, so the loads' flicker needs the longer devices the plan asks for. The jitter row stays unmet until then.
 
-After the ring's bank gained its hold devices, the DAC was widened and the bias got its new temperature slope, the estimate was 64.9 ps at the typical corner and 52.7 ps at the fast corner. At the typical corner the bias gave 59.1 ps, the reference load and replica 20.7 ps, the pump 12.1 ps, the DAC 10.9 ps and the ring's own devices 4.7 ps.
+After the ring's bank gained its hold devices, the DAC was widened and the bias got its new temperature slope, the estimate was 64.9, 72.7 and 52.7 ps at the typical, slow and fast corners. At the typical corner the bias gave 59.1 ps, the reference load and replica 20.7 ps, the pump 12.1 ps, the DAC 10.9 ps and the ring's own devices 4.7 ps.
