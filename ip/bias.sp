@@ -34,7 +34,7 @@ XML2 pg   la   vss vss sg13_lv_nmos w=1u l=4u      $ twin of XML1
 XIR  rstb rst_n vdd vss sg13g2_inv_1
 XMK  pg   kick lift vss sg13_lv_nmos w=0.5u l=0.5u $ kick sized to overdrive the amplifier
 XMKP kick vss  vdd vdd sg13_lv_pmos w=0.15u l=16u  $ weak pull-up, under 0.3 uA
-XMKN kick na   lift vss sg13_lv_nmos w=8u l=1u     $ copy of XD1, so the kick lets go at every corner
+XMKN kick na   vss vss sg13_lv_nmos w=8u l=1u      $ XD1 copy with the lift added, so the kick lets go when cold too
 XMKR kick rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ no kick in reset
 XMRP pg   rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ mirror off in reset
 XMRN na   rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ branch nodes low in reset

@@ -7,11 +7,11 @@ The ring speeds up with heat at a fixed control current, by about 3.7% from 27 t
 - The first cut's blend was half PTAT, so the control current rose 14% from -40 to 125 C, and the fixed-code frequency drifted 21% (460.0, 496.5 and 557.8 MHz at the typical corner).
 - With the smaller PTAT share the branch node sat lower, and the half-size kick release could no longer beat the kick's pull-up when cold. The kick stayed at 0.32 V and added 19% to the current at -40 C. The release is now a full copy of XD1 and the pull-up is twice as long.
 - At fast, 1.26 V and 125 C the amplifier's input pair sat at 0.15 V while the mirror gate sat at 0.53 V, so the pair ran out of drain voltage and the 23 mV offset bent the hot end of the current. Both branches now return through XRL, which lifts the common mode by about 0.2 V.
-- With the lift in place the bench's operating point failed at the typical corner and -40 C, with gmin and source stepping both giving up. Moving the release's source to the lift node cured that but latched the reference, with the kick held at the lift voltage, the mirror gate at 0 V and 300 uA out. The kick transistor's source is now on the lift node as well, so the kick and its release share one reference and the latch has gone.
+- With the lift in place the bench's operating point failed at the typical corner and -40 C, with gmin and source stepping both giving up. Moving the release's source to the lift node cured that but latched the reference, with the kick held at the lift voltage, the mirror gate at 0 V and 300 uA out. The kick transistor's source is now on the lift node, so a kick at the lift voltage is off. The release went back to vss, because with its source on the lift node it left the kick 7 mV above the lift and the DAC bench's first operating point failed at the fast corner and -40 C.
 
 ## Results
 
-The table below lists the band 4, code 128 frequency (schematic with estimated wire loads, `benches/drift.py`). The first figure of each pair uses ip/vco.sp as it stands on this branch, and the second the ring whose replica amplifier has a PMOS pair, a revision of the ring that moves its fast and hot end.
+The table below lists the band 4, code 128 frequency (schematic with estimated wire loads, `benches/drift.py`), measured with the release's source on the lift node. With the release on vss, as now, this branch's ring gives 500.5, 497.8 and 500.6 MHz at the typical corner (0.57%) and 613.8, 614.2 and 655.9 MHz at the fast corner (6.86%). The first figure of each pair uses ip/vco.sp as it stands on this branch, and the second the ring whose replica amplifier has a PMOS pair, a revision of the ring that moves its fast and hot end.
 
 | point | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | spread (%) |
 |---|---|---|---|---|
