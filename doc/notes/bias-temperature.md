@@ -11,7 +11,7 @@ The ring speeds up with heat at a fixed control current, by about 3.7% from 27 t
 
 ## Results
 
-The table below lists the band 4, code 128 frequency (schematic with estimated wire loads, `benches/drift.py`), measured with the release's source on the lift node. With the release on vss, as now, this branch's ring gives 500.5, 497.8 and 500.6 MHz at the typical corner (0.57%) and 613.8, 614.2 and 655.9 MHz at the fast corner (6.86%). The first figure of each pair uses ip/vco.sp as it stands on this branch, and the second the ring whose replica amplifier has a PMOS pair, a revision of the ring that moves its fast and hot end.
+The table below lists the band 4, code 128 frequency (schematic with estimated wire loads, `benches/drift.py`), measured with the release's source on the lift node. With the release on vss, as now, this branch's ring gives 500.5, 497.8 and 500.6 MHz at the typical corner (0.57%) and 613.8, 614.2 and 655.9 MHz at the fast corner (6.86%). The revised ring then gives 3.53% at the fast corner (583.3, 577.1 and 563.4 MHz), 3.68% at ff, 1.14 V and bcs (550.5, 546.5 and 531.0 MHz) and 1.12% at the slow corner (410.5, 406.0 and 406.0 MHz); its other points were not run again. The first figure of each pair uses ip/vco.sp as it stands on this branch, and the second the ring whose replica amplifier has a PMOS pair, a revision of the ring that moves its fast and hot end.
 
 | point | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | spread (%) |
 |---|---|---|---|---|
@@ -22,6 +22,6 @@ The table below lists the band 4, code 128 frequency (schematic with estimated w
 | ss, 1.14 V, bcs | not run / 520.7 | not run / 512.6 | not run / 508.2 | not run / 2.46 |
 | ff, 1.26 V, wcs | not run / 463.5 | not run / 460.7 | not run / 462.4 | not run / 0.61 |
 
-With this branch's ring the fast corner misses the 4% bound at 125 C, where the ring's current slope collapses (the frequency rises 7% while the current falls 9%). The ring with the PMOS-pair replica amplifier holds every point under 2.9%.
+With this branch's ring the fast corner misses the 4% bound at 125 C, where the ring's current slope collapses (the frequency rises 7% while the current falls 9%). The ring with the PMOS-pair replica amplifier holds every point under 2.9% in the table and under 3.7% with the release on vss.
 
 The bias and DAC draw 0.344 mW at the typical corner with code 128, which excludes the control current itself (95 uA through the ring's reference load).
