@@ -85,15 +85,16 @@ def sweep_timing(expected):
     """Segment starts, largest step and stop time for bands run one after another.
 
     expected lists (band, Hz) in run order. The first segment holds T_SETTLE
-    after the kick, every later one T_SEGMENT_SETTLE after its band change,
-    and each then SEGMENT_CYCLES periods at the frequency less MARGIN.
+    after the kick, every later one T_SEGMENT_SETTLE and one period after its
+    band change, and each then SEGMENT_CYCLES periods at the frequency less
+    MARGIN. The ring's first period after a band change runs about 1% short.
     """
     if not expected:
         raise BenchError("a sweep needs at least one band")
     starts = []
     now = 0.0
     for index, (band, frequency) in enumerate(expected):
-        settle = T_SETTLE if index == 0 else T_SEGMENT_SETTLE
+        settle = T_SETTLE if index == 0 else T_SEGMENT_SETTLE + MARGIN / frequency
         starts.append((band, now, now + settle))
         now += settle + SEGMENT_CYCLES * MARGIN / frequency
     step = 1 / (POINTS_PER_CYCLE * MARGIN * max(f for _, f in expected))

@@ -106,11 +106,12 @@ def test_deck_refuses_bad_start_and_empty_segments():
 def test_sweep_timing():
     segments, step, stop = oscillator.sweep_timing([(7, 800e6), (6, 400e6)])
     first = oscillator.T_SETTLE + oscillator.SEGMENT_CYCLES * oscillator.MARGIN / 800e6
-    second = oscillator.T_SEGMENT_SETTLE + oscillator.SEGMENT_CYCLES * oscillator.MARGIN / 400e6
+    settle = oscillator.T_SEGMENT_SETTLE + oscillator.MARGIN / 400e6
+    second = settle + oscillator.SEGMENT_CYCLES * oscillator.MARGIN / 400e6
     assert segments[0] == (7, 0.0, pytest.approx(oscillator.T_SETTLE))
     assert segments[1][0] == 6
     assert segments[1][1] == pytest.approx(first)
-    assert segments[1][2] == pytest.approx(first + oscillator.T_SEGMENT_SETTLE)
+    assert segments[1][2] == pytest.approx(first + settle)
     assert stop == pytest.approx(first + second)
     assert step == pytest.approx(1 / (oscillator.POINTS_PER_CYCLE * oscillator.MARGIN * 800e6))
     with pytest.raises(oscillator.BenchError):
