@@ -26,3 +26,14 @@ The oscillator bench on the final schematic (bias, DAC, ring and taps with estim
 | slow_1p14V_125C | 125 °C | 209.32 MHz | 708.08 MHz | 59.90% | 35.39 to 37.44% | 5.18 min |
 
 At slow and −40 °C the operating point of the bias and DAC did not converge at code 192, so the bench stopped after code 255. With the ring and taps replaced by a 6 kΩ load the bias and DAC alone failed to converge there too, at code 192 and at code 255, with singular-matrix warnings at an internal node of the bias's XR2B, so the fault lies in the control path rather than in the ring. The band 7 figure there comes from the bench's own probe run at code 255.
+
+The crossings were run through `benches/lib/header.py` options on the same schematic, outside CI.
+
+| crossing | f_low | f_high | least overlap | band spans | CPU | bench |
+|---|---|---|---|---|---|---|
+| ff, 1.14 V, 125 °C, bcs | 298.43 MHz | 856.40 MHz | 64.39% | 33.41 to 35.29% | 5.70 min | before the settling change |
+| ff, 1.26 V, 125 °C, wcs | 242.54 MHz | 786.09 MHz | 61.46% | 34.65 to 37.09% | 6.77 min | after it |
+| ss, 1.14 V, −40 °C, wcs | no result | | | | | the slow corner at −40 °C above |
+| ss, 1.14 V, −40 °C, bcs | no result | | | | | operating point failed in the probe run |
+
+Before the settling change the ff, wcs crossing stopped at code 128 on a 1.03% period spread.
