@@ -394,7 +394,9 @@ def deck(header, vdd, frequency, divides, data_file):
              f".include {header}",
              f".include {STDCELLS}"]
     lines += [f".include {ROOT / 'ip' / (block + '.sp')}" for block in BLOCKS]
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", ".options method=trap noopiter",
+    # The five dividers' operating point did not converge at -40 C without
+    # noopiter and a 1 TOhm shunt on every node.
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", ".options method=trap noopiter rshunt=1e12",
               f"vrst rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd:g})",
               f"vref sref 0 pulse(0 {vdd:g} {REF_FIRST:g} {REF_EDGE:g} {REF_EDGE:g} "
               f"{REF_HIGH:g} {REF_PERIOD:g})"]

@@ -17,3 +17,5 @@ The divider with its buffers draws 0.18 mW at the typical corner at 500 MHz.
 The divider still counts correctly for N = 8 to 12 at the ring's highest frequency plus 10% at each corner: 800 MHz at slow_1p14V_125C, 1.0 GHz at typ_1p20V_27C and 1.1 GHz at fast_1p26V_m40C, with the same edges as above within a few ps. It draws 0.35 to 0.42 mW at 1.0 GHz at the typical corner. The fast run needed the direct operating-point iteration skipped (noopiter), as the bench's five dividers did not converge at -40 °C without it.
 
 One check still misses at slow_1p14V_125C, 800 MHz, N = 11. There the bench's free-running reference rose 0.21 ns before div_half released the reference flop's clear, and ref_t rose 0.68 ns after the reference edge, beyond the check's 0.6 ns. The flop's clock arrived within its recovery time of the clear's release. In lock the reference edge sits at the window, about N/2 periods from div_half, so this race can only occur away from lock. The case is kept in the check as a listed miss.
+
+At the crossings the check was run at N = 12 only, at the crossing's top frequency plus 10%. It passes at ss, 1.14 V, -40 °C (670 MHz), ff, 1.14 V, 125 °C (1.06 GHz), ss with bcs passives at 1.14 V, 125 °C (800 MHz) and ff with wcs passives at 1.26 V, -40 °C (1.1 GHz), with 20 to 80% edges of at most 44.8, 35.9, 46.7 and 27.4 ps. The cold runs needed a 1 TΩ shunt on every node (rshunt) as well as noopiter for the bench's operating point to converge.
