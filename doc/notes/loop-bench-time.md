@@ -13,6 +13,8 @@ The bench now runs the following, with two workers:
 | acquisition runs (typ only) | settling deck | 0.5 us each | preset taken from the settling run's search |
 | 600 MHz power run (typ only) | whole transistor top | 32 ns | code set by the fitted power law, no fit of its own |
 
+The divider's reset is released at 10 ns rather than 40 ns. A free run of the whole top at typ_1p20V_27C, started from initial conditions, showed the ring's period at 1994.8, 2007.6, 2011.8 and 2013.2 ps around 2, 6, 10 and 14 ns against 2014.0 ps once settled, a time constant near 3.6 ns. The transistor divider's first edge comes about 4 ns after its release, so the reference starts near 14 ns, and the ring's remaining approach moves the first cycles' phase by about 1.4 ps. The free run's frequency, read before that edge, is printed for reference only; the frequency the run ran at is read from the transistor run itself.
+
 The transistor run starts as soon as the ring fit and the reference path are known and has a worker to itself, and the behavioural runs follow one another on the other worker. The Verilator build of the logic is reused for runs with the same preset. Each run's CPU and wall time is printed. The whole transistor top costs about 4.5 CPU-s per simulated ns at the typical corner whatever the step limit, because the step is set by the truncation error on the ring's and divider's edges.
 
 A settling run with a 100 ps step limit gave the same settling time (0.400 us), spur (−54.99 against −55.02 dBc) and offsets within 2 ps, but ran only about 10% faster, so the 40 ps limit was kept.
