@@ -18,3 +18,11 @@ The divider's reset is released at 10 ns rather than 40 ns. A free run of the wh
 The transistor run starts as soon as the ring fit and the reference path are known and has a worker to itself, and the behavioural runs follow one another on the other worker. The Verilator build of the logic is reused for runs with the same preset. Each run's CPU and wall time is printed. The whole transistor top costs about 4.5 CPU-s per simulated ns at the typical corner whatever the step limit, because the step is set by the truncation error on the ring's and divider's edges.
 
 A settling run with a 100 ps step limit gave the same settling time (0.400 us), spur (−54.99 against −55.02 dBc) and offsets within 2 ps, but ran only about 10% faster, so the 40 ps limit was kept.
+
+The bench's own time per corner, on this machine shared with other runs, two workers, schematic netlist of the landed design:
+
+| corner | CPU minutes | minutes on the wall | transistor run (CPU min) | settling run (CPU min) | run |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 38.69 | 21.07 | 14.61 + 2.39 free run | 6.71, and 8.29 for the two acquisition runs | make lock-run |
+| slow_1p14V_125C | 26.58 | 18.70 | 12.60 + 2.23 free run | 6.83 | signoff sim, before the change of initial conditions |
+| fast_1p26V_m40C | 30.41 | 22.83 | 17.14 + 2.27 free run | 6.80 | signoff sim |
