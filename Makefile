@@ -22,7 +22,7 @@ setup: $(VENV)/.done build
 
 $(VENV)/.done:
 	$(PYTHON_SYS) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
 	touch $@
 
 build: cosim
