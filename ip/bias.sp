@@ -38,4 +38,12 @@ XMKN kick na   vss vss sg13_lv_nmos w=8u l=1u      $ XD1 copy with the lift adde
 XMKR kick rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ no kick in reset
 XMRP pg   rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ mirror off in reset
 XMRN na   rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ branch nodes low in reset
+
+* ---------------------------------------------------------------- overcurrent release
+* With pg low, the lift raises na and nb past the pmos pair's input range, the
+* pair and its load cut off, and pg is left to leakage, where the cold
+* operating point stalled. XMC1 and XMC2 follow sb and pull pg back up from
+* there. Stacked and gated from sb, they leak under 15 nA into pg at the operating point.
+XMC1 vdd  sb   mc   vss sg13_lv_nmos w=0.5u l=1u   $ uA only once sb is far above pg
+XMC2 mc   sb   pg   vss sg13_lv_nmos w=0.5u l=1u   $ stacked twin, cuts the leak at ss and 125 C
 .ends bias
