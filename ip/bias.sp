@@ -43,7 +43,7 @@ XMRN na   rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ branch nodes low in reset
 * With pg low, the lift raises na and nb past the pmos pair's input range, the
 * pair and its load cut off, and pg is left to leakage, where the cold
 * operating point stalled. XMC1 and XMC2 follow sb and pull pg back up from
-* there. Stacked and gated from sb, they leak under 15 nA into pg at the operating point.
+* there. Stacked and gated from sb, they leak under 1 nA into pg at the operating point.
 XMC1 vdd  sb   mc   vss sg13_lv_nmos w=0.5u l=1u   $ uA only once sb is far above pg
 XMC2 mc   sb   pg   vss sg13_lv_nmos w=0.5u l=1u   $ stacked twin, cuts the leak at ss and 125 C
 .ends bias
