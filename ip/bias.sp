@@ -4,10 +4,10 @@
 .subckt bias vdd vss rst_n ibias
 
 * ---------------------------------------------------------------- mirror
-XMPA na   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ 10 uA at gm/ID 4, puts pg near 0.45 V
-XMPB nb   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ twin of XMPA
-XMPO ibias pg  vdd vdd sg13_lv_pmos w=2.5u l=2u m=2 $ two units give 20 uA out
-XMPT tail pg   vdd vdd sg13_lv_pmos w=0.5u l=2u    $ 2 uA amplifier tail, 1/5 unit
+XMPA na   pg   vdd vdd sg13_lv_pmos w=7.5u l=6u    $ 10 uA at gm/ID 4, pg near 0.45 V, 45 um2 for 1/f
+XMPB nb   pg   vdd vdd sg13_lv_pmos w=7.5u l=6u    $ twin of XMPA
+XMPO ibias pg  vdd vdd sg13_lv_pmos w=7.5u l=6u m=2 $ two units give 20 uA out
+XMPT tail pg   vdd vdd sg13_lv_pmos w=1.5u l=6u    $ 2 uA amplifier tail, 1/5 unit
 XCPG pg vdd cap_cmim w=12u l=12u                   $ dominant pole of the loop, about 0.2 pF
 
 * ---------------------------------------------------------------- branches
@@ -23,10 +23,10 @@ XR2B nb   lift vss rppd w=0.5u l=68u b=0             $ twin of XR2A
 XRL  lift vss  vss rppd w=1u l=40u b=0              $ 10 kOhm, 0.2 V at the 20 uA of both branches
 
 * ---------------------------------------------------------------- amplifier
-XMI1 la   nb   tail vdd sg13_lv_pmos w=2u l=2u     $ pmos pair works at 0.45 V common mode
-XMI2 pg   na   tail vdd sg13_lv_pmos w=2u l=2u     $ twin of XMI1
-XML1 la   la   vss vss sg13_lv_nmos w=1u l=4u      $ long load for gain
-XML2 pg   la   vss vss sg13_lv_nmos w=1u l=4u      $ twin of XML1
+XMI1 la   nb   tail vdd sg13_lv_pmos w=10u l=10u   $ pmos pair at 0.45 V common mode, 100 um2 for 1/f
+XMI2 pg   na   tail vdd sg13_lv_pmos w=10u l=10u   $ twin of XMI1
+XML1 la   la   vss vss sg13_lv_nmos w=3u l=12u     $ long load for gain, 36 um2 for 1/f
+XML2 pg   la   vss vss sg13_lv_nmos w=3u l=12u     $ twin of XML1
 
 * ---------------------------------------------------------------- start-up and reset
 * The kick pulls pg low until the branches carry current. rst_n low holds the
