@@ -4,11 +4,34 @@
 .subckt bias vdd vss rst_n ibias
 
 * ---------------------------------------------------------------- mirror
-XMPA na   pg   vdd vdd sg13_lv_pmos w=7.5u l=6u    $ 10 uA at gm/ID 4, pg near 0.45 V, 45 um2 for 1/f
-XMPB nb   pg   vdd vdd sg13_lv_pmos w=7.5u l=6u    $ twin of XMPA
-XMPO ibias pg  vdd vdd sg13_lv_pmos w=7.5u l=6u m=2 $ two units give 20 uA out
-XMPT tail pg   vdd vdd sg13_lv_pmos w=1.5u l=6u    $ 2 uA amplifier tail, 1/5 unit
+XMPA na   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ 10 uA at gm/ID 4, puts pg near 0.45 V
+XMPB nb   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ twin of XMPA
+XMPO nf   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u m=2 $ two units give 20 uA into the filter
+XMPT tail pg   vdd vdd sg13_lv_pmos w=0.5u l=2u    $ 2 uA amplifier tail, 1/5 unit
 XCPG pg vdd cap_cmim w=12u l=12u                   $ dominant pole of the loop, about 0.2 pF
+
+* ---------------------------------------------------------------- output filter
+* The output is copied through an nmos diode whose gate line passes a
+* low-pass near 2 kHz. It removes the amplifier's flicker and the loop's
+* noise peak near 300 kHz from the base current. The filter sits outside the
+* reference's loop, so the loop keeps its speed. XMFB shorts the resistor in
+* reset and for about 1.3 us after it, so the filter adds nothing to the
+* start-up.
+XNF0 nf   nf   vss vss sg13_lv_nmos w=24u l=6u     $ 20 uA at gm/ID 13, low Vgs keeps gate leakage off the resistor
+XRF  nf   nfo  vss rppd w=0.5u l=16000u b=0        $ 8 MOhm, no DC current, folded
+XCF  nfo  vss  cap_cmim w=82u l=82u                $ 10 pF, corner near 2 kHz
+XMFB nf   hold nfo vss sg13_lv_nmos w=4u l=0.13u   $ bypass, its channel charge moves nfo about 0.2 mV at release
+XNF1 np   nfo  vss vss sg13_lv_nmos w=24u l=6u     $ twin of XNF0, 144 um2 for 1/f
+XPF0 np   np   vdd vdd sg13_lv_pmos w=20u l=8u     $ 20 uA at the mirror's density, 160 um2 for 1/f
+XPF1 ibias np  vdd vdd sg13_lv_pmos w=20u l=8u     $ twin of XPF0, 20 uA out
+
+* The timer ramps down after reset release and the inverters square it, so
+* the bypass stays fully on until the timer crosses half the supply.
+XMHP timer rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ charges the timer in reset
+XMHN timer rst_n vss vss sg13_lv_nmos w=0.15u l=16u   $ weak sink near 1.5 uA sets the hold time
+XCH  timer vss   cap_cmim w=50u l=50u                 $ 3.7 pF, about 1.3 us at typ
+XIH1 holdb timer vdd vss sg13g2_inv_1
+XIH2 hold  holdb vdd vss sg13g2_inv_1
 
 * ---------------------------------------------------------------- branches
 XD1  na   na   lift vss sg13_lv_nmos w=8u l=1u       $ weak inversion, Vgs near 0.25 V
@@ -23,10 +46,10 @@ XR2B nb   lift vss rppd w=0.5u l=68u b=0             $ twin of XR2A
 XRL  lift vss  vss rppd w=1u l=40u b=0              $ 10 kOhm, 0.2 V at the 20 uA of both branches
 
 * ---------------------------------------------------------------- amplifier
-XMI1 la   nb   tail vdd sg13_lv_pmos w=10u l=10u   $ pmos pair at 0.45 V common mode, 100 um2 for 1/f
-XMI2 pg   na   tail vdd sg13_lv_pmos w=10u l=10u   $ twin of XMI1
-XML1 la   la   vss vss sg13_lv_nmos w=3u l=12u     $ long load for gain, 36 um2 for 1/f
-XML2 pg   la   vss vss sg13_lv_nmos w=3u l=12u     $ twin of XML1
+XMI1 la   nb   tail vdd sg13_lv_pmos w=2u l=2u     $ pmos pair works at 0.45 V common mode
+XMI2 pg   na   tail vdd sg13_lv_pmos w=2u l=2u     $ twin of XMI1
+XML1 la   la   vss vss sg13_lv_nmos w=1u l=4u      $ long load for gain
+XML2 pg   la   vss vss sg13_lv_nmos w=1u l=4u      $ twin of XML1
 
 * ---------------------------------------------------------------- start-up and reset
 * The kick pulls pg low until the branches carry current. rst_n low holds the
