@@ -13,7 +13,7 @@
 * ---------------------------------------------------------------- copy of I_ctl/8
 * The copy has one 2 um finger of the oscillator's reference load, so the
 * load must be drawn as eight such fingers for the ratio to hold.
-XMcopy  ncopy  ictl   vdd    vdd  sg13_lv_pmos w=4u   l=0.52u ng=1   $ fixed 1/8 of the 32 um load
+XMcopy  ncopy  ictl   vdd    vdd  sg13_lv_pmos w=2u   l=0.26u ng=1   $ fixed 1/8 of the 16 um load
 XMmst   ncopy  ncopy  vss    vss  sg13_lv_nmos w=2u   l=4u    ng=1   $ Vgs near ictl matches copy Vds, 8 um2
 
 * ---------------------------------------------------------------- unit sinks
