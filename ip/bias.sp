@@ -12,16 +12,16 @@ XCPG pg vdd cap_cmim w=12u l=12u                   $ dominant pole of the loop, 
 
 * ---------------------------------------------------------------- output filter
 * The output is copied through an nmos diode whose gate line passes a
-* low-pass near 4 kHz. It removes the amplifier's flicker and the loop's
+* low-pass near 8 kHz. It removes the amplifier's flicker and the loop's
 * noise peak near 300 kHz from the base current. The filter sits outside the
 * reference's loop, so the loop keeps its speed. XMFB shorts the resistor in
 * reset and for about 1.3 us after it, so the filter adds nothing to the
 * start-up.
 XNF0 nf   nf   vss vss sg13_lv_nmos w=12u l=3u     $ 20 uA at gm/ID 13, low Vgs keeps gate leakage small
-XRF  nf   nfo  vss rppd w=0.5u l=8000u b=0         $ 4 MOhm, no DC current, folded
-XCF  nfo  vss  cap_cmim w=82u l=82u                $ 10 pF, corner near 4 kHz
+XRF  nf   nfo  vss rppd w=0.5u l=4000u b=0         $ 2 MOhm, no DC current
+XCF  nfo  vss  cap_cmim w=82u l=82u                $ 10 pF, corner near 8 kHz
 XMFB nf   hold nfo vss sg13_lv_nmos w=4u l=0.13u   $ bypass, its channel charge moves nfo about 0.2 mV at release
-XNF1 np   nfo  vss vss sg13_lv_nmos w=12u l=3u     $ twin of XNF0, 36 um2, its gate leakage drops 0.2 mV over XRF at hot
+XNF1 np   nfo  vss vss sg13_lv_nmos w=12u l=3u     $ twin of XNF0, 36 um2, its gate leakage drops 0.15 mV over XRF at hot
 XPF0 np   np   vdd vdd sg13_lv_pmos w=20u l=8u     $ 20 uA at the mirror's density, 160 um2 for 1/f
 XPF1 ibias np  vdd vdd sg13_lv_pmos w=20u l=8u     $ twin of XPF0, 20 uA out
 
