@@ -6,32 +6,9 @@
 * ---------------------------------------------------------------- mirror
 XMPA na   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ 10 uA at gm/ID 4, puts pg near 0.45 V
 XMPB nb   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u    $ twin of XMPA
-XMPO nf   pg   vdd vdd sg13_lv_pmos w=2.5u l=2u m=2 $ two units give 20 uA into the filter
+XMPO ibias pg  vdd vdd sg13_lv_pmos w=2.5u l=2u m=2 $ two units give 20 uA out
 XMPT tail pg   vdd vdd sg13_lv_pmos w=0.5u l=2u    $ 2 uA amplifier tail, 1/5 unit
 XCPG pg vdd cap_cmim w=12u l=12u                   $ dominant pole of the loop, about 0.2 pF
-
-* ---------------------------------------------------------------- output filter
-* The output is copied through an nmos diode whose gate line passes a
-* low-pass near 8 kHz. It removes the amplifier's flicker and the loop's
-* noise peak near 300 kHz from the base current. The filter sits outside the
-* reference's loop, so the loop keeps its speed. XMFB shorts the resistor in
-* reset and for about 1.3 us after it, so the filter adds nothing to the
-* start-up.
-XNF0 nf   nf   vss vss sg13_lv_nmos w=12u l=3u     $ 20 uA at gm/ID 13, low Vgs keeps gate leakage small
-XRF  nf   nfo  vss rppd w=0.5u l=4000u b=0         $ 2 MOhm, no DC current
-XCF  nfo  vss  cap_cmim w=82u l=82u                $ 10 pF, corner near 8 kHz
-XMFB nf   hold nfo vss sg13_lv_nmos w=4u l=0.13u   $ bypass, its channel charge moves nfo about 0.2 mV at release
-XNF1 np   nfo  vss vss sg13_lv_nmos w=12u l=3u     $ twin of XNF0, 36 um2, its gate leakage drops 0.15 mV over XRF at hot
-XPF0 np   np   vdd vdd sg13_lv_pmos w=20u l=8u     $ 20 uA at the mirror's density, 160 um2 for 1/f
-XPF1 ibias np  vdd vdd sg13_lv_pmos w=20u l=8u     $ twin of XPF0, 20 uA out
-
-* The timer ramps down after reset release and the inverters square it, so
-* the bypass stays fully on until the timer crosses half the supply.
-XMHP timer rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ charges the timer in reset
-XMHN timer rst_n vss vss sg13_lv_nmos w=0.15u l=16u   $ weak sink near 1.5 uA sets the hold time
-XCH  timer vss   cap_cmim w=50u l=50u                 $ 3.7 pF, about 1.3 us at typ
-XIH1 holdb timer vdd vss sg13g2_inv_1
-XIH2 hold  holdb vdd vss sg13g2_inv_1
 
 * ---------------------------------------------------------------- branches
 XD1  na   na   lift vss sg13_lv_nmos w=8u l=1u       $ weak inversion, Vgs near 0.25 V

@@ -5,10 +5,10 @@
 + sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl
 
 * ---------------------------------------------------------------- nmos mirrors from ibias
-XMB0  ibias ibias vss vss sg13_lv_nmos w=24u l=6u     $ 20 uA at gm/ID 13, 144 um2 for 1/f noise
-XMB1  ictl  ibias vss vss sg13_lv_nmos w=20.4u l=6u m=4 $ base current less the pedestal
-XMB2  pref  ibias vss vss sg13_lv_nmos w=16.5u l=6u   $ 13 uA, one DAC cell, sets the 55% span
-XMB3  vgd   ibias vss vss sg13_lv_nmos w=7.2u l=6u    $ about 5 uA for the divider gate bias
+XMB0  ibias ibias vss vss sg13_lv_nmos w=8u l=2u      $ 20 uA at gm/ID 13, L=2u for 1/f noise
+XMB1  ictl  ibias vss vss sg13_lv_nmos w=6.8u l=2u m=4 $ base current less the pedestal
+XMB2  pref  ibias vss vss sg13_lv_nmos w=5.5u l=2u    $ 13 uA, one DAC cell, sets the 55% span
+XMB3  vgd   ibias vss vss sg13_lv_nmos w=2.4u l=2u    $ about 5 uA for the divider gate bias
 
 * ---------------------------------------------------------------- pmos cell reference
 XMP0  pref  pref  vdd vdd sg13_lv_pmos w=36u l=8u     $ 13 uA, L=8u so the route barely moves it

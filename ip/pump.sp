@@ -24,8 +24,8 @@ XMsb2   tailb2 ncopy  vss    vss  sg13_lv_nmos w=2u   l=4u    m=2    $ two units
 
 * ---------------------------------------------------------------- standing sink return
 XMsr    nret   ncopy  vss    vss  sg13_lv_nmos w=2u   l=4u    m=3    $ three units, as legs A and A2
-XMrd    nret   nret   vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=3   $ return mirror, 12 um2 for 1/f
-XMro    ictl   nret   vdd    vdd  sg13_lv_pmos w=12u  l=1u    ng=3   $ saturated down to 0.54 V ictl, 12 um2 for 1/f
+XMrd    nret   nret   vdd    vdd  sg13_lv_pmos w=6u   l=0.5u  ng=3   $ return mirror, 0.5u for matching
+XMro    ictl   nret   vdd    vdd  sg13_lv_pmos w=6u   l=0.5u  ng=3   $ saturated down to 0.54 V ictl
 
 * ---------------------------------------------------------------- splitters
 * A pair switches where its true and complement gates cross, so both legs of
