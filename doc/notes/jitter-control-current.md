@@ -10,7 +10,7 @@ The jitter row asks for at most 15 ps rms from 10 kHz to 25 MHz at the typical c
 | 1 | bias pair, loads and mirrors at larger area | 33.92 | 21.88 | 19.93 | 11.71 | 10.66 | 4.73 | 0.95 | 0.84 | 14.81 |
 | 2 | filtered copy of the bias output, longer DAC mirrors | 25.59 | 9.23 | 19.32 | 11.38 | 6.65 | 4.64 | 0.98 | 0.76 | 14.12 |
 | 3 | filter resistor 4 MΩ for leakage, pump return mirror lengthened | no result | | | | | | | | 15.56 |
-| 4 | filter resistor 2 MΩ | no result | | | | | | | | about 15 |
+| 4 | filter resistor 2 MΩ | no result | | | | | | | | 14.38 |
 
 Every run is the model bench at typ_1p20V_27C on the schematic, with bias, idac, vco, taps, dffr, detector, pump and sampler.
 
@@ -62,4 +62,4 @@ When the bypass lets go, its channel charge leaves the base current 0.3 to 0.4% 
 
 ## What remains
 
-The reference load XMR, a 16 µm by 0.26 µm diode that the ring's loads and the pump's copy mirror, now gives about 19 ps by itself, more than the whole 15 ps budget allows. Its flicker falls only with a larger area, and a longer device breaks the ring's temperature tracking, as attempt 3 found. A fix needs the ring's loads, the replica and the reference load lengthened together, with the bank and the bias's temperature slope fitted again.
+The reference load XMR, a 16 µm by 0.26 µm diode that the ring's loads and the pump's copy mirror, gives about 20 ps by itself, more than the whole 15 ps budget allows. Its flicker falls only with a larger area, and a longer device breaks the ring's temperature tracking, as attempt 3 found. A fix needs the ring's loads, the replica and the reference load lengthened together, with the bank and the bias's temperature slope fitted again.
