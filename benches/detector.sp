@@ -62,8 +62,15 @@ XWp9 p9 vss cparasitic c=8f
 
 * ---------------------------------------------------------------- reference
 * trim moves the reference edge against the main edge that the window is
-* centred on, the ring's second.
-vref  sref 0 pulse(0 {vdd} {tphase + 1.42 * tvco + trim} 100p 100p {duty * tref - 100p} {tref})
+* centred on, the ring's second. The search moves it further with alter,
+* from the values that .csparam hands to the control section.
+.param delay  = {tphase + 1.42 * tvco}
+.param width  = {duty * tref - 100p}
+vref  sref 0 pulse(0 {vdd} {delay + trim} 100p 100p {width} {tref})
+.csparam ref_high   = {vdd}
+.csparam ref_delay  = {delay + trim}
+.csparam ref_width  = {width}
+.csparam ref_period = {tref}
 rref  sref ref 50
 
 * ---------------------------------------------------------------- divider state
@@ -134,28 +141,50 @@ XWclk   clk_logic vss cparasitic c=20f
 * ---------------------------------------------------------------- trim search
 * Each run releases the divider and reads the sampler's decision on the
 * first window. The first run, at zero trim, finds the reference's offset
-* and centres the bracket on it, then bisection halves the bracket. A
-* decision still undecided when it is read marks the balance itself and
-* ends the search. The search state is kept in variables, since every tran
-* starts a new plot.
+* and the second centres the reference on main. A secant through the two
+* runs' latch output differences 200 ps after the latch fires, still near
+* linear in its input and carrying the latch's own offset, sets the third
+* run's trim, unless the two readings give no slope. The search then steps
+* from the last run towards the flip, doubling the step from 2 ps, and
+* halves the bracket once late and early runs lie within twice the final
+* width or the step would leave the bracket. A decision still undecided
+* when it is read marks the balance itself and ends the search.
+*
+* Runs after the first move the reference source with alter and keep the
+* parsed circuit, so each sample's mismatch is drawn once. Each run ends
+* just after the read, whose time the first run fixes, since the ring and
+* the divider do not move with the trim. The search state is kept in
+* variables, since every tran starts a new plot.
 .control
-set span  = 128e-12
-set steps = 7
-set tstop = 6e-9
+set width  = 2.05e-12
+set first  = 2e-12
+set most   = 12
+set tlatch = 0.2e-9
+set tread  = 1.7e-9
+set tstop  = 6e-9
 
 set count = 0
 set low   = 0
 set high  = 0
+set has_low  = 0
+set has_high = 0
 set off_low  = 1
 set off_high = 1
-while $count <= $steps
-  if $count = 0
-    let trim = 0
-  else
-    let trim = 0.5 * ($low + $high)
+set step  = $first
+set done  = 0
+set high_level = "$&ref_high"
+set delay  = "$&ref_delay"
+set pwidth = "$&ref_width"
+set period = "$&ref_period"
+set next_trim = 0
+set trim_last  = 0
+set latch_last = 0
+while $count < $most
+  let trim = $next_trim
+  if $count > 0
+    let edge = $delay + trim
+    alter @vref[pulse] = [ 0 $high_level $&edge 1e-10 1e-10 $pwidth $period ]
   end
-  alterparam trim = $&trim
-  reset
   tran 5p $tstop 0 20p
   let supply = v(vdd)[0]
   let level  = 0.5 * supply
@@ -166,7 +195,9 @@ while $count <= $steps
   let t_dl = -1
   let t_dg = -1
   let t_rt = -1
+  let t_fr = -1
   let dec  = -1
+  let latch = -9
   meas tran t_dm when v(div_main)=$&level rise=1
   meas tran t_dl when v(div_lead)=$&level rise=1
   meas tran t_dg when v(div_lag)=$&level rise=1
@@ -174,13 +205,17 @@ while $count <= $steps
   meas tran t_rc when v(xrefbuf.rclk)=$&level rise=1
   let from = t_dm - 0.9e-9
   meas tran t_mn when v(main)=$&level rise=1 from=$&from
-  let at = t_dg + 1.7e-9
-  if at > $tstop
+  meas tran t_fr when v(xsampler.fire)=$&level rise=1 from=$&t_dg
+  let at = t_dg + $tread
+  let at_latch = t_fr + $tlatch
+  if at > $tstop or at_latch > $tstop
     echo "detector bench: the run ends before the decision at trim $&trim"
     quit 1
   end
   meas tran dec find v(late) at=$&at
-  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or dec < 0
+  let latch_out = v(xsampler.oa) - v(xsampler.ob)
+  meas tran latch find latch_out at=$&at_latch
+  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or t_fr < 0 or dec < 0 or latch < -2
     echo "detector bench: a measure failed at trim $&trim"
     quit 1
   end
@@ -197,36 +232,93 @@ while $count <= $steps
       echo "trim_step $count trim = $&trim offset = $&offset late = undecided"
     end
   end
+  echo "trim_latch $count trim = $&trim latch = $&latch"
 
+  * bracket
+  if late = 1
+    if $has_low = 0 or trim > $low
+      set low = "$&trim"
+      set off_low = "$&offset"
+      set has_low = 1
+    end
+  end
+  if late = 0
+    if $has_high = 0 or trim < $high
+      set high = "$&trim"
+      set off_high = "$&offset"
+      set has_high = 1
+    end
+  end
+  if late = 2
+    set off_low = "$&offset"
+    set off_high = "$&offset"
+    set done = 1
+  end
+  if $has_low = 1 and $has_high = 1
+    let spread = $high - $low
+    if spread <= $width
+      set done = 1
+    end
+  end
+
+  * read time and window figures
   if $count = 0
-    let low  = trim - offset - $span
-    let high = trim - offset + $span
-    set low  = "$&low"
-    set high = "$&high"
+    let tend = at + 0.1e-9
+    set tstop = "$&tend"
     let window = 1e12 * (0.5 * (t_dl + t_dg) - t_dm)
     let skew = 1e12 * ((t_rt - t_rc) - (t_dm - t_mn))
     echo "window_middle_ps = $&window"
     echo "clock_to_output_skew_ps = $&skew"
-  else
-    if late = 1
-      set low = "$&trim"
-      set off_low = "$&offset"
-    end
-    if late = 0
-      set high = "$&trim"
-      set off_high = "$&offset"
-    end
   end
+
+  * next trim
   let next = $count + 1
-  if late = 2
-    set off_low = "$&offset"
-    set off_high = "$&offset"
-    let next = $steps + 1
+  if $done = 1
+    set count = "$&next"
+    break
   end
+  if $count = 0
+    let move = trim - offset
+    if abs(offset) < 10e-12
+      let move = trim - offset - 20e-12
+    end
+  end
+  set secant = 0
+  if $count = 1
+    let slope = (latch - $latch_last) / (trim - $trim_last)
+    if slope > 0
+      let move = trim - latch / slope
+      if abs(move - trim) < 100e-12
+        set secant = 1
+      end
+    end
+  end
+  if $count > 0 and $secant = 0
+    if late = 1
+      let move = trim + $step
+    else
+      let move = trim - $step
+    end
+    let double = 2 * $step
+    set step = "$&double"
+  end
+  if $count > 0 and $has_low = 1 and $has_high = 1
+    let spread = $high - $low
+    if spread <= 2 * $width or move <= $low or move >= $high
+      let move = 0.5 * ($low + $high)
+    end
+  end
+  set trim_last  = "$&trim"
+  set latch_last = "$&latch"
+  set next_trim  = "$&move"
   set count = "$&next"
   destroy all
 end
 
+if $done = 0
+  echo "detector bench: the search did not close its bracket in $most runs"
+  quit 1
+end
 let off_low  = $off_low
 let off_high = $off_high
 if off_low > 0.5 or off_high > 0.5

@@ -82,6 +82,22 @@ def test_recorded_search():
     assert bracket == pytest.approx(1 * PS, abs=0.01 * PS)
 
 
+def test_recorded_secant_search():
+    steps, figures = read_log((CASES / "trim_search_secant.log").read_text())
+    assert len(steps) == 4
+    assert steps[2] == (pytest.approx(-30.9954 * PS), pytest.approx(-17.02 * PS), 1)
+    assert figures["window_middle_ps"] == pytest.approx(-13.9405)
+    value, bracket, hold = balance(steps)
+    assert value == pytest.approx(-15.652 * PS, abs=0.01 * PS)
+    assert bracket == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert hold == pytest.approx(1.534 * PS, abs=0.01 * PS)
+
+
+def test_latch_line_is_not_a_step():
+    steps, figures = read_log("trim_latch 0 trim = 0 latch = 0.303001\n")
+    assert steps == [] and figures == {}
+
+
 def test_garbled_log_fails():
     with pytest.raises(MeasureError, match="unreadable"):
         read_log((CASES / "trim_search_garbled.log").read_text())
