@@ -79,13 +79,15 @@ def balance(steps):
     the main edge, late the decision (1 while the reference is early, 0
     when late, UNDECIDED when the latch had not settled). The flip lies
     midway between the largest trim still called late and the smallest
-    called early, or at the one undecided run, which must be the last.
+    called early, or at the one undecided run, which must be the last and
+    then ends the search however early it comes.
     offset less trim, the same in every run of a sample, turns it into an
     offset; its median over the runs is taken, as each crossing carries a
     little time-step error. Returns (balance, bracket, hold), hold being the
     spread of offset less trim.
     """
-    if len(steps) < LEAST_STEPS:
+    ended_undecided = bool(steps) and steps[-1][2] == UNDECIDED
+    if len(steps) < LEAST_STEPS and not ended_undecided:
         raise MeasureError(f"{len(steps)} runs, at least {LEAST_STEPS} needed")
     trims = np.array([s[0] for s in steps], dtype=float)
     offsets = np.array([s[1] for s in steps], dtype=float)

@@ -148,7 +148,9 @@ XWclk   clk_logic vss cparasitic c=20f
 * from the last run towards the flip, doubling the step from 2 ps, and
 * halves the bracket once late and early runs lie within twice the final
 * width or the step would leave the bracket. A decision still undecided
-* when it is read marks the balance itself and ends the search.
+* when it is read marks the balance itself and ends the search. A search
+* runs at least four times, as the reading of its log requires, even where
+* the secant closes the bracket at once.
 *
 * Runs after the first move the reference source with alter and keep the
 * parsed circuit, so each sample's mismatch is drawn once. Each run ends
@@ -256,7 +258,7 @@ while $count < $most
   end
   if $has_low = 1 and $has_high = 1
     let spread = $high - $low
-    if spread <= $width
+    if spread <= $width and $count >= 3
       set done = 1
     end
   end

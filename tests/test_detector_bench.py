@@ -133,6 +133,13 @@ def test_undecided_last_run_marks_the_balance():
     assert bracket == 0
 
 
+def test_early_undecided_run_ends_the_search():
+    steps = [(0.0, 50 * PS, 0), (-50 * PS, 0.0, UNDECIDED)]
+    value, bracket, _ = balance(steps)
+    assert value == pytest.approx(0.0, abs=1e-15)
+    assert bracket == 0
+
+
 def test_undecided_run_before_the_last_fails():
     steps = search(10.5 * PS, 50 * PS, TRIMS)
     steps[3] = (steps[3][0], steps[3][1], UNDECIDED)
