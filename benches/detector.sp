@@ -148,9 +148,13 @@ XWclk   clk_logic vss cparasitic c=20f
 * from the last run towards the flip, doubling the step from 2 ps, and
 * halves the bracket once late and early runs lie within twice the final
 * width or the step would leave the bracket. A decision still undecided
-* when it is read marks the balance itself and ends the search. A search
-* runs at least four times, as the reading of its log requires, even where
-* the secant closes the bracket at once.
+* when it is read marks the balance itself and ends the search.
+*
+* Decisions closer than about 1 ps to the flip are set by the time step's
+* error rather than by the circuit, so the secant run stays at least 1 ps
+* from the run before it. A search runs at least four times, as the reading
+* of its log requires, and where the bracket closes sooner the extra run
+* checks the early side one final width beyond it.
 *
 * Runs after the first move the reference source with alter and keep the
 * parsed circuit, so each sample's mismatch is drawn once. Each run ends
@@ -160,6 +164,7 @@ XWclk   clk_logic vss cparasitic c=20f
 .control
 set width  = 2.05e-12
 set first  = 2e-12
+set least  = 1e-12
 set most   = 12
 set tlatch = 0.2e-9
 set tread  = 1.7e-9
@@ -293,6 +298,13 @@ while $count < $most
       if abs(move - trim) < 100e-12
         set secant = 1
       end
+      if abs(move - trim) < $least
+        if move > trim
+          let move = trim + $least
+        else
+          let move = trim - $least
+        end
+      end
     end
   end
   if $count > 0 and $secant = 0
@@ -308,6 +320,9 @@ while $count < $most
     let spread = $high - $low
     if spread <= 2 * $width or move <= $low or move >= $high
       let move = 0.5 * ($low + $high)
+    end
+    if spread <= $width
+      let move = $high + $width
     end
   end
   set trim_last  = "$&trim"
