@@ -41,9 +41,9 @@ END_TEMPS     = (-40, 125)
 BANDS         = tuple(range(8))
 WORKERS       = 2
 
-RING_POINTS   = 60
+RING_POINTS   = 50
 RING_SETTLE   = 4e-9
-RING_PERIODS  = 4
+RING_PERIODS  = 3
 RING_GUESS    = 650e6
 BAND_RATIO    = 1.13
 
@@ -64,6 +64,9 @@ THRESHOLD_STEPS = 5
 CONTROL_GROUPS = {"bias": ("xbias.",), "dac": ("xidac.",), "pump": ("xpump.",),
                   "reference_load": ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr")}
 RING_EXCLUDED  = ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr", "xvco.xd", "xpump.")
+
+
+DECK_CPU = {}
 
 
 class BenchError(RuntimeError):
@@ -110,14 +113,19 @@ def run(setup, deck, folder, temp, params):
     shutil.copy(DECKS / deck, folder / deck)
     values = " ".join(f"{k}={v:.6g}" if isinstance(v, float) else f"{k}={v}" for k, v in params.items())
     (folder / "point.inc").write_text(f".param {values}\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
+    with open(folder / "run.log", "w+") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        text = out.read()
+    DECK_CPU[deck] = DECK_CPU.get(deck, 0.0) + usage.ru_utime + usage.ru_stime
     bad = [line for line in text.splitlines()
            if line.lower().startswith("error") or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{folder.name}/{deck}: ngspice failed ({result.returncode}): "
+    if process.returncode != 0 or bad:
+        raise BenchError(f"{folder.name}/{deck}: ngspice failed ({process.returncode}): "
                          + (bad[0] if bad else "see run.log"))
     return text
 
@@ -545,6 +553,8 @@ def main(argv=None):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for line in lines:
         print(line)
+    for deck, seconds in sorted(DECK_CPU.items()):
+        print(f"# {deck}: {seconds / 60:.2f} CPU-minutes")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     if failure is not None:
         print(f"model.py: {failure}", file=sys.stderr)

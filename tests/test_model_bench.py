@@ -2,6 +2,7 @@
 # test_model_bench.py: model bench readers on known and broken output
 # ---------------------------------------------------------------------------
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -98,3 +99,40 @@ def test_plant_file_carries_the_measured_figures(tmp_path):
     assert data["pump_fraction_acq"] == pytest.approx(0.375)
     assert data["detector_gain_ratio"] == pytest.approx(3.8e-6 / (2 * 12e-6 / (2 * np.pi)))
     assert len(data["bands"]) == 8 and len(data["bands"][0]) == 5
+
+
+def fake_ngspice(folder, body):
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(0o755)
+    return folder
+
+
+@pytest.fixture
+def spice_setup(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt sg13g2_inv_1 y a vdd vss\n.ends\n")
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(bench, "DECK_CPU", {})
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "workdir": tmp_path / "runs",
+            "bin": bin_folder}
+
+
+def test_run_keeps_the_log_and_the_deck_time(spice_setup):
+    fake_ngspice(spice_setup["bin"], "i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done; echo 'freq_hz = 4.9e8'")
+    text = bench.run(spice_setup, "ring.sp", "ring_point", 27, {"band": 4, "ictl_set": 95e-6})
+    assert bench.read_values(text, ["freq_hz"], "fake")["freq_hz"] == pytest.approx(4.9e8)
+    folder = spice_setup["workdir"] / "ring_point"
+    assert "freq_hz = 4.9e8" in (folder / "run.log").read_text()
+    assert "ictl_set=9.5e-05" in (folder / "point.inc").read_text()
+    assert list(bench.DECK_CPU) == ["ring.sp"] and bench.DECK_CPU["ring.sp"] > 0
+
+
+@pytest.mark.parametrize("body", ["echo 'freq_hz = 4.9e8'; exit 1", "echo 'Error: no such vector'",
+                                  "echo 'doAnalyses: TRAN:  Timestep too small'"])
+def test_failed_run_fails(spice_setup, body):
+    fake_ngspice(spice_setup["bin"], body)
+    with pytest.raises(bench.BenchError):
+        bench.run(spice_setup, "ring.sp", "ring_point", 27, {"band": 4})
