@@ -10,6 +10,6 @@ With these changes the bench took 15.5, 11.6 and 14.1 CPU-minutes at the typical
 
 The bench now prints each deck's CPU time as a comment line beside `cpu_min`. At the typical corner, run alone with one worker on a loaded machine, it took 14.45 CPU-minutes: ring.sp 10.77, isf.sp 1.27, dac.sp 1.08, detector.sp 0.72, ring_noise.sp 0.37, ctl_noise.sp 0.10 and pump.sp 0.02. A ring run costs about 2 s to read the netlist and solve its operating point, and about 10 ms a time step after that.
 
-Each ring run now measures three periods at 50 points a guessed period, in place of four at 60. The same corner then took 13.06 CPU-minutes, with ring.sp at 9.38. The ring frequencies moved by 0.00 to 0.17%, mostly about 0.08%, which is under one LSB (0.12 to 0.14%). The period read from one cycle to the next of a single run already scatters by about 0.2% at these time steps, and the frequency still drifts by about 0.3% between 8 and 30 ns, so a ring figure carries about one LSB of error with either setting.
+Each ring run now measures three periods at 50 points a guessed period, in place of four at 60. The same corner then took 13.06 CPU-minutes, with ring.sp at 9.38. The 72 ring frequencies moved by -0.30 to +0.05%, with a median of -0.08%, against an LSB of 0.12 to 0.14%. The period read from one cycle to the next of a single run already scatters by about 0.2% at these time steps, and the frequency still drifts by about 0.3% between 8 and 30 ns, so a ring figure carries about one LSB of error with either setting.
 
 Two other cuts were tried and dropped. One DC sweep through the five DAC codes, with the code bits made from the sweep by behavioural sources, failed to converge at the step from code 128 to 192 and took 76 s. KLU in isf.sp made each ISF run slower (43 s against 36 s).
