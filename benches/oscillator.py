@@ -25,6 +25,9 @@ SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
 BANDS = tuple(range(8))
 F_TOP = 1.1e9
 RATIO = 1.13
+# The first sweep's band windows assume a wider step than the bank's 1.13, since
+# the bands spread to about 1.146 apart at ss, 1.14 V and -40 C.
+FIRST_RATIO = 1.16
 DAC_SPAN = 0.54
 SLOPE = 0.8
 MARGIN = 1.1
@@ -282,7 +285,7 @@ def dac_current(code):
 
 def expected_frequency(top, band, code):
     """Frequency expected at band and code from the measured top (band 7, code 255)."""
-    return top * RATIO ** (band - 7) * (dac_current(code) / dac_current(255)) ** SLOPE
+    return top * FIRST_RATIO ** (band - 7) * (dac_current(code) / dac_current(255)) ** SLOPE
 
 
 def next_frequency(measured, code):
