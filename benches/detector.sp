@@ -144,7 +144,10 @@ XWclk   clk_logic vss cparasitic c=20f
 * and the second centres the reference on main. A secant through the two
 * runs' latch output differences 200 ps after the latch fires, still near
 * linear in its input and carrying the latch's own offset, sets the third
-* run's trim, unless the two readings give no slope. The search then steps
+* run's trim, unless the two readings give no slope. Where the latch has
+* already saturated in either run, as at the fast corner, the secant runs on
+* the capacitor difference at the firing edge instead, which misses the
+* latch's offset. The search then steps
 * from the last run towards the flip, doubling the step from 2 ps, and
 * halves the bracket once late and early runs lie within twice the final
 * width or the step would leave the bracket. A decision still undecided
@@ -167,6 +170,7 @@ set first  = 2e-12
 set least  = 1e-12
 set most   = 12
 set tlatch = 0.2e-9
+set linear = 0.6
 set tread  = 1.7e-9
 set tstop  = 6e-9
 
@@ -186,6 +190,7 @@ set period = "$&ref_period"
 set next_trim = 0
 set trim_last  = 0
 set latch_last = 0
+set diff_last  = 0
 while $count < $most
   let trim = $next_trim
   if $count > 0
@@ -205,6 +210,7 @@ while $count < $most
   let t_fr = -1
   let dec  = -1
   let latch = -9
+  let diff  = -9
   meas tran t_dm when v(div_main)=$&level rise=1
   meas tran t_dl when v(div_lead)=$&level rise=1
   meas tran t_dg when v(div_lag)=$&level rise=1
@@ -222,7 +228,9 @@ while $count < $most
   meas tran dec find v(late) at=$&at
   let latch_out = v(xsampler.oa) - v(xsampler.ob)
   meas tran latch find latch_out at=$&at_latch
-  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or t_fr < 0 or dec < 0 or latch < -2
+  let held = v(xsampler.capa) - v(xsampler.capb)
+  meas tran diff find held at=$&t_fr
+  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or t_fr < 0 or dec < 0 or latch < -2 or diff < -2
     echo "detector bench: a measure failed at trim $&trim"
     quit 1
   end
@@ -293,8 +301,13 @@ while $count < $most
   set secant = 0
   if $count = 1
     let slope = (latch - $latch_last) / (trim - $trim_last)
+    let reading = latch
+    if abs(latch) > $linear or abs($latch_last) > $linear
+      let slope = ($diff_last - diff) / (trim - $trim_last)
+      let reading = -diff
+    end
     if slope > 0
-      let move = trim - latch / slope
+      let move = trim - reading / slope
       if abs(move - trim) < 100e-12
         set secant = 1
       end
@@ -327,6 +340,7 @@ while $count < $most
   end
   set trim_last  = "$&trim"
   set latch_last = "$&latch"
+  set diff_last  = "$&diff"
   set next_trim  = "$&move"
   set count = "$&next"
   destroy all
