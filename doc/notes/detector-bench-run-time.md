@@ -18,12 +18,29 @@ The kit's mismatch corners give every transistor its own model cards, so the cir
 
 ## What was cut
 
-- Runs after the first move the reference source with `alter` in place of `alterparam` and `reset`, so the circuit is parsed once a sample and the mismatch is drawn once. The first run at the same trim gives the same offset to 0.01 ps either way.
+- Runs after the first move the reference source with `alter` in place of `alterparam` and `reset`, so the circuit is parsed once a sample and the mismatch is drawn once. The second run of sample 1, at the same trim, gave the same decision and an offset within 0.01 ps either way.
 - Each run ends 0.1 ns after the sampler's read, whose time the first run fixes, in place of a fixed 6 ns.
 - The search reads the latch's output difference 200 ps after it fires. That reading is still close to linear in the latch's input and, unlike the capacitor difference, carries the latch's own offset. In sample 1 the capacitor difference balanced 13 ps away from the flip, while a secant on the latch reading through the first two runs landed within 1.5 ps of it. The third run goes to that secant, and the search then steps 2 ps towards the flip, doubling the step, and halves the bracket once late and early runs lie within 4 ps. It ends at a 2 ps bracket, as the bisection did.
 
 The step limit was left at 20 ps, and the operating point is still solved for each run, since the sampler's hold latch is bistable and its starting state must not depend on the previous run.
 
+## A trap near the flip
+
+In one slow sample the secant landed 0.04 ps from the centred run, and three runs within 0.04 ps of each other came out late, early and late. The offsets of those runs, less their trims, differed by 1.4 ps, which is the time step's error on the edges, so decisions that close to the flip say nothing about the circuit. The secant run now keeps at least 1 ps from the run before it. Where a bracket closes before the fourth run, which the reading of the log requires, the fourth run checks the early side one final width beyond it.
+
+At the fast corner the latch had already regenerated to 0.5 to 0.9 V at the 200 ps reading in the first two runs, so the secant overshot the flip by about 40 ps and a search took 9 to 11 runs. Where either of the two readings exceeds 0.6 V, the secant now runs on the capacitor difference at the firing edge instead. It misses the latch's offset, so the stepping that follows takes a run or two more. At typ_1p20V_27C and slow_1p14V_125C the readings stayed below 0.38 V.
+
 ## Result
 
-Ten mismatch samples at typ_1p20V_27C (schematic, `signoff sim signoff/nevlock.toml detector --corner typ_1p20V_27C --samples 10 -j 1`) each closed in four runs and took 0.69 to 0.87 CPU-minutes, against 1.54 for sample 1 with the bisection. The balances moved by less than the 2 ps bracket, as the table of the run shows.
+Ten mismatch samples a corner, schematic, with `signoff sim signoff/nevlock.toml detector --corner CORNER --samples 10 -j 1` on a loaded machine. Balances are in ps, positive when the reference lags main. The bisection's figures are those recorded in the note on the sampler's latch offset, from the same samples.
+
+| corner          | search    | mean  | σ    | mean - 3σ | mean + 3σ | runs   | CPU-min a sample |
+|-----------------|-----------|-------|------|-----------|-----------|--------|------------------|
+| typ_1p20V_27C   | bisection | -12.5 | 10.5 | -44.0     | +19.0     | 8      | 1.54 (sample 1)  |
+| typ_1p20V_27C   | secant    | -12.6 | 10.3 | -43.5     | +18.4     | 4      | 0.69 to 0.95     |
+| slow_1p14V_125C | bisection |  -7.0 | 16.6 | -56.8     | +42.8     | 8      | 1.5 to 2.4 (all corners) |
+| slow_1p14V_125C | secant    |  -7.1 | 16.3 | -56.1     | +41.9     | 4 to 6 | 0.68 to 1.24     |
+| fast_1p26V_m40C | bisection | -16.5 |  8.5 | -42.0     |  +8.9     | 8      | 1.5 to 2.4 (all corners) |
+| fast_1p26V_m40C | secant    | -16.5 |  8.6 | -42.2     |  +9.3     | 4 to 6 | 0.57 to 1.18     |
+
+Sample 1 at typ_1p20V_27C balanced at -18.26 ps with the bisection and -18.40 ps with the secant search. At the slow corner the latch regenerates more slowly, its reading at 200 ps lies further from the flip, and four of ten samples took six runs. Slow sample 3 was run again once the search kept 1 ps between runs. Slow sample 6, whose secant run lay 0.75 ps from the centred one, was run before that rule and was not run again. The fast corner was run with the final deck. The thirty samples took 25.6 CPU-minutes, against 58 with the bisection.
