@@ -21,7 +21,7 @@ import subprocess
 import sys
 import threading
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,7 +57,6 @@ PRESET_TRIES  = 4
 
 CHECK_ERROR   = 100e-12
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
-CHECK_TRIES   = 1
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
 SAMPLER_BAND  = 20e-12
@@ -623,10 +622,13 @@ def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     div = div[div > DIV_RELEASE]
     if len(div) == 0:
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
-    # The ring settles with the control node's pole after its start, so only the
-    # last few periods before the first window count.
-    steady = main[(main > max(4e-9, div[0] - 9.5e-9)) & (main < div[0] - 1.5e-9)]
-    return edges.mean_frequency(steady), float(div[0])
+    # The transistor ring starts from initial conditions and is still settling
+    # with the control node's pole when the divider's first edge comes, so its
+    # frequency is the one its periods approach. The fitted ring starts settled.
+    before = main[main < div[0] - 1.5e-9]
+    if top_name == "nevlock":
+        return edges.settled_frequency(before), float(div[0]), before
+    return edges.mean_frequency(before[before > max(4e-9, div[0] - 9.5e-9)]), float(div[0]), before
 
 
 def preset_search(setup, workdir, label, top_name, top_text, models, eighths, slope, tmax, tries):
@@ -635,8 +637,8 @@ def preset_search(setup, workdir, label, top_name, top_text, models, eighths, sl
     history = []
     for attempt in range(tries):
         eighths = min(max(eighths, 0), 255 * 8 + 7)
-        frequency, first = free_run(setup, workdir, f"{label}{attempt}", top_name, top_text, models,
-                                    eighths * FRACTION // 8, tmax)
+        frequency, first, _ = free_run(setup, workdir, f"{label}{attempt}", top_name, top_text, models,
+                                       eighths * FRACTION // 8, tmax)
         history.append((eighths / 8, frequency))
         step = int(round(8 * (target - frequency) / slope))
         if step == 0:
@@ -798,13 +800,18 @@ def run_setup(setup, folder):
     return dict(setup, workdir=folder, logic=folder / "logic")
 
 
-def settling_run(setup, folder, models, code, slope, delay_ref):
+def settling_run(setup, folder, models, code, slope, delay_ref, searched):
     """Behavioural ring and divider fitted to this corner, every other block on transistors."""
     setup = run_setup(setup, folder)
     top = settling_top(setup["vdd"])
-    eighths, frequency, first, history = preset_search(
-        setup, folder, "preset", "nevlock_settling", top, models, int(round(8 * code)), slope, SETTLE_TMAX,
-        PRESET_TRIES)
+    try:
+        eighths, frequency, first, history = preset_search(
+            setup, folder, "preset", "nevlock_settling", top, models, int(round(8 * code)), slope, SETTLE_TMAX,
+            PRESET_TRIES)
+    except BaseException as failure:
+        searched.set_exception(failure)
+        raise
+    searched.set_result((eighths, history))
     start = first - SETTLE_ERROR - delay_ref
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(SETTLE_TIME * F_REF) + 1)]
     stop = start + SETTLE_TIME
@@ -815,24 +822,68 @@ def settling_run(setup, folder, models, code, slope, delay_ref):
     return result, (start, history)
 
 
-def transistor_run(setup, folder, code, slope, delay_ref):
+def transistor_free_run(setup, folder, eighths):
+    """Whole transistor top from the fit's preset with the reference held back."""
+    setup = run_setup(setup, folder)
+    top = (ROOT / "ip" / "nevlock.sp").read_text()
+    return free_run(setup, folder, "preset0", "nevlock", top, "", eighths * FRACTION // 8, 20e-12)
+
+
+def transistor_preset(free, fit_eighths, searched, slope):
+    """Preset in eighths of an LSB for the transistor top, and its first feedback edge.
+
+    The settling deck's search gives the code that puts the fitted ring on
+    N f_ref through the transistor control path. The two decks' free runs at
+    the fit's code give the transistor top's offset from the fitted ring,
+    and the search's last two codes give the local slope.
+    """
+    frequency, first, before = free
+    eighths, history = searched
+    target = N_DIV * F_REF
+    offset = frequency - history[0][1]
+    local = slope
+    if len(history) >= 2:
+        (c0, f0), (c1, f1) = history[-2], history[-1]
+        if c1 != c0 and (f1 - f0) / (c1 - c0) > 0:
+            local = (f1 - f0) / (c1 - c0)
+    code = history[-1][0] + (target - offset - history[-1][1]) / local
+    chosen = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
+
+    # The ring's edges before the first feedback edge stretch by the change in
+    # frequency from the free run's.
+    shift = first * (frequency / target - 1)
+    return chosen, first + shift, local
+
+
+def transistor_run(setup, folder, eighths, first, delay_ref):
     """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
 
-    One free run gives the first feedback edge, and the reference is placed
-    CHECK_ERROR ahead of it at the fit's preset code, with no second preset.
+    The reference is placed CHECK_ERROR ahead of the first feedback edge
+    expected at the preset.
     """
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
-    eighths, frequency, first, history = preset_search(
-        setup, folder, "preset", "nevlock", top, "", int(round(8 * code)), slope, 20e-12, CHECK_TRIES)
-    start = first - CHECK_ERROR - delay_ref
-    rises = list(EARLY_REF) + [start + k / F_REF for k in range(CHECK_CYCLES + 1)]
-    stop = start + (CHECK_CYCLES + 0.1) / F_REF
-    run_deck(loop_deck(setup, "nevlock", top, "", rises, stop, 20e-12, CHECK_SAVED, "check.txt",
-                       eighths * FRACTION // 8), folder, "check")
-    result = assess_check(wave.read_wrdata(folder / "check.txt", CHECK_SAVED), start, stop, setup["vdd"])
+    for attempt in range(2):
+        start = first - CHECK_ERROR - delay_ref
+        rises = list(EARLY_REF) + [start + k / F_REF for k in range(CHECK_CYCLES + 1)]
+        stop = start + (CHECK_CYCLES + 0.1) / F_REF
+        run_deck(loop_deck(setup, "nevlock", top, "", rises, stop, 20e-12, CHECK_SAVED, "check.txt",
+                           eighths * FRACTION // 8), folder, "check")
+        table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
+        first_offset = offsets_of(table, setup["vdd"] / 2, start)[2][0]
+        # A ring edge that the new preset moved across the divider's release
+        # shifts the first feedback edge by a whole ring period. That run is
+        # made again after a free run at the preset itself.
+        if abs(first_offset) < 0.5 / (N_DIV * F_REF):
+            break
+        if attempt:
+            raise RunError(f"the transistor run's first offset is {first_offset * 1e12:.0f} ps after a free run "
+                           "at its own preset")
+        _, first, _ = free_run(setup, folder, "preset1", "nevlock", top, "", eighths * FRACTION // 8, 20e-12)
+    result = assess_check(table, start, stop, setup["vdd"])
     result["eighths"] = eighths
-    return result, history
+    result["refreed"] = attempt == 1
+    return result
 
 
 def preset_current(setup, folder, eighths):
@@ -867,8 +918,8 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     setup = run_setup(setup, folder)
     top = settling_top(setup["vdd"])
     start_code = eighths + 8 * offset_lsb
-    frequency, first = free_run(setup, folder, "start", "nevlock_settling", top, models,
-                                start_code * FRACTION // 8, SETTLE_TMAX)
+    frequency, first, _ = free_run(setup, folder, "start", "nevlock_settling", top, models,
+                                   start_code * FRACTION // 8, SETTLE_TMAX)
     start = first - delay_ref
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(ACQUIRE_TIME * F_REF) + 1)]
     stop = start + ACQUIRE_TIME
@@ -899,9 +950,10 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
             "swing": (float(np.min(late_half)), float(np.max(late_half)))}
 
 
-def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control, mid, slope_law):
+def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control, mid, slope_law, searched):
     """Settling run, then at their corners the acquisition runs from its preset and the 600 MHz power run."""
-    settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref)
+    settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref,
+                                              searched)
     acquired = None
     if corner == ACQUIRE_CORNER:
         eighths = settling["eighths"]
@@ -946,23 +998,28 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             fit = fit_ring(points, vdd)
             code = code_for(points, target)
             slope = (points[255]["frequency"] - points[0]["frequency"]) / 255
-            check_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
+            fit_eighths = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
             delay_ref = pool.submit(reference_delay, run_setup(setup, workdir / "refpath"),
                                     workdir / "refpath").result()
-            check_job = pool.submit(transistor_run, setup, workdir / "transistor", code, slope, delay_ref)
+            free_job = pool.submit(transistor_free_run, setup, workdir / "transistor", fit_eighths)
             timing = timing_job.result()
             models = fitted_models(fit, timing, control_capacitor(setup["netlist"]))
+            searched = Future()
             lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
-                                   control, mid, fit["slope"])
+                                   control, mid, fit["slope"], searched)
+            free = free_job.result()
+            check_eighths, first, local = transistor_preset(free, fit_eighths, searched.result(), slope)
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, first, delay_ref)
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
             settling, start, history, acquired, power_n12 = lane_job.result()
-            check, history_t = check_job.result()
+            check = check_job.result()
             check_current = current_job.result()
+            history_t = [(fit_eighths / 8, free[0]), (check_eighths / 8, None)]
         except BaseException:
             stop_runs()
             raise
     return (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
-            check_current)
+            check_current, local)
 
 
 # ---------------------------------------------------------------- main
@@ -996,7 +1053,7 @@ def main(argv=None):
 
         runs = closed_loop_runs(setup, workdir, control, band, mid, near, target, corner)
         (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
-         check_current) = runs
+         check_current, local) = runs
         if check["eighths"] != check_eighths:
             raise RunError(f"the transistor run preset {check['eighths']} eighths, not {check_eighths}")
         fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
@@ -1015,9 +1072,14 @@ def main(argv=None):
           f"{timing['half_fall'] * 1e12:.0f}; main tap to div_main {timing['main'] * 1e12:.1f}; 20 to 80% rise of "
           f"div_lead, div_main, div_lag {timing['rise_lead'] * 1e12:.0f}, {timing['rise_main'] * 1e12:.0f}, "
           f"{timing['rise_lag'] * 1e12:.0f}")
-    for label, runs in (("settling", history), ("transistor", history_t)):
-        for code_value, freq in runs:
-            print(f"# {label} preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
+    for code_value, freq in history:
+        print(f"# settling preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
+    (fit_code, free_freq), (check_code, _) = history_t
+    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, the frequency its "
+          f"periods approach; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
+    print(f"# transistor preset code {check_code:.3f} from the settling search's last code and a local slope of "
+          f"{local / 1e6:.4f} MHz per LSB; first feedback edge "
+          + ("from a second free run at that code" if check["refreed"] else "scaled from the free run"))
     for reason in verdict["reasons"]:
         print(f"# settling run: {reason}")
     fit_t = check["fit"]
