@@ -363,3 +363,26 @@ def test_power_code_by_the_power_law():
 def test_power_code_stays_on_the_dac():
     assert loop.power_code(CONTROL, 400e6, 600e6, 0.75) == 255
     assert loop.power_code(CONTROL, 800e6, 600e6, 0.75) == 0
+
+
+# ---------------------------------------------------------------- transistor preset
+SEARCH = (1099, [(137.625, 500.0744e6), (137.375, 499.9808e6)])
+
+
+def test_transistor_preset_from_the_search_and_the_offset():
+    eighths, first, local = loop.transistor_preset((500.277e6, 14.034e-9, None), 1101, SEARCH, 0.5e6)
+    assert local == pytest.approx(0.3744e6)
+    assert eighths == 1095
+    assert first - 14.034e-9 == pytest.approx(14.034e-9 * 0.277 / 500, rel=1e-3)
+
+
+def test_transistor_preset_follows_the_offset_sign():
+    slow, first, _ = loop.transistor_preset((499.877e6, 14.034e-9, None), 1101, SEARCH, 0.5e6)
+    assert slow == 1104
+    assert first < 14.034e-9
+
+
+def test_transistor_preset_of_a_one_step_search_takes_the_fit_slope():
+    eighths, _, local = loop.transistor_preset((500.5e6, 14e-9, None), 1101, (1101, [(137.625, 500.0e6)]), 0.5e6)
+    assert local == 0.5e6
+    assert eighths == 1093

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.lock import approach, assess_lock, cycle_offsets, settle_time
+from measure.lock import approach, assess_lock, cycle_offsets, hunt_centre, settle_time
 
 F_REF = 50e6
 N_DIV = 10
@@ -187,3 +187,65 @@ def test_approach_of_an_oscillation_leaves_a_residual():
 def test_bad_approach_inputs(values):
     with pytest.raises(MeasureError):
         approach(values)
+
+
+# ---------------------------------------------------------------- hunt
+def hunt(start, centre, half_span, turns, step=0.5, held=4):
+    """Codes held at start, slewed to one side of centre, then a triangle about it."""
+    codes = [start] * held
+    value = start
+    direction = -1 if start > centre else 1
+    for _ in range(turns + 1):
+        end = centre + direction * half_span
+        while (end - value) * direction > 1e-9:
+            value += direction * step
+            codes.append(value)
+        direction = -direction
+    return codes
+
+
+def test_hunt_centre_of_a_triangle_after_an_approach():
+    result = hunt_centre(hunt(143.375, 137.125, 2.25, 3))
+    assert result["mean"] == pytest.approx(137.125)
+    assert (result["low"], result["high"]) == pytest.approx((134.875, 139.375))
+    assert result["cycles"] == 18
+
+
+def test_hunt_centre_from_below_and_above():
+    below = hunt_centre(hunt(130.25, 136.25, 2.0, 3))
+    above = hunt_centre(hunt(142.25, 136.25, 2.0, 3))
+    assert below["mean"] == pytest.approx(136.25)
+    assert above["mean"] == pytest.approx(136.25)
+
+
+def test_hunt_centre_reads_the_same_at_any_run_end():
+    codes = hunt(143.375, 137.125, 2.25, 6)
+    means = [hunt_centre(codes[:end])["mean"] for end in range(50, len(codes))]
+    assert means == pytest.approx([137.125] * len(means))
+
+
+def test_hunt_centre_takes_the_last_period_of_a_shrinking_hunt():
+    codes = list(np.arange(140.0, 133.9, -0.5)) + list(np.arange(134.5, 140.1, 0.5))
+    for low, high in ((136.0, 138.0), (136.0, 138.0)):
+        codes += list(np.arange(codes[-1] - 0.5, low - 0.1, -0.5)) + list(np.arange(low + 0.5, high + 0.1, 0.5))
+    codes.append(137.5)
+    result = hunt_centre(codes)
+    assert result["mean"] == pytest.approx(137.0)
+    assert result["high"] - result["low"] == pytest.approx(2.0)
+
+
+def test_hunt_centre_without_a_whole_period_fails():
+    with pytest.raises(MeasureError):
+        hunt_centre(hunt(143.375, 137.125, 2.25, 1))
+    with pytest.raises(MeasureError):
+        hunt_centre([137.0] * 30)
+
+
+def test_hunt_centre_refuses_garbled_codes():
+    codes = hunt(143.375, 137.125, 2.25, 3)
+    with pytest.raises(MeasureError):
+        hunt_centre(codes[:-1] + [float("nan")])
+    with pytest.raises(MeasureError):
+        hunt_centre(np.array([codes, codes]))
+    with pytest.raises(MeasureError):
+        hunt_centre([])

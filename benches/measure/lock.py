@@ -125,3 +125,27 @@ def approach(offsets, r_low=0.2, r_high=0.995, steps=1591):
             best = (rms, float(ratio), float(coef[0]), float(coef[1]))
     rms, ratio, lock_point, amplitude = best
     return {"lock": lock_point, "ratio": ratio, "amplitude": amplitude, "rms": rms}
+
+
+def hunt_centre(codes):
+    """Mean, span and length of the last whole hunt period in a code read once a cycle.
+
+    The integral path moves the code by a fixed step each decision, so the
+    hunt turns where the step changes sign. The last whole period runs from
+    the third-last turn to the last, which are turns of the same kind, and
+    its mean does not depend on where the run ends.
+    """
+    values = np.asarray(codes, dtype=float)
+    if values.ndim != 1 or len(values) < 3:
+        raise MeasureError("at least three codes in one sequence are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite code")
+    moving = np.flatnonzero(np.diff(values) != 0)
+    signs = np.sign(np.diff(values)[moving])
+    turns = moving[1:][signs[1:] != signs[:-1]]
+    if len(turns) < 3:
+        raise MeasureError(f"{len(turns)} turns of the hunt, three are needed for a whole period")
+    first, last = int(turns[-3]), int(turns[-1])
+    period = values[first:last]
+    return {"mean": float(np.mean(period)), "low": float(np.min(period)), "high": float(np.max(period)),
+            "start": first, "cycles": last - first}
