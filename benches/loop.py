@@ -64,7 +64,7 @@ SPUR_CYCLES   = 8
 
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
-ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.5")) * 1e-6
+ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.9")) * 1e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
 POWER_CORNER  = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
@@ -940,34 +940,26 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
         code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
         subs = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
         codes.append(code + subs / 8)
-    codes = np.array(codes)
-    final = float(np.mean(codes[-4:]))
-    away = np.flatnonzero(np.abs(codes - final) > 1)
-    settled = reads[away[-1] + 1] - start if len(away) and away[-1] + 1 < len(reads) else reads[0] - start
-    late_half = codes[reads > start + ACQUIRE_TIME / 2]
+    hunt = lock.hunt_centre(codes)
     ref_t, div, offsets = offsets_of(table, half, start)
-    return {"start": start_code / 8, "final": final, "offsets": offsets, "settled": float(settled),
-            "swing": (float(np.min(late_half)), float(np.max(late_half)))}
+    return {"start": start_code / 8, "final": hunt["mean"], "offsets": offsets,
+            "hunt_start": float(reads[hunt["start"]] - start), "cycles": hunt["cycles"],
+            "swing": (hunt["low"], hunt["high"])}
 
 
-def behavioural_lane(setup, workdir, models, code, slope, delay_ref, corner, control, mid, slope_law, searched):
-    """Settling run, then at their corners the acquisition runs from its preset and the 600 MHz power run."""
+def behavioural_lane(setup, workdir, models, code, slope, delay_ref, searched):
+    """Preset search and settling run on the fitted ring."""
     settling, (start, history) = settling_run(setup, workdir / "settling", models, code, slope, delay_ref,
                                               searched)
-    acquired = None
-    if corner == ACQUIRE_CORNER:
-        eighths = settling["eighths"]
-        runs = {direction: acquire_run(setup, workdir / f"acquire_{direction}", models, eighths, delay_ref,
-                                       sign * ACQUIRE_LSB)
-                for direction, sign in (("up", 1), ("down", -1))}
-        acquired = (runs, eighths)
-    power_n12 = None
-    if corner == POWER_CORNER:
-        power_setup = run_setup(setup, workdir / "band_power")
-        band_power, mid = choose_band(power_setup, workdir / "band_power", POWER_N * F_REF, control, mid)
-        code_power = power_code(control, mid[band_power], POWER_N * F_REF, slope_law)
-        power_n12 = power_run(setup, workdir / "power", band_power, code_power)
-    return settling, start, history, acquired, power_n12
+    return settling, start, history
+
+
+def power_lane(setup, workdir, control, mid, slope_law):
+    """Band and code by the fitted power law, then the 600 MHz power run."""
+    power_setup = run_setup(setup, workdir / "band_power")
+    band_power, mid = choose_band(power_setup, workdir / "band_power", POWER_N * F_REF, control, mid)
+    code_power = power_code(control, mid[band_power], POWER_N * F_REF, slope_law)
+    return power_run(setup, workdir / "power", band_power, code_power)
 
 
 def worst_magnitude(values):
@@ -981,10 +973,11 @@ def worst_magnitude(values):
 def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
     """Ring fit, divider timing and reference path, then the transistor and behavioural runs side by side.
 
-    The transistor run is the longest, so it starts as soon as the fit and
-    the reference path are known, and the behavioural runs follow one another
-    on the other worker once the divider's timing is in. A failed run ends
-    the others at once.
+    The transistor top's free run starts as soon as the fit and the
+    reference path are known, and the settling deck's preset search once the
+    divider's timing is in. The transistor run, the longest, starts when both
+    are done, and the settling run, the acquisition runs and the power run
+    take whichever worker is free. A failed run ends the others at once.
     """
     vdd = setup["vdd"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -1005,14 +998,27 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             timing = timing_job.result()
             models = fitted_models(fit, timing, control_capacitor(setup["netlist"]))
             searched = Future()
-            lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, corner,
-                                   control, mid, fit["slope"], searched)
+            lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, searched)
             free = free_job.result()
-            check_eighths, first, local = transistor_preset(free, fit_eighths, searched.result(), slope)
+            search_eighths, search_history = searched.result()
+            check_eighths, first, local = transistor_preset(free, fit_eighths, (search_eighths, search_history),
+                                                            slope)
             check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, first, delay_ref)
+            acquire_jobs = {}
+            if corner == ACQUIRE_CORNER:
+                acquire_jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
+                                                       search_eighths, delay_ref, sign * ACQUIRE_LSB)
+                                for direction, sign in (("up", 1), ("down", -1))}
+            power_job = None
+            if corner == POWER_CORNER:
+                power_job = pool.submit(power_lane, setup, workdir, control, mid, fit["slope"])
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
-            settling, start, history, acquired, power_n12 = lane_job.result()
+            settling, start, history = lane_job.result()
             check = check_job.result()
+            acquired = None
+            if acquire_jobs:
+                acquired = ({direction: job.result() for direction, job in acquire_jobs.items()}, search_eighths)
+            power_n12 = power_job.result() if power_job else None
             check_current = current_job.result()
             history_t = [(fit_eighths / 8, free[0]), (check_eighths / 8, None)]
         except BaseException:
@@ -1170,13 +1176,13 @@ def report_acquire(runs, eighths):
     residuals = {}
     for direction, run in runs.items():
         residuals[direction] = run["final"] - eighths / 8
-        print(f"# acquisition {direction}: preset {run['start']:.3f}, final code {run['final']:.3f}, "
-              f"lock code {eighths / 8:.3f}, within 1 LSB of the final code from {run['settled'] * 1e6:.3f} us; "
-              "offsets (ps) "
-              + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
-    for direction, run in runs.items():
         low, high = run["swing"]
-        print(f"# acquisition {direction}: code from {low:.3f} to {high:.3f} over the run's second half")
+        print(f"# acquisition {direction}: preset {run['start']:.3f}, lock code {eighths / 8:.3f}; the code's mean "
+              f"over the hunt's last whole period ({run['cycles']} cycles from {run['hunt_start'] * 1e6:.3f} us) "
+              f"{run['final']:.3f}, from {low:.3f} to {high:.3f}; offsets (ps) "
+              + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
+    print("# acquire_residual_lsb and acquire_swing_lsb read the hunt's last whole period, "
+          "mean against the settling search's lock code, and span")
     print(f"acquire_swing_lsb = {max(run['swing'][1] - run['swing'][0] for run in runs.values()):.3f}")
     print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
     print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")
