@@ -622,13 +622,16 @@ def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     div = div[div > DIV_RELEASE]
     if len(div) == 0:
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
-    # The transistor ring starts from initial conditions and is still settling
-    # with the control node's pole when the divider's first edge comes, so its
-    # frequency is the one its periods approach. The fitted ring starts settled.
-    before = main[main < div[0] - 1.5e-9]
+    # The transistor ring starts from initial conditions, and its first few
+    # periods are short or long by up to 0.6%. The periods from just before the
+    # divider's release up to its first edge match those of the closed loop's
+    # first cycles to a few tenths of a ps, while an exponential fit over all
+    # the periods from the start missed by 1 ps. The fitted ring starts settled.
+    before = main[main < div[0]]
     if top_name == "nevlock":
-        return edges.settled_frequency(before), float(div[0]), before
-    return edges.mean_frequency(before[before > max(4e-9, div[0] - 9.5e-9)]), float(div[0]), before
+        return edges.mean_frequency(before[before > DIV_RELEASE - 1.5e-9]), float(div[0]), before
+    return edges.mean_frequency(before[(before > max(4e-9, div[0] - 9.5e-9)) & (before < div[0] - 1.5e-9)]), \
+        float(div[0]), before
 
 
 def preset_search(setup, workdir, label, top_name, top_text, models, eighths, slope, tmax, tries):

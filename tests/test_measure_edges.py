@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.edges import crossings, mean_frequency, period_stats, phase_times, settled_frequency, transition_times
+from measure.edges import crossings, mean_frequency, period_stats, phase_times, transition_times
 
 FREQUENCY = 437e6
 PERIOD = 1.0 / FREQUENCY
@@ -144,36 +144,3 @@ def test_phase_times_refuse_a_falling_phase():
     with pytest.raises(MeasureError):
         phase_times(time[:5], time * 500e6, 0.2)
 
-
-# ---------------------------------------------------------------- settled frequency
-def settling_edges(final, step, tau, count=7, first=1.9e-9):
-    """Edges of a ring whose period approaches final from final + step with time constant tau."""
-    edges = [first]
-    for _ in range(count - 1):
-        elapsed = edges[-1] - first
-        edges.append(edges[-1] + final + step * np.exp(-elapsed / tau))
-    return np.array(edges)
-
-
-@pytest.mark.parametrize("step", [-6e-12, 6e-12])
-def test_settled_frequency_of_a_settling_ring(step):
-    edges = settling_edges(2000e-12, step, 4e-9)
-    assert settled_frequency(edges) == pytest.approx(500e6, rel=2e-5)
-    assert abs(mean_frequency(edges) - 500e6) > 5e5
-
-
-def test_settled_frequency_of_a_settled_ring():
-    edges = 0.4e-9 + 2e-9 * np.arange(8)
-    assert settled_frequency(edges) == pytest.approx(500e6, rel=1e-9)
-
-
-def test_settled_frequency_refuses_too_few_or_garbled_edges():
-    edges = settling_edges(2000e-12, -6e-12, 4e-9)
-    with pytest.raises(MeasureError):
-        settled_frequency(edges[:5])
-    with pytest.raises(MeasureError):
-        settled_frequency(edges[::-1])
-    with pytest.raises(MeasureError):
-        settled_frequency(np.append(edges[:-1], np.nan))
-    with pytest.raises(MeasureError):
-        settled_frequency(edges, shortest=10e-9, longest=1e-9)

@@ -123,26 +123,3 @@ def phase_times(time, phase, offset=0.0):
     t1 = time[after]
     return t0 + (levels - p0) * (t1 - t0) / (p1 - p0)
 
-
-def settled_frequency(edge_times, shortest=1e-9, longest=10e-9):
-    """Frequency an oscillator approaches, from an exponential fit of its periods against time.
-
-    The periods are fitted as P + A exp(-t / tau) for each tau on a grid from
-    shortest to longest, with P and A by least squares, and the best tau's P
-    is returned. A settled oscillator gives its mean period.
-    """
-    edges = _edge_array(edge_times, 6)
-    if not 0 < shortest < longest:
-        raise MeasureError(f"time constants {shortest!r} to {longest!r} are no range")
-    periods = np.diff(edges)
-    middle = (edges[:-1] + edges[1:]) / 2 - edges[0]
-    best = (float(np.sum((periods - np.mean(periods)) ** 2)), float(np.mean(periods)))
-    for tau in np.geomspace(shortest, longest, 80):
-        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
-        solution, *_ = np.linalg.lstsq(basis, periods, rcond=None)
-        residual = float(np.sum((basis @ solution - periods) ** 2))
-        if residual < best[0]:
-            best = (residual, float(solution[0]))
-    if best[1] <= 0:
-        raise MeasureError(f"fitted period {best[1]!r} s is not positive")
-    return 1 / best[1]
