@@ -21,3 +21,5 @@ The transistor top's free-run frequency needs care. Its ring starts from initial
 | corner | fit's code | settling search | transistor code | transistor lock point (ps) | transistor spur (dBc) | run |
 |---|---|---|---|---|---|---|
 | slow_1p14V_125C | 170.250 | 170.000 | 168.125 (exponential fit) | +191.1 | −48.07 | signoff sim, merged design |
+
+At typ_1p20V_27C the release window still read the transistor top fast. The free run at the fit's code read 500.62 MHz after the release, while its periods were still lengthening, and the transistor run at the corrected code ran its first reference cycles at 2000.9 to 2001.0 ps (499.77 MHz) and found its lock point at +127 ps. The preset is now within about 0.5 LSB of the transistor top's lock code at both corners run, against 0.25 to 2 LSB before, but not yet within a small fraction of an LSB. Not fixed here: the free run needs a longer settled stretch after the release, or the transistor run's own first cycle should correct the code, which takes a second transistor run.
