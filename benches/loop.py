@@ -1084,8 +1084,8 @@ def main(argv=None):
     for code_value, freq in history:
         print(f"# settling preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
     (fit_code, free_freq), (check_code, _) = history_t
-    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, the frequency its "
-          f"periods approach; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
+    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from 1.5 ns before the divider's release to its first edge"
+          f"; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
     print(f"# transistor preset code {check_code:.3f} from the settling search's last code and a local slope of "
           f"{local / 1e6:.4f} MHz per LSB; first feedback edge "
           + ("from a second free run at that code" if check["refreed"] else "scaled from the free run"))

@@ -26,3 +26,5 @@ The bench's own time per corner, on this machine shared with other runs, two wor
 | typ_1p20V_27C | 38.69 | 21.07 | 14.61 + 2.39 free run | 6.71, and 8.29 for the two acquisition runs | make lock-run |
 | slow_1p14V_125C | 26.58 | 18.70 | 12.60 + 2.23 free run | 6.83 | signoff sim, before the change of initial conditions |
 | fast_1p26V_m40C | 30.41 | 22.83 | 17.14 + 2.27 free run | 6.80 | signoff sim |
+
+With the transistor preset taken from the settling search and 0.9 us acquisition runs, the bench took 24.62 CPU-minutes and 15.05 minutes on the wall at slow_1p14V_125C, and 51.71 CPU-minutes and 29.63 minutes on the wall at typ_1p20V_27C (signoff sim, merged design). At typ the two acquisition runs took 7.67 and 8.23 CPU-minutes and the 600 MHz power run 2.98, so the typical corner is over its 25 minutes on the wall. The acquisition runs are the part to shorten.
