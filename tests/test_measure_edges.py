@@ -143,3 +143,4 @@ def test_phase_times_refuse_a_falling_phase():
         phase_times(time, -time * 500e6, 0.2)
     with pytest.raises(MeasureError):
         phase_times(time[:5], time * 500e6, 0.2)
+

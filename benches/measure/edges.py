@@ -122,3 +122,4 @@ def phase_times(time, phase, offset=0.0):
     t0 = time[before]
     t1 = time[after]
     return t0 + (levels - p0) * (t1 - t0) / (p1 - p0)
+
