@@ -34,28 +34,30 @@ run does not exist yet and the item stands in signoff/pending.
      - ``make idac-step`` at typ_1p20V_27C without mismatch: monotonic from 127 to 129 in 1/64-LSB steps, largest
        step 0.035 LSB (schematic). The thermometer and the sigma-delta mean are checked in the logic's Icarus
        testbench. Planned: the same step test with mismatch at every corner, and the model's lock run over 16
-       targets within one LSB.
+       targets within one LSB. The model's sigma-delta dither is 0.97 ps rms at typ_1p20V_27C (model bench).
    * - DR-2
      - At 1/64 LSB per decision the bang-bang integral path peaks 2.1 to 5.6 dB, worse the quieter the ring.
      - high
      - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision.
      - Gains and signs are checked in the Icarus testbench. The pump copies 0.996 of I_ctl/8 at typ_1p20V_27C
-       (block bench, schematic). Planned: the model's peaking and bandwidth at each corner and the phase-step
-       comparison with transistors.
+       (block bench, schematic). The model bench prints bandwidth and peaking at each corner at its own sigma
+       and at 0.5 and 2 times it (at most 0.131 dB), and a seeded per-cycle run of sign decisions agrees with
+       the describing function within 1 dB in the model's tests. The phase-step comparison with the transistor
+       run is the loop bench's model_agreement row.
    * - DR-3
      - A linear bank and a 30% DAC leave 4% overlap between the top bands, and a 32-cycle count can choose a band
        the DAC cannot reach.
      - high
      - Bank cells weighted for equal frequency steps. Band search counts 64 cycles and keeps the nearest centre.
-     - The oscillator bench reports every band's span and overlap at all three corners in CI. Planned: the logic
-       testbench case with the reference midway between two band centres.
+     - The oscillator bench reports every band's span and overlap at both temperature ends of every corner in
+       CI. The logic bench's midway case (bands 4 and 5 at N = 10, one feedback edge added or swallowed in the
+       last count) presets codes 215 and 55 and locks in 12.1 us against the typical plant.
    * - DR-4
      - A constant-gm base current drifts the ring 0.25 to 0.45 %/K, which spends the DAC within 30 K of warm-up.
      - high
      - An rppd-referenced base current whose temperature slope is set against the ring's.
-     - First cut only, and not yet met. At the typical process the fixed-code frequency moves -7% and +12% from
-       27 C to -40 and 125 C (see SR-1), against the plan's 5%. Planned: a bias slope set against the ring's, the
-       same run at every process corner and both crossings, and the model's temperature ramp.
+     - ``make drift`` at every process corner and the crossings gives a spread of 0.61 to 3.68% from -40 to
+       125 C (LR-3). The model bench's temperature ramp is the locked row temperature_hold.
    * - DR-5
      - With the reference's level in the mixers, a 30% reference duty moves the sign change and 15% of starts end
        at a DAC rail.
@@ -63,8 +65,9 @@ run does not exist yet and the item stands in signoff/pending.
      - The reference reaches the detector through a flop set by its rising edge and cleared at the divider's
        mid-count, the same cell as the retimers.
      - Built in refbuf and divider. The detector block bench shows one sign from the window edge out to half a
-       reference period at 50% duty. Planned: the detector bench at 30% and 70% duty, and the model and logic
-       cases over duty.
+       reference period at 50% duty. The logic bench locks at 30% duty (N = 12) and 70% duty (N = 8) against
+       the typical plant. Not run: the detector bench at 30% and 70% duty, since it drives div_half itself and
+       cannot place the sign change at half a reference period.
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.
      - high
@@ -72,8 +75,8 @@ run does not exist yet and the item stands in signoff/pending.
        per simulated ns (1,300 PSP devices), so the two-run form replaces it: a settling run with the ring and
        divider behavioural, fitted to the corner's transistor ring and divider, and twelve reference cycles on
        transistors judged by their approach to a lock point.
-     - The loop bench in CI at all three corners. The typical and fast corners lock; at the slow corner the sampler's
-       balance in the loop lies outside the check's 20 ps band, listed in signoff/pending.
+     - The loop bench in CI at all three corners (lock_corners), now with ten transistor cycles from one preset
+       run (LR-5).
    * - DR-7
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium
@@ -83,19 +86,23 @@ run does not exist yet and the item stands in signoff/pending.
      - A lost reference stops the logic's clock, so lock stays asserted.
      - medium
      - A watchdog clocked by div_main.
-     - Planned with the sequencer. Listed in signoff/pending.
+     - Logic bench: with the reference stopped low or high in lock, lock falls 7 feedback cycles after the last
+       reference edge and the accumulator holds; the loop relocks 12.1 us after the reference returns. A reset
+       with no reference leaves every output known.
    * - DR-9
      - An asynchronous read of the decision can load mixed accumulator bits, a jump of up to 128 codes.
      - medium
      - A two-flop synchronizer that is the decision's only load.
      - The Icarus testbench moves the decision across the clock edge in 50 ps steps and sees exactly one step
-       each time.
+       each time. The logic bench does the same in lock around the plant, and each update matches the decision
+       sampled at its edge.
    * - DR-10
      - A preset coarser than the proportional hold-in doubles acquisition.
      - medium
      - A second pump leg of 2/8 from the end of the preset until lock.
-     - The leg is built in the pump and its static currents are checked in the block bench. Planned: the model's
-       lock time over N and the logic check of the switching instants.
+     - The logic bench shows acq falling at the lock edge, 1/16 LSB for 64 decisions, then 1/1024, and lock
+       after exactly 64 cycles in window. The model bench's lock_time row runs the logic against the corner's
+       plant over N = 8 to 12.
 
 2. Second review of the plan
 ============================
@@ -114,13 +121,14 @@ was checked against the design as built, and the table gives the outcome.
    * - SR-1
      - A loop locked at one temperature extreme can run out of DAC range at the other, since the band centre may
        sit 6.5% from the target and the fixed-code drift is allowed to reach 5% either way.
-     - open
-     - Shown. At the typical process and 1.2 V, band 4 at code 128 runs at 461.6, 496.8 and 556.8 MHz at -40,
+     - fixed
+     - Shown first. At the typical process and 1.2 V, band 4 at code 128 runs at 461.6, 496.8 and 556.8 MHz at -40,
        27 and 125 C (schematic, the loop bench's characterisation of bias, idac, vco and taps run at each
        temperature). The base current rises 13% over the range and the ring at a fixed current speeds up as
        well, so the drift is +12% and -7% from 27 C, beyond the DAC's reach from any band centre. The bias's
        temperature slope must be reversed against the ring's and the DAC span revisited, with a model run that
-       locks at each extreme and drifts to the other. Listed in signoff/pending.
+       locks at each extreme and drifts to the other. Both were done (LR-3, LR-8), and the model bench's
+       temperature_hold row judges the ramp at every corner.
    * - SR-2
      - The 2 us loop run passes with the integral path dead or inverted, because 100 decisions at 1/1024 LSB move
        the DAC by only 0.1 LSB.
@@ -132,18 +140,102 @@ was checked against the design as built, and the table gives the outcome.
    * - SR-3
      - Writing a new N through the register port does not restart band search, so the loop cannot reach the new
        frequency.
-     - not built
-     - The sequencer must clear lock and cal_fail and restart from band search on any write that changes ndiv,
-       and its testbench must cover every change of N. Listed in signoff/pending.
+     - fixed
+     - A write that changes ndiv clears lock and cal_fail and restarts band search. The logic bench covers all
+       20 changes among N = 8 to 12, which relock in 11.5 to 12.2 us.
    * - SR-4
      - The corrector and detector benches start after the taps, so converter mismatch and edge skew never reach
        them.
-     - not built
-     - Both benches must be driven through the taps, with mismatch, from ring-like differential phases. Listed
-       in signoff/pending.
+     - fixed for the detector, not built for the corrector
+     - The detector bench drives ring-like differential phases through the taps, the divider's retimers and
+       buffers, refbuf, detector, pump and sampler with mismatch. The corrector's bench must do the same; that
+       rule stands with the duty-cycle row in signoff/pending.
    * - SR-5
      - Power and duty benches fix no output frequency, so they can pass at 400 MHz and fail at 600 MHz.
      - fixed for power, not built for duty
      - The loop bench adds a transistor run at N = 12 in the band nearest 600 MHz, and power_mw is the larger
        of the N = 10 and N = 12 figures. The corrector's bench must run at N = 12 and check its range at N = 8;
        that rule stands with the duty-cycle row in signoff/pending.
+
+3. Review of the first closed loop
+==================================
+
+The first closed loop (every analog block as first-cut transistors, the integral
+logic in d_cosim) was read as landed, with its netlists, benches, notes, pending
+list and a whole CI run on a clean clone. The faults below each came with a
+failing case. The table gives the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-1
+     - The band bank's off bottom plates have no DC path but the switch's junction. In a vco and taps run at
+       typ_1p20V_27C they moved from -33 to +49 mV in 0.4 us and the free ring sped up by 126 ppm in 250 ns at
+       constant control current.
+     - high
+     - A thick-oxide PMOS holder, 0.15 by 3 um, from each cell's plate to vdd, gated by the cell's own thermometer line, above 300 kOhm at every corner; the bank was fitted again for 13% steps. A thin-oxide holder's gate capacitance kept off cells half in the ring.
+     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level).
+   * - LR-2
+     - At slow_1p14V_125C div_lead and div_lag rise in 161 and 207 ps, the window's middle sits 30 ps after
+       div_main, and the transistor loop fails its sign check.
+     - high
+     - Equal two-stage buffers after the three retimers and after the reference flop, the complements into identical loads, and the reference flop's clock loaded like a retimer clock.
+     - benches/divider_check.py at three corners: edges at most 54.5 ps, window middle +0.5 ps from div_main at slow_1p14V_125C. The loop bench's lock_corners row at every corner in CI.
+   * - LR-3
+     - At band 4, code 128 the ring runs at 461.6, 496.8 and 556.8 MHz at -40, 27 and 125 C (typical process),
+       beyond the DAC's reach from a band centre, so a part calibrated cold loses lock hot.
+     - high
+     - A quarter PTAT blend in the bias instead of a half, with both branches returned through a 10 kOhm rppd that lifts the amplifier's common mode.
+     - ``make drift`` at six process, supply and passive points: spread 0.61 to 3.68% from -40 to 125 C. The model bench's temperature_hold row at every corner in CI.
+   * - LR-4
+     - The customer's spine sat in ip/clkbuf.sp as three pi sections with plain resistors.
+     - medium
+     - ip/clkbuf.sp ends at its driver. The spine's three pi sections of cparasitic and Rparasitic are the load in the bench decks, which the sign-off accepts.
+     - A driver run at 500 MHz with the spine in the cell and in the deck gave the same edges and power at each corner, and the loop bench's power at N = 10 was unchanged (3.652 mW at typ_1p20V_27C).
+   * - LR-5
+     - The loop bench took 124 CPU-minutes at typ_1p20V_27C (47 minutes on the wall) and the whole CI 62
+       minutes, before the model, detector and logic benches existed.
+     - medium
+     - One preset run and ten transistor cycles, a 0.8 us settling run without the spine driver, a binary band search, shared logic builds and two workers a corner.
+     - Each bench's cpu_min in the CI log, and the whole CI run's time in the README.
+   * - LR-6
+     - The spur was read from the settling run alone, whose ring is behavioural.
+     - medium
+     - The spur is read from the settling run and from the transistor run's last eight cycles, and spur_dbc is the larger.
+     - The loop bench prints spur_settling_dbc and spur_transistor_dbc. The choice of the larger is tested in both orders.
+   * - LR-7
+     - A 2 fF cap_cmim on p5 started the ring in simulation and slowed the lead tap's side of stage 0 in every
+       part.
+     - low
+     - The cap was removed. The benches start the ring from initial conditions or a bench kick.
+     - The oscillator and loop benches start the ring at every corner, and the loop bench prints lead-to-main and main-to-lag spacing (400.9 and 396.6 ps at typ_1p20V_27C, loop bench before the merge).
+   * - LR-8
+     - The DAC adds current on top of the base, so its reach is +9% and -9.5% in frequency, short of half a band
+       step, one count of band search and the temperature drift together.
+     - high
+     - The DAC's output mirror passes 2/5 of the DAC current instead of 1/4, so the span is 54% of the base current with code 128's current unchanged.
+     - ``make idac-step``: span 54.4% and a reach of -16.7% and +15.0% in band 4 at typ_1p20V_27C, monotonic from 127 to 129. The model bench's temperature_hold row.
+   * - LR-9
+     - A rail or a time-out preset the same band again, and a single touch of a rail counted.
+     - high
+     - A rail counts once held for 32 decisions. A rail or a time-out moves one band toward the rail and presets again, and cal_fail is raised beyond band 0 or 7 or when that band fails too.
+     - Logic bench cases of a rail in acquisition and in lock (band 4 to 5, no cal_fail) and a preset one count off onto a rail, which walks off the rail and locks without a band move. The logic fault rail_move_backwards is caught by the first of them.
+   * - LR-10
+     - The range rows were judged at each process corner's own temperature, while this ring is slowest slow and
+       cold and fastest fast and hot. At ff, 1.26 V, bcs and 125 C the lowest frequency was 433.2 MHz and the
+       least overlap 8.5%.
+     - high
+     - The replica amplifier's NMOS pair ran out of headroom at ff, 1.26 V and 125 C, and the ring's slope fell from 0.71 to 0.45. The pair is now PMOS. The ring's loads grew to 1.5 times the reference, the fixed phase cap went, and the bank was fitted again.
+     - The oscillator bench at both temperature ends of every corner in CI (range_low, range_high and band_overlap), and at the crossings outside CI.
+   * - LR-11
+     - The DAC's code step overshot by about 1.4 LSB for 200 ns from about 30 pF of gate on its divider bias
+       node, so the loop can hunt about 30 ps at a unary carry.
+     - medium
+     - Not fixed. The step's cause was traced to the binary slices' drains swinging between the dump and out nodes and to the unary cascodes dragging vgd. Holding vgd harder did not help.
+     - ``make idac-carries`` and the idac_carries bench in CI: worst overshoot 6.8 LSB at typ_1p20V_27C and 8.6 LSB at slow_1p14V_125C. Listed in signoff/pending (dac_carry_step).
