@@ -457,7 +457,9 @@ def divider_timing(setup, workdir, band, current):
     sampler and spine driver load the outputs as in the top level.
     """
     vdd = setup["vdd"]
-    release = 10e-9
+    # The run starts from its initial conditions, and the ring takes about 20 ns
+    # to start from them, so the divider is released well after.
+    release = 40e-9
     stop = release + 2 / F_REF + 2e-9
     saved = ["v(main)", "v(div_lead)", "v(div_main)", "v(div_lag)", "v(div_half)"]
     lines = [

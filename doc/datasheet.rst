@@ -11,25 +11,30 @@ nevlock 400 to 600 MHz fabric-clock PLL
 
 nevlock multiplies a 50 MHz reference by N = 8 to 12 and drives a 0.5 pF clock
 spine at 400 to 600 MHz. It is built on IHP SG13G2 1.2 V devices (sg13_lv_nmos,
-sg13_lv_pmos, rppd and cap_cmim) and its logic is synthesisable SystemVerilog.
+sg13_lv_pmos, rppd and cap_cmim, with thick-oxide PMOS holders in the band
+bank) and its logic is synthesisable SystemVerilog.
 
 The phase detector is the modified Costas loop of "A Modified Costas Loop for
 Clock Recovery and Frequency Synthesis" (Amourah and Geiger, Section 2). The
 divided clock is retimed by the lead, main and lag ring phases, which sit two
-ring stages (72 degrees) either side of the main output. Two AND mixers open a
-window between div_lead and div_lag and split it at the reference edge into an
-early pulse e1 and a late pulse e2. Their difference drives a proportional pump
-into the ring's control current, so the detector gain is twice that of a plain
-pump inside the window and saturates, with the right sign, out to half a
-reference period.
+ring stages (72 degrees) either side of the main output, and each retimed
+output leaves the divider through a buffer of the same size and load. Two AND
+mixers open a window between div_lead and div_lag and split it at the reference
+edge into an early pulse e1 and a late pulse e2. Their difference drives a
+proportional pump of I_ctl/8 into the ring's control current, so the detector
+gain is twice that of a plain pump inside the window and saturates, with the
+right sign, out to half a reference period.
 
 The integral path is digital. A sampler integrates e1 and e2 on two capacitors
 and decides once per reference cycle which pulse was wider. The decision steps
 an accumulator of 8 integer and 10 fractional bits, which sets an 8-bit current
-DAC with eight 1/8-LSB cells, one of them dithered by a first-order sigma-delta
-modulator. The oscillator is a five-stage ring of symmetric-load cells with a
-replica-bias loop (Maneatis, "Low-Jitter Process-Independent DLL and PLL Based
-on Self-Biased Techniques") and a 3-bit cap_cmim band bank.
+DAC spanning 54% of the base current, with eight 1/8-LSB cells, one of them
+dithered by a first-order sigma-delta modulator. The oscillator is a five-stage
+ring of symmetric-load cells with a replica-bias loop (Maneatis, "Low-Jitter
+Process-Independent DLL and PLL Based on Self-Biased Techniques") and a 3-bit
+cap_cmim band bank of equal frequency steps. A sequencer in the logic finds the
+band by counting, presets the DAC, closes the loop at the acquisition gain and
+declares lock.
 
 2. Blocks
 =========
@@ -45,22 +50,22 @@ blocks are listed below with their state in this release.
      - Function
      - State
    * - refbuf
-     - reference receiver, reference flop set by ref and cleared by div_half
+     - reference receiver, reference flop set by ref and cleared by div_half, buffered like the retimers
      - schematic
    * - bias
-     - rppd-referenced base current with start-up
-     - schematic, first cut
+     - rppd-referenced base current, a quarter PTAT, set against the ring's temperature slope
+     - schematic
    * - idac
-     - base current and 8-bit DAC spanning 30% of it, eight 1/8-LSB cells
+     - base current and 8-bit DAC spanning 54% of it, eight 1/8-LSB cells
      - schematic
    * - vco
-     - five symmetric-load stages, replica bias, 3-bit band bank
+     - five symmetric-load stages, replica bias with a PMOS amplifier pair, 3-bit band bank with held plates
      - schematic
    * - taps
      - differential-to-CMOS converters for lead, main, lag and cnt
      - schematic
    * - divider
-     - programmable counter on cnt, retimed by lead, main and lag
+     - programmable TSPC counter on cnt, retimed by lead, main and lag, with equal output buffers
      - schematic
    * - detector
      - window mixers and in_window flops
@@ -69,27 +74,28 @@ blocks are listed below with their state in this release.
      - proportional pump of I_ctl/8 and the 2/8 acquisition leg
      - schematic
    * - sampler
-     - integrating sampler and latch, fired after div_lag
+     - integrating sampler (90 uA) and latch, fired after div_lag
      - schematic
    * - clkbuf
-     - inverter chain into the 0.5 pF spine model
+     - inverter chain ending at its driver; the spine is the customer's load
      - schematic
    * - dcc, dutydet
      - duty-cycle corrector and detector
      - not designed
    * - logic (rtl/)
-     - decision synchronizer, accumulator, sigma-delta DAC driver
-     - RTL; sequencer, band search and registers not written
+     - sequencer, band search, DAC preset, lock detection, watchdog, accumulator, sigma-delta, registers
+     - RTL, not yet through the flow
 
 3. Ports
 ========
 
-The analog top level has the ports below. In simulation the logic runs in
-ngspice's d_cosim beside it, so the logic's nets are ports too.
+The IP's ports are listed below. The analog top level, ip/nevlock.sp, also
+brings out the nets between it and the logic, because in simulation the logic
+runs beside it in ngspice's d_cosim.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 64
+   :widths: 30 12 58
 
    * - Port
      - Direction
@@ -102,269 +108,250 @@ ngspice's d_cosim beside it, so the logic's nets are ports too.
      - 50 MHz reference
    * - rst_n
      - in
-     - bias enable, active low reset
-   * - div_rst_n
-     - in
-     - divider reset, released by the sequencer
+     - asynchronous reset, released synchronously in the logic
    * - spine
      - out
      - clock into the 0.5 pF spine
-   * - band2..band0
-     - in
-     - oscillator band, frequency rises with the code
-   * - ndiv3..ndiv0
-     - in
-     - divide ratio N, 8 to 12
-   * - code7..code0, sub7..sub0
-     - in
-     - DAC code and the eight 1/8-LSB cells
-   * - acq
-     - in
-     - acquisition pump leg enable
-   * - clk_logic, late, in_window, div_main
+   * - lock, cal_fail
      - out
-     - logic clock (inverted reference), sampler decision, lock window flag, feedback clock
+     - status
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
+     - in
+     - register port, in the reference domain
+   * - reg_rdata[7:0]
+     - out
+     - register read data
 
-4. Performance
+4. Logic
+========
+
+4.1 Sequencer
+-------------
+
+The logic runs on clk_logic, the inverted reference. Feedback edges are
+counted in the div_main domain by a Gray-coded counter read in the reference
+domain. The sequencer's states follow, with the code that the status register
+reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 24 6 26 24
+
+   * - Code
+     - State
+     - DAC and gain
+     - acq
+     - Left when
+     - Next
+   * - 0
+     - reset
+     - held at 128.0
+     - 0
+     - 50 cycles after reset release
+     - band search
+   * - 1
+     - band search
+     - held at 128.0
+     - 0
+     - three counts of 8 + 64 cycles, binary over the band bits
+     - preset
+   * - 2
+     - preset
+     - 64.0, then 192.0, then the interpolated code
+     - 0
+     - two counts of 8 + 128 cycles
+     - acquire
+   * - 3
+     - acquire
+     - 1/2 LSB a decision
+     - 1
+     - 64 consecutive cycles in window
+     - locked
+   * - 3, 4
+     - acquire, locked
+     - as the state
+     - as the state
+     - a rail held for 32 decisions, or 1024 cycles without lock
+     - one band toward the rail and preset again; cal_fail beyond band 0 or 7, or when that band fails too
+   * - 4
+     - locked
+     - 1/16 LSB for 64 decisions, then 1/1024 LSB
+     - 0
+     - in_window lost in 4 of 8 cycles
+     - acquire
+   * - 5
+     - reference lost
+     - frozen, lock cleared
+     - 0
+     - the reference returns
+     - band search
+   * - 6
+     - failed
+     - held
+     - 0
+     - a change of N, or the reference lost and returned
+     - band search
+
+Band search keeps the band whose count lies nearest the target in ratio,
+since the bands are equal frequency steps. A watchdog clocked by div_main
+flags a lost reference after 4 feedback cycles without a reference edge. A
+write that changes ndiv clears lock and cal_fail and restarts band search from
+any state but reset.
+
+4.2 Registers
+-------------
+
+The register block sits in the clk_logic domain. Its map follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 50 14
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - ndiv
+     - read, write
+     - [3:0] N; only 8 to 12 are taken, and a write of the present N changes nothing
+     - 10
+   * - 1
+     - band
+     - read
+     - [2:0]
+     - 4
+   * - 2
+     - code
+     - read
+     - [7:0]
+     - 128
+   * - 3
+     - sub
+     - read
+     - [6:0] thermometer cells, [7] the dithered cell
+     - 0
+   * - 4
+     - status
+     - read
+     - [0] lock, [1] cal_fail, [2] ref_lost (cleared at the next lock), [6:4] state
+     - 0
+   * - 5
+     - duty
+     - reserved, reads 0
+     - held for the duty-cycle corrector
+     - 0
+   * - 6, 7
+     - none
+     - reads 0
+     -
+     - 0
+
+5. Performance
 ==============
 
 The figures below come from the schematic, with the kit's junction areas and
-estimated wire loads, at the corners of signoff/nevlock.limits.toml. No figure
-comes from an extracted layout yet. Each names the bench and run that made it,
-as described in section 5.
+estimated wire loads, at the corners of signoff/nevlock.limits.toml. The loop
+dynamics and jitter come from the phase-domain model, whose parameters the
+model bench measures on the schematic at the same corner. No figure comes from
+an extracted layout yet. Random jitter is an estimate from the ring's impulse
+sensitivity and the devices' noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
-The performance table follows. Oscillator figures come from the oscillator
-bench in a whole signoff run on a clean clone, made before this release's
-changes to the loop bench (the circuits in ip/ have not changed since); loop
-figures from the loop bench run on its own at each
-corner on the committed sources (make lock-run at typ_1p20V_27C, and
-benches/loop.py with the same corner inputs at the other two). Corners not run
-are marked so.
+@PERFORMANCE@
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 14 14 24
-
-   * - Figure
-     - typ_1p20V_27C
-     - slow_1p14V_125C
-     - fast_1p26V_m40C
-     - Limit
-   * - lowest frequency, band 0, code 0 (MHz) (oscillator)
-     - 270.9
-     - 241.3
-     - 331.3
-     - at most 400
-   * - highest frequency, band 7, code 255 (MHz) (oscillator)
-     - 785.0
-     - 714.6
-     - 906.9
-     - at least 600
-   * - least band overlap (% of narrower span) (oscillator)
-     - 38.3
-     - 30.1
-     - 43.5
-     - at least 10
-   * - band span (% of low frequency) (oscillator)
-     - 21.6 to 22.2
-     - 20.0 to 20.7
-     - 21.4 to 22.4
-     - -
-   * - locked, both runs (1 = yes) (loop: settling and transistor runs)
-     - 1
-     - 0
-     - 1
-     - 1
-   * - settling time to within 5 ps of a 300 ps step (us) (loop: settling run)
-     - 0.400
-     - 0.501
-     - 0.380
-     - at most 0.6 at typ
-   * - reference-to-div_main offset in lock, span (ps) (loop: settling run)
-     - -18.40, 2.38
-     - -22.04, 3.90
-     - -19.42, 2.87
-     - span under 40
-   * - reference spur (dBc) (loop: settling run, spine edges)
-     - -55.53
-     - -55.43
-     - -55.31
-     - at most -30
-   * - transistor run: count, window, approach, sampler sign (loop: transistor run)
-     - 1, 1, 1, 1
-     - 1, 1, 1, 0
-     - 1, 1, 1, 1
-     - all 1
-   * - transistor run: lock point (ps), error kept a cycle (loop: transistor run)
-     - -38.7, 0.847
-     - -90.4, 0.905
-     - -21.2, 0.810
-     - ratio at most 0.95
-   * - transistor lock point less settling run's offset (ps) (loop: both runs)
-     - -20.3
-     - -68.3
-     - -1.8
-     - printed only
-   * - power at N = 10 and N = 12, corrector excluded (mW) (loop: transistor and 600 MHz runs)
-     - 3.652, 3.616
-     - 3.151, not run
-     - 4.135, not run
-     - at most 12 at typ
-   * - integral path, residual after a 6 LSB start error (LSB) (loop: acquisition runs)
-     - 0.750
-     - not run
-     - not run
-     - at most 1
-   * - loop bench CPU time (min) (loop)
-     - 123.75
-     - 66.04
-     - 90.41
-     - -
-
-At slow_1p14V_125C the sampler calls late down to -28 ps, outside the
-transistor run's 20 ps band, so locked is 0 there; the transistor loop's lock
-point also lies 68 ps below the settling run's. Section 5.2 and the
-design-failure note on the loop's lock point give the causes found.
-
-doc/plots/tuning.png shows every band's frequency at codes 0, 128 and 255 at
-typ_1p20V_27C, from the oscillator bench's --plot option (schematic).
+doc/plots/tuning.png shows every band's frequency against DAC code at
+typ_1p20V_27C from the oscillator bench's --plot option (schematic).
 doc/plots/lock_transient.png shows div_main - ref_t in each reference cycle of
-the typical-corner settling run of make lock-run above, drawn by the loop
-bench's plot function (schematic, behavioural ring and divider fitted to the
-transistor ring and divider).
+the typical-corner settling run of ``make lock-run`` (schematic, behavioural
+ring and divider fitted to the transistor ring and divider).
+doc/plots/phase_noise.png shows the output phase noise by source at
+typ_1p20V_27C from the model bench (model estimate on schematic block
+figures; the run is named in the plot).
 
-Figures that the specification asks for and that no bench gives yet are listed
-in signoff/pending with their reasons: lock at the slow corner, integrated
-jitter, static phase error with mismatch, duty cycle after correction, lock
-time from reset, proportional bandwidth and peaking, the model's agreement with
-the transistor loop, the logic's testbench and the logic's timing.
-
-5. Verification
+6. Verification
 ===============
 
-5.1 Oscillator bench
---------------------
+6.1 Benches
+-----------
 
-benches/oscillator.py runs bias, idac, vco and taps on transistors, with
-kit-inverter loads for the divider and the spine driver, at every band and at
-DAC codes 0, 128 and 255. It prints f_low_mhz (band 0, code 0), f_high_mhz
-(band 7, code 255) and overlap_pct, the least overlap of adjacent bands as a
-share of the narrower band's span, with each band's span and overlap beside
-them. A separate run from reset with no kick shows that the ring starts by
-itself.
-
-5.2 Loop bench
---------------
-
-A loop of every block on transistors costs about 5 CPU-s per simulated
-nanosecond here (1,300 PSP devices), so the loop bench uses the two-run form.
-Both runs start from preset codes at N = 10 and a 50 MHz reference with 100 ps
-edges behind 50 ohm.
-
-First the bench characterises the corner's transistor ring. The operating
-point of bias, idac and pump gives I_ctl at codes 0, 128 and 255, and
-transient runs of vco and taps at those currents give the frequency and the
-control voltage. The band whose mid-code frequency is nearest 500 MHz is kept.
-A power law f = f0 (I/I0)^s and a square-law control load are fitted to it,
-and the reference path delay is measured. A short transient of the transistor
-vco, taps and divider at the control current for 500 MHz, loaded by the
-detector, sampler, reference buffer and spine driver, gives where div_lead,
-div_lag and div_half fall relative to div_main, the delay from the main tap to
-div_main, and the 20 to 80% rise time of each retimer output.
-
-The settling run replaces vco, taps and divider by a behavioural model with the
-fitted law, whose divider outputs follow the ring's phase at those measured
-places and with those rise times: the detector's gate delays depend on the
-rise time, and the lock point on both. Every other block (refbuf, bias, idac, pump, detector, sampler, clkbuf)
-is on transistors and the logic runs in d_cosim. The preset is found by free
-runs with the reference held back, to within 1/16 LSB. The run then starts
-with the reference 300 ps ahead of div_main and lasts 1 us at the locked gain
-of 1/1024 LSB per decision. It is locked when, over its last 0.4 us
-(20 reference cycles), three things hold.
-
-* in_window is high at every logic clock edge, half a reference period after
-  ref_t.
-* The mean spine frequency is within 100 ppm of N times the reference.
-* The offset div_main - ref_t varies by less than 40 ps.
-
-settle_us is the time after which the offset stays within 5 ps of its final
-mean. spur_dbc is the reference sideband of the spine's rising edges over the
-same 0.4 us.
-
-The transistor run has every block on transistors, with its own preset search.
-It starts with main about 100 ps late and lasts twelve reference cycles. A
-loop this short cannot show the 0.4 us hold of the settling run, so it is
-judged on its approach instead. The offsets are fitted to
-offset(k) = lock + a r^k, giving the transistor loop's own lock point and the
-part r of the error that each cycle keeps. It passes when all of these hold.
-
-* Each feedback period holds exactly N main edges.
-* in_window is high at every logic clock edge.
-* r is at most 0.95, the fit's rms residual is at most 3 ps, and the last
-  offset lies less than half as far from the lock point as the first.
-* The sampler calls late in every cycle where main is more than 20 ps late,
-  and early in every cycle where it is more than 20 ps early.
-
-power_n10_mw is the supply power over its second half. The bench prints the
-transistor loop's lock point and its distance from the settling run's final
-offset (lock_point_gap_ps); that distance is printed, not judged.
-
-The preset searches release the divider's reset 40 ns into the run and take
-the ring's frequency from the periods just before the first window, after the
-control node has settled from the start of oscillation. The transistor ring's
-frequency keeps rising slowly after that, by 126 ppm from 40 to 290 ns at
-typ_1p20V_27C, which moves the transistor run's own lock point down; the band
-bank's floating bottom plates are the likely cause (see the design-failure
-note on the loop's lock point).
-
-At the typical corner, where the specification gives power, a third run puts
-every block on transistors at N = 12 in the band nearest 600 MHz, with the
-reference held back, and gives power_n12_mw. power_mw is the
-larger of the two there, and power_n10_mw at the other corners. Neither includes the duty-cycle corrector, which is not
-designed, nor the logic.
-
-locked is 1 only when the settling run is locked and the transistor run
-passes. The runs go side by side on one thread each. The bench runs at all
-three corners in CI.
-
-5.3 Acquisition runs
---------------------
-
-At the typical corner the loop bench also uses the settling run's deck at the
-acquisition gain of 1/2 LSB per decision, with the acquisition pump leg on,
-from presets 6 LSB above and below the lock code, for 0.5 us each. acquire_residual_lsb is the
-larger distance of the final code from the lock code. This run checks the
-sign and gain of the integral path from the sampler through the logic into the
-DAC on transistors, which the locked-gain runs cannot, since 50 decisions at
-1/1024 LSB move the DAC by 0.05 LSB.
-
-5.4 Block benches
------------------
-
-The block benches below were run outside CI while the blocks were designed.
-Their figures are in section 6.
+Every bench is a command bench of signoff/nevlock.toml that includes the
+corner's model header and the blocks' netlists, prints its figures as
+``name = value`` lines and its CPU time as cpu_min. The benches are listed
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 14 56 30
 
    * - Bench
-     - What it checks
-   * - ``make idac-step``
-     - the DAC from accumulator value 127 to 129 in 1/64-LSB steps
-   * - benches/detector_check.py
-     - detector, pump and sampler over the reference phase at 400 and 600 MHz
-   * - benches/divider_check.py
-     - every N from 8 to 12 at 300 and 750 MHz, and the edge order of the retimers
-   * - rtl testbench (Icarus, in ``make test``)
-     - gains, saturation, preset, thermometer, sigma-delta mean, synchronizer
+     - What it runs
+     - Figures
+   * - oscillator
+     - bias, idac, vco and taps on transistors with the next stages as loads, every band at codes 0, 64, 128,
+       192 and 255, once at -40 and once at 125 C at each corner's process and supply
+     - f_low_mhz, f_high_mhz, overlap_pct
+   * - model
+     - Kvco at five codes of every band at the corner and at both temperature ends, the pump current, the
+       detector gain from a phase sweep of detector and pump, the sampler's threshold, the ring's impulse
+       sensitivity from charge kicks and its devices' .noise at the cycle's bias points, the control current's
+       .noise; then the model, and the logic under cocotb against the model's plant for the lock time
+     - jitter_ps, bandwidth_mhz, peaking_db, lock_time_us, ramp_headroom_lsb, detector gains
+   * - loop
+     - the two-run form: a settling run with ring, taps and divider behavioural, fitted to the corner's
+       transistor ring and divider, every other block on transistors and the logic in d_cosim; ten reference
+       cycles of the whole transistor loop from near lock; at typ the acquisition runs and a run at N = 12
+     - locked, settle_us, spur_dbc, power_mw, acquire_residual_lsb, transistor_share_removed
+   * - detector
+     - ring-like differential phases through the taps, the divider's retimers and buffers, refbuf, detector,
+       pump and sampler, with mismatch (10 samples a corner); a bisection of the reference's delay for balanced
+       decisions
+     - phase_error_ps
+   * - logic
+     - 20 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
+       test
+     - failures, reset_unknowns
+   * - idac_carries
+     - the DAC stepped up and back across every unary carry into the control node's load
+     - worst overshoot (LSB) and settling (ns)
 
-6. Block figures
+The specification's closed loop on transistors would cost about 4.5 CPU-s per
+simulated nanosecond, so the loop bench uses the specification's two-run form.
+The transistor run is judged on its approach to its own lock point: the
+offsets are fitted to offset(k) = lock + a r^k, the count must be N in every
+feedback period, in_window must be high at every logic clock, r must be at most
+0.95 with the error at least halved, and the sampler must call late where main
+is more than 20 ps late and early where it is more than 20 ps early. The
+spur is read from the settling run and from the transistor run's last eight
+cycles, and spur_dbc is the larger. The model is compared with the transistor
+run on the share of the phase error removed per reference cycle.
+
+6.2 Faults
+----------
+
+Two planted faults come with the parts they test. Each is a patch applied by
+the sign-off to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/pump_copy_ratio.patch
+     - the pump's copy of the control current drawn at the wrong ratio
+     - bandwidth (model bench)
+   * - tests/faults/rail_move_backwards.patch
+     - the sequencer's rail move in acquisition steps away from the rail
+     - logic_bench (logic bench)
+
+7. Block figures
 ================
 
-The block benches were run once each while the blocks were designed, outside
-CI. All figures are from the schematic with estimated wire loads and without
-mismatch. They are listed below by block.
+The figures below were taken while the blocks were designed, outside CI, each
+by the run named. All are from the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -374,50 +361,75 @@ mismatch. They are listed below by block.
      - Figure
      - Run
    * - idac
-     - I_base 81.8 uA at code 0, span 30.2%, LSB 96.5 nA; monotonic from 127 to 129 in 1/64-LSB steps with a
-       largest step of 0.035 LSB; DNL -0.027 to +0.074 LSB and end-point INL 0 to +2.4 LSB over all codes
+     - span 54.4% of the base current (74.5 to 115.1 uA at the control node), LSB 158.4 nA; monotonic from
+       127 to 129 in 1/64-LSB steps with a largest step of 0.037 LSB (0.057 LSB at slow_1p14V_125C); bias and
+       idac 0.344 mW
      - ``make idac-step``, typ_1p20V_27C
    * - idac
-     - largest step 0.040 LSB (slow), 0.030 LSB (fast), monotonic at both
-     - ``benches/idac_step.py --corner``
-   * - bias
-     - 18.5, 19.3 and 20.8 uA at -40, 27 and 125 C (typical process); reaches 90% within 6 to 19 ns of rst_n
-     - bias start-up runs, three corners
-   * - vco, taps
-     - vco 1.96 mW and taps 0.42 mW at band 4, code 128; main 2.5 ps from the centre of the lead-lag window
-     - oscillator scratch runs, typ_1p20V_27C
-   * - pump
-     - Ich 0.996, 0.947 and 1.048 of I_ctl/8 at typ, slow and fast; up and down currents within 0.02%
-     - benches/detector_check.py
-   * - detector
-     - gain 1.97 to 1.99 times Ich per unit of time offset inside the window, one sign out to half a reference
-       period; in_window from -395 to +400 ps at 400 MHz
-     - benches/detector_check.py, three corners
-   * - sampler
-     - decision flips at -8.1, +1.0 and -14.5 ps (400 MHz) at typ, slow and fast
-     - benches/detector_check.py
-   * - dffr, divider
-     - clock-to-q 103 to 107 ps at typ (147 to 151 slow, 75 to 77 fast); every N from 8 to 12 at 300 and
-       750 MHz; retimer spacing 0.198 to 0.201 of a period
+     - band 4 at codes 0, 128 and 255: 415.2, 498.2 and 573.1 MHz, a reach of -16.7% and +15.0% from mid-code
+     - ``benches/drift.py``, typ_1p20V_27C, bias before its last revision
+   * - idac
+     - worst step across a unary carry 6.80 LSB (typ), 8.63 LSB (slow), 6.52 LSB (fast), all at 32 to 31;
+       settling to 1/4 LSB within 49 to 54 ns; 127 to 128 overshoots 0.81 LSB
+     - ``make idac-carries``, three corners
+   * - bias, idac, vco, taps
+     - fixed-code spread from -40 to 125 C at band 4, code 128: 1.61% (tt, 1.20 V), 1.12% (ss, 1.14 V, wcs),
+       3.53% (ff, 1.26 V, bcs), 3.68% (ff, 1.14 V, bcs), 2.46% (ss, bcs), 0.61% (ff, wcs)
+     - ``make drift``, each point
+   * - vco
+     - at 95 uA in band 4: 497.1, 511.8 and 538.8 MHz at -40, 27 and 125 C (tt, 1.20 V); +9.3% (ss, 1.14 V)
+       and +7.2% (ff, 1.26 V) over the range
+     - oscillator deck with a bench mirror in place of bias and idac
+   * - vco
+     - 1 us free run at band 4 and 95 uA: drift -7.7 ppm (typ) and -27.9 ppm (slow); off plates 58 to 62 mV
+       below vdd
+     - ``make freerun``, typ_1p20V_27C and slow_1p14V_125C
+   * - divider
+     - div_lead, div_main and div_lag 20 to 80% rise 51.8, 49.4 and 54.5 ps at slow (44.2, 40.2, 34.5 typ;
+       35.3, 34.0, 27.4 fast); window middle +0.5, +1.6 and +0.7 ps from div_main (slow, typ, fast); counts
+       every N from 8 to 12 at 0.8, 1.0 and 1.1 GHz (slow, typ, fast); 0.18 mW at 500 MHz
      - benches/divider_check.py, three corners
+   * - detector, pump, sampler
+     - static phase error with mismatch, mean and 3 sigma over 10 samples: -12.5 +- 31.5 ps (typ),
+       -7.0 +- 49.8 ps (slow), -16.5 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps
+     - detector bench, ``signoff sim ... detector --samples 10``, three corners
+   * - model
+     - detector gain 3.906 uA/rad against an ideal 3.890 uA/rad (Ich 12.22 uA at code 128, I_ctl 95.4 uA);
+       sampler threshold -1 ps
+     - model bench, typ_1p20V_27C
    * - clkbuf
-     - 95 and 83 ps rise and fall at the spine's driver end at 600 MHz, 0.67 mW
-     - clkbuf transient, typ_1p20V_27C
+     - spine rise and fall 61.4 and 55.2 ps at the driver end, 67.0 ps at the far end, 0.559 mW at 500 MHz;
+       the same figures with the spine inside clkbuf and in the bench deck
+     - driver run at 500 MHz, typ_1p20V_27C
    * - logic
-     - 22,416 checks with no failure, including the decision swept across the clock edge in 50 ps steps
-     - rtl testbench in ``make test``
+     - 20 cases, no failure; reset test of 3,315 checks with no unknown bit; worst lock time 13.71 us over N = 8
+       to 12 against the typical plant; 258 flops in a Yosys synthesis, no latch
+     - ``signoff sim ... logic``, ``make lock-time``
 
-7. Limitations
+8. Limitations
 ==============
 
-The release is a schematic first cut. The points below are known and stand in
+The release is a schematic. The points below are known and stand in
 signoff/pending.
 
-* The fixed-code frequency moves -7% and +12% from 27 C to -40 and 125 C at the
-  typical process, so a loop locked at one temperature extreme cannot follow to
-  the other within the DAC's span. The bias's temperature slope must be set
-  against the ring's.
-* The sequencer, band search, lock detection, watchdog and register block are
-  not written, so the loop starts from codes that the bench presets.
-* The duty-cycle corrector and its detector are not designed.
-* No mismatch run, noise estimate, phase-domain model or layout exists yet.
+* The integrated jitter estimate is 64.9 ps rms at typ_1p20V_27C against the
+  specification's 15 ps. Flicker of the control current dominates it, most of
+  all from the bias's amplifier. A filtered bias output with longer DAC mirrors
+  reached 25.6 ps but moved the fixed-code drift at fast past 4% and was
+  withdrawn. The model's white and flicker fit reads a peaked spectrum low, so
+  the estimate is optimistic.
+* The DAC's code step across a unary carry overshoots by up to 8.6 LSB and
+  settles in about 50 ns, against 1/4 LSB within a reference cycle.
+* After reset the DAC's control current takes about 8 us to settle at the
+  typical corner, longer hot, so band search can count a ring that is still
+  slow. The model's lock time, whose plant has an ideal DAC, does not see this.
+* The fixed-code drift from -40 to 125 C reaches 4.40% at ff, 1.26 V and 4.55%
+  at ff, 1.14 V with bcs passives, against the plan's 4%. The temperature ramp
+  still keeps at least 29 LSB from either rail at every corner.
+* The model's agreement with the transistor loop is not yet judged, because
+  the loop bench does not call the model.
+* The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
+  top's own lock code, so its fitted lock point lies 127 to 191 ps late.
+* The band bank's off plates sit about 60 mV below vdd.
+* The duty-cycle corrector and its detector are not designed, the logic has not
+  been through the OpenROAD flow, and the ring is not drawn.

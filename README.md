@@ -17,64 +17,41 @@ five-stage symmetric-load ring with replica bias and a 3-bit band bank.
                 |                     | div_lag     +---->| sampler |     +----------+ p0..p9 +------+
                 v                     |                   +---------+     | vco      |------->| taps |
       +-------------------+           |                        | late     | ring,    |        +------+
-      | logic (d_cosim)   |<----------+------------------------+          | replica, |          | lead main lag cnt
-      | synchronizer,     |                                               | band bank|          v
-      | accumulator,      |-- code, sub --> +------+ --------------------> +----------+    +---------+
-      | sigma-delta       |                 | idac |<-- ibias -- bias                      | divider |
+      | logic (rtl/)      |<----------+------------------------+          | replica, |          | lead main lag cnt
+      | sequencer, band   |-- band -------------------------------------->| band bank|          v
+      | search, accum.,   |-- code, sub --> +------+ --------------------> +----------+    +---------+
+      | sigma-delta, regs |                 | idac |<-- ibias -- bias                      | divider |
       +-------------------+                 +------+                                       +---------+
                                     main --> clkbuf --> 0.5 pF spine
 ```
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, with no
-mismatch. Oscillator figures come from the oscillator bench in a whole
-`signoff run signoff/nevlock.toml` on a clean clone, made before this
-release's changes to the loop bench; the circuits in ip/ have not changed
-since. Loop figures come from the loop bench run
-on its own at each corner on the committed sources (`make lock-run` at
-typ_1p20V_27C; benches/loop.py with the same corner inputs at the other two).
-
-| figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench and run |
-|---|---|---|---|---|---|
-| lowest frequency, band 0, code 0 (MHz) | 270.9 | 241.3 | 331.3 | at most 400 | oscillator |
-| highest frequency, band 7, code 255 (MHz) | 785.0 | 714.6 | 906.9 | at least 600 | oscillator |
-| least band overlap (% of narrower span) | 38.3 | 30.1 | 43.5 | at least 10 | oscillator |
-| band span (% of low frequency) | 21.6 to 22.2 | 20.0 to 20.7 | 21.4 to 22.4 | | oscillator |
-| locked, both runs (1 = yes) | 1 | 0 | 1 | 1 | loop: settling and transistor runs |
-| settling time to within 5 ps of a 300 ps step (us) | 0.400 | 0.501 | 0.380 | at most 0.6 at typ | loop: settling run |
-| reference-to-div_main offset in lock, span (ps) | -18.40, 2.38 | -22.04, 3.90 | -19.42, 2.87 | span under 40 | loop: settling run |
-| reference spur (dBc) | -55.53 | -55.43 | -55.31 | at most -30 | loop: settling run, spine edges |
-| transistor run: count, window, approach, sampler sign | 1, 1, 1, 1 | 1, 1, 1, 0 | 1, 1, 1, 1 | all 1 | loop: transistor run |
-| transistor run: lock point (ps), error kept a cycle | -38.7, 0.847 | -90.4, 0.905 | -21.2, 0.810 | ratio at most 0.95 | loop: transistor run |
-| transistor lock point less settling run's offset (ps) | -20.3 | -68.3 | -1.8 | printed only | loop: both runs |
-| power at N = 10 and N = 12, corrector excluded (mW) | 3.652, 3.616 | 3.151, not run | 4.135, not run | at most 12 at typ | loop: transistor and 600 MHz runs |
-| integral path, residual after a 6 LSB start error (LSB) | 0.750 | not run | not run | at most 1 | loop: acquisition runs |
-| loop bench CPU time (min) | 123.75 | 66.04 | 90.41 | | loop |
-
-At slow_1p14V_125C the sampler calls late down to -28 ps, outside the
-transistor run's 20 ps band, and the transistor loop's lock point lies 68 ps
-below the settling run's; both are in signoff/pending and in
-doc/notes/loop-lock-point.md.
+@RESULTS@
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
-prints its figures and writes build/plots/lock_transient.png:
+prints its figures and writes build/plots/lock_transient.png. It takes about
+25 minutes on two cores:
 
     make all
 
-Run the tests:
+Run the tests (about two minutes):
 
     make test
 
 `make setup` makes a Python environment in .venv (numpy, scipy, matplotlib,
-pytest from PyPI) and builds the logic for ngspice's d_cosim with Verilator. The
-machine must have ngspice 45 with its XSPICE code models and vlnggen script,
-Verilator, Icarus Verilog (for the logic's testbench), GNU make and the IHP
-SG13G2 kit under $PDK_ROOT. Other targets are `make
-oscillator` (tuning curves at CORNER), `make idac-step` (the DAC's step
-linearity from code 127 to 129) and `make signoff`.
+pytest and cocotb from PyPI) and builds the logic for ngspice's d_cosim with
+Verilator. The machine must have ngspice 45 with its XSPICE code models and
+vlnggen script, Verilator, Icarus Verilog 13 (for the logic's testbench and
+cocotb), GNU make and the IHP SG13G2 kit under $PDK_ROOT. Other targets run one
+bench at CORNER: `make oscillator` (tuning curves), `make idac-step` (the DAC's
+step linearity from code 127 to 129), `make idac-carries` (the DAC's step
+across every unary carry), `make drift POINT=...` (the fixed-code frequency
+over temperature), `make freerun` (1 us of the free ring), `make
+detector-bench`, `make logic-bench`, `make lock-time`, `make phase-noise-plot`,
+`make lock-long` (the loop bench's runs three times longer) and `make signoff`.
 
 ## Sign-off
 
