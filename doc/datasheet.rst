@@ -259,7 +259,135 @@ an extracted layout yet. Random jitter is an estimate from the ring's impulse
 sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
-@PERFORMANCE@
+The oscillator, model, detector and logic figures come from the spec group of a whole
+``signoff run signoff/nevlock.toml`` in .ci/run on a clean clone of commit 884a1bf. The loop figures
+come from ``signoff sim signoff/nevlock.toml loop --corner NAME`` on the released sources, since the
+whole run's loop bench did not finish at two corners (section 8). The performance table follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12 12
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+     - Bench, kind
+   * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
+     - 249.75 / 254.76
+     - 204.32 / 208.91
+     - 310.42 / 312.63
+     - at most 400
+     - oscillator, schematic
+   * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
+     - 854.69 / 799.67
+     - 748.00 / 707.21
+     - 976.35 / 898.73
+     - at least 600
+     - oscillator, schematic
+   * - least band overlap at -40 / 125 C (% of narrower span)
+     - 67.12 / 64.53
+     - 60.16 / 59.89
+     - 69.82 / 65.53
+     - at least 10
+     - oscillator, schematic
+   * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
+     - 65.69
+     - 78.21
+     - 53.00
+     - at most 15 at typ
+     - model
+   * - proportional bandwidth (MHz)
+     - 1.835
+     - 1.531
+     - 1.926
+     - 1 to 3
+     - model
+   * - jitter-transfer peaking (dB)
+     - 0.062
+     - 0.061
+     - 0.067
+     - at most 2
+     - model
+   * - lock time from reset, worst over N = 8 to 12 (us)
+     - 13.59
+     - 13.81
+     - 13.53
+     - at most 20
+     - model, logic in Icarus
+   * - temperature ramp headroom from either rail (LSB)
+     - 36.08
+     - 30.38
+     - 28.47
+     - at least 16
+     - model
+   * - detector gain, measured / ideal (uA/rad)
+     - 3.902 / 3.885
+     - 3.162 / 3.214
+     - 4.690 / 4.682
+     - reported
+     - model bench, schematic
+   * - static phase error with mismatch, mean and 3 sigma (ps)
+     - -12.6 +- 31.0
+     - -7.0 +- 49.2
+     - -16.5 +- 25.7
+     - within +-150 (+-60 stretch)
+     - detector, schematic, 10 samples
+   * - locked, settling and transistor runs (1 = yes)
+     - not run
+     - not run
+     - not run
+     - 1
+     - loop, schematic
+   * - settling time of a 300 ps step to 5 ps (us)
+     - not run
+     - not run
+     - not run
+     - at most 0.6 at typ
+     - loop: settling run
+   * - reference spur, settling / transistor run (dBc)
+     - not run / not run
+     - not run / not run
+     - not run / not run
+     - at most -30
+     - loop: both runs
+   * - transistor run: error kept a cycle, fitted lock point (ps)
+     - not run, not run
+     - not run, not run
+     - not run, not run
+     - ratio at most 0.95
+     - loop: transistor run
+   * - share of the error removed a cycle, transistor / settling run
+     - not run / not run
+     - not run / not run
+     - not run / not run
+     - model_agreement not yet judged
+     - loop: both runs
+   * - power at N = 10 / N = 12, corrector excluded (mW)
+     - not run / not run
+     - not run
+     - not run
+     - at most 12 at typ
+     - loop: transistor and 600 MHz runs
+   * - integral path, residual and hunt swing at the acquisition gain (LSB)
+     - not run, not run
+     - not run
+     - not run
+     - residual at most 1
+     - loop: acquisition runs
+   * - logic bench failures, reset unknowns
+     - 0, 0
+     - 
+     - 
+     - 0, 0
+     - logic, model plant at typ
+   * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
+     - 13.85, 13.46, 9.8, not run
+     - 13.48, 10.46, 13.3, not run
+     - 14.95, 12.65, 12.1, not run
+     - 
+     -
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic).
@@ -431,5 +559,9 @@ signoff/pending.
 * The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
   top's own lock code, so its fitted lock point lies 127 to 191 ps late.
 * The band bank's off plates sit about 60 mV below vdd.
+* A whole CI run comes to about 270 CPU-minutes against its 240, most of it
+  in the loop and model benches. In the last whole run the loop bench did not
+  finish at typ_1p20V_27C (past 60 minutes) or fast_1p26V_m40C (no operating
+  point in its divider-timing run); both were mended after that run.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

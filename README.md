@@ -27,7 +27,40 @@ five-stage symmetric-load ring with replica bias and a 3-bit band bank.
 
 ## Results
 
-@RESULTS@
+The figures below are from the schematic with estimated wire loads. The loop
+dynamics, lock time, temperature hold and jitter come from the phase-domain
+model, whose parameters the model bench measures on the schematic at the same
+corner. The oscillator, model, detector and logic figures come from a whole
+`signoff run signoff/nevlock.toml` in `.ci/run` on a clean clone of commit
+884a1bf (its spec group, 71 minutes; its loop bench did not finish at two corners, see
+below). The loop figures come from `signoff sim signoff/nevlock.toml loop
+--corner NAME` on the released sources, one corner at a time beside each other.
+Random jitter is an estimate from the ring's impulse sensitivity and device
+noise, not from a transient.
+
+| figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench, kind |
+|---|---|---|---|---|---|
+| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.75 / 254.76 | 204.32 / 208.91 | 310.42 / 312.63 | at most 400 | oscillator, schematic |
+| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 854.69 / 799.67 | 748.00 / 707.21 | 976.35 / 898.73 | at least 600 | oscillator, schematic |
+| least band overlap at -40 / 125 C (% of narrower span) | 67.12 / 64.53 | 60.16 / 59.89 | 69.82 / 65.53 | at least 10 | oscillator, schematic |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 65.69 | 78.21 | 53.00 | at most 15 at typ | model |
+| proportional bandwidth (MHz) | 1.835 | 1.531 | 1.926 | 1 to 3 | model |
+| jitter-transfer peaking (dB) | 0.062 | 0.061 | 0.067 | at most 2 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 13.59 | 13.81 | 13.53 | at most 20 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 36.08 | 30.38 | 28.47 | at least 16 | model |
+| detector gain, measured / ideal (uA/rad) | 3.902 / 3.885 | 3.162 / 3.214 | 4.690 / 4.682 | reported | model bench, schematic |
+| static phase error with mismatch, mean and 3 sigma (ps) | -12.6 +- 31.0 | -7.0 +- 49.2 | -16.5 +- 25.7 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
+| locked, settling and transistor runs (1 = yes) | not run | not run | not run | 1 | loop, schematic |
+| settling time of a 300 ps step to 5 ps (us) | not run | not run | not run | at most 0.6 at typ | loop: settling run |
+| reference spur, settling / transistor run (dBc) | not run / not run | not run / not run | not run / not run | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | not run, not run | not run, not run | not run, not run | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, transistor / settling run | not run / not run | not run / not run | not run / not run | model_agreement not yet judged | loop: both runs |
+| power at N = 10 / N = 12, corrector excluded (mW) | not run / not run | not run | not run | at most 12 at typ | loop: transistor and 600 MHz runs |
+| integral path, residual and hunt swing at the acquisition gain (LSB) | not run, not run | not run | not run | residual at most 1 | loop: acquisition runs |
+| logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 13.85, 13.46, 9.8, not run | 13.48, 10.46, 13.3, not run | 14.95, 12.65, 12.1, not run |  |  |
+
+The loop bench at typ_1p20V_27C and fast_1p26V_m40C did not finish inside that whole run: at fast its divider-timing run found no operating point, and at typ the bench ran past its 60-minute limit beside the other benches. Both were mended after it (the divider-timing run starts from its initial conditions, and the bench has 90 minutes), and the loop figures come from the runs named above. Every row still open is in signoff/pending with its reason.
 
 ## Commands
 
