@@ -335,43 +335,43 @@ whole run's loop bench did not finish at two corners (section 8). The performanc
      - within +-150 (+-60 stretch)
      - detector, schematic, 10 samples
    * - locked, settling and transistor runs (1 = yes)
-     - not run
-     - not run
-     - not run
+     - not finished
+     - 1
+     - not finished
      - 1
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
-     - not run
-     - not run
-     - not run
+     - not finished
+     - 0.441
+     - not finished
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - not finished / not finished
+     - -56.13 / -50.39
+     - not finished / not finished
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - not run, not run
-     - not run, not run
-     - not run, not run
+     - not finished, not finished
+     - 0.922, 152.7
+     - not finished, not finished
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, transistor / settling run
-     - not run / not run
-     - not run / not run
-     - not run / not run
+     - not finished / not finished
+     - 0.078 / 0.172
+     - not finished / not finished
      - model_agreement not yet judged
      - loop: both runs
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - not run / not run
-     - not run
-     - not run
+     - not finished / not finished
+     - 3.329
+     - not finished
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
    * - integral path, residual and hunt swing at the acquisition gain (LSB)
-     - not run, not run
+     - not finished, not finished
      - not run
      - not run
      - residual at most 1
@@ -383,9 +383,9 @@ whole run's loop bench did not finish at two corners (section 8). The performanc
      - 0, 0
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 13.85, 13.46, 9.8, not run
-     - 13.48, 10.46, 13.3, not run
-     - 14.95, 12.65, 12.1, not run
+     - 13.85, 13.46, 9.8, not finished
+     - 13.48, 10.46, 13.3, 32.23
+     - 14.95, 12.65, 12.1, not finished
      - 
      -
 
