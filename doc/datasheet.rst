@@ -337,37 +337,37 @@ whole run's loop bench did not finish at two corners (section 8). The performanc
    * - locked, settling and transistor runs (1 = yes)
      - not finished
      - 1
-     - not finished
+     - 1
      - 1
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
      - not finished
      - 0.441
-     - not finished
+     - 0.360
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
      - not finished / not finished
      - -56.13 / -50.39
-     - not finished / not finished
+     - -55.66 / -49.26
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
      - not finished, not finished
      - 0.922, 152.7
-     - not finished, not finished
+     - 0.773, 32.9
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, transistor / settling run
      - not finished / not finished
      - 0.078 / 0.172
-     - not finished / not finished
+     - 0.227 / 0.211
      - model_agreement not yet judged
      - loop: both runs
    * - power at N = 10 / N = 12, corrector excluded (mW)
      - not finished / not finished
      - 3.329
-     - not finished
+     - 4.770
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
    * - integral path, residual and hunt swing at the acquisition gain (LSB)
@@ -385,7 +385,7 @@ whole run's loop bench did not finish at two corners (section 8). The performanc
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
      - 13.85, 13.46, 9.8, not finished
      - 13.48, 10.46, 13.3, 32.23
-     - 14.95, 12.65, 12.1, not finished
+     - 14.95, 12.65, 12.1, 44.70
      - 
      -
 

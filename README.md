@@ -50,17 +50,17 @@ noise, not from a transient.
 | temperature ramp headroom from either rail (LSB) | 36.08 | 30.38 | 28.47 | at least 16 | model |
 | detector gain, measured / ideal (uA/rad) | 3.902 / 3.885 | 3.162 / 3.214 | 4.690 / 4.682 | reported | model bench, schematic |
 | static phase error with mismatch, mean and 3 sigma (ps) | -12.6 +- 31.0 | -7.0 +- 49.2 | -16.5 +- 25.7 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
-| locked, settling and transistor runs (1 = yes) | not finished | 1 | not finished | 1 | loop, schematic |
-| settling time of a 300 ps step to 5 ps (us) | not finished | 0.441 | not finished | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | not finished / not finished | -56.13 / -50.39 | not finished / not finished | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | not finished, not finished | 0.922, 152.7 | not finished, not finished | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, transistor / settling run | not finished / not finished | 0.078 / 0.172 | not finished / not finished | model_agreement not yet judged | loop: both runs |
-| power at N = 10 / N = 12, corrector excluded (mW) | not finished / not finished | 3.329 | not finished | at most 12 at typ | loop: transistor and 600 MHz runs |
+| locked, settling and transistor runs (1 = yes) | not finished | 1 | 1 | 1 | loop, schematic |
+| settling time of a 300 ps step to 5 ps (us) | not finished | 0.441 | 0.360 | at most 0.6 at typ | loop: settling run |
+| reference spur, settling / transistor run (dBc) | not finished / not finished | -56.13 / -50.39 | -55.66 / -49.26 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | not finished, not finished | 0.922, 152.7 | 0.773, 32.9 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, transistor / settling run | not finished / not finished | 0.078 / 0.172 | 0.227 / 0.211 | model_agreement not yet judged | loop: both runs |
+| power at N = 10 / N = 12, corrector excluded (mW) | not finished / not finished | 3.329 | 4.770 | at most 12 at typ | loop: transistor and 600 MHz runs |
 | integral path, residual and hunt swing at the acquisition gain (LSB) | not finished, not finished | not run | not run | residual at most 1 | loop: acquisition runs |
 | logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 13.85, 13.46, 9.8, not finished | 13.48, 10.46, 13.3, 32.23 | 14.95, 12.65, 12.1, not finished |  |  |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 13.85, 13.46, 9.8, not finished | 13.48, 10.46, 13.3, 32.23 | 14.95, 12.65, 12.1, 44.70 |  |  |
 
-The loop bench at typ_1p20V_27C and fast_1p26V_m40C did not finish inside that whole run: at fast its divider-timing run found no operating point, and at typ the bench ran past its 60-minute limit beside the other benches. Both were mended after it (the divider-timing run starts from its initial conditions, and the bench has 90 minutes), and the loop figures come from the runs named above. Those runs at typ_1p20V_27C and fast_1p26V_m40C had not finished when these figures were written, so they read "not finished"; the slow corner's figures are from its run on the released sources. Every row still open is in signoff/pending with its reason.
+The loop bench at typ_1p20V_27C and fast_1p26V_m40C did not finish inside that whole run: at fast its divider-timing run found no operating point, and at typ the bench ran past its 60-minute limit beside the other benches. Both were mended after it (the divider-timing run starts from its initial conditions, and the bench has 90 minutes), and the loop figures come from the runs named above. The run at typ_1p20V_27C had not finished when these figures were written, so it reads "not finished"; the slow and fast corners' figures are from their runs on the released sources. Every row still open is in signoff/pending with its reason.
 
 ## Commands
 
