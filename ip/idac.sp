@@ -8,7 +8,6 @@
 XMB0  ibias ibias vss vss sg13_lv_nmos w=8u l=2u      $ 20 uA at gm/ID 13, L=2u for 1/f noise
 XMB1  ictl  ibias vss vss sg13_lv_nmos w=6.8u l=2u m=4 $ base current less the pedestal
 XMB2  pref  ibias vss vss sg13_lv_nmos w=5.5u l=2u    $ 13 uA, one DAC cell, sets the 55% span
-XMB3  vgd   ibias vss vss sg13_lv_nmos w=2.4u l=2u    $ about 5 uA for the divider gate bias
 
 * ---------------------------------------------------------------- pmos cell reference
 XMP0  pref  pref  vdd vdd sg13_lv_pmos w=36u l=8u     $ 13 uA, L=8u so the route barely moves it
@@ -17,8 +16,13 @@ XCP0  pref  vdd   cap_cmim w=8u l=8u                  $ quiet cell gates, about 
 * ---------------------------------------------------------------- divider gate bias
 * vgd sits one part Vsg under sd, 0.5 V below vdd, so div lands near 0.7 V and
 * every cell source and cascode stays saturated at 1.14 V.
+* The chain hangs from vdd on resistors rather than from ibias, so vgd already
+* sits at its working level in reset. Fed from ibias, vgd rose to 1.08 V in
+* reset, and on release the 30 pF of part gates dragged div below ground,
+* leaving one 13 uA cell to recharge it over 2 to 5 us.
 XRD   vdd   sd    vss rppd w=0.5u l=220u b=0           $ 112 kOhm, 0.5 V at 4.5 uA
 XMPR  vgd   vgd   sd  sd  sg13_lv_pmos w=2u l=8u m=32 $ part replica at four times part density
+XRG   vgd   vss   vss rppd w=0.5u l=118u b=0           $ 60 kOhm, 4.5 uA with vgd near 0.27 V
 XCVG  vgd   vss   cap_cmim w=8u l=8u                  $ holds vgd through part switching
 
 * ---------------------------------------------------------------- unary cells
