@@ -28,7 +28,7 @@ The other DAC figures, schematic, are below. They are at typ_1p20V_27C except th
 
 | run | before | after |
 |---|---|---|
-| `make idac-step`, largest step (LSB) | | 0.0327, monotonic |
+| `make idac-step`, largest step (LSB) | 0.0368, monotonic | 0.0327, monotonic |
 | `make idac-carries`, worst overshoot (LSB) | 6.80 | 6.81 |
 | `make idac-carries`, longest settling (ns) | 51.5 | 51.5 |
 | `make drift POINT=typ`, spread (%) | 2.53 | 2.25 |
