@@ -4,7 +4,9 @@
 `timescale 1ns/1ps
 
 module nevlock_logic #(
-    parameter int RESET_CYCLES = 50
+    // 2 us, since the DAC's control current is still 7 to 16% short 1 us after
+    // release, while the base current and the cell reference settle
+    parameter int RESET_CYCLES = 100
 ) (
     input  logic       clk_logic,
     input  logic       rst_n,

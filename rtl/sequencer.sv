@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int RESET_CYCLES  = 50,
+    parameter int RESET_CYCLES  = 100,
     parameter int SETTLE_CYCLES = 8,
     parameter int TIMEOUT       = 1024
 ) (

@@ -373,9 +373,9 @@ async def preset_onto_rail(dut):
     record = await run_until_state(bench, PRESET, step=0)
     band = record.band
 
-    # the ring moves so that the lock point sits at code 245, and the high
+    # the ring moves so that the lock point sits at code 250, and the high
     # count of the preset loses one edge, which puts the preset on the rail
-    drift_to(bench, p, band, 245)
+    drift_to(bench, p, band, 250)
     await run_until_state(bench, PRESET, step=1)
     await bench.run(60 * 2 * bench.half)
     bench.swallow.append(bench.plant.time)
