@@ -13,7 +13,7 @@ CORNER ?= typ_1p20V_27C
 CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run lock-long oscillator freerun idac-step idac-carries drift phase-noise-plot signoff clean
+.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -66,6 +66,17 @@ freerun: $(RUN)/header.spice
 	cd $(RUN)/freerun && ngspice -b vco_freerun.sp > freerun.log 2>&1
 	! grep -iE "^error|failed|aborted" $(RUN)/freerun/freerun.log
 	grep -E "^[a-z0-9_]+ = " $(RUN)/freerun/freerun.log
+
+# control current at code 128 after rst_n release, outside CI
+idac-start: $(RUN)/header.spice
+	mkdir -p $(RUN)/idac_start
+	cp benches/lib/spiceinit $(RUN)/idac_start/.spiceinit
+	cp $(RUN)/header.spice benches/idac_start.sp $(RUN)/idac_start/
+	echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $(RUN)/idac_start/stdcells.spice
+	cat ip/bias.sp ip/idac.sp ip/pump.sp > $(RUN)/idac_start/cells.spice
+	cd $(RUN)/idac_start && ngspice -b idac_start.sp > idac_start.log 2>&1
+	! grep -iE "^error|failed|aborted" $(RUN)/idac_start/idac_start.log
+	grep -E "^[a-z0-9_]+ = " $(RUN)/idac_start/idac_start.log
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)

@@ -34,3 +34,13 @@ The other DAC figures, schematic, are below. They are at typ_1p20V_27C except th
 | `make drift POINT=typ`, spread (%) | 2.53 | 2.25 |
 | `make drift POINT=fast`, spread (%) | 4.40 | 3.97 |
 | bias and idac power (mW) | 0.344 | 0.344 |
+
+## Band search after release
+
+The sequencer now holds band search until 100 reference cycles, 2 us, after release, in place of 50. The extra microsecond adds about as much to the lock time. `make idac-start` runs benches/idac_start.sp, which is the hand deck above made plain, at a corner. Schematic, code 128, currents in uA.
+
+| corner | settled | 1 us after release | 2 us after release | short at 2 us |
+|---|---|---|---|---|
+| typ_1p20V_27C | 95.34 | 88.39 | 95.42 | -0.08% |
+| slow_1p14V_125C | 81.40 | 68.39 | 80.88 | 0.64% |
+| fast_1p26V_m40C | 109.95 | 108.82 | 110.12 | -0.16% |
