@@ -147,7 +147,7 @@ reports.
      - reset
      - held at 128.0
      - 0
-     - 50 cycles after reset release
+     - 100 cycles (2 us) after reset release, while the DAC current settles
      - band search
    * - 1
      - band search

@@ -65,3 +65,10 @@ cosim-demo: cosim
 	rm -f $(COSIM_DIR)/demo.txt
 	cd $(COSIM_DIR) && PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b $(CURDIR)/benches/cosim/demo.sp > demo.log 2>&1
 	test -s $(COSIM_DIR)/demo.txt
+
+# ---------------------------------------------------------------- duty and phase sweep
+# 100 phases of the reference at 30, 50 and 70% duty with a 1% preset error
+# either way, outside CI; DUTY_PHASES=10 for a short run
+.PHONY: logic-duty
+logic-duty:
+	$(PYTHON) benches/logic_duty.py
