@@ -501,9 +501,13 @@ by the run named. All are from the schematic with estimated wire loads.
        settling to 1/4 LSB within 49 to 54 ns; 127 to 128 overshoots 0.81 LSB
      - ``make idac-carries``, three corners
    * - bias, idac, vco, taps
-     - fixed-code spread from -40 to 125 C at band 4, code 128: 1.61% (tt, 1.20 V), 1.12% (ss, 1.14 V, wcs),
-       3.53% (ff, 1.26 V, bcs), 3.68% (ff, 1.14 V, bcs), 2.46% (ss, bcs), 0.61% (ff, wcs)
+     - fixed-code spread from -40 to 125 C at band 4, code 128: 2.25% (typ), 1.60% (slow), 3.97% (fast),
+       3.91% (ff, 1.14 V, bcs), 3.03% (ss, bcs), 1.27% (ff, wcs), against the plan's 4%
      - ``make drift``, each point
+   * - bias, idac
+     - control current at code 128 after rst_n release: 7.3% short 1 us after and within 0.1% 2 us after
+       (typ); 16.0% and 0.64% (slow); 1.0% and 0.16% (fast); band search starts 2 us after release
+     - ``make idac-start``, three corners
    * - vco
      - at 95 uA in band 4: 497.1, 511.8 and 538.8 MHz at -40, 27 and 125 C (tt, 1.20 V); +9.3% (ss, 1.14 V)
        and +7.2% (ff, 1.26 V) over the range
@@ -548,12 +552,9 @@ signoff/pending.
   the estimate is optimistic.
 * The DAC's code step across a unary carry overshoots by up to 8.6 LSB and
   settles in about 50 ns, against 1/4 LSB within a reference cycle.
-* After reset the DAC's control current takes about 8 us to settle at the
-  typical corner, longer hot, so band search can count a ring that is still
-  slow. The model's lock time, whose plant has an ideal DAC, does not see this.
-* The fixed-code drift from -40 to 125 C reaches 4.40% at ff, 1.26 V and 4.55%
-  at ff, 1.14 V with bcs passives, against the plan's 4%. The temperature ramp
-  still keeps at least 29 LSB from either rail at every corner.
+* The fixed-code drift from -40 to 125 C meets the plan's 4% with little
+  margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
+  passives).
 * The model's agreement with the transistor loop is not yet judged, because
   the loop bench does not call the model.
 * The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor

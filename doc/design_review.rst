@@ -194,7 +194,7 @@ failing case. The table gives the fix and the test or run that covers it.
        beyond the DAC's reach from a band centre, so a part calibrated cold loses lock hot.
      - high
      - A quarter PTAT blend in the bias instead of a half, with both branches returned through a 10 kOhm rppd that lifts the amplifier's common mode.
-     - ``make drift`` at six process, supply and passive points: spread 0.61 to 3.68% from -40 to 125 C. The model bench's temperature_hold row at every corner in CI.
+     - ``make drift`` at six process, supply and passive points, band 4, code 128, schematic, after the DAC's start-up change: spread from -40 to 125 C of 2.25% (typ), 1.60% (slow), 3.97% (fast), 3.91% (ff, 1.14 V, bcs), 3.03% (ss, bcs) and 1.27% (ff, wcs), against the plan's 4%. The model bench's temperature_hold row at every corner in CI.
    * - LR-4
      - The customer's spine sat in ip/clkbuf.sp as three pi sections with plain resistors.
      - medium
