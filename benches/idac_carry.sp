@@ -33,7 +33,7 @@ XMPD   pump_d pump_d 0  0   sg13_lv_nmos w=1u l=0.26u ng=1      $ its diode load
 XWictl ictl   0 cparasitic c=35f
 
 .options method=trap
-.tran 20p 1400n 0 200p
+.tran 20p 2240n 0 200p
 .control
 run
 set wr_singlescale

@@ -28,11 +28,12 @@ STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spi
 CARRIES = tuple(range(32, 256, 32))
 CARRY_DECK = ROOT / "benches" / "idac_carry.sp"
 CARRY_CODES = ROOT / "benches" / "carry_codes.spice"
-CARRY_STOP = 1400e-9
-LEAD_HOLD = 80e-9                   # after each jump to the code below a carry
+CARRY_STOP = 2240e-9
+LEAD_HOLD = 200e-9                  # after each 32-code jump to the code below a carry
 STEP_HOLD = 60e-9                   # after each one-code step
 FINAL_WINDOW = 5e-9
 SETTLE_BAND = 0.25                  # LSB
+SETTLE_TIME = 20e-9                 # one reference cycle
 EDGE = 50e-12
 
 
@@ -236,13 +237,16 @@ def _window_mean(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-def step_response(time, current, steps, window=FINAL_WINDOW, band=SETTLE_BAND):
-    """Overshoot and settling of each one-code step, in LSB and seconds.
+def step_response(time, current, steps, window=FINAL_WINDOW, band=SETTLE_BAND,
+                  settle_time=SETTLE_TIME):
+    """Overshoot, settling and late error of each one-code step, in LSB and seconds.
 
     The LSB is the mean code step between the lowest and highest codes held.
     Overshoot is the largest excursion past the final value in the step's
     direction, and settling is the last time after the step that the current
-    lies more than band LSB from its final value.
+    lies more than band LSB from its final value. The late error is the largest
+    distance from the final value, either way, from settle_time after the step
+    to the end of its hold.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -254,6 +258,8 @@ def step_response(time, current, steps, window=FINAL_WINDOW, band=SETTLE_BAND):
         raise BenchError("time does not rise")
     if not steps:
         raise BenchError("no steps to measure")
+    if any(end - start <= settle_time + window for start, _, _, end in steps):
+        raise BenchError("a hold is too short to read the error after the settling time")
     if steps[-1][3] > time[-1] + 1e-12 or steps[0][0] - window < time[0]:
         raise BenchError("the waveform does not cover every step")
 
@@ -276,11 +282,15 @@ def step_response(time, current, steps, window=FINAL_WINDOW, band=SETTLE_BAND):
         overshoot = max(0.0, float(np.max(sign * error)))
         outside = np.flatnonzero(np.abs(error) > band)
         settle = float(time[keep][outside[-1]] - start) if len(outside) else 0.0
+        late = (time >= start + settle_time) & (time < end)
+        if np.count_nonzero(late) < 3:
+            raise BenchError(f"fewer than three samples after {settle_time * 1e9:.0f} ns")
         results.append({
             "from": before, "to": after,
             "step_lsb": (final - initial) / lsb,
             "overshoot_lsb": overshoot,
             "settle_s": settle,
+            "late_error_lsb": float(np.max(np.abs(current[late] - final))) / lsb,
         })
     return results, lsb
 
@@ -292,6 +302,13 @@ def worst_step(results):
     overshoot = max(results, key=lambda r: r["overshoot_lsb"])
     settle = max(results, key=lambda r: r["settle_s"])
     return overshoot, settle
+
+
+def worst_late_error(results):
+    """The step with the largest error after the settling time."""
+    if not results:
+        raise BenchError("no step results")
+    return max(results, key=lambda r: r["late_error_lsb"])
 
 
 def simulate_carries(corner, folder, header_file=None, netlist=None):
@@ -345,9 +362,14 @@ def carry_report(results, lsb):
         lines.append(f"carry_{name}_step_lsb = {r['step_lsb']:.4f}")
         lines.append(f"carry_{name}_overshoot_lsb = {r['overshoot_lsb']:.4f}")
         lines.append(f"carry_{name}_settle_ns = {r['settle_s'] * 1e9:.2f}")
+        lines.append(f"carry_{name}_error20_lsb = {r['late_error_lsb']:.4f}")
     overshoot, settle = worst_step(results)
+    late = worst_late_error(results)
     lines.append(f"carry_overshoot_lsb = {overshoot['overshoot_lsb']:.4f}")
     lines.append(f"carry_settle_ns = {settle['settle_s'] * 1e9:.2f}")
+    lines.append(f"carry_error20_lsb = {late['late_error_lsb']:.4f}")
+    lines.append(f"carry_error20_from = {late['from']}")
+    lines.append(f"carry_error20_to = {late['to']}")
     return lines
 
 

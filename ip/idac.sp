@@ -25,62 +25,72 @@ XMPR  vgd   vgd   sd  sd  sg13_lv_pmos w=2u l=8u m=32 $ part replica at four tim
 XRG   vgd   vss   vss rppd w=0.5u l=118u b=0           $ 60 kOhm, 4.5 uA with vgd near 0.27 V
 XCVG  vgd   vss   cap_cmim w=8u l=8u                  $ holds vgd through part switching
 
+* ---------------------------------------------------------------- cascode gate bias
+* The cascodes take their gates from a twin of the chain above rather than
+* from vgd. A route change takes a few tens of fC from div, and the 30 pF of
+* part gates carries div and vgd down together by up to 40 mV for 40 ns. On
+* vgd that swing moved every cascode source and so every whole cell's current.
+XRDC  vdd   sdc   vss rppd w=0.5u l=220u b=0           $ twin of XRD
+XMPC  vgc   vgc   sdc sdc sg13_lv_pmos w=2u l=8u m=32 $ twin of XMPR
+XRGC  vgc   vss   vss rppd w=0.5u l=118u b=0           $ twin of XRG
+XCVC  vgc   vss   cap_cmim w=8u l=8u                  $ with 9 cascode gates, about 9 pF
+
 * ---------------------------------------------------------------- unary cells
 * Each 13 uA cell goes whole to out, through the divider, or to the dump. The
 * long source and its cascode keep the cell current the same on every route,
 * so the divided cell fills the gap to the next code exactly. Route and steering
 * switches into out and dump are nmos because those nodes sit near 0.3 V.
 XS1  x1 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ unary source, copy of XMP0
-XC1  c1 vgd  x1  vdd sg13_lv_pmos w=24u l=4u          $ cascode, Vsg 0.25 V above a part
+XC1  c1 vgc  x1  vdd sg13_lv_pmos w=24u l=4u          $ cascode, Vsg 0.25 V above a part
 XF1  c1  t1   out  vss sg13_lv_nmos w=4u l=0.13u     $ route switches, under 10 mV at 13 uA
 XD1  c1  gf1  div  vss sg13_lv_nmos w=4u l=0.13u
 XP1  c1  t1   div  vdd sg13_lv_pmos w=4u l=0.13u     $ div sits near 0.7 V, so this route needs both types
 XE1  c1  vss  dump vss sg13_lv_nmos w=4u l=0.13u     $ first cell is never dumped
 
 XS2  x2 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC2  c2 vgd  x2  vdd sg13_lv_pmos w=24u l=4u
+XC2  c2 vgc  x2  vdd sg13_lv_pmos w=24u l=4u
 XF2  c2  t2   out  vss sg13_lv_nmos w=4u l=0.13u
 XD2  c2  dv2  div  vss sg13_lv_nmos w=4u l=0.13u
 XP2  c2  gd2  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE2  c2  gf1  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS3  x3 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC3  c3 vgd  x3  vdd sg13_lv_pmos w=24u l=4u
+XC3  c3 vgc  x3  vdd sg13_lv_pmos w=24u l=4u
 XF3  c3  t3   out  vss sg13_lv_nmos w=4u l=0.13u
 XD3  c3  dv3  div  vss sg13_lv_nmos w=4u l=0.13u
 XP3  c3  gd3  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE3  c3  gf2  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS4  x4 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC4  c4 vgd  x4  vdd sg13_lv_pmos w=24u l=4u
+XC4  c4 vgc  x4  vdd sg13_lv_pmos w=24u l=4u
 XF4  c4  t4   out  vss sg13_lv_nmos w=4u l=0.13u
 XD4  c4  dv4  div  vss sg13_lv_nmos w=4u l=0.13u
 XP4  c4  gd4  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE4  c4  gf3  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS5  x5 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC5  c5 vgd  x5  vdd sg13_lv_pmos w=24u l=4u
+XC5  c5 vgc  x5  vdd sg13_lv_pmos w=24u l=4u
 XF5  c5  t5   out  vss sg13_lv_nmos w=4u l=0.13u
 XD5  c5  dv5  div  vss sg13_lv_nmos w=4u l=0.13u
 XP5  c5  gd5  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE5  c5  gf4  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS6  x6 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC6  c6 vgd  x6  vdd sg13_lv_pmos w=24u l=4u
+XC6  c6 vgc  x6  vdd sg13_lv_pmos w=24u l=4u
 XF6  c6  t6   out  vss sg13_lv_nmos w=4u l=0.13u
 XD6  c6  dv6  div  vss sg13_lv_nmos w=4u l=0.13u
 XP6  c6  gd6  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE6  c6  gf5  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS7  x7 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC7  c7 vgd  x7  vdd sg13_lv_pmos w=24u l=4u
+XC7  c7 vgc  x7  vdd sg13_lv_pmos w=24u l=4u
 XF7  c7  t7   out  vss sg13_lv_nmos w=4u l=0.13u
 XD7  c7  dv7  div  vss sg13_lv_nmos w=4u l=0.13u
 XP7  c7  gd7  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE7  c7  gf6  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS8  x8 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC8  c8 vgd  x8  vdd sg13_lv_pmos w=24u l=4u
+XC8  c8 vgc  x8  vdd sg13_lv_pmos w=24u l=4u
 XF8  c8  vss  out  vss sg13_lv_nmos w=4u l=0.13u     $ last cell is never whole, load only
 XD8  c8  t7   div  vss sg13_lv_nmos w=4u l=0.13u
 XP8  c8  gf7  div  vdd sg13_lv_pmos w=4u l=0.13u
@@ -90,7 +100,8 @@ XE8  c8  gf7  dump vss sg13_lv_nmos w=4u l=0.13u
 * One more cell always flows into out, so the output mirror never runs in weak
 * inversion, where its ratio bows with the drain voltages.
 XS9  x9 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ copy of a unary cell
-XC9  out vgd x9  vdd sg13_lv_pmos w=24u l=4u
+XC9  lvl vgc x9  vdd sg13_lv_pmos w=24u l=4u
+XLR  lvl lvl out vss sg13_lv_nmos w=20u l=1u         $ passes the pedestal, lvl sits one Vgs above out
 
 * ---------------------------------------------------------------- thermometer decode
 XT1  t1  code7 code6 code5 vdd vss sg13g2_or3_1
@@ -124,6 +135,20 @@ XJ5  gd5 dv5 vdd vss sg13g2_inv_1
 XJ6  gd6 dv6 vdd vss sg13g2_inv_1
 XJ7  gd7 dv7 vdd vss sg13g2_inv_1
 
+* ---------------------------------------------------------------- route charge
+* A cell's drain sits near 0.25 V on out or dump and near 0.65 V on div. Each
+* cell's div select drives its own drain across that gap through a small cap,
+* so a cell joining div no longer draws the charge from div, whose parts need
+* 80 ns to make it up, and a cell leaving div no longer drops it into out.
+XK1  c1  gf1 cap_cmim w=3.6u l=3.6u                   $ 20 fF, drain swing matched in the carry bench
+XK2  c2  dv2 cap_cmim w=3.6u l=3.6u
+XK3  c3  dv3 cap_cmim w=3.6u l=3.6u
+XK4  c4  dv4 cap_cmim w=3.6u l=3.6u
+XK5  c5  dv5 cap_cmim w=3.6u l=3.6u
+XK6  c6  dv6 cap_cmim w=3.6u l=3.6u
+XK7  c7  dv7 cap_cmim w=3.6u l=3.6u
+XK8  c8  t7  cap_cmim w=3.6u l=3.6u
+
 * ---------------------------------------------------------------- divider
 * 256 equal parts share the routed cell's current. Binary slices take 8 to 128
 * parts and each sub cell one part, so one unit device sets every weight.
@@ -142,32 +167,32 @@ XU6  u6  vgd div div sg13_lv_pmos w=2u l=8u
 XU7  u7  vgd div div sg13_lv_pmos w=2u l=8u
 
 * ---------------------------------------------------------------- steering
-XAQ0 q0 bq0  out  vss sg13_lv_nmos w=1u l=0.13u m=2    $ switch widths follow the slice current
-XBQ0 q0 bq0n dump vss sg13_lv_nmos w=1u l=0.13u m=2
-XAQ1 q1 bq1  out  vss sg13_lv_nmos w=1u l=0.13u m=2
-XBQ1 q1 bq1n dump vss sg13_lv_nmos w=1u l=0.13u m=2
-XAQ2 q2 bq2  out  vss sg13_lv_nmos w=1u l=0.13u m=2
-XBQ2 q2 bq2n dump vss sg13_lv_nmos w=1u l=0.13u m=2
-XAQ3 q3 bq3  out  vss sg13_lv_nmos w=1u l=0.13u m=4
-XBQ3 q3 bq3n dump vss sg13_lv_nmos w=1u l=0.13u m=4
-XAQ4 q4 bq4  out  vss sg13_lv_nmos w=1u l=0.13u m=8
-XBQ4 q4 bq4n dump vss sg13_lv_nmos w=1u l=0.13u m=8
-XAU0 u0 bu0  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU0 u0 bu0n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU1 u1 bu1  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU1 u1 bu1n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU2 u2 bu2  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU2 u2 bu2n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU3 u3 bu3  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU3 u3 bu3n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU4 u4 bu4  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU4 u4 bu4n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU5 u5 bu5  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU5 u5 bu5n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU6 u6 bu6  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU6 u6 bu6n dump vss sg13_lv_nmos w=0.5u l=0.13u
-XAU7 u7 bu7  out  vss sg13_lv_nmos w=0.5u l=0.13u
-XBU7 u7 bu7n dump vss sg13_lv_nmos w=0.5u l=0.13u
+XAQ0 q0 bq0  out  vss sg13_lv_nmos w=0.15u l=0.13u    $ small, channel charge lands in out; 0.6u at 6.5 uA drops 30 mV
+XBQ0 q0 bq0n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAQ1 q1 bq1  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBQ1 q1 bq1n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAQ2 q2 bq2  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBQ2 q2 bq2n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAQ3 q3 bq3  out  vss sg13_lv_nmos w=0.3u l=0.13u
+XBQ3 q3 bq3n dump vss sg13_lv_nmos w=0.3u l=0.13u
+XAQ4 q4 bq4  out  vss sg13_lv_nmos w=0.6u l=0.13u
+XBQ4 q4 bq4n dump vss sg13_lv_nmos w=0.6u l=0.13u
+XAU0 u0 bu0  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU0 u0 bu0n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU1 u1 bu1  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU1 u1 bu1n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU2 u2 bu2  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU2 u2 bu2n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU3 u3 bu3  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU3 u3 bu3n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU4 u4 bu4  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU4 u4 bu4n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU5 u5 bu5  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU5 u5 bu5n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU6 u6 bu6  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU6 u6 bu6n dump vss sg13_lv_nmos w=0.15u l=0.13u
+XAU7 u7 bu7  out  vss sg13_lv_nmos w=0.15u l=0.13u
+XBU7 u7 bu7n dump vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------------------------------------------------------- bit drivers
 XNQ0 bq0n code0 vdd vss sg13g2_inv_1
@@ -199,11 +224,22 @@ XPU7 bu7  bu7n  vdd vss sg13g2_inv_1
 
 * ---------------------------------------------------------------- output mirror
 * The DAC runs at two and a half times its output current and mirrors down,
-* so the divider parts work at 51 nA, and the dump diode holds the unused
-* current at the same drain voltage. Code 255 adds 55% of the base.
+* so the divider parts work at 51 nA. Code 255 adds 55% of the base.
 XNO  out  out  vss vss sg13_lv_nmos w=25.6u l=8u m=5  $ 13 to 117 uA, five output units
-XND  dump dump vss vss sg13_lv_nmos w=25.6u l=8u m=5  $ twin of XNO for the dump
 XNM  ictl out  vss vss sg13_lv_nmos w=25.6u l=8u m=2  $ 2/5 of out, 5 to 47 uA into the control node
 XWO  out  vss  cparasitic c=10f                        $ route from the divider
 XWI  ictl vss  cparasitic c=10f                        $ route to the vco
+
+* ---------------------------------------------------------------- dump held at the output's level
+* A slice or cell that changes route carries its drain charge between dump and
+* out, so dump is held at out's voltage. A diode of its own sat 95 to 145 mV
+* away. XLD is XLR's twin at about the pedestal current, so its source lands on
+* out's level, and XND sinks whatever the dump takes. Above code 200 XND's gate
+* comes within 80 mV of dump, XLD leaves saturation, and dump falls up to 25 mV
+* under out. XSD is short because a copy of the 8 um pedestal source added 10%
+* to pref's gate load and slowed the DAC's start by half a percent.
+XSD  lvd  pref vdd vdd sg13_lv_pmos w=6u l=2u         $ about 13 uA, W set for dump on out at code 31
+XLD  lvd  lvl dump vss sg13_lv_nmos w=20u l=1u        $ twin of XLR
+XND  dump lvd  vss vss sg13_lv_nmos w=16u l=4u        $ W/L 4 sinks 13 to 117 uA
+XCD  lvd  vss cap_cmim w=36u l=36u                    $ 2 pF, hold loop crossover under the dump pole
 .ends idac

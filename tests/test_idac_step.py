@@ -247,3 +247,75 @@ def test_garbled_waveform_file_fails(tmp_path):
     wave.write_text((CASES / "idac_carry_garbled.txt").read_text())
     with pytest.raises(idac_step.MeasureError):
         idac_step.read_wrdata(wave, ["i(vring)"])
+
+
+# ---------------------------------------------------------------- error after the settling time
+def late_wave(schedule, lsb, offsets, tau=10e-9, dt=0.1e-9):
+    """Current holding code * lsb, each step leaving an offset that decays with tau."""
+    changes, steps, stop = schedule
+    time = np.arange(0.0, stop + dt / 2, dt)
+    codes = np.zeros_like(time)
+    for start, code in changes:
+        codes[time >= start] = code
+    extra = np.zeros_like(time)
+    for (start, _, _, _), offset in zip(steps, offsets):
+        after_step = time > start
+        extra[after_step] = offset * np.exp(-(time[after_step] - start) / tau)
+    return time, lsb * (codes + extra)
+
+
+def test_known_error_after_twenty_nanoseconds():
+    schedule = idac_step.carry_schedule(carries=(32, 64), lead=80e-9, hold=80e-9)
+    offsets = [2.0, -3.0, 0.5, 4.0]
+    time, current = late_wave(schedule, 1e-7, offsets)
+    results, _ = idac_step.step_response(time, current, schedule[1])
+    expected = [abs(offset) * np.exp(-2.0) for offset in offsets]
+    assert [r["late_error_lsb"] for r in results] == pytest.approx(expected, rel=0.03)
+
+
+def test_error_after_twenty_nanoseconds_scales_with_the_offset():
+    schedule = idac_step.carry_schedule(carries=(32,), lead=80e-9, hold=80e-9)
+    single, _ = idac_step.step_response(*late_wave(schedule, 1e-7, [1.0, 1.0]), schedule[1])
+    double, _ = idac_step.step_response(*late_wave(schedule, 1e-7, [2.0, 2.0]), schedule[1])
+    assert double[0]["late_error_lsb"] == pytest.approx(2 * single[0]["late_error_lsb"], rel=0.02)
+    assert single[0]["late_error_lsb"] == pytest.approx(np.exp(-2.0), rel=0.03)
+
+
+def test_error_is_read_from_twenty_nanoseconds_not_from_the_step():
+    schedule = idac_step.carry_schedule(carries=(32,), lead=80e-9, hold=80e-9)
+    time, current = late_wave(schedule, 1e-7, [1.0, 1.0], tau=2e-9)
+    results, _ = idac_step.step_response(time, current, schedule[1])
+    assert results[0]["late_error_lsb"] < 1e-3
+    assert results[0]["settle_s"] > 1e-9
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.9], [0.9, 0.2]])
+def test_worst_late_error_in_either_order(values):
+    results = [{"from": k, "to": k + 1, "late_error_lsb": v} for k, v in enumerate(values)]
+    worst = idac_step.worst_late_error(results)
+    assert worst["late_error_lsb"] == 0.9
+    assert worst["from"] == values.index(0.9)
+
+
+def test_late_error_refuses_short_holds_and_no_results():
+    schedule = idac_step.carry_schedule(carries=(32,), lead=40e-9, hold=20e-9)
+    time, current = late_wave(schedule, 1e-7, [1.0, 1.0])
+    with pytest.raises(BenchError):
+        idac_step.step_response(time, current, schedule[1])
+    with pytest.raises(BenchError):
+        idac_step.worst_late_error([])
+
+
+def test_report_prints_every_late_error_and_the_worst():
+    results = [
+        {"from": 31, "to": 32, "step_lsb": 1.0, "overshoot_lsb": 0.1, "settle_s": 5e-9,
+         "late_error_lsb": 0.12},
+        {"from": 32, "to": 31, "step_lsb": -1.0, "overshoot_lsb": 0.3, "settle_s": 9e-9,
+         "late_error_lsb": 0.31},
+    ]
+    lines = idac_step.carry_report(results, 1.6e-7)
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures["carry_31_32_error20_lsb"] == "0.1200"
+    assert figures["carry_32_31_error20_lsb"] == "0.3100"
+    assert figures["carry_error20_lsb"] == "0.3100"
+    assert (figures["carry_error20_from"], figures["carry_error20_to"]) == ("32", "31")
