@@ -138,9 +138,9 @@ XJ7  gd7 dv7 vdd vss sg13g2_inv_1
 * ---------------------------------------------------------------- route charge
 * A cell's drain sits near 0.25 V on out or dump and near 0.65 V on div. Each
 * cell's div select drives its own drain across that gap through a small cap,
-* so a cell joining div no longer draws the charge from div, whose parts need
-* 80 ns to make it up, and a cell leaving div no longer drops it into out.
-XK1  c1  gf1 cap_cmim w=3.6u l=3.6u                   $ 20 fF, drain swing matched in the carry bench
+* so a cell joining div no longer draws the charge from div, whose parts take
+* tens of ns to make it up, and a cell leaving div no longer drops it into out.
+XK1  c1  gf1 cap_cmim w=3.6u l=3.6u                   $ 20 fF, 15 and 25 fF also tried in the carry bench
 XK2  c2  dv2 cap_cmim w=3.6u l=3.6u
 XK3  c3  dv3 cap_cmim w=3.6u l=3.6u
 XK4  c4  dv4 cap_cmim w=3.6u l=3.6u
@@ -167,7 +167,7 @@ XU6  u6  vgd div div sg13_lv_pmos w=2u l=8u
 XU7  u7  vgd div div sg13_lv_pmos w=2u l=8u
 
 * ---------------------------------------------------------------- steering
-XAQ0 q0 bq0  out  vss sg13_lv_nmos w=0.15u l=0.13u    $ small, channel charge lands in out; 0.6u at 6.5 uA drops 30 mV
+XAQ0 q0 bq0  out  vss sg13_lv_nmos w=0.15u l=0.13u    $ small, since channel charge lands in out; 0.6u drops 13 mV at 6.5 uA
 XBQ0 q0 bq0n dump vss sg13_lv_nmos w=0.15u l=0.13u
 XAQ1 q1 bq1  out  vss sg13_lv_nmos w=0.15u l=0.13u
 XBQ1 q1 bq1n dump vss sg13_lv_nmos w=0.15u l=0.13u
@@ -235,8 +235,8 @@ XWI  ictl vss  cparasitic c=10f                        $ route to the vco
 * out, so dump is held at out's voltage. A diode of its own sat 95 to 145 mV
 * away. XLD is XLR's twin at about the pedestal current, so its source lands on
 * out's level, and XND sinks whatever the dump takes. Above code 200 XND's gate
-* comes within 80 mV of dump, XLD leaves saturation, and dump falls up to 25 mV
-* under out. XSD is short because a copy of the 8 um pedestal source added 10%
+* comes within 60 mV of dump, XLD leaves saturation, and dump falls 20 to 30 mV
+* under out, 64 mV at code 255. XSD is short because a copy of the 8 um pedestal source added 10%
 * to pref's gate load and slowed the DAC's start by half a percent.
 XSD  lvd  pref vdd vdd sg13_lv_pmos w=6u l=2u         $ about 13 uA, W set for dump on out at code 31
 XLD  lvd  lvl dump vss sg13_lv_nmos w=20u l=1u        $ twin of XLR

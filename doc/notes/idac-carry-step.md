@@ -1,52 +1,112 @@
 # DAC: code steps at the unary carries
 
-The carry bench (`make idac-carries`, benches/idac_carry.sp) steps the code up and back across every unary carry, 31 to 32 through 223 to 224, with 60 ns holds. It measures the current in a copy of the ring's reference load with the ring's 2.2 pF and cell gates on the control node. The overshoot is the largest excursion past the final value in the step's direction, and the settling time is the last time the current lies more than 1/4 LSB from its final value, where the LSB is the mean step between codes 31 and 224. The DAC misses both figures at every corner, so the open item of the DAC notes stands.
+The carry bench (`make idac-carries`, benches/idac_carry.sp) steps the code up and back across every unary carry, 31 to 32 through 223 to 224. Each carry is approached by a 32-code jump to the code below it, held 200 ns so that the jump has settled, and each one-code step is held 60 ns. It measures the current in a copy of the ring's reference load with the ring's 2.2 pF and cell gates on the control node. The final value of a step is the mean of the last 5 ns of its hold, and the LSB is the mean step between codes 31 and 224. For each step the bench prints the overshoot, the last time the current lies more than 1/4 LSB from its final value, and the error, the largest distance from the final value from 20 ns after the step to the end of its hold. The first cut held only 80 ns after each jump, which at the slow corner left up to 1.6 LSB of the jump's tail in the next step.
 
-| corner | worst overshoot (LSB) | worst step | longest settling (ns) | CPU (min) |
-|---|---|---|---|---|
-| typ_1p20V_27C | 6.80 | 32 to 31 | 51.5 | 0.73 |
-| slow_1p14V_125C | 8.63 | 32 to 31 | 54.1 | 0.53 |
-| fast_1p26V_m40C | 6.52 | 32 to 31 | 49.4 | 0.62 |
-
-The table below gives each step at the typical corner. A step that reads well above 1 LSB has not settled within its 60 ns hold, so its settling time is a lower bound.
-
-| step | size (LSB) | overshoot (LSB) | settling (ns) |
-|---|---|---|---|
-| 31 to 32 | 1.02 | 1.33 | 44.2 |
-| 32 to 31 | -1.07 | 6.80 | 51.5 |
-| 63 to 64 | 1.62 | 1.06 | 41.0 |
-| 64 to 63 | -1.37 | 4.24 | 47.9 |
-| 95 to 96 | 1.63 | 0.87 | 43.6 |
-| 96 to 95 | -1.53 | 1.77 | 44.2 |
-| 127 to 128 | 1.80 | 0.81 | 42.2 |
-| 128 to 127 | -1.78 | 0.09 | 36.0 |
-| 159 to 160 | 2.10 | 0.75 | 44.0 |
-| 160 to 159 | -2.17 | 0.05 | 16.7 |
-| 191 to 192 | 2.55 | 0.79 | 48.9 |
-| 192 to 191 | -2.61 | 2.06 | 36.9 |
-| 223 to 224 | 3.24 | 0.88 | 49.5 |
-| 224 to 223 | -3.48 | 4.81 | 41.0 |
+All figures are from the schematic of bias and idac.
 
 ## Cause
 
-At a carry every binary slice changes route. The slices' drains carry about 1 pF of junction, and out and dump sit about 95 mV apart at code 31 (0.227 and 0.322 V), because the two diodes carry very different currents. Stepping 32 to 31 moves that charge into out, whose mirror gate of about 13 pF recovers with a time constant near 17 ns, and the control current overshoots by 6.8 LSB. The unary cell that joins or leaves the divider also swings its cascode drain by about 0.4 V, which pulls div and, through the parts' gates, vgd by 6 to 20 mV. vgd then recovers through its 10 kOhm diode over 100 ns or more and drags the cells' cascode sources with it, which gives the slow tail.
+The first cut was run with node voltages saved. Three effects gave the overshoot and the slow tail.
+
+- At a carry every binary slice changes route. The dump diode carried very different currents from the output diode, so dump and out sat 95 mV apart at code 31 and 145 mV apart at code 223. The slices' drains carried that swing, and its charge went into out, whose mirror gate recovers with a time constant near 17 ns at code 31. This gave most of the 6.8 LSB.
+- The cell that joins the divider swings its drain about 0.4 V, from out or dump up to div, and takes that charge from div. The 256 parts hold about 30 pF of gate between div and vgd, so div and vgd fell together by 7 to 20 mV and recovered over 50 to 100 ns. vgd also set the gates of the cells' cascodes, so every whole cell's current moved with it. The cell that leaves the divider for out drops the same charge into out.
+- The slices' out switches, 18 um of channel in all, put their channel charge into out as they turn on or off.
+
+## Fix
+
+ip/idac.sp now differs from the first cut in four places.
+
+| change | devices | what it removes |
+|---|---|---|
+| dump held at out's level | XSD, XLD, XND, XCD, XLR | The pedestal passes through the diode XLR, whose gate sits one Vgs above out. XLD copies it at the same current, so its source, the dump node, lands on out's level, and XND sinks the dump current. dump now sits within 1 to 11 mV of out at code 31 and 19 to 27 mV under it at code 223 over the three corners. |
+| cascode gate bias of its own | XRDC, XMPC, XRGC, XCVC | A twin of the divider gate chain sets vgc for the nine cascodes, so a kick on div and vgd no longer moves the cell currents. |
+| smaller slice switches | XAQ0 to XBU7 | 0.15 to 0.6 um instead of 0.5 to 8 um, which cuts the switch channel into out from 22 to 2.6 um. |
+| drain charge from the select line | XK1 to XK8 | A 20 fF cap_cmim from each cell's drain to its divider select drives the drain across the gap between out or dump and div as the cell changes route. |
+
+## Results
+
+Carry bench at each corner on the released sources (`make idac-carries CORNER=...`). The first cut is the same bench on the earlier ip/idac.sp. Errors are in LSB.
+
+| corner | overshoot, first cut | overshoot | error from 20 ns, first cut | error from 20 ns | worst step | longest settling (ns) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 6.80 | 0.45 | 4.35 | 0.43 | 224 to 223 | 34.1 | 1.09 |
+| slow_1p14V_125C | 8.68 | 0.24 | 4.83 | 0.59 | 223 to 224 | 35.6 | 1.15 |
+| fast_1p26V_m40C | 6.59 | 0.53 | 3.30 | 0.35 | 224 to 223 | 25.5 | 1.05 |
+
+Each step at the three corners follows. Of the 42 steps, 27 lie within 1/4 LSB from 20 ns on, 10 at typ, 5 at slow and 12 at fast. The figure is missed at every corner.
+
+| step | typ error | typ overshoot | slow error | slow overshoot | fast error | fast overshoot |
+|---|---|---|---|---|---|---|
+| 31 to 32 | 0.18 | 0.18 | 0.25 | 0.02 | 0.13 | 0.14 |
+| 32 to 31 | 0.35 | 0.04 | 0.56 | 0.02 | 0.20 | 0.06 |
+| 63 to 64 | 0.28 | 0.28 | 0.17 | 0.01 | 0.25 | 0.34 |
+| 64 to 63 | 0.26 | 0.07 | 0.51 | 0.03 | 0.08 | 0.01 |
+| 95 to 96 | 0.22 | 0.22 | 0.28 | 0.03 | 0.23 | 0.34 |
+| 96 to 95 | 0.20 | 0.06 | 0.47 | 0.05 | 0.03 | 0.03 |
+| 127 to 128 | 0.20 | 0.20 | 0.30 | 0.00 | 0.20 | 0.29 |
+| 128 to 127 | 0.08 | 0.05 | 0.34 | 0.03 | 0.18 | 0.23 |
+| 159 to 160 | 0.07 | 0.07 | 0.41 | 0.01 | 0.21 | 0.29 |
+| 160 to 159 | 0.11 | 0.08 | 0.25 | 0.02 | 0.16 | 0.36 |
+| 191 to 192 | 0.12 | 0.12 | 0.52 | 0.03 | 0.12 | 0.18 |
+| 192 to 191 | 0.24 | 0.24 | 0.14 | 0.11 | 0.23 | 0.34 |
+| 223 to 224 | 0.19 | 0.11 | 0.59 | 0.01 | 0.13 | 0.20 |
+| 224 to 223 | 0.43 | 0.45 | 0.24 | 0.24 | 0.35 | 0.53 |
+
+The step 224 to 223 reads 1.3 to 1.5 LSB at every corner, against a DC step of 1.005 LSB at typ_1p20V_27C (`idac_step.py --codes`), so part of its error is a tail longer than the 60 ns hold. There dump sits 20 to 30 mV under out, and the slices' drains still swing that far.
+
+## What limits the step
+
+An ideal 1 LSB current step into out, a diagnostic deck that is not part of the IP, leaves the following error at 20 ns. The same step straight into the control node leaves at most 0.04 LSB, so the output mirror's gate, about 7 pF against 0.4 mS at code 31, sets the floor.
+
+| code | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| 31 | 0.51 | 0.71 | 0.36 |
+| 223 | 0.22 | 0.42 | 0.11 |
+
+Below code 100 a step that does not overshoot can't meet 1/4 LSB within 20 ns at the typical and slow corners. The carry steps at typ come in under this floor, which points to the remaining switch and drain charge giving them a lead. Meeting the figure at slow needs a faster output mirror. Halving the mirror's L at the same W/L cuts its gate fourfold, but it raises the mirror's flicker noise fourfold, and the DAC notes found L = 8 um needed against the bow of the transfer, so it was not tried.
+
+## Other DAC figures
+
+| figure | corner | first cut | now |
+|---|---|---|---|
+| largest step, 127 to 129 (LSB), `make idac-step` | typ_1p20V_27C | 0.0327 | 0.0330 |
+| largest step, 127 to 129 (LSB) | slow_1p14V_125C | 0.0769 | 0.0770 |
+| largest step, 127 to 129 (LSB) | fast_1p26V_m40C | 0.0225 | 0.0234 |
+| span (%) | typ, slow, fast | 54.49, 52.59, 55.81 | 54.49, 52.60, 55.81 |
+| bias and idac power (mW) | typ, slow, fast | 0.344, 0.278, 0.415 | 0.365, 0.295, 0.441 |
+| largest DNL at a carry (LSB), `idac_step.py --codes` | typ_1p20V_27C | not run | 0.051 at 32 |
+| control current 2 us after rst_n rises, from DC (%) | typ_1p20V_27C, 27 C | +0.07 | -0.10 |
+| the same | slow_1p14V_125C, 125 C | -0.67 | -0.83 |
+| the same | typ_1p20V_27C, 125 C | not run | -0.37 |
+| the same | fast_1p26V_m40C, 125 C | not run | -0.20 |
+| the same | slow_1p14V_125C, -40 C | not run | -0.04 |
+| DAC devices' noise at the control node, 10 kHz to 25 MHz, code 128 | typ_1p20V_27C | 1 | 0.990 |
+| the same, code 32 | typ_1p20V_27C | 1 | 0.995 |
+
+The start-up figures come from a hand deck of bias and idac with the carry bench's ring load, code 128 and rst_n released at 1 us. A copy of the 8 um pedestal source for XSD took the slow corner to -1.17%, because it added 10% to pref's gate load, so XSD is a short 6 um by 2 um device. The noise figures are the ratio of the DAC devices' summed output noise in the model bench's control-node noise deck (benches/model/ctl_noise.sp) run by hand at band 4. They are .noise estimates, since ngspice's devices are silent in transient.
 
 ## What was tried
 
-Each change below was run on a copy of the DAC in the carry bench at the typical corner, stepping at the carries of 32 and 224 only. None reached 1/4 LSB within 20 ns, so ip/idac.sp keeps the first cut's steering.
+Each change below was run on a copy of the DAC in the carry bench at the typical corner, stepping at the carries of 32 and 224 only, with the 80 ns lead of the first cut. The error is the worst of the four steps from 20 ns on, with the LSB taken from those two carries.
 
-| change | worst overshoot (LSB) | longest settling (ns) |
-|---|---|---|
-| none | 6.79 | 51.5 |
-| vgd held by an ideal source (diagnostic only) | 7.76 | 52.3 |
-| eight times the vgd bias current | 6.82 | 52.7 |
-| parts' wells on vdd | 6.16 | 51.4 |
-| route switches 1 um wide | 7.14 | 51.8 |
-| dump held at out's voltage by an amplifier | 2.04 | 52.3 |
-| the same with 1 um switches | 2.33 | 52.9 |
+| change | worst error from 20 ns (LSB) |
+|---|---|
+| first cut | 4.36 |
+| dump held at out by an ideal source (diagnostic) | 1.81 |
+| the same with vgd held by an ideal source (diagnostic) | 2.11 |
+| dump held by XLD and XND | 1.77 |
+| the same with small slice switches | 1.24 |
+| dump held, cascodes on their own bias | 1.40 |
+| the same with small slice switches | 1.27 |
+| the same with dummy switches on out instead | 2.57 |
+| dump held, 20 fF select caps, cascodes on vgd, first-cut switches | 1.52 |
+| dump held, own cascode bias, small switches, 15 fF select caps | 0.45 |
+| the same with 25 fF | 0.41 |
+| the same with 20 fF cap_cmim and a full copy of the pedestal source for XSD | 0.43 |
+| whole cells into a pmos common-gate bus held near div's level | 4.47 |
 
-A stiffer vgd alone changes nothing, because div then has to recover through the parts' own transconductance against their 20 pF of gate. Holding dump at out's voltage removes most of the slices' charge, which brings the down steps at 32 to 31 and 224 to 223 under 0.35 LSB, but the amplifier's loop is slow when the dump current is small, and the up step at 223 to 224 grows to 2 LSB. A fix needs both the equal voltage on out and dump, held by a loop that is stable from 0 to 8 cells, and a unary cell whose cascode drain does not swing when it changes route (for example a cascode per route below the switches, kept short so that little channel charge moves). The alternative in the architecture, holding the integer code with hysteresis over a sub-LSB path that spans two LSB, is a change to the logic.
+The dummy switches tripled the error of the up steps, which points to the slices' switch charge having partly offset the drain charge that the cell leaving the divider drops into out. The common-gate bus needed transmission gates to reach 0.65 V and its level moved by 100 mV with the number of whole cells.
 
-## Start-up
+## Open
 
-The same vgd node slows the DAC's start. After reset release at the typical corner and -40 C the bias is settled within 100 ns, but the code 128 current reads 82 uA at 1 us and 91 uA at 2 us against 101 uA at its operating point, and the slow corner at -40 C and the fast corner at 125 C behave alike. The start-up budget allows 1 us for bias and ring.
+The error from 20 ns on reaches 0.43, 0.59 and 0.35 LSB at the typical, slow and fast corners, against 1/4 LSB, and the output mirror's own time constant keeps an ideal step at 0.36 to 0.71 LSB at code 31. The alternative in the architecture, holding the integer code with hysteresis over a sub-LSB path that spans two LSB, would keep the code off the carries in lock and is a change to the logic. The model's DAC is still ideal.
