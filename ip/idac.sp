@@ -234,12 +234,13 @@ XWI  ictl vss  cparasitic c=10f                        $ route to the vco
 * A slice or cell that changes route carries its drain charge between dump and
 * out, so dump is held at out's voltage. A diode of its own sat 95 to 145 mV
 * away. XLD is XLR's twin at about the pedestal current, so its source lands on
-* out's level, and XND sinks whatever the dump takes. Above code 200 XND's gate
-* comes within 60 mV of dump, XLD leaves saturation, and dump falls 20 to 30 mV
-* under out, 64 mV at code 255. XSD is short because a copy of the 8 um pedestal source added 10%
-* to pref's gate load and slowed the DAC's start by half a percent.
-XSD  lvd  pref vdd vdd sg13_lv_pmos w=6u l=2u         $ about 13 uA, W set for dump on out at code 31
+* out's level, and XND sinks whatever the dump takes. XND is a thick-oxide
+* device so that its gate stays 0.3 V above dump even at the 13 uA of code 255,
+* where a thin-oxide sink let XLD out of saturation and dump fell 64 mV under
+* out. XSD is short because a copy of the 8 um pedestal source added 10% to
+* pref's gate load and slowed the DAC's start by half a percent.
+XSD  lvd  pref vdd vdd sg13_lv_pmos w=7u l=2u         $ about 13 uA, W set for dump on out at code 31
 XLD  lvd  lvl dump vss sg13_lv_nmos w=20u l=1u        $ twin of XLR
-XND  dump lvd  vss vss sg13_lv_nmos w=16u l=4u        $ W/L 4 sinks 13 to 117 uA
+XND  dump lvd  vss vss sg13_hv_nmos w=60u l=1u        $ gate 0.6 to 0.83 V from 13 to 117 uA
 XCD  lvd  vss cap_cmim w=36u l=36u                    $ 2 pF, hold loop crossover under the dump pole
 .ends idac

@@ -18,7 +18,7 @@ ip/idac.sp now differs from the first cut in four places.
 
 | change | devices | what it removes |
 |---|---|---|
-| dump held at out's level | XSD, XLD, XND, XCD, XLR | The pedestal passes through the diode XLR, whose gate sits one Vgs above out. XLD copies it at the same current, so its source, the dump node, lands on out's level, and XND sinks the dump current. dump now sits within 1 to 11 mV of out at code 31 and 19 to 27 mV under it at code 223 over the three corners. |
+| dump held at out's level | XSD, XLD, XND, XCD, XLR | The pedestal passes through the diode XLR, whose gate sits one Vgs above out. XLD copies it at about the same current, so its source, the dump node, lands on out's level, and the thick-oxide XND sinks the dump current. dump now sits within 10 mV of out from code 0 to 255 at the three corners (DC operating points). |
 | cascode gate bias of its own | XRDC, XMPC, XRGC, XCVC | A twin of the divider gate chain sets vgc for the nine cascodes, so a kick on div and vgd no longer moves the cell currents. |
 | smaller slice switches | XAQ0 to XBU7 | 0.15 to 0.6 um instead of 0.5 to 8 um, which cuts the switch channel into out from 22 to 2.6 um. |
 | drain charge from the select line | XK1 to XK8 | A 20 fF cap_cmim from each cell's drain to its divider select drives the drain across the gap between out or dump and div as the cell changes route. |
@@ -29,30 +29,30 @@ Carry bench at each corner on the released sources (`make idac-carries CORNER=..
 
 | corner | overshoot, first cut | overshoot | error from 20 ns, first cut | error from 20 ns | worst step | longest settling (ns) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 6.80 | 0.45 | 4.35 | 0.43 | 224 to 223 | 34.1 | 1.09 |
-| slow_1p14V_125C | 8.68 | 0.24 | 4.83 | 0.59 | 223 to 224 | 35.6 | 1.15 |
-| fast_1p26V_m40C | 6.59 | 0.53 | 3.30 | 0.35 | 224 to 223 | 25.5 | 1.05 |
+| typ_1p20V_27C | 6.80 | 0.27 | 4.35 | 0.36 | 32 to 31 | 28.1 | 1.16 |
+| slow_1p14V_125C | 8.68 | 0.05 | 4.83 | 0.59 | 223 to 224 | 32.8 | 1.14 |
+| fast_1p26V_m40C | 6.59 | 0.34 | 3.30 | 0.25 | 63 to 64 | 20.6 | 1.15 |
 
-Each step at the three corners follows. Of the 42 steps, 27 lie within 1/4 LSB from 20 ns on, 10 at typ, 5 at slow and 12 at fast. The figure is missed at every corner.
+Each step at the three corners follows. Of the 42 steps, 24 lie within 1/4 LSB from 20 ns on, 10 at typ, 2 at slow and 12 at fast. The figure is missed at every corner, at fast by 0.005 LSB.
 
 | step | typ error | typ overshoot | slow error | slow overshoot | fast error | fast overshoot |
 |---|---|---|---|---|---|---|
-| 31 to 32 | 0.18 | 0.18 | 0.25 | 0.02 | 0.13 | 0.14 |
-| 32 to 31 | 0.35 | 0.04 | 0.56 | 0.02 | 0.20 | 0.06 |
-| 63 to 64 | 0.28 | 0.28 | 0.17 | 0.01 | 0.25 | 0.34 |
-| 64 to 63 | 0.26 | 0.07 | 0.51 | 0.03 | 0.08 | 0.01 |
-| 95 to 96 | 0.22 | 0.22 | 0.28 | 0.03 | 0.23 | 0.34 |
-| 96 to 95 | 0.20 | 0.06 | 0.47 | 0.05 | 0.03 | 0.03 |
-| 127 to 128 | 0.20 | 0.20 | 0.30 | 0.00 | 0.20 | 0.29 |
-| 128 to 127 | 0.08 | 0.05 | 0.34 | 0.03 | 0.18 | 0.23 |
-| 159 to 160 | 0.07 | 0.07 | 0.41 | 0.01 | 0.21 | 0.29 |
-| 160 to 159 | 0.11 | 0.08 | 0.25 | 0.02 | 0.16 | 0.36 |
-| 191 to 192 | 0.12 | 0.12 | 0.52 | 0.03 | 0.12 | 0.18 |
-| 192 to 191 | 0.24 | 0.24 | 0.14 | 0.11 | 0.23 | 0.34 |
-| 223 to 224 | 0.19 | 0.11 | 0.59 | 0.01 | 0.13 | 0.20 |
-| 224 to 223 | 0.43 | 0.45 | 0.24 | 0.24 | 0.35 | 0.53 |
+| 31 to 32 | 0.18 | 0.18 | 0.24 | 0.02 | 0.13 | 0.14 |
+| 32 to 31 | 0.36 | 0.05 | 0.50 | 0.02 | 0.25 | 0.06 |
+| 63 to 64 | 0.27 | 0.27 | 0.16 | 0.01 | 0.25 | 0.34 |
+| 64 to 63 | 0.31 | 0.07 | 0.46 | 0.02 | 0.15 | 0.01 |
+| 95 to 96 | 0.22 | 0.22 | 0.29 | 0.03 | 0.23 | 0.34 |
+| 96 to 95 | 0.26 | 0.06 | 0.44 | 0.02 | 0.09 | 0.01 |
+| 127 to 128 | 0.20 | 0.20 | 0.29 | 0.00 | 0.21 | 0.29 |
+| 128 to 127 | 0.16 | 0.05 | 0.35 | 0.03 | 0.15 | 0.11 |
+| 159 to 160 | 0.07 | 0.07 | 0.40 | 0.01 | 0.22 | 0.30 |
+| 160 to 159 | 0.19 | 0.08 | 0.29 | 0.02 | 0.22 | 0.17 |
+| 191 to 192 | 0.12 | 0.12 | 0.50 | 0.03 | 0.13 | 0.19 |
+| 192 to 191 | 0.12 | 0.12 | 0.25 | 0.05 | 0.11 | 0.15 |
+| 223 to 224 | 0.16 | 0.11 | 0.59 | 0.01 | 0.16 | 0.23 |
+| 224 to 223 | 0.09 | 0.09 | 0.28 | 0.02 | 0.07 | 0.10 |
 
-The step 224 to 223 reads 1.3 to 1.5 LSB at every corner, against a DC step of 1.005 LSB at typ_1p20V_27C (`idac_step.py --codes`), so part of its error is a tail longer than the 60 ns hold. There dump sits 20 to 30 mV under out, and the slices' drains still swing that far.
+The step 224 to 223 reads 1.22 to 1.26 LSB at the three corners, against a DC step of 1.005 LSB at typ_1p20V_27C (`idac_step.py --codes`, run with the thin-oxide XND of the table below), so that code still carries a tail longer than the 60 ns hold.
 
 ## What limits the step
 
@@ -73,17 +73,17 @@ Below code 100 a step that does not overshoot can't meet 1/4 LSB within 20 ns at
 | largest step, 127 to 129 (LSB) | slow_1p14V_125C | 0.0769 | 0.0770 |
 | largest step, 127 to 129 (LSB) | fast_1p26V_m40C | 0.0225 | 0.0234 |
 | span (%) | typ, slow, fast | 54.49, 52.59, 55.81 | 54.49, 52.60, 55.81 |
-| bias and idac power (mW) | typ, slow, fast | 0.344, 0.278, 0.415 | 0.365, 0.295, 0.441 |
-| largest DNL at a carry (LSB), `idac_step.py --codes` | typ_1p20V_27C | not run | 0.051 at 32 |
+| bias and idac power (mW) | typ, slow, fast | 0.344, 0.278, 0.415 | 0.367, 0.297, 0.444 |
+| largest DNL at a carry (LSB), `idac_step.py --codes`, thin-oxide XND | typ_1p20V_27C | not run | 0.051 at 32 |
 | control current 2 us after rst_n rises, from DC (%) | typ_1p20V_27C, 27 C | +0.07 | -0.10 |
 | the same | slow_1p14V_125C, 125 C | -0.67 | -0.83 |
 | the same | typ_1p20V_27C, 125 C | not run | -0.37 |
-| the same | fast_1p26V_m40C, 125 C | not run | -0.20 |
+| the same | fast_1p26V_m40C, 125 C | not run | -0.21 |
 | the same | slow_1p14V_125C, -40 C | not run | -0.04 |
-| DAC devices' noise at the control node, 10 kHz to 25 MHz, code 128 | typ_1p20V_27C | 1 | 0.990 |
+| DAC devices' noise at the control node, 10 kHz to 25 MHz, code 128 | typ_1p20V_27C | 1 | 0.989 |
 | the same, code 32 | typ_1p20V_27C | 1 | 0.995 |
 
-The start-up figures come from a hand deck of bias and idac with the carry bench's ring load, code 128 and rst_n released at 1 us. A copy of the 8 um pedestal source for XSD took the slow corner to -1.17%, because it added 10% to pref's gate load, so XSD is a short 6 um by 2 um device. The noise figures are the ratio of the DAC devices' summed output noise in the model bench's control-node noise deck (benches/model/ctl_noise.sp) run by hand at band 4. They are .noise estimates, since ngspice's devices are silent in transient.
+The start-up figures come from a hand deck of bias and idac with the carry bench's ring load, code 128 and rst_n released at 1 us. A copy of the 8 um pedestal source for XSD took the slow corner to -1.17%, because it added 10% to pref's gate load, so XSD is a short 7 um by 2 um device. The noise figures are the ratio of the DAC devices' summed output noise in the model bench's control-node noise deck (benches/model/ctl_noise.sp) run by hand at band 4. They are .noise estimates, since ngspice's devices are silent in transient.
 
 ## What was tried
 
@@ -103,10 +103,11 @@ Each change below was run on a copy of the DAC in the carry bench at the typical
 | dump held, own cascode bias, small switches, 15 fF select caps | 0.45 |
 | the same with 25 fF | 0.41 |
 | the same with 20 fF cap_cmim and a full copy of the pedestal source for XSD | 0.43 |
+| as released but with a thin-oxide XND of 16 by 4 um, full bench at typ, slow and fast | 0.43, 0.59, 0.35 |
 | whole cells into a pmos common-gate bus held near div's level | 4.47 |
 
 The dummy switches tripled the error of the up steps, which points to the slices' switch charge having partly offset the drain charge that the cell leaving the divider drops into out. The common-gate bus needed transmission gates to reach 0.65 V and its level moved by 100 mV with the number of whole cells.
 
 ## Open
 
-The error from 20 ns on reaches 0.43, 0.59 and 0.35 LSB at the typical, slow and fast corners, against 1/4 LSB, and the output mirror's own time constant keeps an ideal step at 0.36 to 0.71 LSB at code 31. The alternative in the architecture, holding the integer code with hysteresis over a sub-LSB path that spans two LSB, would keep the code off the carries in lock and is a change to the logic. The model's DAC is still ideal.
+The error from 20 ns on reaches 0.36, 0.59 and 0.25 LSB at the typical, slow and fast corners, against 1/4 LSB, and the output mirror's own time constant keeps an ideal step at 0.36 to 0.71 LSB at code 31. The alternative in the architecture, holding the integer code with hysteresis over a sub-LSB path that spans two LSB, would keep the code off the carries in lock and is a change to the logic. The model's DAC is still ideal.
