@@ -63,7 +63,7 @@ An ideal 1 LSB current step into out, a diagnostic deck that is not part of the 
 | 31 | 0.51 | 0.71 | 0.36 |
 | 223 | 0.22 | 0.42 | 0.11 |
 
-Below code 100 a step that does not overshoot can't meet 1/4 LSB within 20 ns at the typical and slow corners. The carry steps at typ come in under this floor, which points to the remaining switch and drain charge giving them a lead. Meeting the figure at slow needs a faster output mirror. Halving the mirror's L at the same W/L cuts its gate fourfold, but it raises the mirror's flicker noise fourfold, and the DAC notes found L = 8 um needed against the bow of the transfer, so it was not tried.
+Below code 100 a step that does not overshoot can't meet 1/4 LSB within 20 ns at the typical and slow corners. The carry steps at typ come in under this floor, which points to the remaining switch and drain charge giving them a lead. Meeting the figure at slow needs a faster output mirror. XNO and XNM at L = 4 um and the same W/L, a quarter of the gate, brought the worst error to 0.33 LSB at typ, with 0.61 LSB of overshoot at 63 to 64, and 0.29 LSB at slow (full carry bench). The span fell to 54.32%, and the DAC devices' noise at the control node rose by 2.6% rms at code 128 (the noise deck above). With 25 fF select caps it read 0.38 LSB at both corners. Since the noise rises, the mirror keeps L = 8 um.
 
 ## Other DAC figures
 
