@@ -28,7 +28,7 @@ XCVG  vgd   vss   cap_cmim w=8u l=8u                  $ holds vgd through part s
 * ---------------------------------------------------------------- cascode gate bias
 * The cascodes take their gates from a twin of the chain above rather than
 * from vgd. A route change takes a few tens of fC from div, and the 30 pF of
-* part gates carries div and vgd down together by up to 40 mV for 40 ns. On
+* part gates carries div and vgd together by 7 to 20 mV for 50 to 100 ns. On
 * vgd that swing moved every cascode source and so every whole cell's current.
 XRDC  vdd   sdc   vss rppd w=0.5u l=220u b=0           $ twin of XRD
 XMPC  vgc   vgc   sdc sdc sg13_lv_pmos w=2u l=8u m=32 $ twin of XMPR
