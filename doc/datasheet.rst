@@ -490,23 +490,24 @@ by the run named. All are from the schematic with estimated wire loads.
      - Run
    * - idac
      - span 54.4% of the base current (74.5 to 115.1 uA at the control node), LSB 158.4 nA; monotonic from
-       127 to 129 in 1/64-LSB steps with a largest step of 0.037 LSB (0.057 LSB at slow_1p14V_125C); bias and
-       idac 0.344 mW
+       127 to 129 in 1/64-LSB steps with a largest step of 0.033 LSB (0.077 LSB at slow_1p14V_125C); bias and
+       idac 0.367 mW
      - ``make idac-step``, typ_1p20V_27C
    * - idac
      - band 4 at codes 0, 128 and 255: 415.2, 498.2 and 573.1 MHz, a reach of -16.7% and +15.0% from mid-code
      - ``benches/drift.py``, typ_1p20V_27C, bias before its last revision
    * - idac
-     - worst step across a unary carry 6.80 LSB (typ), 8.63 LSB (slow), 6.52 LSB (fast), all at 32 to 31;
-       settling to 1/4 LSB within 49 to 54 ns; 127 to 128 overshoots 0.81 LSB
+     - across the unary carries, worst overshoot 0.27 LSB (typ), 0.05 LSB (slow), 0.34 LSB (fast); largest
+       error from 20 ns after the step 0.36 LSB (typ, 32 to 31), 0.59 LSB (slow, 223 to 224), 0.25 LSB (fast,
+       63 to 64), against 1/4 LSB
      - ``make idac-carries``, three corners
    * - bias, idac, vco, taps
      - fixed-code spread from -40 to 125 C at band 4, code 128: 2.25% (typ), 1.60% (slow), 3.97% (fast),
        3.91% (ff, 1.14 V, bcs), 3.03% (ss, bcs), 1.27% (ff, wcs), against the plan's 4%
      - ``make drift``, each point
    * - bias, idac
-     - control current at code 128 after rst_n release: 7.3% short 1 us after and within 0.1% 2 us after
-       (typ); 16.0% and 0.64% (slow); 1.0% and 0.16% (fast); band search starts 2 us after release
+     - control current at code 128 after rst_n release: 3.8% short 1 us after and 0.08% 2 us after (typ);
+       13.3% and 0.82% (slow); 1.6% and -0.15% (fast); band search starts 2 us after release
      - ``make idac-start``, three corners
    * - vco
      - at 95 uA in band 4: 497.1, 511.8 and 538.8 MHz at -40, 27 and 125 C (tt, 1.20 V); +9.3% (ss, 1.14 V)
@@ -550,8 +551,9 @@ signoff/pending.
   reached 25.6 ps but moved the fixed-code drift at fast past 4% and was
   withdrawn. The model's white and flicker fit reads a peaked spectrum low, so
   the estimate is optimistic.
-* The DAC's code step across a unary carry overshoots by up to 8.6 LSB and
-  settles in about 50 ns, against 1/4 LSB within a reference cycle.
+* The DAC's code step across a unary carry still lies up to 0.59 LSB from its
+  final value 20 ns after the step (slow_1p14V_125C), against 1/4 LSB. The
+  output mirror's pole sets that floor.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
   passives).

@@ -237,7 +237,13 @@ failing case. The table gives the fix and the test or run that covers it.
      - The oscillator bench at both temperature ends of every corner in CI (range_low, range_high and band_overlap), and at the crossings outside CI.
    * - LR-11
      - The DAC's code step overshot by about 1.4 LSB for 200 ns from about 30 pF of gate on its divider bias
-       node, so the loop can hunt about 30 ps at a unary carry.
+       node, so the loop can hunt about 30 ps at a unary carry. Measured across every unary carry, the step
+       overshot 6.8, 8.7 and 6.6 LSB and lay 4.35, 4.83 and 3.30 LSB off 20 ns after it (typ, slow, fast).
      - medium
-     - Not fixed. The step's cause was traced to the binary slices' drains swinging between the dump and out nodes and to the unary cascodes dragging vgd. Holding vgd harder did not help.
-     - ``make idac-carries`` and the idac_carries bench in CI: worst overshoot 6.8 LSB at typ_1p20V_27C and 8.6 LSB at slow_1p14V_125C. Listed in signoff/pending (dac_carry_step).
+     - The dump node is held at the output's level by a diode twin of the pedestal's, the cascodes take their
+       gate bias from a twin of the divider bias chain, the slice and sub-LSB switches are smaller, and a 20 fF
+       cap from each cell's drain to its divider select drives the drain across its route change. Not met: the
+       output mirror's pole leaves an ideal 1 LSB step 0.51 and 0.71 LSB off at 20 ns at code 31 (typ, slow).
+     - ``make idac-carries`` and the idac_carries bench: worst overshoot 0.27, 0.05 and 0.34 LSB, largest error
+       from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). Listed in signoff/pending
+       (dac_carry_step).

@@ -41,6 +41,8 @@ The sequencer now holds band search until 100 reference cycles, 2 us, after rele
 
 | corner | settled | 1 us after release | 2 us after release | short at 2 us |
 |---|---|---|---|---|
-| typ_1p20V_27C | 95.34 | 88.39 | 95.42 | -0.08% |
-| slow_1p14V_125C | 81.40 | 68.39 | 80.88 | 0.64% |
-| fast_1p26V_m40C | 109.95 | 108.82 | 110.12 | -0.16% |
+| typ_1p20V_27C | 95.34 | 91.70 | 95.26 | 0.08% |
+| slow_1p14V_125C | 81.39 | 70.56 | 80.73 | 0.82% |
+| fast_1p26V_m40C | 109.95 | 108.18 | 110.11 | -0.15% |
+
+These are after the DAC's carry repair, which holds dump at the output's level and gives the cascodes their own gate bias (see the note on the carry step). Before it the slow corner read 0.64% short at 2 us.
