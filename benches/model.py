@@ -43,7 +43,9 @@ WORKERS       = 2
 
 RING_POINTS   = 50
 RING_SETTLE   = 4e-9
-RING_PERIODS  = 3
+FIRST_STRETCH = (1.3, 2.6)
+RING_STRETCH  = (1.1, 2.2)
+GUESS_SLOPE   = 0.8
 RING_GUESS    = 650e6
 BAND_RATIO    = 1.13
 
@@ -52,7 +54,7 @@ KICKS         = 20
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 10e-12
 KICK_EDGE     = 10e-12
-KICK_STEPS    = 80
+KICK_STEPS    = 50
 BIAS_POINTS   = 8
 RING_NODES    = 10
 
@@ -107,12 +109,20 @@ def prepare(setup, folder, temp):
     return folder
 
 
-def run(setup, deck, folder, temp, params):
-    """One ngspice run of a deck with its point.inc, returning the log text."""
+def run(setup, deck, folder, temp, params, control=None, measures_checked=False):
+    """One ngspice run of a deck with its point.inc, returning the log text.
+
+    control holds lines for a .control section in point.inc. With
+    measures_checked the caller checks every measure itself, so a failed
+    measure's error line does not fail the run.
+    """
     folder = prepare(setup, folder, temp)
     shutil.copy(DECKS / deck, folder / deck)
     values = " ".join(f"{k}={v:.6g}" if isinstance(v, float) else f"{k}={v}" for k, v in params.items())
-    (folder / "point.inc").write_text(f".param {values}\n")
+    text = f".param {values}\n" if values else ""
+    if control:
+        text += ".control\n" + "\n".join(control) + "\n.endc\n"
+    (folder / "point.inc").write_text(text)
     with open(folder / "run.log", "w+") as out:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    text=True)
@@ -122,7 +132,8 @@ def run(setup, deck, folder, temp, params):
         text = out.read()
     DECK_CPU[deck] = DECK_CPU.get(deck, 0.0) + usage.ru_utime + usage.ru_stime
     bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "timestep too small" in line.lower()
+           if (line.lower().startswith("error") and not (measures_checked and line.startswith("Error: measure")))
+           or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
     if process.returncode != 0 or bad:
         raise BenchError(f"{folder.name}/{deck}: ngspice failed ({process.returncode}): "
@@ -153,50 +164,130 @@ def parallel(jobs):
 
 
 # ---------------------------------------------------------------- control current and ring
-def dac_currents(setup, temp, codes=CODES):
-    def job(code):
-        def call():
-            text = run(setup, "dac.sp", f"dac_{temp}_{code}", temp, {"code": code})
-            return read_values(text, ["i(vsense)", "v(ictl)"], f"dac.sp code {code} at {temp} C")
-        return call
-    results = parallel([job(code) for code in codes])
-    return ({c: r["i(vsense)"] for c, r in zip(codes, results)},
-            {c: r["v(ictl)"] for c, r in zip(codes, results)})
-
-
-def ring_frequency(setup, temp, band, current, guess):
-    """Main tap frequency at band and control current, one retry with a longer run."""
-    for stretch in (1.3, 2.6):
-        stop = RING_SETTLE + (RING_PERIODS + 1.5) * stretch / guess
-        params = {"band": band, "ictl_set": current, "tstep": 1 / (RING_POINTS * 1.15 * guess), "tstop": stop,
-                  "tmeas": RING_SETTLE, "periods": RING_PERIODS}
-        text = run(setup, "ring.sp", f"ring_{temp}_{band}_{current:.4e}", temp, params)
+def read_codes(text, codes, source):
+    """DAC current and control voltage at each listed code, every one required."""
+    found = {}
+    for match in re.finditer(r"^code (\S+) i_a = (\S+) v_v = (\S+)", text, flags=re.M):
         try:
-            return read_values(text, ["freq_hz"], f"ring.sp band {band} at {temp} C")["freq_hz"]
-        except BenchError:
+            found[round(float(match.group(1)))] = (float(match.group(2)), float(match.group(3)))
+        except ValueError:
             continue
-    raise BenchError(f"ring.sp band {band} at {temp} C: no frequency after two run lengths")
+    for code in codes:
+        if code not in found or not all(math.isfinite(x) for x in found[code]):
+            raise BenchError(f"{source}: no reading at code {code}")
+    return {c: found[c][0] for c in codes}, {c: found[c][1] for c in codes}
+
+
+def dac_currents(setup, temp, codes=CODES):
+    control = ["compose codes values " + " ".join(str(c) for c in codes)]
+    text = run(setup, "dac.sp", f"dac_{temp}", temp, {}, control)
+    return read_codes(text, codes, f"dac.sp at {temp} C")
+
+
+def band_guess(band, code):
+    """Ring frequency expected at band and code before any run at the temperature."""
+    return RING_GUESS * BAND_RATIO ** (band - 7) * (0.85 + 0.3 * code / 255)
+
+
+def ring_control(points):
+    """Point list of one ring.sp session, as ngspice vectors."""
+    columns = {"bands": [p["band"] for p in points], "ictls": [p["current"] for p in points],
+               "steps": [p["step"] for p in points], "stops": [p["stop"] for p in points]}
+    return [f"compose {name} values " + " ".join(f"{v:.6g}" for v in values) for name, values in columns.items()]
+
+
+def read_points(text, points):
+    """Frequency of each listed point, or None where its reading failed."""
+    found = {}
+    pattern = r"^point (\d+) t_first = (\S+) t_second = (\S+) ictl_a = (\S+)"
+    for match in re.finditer(pattern, text, flags=re.M):
+        try:
+            found[int(match.group(1))] = [float(x) for x in match.group(2, 3, 4)]
+        except ValueError:
+            continue
+    result = []
+    for index, point in enumerate(points):
+        first, second, current = found.get(index, (math.nan, math.nan, math.nan))
+        good = (all(math.isfinite(x) for x in (first, second, current))
+                and RING_SETTLE <= first < second <= point["stop"]
+                and abs(current / point["current"] - 1) < 1e-3)
+        result.append(1 / (second - first) if good else None)
+    return result
+
+
+def ring_plan(band, current, guess, stretch):
+    """One ring point: a step of 1/RING_POINTS of the guessed period, and a stop
+    that leaves room for one and a half periods of stretch times the guess."""
+    return {"band": band, "current": current, "step": 1 / (RING_POINTS * guess),
+            "stop": RING_SETTLE + 1.5 * stretch / guess}
+
+
+def ring_session(setup, temp, name, points):
+    control = ring_control(points)
+    text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE}, control, measures_checked=True)
+    return read_points(text, points)
+
+
+def scaled_guess(row, currents, code):
+    """Frequency at code from a band's measured codes, along ln f against ln I_ctl."""
+    known = sorted(row)
+    if len(known) == 1:
+        return row[known[0]] * (currents[code] / currents[known[0]]) ** GUESS_SLOPE
+    low, high = sorted(sorted(known, key=lambda c: abs(c - code))[:2])
+    slope = math.log(row[high] / row[low]) / math.log(currents[high] / currents[low])
+    return row[low] * (currents[code] / currents[low]) ** slope
+
+
+def ring_points(setup, temp, name, keys, currents, guess, stretches):
+    """Frequency at each (band, code) of keys, split between the workers, one
+    ngspice session each. A point whose reading failed runs again with the
+    next, longer stretch."""
+    found = {}
+    for attempt, stretch in enumerate(stretches):
+        if not keys:
+            break
+        shares = [s for s in (keys[i::WORKERS] for i in range(WORKERS)) if s]
+
+        def job(index, share):
+            points = [ring_plan(b, currents[c], guess(b, c), stretch) for b, c in share]
+            return lambda: ring_session(setup, temp, f"{name}_{attempt}_{index}", points)
+        results = parallel([job(i, s) for i, s in enumerate(shares)])
+        keys = []
+        for share, frequencies in zip(shares, results):
+            for key, frequency in zip(share, frequencies):
+                if frequency is None:
+                    keys.append(key)
+                else:
+                    found[key] = frequency
+    if keys:
+        raise BenchError(f"ring.sp at {temp} C: no frequency at (band, code) {keys} after "
+                         f"{len(stretches)} run lengths")
+    return found
 
 
 def tuning_table(setup, temp, codes, known=None):
     """Ring frequency at codes of every band, with the DAC's current at every code.
 
-    known, a table at another temperature, sets each run's length.
+    known, a table at another temperature, sets each point's step and length.
+    Without it the middle code runs first from a rough guess with room to
+    spare, and the other codes take their guesses from it.
     """
     currents, voltages = dac_currents(setup, temp, CODES)
-
-    def job(band, code):
-        if known is not None:
-            guess = known[band][code]
-        else:
-            guess = RING_GUESS * BAND_RATIO ** (band - 7) * (0.85 + 0.3 * code / 255)
-        return lambda: ring_frequency(setup, temp, band, currents[code], guess)
-    points = [(b, c) for b in BANDS for c in codes]
-    frequencies = parallel([job(b, c) for b, c in points])
     table = {b: {} for b in BANDS}
-    for (band, code), frequency in zip(points, frequencies):
+    if known is not None:
+        found = ring_points(setup, temp, f"ring_{temp}", [(b, c) for b in BANDS for c in codes], currents,
+                            lambda b, c: known[b][c], RING_STRETCH)
+    else:
+        first = codes[len(codes) // 2]
+        found = ring_points(setup, temp, f"ring_{temp}_first", [(b, first) for b in BANDS], currents,
+                            band_guess, FIRST_STRETCH)
+        rows = {b: {first: found[(b, first)]} for b in BANDS}
+        rest = [(b, c) for b in BANDS for c in codes if c != first]
+        found.update(ring_points(setup, temp, f"ring_{temp}", rest, currents,
+                                 lambda b, c: scaled_guess(rows[b], currents, c), RING_STRETCH))
+    for (band, code), frequency in found.items():
         table[band][code] = frequency
-    return table, currents, voltages
+    return {b: dict(sorted(row.items())) for b, row in table.items()}, currents, voltages
 
 
 def fill_codes(table, currents):

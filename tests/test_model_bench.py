@@ -136,3 +136,85 @@ def test_failed_run_fails(spice_setup, body):
     fake_ngspice(spice_setup["bin"], body)
     with pytest.raises(bench.BenchError):
         bench.run(spice_setup, "ring.sp", "ring_point", 27, {"band": 4})
+
+
+def ring_point(current, stop):
+    return {"band": 4, "current": current, "step": 3e-11, "stop": stop}
+
+
+def test_ring_points_are_read_and_checked():
+    points = [ring_point(9.5337e-5, 9e-9), ring_point(7.46391e-5, 9e-9), ring_point(7.46391e-5, 9e-9),
+              ring_point(7.46391e-5, 9e-9), ring_point(7.46391e-5, 6.5e-9), ring_point(7.46391e-5, 9e-9),
+              ring_point(7.46391e-5, 9e-9)]
+    text = (CASES / "ring_points.log").read_text()
+    frequencies = bench.read_points(text, points)
+    assert frequencies[0] == pytest.approx(1 / (6.72431e-9 - 4.71347e-9))
+    assert frequencies[6] == pytest.approx(500e6)
+    # failed measure, swapped edges, another current, past the stop, no line
+    assert frequencies[1:6] == [None] * 5
+
+
+def test_ring_points_need_the_start_up():
+    text = "point 0 t_first = 3.0E-09 t_second = 5.0E-09 ictl_a = 1E-04\n"
+    assert bench.read_points(text, [ring_point(1e-4, 9e-9)]) == [None]
+
+
+def test_ring_plan_and_point_list():
+    point = bench.ring_plan(4, 95e-6, 500e6, 1.3)
+    assert point["step"] == pytest.approx(1 / (bench.RING_POINTS * 500e6))
+    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * 1.3 / 500e6)
+    lines = bench.ring_control([point, bench.ring_plan(7, 115e-6, 800e6, 1.3)])
+    assert lines[0] == "compose bands values 4 7"
+    assert lines[1] == "compose ictls values 9.5e-05 0.000115"
+    assert len(lines) == 4 and lines[3].startswith("compose stops values 7.9e-09 ")
+
+
+def test_dac_codes_are_read():
+    currents, voltages = bench.read_codes((CASES / "dac_codes.log").read_text(), bench.CODES, "dac_codes.log")
+    assert currents[128] == pytest.approx(9.533702e-5) and currents[255] == pytest.approx(1.151322e-4)
+    assert voltages[0] == pytest.approx(0.6507255) and voltages[192] == pytest.approx(0.6144379)
+
+
+@pytest.mark.parametrize("name", ["dac_codes_garbled.log", "ring_points.log"])
+def test_broken_dac_output_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.read_codes((CASES / name).read_text(), bench.CODES, name)
+
+
+def test_tuning_table_guesses_and_runs_failed_points_again(monkeypatch):
+    currents = {c: 80e-6 + 0.2e-6 * c for c in bench.CODES}
+    monkeypatch.setattr(bench, "dac_currents", lambda setup, temp, codes: (currents, {c: 0.6 for c in codes}))
+    calls = []
+
+    def frequency(point):
+        return 4e8 * 1.13 ** point["band"] * (point["current"] / 1e-4) ** 0.7
+
+    def session(setup, temp, name, points):
+        calls.append((name, points))
+        return [None if name.startswith("ring_27_0") and p["band"] == 3 else frequency(p) for p in points]
+    monkeypatch.setattr(bench, "ring_session", session)
+    table, _, _ = bench.tuning_table({}, 27, bench.END_CODES)
+    assert table[3][0] == pytest.approx(4e8 * 1.13 ** 3 * 0.8 ** 0.7)
+    assert table[7][255] == pytest.approx(4e8 * 1.13 ** 7 * 1.31 ** 0.7)
+
+    # the middle code first from the rough guess, then code 0 from it
+    first = [p for name, points in calls if name.startswith("ring_27_first") for p in points]
+    assert len(first) == 8 and all(p["current"] == currents[255] for p in first)
+    assert first[0]["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * 1.3 / bench.band_guess(first[0]["band"], 255))
+    guessed = [p for name, points in calls if name.startswith("ring_27_0") for p in points]
+    expected = 4e8 * 1.13 ** 3 * 1.31 ** 0.7 * (0.8 / 1.31) ** bench.GUESS_SLOPE
+    assert [p["step"] for p in guessed if p["band"] == 3] == [pytest.approx(1 / (bench.RING_POINTS * expected))]
+
+    # band 3 failed at code 0 and ran again with the longer stretch
+    retried = [p for name, points in calls if name.startswith("ring_27_1") for p in points]
+    assert [p["band"] for p in retried] == [3]
+    assert retried[0]["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * bench.RING_STRETCH[1] / expected)
+
+
+def test_tuning_table_fails_when_a_point_never_reads(monkeypatch):
+    currents = {c: 80e-6 + 0.2e-6 * c for c in bench.CODES}
+    monkeypatch.setattr(bench, "dac_currents", lambda setup, temp, codes: (currents, {c: 0.6 for c in codes}))
+    monkeypatch.setattr(bench, "ring_session",
+                        lambda setup, temp, name, points: [None if p["band"] == 5 else 5e8 for p in points])
+    with pytest.raises(bench.BenchError):
+        bench.tuning_table({}, 27, bench.END_CODES)

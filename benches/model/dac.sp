@@ -1,11 +1,14 @@
-nevlock model bench: DAC current into the ring's control node at one code
+nevlock model bench: DAC current into the ring's control node at listed codes
 * ---------------------------------------------------------------------------
-* dac.sp: control current from bias and idac at one code
+* dac.sp: control current from bias and idac at listed codes
 * ---------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- corner and point
-* Run from a folder holding corner.inc and point.inc, for example
-* .param code=128
+* ---------------------------------------------------------------- corner and codes
+* Run from a folder holding corner.inc and point.inc, which lists the codes,
+* for example
+* .control
+* compose codes values 0 64 128 192 255
+* .endc
 .include corner.inc
 .include point.inc
 
@@ -13,14 +16,14 @@ nevlock model bench: DAC current into the ring's control node at one code
 Vdd vdd 0 {vdd}
 Vrst rst_drive 0 {vdd}
 Rrst rst_n rst_drive 1k   $ register output
-Vcode7 code7_drive 0 {vdd*(floor(code/128) - 2*floor(code/256))}
-Vcode6 code6_drive 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-Vcode5 code5_drive 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vcode4 code4_drive 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vcode3 code3_drive 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vcode2 code2_drive 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vcode1 code1_drive 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0_drive 0 {vdd*(code - 2*floor(code/2))}
+Vcode7 code7_drive 0 0
+Vcode6 code6_drive 0 0
+Vcode5 code5_drive 0 0
+Vcode4 code4_drive 0 0
+Vcode3 code3_drive 0 0
+Vcode2 code2_drive 0 0
+Vcode1 code1_drive 0 0
+Vcode0 code0_drive 0 0
 Rcode7 code7 code7_drive 1k   $ register output
 Rcode6 code6 code6_drive 1k   $ register output
 Rcode5 code5 code5_drive 1k   $ register output
@@ -45,8 +48,37 @@ XMR ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4   $ copy of the ring's ref
 Xpump vdd 0 low low low ictl pump
 XWictl ictl 0 cparasitic c=25f   $ control route to ring and pump
 
+.csparam supply={vdd}
+
+* ---------------------------------------------------------------- codes
+* Every code gets its own operating point, and its plot is dropped before
+* the next.
 .control
-op
-print i(vsense) v(ictl)
+let k = 0
+while k < length(codes)
+  let code = codes[k]
+  let level7 = supply*(floor(code/128) - 2*floor(code/256))
+  let level6 = supply*(floor(code/64) - 2*floor(code/128))
+  let level5 = supply*(floor(code/32) - 2*floor(code/64))
+  let level4 = supply*(floor(code/16) - 2*floor(code/32))
+  let level3 = supply*(floor(code/8) - 2*floor(code/16))
+  let level2 = supply*(floor(code/4) - 2*floor(code/8))
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level0 = supply*(code - 2*floor(code/2))
+  alter vcode7 dc = $&level7
+  alter vcode6 dc = $&level6
+  alter vcode5 dc = $&level5
+  alter vcode4 dc = $&level4
+  alter vcode3 dc = $&level3
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  op
+  let current = i(vsense)
+  let voltage = v(ictl)
+  echo "code $&code i_a = $&current v_v = $&voltage"
+  destroy all
+  let k = k + 1
+end
 .endc
 .end

@@ -1,30 +1,40 @@
-nevlock model bench: ring frequency at one band and control current
+nevlock model bench: ring frequency at a list of bands and control currents
 * ---------------------------------------------------------------------------
-* ring.sp: ring frequency at one band and control current
+* ring.sp: ring frequency at listed bands and control currents
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- corner and point
 * Run from a folder holding corner.inc (the corner's header, the kit's
-* standard cells and the blocks) and point.inc, for example
-* .param band=4 ictl_set=95u tstep=30p tstop=14n tmeas=4n periods=4
-* ictl_set is the DAC's current at a code, from dac.sp with bias and idac.
-* A bench sink holds it here, because bias and idac double the cost of a
-* transient step and carry no signal at a fixed code.
+* standard cells and the blocks) and point.inc, which lists the points, for
+* example
+* .param tmeas=4n
+* .control
+* compose bands  values 4     4
+* compose ictls  values 95u   105u
+* compose steps  values 38.6p 35.0p
+* compose stops  values 9.8n  9.3n
+* .endc
+* ictls are the DAC's currents at codes, from dac.sp with bias and idac.
+* A bench sink holds each here, because bias and idac double the cost of a
+* transient step and carry no signal at a fixed code. Every point gets its
+* own operating point and start, so each reading is taken the same time
+* after the kick. One ngspice session runs the whole list, which saves the
+* netlist's parse of every point after the first.
 .include corner.inc
 .include point.inc
 
 * ---------------------------------------------------------------- supply and band
 Vdd vdd 0 {vdd}
-Vband2 band2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
-Vband1 band1_drive 0 {vdd*(floor(band/2) - 2*floor(band/4))}
-Vband0 band0_drive 0 {vdd*(band - 2*floor(band/2))}
+Vband2 band2_drive 0 0
+Vband1 band1_drive 0 0
+Vband0 band0_drive 0 0
 Rband2 band2 band2_drive 1k   $ register output
 Rband1 band1 band1_drive 1k   $ register output
 Rband0 band0 band0_drive 1k   $ register output
 Vlow low 0 0
 
 * ---------------------------------------------------------------- control current
-Isink dac_out 0 {ictl_set}   $ the DAC's measured current at a code
+Isink dac_out 0 0   $ the DAC's measured current at a code
 Vsense ictl dac_out 0
 
 * ---------------------------------------------------------------- oscillator, taps and pump
@@ -47,12 +57,42 @@ XWcnt cnt 0 cparasitic c=12f   $ route to the divider's counter
 Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 
 .options method=trap klu
-.tran {tstep} {tstop} 0 {tstep}
+* Direct Newton never finds the ring's balanced operating point, so go
+* straight to gmin stepping.
+.options noopiter
+.csparam supply={vdd}
+.csparam from={tmeas}
 
-* ---------------------------------------------------------------- measurements
-.meas tran t_first when v(main)={vdd/2} rise=1 from={tmeas}
-.meas tran t_last  when v(main)={vdd/2} rise={periods+1} from={tmeas}
-.meas tran freq_hz param='periods/(t_last - t_first)'
-.meas tran ictl_a  avg i(vsense) from={tmeas} to={tstop}
-.meas tran vctl_v  avg v(ictl)   from={tmeas} to={tstop}
+* ---------------------------------------------------------------- points
+* A reading is the first whole period of the differential phase p2-p7
+* after tmeas, from its first crossing either way to the third. Its slow
+* slopes cross more steadily than the buffered main tap.
+* Each point's plot is dropped before the next and its readings start at
+* zero, so a failed measure leaves no earlier value behind.
+.control
+let k = 0
+while k < length(ictls)
+  let band = bands[k]
+  let level2 = supply*(floor(band/4) - 2*floor(band/8))
+  let level1 = supply*(floor(band/2) - 2*floor(band/4))
+  let level0 = supply*(band - 2*floor(band/2))
+  let current = ictls[k]
+  let step = steps[k]
+  let stop = stops[k]
+  alter vband2 dc = $&level2
+  alter vband1 dc = $&level1
+  alter vband0 dc = $&level0
+  alter isink dc = $&current
+  let t_first = 0
+  let t_second = 0
+  let ictl_a = 0
+  tran $&step $&stop 0 $&step
+  meas tran t_first when v(p2)=v(p7) cross=1 from=$&from
+  meas tran t_second when v(p2)=v(p7) cross=3 from=$&from
+  meas tran ictl_a avg i(vsense) from=$&from to=$&stop
+  echo "point $&k t_first = $&t_first t_second = $&t_second ictl_a = $&ictl_a"
+  destroy all
+  let k = k + 1
+end
+.endc
 .end
