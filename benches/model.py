@@ -450,20 +450,30 @@ def ring_noise(setup, temp, current, sensitivity):
     period = sensitivity["period"]
     start = reference[-3]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    points = []
+    holds = {k: [] for k in range(RING_NODES)}
     for phase in phases:
         moment = start + phase * period
-        point = {"band": NOISE_BAND, "ictl_set": current}
         for k in range(RING_NODES):
-            point[f"v{k}"] = float(np.interp(moment, free["time"], free[f"v(p{k})"]))
-        points.append(point)
+            holds[k].append(float(np.interp(moment, free["time"], free[f"v(p{k})"])))
+    point = {"band": NOISE_BAND, "ictl_set": current}
+    indices = list(range(BIAS_POINTS))
+    shares = [s for s in (indices[i::WORKERS] for i in range(WORKERS)) if s]
 
-    def job(index, point):
+    def job(index, share):
         def call():
-            run(setup, "ring_noise.sp", f"ring_noise_{index}", temp, point)
-            return read_noise(Path(setup["workdir"]) / f"ring_noise_{index}" / "noise_point.txt")
+            control = [f"compose hold{k} values " + " ".join(f"{holds[k][i]:.9g}" for i in share)
+                       for k in range(RING_NODES)]
+            folder = Path(setup["workdir"]) / f"ring_noise_{index}"
+            for old in folder.glob("noise_point_*"):
+                old.unlink()
+            run(setup, "ring_noise.sp", f"ring_noise_{index}", temp, point, control)
+            return [read_noise(folder / f"noise_point_{n}") for n in range(len(share))]
         return call
-    results = parallel([job(i, p) for i, p in enumerate(points)])
+    by_share = parallel([job(i, s) for i, s in enumerate(shares)])
+    spectra = {}
+    for share, result in zip(shares, by_share):
+        spectra.update(zip(share, result))
+    results = [spectra[i] for i in indices]
     white, flicker = [], []
     for frequency, scale, devices in results:
         density = grouped(scale, devices, excluded=RING_EXCLUDED)

@@ -57,9 +57,10 @@ XWcnt cnt 0 cparasitic c=12f   $ route to the divider's counter
 Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 
 .options method=trap klu
-* Direct Newton never finds the ring's balanced operating point, so go
-* straight to gmin stepping.
-.options noopiter
+* Direct Newton never finds the ring's balanced operating point, and gmin
+* stepping takes half again the iterations of source stepping, so go
+* straight to source stepping.
+.options noopiter gminsteps=0
 .csparam supply={vdd}
 .csparam from={tmeas}
 

@@ -5,11 +5,16 @@ nevlock model bench: ring device noise at one bias point of the cycle
 
 * ---------------------------------------------------------------- corner and point
 * Run from a folder holding corner.inc (the corner's header, the kit's
-* standard cells and the blocks) and point.inc, for example
-* .param band=4 ictl_set=95u v0=0.9 v1=0.9 v2=0.9 v3=0.9 v4=0.9
-* +       v5=0.9 v6=0.9 v7=0.9 v8=0.9 v9=0.9
-* v0 to v9 are the ring phases at one instant of the free-running cycle,
-* from isf.sp. .noise solves its own operating point, so sources through
+* standard cells and the blocks) and point.inc, which lists the bias
+* points, for example
+* .param band=4 ictl_set=95u
+* .control
+* compose hold0 values 0.90 0.62
+* compose hold1 values 0.93 0.91
+* .endc
+* with one list for each of hold0 to hold9. They are the ring phases at
+* instants of the free-running cycle, from isf.sp, and point k's spectra go
+* to noise_point_k. .noise solves its own operating point, so sources through
 * noiseless resistors hold the phases there. The same resistors take a share
 * of every noise current, and the test source itest sees the same share, so
 * the input-referred noise is the devices' current into p0.
@@ -45,36 +50,64 @@ XWlag lag 0 cparasitic c=12f   $ route to the divider's retimer
 XWcnt cnt 0 cparasitic c=12f   $ route to the divider's counter
 
 * ---------------------------------------------------------------- bias point
-Vhold0 h0 0 {v0}
+Vhold0 h0 0 0
 Rhold0 p0 h0 100 noisy=0   $ holds the phase, small against the node
-Vhold1 h1 0 {v1}
+Vhold1 h1 0 0
 Rhold1 p1 h1 100 noisy=0   $ holds the phase, small against the node
-Vhold2 h2 0 {v2}
+Vhold2 h2 0 0
 Rhold2 p2 h2 100 noisy=0   $ holds the phase, small against the node
-Vhold3 h3 0 {v3}
+Vhold3 h3 0 0
 Rhold3 p3 h3 100 noisy=0   $ holds the phase, small against the node
-Vhold4 h4 0 {v4}
+Vhold4 h4 0 0
 Rhold4 p4 h4 100 noisy=0   $ holds the phase, small against the node
-Vhold5 h5 0 {v5}
+Vhold5 h5 0 0
 Rhold5 p5 h5 100 noisy=0   $ holds the phase, small against the node
-Vhold6 h6 0 {v6}
+Vhold6 h6 0 0
 Rhold6 p6 h6 100 noisy=0   $ holds the phase, small against the node
-Vhold7 h7 0 {v7}
+Vhold7 h7 0 0
 Rhold7 p7 h7 100 noisy=0   $ holds the phase, small against the node
-Vhold8 h8 0 {v8}
+Vhold8 h8 0 0
 Rhold8 p8 h8 100 noisy=0   $ holds the phase, small against the node
-Vhold9 h9 0 {v9}
+Vhold9 h9 0 0
 Rhold9 p9 h9 100 noisy=0   $ holds the phase, small against the node
 Itest 0 p0 dc 0 ac 1
 
-.noise v(p0) itest dec 10 1k 1G 1
-
+* ---------------------------------------------------------------- bias points
+* Direct Newton never finds the held ring's operating point, and gmin
+* stepping takes twice the iterations of source stepping, so go straight to
+* source stepping.
+.options noopiter gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-run
-setplot noise1
-wrdata noise_point.txt all
+let k = 0
+while k < length(hold0)
+  let level = hold0[k]
+  alter vhold0 dc = $&level
+  let level = hold1[k]
+  alter vhold1 dc = $&level
+  let level = hold2[k]
+  alter vhold2 dc = $&level
+  let level = hold3[k]
+  alter vhold3 dc = $&level
+  let level = hold4[k]
+  alter vhold4 dc = $&level
+  let level = hold5[k]
+  alter vhold5 dc = $&level
+  let level = hold6[k]
+  alter vhold6 dc = $&level
+  let level = hold7[k]
+  alter vhold7 dc = $&level
+  let level = hold8[k]
+  alter vhold8 dc = $&level
+  let level = hold9[k]
+  alter vhold9 dc = $&level
+  noise v(p0) itest dec 10 1k 1G 1
+  setplot noise1
+  wrdata noise_point_$&k all
+  destroy all
+  let k = k + 1
+end
 .endc
 .end
