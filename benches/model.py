@@ -43,6 +43,7 @@ WORKERS       = 2
 
 RING_POINTS   = 50
 RING_SETTLE   = 4e-9
+RING_PERIODS  = 1
 FIRST_STRETCH = (1.3, 2.6)
 RING_STRETCH  = (1.1, 2.2)
 GUESS_SLOPE   = 0.8
@@ -211,20 +212,22 @@ def read_points(text, points):
         good = (all(math.isfinite(x) for x in (first, second, current))
                 and RING_SETTLE <= first < second <= point["stop"]
                 and abs(current / point["current"] - 1) < 1e-3)
-        result.append(1 / (second - first) if good else None)
+        result.append(RING_PERIODS / (second - first) if good else None)
     return result
 
 
 def ring_plan(band, current, guess, stretch):
     """One ring point: a step of 1/RING_POINTS of the guessed period, and a stop
-    that leaves room for one and a half periods of stretch times the guess."""
+    that leaves room for half a period more than the reading, each period
+    stretch times the guess."""
     return {"band": band, "current": current, "step": 1 / (RING_POINTS * guess),
-            "stop": RING_SETTLE + 1.5 * stretch / guess}
+            "stop": RING_SETTLE + (RING_PERIODS + 0.5) * stretch / guess}
 
 
 def ring_session(setup, temp, name, points):
     control = ring_control(points)
-    text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE}, control, measures_checked=True)
+    text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE, "periods": RING_PERIODS}, control,
+               measures_checked=True)
     return read_points(text, points)
 
 

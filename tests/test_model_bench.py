@@ -218,3 +218,33 @@ def test_tuning_table_fails_when_a_point_never_reads(monkeypatch):
                         lambda setup, temp, name, points: [None if p["band"] == 5 else 5e8 for p in points])
     with pytest.raises(bench.BenchError):
         bench.tuning_table({}, 27, bench.END_CODES)
+
+
+def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
+    case = (CASES / "noise_two_devices.txt").read_text().splitlines()
+    sessions = []
+
+    def fake_run(setup, deck, folder, temp, params, control=None, measures_checked=False):
+        holds = [float(v) for v in control[0].split()[3:]]
+        sessions.append(holds)
+        for n, hold in enumerate(holds):
+            # devices scaled by the point's p0 hold, transfer kept
+            rows = [case[0]]
+            for line in case[1:]:
+                values = [float(v) for v in line.split()]
+                values[3:7] = [v * hold for v in values[3:7]]
+                rows.append(" ".join(f"{v:.9e}" for v in values))
+            (tmp_path / folder).mkdir(parents=True, exist_ok=True)
+            (tmp_path / folder / f"noise_point_{n}").write_text("\n".join(rows) + "\n")
+        return ""
+    monkeypatch.setattr(bench, "run", fake_run)
+    period = 2e-9
+    time = np.linspace(0, 10 * period, 2001)
+    free = {"time": time, **{f"v(p{k})": 1 + time / period for k in range(bench.RING_NODES)}}
+    sensitivity = {"free": free, "reference": period * np.arange(1, 10), "period": period}
+    phases, white, flicker = bench.ring_noise({"workdir": tmp_path}, 27, 95e-6, sensitivity)
+    assert len(sessions) == bench.WORKERS and sum(len(s) for s in sessions) == bench.BIAS_POINTS
+    holds = 1 + (7 * period + phases * period) / period
+    # white noise of the scaled devices goes as the hold squared
+    assert white / white[0] == pytest.approx((holds / holds[0]) ** 2, rel=1e-3)
+    assert np.all(np.diff(white) > 0)

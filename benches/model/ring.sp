@@ -7,7 +7,7 @@ nevlock model bench: ring frequency at a list of bands and control currents
 * Run from a folder holding corner.inc (the corner's header, the kit's
 * standard cells and the blocks) and point.inc, which lists the points, for
 * example
-* .param tmeas=4n
+* .param tmeas=4n periods=1
 * .control
 * compose bands  values 4     4
 * compose ictls  values 95u   105u
@@ -63,11 +63,13 @@ Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 .options noopiter gminsteps=0
 .csparam supply={vdd}
 .csparam from={tmeas}
+.csparam last={1 + 2*periods}
 
 * ---------------------------------------------------------------- points
-* A reading is the first whole period of the differential phase p2-p7
-* after tmeas, from its first crossing either way to the third. Its slow
-* slopes cross more steadily than the buffered main tap.
+* A reading is the first whole periods of the differential phase p2-p7
+* after tmeas, from its first crossing either way to the one that closes
+* the last period. Its slow slopes cross more steadily than the buffered
+* main tap.
 * Each point's plot is dropped before the next and its readings start at
 * zero, so a failed measure leaves no earlier value behind.
 .control
@@ -89,7 +91,7 @@ while k < length(ictls)
   let ictl_a = 0
   tran $&step $&stop 0 $&step
   meas tran t_first when v(p2)=v(p7) cross=1 from=$&from
-  meas tran t_second when v(p2)=v(p7) cross=3 from=$&from
+  meas tran t_second when v(p2)=v(p7) cross=$&last from=$&from
   meas tran ictl_a avg i(vsense) from=$&from to=$&stop
   echo "point $&k t_first = $&t_first t_second = $&t_second ictl_a = $&ictl_a"
   destroy all
