@@ -248,3 +248,11 @@ def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
     # white noise of the scaled devices goes as the hold squared
     assert white / white[0] == pytest.approx((holds / holds[0]) ** 2, rel=1e-3)
     assert np.all(np.diff(white) > 0)
+
+
+def test_ring_reading_spans_its_periods(monkeypatch):
+    monkeypatch.setattr(bench, "RING_PERIODS", 2)
+    point = bench.ring_plan(4, 1e-4, 500e6, 1.1)
+    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 2.5 * 1.1 / 500e6)
+    text = "point 0 t_first = 5.0E-09 t_second = 9.0E-09 ictl_a = 1E-04\n"
+    assert bench.read_points(text, [point]) == [pytest.approx(500e6)]
