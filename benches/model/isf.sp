@@ -51,7 +51,7 @@ Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 Ikicks p0 0 PULSE(0 {kick_amp} {kick_start} 10p 10p {kick_width} {kick_period})   $ 2 fC, a few % of a node's charge swing
 
 .options method=trap
-* Direct Newton never finds the ring's balanced operating point, and gmin
+* Direct Newton fails on the ring's balanced operating point, and gmin
 * stepping takes half again the iterations of source stepping, so go
 * straight to source stepping.
 .options noopiter gminsteps=0

@@ -57,7 +57,7 @@ XWcnt cnt 0 cparasitic c=12f   $ route to the divider's counter
 Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 
 .options method=trap klu
-* Direct Newton never finds the ring's balanced operating point, and gmin
+* Direct Newton fails on the ring's balanced operating point, and gmin
 * stepping takes half again the iterations of source stepping, so go
 * straight to source stepping.
 .options noopiter gminsteps=0
@@ -66,10 +66,10 @@ Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 .csparam last={1 + 2*periods}
 
 * ---------------------------------------------------------------- points
-* A reading is the first whole periods of the differential phase p2-p7
-* after tmeas, from its first crossing either way to the one that closes
-* the last period. Its slow slopes cross more steadily than the buffered
-* main tap.
+* A reading spans the first whole periods of the differential phase p2-p7
+* after tmeas, from its first crossing either way to the crossing that
+* closes the last period. The phases' slow slopes cross more steadily than
+* the buffered main tap.
 * Each point's plot is dropped before the next and its readings start at
 * zero, so a failed measure leaves no earlier value behind.
 .control

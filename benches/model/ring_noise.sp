@@ -73,9 +73,9 @@ Rhold9 p9 h9 100 noisy=0   $ holds the phase, small against the node
 Itest 0 p0 dc 0 ac 1
 
 * ---------------------------------------------------------------- bias points
-* Direct Newton never finds the held ring's operating point, and gmin
-* stepping takes twice the iterations of source stepping, so go straight to
-* source stepping.
+* Direct Newton fails on the held ring's operating point, so go straight
+* to source stepping, which also serves the free ring in fewer iterations
+* than gmin stepping.
 .options noopiter gminsteps=0
 .control
 set wr_singlescale
