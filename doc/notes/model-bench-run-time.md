@@ -27,7 +27,7 @@ ring.sp, dac.sp and ring_noise.sp now take a list of points in point.inc and run
 | slow_1p14V_125C | before | 12.14   | 8.65    | 1.75   | 78.280    | 1.5396        | 0.061      | 30.15             | 13.830       |
 | slow_1p14V_125C | after  | 5.78    | 3.06    | 1.38   | 73.651    | 1.5262        | 0.065      | 30.28             | 13.850       |
 
-Each row is one `signoff sim` run of the model bench on the schematics. The machine carried six to eight runnable processes throughout, so CPU times vary by up to a factor of 1.8 from run to run (detector.sp, which did not change, took 0.43 to 0.77 CPU-minutes at typ). The detector's gains, the sampler's offset, the pump currents and the DAC currents did not change.
+Each row is one `signoff sim` run of the model bench on the schematics. The machine carried six to eight runnable processes throughout, and CPU times of the same deck varied by up to a factor of two from run to run (detector.sp, which did not change, took 0.43 to 0.80 CPU-minutes at typ). Run side by side at typ with one worker each, so that both saw the same load, the old bench took 14.25 CPU-minutes (ring.sp 10.48, isf.sp 1.91) and the new one 7.26 (ring.sp 4.43, isf.sp 1.49), with the same figures as in the table. The fast corner's run took 7.50 CPU-minutes (ring.sp 4.23, isf.sp 1.68). The detector's gains, the sampler's offset, the pump currents and the DAC currents did not change.
 
 The ring frequencies moved by 0.067% rms at 27 °C (at most 0.15%) and by 0.13% rms at 125 °C at the slow corner. The old readings at slow and 125 °C held an outlier. Band 4 at code 64 read 0.6% low and sat 0.36% off a quadratic in ln I_ctl through its band's five codes, where the new readings of every band lie within 0.06% (0.024% rms, against 0.077% before). That outlier set the ring's slope between codes 64 and 128, which the jitter estimate uses, 6% high, and it accounts for the slow corner's jitter moving by -5.9%. At typ both sets lie within 0.06% of their fits, and the figures moved by the reading scatter alone, which reaches 2.5 LSB in ramp_headroom_lsb and 2.8% in jitter_ps through the same slope. The ISF's peak near the zero crossing is sampled at other phases than before, which moved the ring's own jitter from 4.75 to 4.78 ps at typ and from 5.94 to 6.71 ps at slow.
 
