@@ -29,16 +29,28 @@ vss   vss   0 0
 * Trapezoids from vdd down to about vbp, with the ring's 20 to 80% edge of
 * 0.15 T, through the symmetric load's output resistance. p(k) lags p0 by
 * k T/10, and p(k+5) is the complement of p(k).
-vp0 sp0 0 pulse({vdd*(1-swing)} {vdd} {tphase + 0 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp1 sp1 0 pulse({vdd*(1-swing)} {vdd} {tphase + 1 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp2 sp2 0 pulse({vdd*(1-swing)} {vdd} {tphase + 2 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp3 sp3 0 pulse({vdd*(1-swing)} {vdd} {tphase + 3 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp4 sp4 0 pulse({vdd*(1-swing)} {vdd} {tphase + 4 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp5 sp5 0 pulse({vdd} {vdd*(1-swing)} {tphase + 0 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp6 sp6 0 pulse({vdd} {vdd*(1-swing)} {tphase + 1 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp7 sp7 0 pulse({vdd} {vdd*(1-swing)} {tphase + 2 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp8 sp8 0 pulse({vdd} {vdd*(1-swing)} {tphase + 3 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
-vp9 sp9 0 pulse({vdd} {vdd*(1-swing)} {tphase + 4 * tvco / 10} {tedge} {tedge} {tvco / 2 - tedge} {tvco})
+*
+* B sources draw the same trapezoids as PULSE sources would. Each PULSE corner
+* is a breakpoint that cuts the time step, and the twenty corners a period
+* cost a third of the run's time points.
+.param vlow   = {vdd * (1 - swing)}
+.func wrap(t) {t - tvco * floor(t / tvco)}
+.func ring(t) {u(t) * max(0, min(1, min(wrap(t) / tedge, (tvco / 2 + tedge - wrap(t)) / tedge)))}
+.param tp0    = {tphase + 0 * tvco / 10}
+.param tp1    = {tphase + 1 * tvco / 10}
+.param tp2    = {tphase + 2 * tvco / 10}
+.param tp3    = {tphase + 3 * tvco / 10}
+.param tp4    = {tphase + 4 * tvco / 10}
+Bp0 sp0 0 V = vlow + (vdd - vlow) * ring(time - tp0)
+Bp1 sp1 0 V = vlow + (vdd - vlow) * ring(time - tp1)
+Bp2 sp2 0 V = vlow + (vdd - vlow) * ring(time - tp2)
+Bp3 sp3 0 V = vlow + (vdd - vlow) * ring(time - tp3)
+Bp4 sp4 0 V = vlow + (vdd - vlow) * ring(time - tp4)
+Bp5 sp5 0 V = vdd - (vdd - vlow) * ring(time - tp0)
+Bp6 sp6 0 V = vdd - (vdd - vlow) * ring(time - tp1)
+Bp7 sp7 0 V = vdd - (vdd - vlow) * ring(time - tp2)
+Bp8 sp8 0 V = vdd - (vdd - vlow) * ring(time - tp3)
+Bp9 sp9 0 V = vdd - (vdd - vlow) * ring(time - tp4)
 rp0 sp0 p0 {rring}
 rp1 sp1 p1 {rring}
 rp2 sp2 p2 {rring}
@@ -136,7 +148,8 @@ XWclk   clk_logic vss cparasitic c=20f
 * leaves them. Left to the operating point they would sit wherever their
 * switches' leakage puts them, which mismatch moves by tens of millivolts.
 .ic v(xsampler.capa)={vdd} v(xsampler.capb)={vdd}
-.options noopiter
+* KLU solves the operating point's gmin steps in about half the time.
+.options noopiter klu
 
 * ---------------------------------------------------------------- trim search
 * Each run releases the divider and reads the sampler's decision on the

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -33,8 +35,9 @@ SLOPE = 0.8
 MARGIN = 1.1
 FIRST_SPREAD = 1.8
 POINTS_PER_CYCLE = 40
-WINDOW_CYCLES = 5
-SEGMENT_CYCLES = 3
+WINDOW_CYCLES = 2
+SEGMENT_CYCLES = 2
+GROUP_BANDS = 4
 T_SETTLE = 4e-9
 T_SEGMENT_SETTLE = 0.7e-9
 T_START = 200e-9
@@ -46,9 +49,10 @@ T_EDGE = 0.1e-9
 KICK = 300e-6
 T_KICK = 0.1e-9
 NOISE_KICK = 20e-6
+NOISE_WIDTH = 0.4e-9
 NOISE_PERIOD = 5e-9
-LEAST_EDGES = 5
 PERIOD_SPREAD = 0.01
+GAP_PERIODS = 1.5
 
 
 class BenchError(RuntimeError):
@@ -211,10 +215,15 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
             "",
         ]
     else:
+        release = f"{T_RELEASE:.3e}"
         lines += [
-            "* noise stand-in, since the devices are silent in a transient",
-            f"INOISE p0 0 PULSE(0 {NOISE_KICK:.3e} {T_RELEASE:.3e} {T_EDGE:.3e} {T_EDGE:.3e} "
-            f"{T_KICK:.3e} {NOISE_PERIOD:.3e})",
+            "* Noise stand-in, since the devices are silent in a transient. The kicks are",
+            "* raised-cosine bumps from a B source, because a PULSE source's corners are",
+            "* breakpoints that cut the time step at every kick.",
+            f".func kick_phase(t) {{t - {NOISE_PERIOD:.3e} * floor(t / {NOISE_PERIOD:.3e})}}",
+            f"BNOISE p0 0 I = u(time - {release}) * (kick_phase(time - {release}) < "
+            f"{NOISE_WIDTH:.3e} ? {NOISE_KICK / 2:.3e} * (1 - cos(2 * pi * "
+            f"kick_phase(time - {release}) / {NOISE_WIDTH:.3e})) : 0)",
             "",
         ]
     lines += [
@@ -247,21 +256,40 @@ def _run(workdir, name, text):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def main_frequency(wave, vdd, t_start, t_stop=None, least=LEAST_EDGES):
-    """Main tap frequency in Hz from its rising edges between t_start and t_stop."""
+def segment_frequency(wave, vdd, t_start, t_stop):
+    """Main tap frequency in Hz from its rising and falling edges between t_start and t_stop.
+
+    Each edge gives its own periods, at least one of each, and the frequency
+    is the inverse of their mean. A gap of more than GAP_PERIODS periods
+    between the window's ends and the edges means the ring has stopped.
+    """
     data = read_wrdata(wave, ["main"])
-    keep = data["time"] >= t_start
-    if t_stop is not None:
-        keep &= data["time"] <= t_stop
-    edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
-    if len(edges) < least:
-        raise MeasureError(f"{Path(wave).name}: {len(edges)} rising edges of main after "
-                           f"{t_start * 1e9:.1f} ns, at least {least} are needed")
-    mean, spread = period_stats(edges)
+    keep = (data["time"] >= t_start) & (data["time"] <= t_stop)
+    name = Path(wave).name
+    edges = {}
+    for direction in ("rise", "fall"):
+        edges[direction] = crossings(data["time"][keep], data["main"][keep], vdd / 2, direction)
+        if len(edges[direction]) < 2:
+            raise MeasureError(f"{name}: {len(edges[direction])} {direction} edges of main from "
+                               f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns, at least 2 are needed")
+    periods = np.concatenate([np.diff(times) for times in edges.values()])
+    mean = float(np.mean(periods))
+    spread = float(np.sqrt(np.mean((periods - mean) ** 2)))
     if spread > PERIOD_SPREAD * mean:
-        raise MeasureError(f"{Path(wave).name}: periods spread {100 * spread / mean:.2f}% rms, "
+        raise MeasureError(f"{name}: periods spread {100 * spread / mean:.2f}% rms, "
                            "so the ring has not settled")
-    return mean_frequency(edges)
+    for direction, times in edges.items():
+        if max(times[0] - t_start, t_stop - times[-1]) > GAP_PERIODS * mean:
+            raise MeasureError(f"{name}: no {direction} edge of main for over {GAP_PERIODS} "
+                               f"periods in the window from {t_start * 1e9:.2f} ns, "
+                               "so the ring has stopped")
+    return 1 / mean
+
+
+def band_groups(bands):
+    """Bands from the top down, in runs of GROUP_BANDS, each run with its own step."""
+    order = sorted(bands, reverse=True)
+    return [order[k:k + GROUP_BANDS] for k in range(0, len(order), GROUP_BANDS)]
 
 
 def _prepare(header, netlist, workdir, vdd):
@@ -311,8 +339,9 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
     """Main tap frequency in Hz for every band and code, as {band: {code: Hz}}.
 
     The top band's highest code runs first with a cautious step and window.
-    Each code then gets one run that steps down through the bands, with its
-    step and segments taken from that frequency. Bands only step down, so a
+    Each code then gets two runs that step down through the upper and the
+    lower four bands, each with its step taken from its own top band and its
+    segments from the expected frequencies. Bands only step down, so a
     cell's plate is only ever pulled to vss by its switch and never waits on
     its holder.
     """
@@ -323,22 +352,22 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
     step, stop = run_timing(F_TOP, F_TOP / FIRST_SPREAD)
     _run(workdir, "osc_probe", deck(header, netlist, first[1], [(first[0], 0.0, T_SETTLE)],
                                     step, stop, wave, vdd, control_current))
-    top = main_frequency(workdir / wave, vdd, T_SETTLE) / expected_frequency(1.0, *first)
+    top = segment_frequency(workdir / wave, vdd, T_SETTLE, stop) / expected_frequency(1.0, *first)
 
     table = {band: {} for band in sorted(bands)}
     for code in sorted(codes, reverse=True):
-        order = sorted(bands, reverse=True)
-        segments, step, stop = sweep_timing(
-            [(band, next_frequency(table[band], code) if table[band]
-              else expected_frequency(top, band, code)) for band in order])
-        wave = f"osc_c{code}.txt"
-        (workdir / wave).unlink(missing_ok=True)
-        _run(workdir, f"osc_c{code}", deck(header, netlist, code, segments, step, stop, wave,
-                                           vdd, control_current))
-        ends = [start for _, start, _ in segments[1:]] + [stop]
-        for (band, _, begin), end in zip(segments, ends):
-            table[band][code] = main_frequency(workdir / wave, vdd, begin, end,
-                                               SEGMENT_CYCLES)
+        for group in band_groups(bands):
+            segments, step, stop = sweep_timing(
+                [(band, next_frequency(table[band], code) if table[band]
+                  else expected_frequency(top, band, code)) for band in group])
+            name = f"osc_c{code}_b{group[0]}"
+            wave = f"{name}.txt"
+            (workdir / wave).unlink(missing_ok=True)
+            _run(workdir, name, deck(header, netlist, code, segments, step, stop, wave,
+                                     vdd, control_current))
+            ends = [start for _, start, _ in segments[1:]] + [stop]
+            for (band, _, begin), end in zip(segments, ends):
+                table[band][code] = segment_frequency(workdir / wave, vdd, begin, end)
     return {band: dict(sorted(row.items())) for band, row in table.items()}
 
 

@@ -73,7 +73,7 @@ def test_deck_steps_band_bits_at_segment_starts():
     assert "Vcode0 code0_drive 0 1.2000" in text
     assert text.count("tran ") == 1
     assert "IKICK p0 0 PWL" in text
-    assert "INOISE" not in text
+    assert "BNOISE" not in text
     assert "VRST rst_drive 0 {vdd}" in text
 
 
@@ -89,7 +89,9 @@ def test_reset_deck_releases_rst_n_with_noise_stand_in():
     text = oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [(0, 0.0, 0.0)], 5e-11, 6e-8,
                            "s.txt", VDD, start="reset")
     assert "IKICK" not in text
-    assert "INOISE p0 0 PULSE(0 2.000e-05" in text
+    assert "BNOISE p0 0 I = u(time - 5.000e-10)" in text
+    assert "1.000e-05 * (1 - cos(2 * pi * kick_phase(time - 5.000e-10) / 4.000e-10))" in text
+    assert "PULSE(" not in text
     assert "VRST rst_drive 0 PWL(0 0 5.000e-10 0 6.000e-10 {vdd})" in text
 
 
@@ -145,25 +147,34 @@ def test_frequency_known(tmp_path):
     period = 2e-9
     rises = np.arange(0.5e-9, 30e-9, period)
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.6e-9, 30e-9)
-    assert oscillator.main_frequency(wave, VDD, 8e-9) == pytest.approx(500e6, rel=1e-4)
+    assert oscillator.segment_frequency(wave, VDD, 8e-9, 30e-9) == pytest.approx(500e6, rel=1e-4)
 
 
-def test_frequency_ignores_falling_edges(tmp_path):
-    # falling edges wander, rising edges are regular
+def test_frequency_from_two_periods_of_each_edge(tmp_path):
+    # 2.2 periods hold two rising and two falling edges
+    period = 2.5e-9
+    rises = np.arange(0.5e-9, 30e-9, period)
+    wave = write_clock(tmp_path / "w.txt", rises, rises + 0.9e-9, 30e-9)
+    assert oscillator.segment_frequency(wave, VDD, 5.2e-9, 5.2e-9 + 2.2 * period) == \
+        pytest.approx(400e6, rel=1e-4)
+
+
+def test_wandering_falling_edges_fail(tmp_path):
     period = 2.5e-9
     rises = np.arange(0.5e-9, 30e-9, period)
     falls = rises + np.where(np.arange(len(rises)) % 2 == 0, 0.5e-9, 1.5e-9)
     wave = write_clock(tmp_path / "w.txt", rises, falls, 30e-9)
-    assert oscillator.main_frequency(wave, VDD, 5e-9) == pytest.approx(400e6, rel=1e-4)
+    with pytest.raises(MeasureError, match="not settled"):
+        oscillator.segment_frequency(wave, VDD, 5e-9, 30e-9)
 
 
 def test_frequency_skips_start(tmp_path):
-    # fast edges before the settling time do not count
+    # fast edges before the window do not count
     early = np.arange(0.2e-9, 6e-9, 1e-9)
     late = np.arange(6.5e-9, 30e-9, 2e-9)
     rises = np.concatenate([early, late])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.4e-9, 30e-9)
-    assert oscillator.main_frequency(wave, VDD, 6.2e-9) == pytest.approx(500e6, rel=1e-4)
+    assert oscillator.segment_frequency(wave, VDD, 6.2e-9, 30e-9) == pytest.approx(500e6, rel=1e-4)
 
 
 def test_frequency_of_one_segment(tmp_path):
@@ -172,36 +183,45 @@ def test_frequency_of_one_segment(tmp_path):
     second = np.arange(first[-1] + 2e-9, 40e-9, 2e-9)
     rises = np.concatenate([first, second])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.8e-9, 40e-9)
-    assert oscillator.main_frequency(wave, VDD, 1e-9, 19e-9, 4) == pytest.approx(400e6, rel=1e-4)
-    assert oscillator.main_frequency(wave, VDD, 21e-9, 40e-9, 4) == pytest.approx(500e6, rel=1e-4)
-    with pytest.raises(MeasureError, match="rising edges"):
-        oscillator.main_frequency(wave, VDD, 21e-9, 26e-9, 4)
+    assert oscillator.segment_frequency(wave, VDD, 1e-9, 19e-9) == pytest.approx(400e6, rel=1e-4)
+    assert oscillator.segment_frequency(wave, VDD, 21e-9, 40e-9) == pytest.approx(500e6, rel=1e-4)
+    with pytest.raises(MeasureError, match="edges"):
+        oscillator.segment_frequency(wave, VDD, 21e-9, 23.5e-9)
 
 
 def test_unsettled_ring_fails(tmp_path):
     rises = np.cumsum(np.linspace(1.6e-9, 2.4e-9, 14))
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.5e-9, rises[-1] + 2e-9)
     with pytest.raises(MeasureError, match="not settled"):
-        oscillator.main_frequency(wave, VDD, 0.0)
+        oscillator.segment_frequency(wave, VDD, 0.0, rises[-1] + 2e-9)
 
 
 def test_stopped_ring_fails(tmp_path):
     rises = np.array([1e-9, 3e-9])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 1e-9, 30e-9)
-    with pytest.raises(MeasureError, match="rising edges"):
-        oscillator.main_frequency(wave, VDD, 0.0)
+    with pytest.raises(MeasureError, match="stopped"):
+        oscillator.segment_frequency(wave, VDD, 0.0, 30e-9)
+    with pytest.raises(MeasureError, match="fall edges"):
+        oscillator.segment_frequency(wave, VDD, 0.0, 3.5e-9)
 
 
 def test_garbled_wave_fails(tmp_path):
     wave = tmp_path / "w.txt"
     wave.write_text(" time v(main)\n0 0\n1e-10 high\n")
     with pytest.raises(MeasureError):
-        oscillator.main_frequency(wave, VDD, 0.0)
+        oscillator.segment_frequency(wave, VDD, 0.0, 1e-9)
 
 
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        oscillator.main_frequency(tmp_path / "absent.txt", VDD, 0.0)
+        oscillator.segment_frequency(tmp_path / "absent.txt", VDD, 0.0, 1e-9)
+
+
+# band groups
+
+def test_band_groups_step_down_in_fours():
+    assert oscillator.band_groups(range(8)) == [[7, 6, 5, 4], [3, 2, 1, 0]]
+    assert oscillator.band_groups([0, 2, 1]) == [[2, 1, 0]]
 
 
 # report
