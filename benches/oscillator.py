@@ -36,8 +36,9 @@ MARGIN = 1.1
 FIRST_SPREAD = 1.8
 POINTS_PER_CYCLE = 40
 WINDOW_CYCLES = 2
-SEGMENT_CYCLES = 2
-GROUP_BANDS = 4
+SEGMENT_CYCLES = 1.5
+TAPS = ("lead", "main", "lag", "cnt")
+LEAST_PERIODS = 3
 T_SETTLE = 4e-9
 T_SEGMENT_SETTLE = 0.7e-9
 T_START = 200e-9
@@ -52,7 +53,7 @@ NOISE_KICK = 20e-6
 NOISE_WIDTH = 0.4e-9
 NOISE_PERIOD = 5e-9
 PERIOD_SPREAD = 0.01
-GAP_PERIODS = 1.5
+GAP_PERIODS = 1.2
 
 
 class BenchError(RuntimeError):
@@ -233,7 +234,7 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         "set wr_vecnames",
         "option numdgt=9",
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-        f"wrdata {wave} v(main)",
+        f"wrdata {wave} " + " ".join(f"v({tap})" for tap in TAPS),
         ".endc",
         ".end",
     ]
@@ -257,39 +258,35 @@ def _run(workdir, name, text):
 
 
 def segment_frequency(wave, vdd, t_start, t_stop):
-    """Main tap frequency in Hz from its rising and falling edges between t_start and t_stop.
+    """Ring frequency in Hz from the taps' edges between t_start and t_stop.
 
-    Each edge gives its own periods, at least one of each, and the frequency
-    is the inverse of their mean. A gap of more than GAP_PERIODS periods
-    between the window's ends and the edges means the ring has stopped.
+    Every tap and edge direction with two edges in the window gives periods,
+    at least LEAST_PERIODS in all, and the frequency is the inverse of their
+    mean. The four taps' edges lie spread over the cycle, so a window of 1.5
+    periods holds at least three such periods. A tap with no edge for over
+    GAP_PERIODS periods at either end of the window means the ring has stopped.
     """
-    data = read_wrdata(wave, ["main"])
+    data = read_wrdata(wave, TAPS)
     keep = (data["time"] >= t_start) & (data["time"] <= t_stop)
     name = Path(wave).name
-    edges = {}
-    for direction in ("rise", "fall"):
-        edges[direction] = crossings(data["time"][keep], data["main"][keep], vdd / 2, direction)
-        if len(edges[direction]) < 2:
-            raise MeasureError(f"{name}: {len(edges[direction])} {direction} edges of main from "
-                               f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns, at least 2 are needed")
-    periods = np.concatenate([np.diff(times) for times in edges.values()])
+    streams = [crossings(data["time"][keep], data[tap][keep], vdd / 2, direction)
+               for tap in TAPS for direction in ("rise", "fall")]
+    periods = np.concatenate([np.diff(edges) for edges in streams])
+    if len(periods) < LEAST_PERIODS:
+        raise MeasureError(f"{name}: {len(periods)} whole periods of the taps from "
+                           f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns, "
+                           f"at least {LEAST_PERIODS} are needed")
     mean = float(np.mean(periods))
     spread = float(np.sqrt(np.mean((periods - mean) ** 2)))
     if spread > PERIOD_SPREAD * mean:
         raise MeasureError(f"{name}: periods spread {100 * spread / mean:.2f}% rms, "
                            "so the ring has not settled")
-    for direction, times in edges.items():
-        if max(times[0] - t_start, t_stop - times[-1]) > GAP_PERIODS * mean:
-            raise MeasureError(f"{name}: no {direction} edge of main for over {GAP_PERIODS} "
+    for (tap, direction), edges in zip([(t, d) for t in TAPS for d in ("rise", "fall")], streams):
+        if len(edges) == 0 or max(edges[0] - t_start, t_stop - edges[-1]) > GAP_PERIODS * mean:
+            raise MeasureError(f"{name}: no {direction} edge of {tap} for over {GAP_PERIODS} "
                                f"periods in the window from {t_start * 1e9:.2f} ns, "
                                "so the ring has stopped")
     return 1 / mean
-
-
-def band_groups(bands):
-    """Bands from the top down, in runs of GROUP_BANDS, each run with its own step."""
-    order = sorted(bands, reverse=True)
-    return [order[k:k + GROUP_BANDS] for k in range(0, len(order), GROUP_BANDS)]
 
 
 def _prepare(header, netlist, workdir, vdd):
@@ -339,9 +336,8 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
     """Main tap frequency in Hz for every band and code, as {band: {code: Hz}}.
 
     The top band's highest code runs first with a cautious step and window.
-    Each code then gets two runs that step down through the upper and the
-    lower four bands, each with its step taken from its own top band and its
-    segments from the expected frequencies. Bands only step down, so a
+    Each code then gets one run that steps down through the bands, with its
+    step and segments taken from that frequency. Bands only step down, so a
     cell's plate is only ever pulled to vss by its switch and never waits on
     its holder.
     """
@@ -356,18 +352,17 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
 
     table = {band: {} for band in sorted(bands)}
     for code in sorted(codes, reverse=True):
-        for group in band_groups(bands):
-            segments, step, stop = sweep_timing(
-                [(band, next_frequency(table[band], code) if table[band]
-                  else expected_frequency(top, band, code)) for band in group])
-            name = f"osc_c{code}_b{group[0]}"
-            wave = f"{name}.txt"
-            (workdir / wave).unlink(missing_ok=True)
-            _run(workdir, name, deck(header, netlist, code, segments, step, stop, wave,
-                                     vdd, control_current))
-            ends = [start for _, start, _ in segments[1:]] + [stop]
-            for (band, _, begin), end in zip(segments, ends):
-                table[band][code] = segment_frequency(workdir / wave, vdd, begin, end)
+        order = sorted(bands, reverse=True)
+        segments, step, stop = sweep_timing(
+            [(band, next_frequency(table[band], code) if table[band]
+              else expected_frequency(top, band, code)) for band in order])
+        wave = f"osc_c{code}.txt"
+        (workdir / wave).unlink(missing_ok=True)
+        _run(workdir, f"osc_c{code}", deck(header, netlist, code, segments, step, stop, wave,
+                                           vdd, control_current))
+        ends = [start for _, start, _ in segments[1:]] + [stop]
+        for (band, _, begin), end in zip(segments, ends):
+            table[band][code] = segment_frequency(workdir / wave, vdd, begin, end)
     return {band: dict(sorted(row.items())) for band, row in table.items()}
 
 
@@ -384,7 +379,7 @@ def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_curr
     step = 1 / (START_POINTS * F_TOP * RATIO ** (band - 7))
     _run(workdir, "osc_start", deck(header, netlist, code, [(band, 0.0, 0.0)], step, T_START,
                                     wave.name, vdd, control_current, start="reset"))
-    data = read_wrdata(wave, ["main"])
+    data = read_wrdata(wave, TAPS)
     keep = data["time"] >= T_START - START_WINDOW
     edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
     if len(edges) < START_EDGES:

@@ -13,16 +13,23 @@ CASES = Path(__file__).resolve().parent / "cases" / "oscillator"
 VDD = 1.2
 
 
-def write_clock(path, edges_rise, edges_fall, stop, step=5e-12, rise=40e-12):
-    """wrdata file of a clock with given rising and falling edge times."""
+TAP_SHIFTS = {"lead": -0.3e-9, "main": 0.0, "lag": 0.3e-9, "cnt": 0.7e-9}
+
+
+def write_clock(path, edges_rise, edges_fall, stop, step=5e-12, rise=40e-12, taps=TAP_SHIFTS):
+    """wrdata file of the four taps, each main's clock shifted by its own delay."""
     time = np.arange(0.0, stop, step)
-    level = np.zeros_like(time)
-    for t_rise, t_fall in zip(edges_rise, edges_fall):
-        up = np.clip((time - t_rise) / rise, 0, 1)
-        down = np.clip((time - t_fall) / rise, 0, 1)
-        level += up - down
-    rows = "\n".join(f"{t:.6e} {VDD * v:.6e}" for t, v in zip(time, level))
-    path.write_text(" time v(main)\n" + rows + "\n")
+    columns = []
+    for shift in taps.values():
+        level = np.zeros_like(time)
+        for t_rise, t_fall in zip(edges_rise, edges_fall):
+            level += np.clip((time - t_rise - shift) / rise, 0, 1)
+            level -= np.clip((time - t_fall - shift) / rise, 0, 1)
+        columns.append(VDD * level)
+    rows = "\n".join(" ".join(f"{v:.6e}" for v in (t, *values))
+                     for t, *values in zip(time, *columns))
+    header = " time " + " ".join(f"v({tap})" for tap in taps)
+    path.write_text(header + "\n" + rows + "\n")
     return path
 
 
@@ -141,7 +148,7 @@ def test_run_timing():
     assert stop == pytest.approx(oscillator.T_SETTLE + oscillator.WINDOW_CYCLES * 2e-9)
 
 
-# main tap frequency
+# ring frequency from the taps
 
 def test_frequency_known(tmp_path):
     period = 2e-9
@@ -150,13 +157,21 @@ def test_frequency_known(tmp_path):
     assert oscillator.segment_frequency(wave, VDD, 8e-9, 30e-9) == pytest.approx(500e6, rel=1e-4)
 
 
-def test_frequency_from_two_periods_of_each_edge(tmp_path):
-    # 2.2 periods hold two rising and two falling edges
+@pytest.mark.parametrize("begin", [5.2e-9, 5.9e-9, 6.6e-9, 7.3e-9])
+def test_frequency_from_a_window_of_one_and_a_half_periods(tmp_path, begin):
     period = 2.5e-9
     rises = np.arange(0.5e-9, 30e-9, period)
-    wave = write_clock(tmp_path / "w.txt", rises, rises + 0.9e-9, 30e-9)
-    assert oscillator.segment_frequency(wave, VDD, 5.2e-9, 5.2e-9 + 2.2 * period) == \
+    wave = write_clock(tmp_path / "w.txt", rises, rises + 1.25e-9, 30e-9)
+    assert oscillator.segment_frequency(wave, VDD, begin, begin + 1.5 * period) == \
         pytest.approx(400e6, rel=1e-4)
+
+
+def test_window_under_a_period_fails(tmp_path):
+    period = 2.5e-9
+    rises = np.arange(0.5e-9, 30e-9, period)
+    wave = write_clock(tmp_path / "w.txt", rises, rises + 1.25e-9, 30e-9)
+    with pytest.raises(MeasureError, match="whole periods"):
+        oscillator.segment_frequency(wave, VDD, 5.2e-9, 5.2e-9 + 0.9 * period)
 
 
 def test_wandering_falling_edges_fail(tmp_path):
@@ -174,7 +189,7 @@ def test_frequency_skips_start(tmp_path):
     late = np.arange(6.5e-9, 30e-9, 2e-9)
     rises = np.concatenate([early, late])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.4e-9, 30e-9)
-    assert oscillator.segment_frequency(wave, VDD, 6.2e-9, 30e-9) == pytest.approx(500e6, rel=1e-4)
+    assert oscillator.segment_frequency(wave, VDD, 8.2e-9, 30e-9) == pytest.approx(500e6, rel=1e-4)
 
 
 def test_frequency_of_one_segment(tmp_path):
@@ -183,10 +198,8 @@ def test_frequency_of_one_segment(tmp_path):
     second = np.arange(first[-1] + 2e-9, 40e-9, 2e-9)
     rises = np.concatenate([first, second])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 0.8e-9, 40e-9)
-    assert oscillator.segment_frequency(wave, VDD, 1e-9, 19e-9) == pytest.approx(400e6, rel=1e-4)
-    assert oscillator.segment_frequency(wave, VDD, 21e-9, 40e-9) == pytest.approx(500e6, rel=1e-4)
-    with pytest.raises(MeasureError, match="edges"):
-        oscillator.segment_frequency(wave, VDD, 21e-9, 23.5e-9)
+    assert oscillator.segment_frequency(wave, VDD, 1e-9, 18e-9) == pytest.approx(400e6, rel=1e-4)
+    assert oscillator.segment_frequency(wave, VDD, 22e-9, 39e-9) == pytest.approx(500e6, rel=1e-4)
 
 
 def test_unsettled_ring_fails(tmp_path):
@@ -197,17 +210,22 @@ def test_unsettled_ring_fails(tmp_path):
 
 
 def test_stopped_ring_fails(tmp_path):
-    rises = np.array([1e-9, 3e-9])
+    rises = np.array([1e-9, 3e-9, 5e-9])
     wave = write_clock(tmp_path / "w.txt", rises, rises + 1e-9, 30e-9)
     with pytest.raises(MeasureError, match="stopped"):
         oscillator.segment_frequency(wave, VDD, 0.0, 30e-9)
-    with pytest.raises(MeasureError, match="fall edges"):
-        oscillator.segment_frequency(wave, VDD, 0.0, 3.5e-9)
 
 
 def test_garbled_wave_fails(tmp_path):
     wave = tmp_path / "w.txt"
-    wave.write_text(" time v(main)\n0 0\n1e-10 high\n")
+    wave.write_text(" time v(lead) v(main) v(lag) v(cnt)\n0 0 0 0 0\n1e-10 0 high 0 0\n")
+    with pytest.raises(MeasureError):
+        oscillator.segment_frequency(wave, VDD, 0.0, 1e-9)
+
+
+def test_wave_without_the_taps_fails(tmp_path):
+    wave = tmp_path / "w.txt"
+    wave.write_text(" time v(main)\n0 0\n1e-10 1.2\n")
     with pytest.raises(MeasureError):
         oscillator.segment_frequency(wave, VDD, 0.0, 1e-9)
 
@@ -215,13 +233,6 @@ def test_garbled_wave_fails(tmp_path):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         oscillator.segment_frequency(tmp_path / "absent.txt", VDD, 0.0, 1e-9)
-
-
-# band groups
-
-def test_band_groups_step_down_in_fours():
-    assert oscillator.band_groups(range(8)) == [[7, 6, 5, 4], [3, 2, 1, 0]]
-    assert oscillator.band_groups([0, 2, 1]) == [[2, 1, 0]]
 
 
 # report
