@@ -214,6 +214,8 @@ while $count < $most
   let supply = v(vdd)[0]
   let level  = 0.5 * supply
 
+  * Levels are marked unread at -9, because a low decision can read a
+  * few hundred nanovolts below zero.
   let t_dm = -1
   let t_mn = -1
   let t_rc = -1
@@ -221,7 +223,7 @@ while $count < $most
   let t_dg = -1
   let t_rt = -1
   let t_fr = -1
-  let dec  = -1
+  let dec  = -9
   let latch = -9
   let diff  = -9
   meas tran t_dm when v(div_main)=$&level rise=1
@@ -243,7 +245,7 @@ while $count < $most
   meas tran latch find latch_out at=$&at_latch
   let held = v(xsampler.capa) - v(xsampler.capb)
   meas tran diff find held at=$&t_fr
-  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or t_fr < 0 or dec < 0 or latch < -2 or diff < -2
+  if t_dm < 0 or t_mn < 0 or t_rc < 0 or t_dl < 0 or t_dg < 0 or t_rt < 0 or t_fr < 0 or dec < -2 or latch < -2 or diff < -2
     echo "detector bench: a measure failed at trim $&trim"
     quit 1
   end
