@@ -39,7 +39,9 @@ WINDOW_CYCLES = 2
 SEGMENT_CYCLES = 1.5
 TAPS = ("lead", "main", "lag", "cnt")
 LEAST_PERIODS = 3
-T_SETTLE = 4e-9
+# The kick leaves the control node settling with its 3 ns pole. A 1.5-period
+# window from 4 ns read band 7 at code 0 0.25% fast at typ and -40 C.
+T_SETTLE = 6e-9
 T_SEGMENT_SETTLE = 0.7e-9
 T_START = 200e-9
 START_WINDOW = 25e-9
