@@ -34,7 +34,9 @@ DAC_SPAN = 0.54
 SLOPE = 0.8
 MARGIN = 1.1
 FIRST_SPREAD = 1.8
-POINTS_PER_CYCLE = 40
+# 30 points a period at the run's fastest band read bands 4 to 7 0.11 to 0.16%
+# lower than 40 do, for 12% fewer Newton iterations (code 255, typ and -40 C).
+POINTS_PER_CYCLE = 30
 WINDOW_CYCLES = 2
 SEGMENT_CYCLES = 1.5
 TAPS = ("lead", "main", "lag", "cnt")
