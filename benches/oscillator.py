@@ -37,6 +37,8 @@ FIRST_SPREAD = 1.8
 # 30 points a period at the run's fastest band read bands 4 to 7 0.11 to 0.16%
 # lower than 40 do, for 12% fewer Newton iterations (code 255, typ and -40 C).
 POINTS_PER_CYCLE = 30
+# The probe only sizes the sweeps' windows, which carry a 10% margin.
+PROBE_POINTS = 15
 WINDOW_CYCLES = 2
 SEGMENT_CYCLES = 1.5
 TAPS = ("lead", "main", "lag", "cnt")
@@ -48,7 +50,7 @@ T_SEGMENT_SETTLE = 0.7e-9
 T_START = 200e-9
 START_WINDOW = 25e-9
 START_EDGES = 3
-START_POINTS = 15
+START_POINTS = 10
 T_RELEASE = 0.5e-9
 T_EDGE = 0.1e-9
 KICK = 300e-6
@@ -87,10 +89,10 @@ def _has_stdcells(netlist):
 def run_timing(fastest, slowest):
     """Largest time step and stop time for a run between two frequencies.
 
-    The step gives POINTS_PER_CYCLE at the fastest, and the window after
+    The step gives PROBE_POINTS at the fastest, and the window after
     T_SETTLE holds WINDOW_CYCLES at the slowest.
     """
-    return 1 / (POINTS_PER_CYCLE * fastest), T_SETTLE + WINDOW_CYCLES / slowest
+    return 1 / (PROBE_POINTS * fastest), T_SETTLE + WINDOW_CYCLES / slowest
 
 
 def sweep_timing(expected):

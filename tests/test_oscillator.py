@@ -144,7 +144,7 @@ def test_next_frequency_from_one_code():
 
 def test_run_timing():
     step, stop = oscillator.run_timing(1e9, 0.5e9)
-    assert step == pytest.approx(1 / (oscillator.POINTS_PER_CYCLE * 1e9))
+    assert step == pytest.approx(1 / (oscillator.PROBE_POINTS * 1e9))
     assert stop == pytest.approx(oscillator.T_SETTLE + oscillator.WINDOW_CYCLES * 2e-9)
 
 

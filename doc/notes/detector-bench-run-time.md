@@ -44,3 +44,28 @@ Ten mismatch samples a corner, schematic, with `signoff sim signoff/nevlock.toml
 | fast_1p26V_m40C | secant    | -16.5 |  8.6 | -42.2     |  +9.3     | 4 to 6 | 0.57 to 1.18     |
 
 Sample 1 at typ_1p20V_27C balanced at -18.26 ps with the bisection and -18.40 ps with the secant search. At the slow corner the latch regenerates more slowly, its reading at 200 ps lies further from the flip, and four of ten samples took six runs. Slow sample 3 was run again once the search kept 1 ps between runs. Slow sample 6, whose secant run lay 0.75 ps from the centred one, was run before that rule and was not run again. The fast corner was run with the final deck. The thirty samples took 25.6 CPU-minutes, against 58 with the bisection.
+
+## Ring phases without breakpoints
+
+At one CPU-minute a sample the bench still took 35 CPU-minutes for its thirty samples. ngspice's accounting of the first run of sample 1 at typ_1p20V_27C gave 17.6 s of analysis, of which 15.4 s was device evaluation, 3.0 s the operating point and 14.6 s the transient over 493 time points. Each PULSE source's corners are breakpoints, and after every breakpoint ngspice cuts the next step to a tenth and lets it grow back. The ten ring phases put twenty corners into every ring period.
+
+The phases are now B sources that draw the same trapezoids from a function of time, so they set no breakpoints. With the sparse solver changed to KLU, which solves the operating point's gmin steps in 1.3 s instead of 3.0 s, the first run of sample 1 took 8.7 s of analysis over 333 time points. The ring phases' shape, swing, edge and timing, the blocks, their loads and the trim search are unchanged.
+
+Under KLU a low decision of the sampler read up to 2 µV below zero, and the deck's check, which took any negative level as a measure that had not run, stopped four samples. The decision and the latch readings are now marked unread at -9.
+
+Ten mismatch samples at typ_1p20V_27C, schematic, `signoff sim signoff/nevlock.toml detector --corner typ_1p20V_27C -j 1`, before and after on the same machine, shared with other runs (load average 7 to 9 on 8 cores):
+
+| sample | balance before (ps) | balance after (ps) | runs before, after | CPU-min before | CPU-min after |
+|---|---|---|---|---|---|
+| 1  | -18.40 | -18.37 | 4, 4 | 1.12 | 0.65 |
+| 2  | -15.65 | -14.72 | 4, 4 | 1.09 | 0.60 |
+| 3  |  -8.73 | -10.25 | 4, 4 | 1.12 | 0.47 |
+| 4  | -15.20 | -13.39 | 4, 4 | 1.13 | 0.45 |
+| 5  |  14.48 |  15.80 | 4, 4 | 1.18 | 0.38 |
+| 6  | -16.82 | -15.19 | 4, 5 | 1.01 | 0.46 |
+| 7  | -24.25 | -22.65 | 4, 4 | 0.90 | 0.37 |
+| 8  | -15.13 | -14.10 | 4, 4 | 1.03 | 0.35 |
+| 9  | -12.59 | -13.49 | 4, 4 | 1.14 | 0.34 |
+| 10 | -13.52 | -12.15 | 4, 4 | 1.00 | 0.32 |
+
+The balances moved by 1.8 ps at most, within one final bracket of the search (2 ps), and the row's figure (mean less 3σ) went from -43.55 to -42.77 ps. The ten samples took 10.7 CPU-minutes before and 4.4 after, 0.44 a sample on average.
