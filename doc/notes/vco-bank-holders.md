@@ -14,3 +14,14 @@ The free run (`make freerun`, band 4, 95 µA from a bench mirror, 1 µs, schemat
 | slow_1p14V_125C | 469.72 MHz | −27.9 ppm | 59.7 to 62.2 mV |
 
 Neither corner meets 50 mV at the plates, for the reason above, and the slow corner misses 10 ppm of drift. On the ring before its loads were widened the same deck gave −68.8 ppm at typical and −0.9 ppm at slow and hot, while the control nodes stayed constant to 10 µV and the plates to 1 mV after 100 ns. Numerical timing noise of the zero crossings has not been separated from a real drift, and a run at half the time step has not been made.
+
+## Leakage against the holder
+
+The switches' leakage was suspected of pulling the off plates down against their holders. The free-run deck's circuit was solved at its operating point, where the ring does not run, and then run for 60 ns from the kick (hand runs, schematic, band 4, 95 µA). The plates of the p0 bank read as follows.
+
+| corner | operating point, below vdd | 40 to 60 ns, below vdd | plate swing | p0 swing |
+|---|---|---|---|---|
+| typ_1p20V_27C | 0.01 mV | 58.0 to 58.3 mV | 0.526 V | 0.565 V |
+| slow_1p14V_125C | 0.10 to 0.16 mV | 64.0 to 64.5 mV | 0.530 V | 0.564 V |
+
+Leakage moves the plates by under 0.2 mV even at 125 °C. The offset appears only with the ring's swing on the plate, from the holder's rectification described above, so curing the leakage would not bring it under 50 mV. The holders were left unchanged.
