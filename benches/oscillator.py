@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
 from measure.bands import CODES, band_table  # noqa: E402
-from measure.edges import crossings, mean_frequency, period_stats  # noqa: E402
+from measure.edges import crossings  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
