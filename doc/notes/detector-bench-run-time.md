@@ -69,3 +69,5 @@ Ten mismatch samples at typ_1p20V_27C, schematic, `signoff sim signoff/nevlock.t
 | 10 | -13.52 | -12.15 | 4, 4 | 1.00 | 0.32 |
 
 The balances moved by 1.8 ps at most, within one final bracket of the search (2 ps), and the row's figure (mean less 3σ) went from -43.55 to -42.77 ps. The ten samples took 10.7 CPU-minutes before and 4.4 after, 0.44 a sample on average.
+
+The deck before and after the change was also run by hand on slow_1p14V_125C sample 2, both at once so that they shared the machine's load. The first three runs took 40.8 s of analysis, 4975 Newton iterations and 1451 time points before, and 22.5 s, 3637 and 963 after, with balances of -14.02 and -13.65 ps from the deck's own reading. The whole slow and fast corners, ten samples each with `signoff sim` after the change, gave a row figure (mean less 3σ) of -56.11 ps at slow_1p14V_125C and -41.83 ps at fast_1p26V_m40C, against -56.1 and -42.2 ps with the same search before, at 0.51 to 1.00 and 0.52 to 1.13 CPU-minutes a sample (4 to 6 runs), on the shared machine.
