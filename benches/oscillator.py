@@ -10,12 +10,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
 from measure.bands import CODES, band_table  # noqa: E402
-from measure.edges import crossings, mean_frequency, period_stats  # noqa: E402
+from measure.edges import crossings  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -32,23 +34,32 @@ DAC_SPAN = 0.54
 SLOPE = 0.8
 MARGIN = 1.1
 FIRST_SPREAD = 1.8
-POINTS_PER_CYCLE = 40
-WINDOW_CYCLES = 5
-SEGMENT_CYCLES = 3
-T_SETTLE = 4e-9
+# 30 points a period at the run's fastest band read bands 4 to 7 0.11 to 0.16%
+# lower than 40 do, for 12% fewer Newton iterations (code 255, typ and -40 C).
+POINTS_PER_CYCLE = 30
+# The probe only sizes the sweeps' windows, which carry a 10% margin.
+PROBE_POINTS = 15
+WINDOW_CYCLES = 2
+SEGMENT_CYCLES = 1.5
+TAPS = ("lead", "main", "lag", "cnt")
+LEAST_PERIODS = 3
+# The kick leaves the control node settling with its 3 ns pole. A 1.5-period
+# window from 4 ns read band 7 at code 0 0.25% fast at typ and -40 C.
+T_SETTLE = 6e-9
 T_SEGMENT_SETTLE = 0.7e-9
 T_START = 200e-9
 START_WINDOW = 25e-9
 START_EDGES = 3
-START_POINTS = 15
+START_POINTS = 10
 T_RELEASE = 0.5e-9
 T_EDGE = 0.1e-9
 KICK = 300e-6
 T_KICK = 0.1e-9
 NOISE_KICK = 20e-6
+NOISE_WIDTH = 0.4e-9
 NOISE_PERIOD = 5e-9
-LEAST_EDGES = 5
 PERIOD_SPREAD = 0.01
+GAP_PERIODS = 1.2
 
 
 class BenchError(RuntimeError):
@@ -78,10 +89,10 @@ def _has_stdcells(netlist):
 def run_timing(fastest, slowest):
     """Largest time step and stop time for a run between two frequencies.
 
-    The step gives POINTS_PER_CYCLE at the fastest, and the window after
+    The step gives PROBE_POINTS at the fastest, and the window after
     T_SETTLE holds WINDOW_CYCLES at the slowest.
     """
-    return 1 / (POINTS_PER_CYCLE * fastest), T_SETTLE + WINDOW_CYCLES / slowest
+    return 1 / (PROBE_POINTS * fastest), T_SETTLE + WINDOW_CYCLES / slowest
 
 
 def sweep_timing(expected):
@@ -211,10 +222,15 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
             "",
         ]
     else:
+        release = f"{T_RELEASE:.3e}"
         lines += [
-            "* noise stand-in, since the devices are silent in a transient",
-            f"INOISE p0 0 PULSE(0 {NOISE_KICK:.3e} {T_RELEASE:.3e} {T_EDGE:.3e} {T_EDGE:.3e} "
-            f"{T_KICK:.3e} {NOISE_PERIOD:.3e})",
+            "* Noise stand-in, since the devices are silent in a transient. The kicks are",
+            "* raised-cosine bumps from a B source, because a PULSE source's corners are",
+            "* breakpoints that cut the time step at every kick.",
+            f".func kick_phase(t) {{t - {NOISE_PERIOD:.3e} * floor(t / {NOISE_PERIOD:.3e})}}",
+            f"BNOISE p0 0 I = u(time - {release}) * (kick_phase(time - {release}) < "
+            f"{NOISE_WIDTH:.3e} ? {NOISE_KICK / 2:.3e} * (1 - cos(2 * pi * "
+            f"kick_phase(time - {release}) / {NOISE_WIDTH:.3e})) : 0)",
             "",
         ]
     lines += [
@@ -224,7 +240,7 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         "set wr_vecnames",
         "option numdgt=9",
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-        f"wrdata {wave} v(main)",
+        f"wrdata {wave} " + " ".join(f"v({tap})" for tap in TAPS),
         ".endc",
         ".end",
     ]
@@ -247,21 +263,36 @@ def _run(workdir, name, text):
             raise BenchError(f"{name}: {line.strip()}")
 
 
-def main_frequency(wave, vdd, t_start, t_stop=None, least=LEAST_EDGES):
-    """Main tap frequency in Hz from its rising edges between t_start and t_stop."""
-    data = read_wrdata(wave, ["main"])
-    keep = data["time"] >= t_start
-    if t_stop is not None:
-        keep &= data["time"] <= t_stop
-    edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
-    if len(edges) < least:
-        raise MeasureError(f"{Path(wave).name}: {len(edges)} rising edges of main after "
-                           f"{t_start * 1e9:.1f} ns, at least {least} are needed")
-    mean, spread = period_stats(edges)
+def segment_frequency(wave, vdd, t_start, t_stop):
+    """Ring frequency in Hz from the taps' edges between t_start and t_stop.
+
+    Every tap and edge direction with two edges in the window gives periods,
+    at least LEAST_PERIODS in all, and the frequency is the inverse of their
+    mean. The four taps' edges lie spread over the cycle, so a window of 1.5
+    periods holds at least three such periods. A tap with no edge for over
+    GAP_PERIODS periods at either end of the window means the ring has stopped.
+    """
+    data = read_wrdata(wave, TAPS)
+    keep = (data["time"] >= t_start) & (data["time"] <= t_stop)
+    name = Path(wave).name
+    streams = [crossings(data["time"][keep], data[tap][keep], vdd / 2, direction)
+               for tap in TAPS for direction in ("rise", "fall")]
+    periods = np.concatenate([np.diff(edges) for edges in streams])
+    if len(periods) < LEAST_PERIODS:
+        raise MeasureError(f"{name}: {len(periods)} whole periods of the taps from "
+                           f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns, "
+                           f"at least {LEAST_PERIODS} are needed")
+    mean = float(np.mean(periods))
+    spread = float(np.sqrt(np.mean((periods - mean) ** 2)))
     if spread > PERIOD_SPREAD * mean:
-        raise MeasureError(f"{Path(wave).name}: periods spread {100 * spread / mean:.2f}% rms, "
+        raise MeasureError(f"{name}: periods spread {100 * spread / mean:.2f}% rms, "
                            "so the ring has not settled")
-    return mean_frequency(edges)
+    for (tap, direction), edges in zip([(t, d) for t in TAPS for d in ("rise", "fall")], streams):
+        if len(edges) == 0 or max(edges[0] - t_start, t_stop - edges[-1]) > GAP_PERIODS * mean:
+            raise MeasureError(f"{name}: no {direction} edge of {tap} for over {GAP_PERIODS} "
+                               f"periods in the window from {t_start * 1e9:.2f} ns, "
+                               "so the ring has stopped")
+    return 1 / mean
 
 
 def _prepare(header, netlist, workdir, vdd):
@@ -323,7 +354,7 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
     step, stop = run_timing(F_TOP, F_TOP / FIRST_SPREAD)
     _run(workdir, "osc_probe", deck(header, netlist, first[1], [(first[0], 0.0, T_SETTLE)],
                                     step, stop, wave, vdd, control_current))
-    top = main_frequency(workdir / wave, vdd, T_SETTLE) / expected_frequency(1.0, *first)
+    top = segment_frequency(workdir / wave, vdd, T_SETTLE, stop) / expected_frequency(1.0, *first)
 
     table = {band: {} for band in sorted(bands)}
     for code in sorted(codes, reverse=True):
@@ -337,8 +368,7 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
                                            vdd, control_current))
         ends = [start for _, start, _ in segments[1:]] + [stop]
         for (band, _, begin), end in zip(segments, ends):
-            table[band][code] = main_frequency(workdir / wave, vdd, begin, end,
-                                               SEGMENT_CYCLES)
+            table[band][code] = segment_frequency(workdir / wave, vdd, begin, end)
     return {band: dict(sorted(row.items())) for band, row in table.items()}
 
 
@@ -355,7 +385,7 @@ def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_curr
     step = 1 / (START_POINTS * F_TOP * RATIO ** (band - 7))
     _run(workdir, "osc_start", deck(header, netlist, code, [(band, 0.0, 0.0)], step, T_START,
                                     wave.name, vdd, control_current, start="reset"))
-    data = read_wrdata(wave, ["main"])
+    data = read_wrdata(wave, TAPS)
     keep = data["time"] >= T_START - START_WINDOW
     edges = crossings(data["time"][keep], data["main"][keep], vdd / 2, "rise")
     if len(edges) < START_EDGES:
