@@ -12,6 +12,8 @@ reference cycles from lock with a small phase error. Each printed figure names
 its run.
 """
 import argparse
+import functools
+import importlib.util
 import math
 import os
 import re
@@ -28,9 +30,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from cosim import CosimError, loop_logic_lines  # noqa: E402
-from measure import MeasureError, edges, lock, power, spur, wave  # noqa: E402
+from model.loop import ModelError  # noqa: E402
+from measure import MeasureError, edges, lock, power, spur, step, wave  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -43,13 +47,14 @@ GAIN_LOCKED   = 2
 EDGE          = 100e-12
 DIV_RELEASE   = 10e-9
 # The transistor divider's first edge comes two ring periods after its
-# release, and the fitted model's a whole count later.
-FREE_PERIODS  = {"nevlock": 8, "nevlock_settling": N_DIV + 4}
+# release, and the fitted model's a whole count later. Each free run stops
+# two periods after that edge, since nothing later is read.
+FREE_PERIODS  = {"nevlock": 4, "nevlock_settling": N_DIV + 2}
 EARLY_REF     = (2e-9,)
 WORKERS       = int(os.environ.get("LOOP_WORKERS", "2"))
 
 SETTLE_ERROR  = 300e-12
-SETTLE_TIME   = float(os.environ.get("LOOP_SETTLE_US", "0.8")) * 1e-6
+SETTLE_TIME   = float(os.environ.get("LOOP_SETTLE_US", "0.6")) * 1e-6
 LOCK_SPAN     = 0.2e-6
 SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
@@ -64,7 +69,7 @@ SPUR_CYCLES   = 8
 
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
-ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.9")) * 1e-6
+ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.8")) * 1e-6
 ACQUIRE_GAIN  = 0
 POWER_N       = 12
 POWER_CORNER  = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
@@ -103,6 +108,15 @@ STOPPING      = threading.Event()
 
 class RunError(RuntimeError):
     pass
+
+
+@functools.cache
+def model_bench():
+    """The model bench's measurement, loaded under its own name beside the model package."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ---------------------------------------------------------------- ngspice
@@ -970,6 +984,46 @@ def power_lane(setup, workdir, control, mid, slope_law):
     return power_run(setup, workdir / "power", band_power, code_power)
 
 
+def model_measurement(setup, folder, corner):
+    """The model bench's block figures at this corner, without its noise and temperature-end runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = model_bench()
+    # One ngspice run at a time, since the measurement takes one of the bench's workers.
+    bench.WORKERS = 1
+    started = clock.monotonic()
+    model_setup = {"header": str(setup["header"]), "netlist": str(setup["netlist"]), "workdir": str(folder),
+                   "corner": corner or "unnamed", "temp": header_temp(setup["header"]), "vdd": setup["vdd"]}
+    try:
+        params = bench.measure(model_setup, full=False)
+    except (bench.BenchError, ModelError) as failure:
+        raise RunError(f"model measurement: {failure}") from None
+    finally:
+        with RUN_TIMES_LOCK:
+            RUN_TIMES.append(("model/measure", sum(bench.DECK_CPU.values()) / 60, (clock.monotonic() - started) / 60))
+    return params
+
+
+def model_agreement(params, band, check, check_current):
+    """The model's share of the transistor run's phase step, started from that run's state.
+
+    The model starts at the transistor run's first offset, with the frequency
+    offset that holds the run's fitted lock point, and its per-cycle map uses
+    the detector sweep between its points. Its offsets are fitted as the
+    transistor run's are.
+    """
+    try:
+        small = model_bench().phase_step_share(params, band, check["eighths"] / 8, N_DIV, check_current)
+        detector = params["detector"]
+        removed = step.correction(detector["offsets"], detector["averages"], detector["gain"], small, 1 / F_REF)
+        share, fit = step.model_share(check["offsets"][0], check["fit"]["lock"], removed, len(check["offsets"]))
+        transistor = 1 - check["fit"]["ratio"]
+        error = step.error_pct(share, transistor)
+    except ModelError as failure:
+        raise RunError(f"model prediction: {failure}") from None
+    return {"small": small, "share": share, "lock": fit["lock"], "transistor": transistor, "error": error,
+            "code": params["lock_point"]["code"], "model_band": params["lock_point"]["band"]}
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = list(values)
@@ -1021,6 +1075,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             if corner == POWER_CORNER:
                 power_job = pool.submit(power_lane, setup, workdir, control, mid, fit["slope"])
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
+            model_job = pool.submit(model_measurement, setup, workdir / "model", corner)
             settling, start, history = lane_job.result()
             check = check_job.result()
             acquired = None
@@ -1028,12 +1083,13 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
                 acquired = ({direction: job.result() for direction, job in acquire_jobs.items()}, search_eighths)
             power_n12 = power_job.result() if power_job else None
             check_current = current_job.result()
+            params = model_job.result()
             history_t = [(fit_eighths / 8, free[0]), (check_eighths / 8, None)]
         except BaseException:
             stop_runs()
             raise
     return (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
-            check_current, local)
+            check_current, local, params)
 
 
 # ---------------------------------------------------------------- main
@@ -1067,10 +1123,11 @@ def main(argv=None):
 
         runs = closed_loop_runs(setup, workdir, control, band, mid, near, target, corner)
         (fit, timing, delay_ref, check_eighths, settling, start, history, acquired, power_n12, check, history_t,
-         check_current, local) = runs
+         check_current, local, params) = runs
         if check["eighths"] != check_eighths:
             raise RunError(f"the transistor run preset {check['eighths']} eighths, not {check_eighths}")
         fit_s = lock.approach(settling["offsets"][:CHECK_CYCLES + 1])
+        agreement = model_agreement(params, band, check, check_current)
     except (RunError, MeasureError, CosimError) as failure:
         sys.exit(f"loop.py: {failure}")
 
@@ -1157,6 +1214,15 @@ def main(argv=None):
         sys.exit(f"loop.py: {failure}")
     print(f"# spur_dbc from the {worst_spur[0]}")
     print(f"spur_dbc = {worst_spur[1]:.2f}")
+    print(f"# model's phase step at band {band}, code {check['eighths'] / 8:.3f}, N = {N_DIV}, I_ctl "
+          f"{check_current * 1e6:.2f} uA: small-signal share {agreement['small']:.3f}; from the transistor run's "
+          f"first offset {check['offsets'][0] * 1e12:.1f} ps with the frequency offset that holds its lock point "
+          f"{fit_t['lock'] * 1e12:.1f} ps, share {agreement['share']:.3f}; the model's own lock point is band "
+          f"{agreement['model_band']}, code {agreement['code']:.2f} (model on schematic block figures)")
+    print(f"model_share_small_signal = {agreement['small']:.4f}")
+    print(f"model_share = {agreement['share']:.4f}")
+    print(f"transistor_share = {agreement['transistor']:.4f}")
+    print(f"model_error_pct = {agreement['error']:.1f}")
     print(f"power_n{N_DIV}_mw = {check['power_mw']:.3f}")
     if power_n12 is not None:
         power_value, frequency_n12 = power_n12
@@ -1195,6 +1261,19 @@ def report_acquire(runs, eighths):
     print(f"acquire_up_residual_lsb = {residuals['up']:.3f}")
     print(f"acquire_down_residual_lsb = {residuals['down']:.3f}")
     print(f"acquire_residual_lsb = {abs(worst_magnitude(residuals.values())):.3f}")
+
+
+def header_temp(header):
+    """The corner's temperature, from signoff's environment or the header's .temp line."""
+    if os.environ.get("SIGNOFF_TEMP"):
+        value = float(os.environ["SIGNOFF_TEMP"])
+        return int(value) if value == int(value) else value
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            value = float(words[1])
+            return int(value) if value == int(value) else value
+    raise RunError(f"no .temp line in {header}")
 
 
 def header_vdd(header):

@@ -386,3 +386,26 @@ def test_transistor_preset_of_a_one_step_search_takes_the_fit_slope():
     eighths, _, local = loop.transistor_preset((500.5e6, 14e-9, None), 1101, (1101, [(137.625, 500.0e6)]), 0.5e6)
     assert local == 0.5e6
     assert eighths == 1093
+
+
+# ---------------------------------------------------------------- corner temperature
+def test_temperature_from_the_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert loop.header_temp(header) == -40
+
+
+def test_temperature_from_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.TEMP 125\n.param vdd=1.14\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert loop.header_temp(header) == 125
+
+
+def test_header_without_temperature_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=1.2\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(loop.RunError):
+        loop.header_temp(header)
