@@ -5,7 +5,7 @@
 
 A whole transistor loop costs about 5 CPU-s per simulated ns here, so 2 us
 would take hours. The bench therefore uses the two-run form. The settling run
-closes the loop for 0.8 us with the oscillator, taps and divider behavioural,
+closes the loop for 0.6 us with the oscillator, taps and divider behavioural,
 fitted to this corner's transistor ring, and every other block in the loop as
 transistors. The transistor run has every block as transistors and lasts ten
 reference cycles from lock with a small phase error. Each printed figure names
@@ -14,6 +14,7 @@ its run.
 import argparse
 import functools
 import importlib.util
+import json
 import math
 import os
 import re
@@ -995,6 +996,7 @@ def model_measurement(setup, folder, corner):
                    "corner": corner or "unnamed", "temp": header_temp(setup["header"]), "vdd": setup["vdd"]}
     try:
         params = bench.measure(model_setup, full=False)
+        (folder / "model_params.json").write_text(json.dumps(params, indent=1, default=float) + "\n")
     except (bench.BenchError, ModelError) as failure:
         raise RunError(f"model measurement: {failure}") from None
     finally:
@@ -1006,21 +1008,22 @@ def model_measurement(setup, folder, corner):
 def model_agreement(params, band, check, check_current):
     """The model's share of the transistor run's phase step, started from that run's state.
 
-    The model starts at the transistor run's first offset, with the frequency
-    offset that holds the run's fitted lock point, and its per-cycle map uses
-    the detector sweep between its points. Its offsets are fitted as the
-    transistor run's are.
+    The model starts at the transistor run's first offset with the run's own
+    frequency offset, the drift a cycle that holds the run's fitted lock
+    point against its fitted share. Its per-cycle map follows the detector
+    sweep between its points, and its offsets are fitted as the run's are.
     """
     try:
         small = model_bench().phase_step_share(params, band, check["eighths"] / 8, N_DIV, check_current)
         detector = params["detector"]
         removed = step.correction(detector["offsets"], detector["averages"], detector["gain"], small, 1 / F_REF)
-        share, fit = step.model_share(check["offsets"][0], check["fit"]["lock"], removed, len(check["offsets"]))
         transistor = 1 - check["fit"]["ratio"]
+        drift = transistor * check["fit"]["lock"]
+        share, fit = step.model_share(check["offsets"][0], drift, removed, len(check["offsets"]))
         error = step.error_pct(share, transistor)
     except ModelError as failure:
         raise RunError(f"model prediction: {failure}") from None
-    return {"small": small, "share": share, "lock": fit["lock"], "transistor": transistor, "error": error,
+    return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor, "error": error,
             "code": params["lock_point"]["code"], "model_band": params["lock_point"]["band"]}
 
 
@@ -1216,9 +1219,10 @@ def main(argv=None):
     print(f"spur_dbc = {worst_spur[1]:.2f}")
     print(f"# model's phase step at band {band}, code {check['eighths'] / 8:.3f}, N = {N_DIV}, I_ctl "
           f"{check_current * 1e6:.2f} uA: small-signal share {agreement['small']:.3f}; from the transistor run's "
-          f"first offset {check['offsets'][0] * 1e12:.1f} ps with the frequency offset that holds its lock point "
-          f"{fit_t['lock'] * 1e12:.1f} ps, share {agreement['share']:.3f}; the model's own lock point is band "
-          f"{agreement['model_band']}, code {agreement['code']:.2f} (model on schematic block figures)")
+          f"first offset {check['offsets'][0] * 1e12:.1f} ps and its drift of {agreement['drift'] * 1e12:.2f} ps a "
+          f"cycle ({-agreement['drift'] * F_REF * 1e6:+.1f} ppm), share {agreement['share']:.3f} with its lock point at "
+          f"{agreement['lock'] * 1e12:.1f} ps; the model's own lock point is band {agreement['model_band']}, code "
+          f"{agreement['code']:.2f} (model on schematic block figures)")
     print(f"model_share_small_signal = {agreement['small']:.4f}")
     print(f"model_share = {agreement['share']:.4f}")
     print(f"transistor_share = {agreement['transistor']:.4f}")

@@ -74,24 +74,25 @@ def test_out_of_range_gain_or_share_fails(gain, share):
 # ---------------------------------------------------------------- trajectory and share
 def test_trajectory_approaches_the_lock_point():
     removed = correction(OFFSETS, linear_sweep(), GAIN, 0.2, T_REF)
-    values = predicted_offsets(100e-12, 40e-12, removed, 6)
+    values = predicted_offsets(100e-12, 8e-12, removed, 6)
     expected = 40e-12 + 60e-12 * 0.8 ** np.arange(6)
     assert values == pytest.approx(expected, abs=1e-16)
 
 
 def test_linear_detector_gives_the_small_signal_share_from_any_state():
     removed = correction(OFFSETS, linear_sweep(), GAIN, 0.17, T_REF)
-    for first, lock_point in ((46e-12, 152e-12), (100e-12, 0.0), (-80e-12, 30e-12)):
-        share, fit = model_share(first, lock_point, removed, 11)
+    for first, drift in ((46e-12, 26e-12), (100e-12, 0.0), (-80e-12, -5e-12)):
+        share, fit = model_share(first, drift, removed, 11)
         assert share == pytest.approx(0.17, abs=1e-3)
-        assert fit["lock"] == pytest.approx(lock_point, abs=1e-13)
+        assert fit["lock"] == pytest.approx(drift / 0.17, abs=1e-13)
 
 
 def test_state_beyond_the_knee_sees_the_lower_gain():
     removed = correction(OFFSETS, bent_sweep(), GAIN, 0.2, T_REF)
-    share, _ = model_share(120e-12, 180e-12, removed, 11)
+    share, fit = model_share(120e-12, 28e-12, removed, 11)
     assert share == pytest.approx(0.1, abs=1e-3)
-    share, _ = model_share(-20e-12, 60e-12, removed, 11)
+    assert fit["lock"] == pytest.approx(180e-12, abs=1e-13)
+    share, _ = model_share(-20e-12, 12e-12, removed, 11)
     assert share == pytest.approx(0.2, abs=1e-3)
 
 

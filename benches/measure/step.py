@@ -40,27 +40,25 @@ def correction(offsets, averages, gain, share, reference_period):
     return removed
 
 
-def predicted_offsets(first, lock_point, removed, count):
-    """Offsets of the per-cycle map from first, with the drift that holds lock_point.
+def predicted_offsets(first, drift, removed, count):
+    """Offsets of the per-cycle map from first.
 
-    Each cycle the frequency offset moves the feedback edge by a fixed drift,
-    and the proportional path takes back removed(error). The drift is the one
-    that balances the correction at lock_point.
+    Each cycle the frequency offset moves the feedback edge later by drift,
+    and the proportional path takes back removed(error).
     """
     if count < 2:
         raise MeasureError(f"{count} offsets asked for, at least 2 are needed")
-    if not (math.isfinite(first) and math.isfinite(lock_point)):
-        raise MeasureError("the starting offset and the lock point must be numbers")
-    drift = removed(lock_point)
+    if not (math.isfinite(first) and math.isfinite(drift)):
+        raise MeasureError("the starting offset and the drift must be numbers")
     values = [float(first)]
     for _ in range(count - 1):
         values.append(values[-1] + drift - removed(values[-1]))
     return np.asarray(values)
 
 
-def model_share(first, lock_point, removed, count):
+def model_share(first, drift, removed, count):
     """Share removed per cycle by the model from a transistor run's state, fitted as the run is."""
-    fit = approach(predicted_offsets(first, lock_point, removed, count))
+    fit = approach(predicted_offsets(first, drift, removed, count))
     return 1 - fit["ratio"], fit
 
 
