@@ -1223,6 +1223,9 @@ def main(argv=None):
           f"cycle ({-agreement['drift'] * F_REF * 1e6:+.1f} ppm), share {agreement['share']:.3f} with its lock point at "
           f"{agreement['lock'] * 1e12:.1f} ps; the model's own lock point is band {agreement['model_band']}, code "
           f"{agreement['code']:.2f} (model on schematic block figures)")
+    later = lock.approach(check["offsets"][1:])
+    print(f"# transistor run fitted from its second offset on: share {1 - later['ratio']:.3f}, lock point "
+          f"{later['lock'] * 1e12:.1f} ps, rms {later['rms'] * 1e12:.2f} ps (for comparison only, not judged)")
     print(f"model_share_small_signal = {agreement['small']:.4f}")
     print(f"model_share = {agreement['share']:.4f}")
     print(f"transistor_share = {agreement['transistor']:.4f}")
