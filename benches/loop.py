@@ -1021,9 +1021,10 @@ def model_agreement(params, band, check, check_current):
         drift = transistor * check["fit"]["lock"]
         share, fit = step.model_share(check["offsets"][0], drift, removed, len(check["offsets"]))
         error = step.error_pct(share, transistor)
+        later = lock.approach(check["offsets"][1:])
     except ModelError as failure:
         raise RunError(f"model prediction: {failure}") from None
-    return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor, "error": error,
+    return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor, "error": error, "later": later,
             "code": params["lock_point"]["code"], "model_band": params["lock_point"]["band"]}
 
 
@@ -1223,7 +1224,7 @@ def main(argv=None):
           f"cycle ({-agreement['drift'] * F_REF * 1e6:+.1f} ppm), share {agreement['share']:.3f} with its lock point at "
           f"{agreement['lock'] * 1e12:.1f} ps; the model's own lock point is band {agreement['model_band']}, code "
           f"{agreement['code']:.2f} (model on schematic block figures)")
-    later = lock.approach(check["offsets"][1:])
+    later = agreement["later"]
     print(f"# transistor run fitted from its second offset on: share {1 - later['ratio']:.3f}, lock point "
           f"{later['lock'] * 1e12:.1f} ps, rms {later['rms'] * 1e12:.2f} ps (for comparison only, not judged)")
     print(f"model_share_small_signal = {agreement['small']:.4f}")
