@@ -1024,8 +1024,9 @@ def model_agreement(params, band, check, check_current):
         later = lock.approach(check["offsets"][1:])
     except ModelError as failure:
         raise RunError(f"model prediction: {failure}") from None
-    return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor, "error": error, "later": later,
-            "code": params["lock_point"]["code"], "model_band": params["lock_point"]["band"]}
+    return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor,
+            "error": error, "later": later, "code": params["lock_point"]["code"],
+            "model_band": params["lock_point"]["band"]}
 
 
 def worst_magnitude(values):
