@@ -1,0 +1,27 @@
+# Loop: the model's phase step against the transistor run's
+
+## Failure
+
+The loop bench now compares the model with the transistor run on the same step. It runs the model bench's block measurement at the corner without the noise and temperature-end runs, takes the model's share of the phase error removed per reference cycle at the transistor run's band, code, N and control current, and prints model_error_pct, the difference from the transistor run's share in percent of the transistor run's. The figure misses the 20% limit.
+
+| corner | transistor run | settling run | model, small signal | model from the run's state | model_error_pct | run |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.160 | 0.191 | 0.203 | 0.201 | 25.6 | signoff sim, schematic |
+| slow_1p14V_125C | 0.067 | 0.174 | 0.176 | 0.162 | 141.0 | signoff sim, schematic |
+
+The model from the run's state starts at the transistor run's first offset with the run's own drift a cycle, the one that holds its fitted lock point against its fitted share, and follows the detector sweep between its points. Its offsets are fitted as the transistor run's are. At typ_1p20V_27C the bench printed 25.7% with a first version that held the run's lock point instead, and 25.6% comes from the same run's detector sweep and offsets with the drift.
+
+## Cause
+
+The model agrees with the settling run, which shares the transistor detector, pump, sampler, DAC and bias with the transistor run and replaces only the ring, taps and divider. The transistor run is the one that stands apart, and its first cycle is the reason. Its reference arrives after a free run with the detector and pump idle, and the run starts 0.5 to 0.7 LSB from the transistor top's lock code. The first step is small (8.1 ps at typ_1p20V_27C, 1.1 ps at slow_1p14V_125C) against the 11.5 ps and 8.3 ps that the fitted approach gives for it, and the fit over all eleven offsets reads the slower approach as a lower share.
+
+| corner | fitted from the first offset | from the second | from the third |
+|---|---|---|---|
+| typ_1p20V_27C | 0.160, rms 0.95 ps | 0.190, rms 0.15 ps | 0.195, rms 0.12 ps |
+| slow_1p14V_125C | 0.067, rms 2.20 ps | 0.121, rms 0.71 ps | 0.146, rms 0.29 ps |
+
+The bench prints the share fitted from the second offset on as a comment for comparison. It is not judged, and model_error_pct is read as the specification defines it. Not fixed here: the transistor run should start in lock with the reference already running, or at the transistor top's own lock code, so that its first cycle is like the others.
+
+## Lock at the slow corner
+
+The same start now fails lock_corners at slow_1p14V_125C. On the netlist with the DAC's vgd chain hung from vdd, the search's codes moved up by 2 LSB, the transistor run took code 170.625 and its offsets ran from 47.2 to 105.5 ps towards a fitted lock point of 172.3 ps. The error left after ten cycles, 66.8 ps, is more than half the first, 125.1 ps, so transistor_approach_ok and locked are 0 (signoff sim, schematic). The last CI run, before that change, passed with 51.7 against 53.2 ps. The cuts to the free runs leave the preset and the first feedback edge unchanged, as the cut waveforms show, so the transistor run is the one the bench made before them.
