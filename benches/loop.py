@@ -987,6 +987,8 @@ def power_lane(setup, workdir, control, mid, slope_law):
 
 def model_measurement(setup, folder, corner):
     """The model bench's block figures at this corner, without its noise and temperature-end runs."""
+    if STOPPING.is_set():
+        raise RunError("the model measurement was not started, since another run failed")
     folder.mkdir(parents=True, exist_ok=True)
     bench = model_bench()
     # One ngspice run at a time, since the measurement takes one of the bench's workers.
