@@ -1024,8 +1024,8 @@ def model_agreement(params, band, check, check_current):
         share, fit = step.model_share(check["offsets"][0], drift, removed, len(check["offsets"]))
         error = step.error_pct(share, transistor)
         later = lock.approach(check["offsets"][1:])
-    except ModelError as failure:
-        raise RunError(f"model prediction: {failure}") from None
+    except (ModelError, KeyError, TypeError) as failure:
+        raise RunError(f"model prediction: {failure!r}") from None
     return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor,
             "error": error, "later": later, "code": params["lock_point"]["code"],
             "model_band": params["lock_point"]["band"]}

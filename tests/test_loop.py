@@ -409,3 +409,64 @@ def test_header_without_temperature_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(loop.RunError):
         loop.header_temp(header)
+
+
+# ---------------------------------------------------------------- model agreement
+def model_params(slope=0.75, gain_ratio=1.0):
+    """Block figures of a made-up corner whose ring follows f = f0 (I / I0)^slope."""
+    codes = (0, 64, 128, 192, 255)
+    currents = {c: 75e-6 + 40e-6 * c / 255 for c in codes}
+    tuning = {b: {c: 500e6 * 1.13 ** (b - 4) * (currents[c] / currents[128]) ** slope for c in codes}
+              for b in range(8)}
+    ich = 12e-6
+    gain = gain_ratio * 2 * ich / (2 * math.pi)
+    offsets = [-600e-12, -200e-12, -100e-12, 0.0, 100e-12, 200e-12, 600e-12]
+    return {"temp": 27, "f_ref_hz": loop.F_REF, "codes": list(codes),
+            "tuning": {"27": {str(b): {str(c): f for c, f in row.items()} for b, row in tuning.items()}},
+            "currents": {"27": {str(c): i for c, i in currents.items()}},
+            "pump": {"ich": ich, "i_ctl": 8 * ich},
+            "detector": {"gain": gain, "offsets": offsets,
+                         "averages": [gain * 2 * math.pi * o * loop.F_REF for o in offsets]},
+            "lock_point": {"band": 4, "code": 128.0}}
+
+
+def transistor_check(share, first=50e-12, lock_point=120e-12, cycles=11):
+    offsets = lock_point + (first - lock_point) * (1 - share) ** np.arange(cycles)
+    return {"eighths": 8 * 130, "offsets": offsets, "fit": loop.lock.approach(offsets)}
+
+
+def test_model_agreement_of_a_matching_run():
+    # slope 0.75 and alpha 1/8 give a share of 2 * 0.75 / 8
+    result = loop.model_agreement(model_params(), 4, transistor_check(0.1875), 96e-6)
+    assert result["small"] == pytest.approx(0.1875, rel=1e-3)
+    assert result["share"] == pytest.approx(0.1875, abs=1e-3)
+    assert result["error"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_model_agreement_against_a_slower_run():
+    result = loop.model_agreement(model_params(), 4, transistor_check(0.15), 96e-6)
+    assert result["transistor"] == pytest.approx(0.15, abs=1e-3)
+    assert result["error"] == pytest.approx(25.0, abs=0.8)
+    result = loop.model_agreement(model_params(gain_ratio=0.6), 4, transistor_check(0.15), 96e-6)
+    assert result["share"] == pytest.approx(0.1125, abs=1e-3)
+    assert result["error"] == pytest.approx(25.0, abs=0.8)
+
+
+def test_model_agreement_reads_the_run_after_its_first_cycle():
+    check = transistor_check(0.15)
+    check["offsets"][0] -= 20e-12
+    check["fit"] = loop.lock.approach(check["offsets"])
+    result = loop.model_agreement(model_params(), 4, check, 96e-6)
+    assert 1 - result["later"]["ratio"] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_model_agreement_without_a_detector_sweep_fails():
+    params = model_params()
+    del params["detector"]
+    with pytest.raises(loop.RunError):
+        loop.model_agreement(params, 4, transistor_check(0.15), 96e-6)
+
+
+def test_model_agreement_at_a_far_control_current_fails():
+    with pytest.raises(loop.RunError):
+        loop.model_agreement(model_params(), 4, transistor_check(0.15), 2e-6)
