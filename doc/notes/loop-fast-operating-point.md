@@ -1,0 +1,13 @@
+# Loop: the whole top finds no operating point at the fast corner
+
+## Failure
+
+At fast_1p26V_m40C the loop bench's transistor free run, the whole transistor top at the fit's code 157.375 with the reference held back, found no operating point. Dynamic and true gmin stepping failed, source stepping failed on a singular matrix at a noise node of the divider's retimer (xpll.xdivider.xrt.xrm.xm6), and ngspice fell back to its transient operating point, which had not finished after 25 CPU-minutes. The bench therefore gave no figures at that corner (signoff sim, schematic, netlist with the DAC's vgd chain hung from vdd).
+
+## Cause
+
+Not found yet. The last CI run, before the DAC's change, solved the same deck at code 158.250 by source stepping after both gmin steppings had failed, so the operating point was already on the edge there. The settling deck at the same corner and netlist converged by dynamic gmin stepping. A hand run of the failing deck with 40 gmin and 40 source steps failed both homotopies on a singular matrix at a ring node, and its transient operating point then stopped on a too-small time step at the bias's resistor.
+
+## Fix
+
+None here. The divider timing deck avoids the same trouble by starting from its initial conditions with `uic`, which the whole top cannot do without a long start of its bias and DAC. The options to try are node sets for the divider's retimers and the ring taken from the settling deck's operating point, or a start from rst_n low.
