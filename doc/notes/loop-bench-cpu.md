@@ -49,5 +49,6 @@ The bench now also runs the model bench's block measurement without its noise an
 |---|---|---|---|---|
 | typ_1p20V_27C | 58.33 | 35.65 | transistor run 16.02, acquisition 7.24 and 7.18, settling 7.32, model 7.33, divider timing 2.99, power 2.94 | signoff sim, two workers |
 | slow_1p14V_125C | 31.99 | 35.30 | transistor run 10.85, settling 6.40, model 6.71, divider timing 2.63 | signoff sim, one worker |
+| fast_1p26V_m40C | no figure | | the transistor top's free run found no operating point, and its transient operating point was stopped after 30.8 CPU-minutes | signoff sim, two workers |
 
 The budget is not met. Ten cycles of the whole transistor top cost 11 to 16 CPU-minutes and more at the fast corner, the two acquisition runs about 14, the settling run 6 to 7 and the model's measurement 7, while every one of them feeds a row that this bench must judge.
