@@ -48,6 +48,7 @@ The bench now also runs the model bench's block measurement without its noise an
 | corner | CPU minutes | wall minutes | largest runs (CPU minutes) | run |
 |---|---|---|---|---|
 | typ_1p20V_27C | 58.33 | 35.65 | transistor run 16.02, acquisition 7.24 and 7.18, settling 7.32, model 7.33, divider timing 2.99, power 2.94 | signoff sim, two workers |
+| typ_1p20V_27C | 58.40 | 58.86 | transistor run 18.40, acquisition 8.16 and 7.64, settling 6.18, model 6.50, power 2.67, divider timing 2.31 | signoff sim, one worker |
 | slow_1p14V_125C | 31.99 | 35.30 | transistor run 10.85, settling 6.40, model 6.71, divider timing 2.63 | signoff sim, one worker |
 | fast_1p26V_m40C | no figure | | the transistor top's free run found no operating point, and its transient operating point was stopped after 30.8 CPU-minutes | signoff sim, two workers |
 

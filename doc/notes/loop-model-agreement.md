@@ -6,10 +6,10 @@ The loop bench now compares the model with the transistor run on the same step. 
 
 | corner | transistor run | settling run | model, small signal | model from the run's state | model_error_pct | run |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 0.160 | 0.191 | 0.203 | 0.201 | 25.6 | signoff sim, schematic |
+| typ_1p20V_27C | 0.160 | 0.191 | 0.203 | 0.201 | 26.0 | signoff sim, schematic |
 | slow_1p14V_125C | 0.067 | 0.174 | 0.176 | 0.162 | 141.0 | signoff sim, schematic |
 
-The model from the run's state starts at the transistor run's first offset with the run's own drift a cycle, the one that holds its fitted lock point against its fitted share, and follows the detector sweep between its points. Its offsets are fitted as the transistor run's are. At typ_1p20V_27C the bench printed 25.7% with a first version that held the run's lock point instead, and 25.6% comes from the same run's detector sweep and offsets with the drift.
+The model from the run's state starts at the transistor run's first offset with the run's own drift a cycle, the one that holds its fitted lock point against its fitted share, and follows the detector sweep between its points. Its offsets are fitted as the transistor run's are. At typ_1p20V_27C a first version, which held the run's lock point instead of its drift, printed 25.7%.
 
 ## Cause
 
