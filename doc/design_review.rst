@@ -182,7 +182,7 @@ failing case. The table gives the fix and the test or run that covers it.
        constant control current.
      - high
      - A thick-oxide PMOS holder, 0.15 by 3 um, from each cell's plate to vdd, gated by the cell's own thermometer line, above 300 kOhm at every corner; the bank was fitted again for 13% steps. A thin-oxide holder's gate capacitance kept off cells half in the ring.
-     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level).
+     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level). With the ring stopped the off plates sit within 0.2 mV of vdd at typ_1p20V_27C and slow_1p14V_125C, and 58 and 64 mV below it with the ring running (hand runs, schematic), so the offset is the holder's rectification of the plate's swing, not leakage. No fix yet.
    * - LR-2
      - At slow_1p14V_125C div_lead and div_lag rise in 161 and 207 ps, the window's middle sits 30 ps after
        div_main, and the transistor loop fails its sign check.
