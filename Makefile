@@ -96,6 +96,13 @@ phase-noise-plot: setup
 	$(PY) doc/plots/phase_noise.py $(MODEL_RUN)/model_params.json \
 		--run "signoff sim signoff/nevlock.toml model --corner $(CORNER), schematic"
 
+# Sampler decisions over a whole reference period at 30, 70 and 50% duty,
+# outside CI. WORKERS is 1 or 2.
+WORKERS ?= 1
+.PHONY: detector-duty
+detector-duty: setup
+	$(PY) benches/detector_duty.py --corner $(CORNER) --workers $(WORKERS)
+
 .PHONY: detector-bench
 detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
 	mkdir -p $(RUN)/detector
