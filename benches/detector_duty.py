@@ -192,15 +192,19 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--duty", type=float, action="append",
                         help="reference duty as a fraction, repeatable")
+    parser.add_argument("--phase", type=float, action="append",
+                        help="reference phase against main in ns, repeatable, "
+                        "in place of the whole sweep")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= MOST_WORKERS:
         raise RunError(f"--workers must be 1 to {MOST_WORKERS}")
     duties = tuple(args.duty) if args.duty else DUTIES
+    phases = tuple(args.phase) if args.phase else PHASES_NS
     folder = (args.run or ROOT / "build" / "runs" / args.corner / "detector_duty").resolve()
     header = hand_header(folder, args.corner, [])
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = sweep(folder, header, duties, PHASES_NS, args.workers)
+    results = sweep(folder, header, duties, phases, args.workers)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

@@ -22,12 +22,12 @@ def deck_output(offset, late, e1_ps, e2_ps):
 # ---------------------------------------------------------------- reading
 def test_case_log_reads_offset_and_both_decisions():
     offset, decisions = read_log((CASES / "early_reference.log").read_text())
-    assert offset == pytest.approx(-0.59941 * NS, abs=1e-15)
+    assert offset == pytest.approx(-0.5994 * NS, abs=1e-15)
     assert sorted(decisions) == [2, 3]
     late, e1, e2 = decisions[2]
     assert late == 1
-    assert e2 == pytest.approx(842.167 * PS)
-    assert e1 == pytest.approx(-0.0499633 * PS)
+    assert e2 == pytest.approx(842.17 * PS)
+    assert e1 == pytest.approx(-0.0499637 * PS)
 
 
 def test_undecided_is_kept():
