@@ -1,0 +1,24 @@
+# Detector: the leading side's sign ends short of half a period
+
+## Failure
+
+The detector duty bench (benches/detector_duty.sp, N = 10 at 500 MHz, the whole divider and the reference flop) reads the sampler's decision at 16 reference phases over a whole period. At the typical corner, with a reference leading the main edge by 9.0, 9.4 and 9.8 ns, the sampler decided early in both windows read and e1 carried the whole window, so the loop would lower the frequency. A reference leading by 8.0 ns or less, down to the window, was decided late, as it should be. The trailing side was right from the window out to 9.8 ns. The reference's duty made no difference to these decisions.
+
+## Cause
+
+div_half is the one-cycle pulse that leaves the count's mid-state, and it clears the reference flop for a whole ring period. In the bench it rises 10.8 ns before the main edge that raises div_main and falls one ring period later, about 8.8 ns before it. A reference edge arriving while the clear is held is lost, so ref_t stays low through the next window. The flip between the two saturated signs therefore sits at the end of the clear, about 8.8 ns ahead of main (0.44 T_ref), and not at half a period. The stable point and the window are unaffected, and no false lock is created, since the characteristic still has one crossing of each slope. While the loop slips cycles, however, the early sign holds for about 54% of the period against 42% for the late sign, so the sampler's mean decision leans towards a lower frequency by about 12% of its full scale instead of averaging to zero.
+
+## Fix
+
+None is made here. Ending the clear on the main edge half a reference period ahead of the window, for example by gating div_half off with that main edge, would put the flip within the flop's recovery time of T_ref/2. The acquisition model and the logic's duty sweep should meanwhile take the flip at the measured place rather than at T_ref/2.
+
+## Results
+
+The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), reading windows 2 and 3 after the rst_n release. They were made by `benches/detector_duty.py --corner typ_1p20V_27C`, with the duties and phases given.
+
+| duty | phases outside the window | wrong sign | where | CPU minutes |
+|---|---|---|---|---|
+| 30% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 60.7 for 30% and 70% |
+| 70% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | |
+
+In every run both windows gave the same decision, and the wider of e1 and e2 agreed with it, each about 838 ps against 0 ps. The slow corner was not run.
