@@ -6,7 +6,7 @@ The detector duty bench (benches/detector_duty.sp, N = 10 at 500 MHz, the whole 
 
 ## Cause
 
-div_half is the one-cycle pulse that leaves the count's mid-state, and it clears the reference flop for a whole ring period. In the bench it rises 10.8 ns before the main edge that raises div_main and falls one ring period later, about 8.8 ns before it. A reference edge arriving while the clear is held is lost, so ref_t stays low through the next window. The flip between the two saturated signs therefore sits at the end of the clear, about 8.8 ns ahead of main (0.44 T_ref), and not at half a period. The stable point and the window are unaffected, and no false lock is created, since the characteristic still has one crossing of each slope. While the loop slips cycles, however, the early sign holds for about 54% of the period against 42% for the late sign, so the sampler's mean decision leans towards a lower frequency by about 12% of its full scale instead of averaging to zero.
+div_half is the one-cycle pulse that leaves the count's mid-state, and it clears the reference flop for a whole ring period. In the bench it rises 10.8 ns before the main edge that raises div_main and is held for one cnt period, so it ends about 8.8 ns before that edge. The sweep places the flip between 9.0 and 8.0 ns ahead of main, which agrees. A reference edge arriving while the clear is held is lost, so ref_t stays low through the next window. The flip between the two saturated signs therefore sits at the end of the clear, about 8.8 ns ahead of main (0.44 T_ref), and not at half a period. The stable point and the window are unaffected, and no false lock is created, since the characteristic still has one crossing of each slope. While the loop slips cycles, however, the early sign holds for about 54% of the period against 42% for the late sign, so the sampler's mean decision leans towards a lower frequency by about 12% of its full scale instead of averaging to zero.
 
 ## Fix
 
