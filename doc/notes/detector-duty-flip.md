@@ -20,5 +20,6 @@ The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), 
 |---|---|---|---|---|
 | 30% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 60.7 for 30% and 70% |
 | 70% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | |
+| 50% | 16, from -9.8 to 9.8 ns, in two runs of 9 and 7 phases | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 31.6 |
 
 In every run both windows gave the same decision, and the wider of e1 and e2 agreed with it, each about 838 ps against 0 ps. The slow corner was not run.
