@@ -64,12 +64,16 @@ run does not exist yet and the item stands in signoff/pending.
      - high
      - The reference reaches the detector through a flop set by its rising edge and cleared at the divider's
        mid-count, the same cell as the retimers.
-     - Built in refbuf and divider. The detector block bench shows one sign from the window edge out to half a
-       reference period at 50% duty. The logic bench locks at 30% duty (N = 12) and 70% duty (N = 8) against
+     - Built in refbuf and divider. The logic bench locks at 30% duty (N = 12) and 70% duty (N = 8) against
        the typical plant. ``make logic-duty`` starts the logic against the typical plant at 30, 50 and 70% duty,
        100 reference phases each, N from 8 to 12 and a 1% preset error either way: 600 of 600 starts locked,
-       the slowest in 15.01 us. Not run: the detector bench at 30% and 70% duty, since it drives div_half itself
-       and cannot place the sign change at half a reference period.
+       the slowest in 15.01 us. ``make detector-duty`` runs the whole divider at N = 10, refbuf, detector, pump
+       and sampler over 16 reference phases at 30, 50 and 70% duty (schematic, typ_1p20V_27C, about 92
+       CPU-minutes). From the window out to 9.8 ns trailing the decision is early, and from the window out to
+       8.0 ns leading it is late. With the reference leading by 9.0, 9.4 and 9.8 ns it is early at every duty,
+       because a reference edge inside div_half's one-cycle clear, which ends about 8.8 ns ahead of main, is
+       lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. Not met, listed
+       in signoff/pending (dr5_detector_duty); not run at the slow corner.
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.
      - high
