@@ -2,7 +2,6 @@
 # detector_duty.py: detector sign over reference phase and duty
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import re
 import resource
 import shutil
@@ -14,13 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from detector import RunError, hand_header  # noqa: E402
+from detector import SPICEINIT, STDCELLS, RunError, hand_header  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "detector_duty.sp"
-SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS = ["dffr", "taps", "divider", "refbuf", "detector", "pump", "sampler"]
 
 # ---------------------------------------------------------------- sweep
