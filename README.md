@@ -66,7 +66,7 @@ The loop bench at typ_1p20V_27C and fast_1p26V_m40C did not finish inside that w
 
 Set up and run the main job, the closed loop at the typical corner, which
 prints its figures and writes build/plots/lock_transient.png. It takes about
-25 minutes on two cores:
+60 CPU-minutes, 40 minutes on two cores:
 
     make all
 
@@ -81,10 +81,13 @@ vlnggen script, Verilator, Icarus Verilog 13 (for the logic's testbench and
 cocotb), GNU make and the IHP SG13G2 kit under $PDK_ROOT. Other targets run one
 bench at CORNER: `make oscillator` (tuning curves), `make idac-step` (the DAC's
 step linearity from code 127 to 129), `make idac-carries` (the DAC's step
-across every unary carry), `make drift POINT=...` (the fixed-code frequency
-over temperature), `make freerun` (1 us of the free ring), `make
-detector-bench`, `make logic-bench`, `make lock-time`, `make phase-noise-plot`,
-`make lock-long` (the loop bench's runs three times longer) and `make signoff`.
+across every unary carry), `make idac-start` (the DAC's current after reset),
+`make drift POINT=...` (the fixed-code frequency over temperature), `make
+freerun` (1 us of the free ring), `make detector-bench`, `make detector-duty`
+(the detector's sign over a reference period at 30, 50 and 70% duty), `make
+logic-bench`, `make logic-duty` (the logic's start-up over duty, phase and
+preset error), `make lock-time`, `make phase-noise-plot`, `make lock-long`
+(the loop bench's runs three times longer) and `make signoff`.
 
 ## Sign-off
 
