@@ -429,8 +429,11 @@ below.
    * - loop
      - the two-run form: a settling run with ring, taps and divider behavioural, fitted to the corner's
        transistor ring and divider, every other block on transistors and the logic in d_cosim; ten reference
-       cycles of the whole transistor loop from near lock; at typ the acquisition runs and a run at N = 12
-     - locked, settle_us, spur_dbc, power_mw, acquire_residual_lsb, transistor_share_removed
+       cycles of the whole transistor loop from near lock; at typ the acquisition runs and a run at N = 12;
+       the model bench's block measurement without its noise and temperature-end runs, and the model's
+       share of the error removed per cycle from the transistor run's state
+     - locked, settle_us, spur_dbc, power_mw, acquire_residual_lsb, transistor_share, model_share,
+       model_error_pct
    * - detector
      - ring-like differential phases through the taps, the divider's retimers and buffers, refbuf, detector,
        pump and sampler, with mismatch (10 samples a corner); a bisection of the reference's delay for balanced
@@ -442,7 +445,7 @@ below.
      - failures, reset_unknowns
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
-     - worst overshoot (LSB) and settling (ns)
+     - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
 
 The specification's closed loop on transistors would cost about 4.5 CPU-s per
 simulated nanosecond, so the loop bench uses the specification's two-run form.
@@ -453,7 +456,11 @@ feedback period, in_window must be high at every logic clock, r must be at most
 is more than 20 ps late and early where it is more than 20 ps early. The
 spur is read from the settling run and from the transistor run's last eight
 cycles, and spur_dbc is the larger. The model is compared with the transistor
-run on the share of the phase error removed per reference cycle.
+run on the share of the phase error removed per reference cycle. The model's
+share comes from its per-cycle map started from the transistor run's first
+offset, with the run's own drift a cycle and the detector sweep between its
+points, and model_error_pct is the difference in percent of the transistor
+run's share.
 
 6.2 Faults
 ----------
