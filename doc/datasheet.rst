@@ -259,10 +259,9 @@ an extracted layout yet. Random jitter is an estimate from the ring's impulse
 sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
-The oscillator, model, detector and logic figures come from the spec group of a whole
-``signoff run signoff/nevlock.toml`` in .ci/run on a clean clone of commit 884a1bf. The loop figures
-come from ``signoff sim signoff/nevlock.toml loop --corner NAME`` on the released sources, since the
-whole run's loop bench did not finish at two corners (section 8). The performance table follows.
+Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
+clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0 minutes on 8 cores and 199.9
+CPU-minutes. The performance table follows.
 
 .. list-table::
    :header-rows: 1
@@ -275,118 +274,124 @@ whole run's loop bench did not finish at two corners (section 8). The performanc
      - Limit
      - Bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 249.75 / 254.76
-     - 204.32 / 208.91
-     - 310.42 / 312.63
+     - 249.63 / 254.87
+     - 204.04 / 208.75
+     - 310.14 / 313.06
      - at most 400
      - oscillator, schematic
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
-     - 854.69 / 799.67
-     - 748.00 / 707.21
-     - 976.35 / 898.73
+     - 853.68 / 801.41
+     - 744.22 / 704.31
+     - 976.46 / 904.77
      - at least 600
      - oscillator, schematic
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 67.12 / 64.53
-     - 60.16 / 59.89
-     - 69.82 / 65.53
+     - 67.20 / 65.00
+     - 60.51 / 60.10
+     - 69.96 / 66.45
      - at least 10
      - oscillator, schematic
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 65.69
-     - 78.21
-     - 53.00
+     - 63.22
+     - 73.65
+     - 50.90
      - at most 15 at typ
      - model
    * - proportional bandwidth (MHz)
-     - 1.835
-     - 1.531
-     - 1.926
+     - 1.836
+     - 1.526
+     - 1.993
      - 1 to 3
      - model
    * - jitter-transfer peaking (dB)
-     - 0.062
-     - 0.061
-     - 0.067
+     - 0.064
+     - 0.065
+     - 0.069
      - at most 2
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 13.59
-     - 13.81
-     - 13.53
+     - 14.29
+     - 14.73
+     - 14.47
      - at most 20
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 36.08
-     - 30.38
-     - 28.47
+     - 42.45
+     - 30.25
+     - 34.67
      - at least 16
      - model
    * - detector gain, measured / ideal (uA/rad)
-     - 3.902 / 3.885
-     - 3.162 / 3.214
-     - 4.690 / 4.682
+     - 3.904 / 3.887
+     - 3.155 / 3.207
+     - 4.698 / 4.687
      - reported
      - model bench, schematic
    * - static phase error with mismatch, mean and 3 sigma (ps)
-     - -12.6 +- 31.0
-     - -7.0 +- 49.2
-     - -16.5 +- 25.7
+     - -11.9 +- 30.9
+     - -7.3 +- 48.8
+     - -16.3 +- 25.5
      - within +-150 (+-60 stretch)
      - detector, schematic, 10 samples
    * - locked, settling and transistor runs (1 = yes)
-     - not finished
+     - 1
      - 1
      - 1
      - 1
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
-     - not finished
-     - 0.441
-     - 0.360
+     - 0.380
+     - 0.401
+     - 0.340
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - not finished / not finished
-     - -56.13 / -50.39
-     - -55.66 / -49.26
+     - -55.49 / -45.99
+     - -54.70 / -50.25
+     - -54.47 / -48.61
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - not finished, not finished
-     - 0.922, 152.7
-     - 0.773, 32.9
+     - 0.841, 120.4
+     - 0.926, 164.5
+     - 0.777, 39.9
      - ratio at most 0.95
      - loop: transistor run
-   * - share of the error removed a cycle, transistor / settling run
-     - not finished / not finished
-     - 0.078 / 0.172
-     - 0.227 / 0.211
-     - model_agreement not yet judged
-     - loop: both runs
+   * - share of the error removed a cycle, model / transistor run
+     - 0.198 / 0.159
+     - 0.161 / 0.074
+     - 0.219 / 0.223
+     -
+     - loop: model and transistor run
+   * - model_error_pct (%)
+     - 24.5
+     - 117.6
+     - 1.6
+     - at most 20
+     - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - not finished / not finished
-     - 3.329
-     - 4.770
+     - 3.893 / 4.174
+     - 3.347
+     - 4.800
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
-   * - integral path, residual and hunt swing at the acquisition gain (LSB)
-     - not finished, not finished
+   * - integral path, residual at the acquisition gain (LSB)
+     - 0.250
      - not run
      - not run
-     - residual at most 1
+     - at most 1 at typ
      - loop: acquisition runs
    * - logic bench failures, reset unknowns
      - 0, 0
-     - 
-     - 
+     -
+     -
      - 0, 0
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 13.85, 13.46, 9.8, not finished
-     - 13.48, 10.46, 13.3, 32.23
-     - 14.95, 12.65, 12.1, 44.70
-     - 
+     - 8.18, 5.83, 6.19, 53.73
+     - 7.40, 4.60, 5.80, 26.47
+     - 8.85, 5.36, 6.49, 37.02
+     -
      -
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
@@ -530,21 +535,23 @@ by the run named. All are from the schematic with estimated wire loads.
        every N from 8 to 12 at 0.8, 1.0 and 1.1 GHz (slow, typ, fast); 0.18 mW at 500 MHz
      - benches/divider_check.py, three corners
    * - detector, pump, sampler
-     - static phase error with mismatch, mean and 3 sigma over 10 samples: -12.5 +- 31.5 ps (typ),
-       -7.0 +- 49.8 ps (slow), -16.5 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps
-     - detector bench, ``signoff sim ... detector --samples 10``, three corners
+     - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.9 +- 30.9 ps (typ),
+       -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
+       ``signoff sim ... detector`` runs)
+     - detector bench in the whole CI run on 0848aee, three corners
    * - model
-     - detector gain 3.906 uA/rad against an ideal 3.890 uA/rad (Ich 12.22 uA at code 128, I_ctl 95.4 uA);
-       sampler threshold -1 ps
-     - model bench, typ_1p20V_27C
+     - detector gain 3.904 uA/rad against an ideal 3.887 uA/rad; sampler threshold -1 ps
+     - model bench, typ_1p20V_27C, whole CI run on 0848aee
    * - clkbuf
      - spine rise and fall 61.4 and 55.2 ps at the driver end, 67.0 ps at the far end, 0.559 mW at 500 MHz;
        the same figures with the spine inside clkbuf and in the bench deck
      - driver run at 500 MHz, typ_1p20V_27C
    * - logic
-     - 20 cases, no failure; reset test of 3,315 checks with no unknown bit; worst lock time 13.71 us over N = 8
-       to 12 against the typical plant; 258 flops in a Yosys synthesis, no latch
-     - ``signoff sim ... logic``, ``make lock-time``
+     - 20 cases, no failure; reset test of 3,315 checks with no unknown bit; worst lock time 14.29 us over N = 8
+       to 12 against the typical plant (model bench); 600 of 600 starts locked over 30, 50 and 70% duty, 100
+       phases and a 1% preset error either way, the slowest in 15.01 us; 258 flops in a Yosys synthesis, no
+       latch
+     - whole CI run on 0848aee, ``make logic-duty``
 
 8. Limitations
 ==============
@@ -552,26 +559,34 @@ by the run named. All are from the schematic with estimated wire loads.
 The release is a schematic. The points below are known and stand in
 signoff/pending.
 
-* The integrated jitter estimate is 64.9 ps rms at typ_1p20V_27C against the
+* The integrated jitter estimate is 63.2 ps rms at typ_1p20V_27C against the
   specification's 15 ps. Flicker of the control current dominates it, most of
-  all from the bias's amplifier. A filtered bias output with longer DAC mirrors
-  reached 25.6 ps but moved the fixed-code drift at fast past 4% and was
-  withdrawn. The model's white and flicker fit reads a peaked spectrum low, so
-  the estimate is optimistic.
+  all from the bias's amplifier (57.5 ps). A filtered bias output with longer
+  DAC mirrors reached 25.6 ps but moved the fixed-code drift at fast past 4%
+  and was withdrawn. The model's white and flicker fit reads a peaked spectrum
+  low, so the estimate is optimistic.
 * The DAC's code step across a unary carry still lies up to 0.59 LSB from its
   final value 20 ns after the step (slow_1p14V_125C), against 1/4 LSB. The
   output mirror's pole sets that floor.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
   passives).
-* The model's agreement with the transistor loop is not yet judged, because
-  the loop bench does not call the model.
+* The model and the transistor loop disagree on the share of the phase error
+  removed a cycle by 24.5% at typ_1p20V_27C and 117.6% at slow_1p14V_125C,
+  against 20%. The model agrees with the settling run. The transistor run's
+  first cycle, after a free run with detector and pump idle and 0.5 to 0.7 LSB
+  off lock, removes far less than the later ones.
 * The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
-  top's own lock code, so its fitted lock point lies 127 to 191 ps late.
-* The band bank's off plates sit about 60 mV below vdd.
-* A whole CI run comes to about 270 CPU-minutes against its 240, most of it
-  in the loop and model benches. In the last whole run the loop bench did not
-  finish at typ_1p20V_27C (past 60 minutes) or fast_1p26V_m40C (no operating
-  point in its divider-timing run); both were mended after that run.
+  top's own lock code, so its fitted lock point lies 120 to 165 ps late at typ
+  and slow.
+* With the reference leading by more than about 8.8 ns, the detector and
+  sampler call early instead of late at every duty, because a reference edge
+  inside div_half's one-cycle clear is lost. There is still one stable lock
+  point, but while cycles slip the decisions lean towards a lower frequency.
+* The band bank's off plates sit about 60 mV below vdd, from the holders'
+  rectification of the plate's swing.
+* A whole CI run takes 37 minutes on 8 cores and about 200 CPU-minutes,
+  against an aim of 30 minutes and 200 CPU-minutes. The loop bench takes 54
+  CPU-minutes at typ_1p20V_27C.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

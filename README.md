@@ -30,37 +30,39 @@ five-stage symmetric-load ring with replica bias and a 3-bit band bank.
 The figures below are from the schematic with estimated wire loads. The loop
 dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
-corner. The oscillator, model, detector and logic figures come from a whole
-`signoff run signoff/nevlock.toml` in `.ci/run` on a clean clone of commit
-884a1bf (its spec group, 71 minutes; its loop bench did not finish at two corners, see
-below). The loop figures come from `signoff sim signoff/nevlock.toml loop
---corner NAME` on the released sources, one corner at a time beside each other.
+corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
+`.ci/run` on a clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0
+minutes on 8 cores (199.9 CPU-minutes; spec group 1829 s, faults 258 s).
 Random jitter is an estimate from the ring's impulse sensitivity and device
 noise, not from a transient.
 
 | figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench, kind |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.75 / 254.76 | 204.32 / 208.91 | 310.42 / 312.63 | at most 400 | oscillator, schematic |
-| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 854.69 / 799.67 | 748.00 / 707.21 | 976.35 / 898.73 | at least 600 | oscillator, schematic |
-| least band overlap at -40 / 125 C (% of narrower span) | 67.12 / 64.53 | 60.16 / 59.89 | 69.82 / 65.53 | at least 10 | oscillator, schematic |
-| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 65.69 | 78.21 | 53.00 | at most 15 at typ | model |
-| proportional bandwidth (MHz) | 1.835 | 1.531 | 1.926 | 1 to 3 | model |
-| jitter-transfer peaking (dB) | 0.062 | 0.061 | 0.067 | at most 2 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 13.59 | 13.81 | 13.53 | at most 20 | model, logic in Icarus |
-| temperature ramp headroom from either rail (LSB) | 36.08 | 30.38 | 28.47 | at least 16 | model |
-| detector gain, measured / ideal (uA/rad) | 3.902 / 3.885 | 3.162 / 3.214 | 4.690 / 4.682 | reported | model bench, schematic |
-| static phase error with mismatch, mean and 3 sigma (ps) | -12.6 +- 31.0 | -7.0 +- 49.2 | -16.5 +- 25.7 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
-| locked, settling and transistor runs (1 = yes) | not finished | 1 | 1 | 1 | loop, schematic |
-| settling time of a 300 ps step to 5 ps (us) | not finished | 0.441 | 0.360 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | not finished / not finished | -56.13 / -50.39 | -55.66 / -49.26 | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | not finished, not finished | 0.922, 152.7 | 0.773, 32.9 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, transistor / settling run | not finished / not finished | 0.078 / 0.172 | 0.227 / 0.211 | model_agreement not yet judged | loop: both runs |
-| power at N = 10 / N = 12, corrector excluded (mW) | not finished / not finished | 3.329 | 4.770 | at most 12 at typ | loop: transistor and 600 MHz runs |
-| integral path, residual and hunt swing at the acquisition gain (LSB) | not finished, not finished | not run | not run | residual at most 1 | loop: acquisition runs |
+| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.63 / 254.87 | 204.04 / 208.75 | 310.14 / 313.06 | at most 400 | oscillator, schematic |
+| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 853.68 / 801.41 | 744.22 / 704.31 | 976.46 / 904.77 | at least 600 | oscillator, schematic |
+| least band overlap at -40 / 125 C (% of narrower span) | 67.20 / 65.00 | 60.51 / 60.10 | 69.96 / 66.45 | at least 10 | oscillator, schematic |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 63.22 | 73.65 | 50.90 | at most 15 at typ | model |
+| proportional bandwidth (MHz) | 1.836 | 1.526 | 1.993 | 1 to 3 | model |
+| jitter-transfer peaking (dB) | 0.064 | 0.065 | 0.069 | at most 2 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.29 | 14.73 | 14.47 | at most 20 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 42.45 | 30.25 | 34.67 | at least 16 | model |
+| detector gain, measured / ideal (uA/rad) | 3.904 / 3.887 | 3.155 / 3.207 | 4.698 / 4.687 | reported | model bench, schematic |
+| static phase error with mismatch, mean and 3 sigma (ps) | -11.9 +- 30.9 | -7.3 +- 48.8 | -16.3 +- 25.5 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
+| locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
+| settling time of a 300 ps step to 5 ps (us) | 0.380 | 0.401 | 0.340 | at most 0.6 at typ | loop: settling run |
+| reference spur, settling / transistor run (dBc) | -55.49 / -45.99 | -54.70 / -50.25 | -54.47 / -48.61 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.841, 120.4 | 0.926, 164.5 | 0.777, 39.9 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.198 / 0.159 | 0.161 / 0.074 | 0.219 / 0.223 | | loop: model and transistor run |
+| model_error_pct (%) | 24.5 | 117.6 | 1.6 | at most 20 | loop: model against transistor run |
+| power at N = 10 / N = 12, corrector excluded (mW) | 3.893 / 4.174 | 3.347 | 4.800 | at most 12 at typ | loop: transistor and 600 MHz runs |
+| integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 13.85, 13.46, 9.8, not finished | 13.48, 10.46, 13.3, 32.23 | 14.95, 12.65, 12.1, 44.70 |  |  |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 8.18, 5.83, 6.19, 53.73 | 7.40, 4.60, 5.80, 26.47 | 8.85, 5.36, 6.49, 37.02 |  |  |
 
-The loop bench at typ_1p20V_27C and fast_1p26V_m40C did not finish inside that whole run: at fast its divider-timing run found no operating point, and at typ the bench ran past its 60-minute limit beside the other benches. Both were mended after it (the divider-timing run starts from its initial conditions, and the bench has 90 minutes), and the loop figures come from the runs named above. The run at typ_1p20V_27C had not finished when these figures were written, so it reads "not finished"; the slow and fast corners' figures are from their runs on the released sources. Every row still open is in signoff/pending with its reason.
+model_agreement misses at typ_1p20V_27C and slow_1p14V_125C. The model agrees
+with the settling run, and the transistor run's first cycle is the outlier
+(doc/notes/loop-model-agreement.md). Every row still open is in
+signoff/pending with its reason.
 
 ## Commands
 
