@@ -208,8 +208,8 @@ failing case. The table gives the fix and the test or run that covers it.
      - The loop bench took 124 CPU-minutes at typ_1p20V_27C (47 minutes on the wall) and the whole CI 62
        minutes, before the model, detector and logic benches existed.
      - medium
-     - One preset run and ten transistor cycles, a 0.8 us settling run without the spine driver, a binary band search, shared logic builds and two workers a corner.
-     - Each bench's cpu_min in the CI log, and the whole CI run's time in the README.
+     - One preset run and ten transistor cycles, a binary band search, shared logic builds and two workers a corner. Free runs end two ring periods after the first feedback edge, the settling run lasts 0.6 us and the acquisition runs 0.8 us, each shown not to move its figures on the earlier runs' waveforms. The model bench runs its ring points in one ngspice session a worker, the oscillator bench reads 1.5 periods of four taps a band, and the detector deck draws its phases with B sources under KLU. Not met: the loop bench still takes 53.7 CPU-minutes at typ_1p20V_27C, most of it in ten whole-transistor cycles and two acquisition runs.
+     - Each bench's cpu_min in the CI log. The whole CI run on a clean clone of 0848aee took 37.0 minutes on 8 cores and 199.9 CPU-minutes (loop 53.7, 26.5 and 37.0 CPU-minutes, 30.3 minutes on the wall at typ). Listed in signoff/pending (ci_budget).
    * - LR-6
      - The spur was read from the settling run alone, whose ring is behavioural.
      - medium
