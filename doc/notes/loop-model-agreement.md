@@ -25,3 +25,9 @@ The bench prints the share fitted from the second offset on as a comment for com
 ## Lock at the slow corner
 
 The same start now fails lock_corners at slow_1p14V_125C. On the netlist with the DAC's vgd chain hung from vdd, the search's codes moved up by 2 LSB, the transistor run took code 170.625 and its offsets ran from 47.2 to 105.5 ps towards a fitted lock point of 172.3 ps. The error left after ten cycles, 66.8 ps, is more than half the first, 125.1 ps, so transistor_approach_ok and locked are 0 (signoff sim, schematic). The last CI run, before that change, passed with 51.7 against 53.2 ps. The cuts to the free runs leave the preset and the first feedback edge unchanged, as the cut waveforms show, so the transistor run is the one the bench made before them.
+
+## Why the first cycles stand apart
+
+A hand run of the slow corner's transistor free run (the deck of the whole CI run on 0848aee, stop moved from 18 to 80 ns) shows where the preset error comes from. The bench reads the free ring from 1.5 ns before the divider's release to its first edge, 500.99 MHz there. Once the divider runs, every ring period after a div_main edge is 8 to 10 ps longer and decays back over the next periods, and the mean over whole divider periods falls from 498.93 MHz (14 to 34 ns) to 498.07 MHz (34 to 54 ns) and 497.79 MHz (54 to 74 ns), a tail of about 18 ns, near the DAC output mirror's pole. The transistor run starts at about 26 ns, inside that tail, so its ring slows through its first cycles, its drift reads -609 ppm, and its lock point sits 130 to 165 ps late.
+
+A fix is to read the preset from whole divider periods once the tail has settled, about 80 ns after the start, and to start the transistor run after the same settling. That adds about 12 CPU-minutes a corner. It was not built in this release, since the whole CI run would then come to about 236 CPU-minutes of its 240.
