@@ -31,3 +31,14 @@ The same start now fails lock_corners at slow_1p14V_125C. On the netlist with th
 A hand run of the slow corner's transistor free run (the deck of the whole CI run on 0848aee, stop moved from 18 to 80 ns) shows where the preset error comes from. The bench reads the free ring from 1.5 ns before the divider's release to its first edge, 500.99 MHz there. Once the divider runs, every ring period after a div_main edge is 8 to 10 ps longer and decays back over the next periods, and the mean over whole divider periods falls from 498.93 MHz (14 to 34 ns) to 498.07 MHz (34 to 54 ns) and 497.79 MHz (54 to 74 ns), a tail of about 18 ns, near the DAC output mirror's pole. The transistor run starts at about 26 ns, inside that tail, so its ring slows through its first cycles, its drift reads -609 ppm, and its lock point sits 130 to 165 ps late.
 
 A fix is to read the preset from whole divider periods once the tail has settled, about 80 ns after the start, and to start the transistor run after the same settling. That adds about 12 CPU-minutes a corner. It was not built in this release, since the whole CI run would then come to about 236 CPU-minutes of its 240.
+
+## Hand run with the ring settled first
+
+The slow corner's transistor deck of the whole CI run on 0848aee was run again by hand with every reference edge after the early one moved 60 ns later and the stop moved with them, so that the ring and divider run three feedback periods before the step. Nothing else changed, preset and code included. The bench's own reading (assess_check and the approach fit) gives the figures below, schematic, slow_1p14V_125C.
+
+| run | offsets (ps) | share removed a cycle | fitted lock point (ps) | fit rms (ps) | spur (dBc) |
+|---|---|---|---|---|---|
+| as in CI | 46.9 to 107.4 | 0.074 | 164.5 | 1.99 | -50.25 |
+| reference held 60 ns | 306.1 to 147.4 | 0.182 | 122.5 | 0.26 | -42.94 |
+
+The model's small-signal share at the same band, code, N and control current is 0.176, 3.4% from the held run's 0.182, against 117.6% from the run as in CI. The held run's offsets follow one exponential closely, so the first cycles were the ring's tail and not the loop. The run took 14.0 CPU-minutes against 13.9. The bench does not do this yet, since its preset would then need the free run's feedback edge after the same hold; that free run and the longer check add about 10 CPU-minutes a corner.
