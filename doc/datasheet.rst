@@ -574,8 +574,10 @@ signoff/pending.
 * The model and the transistor loop disagree on the share of the phase error
   removed a cycle by 24.5% at typ_1p20V_27C and 117.6% at slow_1p14V_125C,
   against 20%. The model agrees with the settling run. The transistor run's
-  first cycle, after a free run with detector and pump idle and 0.5 to 0.7 LSB
-  off lock, removes far less than the later ones.
+  first cycles fall in the ring's tail once the divider starts. A hand run of
+  the slow corner's transistor deck with the reference held 60 ns removes 0.182
+  of the error a cycle, 3.4% from the model's 0.176, but the bench does not
+  hold the reference yet.
 * The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
   top's own lock code, so its fitted lock point lies 120 to 165 ps late at typ
   and slow.

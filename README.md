@@ -60,8 +60,10 @@ noise, not from a transient.
 | bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 8.18, 5.83, 6.19, 53.73 | 7.40, 4.60, 5.80, 26.47 | 8.85, 5.36, 6.49, 37.02 |  |  |
 
 model_agreement misses at typ_1p20V_27C and slow_1p14V_125C. The model agrees
-with the settling run, and the transistor run's first cycle is the outlier
-(doc/notes/loop-model-agreement.md). Every row still open is in
+with the settling run, and the transistor run's first cycles, which fall in the
+ring's tail once the divider starts, are the outlier. A hand run of the slow
+corner's transistor deck with the reference held 60 ns agrees with the model
+within 3.4% (doc/notes/loop-model-agreement.md). Every row still open is in
 signoff/pending with its reason.
 
 ## Commands
