@@ -131,18 +131,18 @@ def has_stdcells(netlist):
         return False
 
 
-def prepare(folder, header, netlist=None, params=None):
+def prepare(folder, header, netlist=None, params=None, deck_file=DECK):
     """Fill folder with the deck and its header.inc and cells.inc. With no
     netlist the cells come from ip/."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    deck = DECK.read_text()
+    deck = deck_file.read_text()
     for name, value in (params or {}).items():
         deck, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", deck,
                               flags=re.M)
         if count != 1:
             raise RunError(f"the deck has no single .param {name}")
-    (folder / "detector.sp").write_text(deck)
+    (folder / deck_file.name).write_text(deck)
     (folder / "header.inc").write_text(f".include {header}\n")
     lines = []
     if netlist is None or not has_stdcells(netlist):
@@ -154,17 +154,20 @@ def prepare(folder, header, netlist=None, params=None):
     (folder / "cells.inc").write_text("\n".join(lines) + "\n")
 
 
-def run(folder):
+def run(folder, deck_file=DECK, mark="detector bench:"):
+    """ngspice on the folder's copy of the deck; a failed run raises RunError
+    with the deck's own line that starts with mark, where it printed one."""
+    log = folder / f"{deck_file.stem}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "detector.sp"], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder,
                             capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = result.stdout + result.stderr
-    (folder / "detector.log").write_text(text)
+    log.write_text(text)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
-        marks = [line for line in text.splitlines() if line.startswith("detector bench:")]
-        raise RunError((marks[0] if marks else "ngspice failed") + f" (see {folder / 'detector.log'})")
+        marks = [line for line in text.splitlines() if line.startswith(mark)]
+        raise RunError((marks[0] if marks else "ngspice failed") + f" (see {log})")
     return text, cpu
 
 

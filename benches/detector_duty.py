@@ -4,8 +4,6 @@
 import argparse
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,11 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from detector import SPICEINIT, STDCELLS, RunError, hand_header  # noqa: E402
+import detector  # noqa: E402
+from detector import RunError, hand_header  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "detector_duty.sp"
-CELLS = ["dffr", "taps", "divider", "refbuf", "detector", "pump", "sampler"]
 
 # ---------------------------------------------------------------- sweep
 TVCO = 2e-9
@@ -104,31 +102,11 @@ def judge(offset, decisions, window=WINDOW):
 
 # ---------------------------------------------------------------- running
 def prepare(folder, header, duty, phase):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    deck = DECK.read_text()
-    for name, value in (("duty", f"{duty:g}"), ("phase", f"{phase:g}")):
-        deck, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", deck,
-                              flags=re.M)
-        if count != 1:
-            raise RunError(f"the deck has no single .param {name}")
-    (folder / "detector_duty.sp").write_text(deck)
-    (folder / "header.inc").write_text(f".include {header}\n")
-    lines = [f".include {STDCELLS}"]
-    lines += [f".include {ROOT / 'ip' / (cell + '.sp')}" for cell in CELLS]
-    (folder / "cells.inc").write_text("\n".join(lines) + "\n")
+    detector.prepare(folder, header, params={"duty": f"{duty:g}", "phase": f"{phase:g}"}, deck_file=DECK)
 
 
 def run(folder):
-    result = subprocess.run(["ngspice", "-b", "detector_duty.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "detector_duty.log").write_text(text)
-    if result.returncode != 0:
-        marks = [line for line in text.splitlines() if line.startswith("detector duty bench:")]
-        raise RunError((marks[0] if marks else "ngspice failed") +
-                       f" (see {folder / 'detector_duty.log'})")
-    return text
+    return detector.run(folder, deck_file=DECK, mark="detector duty bench:")[0]
 
 
 def sweep(folder, header, duties, phases, workers):
