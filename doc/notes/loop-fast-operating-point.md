@@ -11,3 +11,7 @@ Not found yet. The last CI run, before the DAC's change, solved the same deck at
 ## Fix
 
 None here. The divider timing deck avoids the same trouble by starting from its initial conditions with `uic`, which the whole top cannot do without a long start of its bias and DAC. The options to try are node sets for the divider's retimers and the ring taken from the settling deck's operating point, or a start from rst_n low.
+
+## After the DAC's carry repair
+
+In the whole CI run on 0848aee, with the carry-repaired DAC, both whole-top decks at fast_1p26V_m40C (the free run at its preset and the transistor run) found their operating points by dynamic gmin stepping, and the bench gave every figure there. A hand operating point of the failing deck above, with only the DAC swapped for the repaired one, took source stepping's failure and ngspice's transient operating point, and finished in about 70 s. Nothing in the bench was changed for this, so the margin is not known; node sets from the settling deck remain the fix to try if the operating point fails again.
