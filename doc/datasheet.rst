@@ -22,8 +22,10 @@ output leaves the divider through a buffer of the same size and load. Two AND
 mixers open a window between div_lead and div_lag and split it at the reference
 edge into an early pulse e1 and a late pulse e2. Their difference drives a
 proportional pump of I_ctl/8 into the ring's control current, so the detector
-gain is twice that of a plain pump inside the window and saturates, with the
-right sign, out to half a reference period.
+gain is twice that of a plain pump inside the window and saturates with the
+right sign out to half a reference period when the reference trails, but only
+to about 8.8 ns when it leads (``make detector-duty``, typ_1p20V_27C,
+schematic; section 8).
 
 The integral path is digital. A sampler integrates e1 and e2 on two capacitors
 and decides once per reference cycle which pulse was wider. The decision steps
@@ -490,8 +492,9 @@ the sign-off to a copy of the project.
 7. Block figures
 ================
 
-The figures below were taken while the blocks were designed, outside CI, each
-by the run named. All are from the schematic with estimated wire loads.
+The figures below come from the schematic with estimated wire loads, each from
+the run named. Most were taken outside CI while the blocks were designed. The
+lock times are the model's, with the logic in Icarus against the model's plant.
 
 .. list-table::
    :header-rows: 1
@@ -539,6 +542,11 @@ by the run named. All are from the schematic with estimated wire loads.
        -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
        ``signoff sim ... detector`` runs)
      - detector bench in the whole CI run on 0848aee, three corners
+   * - detector, pump, sampler
+     - sign of the sampler's decision over the reference phase, whole divider at N = 10: right from the
+       window out to 9.8 ns trailing and 8.0 ns leading, wrong (early) at 9.0, 9.4 and 9.8 ns leading, the same
+       at 30, 50 and 70% duty
+     - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty
    * - model
      - detector gain 3.904 uA/rad against an ideal 3.887 uA/rad; sampler threshold -1 ps
      - model bench, typ_1p20V_27C, whole CI run on 0848aee

@@ -62,8 +62,8 @@ noise, not from a transient.
 model_agreement misses at typ_1p20V_27C and slow_1p14V_125C. The model agrees
 with the settling run, and the transistor run's first cycles, which fall in the
 ring's tail once the divider starts, are the outlier. A hand run of the slow
-corner's transistor deck with the reference held 60 ns agrees with the model
-within 3.4% (doc/notes/loop-model-agreement.md). Every row still open is in
+corner's transistor deck with the reference held 60 ns (schematic) agrees with
+the model within 3.4% (doc/notes/loop-model-agreement.md). Every row still open is in
 signoff/pending with its reason.
 
 ## Commands
