@@ -263,7 +263,8 @@ analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
 clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0 minutes on 8 cores and 199.9
-CPU-minutes. The performance table follows.
+CPU-minutes. A second whole run on a clean clone of 4ce193a gave the same figures in 38.8 minutes
+and 223.7 CPU-minutes. The performance table follows.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,9 @@ dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
 corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
 `.ci/run` on a clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0
-minutes on 8 cores (199.9 CPU-minutes; spec group 1829 s, faults 258 s).
+minutes on 8 cores (199.9 CPU-minutes; spec group 1829 s, faults 258 s). A
+second whole run on a clean clone of 4ce193a gave the same figures in 38.8
+minutes and 223.7 CPU-minutes.
 Random jitter is an estimate from the ring's impulse sensitivity and device
 noise, not from a transient.
 
