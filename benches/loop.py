@@ -7,9 +7,9 @@ A whole transistor loop costs about 5 CPU-s per simulated ns here, so 2 us
 would take hours. The bench therefore uses the two-run form. The settling run
 closes the loop for 0.6 us with the oscillator, taps and divider behavioural,
 fitted to this corner's transistor ring, and every other block in the loop as
-transistors. The transistor run has every block as transistors and lasts ten
-reference cycles from lock with a small phase error. Each printed figure names
-its run.
+transistors. The transistor run has every block as transistors. Its ring and
+divider run free for about 50 ns, and it then lasts ten reference cycles from
+near lock with a small phase error. Each printed figure names its run.
 """
 import argparse
 import functools
@@ -52,7 +52,10 @@ DIV_RELEASE   = 10e-9
 # two periods after that edge, since nothing later is read.
 FREE_PERIODS  = {"nevlock": 4, "nevlock_settling": N_DIV + 2}
 EARLY_REF     = (2e-9,)
-WORKERS       = int(os.environ.get("LOOP_WORKERS", "2"))
+# The corner with the acquisition and N = 12 power runs takes a third worker.
+WORKERS       = {"extra": 3, "other": 2}
+# Runs off the transistor run's path start at a lower priority.
+BACKGROUND_NICE = 5
 
 SETTLE_ERROR  = 300e-12
 SETTLE_TIME   = float(os.environ.get("LOOP_SETTLE_US", "0.6")) * 1e-6
@@ -62,6 +65,7 @@ SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
 CHECK_ERROR   = 100e-12
+CHECK_HOLD    = 50e-9
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
@@ -121,7 +125,8 @@ def model_bench():
 
 
 # ---------------------------------------------------------------- ngspice
-def run_deck(text, workdir, name):
+def run_deck(text, workdir, name, background=False):
+    """Run a deck in batch mode; a background run yields its core to the transistor run."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log = workdir / f"{name}.log"
@@ -130,8 +135,10 @@ def run_deck(text, workdir, name):
         with RUN_TIMES_LOCK:
             if STOPPING.is_set():
                 raise RunError(f"{deck} not started, since another run failed")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                       stderr=subprocess.STDOUT)
+            command = ["ngspice", "-b", deck.name]
+            if background:
+                command = ["nice", "-n", str(BACKGROUND_NICE)] + command
+            process = subprocess.Popen(command, cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
             ACTIVE_RUNS.add(process)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -575,9 +582,75 @@ def edge_positions(table, vdd, release):
 
 
 # ---------------------------------------------------------------- loop decks
+def placed_reference(vdd, hold, lead, cycles):
+    """Reference lines and control block that start the reference once the ring has run for hold.
+
+    The reference stays low after its early edge until hold. The control block
+    then reads the last two feedback edges, predicts the next one from their
+    period, starts the reference lead ahead of it and ends the run cycles + 0.1
+    reference periods later.
+    """
+    half = vdd / 2
+    margin = lead + 1e-9
+    source = [
+        "* reference through its source impedance: the early edge, then a train that",
+        "* the control block starts once the ring has settled",
+        f"Vrefsrc refsrc reftrain PWL({pwl_pulses(EARLY_REF, 0.5 / F_REF, vdd, hold)})",
+        f"Vreftrain reftrain 0 PULSE(0 {vdd:g} 1 {EDGE:.4e} {EDGE:.4e} {0.5 / F_REF - EDGE:.6e} {1 / F_REF:.6e})",
+    ]
+    control = [
+        f"stop when time > {hold:.6e}",
+        "run",
+        f"meas tran hold_last when v(div_main)={half:g} rise=last",
+        "let hold_cut = hold_last - 1n",
+        f"meas tran hold_prev when v(div_main)={half:g} rise=last to=$&hold_cut",
+        "let hold_period = hold_last - hold_prev",
+        f"let hold_count = floor((time[length(time) - 1] + {margin:.6e} - hold_last) / hold_period) + 1",
+        "let first_feedback = hold_last + hold_count * hold_period",
+        f"let reference_start = first_feedback - {lead:.6e}",
+        f"let run_end = reference_start + {(cycles + 0.1) / F_REF:.6e}",
+        "let placed_hold_last = hold_last",
+        "let placed_hold_period = hold_period",
+        "let placed_first_feedback = first_feedback",
+        "let placed_reference_start = reference_start",
+        "let placed_run_end = run_end",
+        "print placed_hold_last placed_hold_period placed_first_feedback placed_reference_start placed_run_end",
+        f"alter @vreftrain[pulse] = [ 0 {vdd:g} $&reference_start {EDGE:.4e} {EDGE:.4e} {0.5 / F_REF - EDGE:.6e} "
+        f"{1 / F_REF:.6e} ]",
+        "delete all",
+        "stop when time > $&run_end",
+        "resume",
+    ]
+    return source, control, hold + margin + (cycles + 2) / F_REF
+
+
+def placed_times(log):
+    """The placed reference's figures from a run's log, each printed once by the control block."""
+    names = ("hold_last", "hold_period", "first_feedback", "reference_start", "run_end")
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^placed_(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise RunError(f"{match.group(1)} printed twice in the run's log")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"the run's log gives no {', '.join(missing)}")
+    if not 0.9 / F_REF < found["hold_period"] < 1.1 / F_REF:
+        raise RunError(f"feedback period {found['hold_period'] * 1e9:.3f} ns before the reference started")
+    return found
+
+
 def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
-              acq=0):
+              acq=0, placed=None):
     vdd = setup["vdd"]
+    if placed is None:
+        reference = ["* reference through its source impedance",
+                     f"Vrefsrc refsrc 0 PWL({pwl_pulses(ref_rises, 0.5 / F_REF, vdd, stop)})"]
+        control = ["run"]
+    else:
+        reference, control, stop = placed
     transistor_ring = []
     if top_name == "nevlock":
         transistor_ring = [
@@ -596,8 +669,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         models,
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "* reference through its source impedance",
-        f"Vrefsrc refsrc 0 PWL({pwl_pulses(ref_rises, 0.5 / F_REF, vdd, stop)})",
+        *reference,
         "Rref refsrc ref 50",
         "XCref ref vss cparasitic c=50f",
         "Vrst rst_n 0 {vdd}",
@@ -620,7 +692,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
-        "run",
+        *control,
         f"wrdata {data_file} {' '.join(saved)}",
         "quit",
         ".endc",
@@ -839,7 +911,7 @@ def settling_run(setup, folder, models, code, slope, delay_ref, searched):
     rises = list(EARLY_REF) + [start + k / F_REF for k in range(int(SETTLE_TIME * F_REF) + 1)]
     stop = start + SETTLE_TIME
     run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, SETTLE_SAVED, "settle.txt",
-                       eighths * FRACTION // 8), folder, "settle")
+                       eighths * FRACTION // 8), folder, "settle", background=True)
     result = assess_settling(wave.read_wrdata(folder / "settle.txt", SETTLE_SAVED), start, stop, setup["vdd"])
     result["eighths"] = eighths
     return result, (start, history)
@@ -852,15 +924,15 @@ def transistor_free_run(setup, folder, eighths):
     return free_run(setup, folder, "preset0", "nevlock", top, "", eighths * FRACTION // 8, 20e-12)
 
 
-def transistor_preset(free, fit_eighths, searched, slope):
-    """Preset in eighths of an LSB for the transistor top, and its first feedback edge.
+def transistor_preset(free, searched, slope):
+    """Preset in eighths of an LSB for the transistor top.
 
     The settling deck's search gives the code that puts the fitted ring on
     N f_ref through the transistor control path. The two decks' free runs at
     the fit's code give the transistor top's offset from the fitted ring,
     and the search's last two codes give the local slope.
     """
-    frequency, first, before = free
+    frequency = free[0]
     eighths, history = searched
     target = N_DIV * F_REF
     offset = frequency - history[0][1]
@@ -870,42 +942,31 @@ def transistor_preset(free, fit_eighths, searched, slope):
         if c1 != c0 and (f1 - f0) / (c1 - c0) > 0:
             local = (f1 - f0) / (c1 - c0)
     code = history[-1][0] + (target - offset - history[-1][1]) / local
-    chosen = min(max(int(round(8 * code)), 0), 255 * 8 + 7)
-
-    # The ring's edges before the first feedback edge stretch by the change in
-    # frequency from the free run's.
-    shift = first * (frequency / target - 1)
-    return chosen, first + shift, local
+    return min(max(int(round(8 * code)), 0), 255 * 8 + 7), local
 
 
-def transistor_run(setup, folder, eighths, first, delay_ref):
+def transistor_run(setup, folder, eighths, delay_ref):
     """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
 
-    The reference is placed CHECK_ERROR ahead of the first feedback edge
-    expected at the preset.
+    The ring and divider run for CHECK_HOLD first, so that the ring's start-up
+    has settled, and the deck starts the reference CHECK_ERROR ahead of the
+    feedback edge that the last divider period predicts.
     """
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
-    for attempt in range(2):
-        start = first - CHECK_ERROR - delay_ref
-        rises = list(EARLY_REF) + [start + k / F_REF for k in range(CHECK_CYCLES + 1)]
-        stop = start + (CHECK_CYCLES + 0.1) / F_REF
-        run_deck(loop_deck(setup, "nevlock", top, "", rises, stop, 20e-12, CHECK_SAVED, "check.txt",
-                           eighths * FRACTION // 8), folder, "check")
-        table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
-        first_offset = offsets_of(table, setup["vdd"] / 2, start)[2][0]
-        # A ring edge that the new preset moved across the divider's release
-        # shifts the first feedback edge by a whole ring period. That run is
-        # made again after a free run at the preset itself.
-        if abs(first_offset) < 0.5 / (N_DIV * F_REF):
-            break
-        if attempt:
-            raise RunError(f"the transistor run's first offset is {first_offset * 1e12:.0f} ps after a free run "
-                           "at its own preset")
-        _, first, _ = free_run(setup, folder, "preset1", "nevlock", top, "", eighths * FRACTION // 8, 20e-12)
+    placed = placed_reference(setup["vdd"], CHECK_HOLD, CHECK_ERROR + delay_ref, CHECK_CYCLES)
+    log = run_deck(loop_deck(setup, "nevlock", top, "", [], 0.0, 20e-12, CHECK_SAVED, "check.txt",
+                             eighths * FRACTION // 8, placed=placed), folder, "check")
+    times = placed_times(log)
+    start, stop = times["reference_start"], times["run_end"]
+    table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
+    first_offset = offsets_of(table, setup["vdd"] / 2, start)[2][0]
+    if abs(first_offset - CHECK_ERROR) > 0.5 / (N_DIV * F_REF):
+        raise RunError(f"the transistor run's first offset is {first_offset * 1e12:.0f} ps, placed at "
+                       f"{CHECK_ERROR * 1e12:.0f} ps")
     result = assess_check(table, start, stop, setup["vdd"])
     result["eighths"] = eighths
-    result["refreed"] = attempt == 1
+    result["placed"] = times
     return result
 
 
@@ -928,7 +989,7 @@ def power_run(setup, folder, band, code):
     stop = DIV_RELEASE + POWER_SPAN
     saved = ["v(xpll.main)", "i(vdd)"]
     run_deck(loop_deck(setup, "nevlock", top, "", list(EARLY_REF), stop, 20e-12, saved, "power.txt",
-                       int(round(8 * code)) * FRACTION // 8), folder, "power")
+                       int(round(8 * code)) * FRACTION // 8), folder, "power", background=True)
     table = wave.read_wrdata(folder / "power.txt", saved)
     main = edges.crossings(table["time"], table["v(xpll.main)"], setup["vdd"] / 2, "rise")
     frequency = edges.mean_frequency(main[main > DIV_RELEASE + 2e-9])
@@ -949,7 +1010,7 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     saved = ["v(xpll.ref_t)", "v(div_main)", "v(clk_logic)"] + [f"v(code{k})" for k in range(8)] + \
             [f"v(sub{k})" for k in range(8)]
     run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, saved, "acquire.txt",
-                       start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1), folder, "acquire")
+                       start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1), folder, "acquire", background=True)
     table = wave.read_wrdata(folder / "acquire.txt", saved)
     half = setup["vdd"] / 2
     time = table["time"]
@@ -1049,7 +1110,8 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
     take whichever worker is free. A failed run ends the others at once.
     """
     vdd = setup["vdd"]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    workers = int(os.environ.get("LOOP_WORKERS", WORKERS["extra" if corner == ACQUIRE_CORNER else "other"]))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         try:
             fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
                                   [(band, control[c][0]) for c in FIT_CODES])
@@ -1070,9 +1132,8 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, searched)
             free = free_job.result()
             search_eighths, search_history = searched.result()
-            check_eighths, first, local = transistor_preset(free, fit_eighths, (search_eighths, search_history),
-                                                            slope)
-            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, first, delay_ref)
+            check_eighths, local = transistor_preset(free, (search_eighths, search_history), slope)
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, delay_ref)
             acquire_jobs = {}
             if corner == ACQUIRE_CORNER:
                 acquire_jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
@@ -1155,9 +1216,14 @@ def main(argv=None):
     (fit_code, free_freq), (check_code, _) = history_t
     print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from 1.5 ns before the divider's release to its first edge"
           f"; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
+    placed = check["placed"]
+    held = N_DIV / placed["hold_period"]
     print(f"# transistor preset code {check_code:.3f} from the settling search's last code and a local slope of "
-          f"{local / 1e6:.4f} MHz per LSB; first feedback edge "
-          + ("from a second free run at that code" if check["refreed"] else "scaled from the free run"))
+          f"{local / 1e6:.4f} MHz per LSB")
+    print(f"# transistor run: reference held for {placed['reference_start'] * 1e9:.1f} ns and started "
+          f"{CHECK_ERROR * 1e12:.0f} ps ahead of the feedback edge predicted at {placed['first_feedback'] * 1e9:.3f} ns; "
+          f"the free ring's main at {held / 1e6:.4f} MHz ({(held / (N_DIV * F_REF) - 1) * 1e6:+.0f} ppm) over the "
+          f"divider period ending at {placed['hold_last'] * 1e9:.3f} ns")
     for reason in verdict["reasons"]:
         print(f"# settling run: {reason}")
     fit_t = check["fit"]
@@ -1192,6 +1258,7 @@ def main(argv=None):
     print(f"transistor_code = {check['eighths'] / 8:.3f}")
     print(f"transistor_ictl_ua = {check_current * 1e6:.3f}")
     print(f"transistor_freq_mhz = {check['frequency'] / 1e6:.4f}")
+    print(f"transistor_held_freq_mhz = {held / 1e6:.4f}")
     print(f"settling_share_removed = {1 - fit_s['ratio']:.3f}")
     print(f"lock_point_gap_ps = {(fit_t['lock'] - verdict['offset_mean_ps'] * 1e-12) * 1e12:.1f}")
     print(f"lead_to_main_ps = {spacing['lead_main'] * 1e12:.1f}")

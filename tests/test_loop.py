@@ -370,22 +370,70 @@ SEARCH = (1099, [(137.625, 500.0744e6), (137.375, 499.9808e6)])
 
 
 def test_transistor_preset_from_the_search_and_the_offset():
-    eighths, first, local = loop.transistor_preset((500.277e6, 14.034e-9, None), 1101, SEARCH, 0.5e6)
+    eighths, local = loop.transistor_preset((500.277e6, 14.034e-9, None), SEARCH, 0.5e6)
     assert local == pytest.approx(0.3744e6)
     assert eighths == 1095
-    assert first - 14.034e-9 == pytest.approx(14.034e-9 * 0.277 / 500, rel=1e-3)
 
 
 def test_transistor_preset_follows_the_offset_sign():
-    slow, first, _ = loop.transistor_preset((499.877e6, 14.034e-9, None), 1101, SEARCH, 0.5e6)
+    slow, _ = loop.transistor_preset((499.877e6, 14.034e-9, None), SEARCH, 0.5e6)
     assert slow == 1104
-    assert first < 14.034e-9
 
 
 def test_transistor_preset_of_a_one_step_search_takes_the_fit_slope():
-    eighths, _, local = loop.transistor_preset((500.5e6, 14e-9, None), 1101, (1101, [(137.625, 500.0e6)]), 0.5e6)
+    eighths, local = loop.transistor_preset((500.5e6, 14e-9, None), (1101, [(137.625, 500.0e6)]), 0.5e6)
     assert local == 0.5e6
     assert eighths == 1093
+
+
+# ---------------------------------------------------------------- placed reference
+PLACED_LOG = """hold_last           =  5.434500e-08
+hold_prev           =  3.433500e-08
+placed_hold_last = 5.434500000000e-08
+placed_hold_period = 2.001000000000e-08
+placed_first_feedback = 7.435500000000e-08
+placed_reference_start = 7.386000000000e-08
+placed_run_end = 2.758600000000e-07
+"""
+
+
+def test_placed_times_of_a_known_log():
+    times = loop.placed_times(PLACED_LOG)
+    assert times["hold_period"] == pytest.approx(20.01e-9)
+    assert times["reference_start"] == pytest.approx(73.86e-9)
+    assert times["first_feedback"] - times["reference_start"] == pytest.approx(0.495e-9)
+    assert times["run_end"] == pytest.approx(275.86e-9)
+    assert times["first_feedback"] - times["hold_last"] == pytest.approx(times["hold_period"])
+
+
+def test_placed_times_without_a_start_fail():
+    with pytest.raises(loop.RunError, match="reference_start"):
+        loop.placed_times(PLACED_LOG.replace("placed_reference_start", "placed_reference_begin"))
+
+
+def test_placed_times_refuse_a_garbled_value():
+    with pytest.raises(loop.RunError, match="run_end"):
+        loop.placed_times(PLACED_LOG.replace("2.758600000000e-07", "nan(ind)"))
+
+
+def test_placed_times_refuse_a_value_printed_twice():
+    with pytest.raises(loop.RunError, match="twice"):
+        loop.placed_times(PLACED_LOG + "placed_reference_start = 9.386e-08\n")
+
+
+@pytest.mark.parametrize("period", ["1.000500000000e-08", "4.002000000000e-08"])
+def test_placed_times_refuse_a_divider_period_off_by_two(period):
+    with pytest.raises(loop.RunError, match="feedback period"):
+        loop.placed_times(PLACED_LOG.replace("2.001000000000e-08", period))
+
+
+def test_placed_reference_starts_the_train_in_the_control_block():
+    source, control, stop = loop.placed_reference(VDD, 50e-9, 0.5e-9, 10)
+    assert any(line.startswith("Vreftrain reftrain 0 PULSE(0 1.2 1 ") for line in source)
+    assert control[0] == "stop when time > 5.000000e-08"
+    assert control.index("delete all") < control.index("resume")
+    assert "let reference_start = first_feedback - 5.000000e-10" in control
+    assert stop >= 50e-9 + 12 / loop.F_REF
 
 
 # ---------------------------------------------------------------- corner temperature
