@@ -20,25 +20,44 @@ The model agrees with the settling run, which shares the transistor detector, pu
 | typ_1p20V_27C | 0.160, rms 0.95 ps | 0.190, rms 0.15 ps | 0.195, rms 0.12 ps |
 | slow_1p14V_125C | 0.067, rms 2.20 ps | 0.121, rms 0.71 ps | 0.146, rms 0.29 ps |
 
-The bench prints the share fitted from the second offset on as a comment for comparison. It is not judged, and model_error_pct is read as the specification defines it. Not fixed here: the transistor run should start in lock with the reference already running, or at the transistor top's own lock code, so that its first cycle is like the others.
+The bench prints the share fitted from the second offset on as a comment for comparison. It is not judged, and model_error_pct is read as the specification defines it. The fix below starts the transistor run once the ring has settled.
 
 ## Lock at the slow corner
 
 The same start now fails lock_corners at slow_1p14V_125C. On the netlist with the DAC's vgd chain hung from vdd, the search's codes moved up by 2 LSB, the transistor run took code 170.625 and its offsets ran from 47.2 to 105.5 ps towards a fitted lock point of 172.3 ps. The error left after ten cycles, 66.8 ps, is more than half the first, 125.1 ps, so transistor_approach_ok and locked are 0 (signoff sim, schematic). The last CI run, before that change, passed with 51.7 against 53.2 ps. The cuts to the free runs leave the preset and the first feedback edge unchanged, as the cut waveforms show, so the transistor run is the one the bench made before them.
 
-## Why the first cycles stand apart
+## Why the first cycles stood apart
 
-A hand run of the slow corner's transistor free run (the deck of the whole CI run on 0848aee, stop moved from 18 to 80 ns) shows where the preset error comes from. The bench reads the free ring from 1.5 ns before the divider's release to its first edge, 500.99 MHz there. Once the divider runs, every ring period after a div_main edge is 8 to 10 ps longer and decays back over the next periods, and the mean over whole divider periods falls from 498.93 MHz (14 to 34 ns) to 498.07 MHz (34 to 54 ns) and 497.79 MHz (54 to 74 ns), a tail of about 18 ns, near the DAC output mirror's pole. The transistor run starts at about 26 ns, inside that tail, so its ring slows through its first cycles, its drift reads -609 ppm, and its lock point sits 130 to 165 ps late.
+A hand run of the slow corner's transistor free run was first made by lengthening the free-run deck of the whole CI run on 0848aee. That deck's logic model had since been rebuilt in the same folder for the transistor run's code (170.625), while the deck's start bits still held the fit's code (172.5), so its DAC stepped down by 1.9 LSB at the first logic clock. The 18 ns tail that run showed was mostly that step settling through the DAC's output mirror, and the figures it gave are withdrawn.
 
-A fix is to read the preset from whole divider periods once the tail has settled, about 80 ns after the start, and to start the transistor run after the same settling. That adds about 12 CPU-minutes a corner. It was not built in this release, since the whole CI run would then come to about 236 CPU-minutes of its 240.
+The free run made again at the transistor run's own code, with its own logic model (hand run, schematic, slow_1p14V_125C, code 170.625), gives the ring's main tap as below.
 
-## Hand run with the ring settled first
+| window | main (MHz) |
+|---|---|
+| 3 to 9 ns, before the divider's release | 499.08 |
+| 14.3 to 34.4 ns, first divider period | 498.04 |
+| 34.4 to 54.5 ns | 497.77 |
+| 54.5 to 74.6 ns | 497.72 |
+| 74.6 to 94.7 ns | 497.69 |
 
-The slow corner's transistor deck of the whole CI run on 0848aee was run again by hand with every reference edge after the early one moved 60 ns later and the stop moved with them, so that the ring and divider run three feedback periods before the step. Nothing else changed, preset and code included. The bench's own reading (assess_check and the approach fit) gives the figures below, schematic, slow_1p14V_125C.
+The divider's start lowers the ring's frequency by about 0.2% within its first period, and the ring then settles by a further 0.07% over about 40 ns. The transistor run used to start at about 26 ns, inside that settling, so its first cycles carried a drift that the loop had not caused, and the fit read it as a slower approach.
 
-| run | offsets (ps) | share removed a cycle | fitted lock point (ps) | fit rms (ps) | spur (dBc) |
-|---|---|---|---|---|---|
-| as in CI | 46.9 to 107.4 | 0.074 | 164.5 | 1.99 | -50.25 |
-| reference held 60 ns | 306.1 to 147.4 | 0.182 | 122.5 | 0.26 | -42.94 |
+## Fix
 
-The model's small-signal share at the same band, code, N and control current is 0.176, 3.4% from the held run's 0.182, against 117.6% from the run as in CI. The held run's offsets follow one exponential closely, so the first cycles were the ring's tail and not the loop. The run took 14.0 CPU-minutes against 13.9. The bench does not do this yet, since its preset would then need the free run's feedback edge after the same hold; that free run and the longer check add about 10 CPU-minutes a corner.
+The transistor run's deck now holds the reference low after its early edge while the ring and divider run free. At 50 ns its control block reads the last two feedback edges, predicts the next one from their period, and starts a 50 MHz pulse train through the 50 Ohm source so that the reference reaches ref_t 100 ps ahead of that edge. The run ends ten reference cycles and a tenth later. The bench reads the start and end from the deck's log, and the preset still comes from the short free run before the divider's release. The free run and the settling deck were left as they were.
+
+The first run of the bench with this start (signoff sim, schematic, slow_1p14V_125C, the bench of commit 4e60687 before two comment lines of its printout changed) gave the figures below.
+
+| figure | before | with the held start |
+|---|---|---|
+| reference started at | 26 ns | 53.8 ns |
+| offsets (ps) | 46.9 to 107.4 | 56.1 to 111.5 |
+| transistor share removed a cycle | 0.074 | 0.194 |
+| fitted lock point | 164.5 ps | 117.4 ps |
+| fit rms | 1.99 ps | 1.12 ps |
+| model share from the run's state | 0.161 | 0.169 |
+| model_error_pct | 117.6 | 12.9 |
+| transistor spur | -50.25 dBc | -49.20 dBc |
+| transistor run | 13.05 CPU-min | 14.93 CPU-min |
+
+The preset still leaves the closed loop about 1100 ppm slow, which holds the lock point near 117 ps. The free ring over the divider period before the start ran 0.39% below N f_ref, so in closed loop the ring runs about 0.3% faster than free. The detector, pump and sampler, idle in the free run, are the likely cause, but that has not been run apart, and a longer free run would not show it.
