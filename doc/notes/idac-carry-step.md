@@ -160,8 +160,9 @@ Each change below was run on a copy of the DAC in the full carry bench at the ty
 | 12.5 fF, trap, at 125 C | 0.27 | 0.53 |
 | 15 fF with the divider gate chain at four times its current, at 125 C | 0.46 | 0.57 |
 | 15 fF with a 16 by 5 um mirror, at typ, slow and fast | 0.22, 0.29, 0.22 | 0.23, 0.15, 0.67 |
+| route switches XF, XD, XP and XE at 2 um with 12.5 fF select caps, at typ, at fast and 125 C, at slow and -40 C | 0.246, 0.284, 0.241 | 0.25, 0.21, 0.49 |
 
-With 6 by 1 um cascodes the drain moves the source by more, and the cell's current differs by route. A stiffer gate chain brings div and vgd back within 10 ns, but the charge that they return then lands inside the first 20 ns. The select caps trade the low carries, where the gap is widest, against the high ones.
+With 6 by 1 um cascodes the drain moves the source by more, and the cell's current differs by route. A stiffer gate chain brings div and vgd back within 10 ns, but the charge that they return then lands inside the first 20 ns. The select caps trade the low carries, where the gap is widest, against the high ones. Halving the route switches cuts each cell's drain capacitance and so the charge that a gap error leaves, which helped away from the corners' own temperatures, but at the fast corner and 125 C the step from 32 to 31 then settled slowly and read 0.28 LSB, and the typical corner lost margin, so the switches stayed at 4 um.
 
 ## Open
 
