@@ -108,6 +108,7 @@ The second cut's figures are from the same commands on the sources of commit d73
 | fixed-code drift, band 4, code 128 (%), `benches/drift.py --jobs 2` | typ | 2.25 | 2.15 |
 | the same | slow | not run | 1.29 |
 | the same | fast | 3.99 | 3.97 |
+| the same | ff, 1.14 V, bcs passives (`--point ff_bcs_low`) | not run | 3.85 |
 | DAC devices' output noise at the control node, 10 kHz to 25 MHz, code 128 | typ_1p20V_27C | 1 | 1.009 |
 | the same, code 32 | typ_1p20V_27C | 1 | 1.006 |
 | bias devices' output noise at the control node, code 128 | typ_1p20V_27C | 1 | 1.010 |
