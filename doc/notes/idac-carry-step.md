@@ -73,7 +73,7 @@ The bench was also run away from each corner's own temperature. The first two ro
 
 Three of the four miss 1/4 LSB. At the fast corner and 125 C out sits at 0.17 V and div at 0.57 V, so the gap is widest there, and the 15 fF select caps no longer bring the drains across it before the div switches close.
 
-The bench's current carries a ripple that alternates sign at every time step, about ±0.1 LSB after each code edge, which is the trapezoidal rule's ringing and not the circuit. The bench uses trap, as every project deck does, so the figures above include it. With Gear integration in a copy of the deck, the second cut read 0.31 LSB at the typical corner instead of 0.36.
+The bench's current carries a ripple that alternates sign at every time step, about ±0.1 LSB after each code edge, which is the trapezoidal rule's ringing and not the circuit. The bench integrates with trap, so the figures above include it. With Gear integration in a copy of the deck, the second cut read 0.31 LSB at the typical corner instead of 0.36.
 
 ## What limits the step
 
@@ -91,7 +91,7 @@ The mirror no longer sets the floor except at code 31 at the slow corner, where 
 
 ## Other DAC figures
 
-The second cut's figures are from the same commands on the sources of commit d737b25, run on this branch, except where marked as taken from the earlier version of this note.
+The second cut's figures are from the same commands on the sources of commit d737b25, run again for this note, except where marked as taken from the earlier version of this note.
 
 | figure | corner | second cut | now |
 |---|---|---|---|
@@ -114,9 +114,9 @@ The second cut's figures are from the same commands on the sources of commit d73
 | bias devices' output noise at the control node, code 128 | typ_1p20V_27C | 1 | 1.010 |
 | the same, code 32 | typ_1p20V_27C | 1 | 1.005 |
 
-With XNM at the full 12.8 um the drift at the fast point read 4.01%, with the control current 0.4% higher at every temperature, so XNM was narrowed to keep the mirror's former ratio. A 5 um mirror (16 by 5 um) also kept the fast drift at 3.99%, but left 0.29 LSB at the slow corner's carry from 32 to 31.
+With XNM at the full 12.8 um the drift at the fast point read 4.01%, with the control current 0.4% higher at every temperature, so XNM was narrowed to keep the mirror's former ratio. A 5 um mirror (16 by 5 um) also kept the fast drift at 3.99%, but left 0.29 LSB at the slow corner's carry from 32 to 31. The INL's larger bow comes from the short mirror's drain-voltage dependence, since ictl falls as the code rises.
 
-The noise figures are ratios of the summed output noise of the named devices in the model bench's control-node noise deck (benches/model/ctl_noise.sp), run by hand at band 4 on the second cut's and the present sources. They are .noise estimates, since ngspice's devices are silent in transient. Referred to the input through the deck's transfer, the DAC's rise is 1.0% at code 128 and 0.7% at code 32. The output mirror's own noise rose by 5 to 7%, but it is a small part of the DAC's. The model bench (`signoff sim signoff/nevlock.toml model --corner typ_1p20V_27C`, schematic blocks) was run on both sources. Its jitter estimate, from the ring's ISF and .noise, went from 63.22 to 62.98 ps, the DAC's share from 10.66 to 10.45 ps and the bias's from 57.47 to 57.26 ps, because its white and flicker fit weights the spectrum differently from the flat sum above. The same runs give a ramp headroom of 42.45 and 41.14 LSB, a lock time of 14.29 and 14.57 us, and a bandwidth of 1.836 and 1.835 MHz. They took 5.55 and 6.57 CPU-minutes. The bow of the INL comes from the short mirror's drain-voltage dependence, since ictl falls as the code rises.
+The noise figures are ratios of the summed output noise of the named devices in the model bench's control-node noise deck (benches/model/ctl_noise.sp), run by hand at band 4 on the second cut's and the present sources. They are .noise estimates, since ngspice's devices are silent in transient. Referred to the input through the deck's transfer, the DAC's rise is 1.0% at code 128 and 0.7% at code 32. The output mirror's own noise rose by 5 to 7%, but it is a small part of the DAC's. The model bench (`signoff sim signoff/nevlock.toml model --corner typ_1p20V_27C`, schematic blocks) was run on both sources. Its jitter estimate, from the ring's ISF and .noise, went from 63.22 to 62.98 ps, the DAC's share from 10.66 to 10.45 ps and the bias's from 57.47 to 57.26 ps, because its white and flicker fit weights the spectrum differently from the flat sum above. The same runs give a ramp headroom of 42.45 and 41.14 LSB, a lock time of 14.29 and 14.57 us, and a bandwidth of 1.836 and 1.835 MHz. They took 5.55 and 6.57 CPU-minutes.
 
 ## What was tried
 
