@@ -643,7 +643,7 @@ def placed_times(log):
 
 
 def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
-              acq=0, placed=None):
+              acq=0, placed=None, start=None):
     vdd = setup["vdd"]
     if placed is None:
         reference = ["* reference through its source impedance",
@@ -676,7 +676,8 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         f"Vdivrst divrstsrc 0 PWL(0 0 {DIV_RELEASE:.6e} 0 {DIV_RELEASE + EDGE:.6e} {vdd})",
         "Rdivrst divrstsrc div_rst_n 1k",
         *static_inputs(setup, setup["band"], acq=acq),
-        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"]),
+        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"],
+                          start=start),
         f"Xpll vdd vss ref rst_n div_rst_n spine clk_logic late in_window div_main acq",
         "+ band2 band1 band0 ndiv3 ndiv2 ndiv1 ndiv0",
         "+ code7 code6 code5 code4 code3 code2 code1 code0",
@@ -945,18 +946,24 @@ def transistor_preset(free, searched, slope):
     return min(max(int(round(8 * code)), 0), 255 * 8 + 7), local
 
 
-def transistor_run(setup, folder, eighths, delay_ref):
+def transistor_run(setup, folder, eighths, delay_ref, start_eighths):
     """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
 
     The ring and divider run for CHECK_HOLD first, so that the ring's start-up
     has settled, and the deck starts the reference CHECK_ERROR ahead of the
     feedback edge that the last divider period predicts.
+
+    The DAC starts at the free run's code and takes the preset at the logic's
+    first clock, about 12 ns in. At fast_1p26V_m40C the whole top's operating
+    point at code 154.875 failed gmin, source and transient stepping, while the
+    free run's code converged.
     """
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
     placed = placed_reference(setup["vdd"], CHECK_HOLD, CHECK_ERROR + delay_ref, CHECK_CYCLES)
     log = run_deck(loop_deck(setup, "nevlock", top, "", [], 0.0, 20e-12, CHECK_SAVED, "check.txt",
-                             eighths * FRACTION // 8, placed=placed), folder, "check")
+                             eighths * FRACTION // 8, placed=placed, start=start_eighths * FRACTION // 8),
+                   folder, "check")
     times = placed_times(log)
     start, stop = times["reference_start"], times["run_end"]
     table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
@@ -1133,7 +1140,8 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             free = free_job.result()
             search_eighths, search_history = searched.result()
             check_eighths, local = transistor_preset(free, (search_eighths, search_history), slope)
-            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, delay_ref)
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, delay_ref,
+                                    fit_eighths)
             acquire_jobs = {}
             if corner == ACQUIRE_CORNER:
                 acquire_jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,

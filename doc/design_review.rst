@@ -246,8 +246,11 @@ failing case. The table gives the fix and the test or run that covers it.
      - medium
      - The dump node is held at the output's level by a diode twin of the pedestal's, the cascodes take their
        gate bias from a twin of the divider bias chain, the slice and sub-LSB switches are smaller, and a 20 fF
-       cap from each cell's drain to its divider select drives the drain across its route change. Not met: the
-       output mirror's pole leaves an ideal 1 LSB step 0.51 and 0.71 LSB off at 20 ns at code 31 (typ, slow).
-     - ``make idac-carries`` and the idac_carries bench: worst overshoot 0.27, 0.05 and 0.34 LSB, largest error
-       from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). Listed in signoff/pending
-       (dac_carry_step).
+       cap from each cell's drain to its divider select drives the drain across its route change. The third
+       cut shortens the output mirror to 4 um at the same W/L (its gate's time constant at code 31 from 17.5 to
+       about 8 ns at typ), the cascodes to 12 by 2 um, and takes the select caps to 15 fF. Open away from the
+       corners' own temperatures, where the route change's charge on div follows the gap between out and div.
+     - ``signoff sim signoff/nevlock.toml idac_carries`` at each corner (``make idac-carries``): largest error
+       from 20 ns after the step 0.237, 0.204 and 0.198 LSB and worst overshoot 0.27, 0.20 and 0.81 LSB (typ,
+       slow, fast; schematic, commit 8d91cdb). At 125 C the typical corner reads 0.254 LSB, the slow corner at
+       -40 C 0.267 and the fast corner at 125 C 0.329 LSB. Listed in signoff/pending (dac_carry_step).
