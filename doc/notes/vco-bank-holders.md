@@ -20,7 +20,7 @@ The resistances below come from operating-point hand runs with 10 mV across the 
 | rhigh strip, 0.5 by 168 µm | 545 kΩ typical | 325 kΩ at bcs and 125 °C, 792 kΩ at wcs and −40 °C |
 | whole path, switch and strip | 360 to 843 kΩ | least at fast_1p26V_m40C run at 125 °C, most at slow_1p14V_125C run at −40 °C |
 
-The off plates of one phase all follow the same phase node, so they can share the strip. Sharing divides the strips' area by seven, to about 170 µm² a phase at a 1 µm pitch (estimated, not drawn), and counts the strip's capacitance once. The kit's model puts half the strip's capacitance, 7.6 fF, at each end, and the held end reaches the phase node through the off caps in series. This is most of why band 4 at 95 µA runs 4.0% slower than before at the typical corner. Splitting the strip into four legs would cut that capacitance to 2.5 fF, but the oscillator bench's start-up deck then found no operating point at slow_1p14V_125C run at −40 °C. There the previous revision too reached its operating point only through the transient operating point after gmin and source stepping had failed, and the single strip does the same.
+The off plates of one phase all follow the same phase node, so they can share the strip. Sharing divides the strips' area by seven, to about 170 µm² a phase at a 1 µm pitch (estimated, not drawn), and counts the strip's capacitance once. The kit's model puts half the strip's capacitance, 7.6 fF, at each end, and the held end reaches the phase node through the off caps in series. This is most of why band 4 at 95 µA runs 4.0% slower than before at the typical corner. Splitting the strip into four legs would cut that capacitance to 2.5 fF, but the oscillator bench's start-up deck then found no operating point at slow_1p14V_125C run at −40 °C, nor did hand runs of that operating point with two or three legs. There the previous revision too reached its operating point only through the transient operating point after gmin and source stepping had failed, and the single strip does the same.
 
 ## Oscillator bench
 
@@ -32,7 +32,7 @@ The off plates of one phase all follow the same phase node, so they can share th
 | slow_1p14V_125C | 204.00 / 208.69 MHz (204.04 / 208.75) | 722.55 / 681.68 MHz (744.22 / 704.31) | 63.23 / 62.05% (60.51 / 60.10) | 37.2% | 4.44 / 3.70 |
 | fast_1p26V_m40C | 310.25 / 313.00 MHz (310.14 / 313.06) | 921.89 / 865.71 MHz (976.46 / 904.77) | 72.98 / 69.96% (69.96 / 66.45) | 35.9% | 6.18 / 5.82 |
 
-The strip's capacitance loads the upper bands most, where most cells are off, so the highest frequency falls by 3 to 6% while the lowest stays put. The upper bands narrow less than the lower ones' spacing, so the least overlap grows by 2 to 3 points. The CPU minutes of the bench vary by about a quarter between runs on the shared machine. At fast_1p26V_m40C and −40 °C the same bench took 4.29 minutes on the previous revision and 5.25 minutes on this one in two later runs, yet deck for deck the sweep at code 128 took 8393 Newton iterations against 8560 before and the sweep at code 255 9501 against 9580. Only the start from reset grew, to 2980 time points from 2797.
+The strip's capacitance loads the upper bands most, where most cells are off, so the highest frequency falls by 3 to 6% while the lowest stays put. The least overlap grows by 2 to 3 points, and every band still spans at least 35.9% of its lowest frequency. The CPU minutes of the bench vary by about a quarter between runs on the shared machine. At fast_1p26V_m40C and −40 °C the same bench took 4.29 minutes on the previous revision and 5.25 minutes on this one in two later runs, yet deck for deck the sweep at code 128 took 8393 Newton iterations against 8560 before and the sweep at code 255 9501 against 9580. Only the start from reset grew, to 2980 time points from 2797 and 71 s from 64 s.
 
 ## Band changes
 
