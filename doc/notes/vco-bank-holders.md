@@ -63,6 +63,16 @@ The previous revision gave 512.80 and 469.72 MHz, drifts of −7.7 and −27.9 p
 
 The off plates sit 4.8 to 11.5 mV below vdd at the typical corner and 13.5 to 18.4 mV at slow and hot, against 58 to 64 mV before. The held node stays within 2 mV of vdd, and the rest is each switch's own rectification, largest for the biggest cap.
 
+A switch's share of the swing is largest when its cell is the only one off, because the held node then carries only the strip and one plate. The same deck at slow_1p14V_125C run to 600 ns, with the plates read from 500 ns (hand runs, schematic, 40 ps step, 2.9 and 3.2 CPU minutes), gives the extremes.
+
+| band | off cells | off plates below vdd | held node below vdd |
+|---|---|---|---|
+| 1 | cell 1 | 36.2 mV | 0.6 mV |
+| 4 | cells 1 to 4 | 13.5 to 18.1 mV | 0.2 mV |
+| 7 | cells 1 to 7 | 10.0 to 17.1 mV | 0.9 mV |
+
+Band 1 keeps 14 mV of margin to 50 mV. A wider switch would lower it at the cost of more capacitance on every plate.
+
 ## What the drift is
 
 The same deck, run by hand with the differential phase written out and timed in windows of 20 periods, shows the drift as one exponential settling. The ring's phases sit about 35 mV lower on average once it oscillates than at the operating point it starts from. The off caps carry that step onto the held plates, which then recover through the strip with the held node's time constant. With the strip in four legs at band 4, slow and hot, that was about 60 ns, and the frequency followed the plates' level at about 54 ppm per millivolt, rising as they fall. At the typical corner with a 20 ps step the deviation is −169 ppm at 40 ns, −18 ppm at 160 ns, and within 1 ppm of the final frequency from 320 ns to the end. The drift figure from 100 ns therefore holds the last of this start-up, while the settled drift shows that a running ring does not creep.
