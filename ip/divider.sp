@@ -86,7 +86,8 @@ Xrg  vdd vss x lag  rst rg rgb dffr
 * Second flop and inverter on each phase
 * lag also clocks the last flop and lead a copy of its retimer, so main
 * carries one idle flop to keep the three phase loads equal. The inverter on
-* lead clocks a flop on lead's falling edge, and main and lag carry the same.
+* lead clocks a flop on lead's falling edge, and main and lag each carry an
+* idle copy.
 Xyl  vdd vss x   lead rst xlead ylb dffr
 Xym  vdd vss vss main vdd ym    ymb dffr
 Xil  vdd vss lead leadb divider_inv
@@ -129,9 +130,9 @@ XWig  lagb  vss cparasitic c=2f                      $ as leadb's route
 * The count runs down from N to 1 and reloads N. States 0 and 1 both reload,
 * so the cleared state 0 starts a full count on the first cnt edge. x is high
 * while the count is above N/2, and mid is high for the one cycle that leaves
-* state N/2. div_half clears the reference flop in reset and for half a cycle
-* or less ending N/2 periods before div_main. ndiv3 must be high, as N/2 is
-* taken as 4 + ndiv2..ndiv1.
+* state N/2. div_half clears the reference flop in reset and for less than a
+* cycle ending near the main edge N/2 periods before the one that raises
+* div_main. ndiv3 must be high, as N/2 is taken as 4 + ndiv2..ndiv1.
 .subckt divider vdd vss cnt lead main lag ndiv3 ndiv2 ndiv1 ndiv0 rst_n
 + div_lead div_main div_lag div_half
 

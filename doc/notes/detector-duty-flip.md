@@ -1,4 +1,4 @@
-# Detector: the leading side's sign ends short of half a period
+# Detector: the leading side's sign ended short of half a period
 
 ## Failure
 
@@ -6,20 +6,20 @@ The detector duty bench (benches/detector_duty.sp, N = 10 at 500 MHz, the whole 
 
 ## Cause
 
-div_half is the one-cycle pulse that leaves the count's mid-state, and it clears the reference flop for a whole ring period. In the bench it rises 10.8 ns before the main edge that raises div_main and is held for one cnt period, so it ends about 8.8 ns before that edge. The sweep places the flip between 9.0 and 8.0 ns ahead of main, which agrees. A reference edge arriving while the clear is held is lost, so ref_t stays low through the next window. The flip between the two saturated signs therefore sits at the end of the clear, about 8.8 ns ahead of main (0.44 T_ref), and not at half a period. The stable point and the window are unaffected, and no false lock is created, since the characteristic still has one crossing of each slope. While the loop slips cycles, however, the early sign holds for about 54% of the period against 42% for the late sign, so the sampler's mean decision leans towards a lower frequency by about 12% of its full scale instead of averaging to zero.
+div_half was then the one-cycle pulse that leaves the count's mid-state, and it cleared the reference flop for a whole ring period. In the bench it rose 10.8 ns before the main edge that raises div_main and was held for one cnt period, so it ended about 8.8 ns before that edge. A reference edge arriving while the clear is held is lost, so ref_t stayed low through the next window. The flip between the two saturated signs therefore sat at the end of the clear, about 8.8 ns ahead of main (0.44 T_ref), and not at half a period. The stable point and the window were unaffected, but while the loop slips cycles the early sign held for about 54% of the period against 42% for the late sign.
 
 ## Fix
 
-None is made here. Ending the clear on the main edge half a reference period ahead of the window, for example by gating div_half off with that main edge, would put the flip within the flop's recovery time of T_ref/2. The acquisition model and the logic's duty sweep should meanwhile take the flip at the measured place rather than at T_ref/2.
+The clear now ends on the lead edge that comes T/5 before the count's mid-state, N/2 ring periods before the main edge that raises div_main. For even N a copy of the lead retimer (xlead) falls on that lead edge and gates the one-cycle pulse, now named mid, off. For odd N the mid-state falls between two main edges, so a flop clocked by lead's falling edge (xfall) samples xnext and ends the clear there. The flop's clock-to-output and the two gates after it take up most of the T/5, so the clear releases close to the mid-state. The idle flop that kept the lead load equal now does this work, and main and lag each carry an idle inverter to match the one added on lead.
+
+At the typical corner at 500 MHz the divider check (benches/divider_check.py, schematic) puts the release 0.065 T (130 ps) before the mid-count main edge at N = 10 and 0.024 T (48 ps) before it at N = 11. The divider's power rose from 0.183 to 0.217 mW at N = 10, and div_lead, div_main and div_lag keep their buffers, with delays within 3 ps of before.
 
 ## Results
 
-The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), reading windows 2 and 3 after the rst_n release. They were made by `benches/detector_duty.py --corner typ_1p20V_27C`, with the duties and phases given.
+The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), reading windows 2 and 3 after the rst_n release. They were made by `benches/detector_duty.py --corner typ_1p20V_27C --workers 2` with the duties and phases given. Only the phases near the flip were run.
 
-| duty | phases outside the window | wrong sign | where | CPU minutes |
+| duty | phases (ns, negative leading) | wrong sign | where | CPU minutes |
 |---|---|---|---|---|
-| 30% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 60.7 for 30% and 70% |
-| 70% | 16, from -9.8 to 9.8 ns | 3 | reference leading by 9.0, 9.4 and 9.8 ns | |
-| 50% | 16, from -9.8 to 9.8 ns, in two runs of 9 and 7 phases | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 31.6 |
+| 50% | -9.9, -9.8, -9.4, -9.0, -8.0, 8.0, 9.0, 9.4, 9.8, 9.9 | 1 | reference trailing by 9.9 ns | 20.2 |
 
-In every run both windows gave the same decision, and the wider of e1 and e2 agreed with it, each about 838 ps against 0 ps. The slow corner was not run.
+Every decision from 8.0 to 9.8 ns on either side had the owed sign, and in every run both windows agreed, with the wider of e1 and e2 about 836 to 844 ps against 0 ps. The flip now lies between the reference trailing by 9.8 and by 9.9 ns, which is 0.1 to 0.2 ns past T_ref/2 on the leading side, against 1.2 ns short of it before. A reference trailing by 9.9 ns is decided late, since its edge falls just after the clear's release and is kept as a leading edge.
