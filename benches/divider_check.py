@@ -48,7 +48,7 @@ HALF_EARLY     = 1.5     # div_half rises within N/2 - this ...
 HALF_LATE      = 1.0     # ... to N/2 + this cycles after div_main
 HALF_CLEAR     = 1.0     # div_half low this many cycles before div_lead
 HALF_END_AFTER  = 0.1    # div_half falls at most this many cycles after ...
-HALF_END_BEFORE = 0.25   # ... or this many before the main edge N/2 cycles ahead
+HALF_END_BEFORE = 0.25   # ... or this many before the instant N/2 cycles ahead of main
 REF_DELAY      = 0.6e-9  # ref to ref_t, div_half to ref_t clear, ref to clk_logic
 COMPLEMENT_TOL = 50e-12  # ref_t rise to ref_c fall
 EDGE_LIMIT     = 60e-12  # 20 to 80% at the detector inputs, slow corner
@@ -215,7 +215,7 @@ def check_divider(waves, period, divide, release, vdd):
             half_end.append(end)
             if not -HALF_END_AFTER <= end <= HALF_END_BEFORE:
                 faults.append(f"period {k}: div_half falls {end:+.3f} cycles before the "
-                              f"mid-count main edge")
+                              f"mid-count, N/2 periods ahead of main")
         if clear < HALF_CLEAR:
             faults.append(f"period {k}: div_half falls {clear:.2f} cycles before div_lead")
         if _max_over(time, w["div_half"], next_leads[0] - HALF_CLEAR * period,

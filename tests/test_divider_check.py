@@ -107,14 +107,14 @@ def test_late_clear_release_fails():
 def test_clear_ending_after_the_mid_count_fails(divide, end):
     waves = divider_waves(divide, ends=[end] * 4)
     _, faults = check_divider(waves, PERIOD, divide, RELEASE, VDD)
-    assert any("mid-count main edge" in fault for fault in faults)
+    assert any("before the mid-count" in fault for fault in faults)
 
 
 @pytest.mark.parametrize("divide", [10, 11])
 def test_clear_ending_well_before_the_mid_count_fails(divide):
     waves = divider_waves(divide, ends=[divide / 2 + 0.3] * 4)
     _, faults = check_divider(waves, PERIOD, divide, RELEASE, VDD)
-    assert any("mid-count main edge" in fault for fault in faults)
+    assert any("before the mid-count" in fault for fault in faults)
 
 
 @pytest.mark.parametrize("ends", [[5.1, 4.95, 5.0, 5.0], [4.95, 5.1, 5.0, 5.0]])
