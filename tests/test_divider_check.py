@@ -103,7 +103,7 @@ def test_late_clear_release_fails():
     assert any("cycles before div_lead" in fault for fault in faults)
 
 
-@pytest.mark.parametrize("divide, end", [(10, 4.4), (11, 4.4), (8, 3.4), (10, 4.86)])
+@pytest.mark.parametrize("divide, end", [(10, 4.4), (11, 4.4), (8, 3.4), (11, 5.25)])
 def test_clear_ending_after_the_mid_count_fails(divide, end):
     waves = divider_waves(divide, ends=[end] * 4)
     _, faults = check_divider(waves, PERIOD, divide, RELEASE, VDD)

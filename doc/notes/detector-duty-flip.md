@@ -10,7 +10,7 @@ div_half was then the one-cycle pulse that leaves the count's mid-state, and it 
 
 ## Fix
 
-The clear now ends on the lead edge that comes T/5 before the count's mid-state, N/2 ring periods before the main edge that raises div_main. For even N a copy of the lead retimer (xlead) falls on that lead edge and gates the one-cycle pulse, now named mid, off. For odd N the mid-state falls between two main edges, so a flop clocked by lead's falling edge (xfall) samples xnext and ends the clear there. The flop's clock-to-output and the two gates after it take up most of the T/5, so the clear releases close to the mid-state. The idle flop that kept the lead load equal now does this work, and main and lag each carry an idle inverter to match the one added on lead.
+The clear now ends on the lead edge that comes T/5 before the count's mid-state, N/2 ring periods before the main edge that raises div_main. For even N a copy of the lead retimer (xlead) falls on that lead edge and gates the one-cycle pulse, now named mid, off. For odd N the mid-state falls between two main edges, so a flop clocked by lead's falling edge (xfall) samples xnext and ends the clear there. The flop's clock-to-output and the two gates after it take up most of the T/5, so the clear releases close to the mid-state. The idle flop that kept the lead load equal now does this work, main and lag each carry an idle inverter to match the one added on lead, and the reference flop's clock carries the same inverter as main so that its clock-to-output delay still cancels against the retimers'.
 
 The divider check (benches/divider_check.py, schematic, 500 MHz) gives the figures below. The release is counted from the instant N/2 ring periods before the main edge that raises div_main, positive when the clear ends before it. Delays are from each tap's rising edge to div_lead, div_main and div_lag, and edges are the slowest 20 to 80% rise or fall of the three.
 
@@ -24,6 +24,8 @@ The divider check (benches/divider_check.py, schematic, 500 MHz) gives the figur
 | slow_1p14V_125C | 11 | -88 | 268.3, 268.5, 267.0 | 53.9 | 0.185 | |
 
 Every run counted N and passed the check's other timing. Before the change the same check gave 0.212, 0.183, 0.173 and 0.173 mW at N = 8, 10, 11 and 12 at the typical corner, with delays of 191.8, 189.7 and 188.5 ps at N = 10, so the divider draws about 0.03 mW more, from the flop on lead's falling edge and the three inverters, and its outputs come about 2 ps later, alike on all three.
+
+Because the clear ends on a lead edge, its release moves with the ring period as T/5 less the flop and gate delays, which come to about 270 ps at the typical corner for even N. It should then release about 230 ps before the mid-state at 400 MHz and about 60 ps before it at 600 MHz. These two figures are estimates from the 500 MHz runs and were not simulated. At slow_1p14V_125C the delays are about 100 ps longer, so at odd N the clear releases after the mid-state (88 ps at 500 MHz), and the leading side's sign would end that much short of T_ref/2 there.
 
 ## Results
 
