@@ -29,15 +29,16 @@ Because the clear ends on a lead edge, its release moves with the ring period as
 
 ## Results
 
-The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), reading windows 2 and 3 after the rst_n release. They were made by `benches/detector_duty.py --corner typ_1p20V_27C --workers 2` with the duties and phases given. Only the phases near the flip were run.
+The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), reading windows 2 and 3 after the rst_n release. They were made by `benches/detector_duty.py --corner typ_1p20V_27C --workers 2` with the duties and phases given, the phases near the flip first and the rest of the bench's 16 phases after.
 
 | duty | phases (ns, negative leading) | wrong sign | where | CPU minutes |
 |---|---|---|---|---|
 | 50% | -9.9, -9.8, -9.4, -9.0, -8.0, 8.0, 9.0, 9.4, 9.8, 9.9 | 1 | reference trailing by 9.9 ns | 20.2 |
 | 30% | -9.8, -9.4, -9.0, -8.0, 8.0, 9.0, 9.4, 9.8 | 0 | | 31.2 for 30% and 70% |
 | 70% | -9.8, -9.4, -9.0, -8.0, 8.0, 9.0, 9.4, 9.8 | 0 | | |
+| 30%, 50%, 70% | -6.0, -3.0, -1.0, -0.6, 0.6, 1.0, 3.0, 6.0 | 0 | | 49.0 for the three |
 
-The 50% run was made before the reference flop's clock took the load of main's idle inverter, which moved the detector's clock-to-output skew by about 2 ps, and the 30% and 70% runs after it. Every decision from 8.0 to 9.8 ns on either side had the owed sign at every duty, and in every run both windows agreed, with the wider of e1 and e2 about 836 to 844 ps against 0 ps. The flip now lies between the reference trailing by 9.8 and by 9.9 ns, which is 0.1 to 0.2 ns past T_ref/2 on the leading side, against 1.2 ns short of it before. A reference trailing by 9.9 ns is decided late, since its edge falls just after the clear's release and is kept as a leading edge.
+The first 50% run was made before the reference flop's clock took the load of main's idle inverter, which moved the detector's clock-to-output skew by about 2 ps, and all the others after it. Every decision from the window out to 9.8 ns on either side had the owed sign at every duty, and in every run both windows agreed, with the wider of e1 and e2 about 836 to 844 ps against 0 ps. The flip now lies between the reference trailing by 9.8 and by 9.9 ns, which is 0.1 to 0.2 ns past T_ref/2 on the leading side, against 1.2 ns short of it before. A reference trailing by 9.9 ns is decided late, since its edge falls just after the clear's release and is kept as a leading edge.
 
 At slow_1p14V_125C, 50% duty, the reference leading and trailing by 9.4 and 9.8 ns gave the owed sign in both windows (`benches/detector_duty.py --corner slow_1p14V_125C --workers 2`, 5.7 CPU minutes).
 
