@@ -68,12 +68,13 @@ run does not exist yet and the item stands in signoff/pending.
        the typical plant. ``make logic-duty`` starts the logic against the typical plant at 30, 50 and 70% duty,
        100 reference phases each, N from 8 to 12 and a 1% preset error either way: 600 of 600 starts locked,
        the slowest in 15.01 us. ``make detector-duty`` runs the whole divider at N = 10, refbuf, detector, pump
-       and sampler over 16 reference phases at 30, 50 and 70% duty (schematic, typ_1p20V_27C, about 92
-       CPU-minutes). From the window out to 9.8 ns trailing the decision is early, and from the window out to
-       8.0 ns leading it is late. With the reference leading by 9.0, 9.4 and 9.8 ns it is early at every duty,
-       because a reference edge inside div_half's one-cycle clear, which ends about 8.8 ns ahead of main, is
-       lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. Not met, listed
-       in signoff/pending (dr5_detector_duty); not run at the slow corner.
+       and sampler over 16 reference phases from -9.8 to 9.8 ns at 30, 50 and 70% duty (schematic,
+       typ_1p20V_27C, about 100 CPU-minutes). div_half now ends on the lead edge T/5 before the count's
+       mid-state, for even and odd N, and releases 130 ps before it at N = 10. Every phase gives the owed sign
+       at every duty, and the flip lies between 9.8 and 9.9 ns trailing, 0.1 to 0.2 ns past T_ref/2. At
+       slow_1p14V_125C, 50% duty, +-9.4 and +-9.8 ns give the owed sign. The slow corner's other duties, the
+       fast corner and odd N at slow, where the clear is estimated to release 88 ps after the mid-state, were
+       not run; listed in signoff/pending (dr5_detector_duty).
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.
      - high
