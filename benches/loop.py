@@ -64,7 +64,9 @@ SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
-CHECK_ERROR   = 100e-12
+# The preset leaves the transistor run's lock point 40 to 170 ps late, so the
+# step starts with the feedback edge early, where it lies farthest from lock.
+CHECK_ERROR   = -100e-12
 CHECK_HOLD    = 50e-9
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
@@ -950,8 +952,8 @@ def transistor_run(setup, folder, eighths, delay_ref, start_eighths):
     """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
 
     The ring and divider run for CHECK_HOLD first, so that the ring's start-up
-    has settled, and the deck starts the reference CHECK_ERROR ahead of the
-    feedback edge that the last divider period predicts.
+    has settled, and the deck starts the reference so that the feedback edge
+    that the last divider period predicts falls CHECK_ERROR from ref_t.
 
     The DAC starts at the free run's code and takes the preset at the logic's
     first clock, about 12 ns in. At fast_1p26V_m40C the whole top's operating
@@ -1228,8 +1230,8 @@ def main(argv=None):
     held = N_DIV / placed["hold_period"]
     print(f"# transistor preset code {check_code:.3f} from the settling search's last code and a local slope of "
           f"{local / 1e6:.4f} MHz per LSB")
-    print(f"# transistor run: reference held for {placed['reference_start'] * 1e9:.1f} ns and started "
-          f"{CHECK_ERROR * 1e12:.0f} ps ahead of the feedback edge predicted at {placed['first_feedback'] * 1e9:.3f} ns; "
+    print(f"# transistor run: reference held for {placed['reference_start'] * 1e9:.1f} ns and started so that the "
+          f"feedback edge predicted at {placed['first_feedback'] * 1e9:.3f} ns falls {CHECK_ERROR * 1e12:+.0f} ps from ref_t; "
           f"the free ring's main at {held / 1e6:.4f} MHz ({(held / (N_DIV * F_REF) - 1) * 1e6:+.0f} ppm) over the "
           f"divider period ending at {placed['hold_last'] * 1e9:.3f} ns")
     for reason in verdict["reasons"]:
@@ -1245,7 +1247,7 @@ def main(argv=None):
           f"{CHECK_CYCLES + 1} cycles {fit_s['lock'] * 1e12:.1f} ps, {fit_s['ratio']:.3f} (rms {fit_s['rms'] * 1e12:.2f} ps)")
     print(f"# transistor run case: band {band}, N = {N_DIV}, preset code {check['eighths'] / 8:.3f}, "
           f"I_ctl {check_current * 1e6:.2f} uA at the preset, main {check['frequency'] / 1e6:.3f} MHz, "
-          f"a {CHECK_ERROR * 1e12:.0f} ps phase step at the locked gains")
+          f"a {CHECK_ERROR * 1e12:+.0f} ps phase step at the locked gains")
     print(f"# taps in the transistor run: lead to main {spacing['lead_main'] * 1e12:.1f} ps, main to lag "
           f"{spacing['main_lag'] * 1e12:.1f} ps, period {spacing['period'] * 1e12:.1f} ps")
     print(f"# spine in the transistor run: 20 to 80% rise {check['spine_rise'] * 1e12:.1f} ps, "

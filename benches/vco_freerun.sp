@@ -64,19 +64,11 @@ meas tran late_b  when ring=0 rise=161 td=560n
 meas tran main_a  when v(main)=$&half rise=1   td=560n
 meas tran main_b  when v(main)=$&half rise=161 td=560n
 
-* 120 periods from 400 and 700 ns, after the held plates have settled
-* (about 60 ns a time constant at slow and hot)
-meas tran settled_a when ring=0 rise=1   td=400n
-meas tran settled_b when ring=0 rise=121 td=400n
-meas tran final_a   when ring=0 rise=1   td=700n
-meas tran final_b   when ring=0 rise=121 td=700n
-
 * off plates of the p0 bank over the last 100 ns
 meas tran plate1 avg v(xvco.xb0.b1) from=900n to=1u
 meas tran plate2 avg v(xvco.xb0.b2) from=900n to=1u
 meas tran plate3 avg v(xvco.xb0.b3) from=900n to=1u
 meas tran plate4 avg v(xvco.xb0.b4) from=900n to=1u
-meas tran hold   avg v(xvco.xb0.hold) from=900n to=1u
 meas tran supply avg v(vdd)         from=900n to=1u
 
 let period_early = (early_b - early_a) / 160
@@ -84,11 +76,9 @@ let period_late  = (late_b - late_a) / 160
 let f_mhz        = 1e-6 / period_late
 let f_main_mhz   = 160e-6 / (main_b - main_a)
 let drift_ppm    = 1e6 * (period_early / period_late - 1)
-let settled_drift_ppm = 1e6 * ((settled_b - settled_a) / (final_b - final_a) - 1)
 echo "f_mhz = $&f_mhz"
 echo "f_main_mhz = $&f_main_mhz"
 echo "drift_ppm = $&drift_ppm"
-echo "settled_drift_ppm = $&settled_drift_ppm"
 let p1 = 1e3 * (supply - plate1)
 let p2 = 1e3 * (supply - plate2)
 let p3 = 1e3 * (supply - plate3)
@@ -97,7 +87,5 @@ echo "plate1_below_vdd_mv = $&p1"
 echo "plate2_below_vdd_mv = $&p2"
 echo "plate3_below_vdd_mv = $&p3"
 echo "plate4_below_vdd_mv = $&p4"
-let ph = 1e3 * (supply - hold)
-echo "hold_below_vdd_mv = $&ph"
 .endc
 .end

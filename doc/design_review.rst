@@ -186,8 +186,8 @@ failing case. The table gives the fix and the test or run that covers it.
        typ_1p20V_27C they moved from -33 to +49 mV in 0.4 us and the free ring sped up by 126 ppm in 250 ns at
        constant control current.
      - high
-     - Each cell's plate is held through a thick-oxide PMOS switch of 0.3 by 0.4 um on its own thermometer line and an rhigh strip of 0.5 by 168 um shared by the phase's seven cells, 360 to 843 kOhm in all, so only the switch's share of the plate's swing is rectified. The first holder, a thick-oxide PMOS of 0.15 by 3 um alone, rectified the swing to about 60 mV below vdd, and a thin-oxide holder's gate capacitance kept off cells half in the ring.
-     - ``make freerun`` at band 4, 95 uA, 1 us (schematic, commit 6fa294d): off plates 4.8 to 11.5 mV below vdd at typ_1p20V_27C and 13.5 to 18.4 mV at slow_1p14V_125C (36.2 mV at band 1), settled drift -4.9 and -1.1 ppm, drift from 100 ns +7.7 and -53.3 ppm, which is the held plates' recovery from the ring's start-up with a time constant near 60 ns. The oscillator bench at both temperature ends of every corner. Listed in signoff/pending (bank_plate_level) for the drift from 100 ns and the slower settling after a band change.
+     - A thick-oxide PMOS holder, 0.15 by 3 um, from each cell's plate to vdd, gated by the cell's own thermometer line, above 300 kOhm at every corner; the bank was fitted again for 13% steps. A thin-oxide holder's gate capacitance kept off cells half in the ring.
+     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd, from the holder's rectification of the plate's swing; with the ring stopped they sit within 0.2 mV of vdd. A thick-oxide switch with a shared rhigh strip held the plates within 18.4 mV and the settled drift to -1.1 ppm, but its 60 to 75 ns recovery after start-up and band changes put the loop bench's transistor run at slow_1p14V_125C off lock, and it was withdrawn (signoff sim loop, schematic). Listed in signoff/pending (bank_plate_level).
    * - LR-2
      - At slow_1p14V_125C div_lead and div_lag rise in 161 and 207 ps, the window's middle sits 30 ps after
        div_main, and the transistor loop fails its sign check.

@@ -18,10 +18,6 @@ XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output r
 * ---------------------------------------------------------------- band cells of one phase
 * Cell k is switched in while band < k. The caps grow by 13% per step from
 * the top, so each band is the same frequency ratio above the one below.
-*
-* An off cell's plate is held at vdd through its own PMOS switch and an rhigh
-* strip shared by the phase. A weak PMOS alone rectified the plate's swing
-* and held it 60 mV low.
 .subckt vco_bank p t1 t2 t3 t4 t5 t6 t7 vdd vss
 XC1 p  b1 cap_cmim w=3.865u l=3.865u   $ 22.4 fF
 XC2 p  b2 cap_cmim w=3.56u  l=3.56u    $ 19.0 fF
@@ -37,14 +33,13 @@ XM4 b4 t4 vss vss sg13_lv_nmos w=0.76u l=0.13u ng=2   $ 0.05 um per fF, RC under
 XM5 b5 t5 vss vss sg13_lv_nmos w=0.69u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
 XM6 b6 t6 vss vss sg13_lv_nmos w=0.63u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
 XM7 b7 t7 vss vss sg13_lv_nmos w=0.57u l=0.13u ng=2   $ 0.05 um per fF, RC under a fifth of a delay
-XH1 b1 t1 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH2 b2 t2 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH3 b3 t3 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH4 b4 t4 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH5 b5 t5 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH6 b6 t6 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XH7 b7 t7 hold vdd sg13_hv_pmos w=0.3u l=0.4u         $ thick oxide for the swing above vdd, 24 to 61 kOhm
-XRH  hold vdd vss rhigh w=0.5u l=168u b=0             $ 545 kOhm typ, path over 300 kOhm at bcs and 125 C
+XH1 b1 t1 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH2 b2 t2 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH3 b3 t3 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH4 b4 t4 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH5 b5 t5 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH6 b6 t6 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
+XH7 b7 t7 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and cold with 1.2 fF
 .ends vco_bank
 
 * ---------------------------------------------------------------- oscillator

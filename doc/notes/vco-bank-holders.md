@@ -8,9 +8,9 @@ The first holder was a thin-oxide PMOS of 0.15 by 8 µm from each plate to vdd, 
 
 That holder rectified the plate's swing. A held plate carries about 0.53 V of the ring's swing through its cap, and the channel conducts more while the plate is above vdd, where the plate is the source and the overdrive grows, than while it is below. The plate settled below vdd by about the square of its swing amplitude over four times the overdrive, 58 to 62 mV at the typical corner and 60 to 64 mV at slow and hot. With the ring stopped the plates sat within 0.2 mV of vdd even at 125 °C, so leakage played no part.
 
-## Switch and shared string
+## Switch and shared string, tried and withdrawn
 
-Each cell now has a thick-oxide PMOS switch of 0.3 by 0.4 µm from its plate to a node of the phase, still gated by its own thermometer line, and one rhigh strip of 0.5 by 168 µm runs from that node to vdd. The strip is linear and carries most of the path, so only the switch's share of the plate's swing is rectified, and the offset falls with the square of that share.
+A second holder gave each cell a thick-oxide PMOS switch of 0.3 by 0.4 µm from its plate to a node of the phase, still gated by its own thermometer line, and one rhigh strip of 0.5 by 168 µm from that node to vdd. The strip is linear and carries most of the path, so only the switch's share of the plate's swing is rectified, and the offset falls with the square of that share.
 
 The resistances below come from operating-point hand runs with 10 mV across the part, at each corner run at −40, 27 and 125 °C.
 
@@ -78,3 +78,14 @@ Band 1 keeps 14 mV of margin to 50 mV. A wider switch would lower it at the cost
 The same deck, run by hand with the differential phase written out and timed in windows of 20 periods, shows the drift as one exponential settling. The ring's phases sit about 35 mV lower on average once it oscillates than at the operating point it starts from. The off caps carry that step onto the held plates, which then recover through the strip with the held node's time constant. With the strip in four legs at band 4, slow and hot, that was about 60 ns, and the frequency followed the plates' level at about 54 ppm per millivolt, rising as they fall. At the typical corner with a 20 ps step the deviation is −169 ppm at 40 ns, −18 ppm at 160 ns, and within 1 ppm of the final frequency from 320 ns to the end. The drift figure from 100 ns therefore holds the last of this start-up, while the settled drift shows that a running ring does not creep.
 
 With a 40 ps step the windows of 20 periods at the typical corner scatter by about ±40 ppm, and the settled drift reads −4.9 ppm against 0.0 ppm at 20 ps, so the 40 ps run's numerical timing noise is about 5 ppm there. At slow and hot the drift from 100 ns reads −53.3 and −51.9 ppm at the two steps, and with the strip in four legs the windows from 380 ns agreed within 1 ppm at both steps. The drift is real start-up settling and not timing noise, and it misses 10 ppm at slow and hot because its first window begins 100 ns after the start, within two time constants of it.
+
+## Withdrawn
+
+The switch and strip were withdrawn from ip/vco.sp, and the thick-oxide PMOS of 0.15 by 3 µm alone holds each plate again. With them the loop bench's transistor run lost lock at slow_1p14V_125C and drifted off its lock point at fast_1p26V_m40C (signoff sim loop, schematic, with the DAC's third carry cut and without the divider's new clear).
+
+| corner | band, preset code | offsets (ps) | fitted lock point | share, transistor / model | spur, transistor run | locked |
+|---|---|---|---|---|---|---|
+| slow_1p14V_125C | 6, 86.750 | 121.4 to 813.3 | 6627 ps | 0.011 / 0.120 | -36.93 dBc | 0 |
+| fast_1p26V_m40C | 3, 97.750 | 97.2 to 244.9 | 263.5 ps | 0.201 / 0.166 | -36.29 dBc | 1 |
+
+The strip's capacitance moved every band down, so the slow corner now chose band 6 instead of band 5. Its closed loop ran about 3600 ppm slow from a preset that the free run before the divider's release put on N f_ref, against about 1100 ppm with the earlier holders, and the error left the window after four cycles. The held plates' 60 ns recovery from the ring's start-up falls inside the transistor run's 54 ns free run and its first cycles, and the band-change settling above would slow band search, so the held plates' level was given up for the ring's settling. The plates' offset from vdd stands open.
