@@ -658,9 +658,10 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         transistor_ring = [
             "* the spine as the clock buffer's load",
             *SPINE_LOAD,
-            "* The ring starts from initial conditions inside its swing. With p0 held",
-            "* at vdd the whole top's operating point found no solution at fast_1p26V_m40C.",
-            f".ic v(xpll.p0)={vdd - 0.15:.3f} v(xpll.p5)={vdd - 0.45:.3f}",
+            "* The ring starts from a kick of 15 fC between stage 0's outputs at 0.2 ns.",
+            "* With those outputs set by initial conditions the whole top's operating",
+            "* point failed gmin, source and transient stepping at some codes and corners.",
+            "Ikick xpll.p0 xpll.p5 PULSE(0 50u 0.2n 50p 50p 0.25n 1)",
         ]
     lines = [
         "nevlock closed loop",
