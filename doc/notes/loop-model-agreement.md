@@ -61,3 +61,18 @@ The first run of the bench with this start (signoff sim, schematic, slow_1p14V_1
 | transistor run | 13.05 CPU-min | 14.93 CPU-min |
 
 The preset still leaves the closed loop about 1100 ppm slow, which holds the lock point near 117 ps. The free ring over the divider period before the start ran 0.39% below N f_ref, so in closed loop the ring runs about 0.3% faster than free. The detector, pump and sampler, idle in the free run, are the likely cause, but that has not been run apart, and a longer free run would not show it.
+
+## The step taken from the early side
+
+The preset leaves the transistor run's lock point late, so a step that starts with the feedback edge 100 ps late begins only 30 ps from lock at slow_1p14V_125C. With the DAC's third carry cut and the divider's new clear, the slow corner's run went from 76.8 to 100.2 ps towards a fitted lock point of 107.1 ps, its share read 0.137 against the model's 0.161, and model_error_pct was 17.9. The deck now starts the reference 100 ps after the predicted feedback edge, so the step begins about 200 ps from lock. The same corner then gave the figures below (signoff sim loop, schematic, commit eeb3f83).
+
+| figure | step from the late side | step from the early side |
+|---|---|---|
+| offsets (ps) | 76.8 to 100.2 | -123.1 to 70.3 |
+| fitted lock point | 107.1 ps | 105.9 ps |
+| transistor share removed a cycle | 0.137 | 0.169 |
+| model share from the run's state | 0.161 | 0.170 |
+| model_error_pct | 17.9 | 0.6 |
+| transistor spur | -49.19 dBc | -63.20 dBc |
+
+The transistor run's DAC also starts at the free run's code and takes the preset at the logic's first clock, about 12 ns in, and the ring starts from a kick instead of initial conditions (doc/notes/loop-fast-operating-point.md), since the whole top's operating point failed at other codes.
