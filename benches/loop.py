@@ -8,7 +8,7 @@ would take hours. The bench therefore uses the two-run form. The settling run
 closes the loop for 0.6 us with the oscillator, taps and divider behavioural,
 fitted to this corner's transistor ring, and every other block in the loop as
 transistors. The transistor run has every block as transistors. Its ring and
-divider run free for about 50 ns, and it then lasts ten reference cycles from
+divider run free for about 75 ns, and it then lasts ten reference cycles from
 near lock with a small phase error. Each printed figure names its run.
 """
 import argparse
@@ -64,10 +64,11 @@ SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
-# The preset leaves the transistor run's lock point 40 to 170 ps late, so the
-# step starts with the feedback edge early, where it lies farthest from lock.
-CHECK_ERROR   = -100e-12
-CHECK_HOLD    = 50e-9
+# The closed loop runs about 0.12 to 0.16% faster than the free ring that sets
+# the preset, which puts the lock point 130 to 170 ps early, so the step starts
+# with the feedback edge late, where it lies farthest from lock.
+CHECK_ERROR   = 100e-12
+CHECK_HOLD    = 58e-9
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
@@ -707,7 +708,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
 
 def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     """Loop deck with the reference held back: ring frequency and first feedback edge."""
-    stop = DIV_RELEASE + FREE_PERIODS[top_name] / (N_DIV * F_REF)
+    stop = CHECK_HOLD if top_name == "nevlock" else DIV_RELEASE + FREE_PERIODS[top_name] / (N_DIV * F_REF)
     saved = [main_node(top_name), "v(div_main)"]
     run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
              workdir, name)
@@ -718,14 +719,15 @@ def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     div = div[div > DIV_RELEASE]
     if len(div) == 0:
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
-    # The transistor ring starts from initial conditions, and its first few
-    # periods are short or long by up to 0.6%. The periods from just before the
-    # divider's release up to its first edge match those of the closed loop's
-    # first cycles to a few tenths of a ps, while an exponential fit over all
-    # the periods from the start missed by 1 ps. The fitted ring starts settled.
+    # The transistor ring is still settling from its start when the divider
+    # starts, by up to 0.4% over the next 40 ns, so its frequency is read from
+    # the last divider period before CHECK_HOLD, the one from which the
+    # transistor run places its reference. The fitted ring starts settled.
     before = main[main < div[0]]
     if top_name == "nevlock":
-        return edges.mean_frequency(before[before > DIV_RELEASE - 1.5e-9]), float(div[0]), before
+        if len(div) < 3:
+            raise RunError(f"{name}: {len(div)} div_main edges before {stop * 1e9:.0f} ns, three are needed")
+        return N_DIV / float(div[-1] - div[-2]), float(div[0]), before
     return edges.mean_frequency(before[(before > max(4e-9, div[0] - 9.5e-9)) & (before < div[0] - 1.5e-9)]), \
         float(div[0]), before
 
@@ -1225,7 +1227,7 @@ def main(argv=None):
     for code_value, freq in history:
         print(f"# settling preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
     (fit_code, free_freq), (check_code, _) = history_t
-    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from 1.5 ns before the divider's release to its first edge"
+    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from its last divider period before {CHECK_HOLD * 1e9:.0f} ns"
           f"; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
     placed = check["placed"]
     held = N_DIV / placed["hold_period"]
