@@ -76,3 +76,17 @@ The preset leaves the transistor run's lock point late, so a step that starts wi
 | transistor spur | -49.19 dBc | -63.20 dBc |
 
 The transistor run's DAC also starts at the free run's code and takes the preset at the logic's first clock, about 12 ns in, and the ring starts from a kick instead of initial conditions (doc/notes/loop-fast-operating-point.md), since the whole top's operating point failed at other codes.
+
+## The preset read after the ring has settled
+
+With the ring started from a kick, the whole CI run on 82e2d36 failed lock_corners at slow_1p14V_125C. The free run's frequency, read before the divider's release, came out 1.2 to 1.9 MHz lower than with the initial conditions, the presets rose by 1.75 to 2.25 LSB, and every corner's closed loop ran fast (schematic).
+
+| corner | first offset, placed at -100 ps | offsets (ps) | fitted lock point | model_error_pct |
+|---|---|---|---|---|
+| typ_1p20V_27C | -176.3 | -176.3 to -221.8 | -228.8 ps | 16.7 |
+| slow_1p14V_125C | -171.4 | -171.4 to -174.5 | -283.2 ps | 3530 |
+| fast_1p26V_m40C | -152.4 | -152.4 to -107.2 | -100.8 ps | 12.0 |
+
+The first offsets lay 52 to 76 ps early of their placement, so the ring ran 0.26 to 0.38% faster from 34 to 55 ns than over the divider period from 14 to 34 ns that placed the reference. The free ring is still settling from its start well after the divider's release, in a direction that depends on how it was started, and a reading before the release cannot set the preset. At slow the first offset sat on the loop's own equilibrium and the run held it for ten cycles.
+
+The free run now lasts to 58 ns and reads its frequency from its last divider period, about 34 to 55 ns, which is also the period from which the transistor run places its reference. From the same runs, the closed loop at the preset ran 0.12 to 0.16% faster than that free ring (typ 1160, slow 1300, fast 1550 ppm, from each run's fitted lock point and share against its 34 to 55 ns period), which puts the lock point 130 to 170 ps early. The step is therefore taken from the late side again, starting 100 ps late.
