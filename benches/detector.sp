@@ -98,12 +98,10 @@ Xhalf div_half shalf vdd vss sg13g2_inv_1
 Xfx   vdd vss xnext lag rst x xb dffr
 XWx   x  vss cparasitic c=3f
 XWxb  xb vss cparasitic c=1f
-XWxl  xlead vss cparasitic c=3f
-XWlb  leadb vss cparasitic c=5f
 
 * ---------------------------------------------------------------- blocks
 Xtaps     vdd vss p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
-Xretime   vdd vss x lead main lag rst div_lead div_main div_lag xlead leadb divider_retime
+Xretime   vdd vss x lead main lag rst div_lead div_main div_lag divider_retime
 Xrefbuf   vdd vss ref div_half ref_t ref_c clk_logic refbuf
 Xdetector vdd vss ref_t ref_c div_lead div_lag e1 e2 in_window detector
 Xpump     vdd vss e1 e2 vss ictl pump

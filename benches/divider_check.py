@@ -47,8 +47,6 @@ HIGH_LEAST     = 2.0     # div_* high at least this many cycles
 HALF_EARLY     = 1.5     # div_half rises within N/2 - this ...
 HALF_LATE      = 1.0     # ... to N/2 + this cycles after div_main
 HALF_CLEAR     = 1.0     # div_half low this many cycles before div_lead
-HALF_END_AFTER  = 0.2    # div_half falls at most this many cycles after ...
-HALF_END_BEFORE = 0.25   # ... or this many before the instant N/2 cycles ahead of main
 REF_DELAY      = 0.6e-9  # ref to ref_t, div_half to ref_t clear, ref to clk_logic
 COMPLEMENT_TOL = 50e-12  # ref_t rise to ref_c fall
 EDGE_LIMIT     = 60e-12  # 20 to 80% at the detector inputs, slow corner
@@ -188,7 +186,7 @@ def check_divider(waves, period, divide, release, vdd):
         figures["clock_to_q"] = float(np.mean(clock_to_q))
 
     # div_half, one rise per period near the mid-count, low well before the window
-    half_rise, half_clear, half_end = [], [], []
+    half_rise, half_clear = [], []
     for k, m in enumerate(mains[:-1]):
         stop = mains[k + 1]
         rises = _between(rise["div_half"], m, stop)
@@ -209,13 +207,6 @@ def check_divider(waves, period, divide, release, vdd):
             continue
         clear = (next_leads[0] - falls[-1]) / period
         half_clear.append(clear)
-        taps = main[main <= stop + 0.25 * period]
-        if len(taps):
-            end = (taps[-1] - divide / 2 * period - falls[-1]) / period
-            half_end.append(end)
-            if not -HALF_END_AFTER <= end <= HALF_END_BEFORE:
-                faults.append(f"period {k}: div_half falls {end:+.3f} cycles before the "
-                              f"mid-count, N/2 periods ahead of main")
         if clear < HALF_CLEAR:
             faults.append(f"period {k}: div_half falls {clear:.2f} cycles before div_lead")
         if _max_over(time, w["div_half"], next_leads[0] - HALF_CLEAR * period,
@@ -225,9 +216,6 @@ def check_divider(waves, period, divide, release, vdd):
         figures["half_rise"] = float(np.mean(half_rise))
     if half_clear:
         figures["half_clear"] = float(np.min(half_clear))
-    if half_end:
-        figures["half_end_least"] = float(np.min(half_end))
-        figures["half_end_most"] = float(np.max(half_end))
     return figures, faults
 
 
@@ -534,8 +522,7 @@ def show(corner, frequency, results, cpu):
         text = [f"N={n:2d}", "PASS" if not faults else "FAIL"]
         for key, scale, unit in (("divide", 1, ""), ("lead_to_main", 1, "T"),
                                  ("main_to_lag", 1, "T"), ("half_rise", 1, "T"),
-                                 ("half_clear", 1, "T"), ("half_end_least", 1, "T"),
-                                 ("half_end_most", 1, "T"), ("clock_to_q", 1e12, "ps"),
+                                 ("half_clear", 1, "T"), ("clock_to_q", 1e12, "ps"),
                                  ("ref_to_ref_t", 1e12, "ps"), ("complement_skew", 1e12, "ps"),
                                  ("power_mw", 1, "mW")):
             if key in f:

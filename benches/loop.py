@@ -8,7 +8,7 @@ would take hours. The bench therefore uses the two-run form. The settling run
 closes the loop for 0.6 us with the oscillator, taps and divider behavioural,
 fitted to this corner's transistor ring, and every other block in the loop as
 transistors. The transistor run has every block as transistors. Its ring and
-divider run free for about 75 ns, and it then lasts ten reference cycles from
+divider run free for about 50 ns, and it then lasts ten reference cycles from
 near lock with a small phase error. Each printed figure names its run.
 """
 import argparse
@@ -64,11 +64,8 @@ SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
-# The closed loop runs about 0.12 to 0.16% faster than the free ring that sets
-# the preset, which puts the lock point 130 to 170 ps early, so the step starts
-# with the feedback edge late, where it lies farthest from lock.
 CHECK_ERROR   = 100e-12
-CHECK_HOLD    = 58e-9
+CHECK_HOLD    = 50e-9
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
@@ -646,7 +643,7 @@ def placed_times(log):
 
 
 def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
-              acq=0, placed=None, start=None):
+              acq=0, placed=None):
     vdd = setup["vdd"]
     if placed is None:
         reference = ["* reference through its source impedance",
@@ -659,10 +656,9 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         transistor_ring = [
             "* the spine as the clock buffer's load",
             *SPINE_LOAD,
-            "* The ring starts from a kick of 15 fC between stage 0's outputs at 0.2 ns.",
-            "* With those outputs set by initial conditions the whole top's operating",
-            "* point failed gmin, source and transient stepping at some codes and corners.",
-            "Ikick xpll.p0 xpll.p5 PULSE(0 50u 0.2n 50p 50p 0.25n 1)",
+            "* The ring starts from initial conditions inside its swing. With p0 held",
+            "* at vdd the whole top's operating point found no solution at fast_1p26V_m40C.",
+            f".ic v(xpll.p0)={vdd - 0.15:.3f} v(xpll.p5)={vdd - 0.45:.3f}",
         ]
     lines = [
         "nevlock closed loop",
@@ -680,8 +676,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         f"Vdivrst divrstsrc 0 PWL(0 0 {DIV_RELEASE:.6e} 0 {DIV_RELEASE + EDGE:.6e} {vdd})",
         "Rdivrst divrstsrc div_rst_n 1k",
         *static_inputs(setup, setup["band"], acq=acq),
-        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"],
-                          start=start),
+        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"]),
         f"Xpll vdd vss ref rst_n div_rst_n spine clk_logic late in_window div_main acq",
         "+ band2 band1 band0 ndiv3 ndiv2 ndiv1 ndiv0",
         "+ code7 code6 code5 code4 code3 code2 code1 code0",
@@ -708,7 +703,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
 
 def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     """Loop deck with the reference held back: ring frequency and first feedback edge."""
-    stop = CHECK_HOLD if top_name == "nevlock" else DIV_RELEASE + FREE_PERIODS[top_name] / (N_DIV * F_REF)
+    stop = DIV_RELEASE + FREE_PERIODS[top_name] / (N_DIV * F_REF)
     saved = [main_node(top_name), "v(div_main)"]
     run_deck(loop_deck(setup, top_name, top_text, models, list(EARLY_REF), stop, tmax, saved, f"{name}.txt", preset),
              workdir, name)
@@ -719,15 +714,14 @@ def free_run(setup, workdir, name, top_name, top_text, models, preset, tmax):
     div = div[div > DIV_RELEASE]
     if len(div) == 0:
         raise RunError(f"{name}: the divider gave no div_main edge after its reset was released")
-    # The transistor ring is still settling from its start when the divider
-    # starts, by up to 0.4% over the next 40 ns, so its frequency is read from
-    # the last divider period before CHECK_HOLD, the one from which the
-    # transistor run places its reference. The fitted ring starts settled.
+    # The transistor ring starts from initial conditions, and its first few
+    # periods are short or long by up to 0.6%. The periods from just before the
+    # divider's release up to its first edge match those of the closed loop's
+    # first cycles to a few tenths of a ps, while an exponential fit over all
+    # the periods from the start missed by 1 ps. The fitted ring starts settled.
     before = main[main < div[0]]
     if top_name == "nevlock":
-        if len(div) < 3:
-            raise RunError(f"{name}: {len(div)} div_main edges before {stop * 1e9:.0f} ns, three are needed")
-        return N_DIV / float(div[-1] - div[-2]), float(div[0]), before
+        return edges.mean_frequency(before[before > DIV_RELEASE - 1.5e-9]), float(div[0]), before
     return edges.mean_frequency(before[(before > max(4e-9, div[0] - 9.5e-9)) & (before < div[0] - 1.5e-9)]), \
         float(div[0]), before
 
@@ -951,24 +945,18 @@ def transistor_preset(free, searched, slope):
     return min(max(int(round(8 * code)), 0), 255 * 8 + 7), local
 
 
-def transistor_run(setup, folder, eighths, delay_ref, start_eighths):
+def transistor_run(setup, folder, eighths, delay_ref):
     """Every block on transistors for CHECK_CYCLES reference cycles from near lock.
 
     The ring and divider run for CHECK_HOLD first, so that the ring's start-up
-    has settled, and the deck starts the reference so that the feedback edge
-    that the last divider period predicts falls CHECK_ERROR from ref_t.
-
-    The DAC starts at the free run's code and takes the preset at the logic's
-    first clock, about 12 ns in. At fast_1p26V_m40C the whole top's operating
-    point at code 154.875 failed gmin, source and transient stepping, while the
-    free run's code converged.
+    has settled, and the deck starts the reference CHECK_ERROR ahead of the
+    feedback edge that the last divider period predicts.
     """
     setup = run_setup(setup, folder)
     top = (ROOT / "ip" / "nevlock.sp").read_text()
     placed = placed_reference(setup["vdd"], CHECK_HOLD, CHECK_ERROR + delay_ref, CHECK_CYCLES)
     log = run_deck(loop_deck(setup, "nevlock", top, "", [], 0.0, 20e-12, CHECK_SAVED, "check.txt",
-                             eighths * FRACTION // 8, placed=placed, start=start_eighths * FRACTION // 8),
-                   folder, "check")
+                             eighths * FRACTION // 8, placed=placed), folder, "check")
     times = placed_times(log)
     start, stop = times["reference_start"], times["run_end"]
     table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
@@ -1145,8 +1133,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             free = free_job.result()
             search_eighths, search_history = searched.result()
             check_eighths, local = transistor_preset(free, (search_eighths, search_history), slope)
-            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, delay_ref,
-                                    fit_eighths)
+            check_job = pool.submit(transistor_run, setup, workdir / "transistor", check_eighths, delay_ref)
             acquire_jobs = {}
             if corner == ACQUIRE_CORNER:
                 acquire_jobs = {direction: pool.submit(acquire_run, setup, workdir / f"acquire_{direction}", models,
@@ -1227,14 +1214,14 @@ def main(argv=None):
     for code_value, freq in history:
         print(f"# settling preset code {code_value:.3f}: {freq / 1e6:.4f} MHz")
     (fit_code, free_freq), (check_code, _) = history_t
-    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from its last divider period before {CHECK_HOLD * 1e9:.0f} ns"
+    print(f"# transistor free run at the fit's code {fit_code:.3f}: {free_freq / 1e6:.4f} MHz, read from 1.5 ns before the divider's release to its first edge"
           f"; offset from the settling deck at that code {(free_freq - history[0][1]) / 1e6:+.4f} MHz")
     placed = check["placed"]
     held = N_DIV / placed["hold_period"]
     print(f"# transistor preset code {check_code:.3f} from the settling search's last code and a local slope of "
           f"{local / 1e6:.4f} MHz per LSB")
-    print(f"# transistor run: reference held for {placed['reference_start'] * 1e9:.1f} ns and started so that the "
-          f"feedback edge predicted at {placed['first_feedback'] * 1e9:.3f} ns falls {CHECK_ERROR * 1e12:+.0f} ps from ref_t; "
+    print(f"# transistor run: reference held for {placed['reference_start'] * 1e9:.1f} ns and started "
+          f"{CHECK_ERROR * 1e12:.0f} ps ahead of the feedback edge predicted at {placed['first_feedback'] * 1e9:.3f} ns; "
           f"the free ring's main at {held / 1e6:.4f} MHz ({(held / (N_DIV * F_REF) - 1) * 1e6:+.0f} ppm) over the "
           f"divider period ending at {placed['hold_last'] * 1e9:.3f} ns")
     for reason in verdict["reasons"]:
@@ -1250,7 +1237,7 @@ def main(argv=None):
           f"{CHECK_CYCLES + 1} cycles {fit_s['lock'] * 1e12:.1f} ps, {fit_s['ratio']:.3f} (rms {fit_s['rms'] * 1e12:.2f} ps)")
     print(f"# transistor run case: band {band}, N = {N_DIV}, preset code {check['eighths'] / 8:.3f}, "
           f"I_ctl {check_current * 1e6:.2f} uA at the preset, main {check['frequency'] / 1e6:.3f} MHz, "
-          f"a {CHECK_ERROR * 1e12:+.0f} ps phase step at the locked gains")
+          f"a {CHECK_ERROR * 1e12:.0f} ps phase step at the locked gains")
     print(f"# taps in the transistor run: lead to main {spacing['lead_main'] * 1e12:.1f} ps, main to lag "
           f"{spacing['main_lag'] * 1e12:.1f} ps, period {spacing['period'] * 1e12:.1f} ps")
     print(f"# spine in the transistor run: 20 to 80% rise {check['spine_rise'] * 1e12:.1f} ps, "

@@ -78,21 +78,16 @@ XM13 q   qd   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ 2x N for equal edges
 * ---------------------------------------------------------------- retimers
 * The three retimers and their output buffers, a cell of their own so that
 * the detector bench can drive them without the counter.
-.subckt divider_retime vdd vss x lead main lag rst div_lead div_main div_lag xlead leadb
+.subckt divider_retime vdd vss x lead main lag rst div_lead div_main div_lag
 Xrl  vdd vss x lead rst rl rlb dffr
 Xrm  vdd vss x main rst rm rmb dffr
 Xrg  vdd vss x lag  rst rg rgb dffr
 
-* Second flop and inverter on each phase
-* lag also clocks the last flop and lead a copy of its retimer, so main
-* carries one idle flop to keep the three phase loads equal. The inverter on
-* lead clocks a flop on lead's falling edge, and main and lag each carry an
-* idle copy.
-Xyl  vdd vss x   lead rst xlead ylb dffr
-Xym  vdd vss vss main vdd ym    ymb dffr
-Xil  vdd vss lead leadb divider_inv
-Xim  vdd vss main mainb divider_inv
-Xig  vdd vss lag  lagb  divider_inv
+* Clock load dummies
+* lag also clocks the last flop, so lead and main each carry one idle flop
+* to keep the three phase loads equal.
+Xyl  vdd vss vss lead vdd yl ylb dffr
+Xym  vdd vss vss main vdd ym ymb dffr
 
 * Output buffers
 * Each complement drives a buffer of its own into the same load as the
@@ -119,20 +114,14 @@ XWrgb rgb vss cparasitic c=2f                        $ flop to buffer, local
 XWlb  dlb vss cparasitic c=25f                       $ a detector input and its route
 XWmb  dmb vss cparasitic c=25f                       $ a detector input and its route
 XWgb  dgb vss cparasitic c=25f                       $ a detector input and its route
-XWyl  ylb   vss cparasitic c=1f                      $ unused output, local
-XWil  leadb vss cparasitic c=2f                      $ to the falling-edge flop
-XWim  mainb vss cparasitic c=2f                      $ as leadb's route
-XWig  lagb  vss cparasitic c=2f                      $ as leadb's route
 
 .ends divider_retime
 
 * ---------------------------------------------------------------- divider
 * The count runs down from N to 1 and reloads N. States 0 and 1 both reload,
 * so the cleared state 0 starts a full count on the first cnt edge. x is high
-* while the count is above N/2, and mid is high for the one cycle that leaves
-* state N/2. div_half clears the reference flop in reset and for less than a
-* cycle ending near the main edge N/2 periods before the one that raises
-* div_main. ndiv3 must be high, as N/2 is taken as 4 + ndiv2..ndiv1.
+* while the count is above N/2, and div_half is high for the one cycle that
+* leaves state N/2. ndiv3 must be high, as N/2 is taken as 4 + ndiv2..ndiv1.
 .subckt divider vdd vss cnt lead main lag ndiv3 ndiv2 ndiv1 ndiv0 rst_n
 + div_lead div_main div_lag div_half
 
@@ -190,35 +179,8 @@ Xxnb vdd vss xnext xnextb divider_inv
 * Half marker
 Xfc  vdd vss xnext cnt rst xc divider_tspc
 Xhn  vdd vss xc xnextb halfnextb divider_nand2
-Xfh  vdd vss halfnextb cnt rst hb mid dffr
+Xfh  vdd vss halfnextb cnt rst hb div_half dffr
 XWh  hb vss cparasitic c=1f                          $ unused output, local
-XWmd mid vss cparasitic c=1f                         $ local to the clear gate
-
-* Reference clear
-* The clear ends on the lead edge T/5 ahead of the count's mid-state, N/2
-* periods before div_main, so that the flop's clock-to-output and the two
-* gates bring its release back to about the mid-state. For even N that is
-* lead's rising edge, where xlead falls, and for odd N its falling edge,
-* where xfall falls. Only the release is timed. A glitch of halfnext can
-* reach the clear only while xfall is high, in the half of the count that
-* the clear would empty anyway.
-Xm0  vdd vss ndiv0 m0 divider_inv
-Xhx  vdd vss halfnextb halfnext divider_inv
-Xfy  vdd vss xnext leadb rst xfall xfallb dffr
-Xce  vdd vss mid xlead m0 evenb divider_nand3
-Xco  vdd vss halfnext xfall ndiv0 oddb divider_nand3
-XM3  div_half evenb hs1 vss sg13_lv_nmos w=3u l=0.13u ng=1   $ 3-stack, 6x unit for a fast release
-XM4  hs1      oddb  hs2 vss sg13_lv_nmos w=3u l=0.13u ng=1   $ 3-stack, 6x unit for a fast release
-XM5  hs2      rst_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1   $ 3-stack, 6x unit for a fast release
-XM6  div_half evenb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ onset is not timed
-XM7  div_half oddb  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ onset is not timed
-XM8  div_half rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ holds the clear in reset
-XWeb evenb vss cparasitic c=1f                       $ local
-XWob oddb vss cparasitic c=1f                        $ local
-XWxl xlead vss cparasitic c=3f                       $ from the retimers to the clear gate
-XWxf xfall vss cparasitic c=1f                       $ local to the clear gate
-XWfb xfallb vss cparasitic c=1f                      $ unused output, local
-XWhx halfnext vss cparasitic c=1f                    $ local to the clear gate
 XWhf div_half vss cparasitic c=10f                   $ route to the reference flop
 
 * Last flop
@@ -230,6 +192,6 @@ XWx  x  vss cparasitic c=3f                          $ short net to the retimers
 XWxb xb vss cparasitic c=1f                          $ unused output, local
 
 * ---------------------------------------------------------------- retimers
-Xrt  vdd vss x lead main lag rst div_lead div_main div_lag xlead leadb divider_retime
+Xrt  vdd vss x lead main lag rst div_lead div_main div_lag divider_retime
 
 .ends divider

@@ -40,60 +40,57 @@ XCVC  vgc   vss   cap_cmim w=8u l=8u                  $ with 9 cascode gates, ab
 * long source and its cascode keep the cell current the same on every route,
 * so the divided cell fills the gap to the next code exactly. Route and steering
 * switches into out and dump are nmos because those nodes sit near 0.3 V.
-* The cascodes are short. A route change moves a cell's drain by about 0.35 V
-* and its source by about 3 mV, and the source node's charge then leaves over
-* the cascode. At 24 by 4 um that took about 10 ns and left 0.4 LSB at a carry.
 XS1  x1 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ unary source, copy of XMP0
-XC1  c1 vgc  x1  vdd sg13_lv_pmos w=12u l=2u          $ cascode, Vsg 0.25 V above a part, small source node
+XC1  c1 vgc  x1  vdd sg13_lv_pmos w=24u l=4u          $ cascode, Vsg 0.25 V above a part
 XF1  c1  t1   out  vss sg13_lv_nmos w=4u l=0.13u     $ route switches, under 10 mV at 13 uA
 XD1  c1  gf1  div  vss sg13_lv_nmos w=4u l=0.13u
 XP1  c1  t1   div  vdd sg13_lv_pmos w=4u l=0.13u     $ div sits near 0.7 V, so this route needs both types
 XE1  c1  vss  dump vss sg13_lv_nmos w=4u l=0.13u     $ first cell is never dumped
 
 XS2  x2 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC2  c2 vgc  x2  vdd sg13_lv_pmos w=12u l=2u
+XC2  c2 vgc  x2  vdd sg13_lv_pmos w=24u l=4u
 XF2  c2  t2   out  vss sg13_lv_nmos w=4u l=0.13u
 XD2  c2  dv2  div  vss sg13_lv_nmos w=4u l=0.13u
 XP2  c2  gd2  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE2  c2  gf1  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS3  x3 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC3  c3 vgc  x3  vdd sg13_lv_pmos w=12u l=2u
+XC3  c3 vgc  x3  vdd sg13_lv_pmos w=24u l=4u
 XF3  c3  t3   out  vss sg13_lv_nmos w=4u l=0.13u
 XD3  c3  dv3  div  vss sg13_lv_nmos w=4u l=0.13u
 XP3  c3  gd3  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE3  c3  gf2  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS4  x4 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC4  c4 vgc  x4  vdd sg13_lv_pmos w=12u l=2u
+XC4  c4 vgc  x4  vdd sg13_lv_pmos w=24u l=4u
 XF4  c4  t4   out  vss sg13_lv_nmos w=4u l=0.13u
 XD4  c4  dv4  div  vss sg13_lv_nmos w=4u l=0.13u
 XP4  c4  gd4  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE4  c4  gf3  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS5  x5 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC5  c5 vgc  x5  vdd sg13_lv_pmos w=12u l=2u
+XC5  c5 vgc  x5  vdd sg13_lv_pmos w=24u l=4u
 XF5  c5  t5   out  vss sg13_lv_nmos w=4u l=0.13u
 XD5  c5  dv5  div  vss sg13_lv_nmos w=4u l=0.13u
 XP5  c5  gd5  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE5  c5  gf4  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS6  x6 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC6  c6 vgc  x6  vdd sg13_lv_pmos w=12u l=2u
+XC6  c6 vgc  x6  vdd sg13_lv_pmos w=24u l=4u
 XF6  c6  t6   out  vss sg13_lv_nmos w=4u l=0.13u
 XD6  c6  dv6  div  vss sg13_lv_nmos w=4u l=0.13u
 XP6  c6  gd6  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE6  c6  gf5  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS7  x7 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC7  c7 vgc  x7  vdd sg13_lv_pmos w=12u l=2u
+XC7  c7 vgc  x7  vdd sg13_lv_pmos w=24u l=4u
 XF7  c7  t7   out  vss sg13_lv_nmos w=4u l=0.13u
 XD7  c7  dv7  div  vss sg13_lv_nmos w=4u l=0.13u
 XP7  c7  gd7  div  vdd sg13_lv_pmos w=4u l=0.13u
 XE7  c7  gf6  dump vss sg13_lv_nmos w=4u l=0.13u
 
 XS8  x8 pref vdd vdd sg13_lv_pmos w=36u l=8u
-XC8  c8 vgc  x8  vdd sg13_lv_pmos w=12u l=2u
+XC8  c8 vgc  x8  vdd sg13_lv_pmos w=24u l=4u
 XF8  c8  vss  out  vss sg13_lv_nmos w=4u l=0.13u     $ last cell is never whole, load only
 XD8  c8  t7   div  vss sg13_lv_nmos w=4u l=0.13u
 XP8  c8  gf7  div  vdd sg13_lv_pmos w=4u l=0.13u
@@ -103,7 +100,7 @@ XE8  c8  gf7  dump vss sg13_lv_nmos w=4u l=0.13u
 * One more cell always flows into out, so the output mirror never runs in weak
 * inversion, where its ratio bows with the drain voltages.
 XS9  x9 pref vdd vdd sg13_lv_pmos w=36u l=8u          $ copy of a unary cell
-XC9  lvl vgc x9  vdd sg13_lv_pmos w=12u l=2u
+XC9  lvl vgc x9  vdd sg13_lv_pmos w=24u l=4u
 XLR  lvl lvl out vss sg13_lv_nmos w=20u l=1u         $ passes the pedestal, lvl sits one Vgs above out
 
 * ---------------------------------------------------------------- thermometer decode
@@ -143,14 +140,14 @@ XJ7  gd7 dv7 vdd vss sg13g2_inv_1
 * cell's div select drives its own drain across that gap through a small cap,
 * so a cell joining div no longer draws the charge from div, whose parts take
 * tens of ns to make it up, and a cell leaving div no longer drops it into out.
-XK1  c1  gf1 cap_cmim w=3.16u l=3.16u                 $ 15 fF, 10 and 20 fF also tried in the carry bench
-XK2  c2  dv2 cap_cmim w=3.16u l=3.16u
-XK3  c3  dv3 cap_cmim w=3.16u l=3.16u
-XK4  c4  dv4 cap_cmim w=3.16u l=3.16u
-XK5  c5  dv5 cap_cmim w=3.16u l=3.16u
-XK6  c6  dv6 cap_cmim w=3.16u l=3.16u
-XK7  c7  dv7 cap_cmim w=3.16u l=3.16u
-XK8  c8  t7  cap_cmim w=3.16u l=3.16u
+XK1  c1  gf1 cap_cmim w=3.6u l=3.6u                   $ 20 fF, 15 and 25 fF also tried in the carry bench
+XK2  c2  dv2 cap_cmim w=3.6u l=3.6u
+XK3  c3  dv3 cap_cmim w=3.6u l=3.6u
+XK4  c4  dv4 cap_cmim w=3.6u l=3.6u
+XK5  c5  dv5 cap_cmim w=3.6u l=3.6u
+XK6  c6  dv6 cap_cmim w=3.6u l=3.6u
+XK7  c7  dv7 cap_cmim w=3.6u l=3.6u
+XK8  c8  t7  cap_cmim w=3.6u l=3.6u
 
 * ---------------------------------------------------------------- divider
 * 256 equal parts share the routed cell's current. Binary slices take 8 to 128
@@ -228,12 +225,8 @@ XPU7 bu7  bu7n  vdd vss sg13g2_inv_1
 * ---------------------------------------------------------------- output mirror
 * The DAC runs at two and a half times its output current and mirrors down,
 * so the divider parts work at 51 nA. Code 255 adds 55% of the base.
-* The mirror's gate over its gm sets how fast a code step reaches ictl, so the
-* pair is 4 um long. A 1 LSB step at code 31 then lies 0.1 LSB off after 20 ns,
-* against 0.5 LSB at 8 um. XNM is 0.4% narrow because the short pair's ratio
-* rises with ictl sitting 0.3 V above out.
-XNO  out  out  vss vss sg13_lv_nmos w=12.8u l=4u m=5  $ 13 to 117 uA, five output units
-XNM  ictl out  vss vss sg13_lv_nmos w=12.75u l=4u m=2 $ 2/5 of out, 5 to 47 uA into the control node
+XNO  out  out  vss vss sg13_lv_nmos w=25.6u l=8u m=5  $ 13 to 117 uA, five output units
+XNM  ictl out  vss vss sg13_lv_nmos w=25.6u l=8u m=2  $ 2/5 of out, 5 to 47 uA into the control node
 XWO  out  vss  cparasitic c=10f                        $ route from the divider
 XWI  ictl vss  cparasitic c=10f                        $ route to the vco
 

@@ -23,15 +23,12 @@ XI1 r2   r1 vdd vss sg13g2_inv_2
 XI2 rclk r2 vdd vss sg13g2_inv_4
 XF  vdd vss vdd rclk div_half rq rqb dffr
 
-* rclk carries the load of a retimer clock (a second flop, the divider's
-* idle inverter, the route and the clock buffer's input on main), so its edge
-* and the flop's clock-to-output delay match the retimers'.
+* rclk carries the load of a retimer clock (a second flop, the route and the
+* clock buffer's input on main), so its edge and the flop's clock-to-output
+* delay match the retimers'.
 XFd vdd vss vss rclk vdd rd rdb dffr
 XI3 rclk_load rclk vdd vss sg13g2_inv_1
-XM13 rclk_idle rclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as the divider's idle inverter on main
-XM14 rclk_idle rclk vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ as the divider's idle inverter on main
 XW3 rclk vss cparasitic c=15f                       $ as the main route
-XW5 rclk_idle vss cparasitic c=2f                   $ as the idle inverter's route
 
 * Output buffers, as on the retimers
 XBt vdd vss rq  ref_t dffr_buf

@@ -34,13 +34,9 @@ def clock(time, offset):
     return square(time, rises, rises + PERIOD / 2)
 
 
-def divider_waves(divide, periods=3, lead_at=-0.2, lag_at=0.2, ends=None,
+def divider_waves(divide, periods=3, lead_at=-0.2, lag_at=0.2, clears=None,
                   half_in_reset=True, period=PERIOD):
-    """Waves of a working divider, with the timing knobs the tests turn.
-
-    ends gives, for each period, how many cycles before the next div_main,
-    which rises with its main edge here, the half-cycle clear ends.
-    """
+    """Waves of a working divider, with the timing knobs the tests turn."""
     first = 1e-9 + 0.2 * PERIOD + 2 * PERIOD
     stop = first + (periods * divide + 2) * period
     time = np.arange(0.0, stop, STEP)
@@ -52,10 +48,12 @@ def divider_waves(divide, periods=3, lead_at=-0.2, lag_at=0.2, ends=None,
     waves["div_lead"] = square(time, mains + lead_at * period, mains + lead_at * period + high)
     waves["div_main"] = square(time, mains, mains + high)
     waves["div_lag"] = square(time, mains + lag_at * period, mains + lag_at * period + high)
-    ends = ends or [divide / 2 + 0.05] * len(mains)
-    half_rises = [mains[k] + (divide - ends[k] - 0.5) * period for k in range(len(mains))]
-    half_falls = [rise + 0.5 * period for rise in half_rises]
-    waves["div_half"] = square(time, half_rises, [RELEASE + 0.5 * period] + half_falls,
+    clears = clears or [1.2] * len(mains)
+    half_rises = mains + (high - 0.5 * period)
+    half_falls = [mains[k + 1] - 0.2 * period - clears[k] * period
+                  for k in range(len(mains) - 1)]
+    half_falls.append(half_rises[-1] + period)
+    waves["div_half"] = square(time, list(half_rises), [RELEASE + 0.5 * period] + half_falls,
                                start_high=half_in_reset)
     return waves
 
@@ -69,9 +67,7 @@ def test_working_divider_passes(divide):
     assert figures["divide"] == pytest.approx(divide, abs=0.01)
     assert figures["lead_to_main"] == pytest.approx(0.2, abs=0.005)
     assert figures["main_to_lag"] == pytest.approx(0.2, abs=0.005)
-    assert figures["half_rise"] == pytest.approx(divide / 2 - 0.55, abs=0.01)
-    assert figures["half_end_least"] == pytest.approx(0.05, abs=0.01)
-    assert figures["half_end_most"] == pytest.approx(0.05, abs=0.01)
+    assert figures["half_rise"] == pytest.approx(divide - divide // 2 - 0.5, abs=0.01)
 
 
 def test_twice_the_count_fails():
@@ -98,32 +94,16 @@ def test_double_spacing_fails():
 
 
 def test_late_clear_release_fails():
-    waves = divider_waves(10, ends=[0.7, 0.7, 0.7, 0.7])
+    waves = divider_waves(10, clears=[0.5, 0.5, 0.5, 0.5])
     _, faults = check_divider(waves, PERIOD, 10, RELEASE, VDD)
     assert any("cycles before div_lead" in fault for fault in faults)
 
 
-@pytest.mark.parametrize("divide, end", [(10, 4.4), (11, 4.4), (8, 3.4), (11, 5.25)])
-def test_clear_ending_after_the_mid_count_fails(divide, end):
-    waves = divider_waves(divide, ends=[end] * 4)
-    _, faults = check_divider(waves, PERIOD, divide, RELEASE, VDD)
-    assert any("before the mid-count" in fault for fault in faults)
-
-
-@pytest.mark.parametrize("divide", [10, 11])
-def test_clear_ending_well_before_the_mid_count_fails(divide):
-    waves = divider_waves(divide, ends=[divide / 2 + 0.3] * 4)
-    _, faults = check_divider(waves, PERIOD, divide, RELEASE, VDD)
-    assert any("before the mid-count" in fault for fault in faults)
-
-
-@pytest.mark.parametrize("ends", [[5.1, 4.95, 5.0, 5.0], [4.95, 5.1, 5.0, 5.0]])
-def test_half_clear_reports_the_least_in_either_order(ends):
-    figures, faults = check_divider(divider_waves(10, ends=ends), PERIOD, 10, RELEASE, VDD)
+@pytest.mark.parametrize("clears", [[1.5, 3.0, 2.0, 2.0], [3.0, 1.5, 2.0, 2.0]])
+def test_half_clear_reports_the_least_in_either_order(clears):
+    figures, faults = check_divider(divider_waves(10, clears=clears), PERIOD, 10, RELEASE, VDD)
     assert faults == []
-    assert figures["half_clear"] == pytest.approx(4.75, abs=0.01)
-    assert figures["half_end_least"] == pytest.approx(-0.05, abs=0.01)
-    assert figures["half_end_most"] == pytest.approx(0.1, abs=0.01)
+    assert figures["half_clear"] == pytest.approx(1.5, abs=0.01)
 
 
 def test_half_low_in_reset_fails():
