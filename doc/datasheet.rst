@@ -23,10 +23,9 @@ mixers open a window between div_lead and div_lag and split it at the reference
 edge into an early pulse e1 and a late pulse e2. Their difference drives a
 proportional pump of I_ctl/8 into the ring's control current, so the detector
 gain is twice that of a plain pump inside the window and saturates with the
-right sign from the window out to 9.8 ns either side at 30, 50 and 70%
-reference duty. The sign flips between 9.8 and 9.9 ns trailing, within 0.2 ns
-of half a reference period (``make detector-duty``, typ_1p20V_27C, schematic;
-section 8).
+right sign out to half a reference period when the reference trails, but only
+to about 8.8 ns when it leads (``make detector-duty``, typ_1p20V_27C,
+schematic; section 8).
 
 The integral path is digital. A sampler integrates e1 and e2 on two capacitors
 and decides once per reference cycle which pulse was wider. The decision steps
@@ -545,10 +544,10 @@ lock times are the model's, with the logic in Icarus against the model's plant.
        ``signoff sim ... detector`` runs)
      - detector bench in the whole CI run on 0848aee, three corners
    * - detector, pump, sampler
-     - sign of the sampler's decision over the reference phase, whole divider at N = 10: right at every phase
-       from the window out to 9.8 ns either side at 30, 50 and 70% duty; at 50% duty the flip lies between 9.8
-       and 9.9 ns trailing; at slow_1p14V_125C, 50% duty, right at +-9.4 and +-9.8 ns
-     - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty, commit dd44131
+     - sign of the sampler's decision over the reference phase, whole divider at N = 10: right from the
+       window out to 9.8 ns trailing and 8.0 ns leading, wrong (early) at 9.0, 9.4 and 9.8 ns leading, the same
+       at 30, 50 and 70% duty
+     - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty
    * - model
      - detector gain 3.904 uA/rad against an ideal 3.887 uA/rad; sampler threshold -1 ps
      - model bench, typ_1p20V_27C, whole CI run on 0848aee
@@ -575,10 +574,9 @@ signoff/pending.
   DAC mirrors reached 25.6 ps but moved the fixed-code drift at fast past 4%
   and was withdrawn. The model's white and flicker fit reads a peaked spectrum
   low, so the estimate is optimistic.
-* The DAC's code step across a unary carry lies within 1/4 LSB from 20 ns
-  after the step at the three corners (worst 0.237 LSB at typ_1p20V_27C), but
-  reaches 0.33 LSB at the fast corner and 125 C, and overshoots by up to 0.81
-  LSB at fast_1p26V_m40C (idac_carries bench, schematic, commit 8d91cdb).
+* The DAC's code step across a unary carry still lies up to 0.59 LSB from its
+  final value 20 ns after the step (slow_1p14V_125C), against 1/4 LSB. The
+  output mirror's pole sets that floor.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
   passives).
@@ -592,10 +590,10 @@ signoff/pending.
 * The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
   top's own lock code, so its fitted lock point lies 120 to 165 ps late at typ
   and slow.
-* A reference trailing by 9.9 ns is decided late, since the reference flop's
-  clear releases about 130 ps before the mid-count at 500 MHz (typ_1p20V_27C,
-  schematic). The detector duty bench has run at slow_1p14V_125C only at 50%
-  duty and +-9.4 and +-9.8 ns, and not at the fast corner.
+* With the reference leading by more than about 8.8 ns, the detector and
+  sampler call early instead of late at every duty, because a reference edge
+  inside div_half's one-cycle clear is lost. There is still one stable lock
+  point, but while cycles slip the decisions lean towards a lower frequency.
 * The band bank's off plates sit about 60 mV below vdd, from the holders'
   rectification of the plate's swing.
 * A whole CI run takes 37 minutes on 8 cores and about 200 CPU-minutes,

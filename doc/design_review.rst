@@ -68,13 +68,12 @@ run does not exist yet and the item stands in signoff/pending.
        the typical plant. ``make logic-duty`` starts the logic against the typical plant at 30, 50 and 70% duty,
        100 reference phases each, N from 8 to 12 and a 1% preset error either way: 600 of 600 starts locked,
        the slowest in 15.01 us. ``make detector-duty`` runs the whole divider at N = 10, refbuf, detector, pump
-       and sampler over 16 reference phases from -9.8 to 9.8 ns at 30, 50 and 70% duty (schematic,
-       typ_1p20V_27C, about 100 CPU-minutes). div_half now ends on the lead edge T/5 before the count's
-       mid-state, for even and odd N, and releases 130 ps before it at N = 10. Every phase gives the owed sign
-       at every duty, and the flip lies between 9.8 and 9.9 ns trailing, 0.1 to 0.2 ns past T_ref/2. At
-       slow_1p14V_125C, 50% duty, +-9.4 and +-9.8 ns give the owed sign. The slow corner's other duties, the
-       fast corner and odd N at slow, where the clear is estimated to release 88 ps after the mid-state, were
-       not run; listed in signoff/pending (dr5_detector_duty).
+       and sampler over 16 reference phases at 30, 50 and 70% duty (schematic, typ_1p20V_27C, about 92
+       CPU-minutes). From the window out to 9.8 ns trailing the decision is early, and from the window out to
+       8.0 ns leading it is late. With the reference leading by 9.0, 9.4 and 9.8 ns it is early at every duty,
+       because a reference edge inside div_half's one-cycle clear, which ends about 8.8 ns ahead of main, is
+       lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. Not met, listed
+       in signoff/pending (dr5_detector_duty); not run at the slow corner.
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.
      - high
@@ -187,7 +186,7 @@ failing case. The table gives the fix and the test or run that covers it.
        constant control current.
      - high
      - A thick-oxide PMOS holder, 0.15 by 3 um, from each cell's plate to vdd, gated by the cell's own thermometer line, above 300 kOhm at every corner; the bank was fitted again for 13% steps. A thin-oxide holder's gate capacitance kept off cells half in the ring.
-     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd, from the holder's rectification of the plate's swing; with the ring stopped they sit within 0.2 mV of vdd. A thick-oxide switch with a shared rhigh strip held the plates within 18.4 mV and the settled drift to -1.1 ppm, but its 60 to 75 ns recovery after start-up and band changes put the loop bench's transistor run at slow_1p14V_125C off lock, and it was withdrawn (signoff sim loop, schematic). Listed in signoff/pending (bank_plate_level).
+     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level). With the ring stopped the off plates sit within 0.2 mV of vdd at typ_1p20V_27C and slow_1p14V_125C, and 58 and 64 mV below it with the ring running (hand runs, schematic), so the offset is the holder's rectification of the plate's swing, not leakage. No fix yet.
    * - LR-2
      - At slow_1p14V_125C div_lead and div_lag rise in 161 and 207 ps, the window's middle sits 30 ps after
        div_main, and the transistor loop fails its sign check.
@@ -247,11 +246,8 @@ failing case. The table gives the fix and the test or run that covers it.
      - medium
      - The dump node is held at the output's level by a diode twin of the pedestal's, the cascodes take their
        gate bias from a twin of the divider bias chain, the slice and sub-LSB switches are smaller, and a 20 fF
-       cap from each cell's drain to its divider select drives the drain across its route change. The third
-       cut shortens the output mirror to 4 um at the same W/L (its gate's time constant at code 31 from 17.5 to
-       about 8 ns at typ), the cascodes to 12 by 2 um, and takes the select caps to 15 fF. Open away from the
-       corners' own temperatures, where the route change's charge on div follows the gap between out and div.
-     - ``signoff sim signoff/nevlock.toml idac_carries`` at each corner (``make idac-carries``): largest error
-       from 20 ns after the step 0.237, 0.204 and 0.198 LSB and worst overshoot 0.27, 0.20 and 0.81 LSB (typ,
-       slow, fast; schematic, commit 8d91cdb). At 125 C the typical corner reads 0.254 LSB, the slow corner at
-       -40 C 0.267 and the fast corner at 125 C 0.329 LSB. Listed in signoff/pending (dac_carry_step).
+       cap from each cell's drain to its divider select drives the drain across its route change. Not met: the
+       output mirror's pole leaves an ideal 1 LSB step 0.51 and 0.71 LSB off at 20 ns at code 31 (typ, slow).
+     - ``make idac-carries`` and the idac_carries bench: worst overshoot 0.27, 0.05 and 0.34 LSB, largest error
+       from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). Listed in signoff/pending
+       (dac_carry_step).

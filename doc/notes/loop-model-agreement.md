@@ -62,31 +62,14 @@ The first run of the bench with this start (signoff sim, schematic, slow_1p14V_1
 
 The preset still leaves the closed loop about 1100 ppm slow, which holds the lock point near 117 ps. The free ring over the divider period before the start ran 0.39% below N f_ref, so in closed loop the ring runs about 0.3% faster than free. The detector, pump and sampler, idle in the free run, are the likely cause, but that has not been run apart, and a longer free run would not show it.
 
-## The step taken from the early side
+## Later variants, not kept
 
-The preset leaves the transistor run's lock point late, so a step that starts with the feedback edge 100 ps late begins only 30 ps from lock at slow_1p14V_125C. With the DAC's third carry cut and the divider's new clear, the slow corner's run went from 76.8 to 100.2 ps towards a fitted lock point of 107.1 ps, its share read 0.137 against the model's 0.161, and model_error_pct was 17.9. The deck now starts the reference 100 ps after the predicted feedback edge, so the step begins about 200 ps from lock. The same corner then gave the figures below (signoff sim loop, schematic, commit eeb3f83).
+Three later variants of the transistor run's start were tried with the DAC's third carry cut and the divider's new clear, and none is in the bench.
 
-| figure | step from the late side | step from the early side |
+| variant | why it was tried | outcome (signoff sim loop or whole CI run, schematic) |
 |---|---|---|
-| offsets (ps) | 76.8 to 100.2 | -123.1 to 70.3 |
-| fitted lock point | 107.1 ps | 105.9 ps |
-| transistor share removed a cycle | 0.137 | 0.169 |
-| model share from the run's state | 0.161 | 0.170 |
-| model_error_pct | 17.9 | 0.6 |
-| transistor spur | -49.19 dBc | -63.20 dBc |
+| DAC held at the free run's code until the logic's first clock | the whole top's operating point at code 154.875 failed gmin, source and transient stepping at fast_1p26V_m40C | converged, but a preset a few LSB from the free run's code then stepped the DAC at 12 ns |
+| ring started from a 15 fC kick instead of initial conditions | with the initial conditions the free run at fast_1p26V_m40C and the N = 12 power run at typ_1p20V_27C failed their operating points too; without them every deck converged (hand runs) | the free run's reading before the divider's release fell by 1.2 to 1.9 MHz, the presets rose by about 2 LSB, and slow_1p14V_125C lost lock (whole CI run on 82e2d36) |
+| preset read from the free run's last divider period before 58 ns, step from the late side | the free ring was still settling 0.26 to 0.38% between 14 to 34 ns and 34 to 55 ns | slow_1p14V_125C approached a lock point of -397.5 ps with a fit rms above 3 ps and lost lock (whole CI run on ef38c21) |
 
-The transistor run's DAC also starts at the free run's code and takes the preset at the logic's first clock, about 12 ns in, and the ring starts from a kick instead of initial conditions (doc/notes/loop-fast-operating-point.md), since the whole top's operating point failed at other codes.
-
-## The preset read after the ring has settled
-
-With the ring started from a kick, the whole CI run on 82e2d36 failed lock_corners at slow_1p14V_125C. The free run's frequency, read before the divider's release, came out 1.2 to 1.9 MHz lower than with the initial conditions, the presets rose by 1.75 to 2.25 LSB, and every corner's closed loop ran fast (schematic).
-
-| corner | first offset, placed at -100 ps | offsets (ps) | fitted lock point | model_error_pct |
-|---|---|---|---|---|
-| typ_1p20V_27C | -176.3 | -176.3 to -221.8 | -228.8 ps | 16.7 |
-| slow_1p14V_125C | -171.4 | -171.4 to -174.5 | -283.2 ps | 3530 |
-| fast_1p26V_m40C | -152.4 | -152.4 to -107.2 | -100.8 ps | 12.0 |
-
-The first offsets lay 52 to 76 ps early of their placement, so the ring ran 0.26 to 0.38% faster from 34 to 55 ns than over the divider period from 14 to 34 ns that placed the reference. The free ring is still settling from its start well after the divider's release, in a direction that depends on how it was started, and a reading before the release cannot set the preset. At slow the first offset sat on the loop's own equilibrium and the run held it for ten cycles.
-
-The free run now lasts to 58 ns and reads its frequency from its last divider period, about 34 to 55 ns, which is also the period from which the transistor run places its reference. From the same runs, the closed loop at the preset ran 0.12 to 0.16% faster than that free ring (typ 1160, slow 1300, fast 1550 ppm, from each run's fitted lock point and share against its 34 to 55 ns period), which puts the lock point 130 to 170 ps early. The step is therefore taken from the late side again, starting 100 ps late.
+The last two runs show the transistor top's ring still settling 50 ns after its start, in a direction that depends on how it was started, and a closed loop that runs 0.12 to 0.39% faster than the free ring over the same period. The preset from a free run therefore leaves the transistor run's lock point 100 to 400 ps from zero. A preset taken from a first closed-loop transistor run, at the cost of a second one, is the fix left to try.
