@@ -23,3 +23,7 @@ The runs below are schematic, in ngspice at the typical corner (typ_1p20V_27C), 
 | 50% | 16, from -9.8 to 9.8 ns, in two runs of 9 and 7 phases | 3 | reference leading by 9.0, 9.4 and 9.8 ns | 31.6 |
 
 In every run both windows gave the same decision, and the wider of e1 and e2 agreed with it, each about 838 ps against 0 ps. The slow corner was not run.
+
+## A clear that ends at the mid-count, not kept
+
+A divider that ends div_half on the lead edge T/5 before the count's mid-state, for even and odd N, with the reference flop's clock loaded like main's (commit dd44131), gave the owed sign at every one of the 16 phases at 30, 50 and 70% duty at typ_1p20V_27C, with the flip between 9.8 and 9.9 ns trailing, and at slow_1p14V_125C at 50% duty and +-9.4 and +-9.8 ns (make detector-duty, schematic). The divider check counted every N from 8 to 12 with its slowest output edge at 44.0 ps (typ) and 53.9 ps (slow), and the divider drew about 0.03 mW more. It went out with the DAC's third cut when the whole top's operating point at fast_1p26V_m40C failed at several codes, and was not run in the loop bench, so the released divider keeps the one-cycle clear.

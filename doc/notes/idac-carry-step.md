@@ -111,3 +111,7 @@ The dummy switches tripled the error of the up steps, which points to the slices
 ## Open
 
 The error from 20 ns on reaches 0.36, 0.59 and 0.25 LSB at the typical, slow and fast corners, against 1/4 LSB, and the output mirror's own time constant keeps an ideal step at 0.36 to 0.71 LSB at code 31. The alternative in the architecture, holding the integer code with hysteresis over a sub-LSB path that spans two LSB, would keep the code off the carries in lock and is a change to the logic. The model's DAC is still ideal.
+
+## Third cut, not kept
+
+A third cut shortened the output mirror to 12.8 by 4 um at the same W/L (its gate's time constant at code 31 from 17.5 to about 8 ns at typ), the cascodes to 12 by 2 um and the select caps to 15 fF (commit 8d91cdb). The idac_carries bench gave an error from 20 ns after every carry of 0.237, 0.204 and 0.198 LSB and a worst overshoot of 0.27, 0.20 and 0.81 LSB at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, but 0.254 LSB at typ and 125 C, 0.267 at slow and -40 C and 0.329 at fast and 125 C (signoff sim, schematic). Fixed-code drift stayed at 2.15% typ and 3.97% fast, and the model bench's jitter at typ moved from 63.22 to 62.98 ps. With it and the divider's new clear, the whole top's operating point at fast_1p26V_m40C failed at several codes and the loop bench's transistor run could not be started reliably in the time left, so the released cells keep the second cut. The route change's charge on div follows the gap between out and div, which one select cap size matches at one gap only, so the third cut misses away from each corner's own temperature as well.
