@@ -72,8 +72,10 @@ run does not exist yet and the item stands in signoff/pending.
        CPU-minutes). From the window out to 9.8 ns trailing the decision is early, and from the window out to
        8.0 ns leading it is late. With the reference leading by 9.0, 9.4 and 9.8 ns it is early at every duty,
        because a reference edge inside div_half's one-cycle clear, which ends about 8.8 ns ahead of main, is
-       lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. Not met, listed
-       in signoff/pending (dr5_detector_duty); not run at the slow corner.
+       lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. A clear
+       ending on the lead edge before the mid-count gave the owed sign at every phase and duty (commit dd44131)
+       but was not kept (doc/notes/detector-duty-flip.md). Not met, listed in signoff/pending
+       (dr5_detector_duty); not run at the slow corner.
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.
      - high
@@ -186,7 +188,7 @@ failing case. The table gives the fix and the test or run that covers it.
        constant control current.
      - high
      - A thick-oxide PMOS holder, 0.15 by 3 um, from each cell's plate to vdd, gated by the cell's own thermometer line, above 300 kOhm at every corner; the bank was fitted again for 13% steps. A thin-oxide holder's gate capacitance kept off cells half in the ring.
-     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level). With the ring stopped the off plates sit within 0.2 mV of vdd at typ_1p20V_27C and slow_1p14V_125C, and 58 and 64 mV below it with the ring running (hand runs, schematic), so the offset is the holder's rectification of the plate's swing, not leakage. No fix yet.
+     - ``make freerun``: drift -7.7 ppm at typ_1p20V_27C and -27.9 ppm at slow_1p14V_125C over 1 us, off plates 58 to 62 mV below vdd. The slow drift and the plate level miss their marks and stand in signoff/pending (bank_plate_level). With the ring stopped the off plates sit within 0.2 mV of vdd at typ_1p20V_27C and slow_1p14V_125C, and 58 and 64 mV below it with the ring running (hand runs, schematic), so the offset is the holder's rectification of the plate's swing, not leakage. A thick-oxide switch per cell with a shared rhigh strip per phase held the plates within 18.4 mV (36.2 mV at band 1) and the settled drift within 5 ppm, but its 60 to 75 ns recovery after start-up and band changes put the slow corner's transistor loop run off lock, so it was withdrawn (doc/notes/vco-bank-holders.md).
    * - LR-2
      - At slow_1p14V_125C div_lead and div_lag rise in 161 and 207 ps, the window's middle sits 30 ps after
        div_main, and the transistor loop fails its sign check.
@@ -249,5 +251,6 @@ failing case. The table gives the fix and the test or run that covers it.
        cap from each cell's drain to its divider select drives the drain across its route change. Not met: the
        output mirror's pole leaves an ideal 1 LSB step 0.51 and 0.71 LSB off at 20 ns at code 31 (typ, slow).
      - ``make idac-carries`` and the idac_carries bench: worst overshoot 0.27, 0.05 and 0.34 LSB, largest error
-       from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). Listed in signoff/pending
-       (dac_carry_step).
+       from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). A third cut with a shorter output
+       mirror reached 0.237, 0.204 and 0.198 LSB but 0.329 LSB at fast and 125 C, and was not kept (commit
+       8d91cdb, doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step).
