@@ -457,10 +457,12 @@ below.
 
 The specification's closed loop on transistors would cost about 4.5 CPU-s per
 simulated nanosecond, so the loop bench uses the specification's two-run form.
-The transistor run is judged on its approach to its own lock point: the
-offsets are fitted to offset(k) = lock + a r^k, the count must be N in every
-feedback period, in_window must be high at every logic clock, r must be at most
-0.95 with the error at least halved, and the sampler must call late where main
+The transistor run's ring and divider run free until 50 ns. Its deck then reads
+the last divider period and starts the reference so that the next feedback
+edge falls 100 ps late. The transistor run is judged on its approach to its
+own lock point: the offsets are fitted to offset(k) = lock + a r^k, the count
+must be N in every feedback period, in_window must be high at every logic
+clock, r must be at most 0.95 with the error at least halved, and the sampler must call late where main
 is more than 20 ps late and early where it is more than 20 ps early. The
 spur is read from the settling run and from the transistor run's last eight
 cycles, and spur_dbc is the larger. The model is compared with the transistor
@@ -595,7 +597,9 @@ signoff/pending.
   inside div_half's one-cycle clear is lost. There is still one stable lock
   point, but while cycles slip the decisions lean towards a lower frequency.
 * The band bank's off plates sit about 60 mV below vdd, from the holders'
-  rectification of the plate's swing.
+  rectification of the plate's swing. A switch and shared resistor held them
+  within 18 mV but slowed the ring's settling after start-up and band changes
+  to 60 to 75 ns, and was withdrawn.
 * A whole CI run takes 37 minutes on 8 cores and about 200 CPU-minutes,
   against an aim of 30 minutes and 200 CPU-minutes. The loop bench takes 54
   CPU-minutes at typ_1p20V_27C.
