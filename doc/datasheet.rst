@@ -263,8 +263,10 @@ analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
 clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0 minutes on 8 cores and 199.9
-CPU-minutes. A second whole run on a clean clone of 4ce193a gave the same figures in 38.8 minutes
-and 223.7 CPU-minutes. The performance table follows.
+CPU-minutes, except the loop bench's rows, which come from the whole run on a clean clone of
+2809b4e, with the same cells and the transistor run's held start. That run's sign-off failed only
+model_agreement at fast_1p26V_m40C, which signoff/pending lists since. The performance table
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -349,27 +351,27 @@ and 223.7 CPU-minutes. The performance table follows.
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -55.49 / -45.99
-     - -54.70 / -50.25
-     - -54.47 / -48.61
+     - -55.49 / -45.53
+     - -54.70 / -49.20
+     - -54.47 / -48.52
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.841, 120.4
-     - 0.926, 164.5
-     - 0.777, 39.9
+     - 0.802, 114.7
+     - 0.806, 117.4
+     - 0.826, 39.3
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.198 / 0.159
-     - 0.161 / 0.074
-     - 0.219 / 0.223
+     - 0.198 / 0.198
+     - 0.169 / 0.194
+     - 0.219 / 0.174
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 24.5
-     - 117.6
-     - 1.6
+     - 0.0
+     - 12.9
+     - 26.2
      - at most 20
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
@@ -582,16 +584,15 @@ signoff/pending.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
   passives).
-* The model and the transistor loop disagree on the share of the phase error
-  removed a cycle by 24.5% at typ_1p20V_27C and 117.6% at slow_1p14V_125C,
-  against 20%. The model agrees with the settling run. The transistor run's
-  first cycles fall in the ring's tail once the divider starts. A hand run of
-  the slow corner's transistor deck with the reference held 60 ns removes 0.182
-  of the error a cycle, 3.4% from the model's 0.176, but the bench does not
-  hold the reference yet.
-* The loop bench's transistor run starts 0.5 to 0.7 LSB from the transistor
-  top's own lock code, so its fitted lock point lies 120 to 165 ps late at typ
-  and slow.
+* The model and the transistor loop agree on the share of the phase error
+  removed a cycle within 0.0% at typ_1p20V_27C and 12.9% at slow_1p14V_125C,
+  but miss by 26.2% at fast_1p26V_m40C, against 20% (whole CI run on 2809b4e,
+  schematic). The transistor run's preset, read from a free run before the
+  divider's release, puts its first offset at fast only 9 ps from its lock
+  point, so that run is not a step response.
+* The transistor run's lock point lies at +114.7, +117.4 and +39.3 ps (typ,
+  slow, fast), because the free ring is still settling 50 ns after its start
+  and the closed loop runs 0.12 to 0.39% faster than it.
 * With the reference leading by more than about 8.8 ns, the detector and
   sampler call early instead of late at every duty, because a reference edge
   inside div_half's one-cycle clear is lost. There is still one stable lock
@@ -600,8 +601,9 @@ signoff/pending.
   rectification of the plate's swing. A switch and shared resistor held them
   within 18 mV but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* A whole CI run takes 37 minutes on 8 cores and about 200 CPU-minutes,
-  against an aim of 30 minutes and 200 CPU-minutes. The loop bench takes 54
-  CPU-minutes at typ_1p20V_27C.
+* A whole CI run takes 37.5 minutes on 8 cores and 202 CPU-minutes (clean
+  clone of 2809b4e), against an aim of 30 minutes and 200 CPU-minutes. The loop
+  bench takes 53 CPU-minutes at typ_1p20V_27C and 27 minutes on the wall at
+  fast_1p26V_m40C.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

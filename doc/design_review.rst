@@ -211,7 +211,7 @@ failing case. The table gives the fix and the test or run that covers it.
        minutes, before the model, detector and logic benches existed.
      - medium
      - One preset run and ten transistor cycles, a binary band search, shared logic builds and two workers a corner. Free runs end two ring periods after the first feedback edge, the settling run lasts 0.6 us and the acquisition runs 0.8 us, each shown not to move its figures on the earlier runs' waveforms. The model bench runs its ring points in one ngspice session a worker, the oscillator bench reads 1.5 periods of four taps a band, and the detector deck draws its phases with B sources under KLU. Not met: the loop bench still takes 53.7 CPU-minutes at typ_1p20V_27C, most of it in ten whole-transistor cycles and two acquisition runs.
-     - Each bench's cpu_min in the CI log. The whole CI run on a clean clone of 0848aee took 37.0 minutes on 8 cores and 199.9 CPU-minutes (loop 53.7, 26.5 and 37.0 CPU-minutes, 30.3 minutes on the wall at typ). Listed in signoff/pending (ci_budget).
+     - Each bench's cpu_min in the CI log. The whole CI run on a clean clone of 2809b4e took 37.5 minutes on 8 cores and 202.3 CPU-minutes (loop 53.3, 27.3 and 37.7 CPU-minutes, 25.2, 19.1 and 27.0 minutes on the wall, with three workers at typ and the transistor run's held start). Listed in signoff/pending (ci_budget).
    * - LR-6
      - The spur was read from the settling run alone, whose ring is behavioural.
      - medium

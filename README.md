@@ -52,27 +52,28 @@ noise, not from a transient.
 | static phase error with mismatch, mean and 3 sigma (ps) | -11.9 +- 30.9 | -7.3 +- 48.8 | -16.3 +- 25.5 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
 | locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
 | settling time of a 300 ps step to 5 ps (us) | 0.380 | 0.401 | 0.340 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -55.49 / -45.99 | -54.70 / -50.25 | -54.47 / -48.61 | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | 0.841, 120.4 | 0.926, 164.5 | 0.777, 39.9 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.198 / 0.159 | 0.161 / 0.074 | 0.219 / 0.223 | | loop: model and transistor run |
-| model_error_pct (%) | 24.5 | 117.6 | 1.6 | at most 20 | loop: model against transistor run |
+| reference spur, settling / transistor run (dBc) | -55.49 / -45.53 | -54.70 / -49.20 | -54.47 / -48.52 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.802, 114.7 | 0.806, 117.4 | 0.826, 39.3 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.198 / 0.198 | 0.169 / 0.194 | 0.219 / 0.174 | | loop: model and transistor run |
+| model_error_pct (%) | 0.0 | 12.9 | 26.2 | at most 20 | loop: model against transistor run |
 | power at N = 10 / N = 12, corrector excluded (mW) | 3.893 / 4.174 | 3.347 | 4.800 | at most 12 at typ | loop: transistor and 600 MHz runs |
 | integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 8.18, 5.83, 6.19, 53.73 | 7.40, 4.60, 5.80, 26.47 | 8.85, 5.36, 6.49, 37.02 |  |  |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 8.95, 6.39, 5.97, 53.27 | 8.27, 5.20, 6.31, 27.28 | 9.60, 5.81, 6.70, 37.70 |  |  |
 
-model_agreement misses at typ_1p20V_27C and slow_1p14V_125C. The model agrees
-with the settling run, and the transistor run's first cycles, which fall in the
-ring's tail once the divider starts, are the outlier. A hand run of the slow
-corner's transistor deck with the reference held 60 ns (schematic) agrees with
-the model within 3.4% (doc/notes/loop-model-agreement.md). Every row still open is in
-signoff/pending with its reason.
+The loop figures and bench CPU come from the whole CI run on commit 2809b4e (schematic); the
+other rows are unchanged from the whole CI run on 0848aee, whose cells are the
+same. The transistor run now starts after a 50 ns free run. model_agreement is
+met at typ_1p20V_27C and slow_1p14V_125C and missed at fast_1p26V_m40C, where
+the preset puts the run's first offset only 9 ps from its lock point
+(doc/notes/loop-model-agreement.md). Every row still open is in signoff/pending
+with its reason.
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
 prints its figures and writes build/plots/lock_transient.png. It takes about
-60 CPU-minutes, 40 minutes on two cores:
+55 CPU-minutes, 25 minutes on the wall with three free cores:
 
     make all
 

@@ -28,3 +28,7 @@ The bench's own time per corner, on this machine shared with other runs, two wor
 | fast_1p26V_m40C | 30.41 | 22.83 | 17.14 + 2.27 free run | 6.80 | signoff sim |
 
 With the transistor preset taken from the settling search and 0.9 us acquisition runs, the bench took 24.62 CPU-minutes and 15.05 minutes on the wall at slow_1p14V_125C, and 51.71 CPU-minutes and 29.63 minutes on the wall at typ_1p20V_27C (signoff sim, merged design). At typ the two acquisition runs took 7.67 and 8.23 CPU-minutes and the 600 MHz power run 2.98, so the typical corner is over its 25 minutes on the wall. The acquisition runs are the part to shorten.
+
+## Held start and a third worker
+
+The transistor run now lets the ring and divider run free until 50 ns before its reference starts (doc/notes/loop-model-agreement.md), which adds about 30 ns of the whole top, 2 to 3 CPU-minutes a corner. The typical corner, which also runs the two acquisition runs and the N = 12 power run, takes a third worker, and the runs off the transistor run's path start at nice 5. In the whole CI run on a clean clone of 2809b4e the bench took 53.27, 27.28 and 37.70 CPU-minutes and 25.20, 19.09 and 27.01 minutes on the wall at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, with the transistor run alone at 15 to 20 CPU-minutes. The typical corner alone, on a machine shared with three helper runs, took 23.49 minutes on the wall (signoff sim on 4e60687).
