@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cosim import loop_logic_lines, start_gate_lines
+from cosim import loop_logic_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -173,24 +173,7 @@ def test_loop_lines_start_at_preset_and_step(tmp_path):
     {"preset": 1000, "gain": 4, "load_until": 0.0, "vdd": 1.2},
     {"preset": 1000, "gain": 0, "load_until": -1e-9, "vdd": 1.2},
     {"preset": 1000, "gain": 0, "load_until": 0.0, "vdd": 12},
-    {"preset": 1000, "gain": 0, "load_until": 0.0, "vdd": 1.2, "start": 1 << 18},
-    {"preset": 1000, "gain": 0, "load_until": 0.0, "vdd": 1.2, "start": 3.5},
 ])
 def test_loop_lines_reject_bad_arguments(arguments, tmp_path):
     with pytest.raises(ValueError):
         loop_logic_lines(folder=tmp_path, **arguments)
-
-
-def test_start_gates_hold_the_start_code():
-    lines = start_gate_lines(154 * 1024 + 7 * 128)
-    held = {line.split()[0].removeprefix("Alogic_start_"): line.endswith("_or") for line in lines}
-    assert [held[f"code{k}"] for k in range(7, -1, -1)] == [True, False, False, True, True, False, True, False]
-    assert [held[f"sub{k}"] for k in range(7)] == [True] * 7
-    assert held["sub7"] is False
-
-
-def test_start_gates_follow_the_start_not_a_neighbour():
-    low = start_gate_lines(156 * 1024 + 128)
-    high = start_gate_lines(157 * 1024 + 128)
-    changed = [a.split()[0] for a, b in zip(low, high) if a != b]
-    assert changed == ["Alogic_start_code0"]

@@ -63,29 +63,15 @@ def bits_msb(value, width):
     return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
 
 
-def start_gate_lines(start):
-    """Gates that hold each DAC line at the bits of accumulator value start until the hold flop clears."""
-    lines = []
-    for name, bit in zip(OUTPUTS, start_outputs(start)):
-        if bit:
-            lines.append(f"Alogic_start_{name} [d_{name} d_hold_b] g_{name} nevlock_logic_or")
-        else:
-            lines.append(f"Alogic_start_{name} [d_{name} d_hold] g_{name} nevlock_logic_and")
-    return lines
-
-
-def loop_logic_lines(preset, gain, load_until, vdd, folder=None, start=None):
+def loop_logic_lines(preset, gain, load_until, vdd, folder=None):
     """SPICE lines placing the logic between clk_logic, late and the DAC inputs.
 
     preset is the accumulator value in 1/1024 LSB, which the logic also takes
-    out of reset. The DAC holds the bits of start, by default the preset, until
-    1 ns after the logic's first clock.
+    out of reset, so the DAC holds it from the start of the run.
     """
-    start = preset if start is None else start
-    for name, value in (("preset", preset), ("start", start)):
-        if not isinstance(value, numbers.Integral) or not 0 <= value < TOP:
-            raise ValueError(f"{name} {value!r} is not an integer from 0 to {TOP - 1}")
-    preset, start = int(preset), int(start)
+    if not isinstance(preset, numbers.Integral) or not 0 <= preset < TOP:
+        raise ValueError(f"preset {preset!r} is not an integer from 0 to {TOP - 1}")
+    preset = int(preset)
     if gain not in (0, 1, 2, 3):
         raise ValueError(f"gain {gain!r} is not 0 to 3")
     if not load_until >= 0:
@@ -132,7 +118,12 @@ def loop_logic_lines(preset, gain, load_until, vdd, folder=None, start=None):
         ".model nevlock_logic_or d_or(rise_delay=1p fall_delay=1p)",
         ".model nevlock_logic_and d_and(rise_delay=1p fall_delay=1p)",
     ]
-    lines += start_gate_lines(start)
+    start_bits = {name: bit for name, bit in zip(OUTPUTS, start_outputs(preset))}
+    for name in OUTPUTS:
+        if start_bits[name]:
+            lines.append(f"Alogic_start_{name} [d_{name} d_hold_b] g_{name} nevlock_logic_or")
+        else:
+            lines.append(f"Alogic_start_{name} [d_{name} d_hold] g_{name} nevlock_logic_and")
     lines += [
         "* One kit inverter drives each DAC line, so the bridge takes the",
         "* inverted logic output.",
