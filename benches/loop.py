@@ -64,7 +64,15 @@ SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
-CHECK_ERROR   = 100e-12
+# The transistor run's first offset. Its lock point lies 40 to 120 ps late
+# at the three corners (the preset's frequency error against the closed
+# loop's), so a 250 ps start leaves a step of 130 ps or more to fit, inside
+# the detector's window of +-400 ps at 500 MHz.
+CHECK_ERROR   = 250e-12
+# The first offset may miss CHECK_ERROR by this much: the feedback edge is
+# predicted from one held divider period, over which the ring moves by
+# under 0.1% (under 20 ps).
+CHECK_PLACE   = 50e-12
 CHECK_HOLD    = 50e-9
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
@@ -587,8 +595,9 @@ def placed_reference(vdd, hold, lead, cycles):
 
     The reference stays low after its early edge until hold. The control block
     then reads the last two feedback edges, predicts the next one from their
-    period, starts the reference lead ahead of it and ends the run cycles + 0.1
-    reference periods later.
+    period, and starts the reference so that its source crosses half supply
+    lead ahead of it: the pulse starts half an edge earlier still. The run
+    ends cycles + 0.1 reference periods after the start.
     """
     half = vdd / 2
     margin = lead + 1e-9
@@ -607,7 +616,7 @@ def placed_reference(vdd, hold, lead, cycles):
         "let hold_period = hold_last - hold_prev",
         f"let hold_count = floor((time[length(time) - 1] + {margin:.6e} - hold_last) / hold_period) + 1",
         "let first_feedback = hold_last + hold_count * hold_period",
-        f"let reference_start = first_feedback - {lead:.6e}",
+        f"let reference_start = first_feedback - {lead + EDGE / 2:.6e}",
         f"let run_end = reference_start + {(cycles + 0.1) / F_REF:.6e}",
         "let placed_hold_last = hold_last",
         "let placed_hold_period = hold_period",
@@ -652,7 +661,16 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
     else:
         reference, control, stop = placed
     transistor_ring = []
+    step_control = []
     if top_name == "nevlock":
+        # ngspice drops the truncation tolerance from 7 to 1 for the whole
+        # circuit once the logic's d_cosim device is in. The whole transistor
+        # top keeps the default of 7 that the oscillator and model benches'
+        # ring runs use. Hand runs of the first 30 ns of the transistor run's
+        # deck at fast_1p26V_m40C: 1575 points in place of 2418 and 60 in
+        # place of 113 s; the main tap's period from 12 ns moved by 0.025%,
+        # and by 0.030% with trtol 1 and a 40 ps step limit in place of 20.
+        step_control = ["set xtrtol=7"]
         transistor_ring = [
             "* the spine as the clock buffer's load",
             *SPINE_LOAD,
@@ -692,6 +710,7 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
+        *step_control,
         *control,
         f"wrdata {data_file} {' '.join(saved)}",
         "quit",
@@ -961,7 +980,7 @@ def transistor_run(setup, folder, eighths, delay_ref):
     start, stop = times["reference_start"], times["run_end"]
     table = wave.read_wrdata(folder / "check.txt", CHECK_SAVED)
     first_offset = offsets_of(table, setup["vdd"] / 2, start)[2][0]
-    if abs(first_offset - CHECK_ERROR) > 0.5 / (N_DIV * F_REF):
+    if abs(first_offset - CHECK_ERROR) > CHECK_PLACE:
         raise RunError(f"the transistor run's first offset is {first_offset * 1e12:.0f} ps, placed at "
                        f"{CHECK_ERROR * 1e12:.0f} ps")
     result = assess_check(table, start, stop, setup["vdd"])

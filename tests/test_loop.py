@@ -432,7 +432,8 @@ def test_placed_reference_starts_the_train_in_the_control_block():
     assert any(line.startswith("Vreftrain reftrain 0 PULSE(0 1.2 1 ") for line in source)
     assert control[0] == "stop when time > 5.000000e-08"
     assert control.index("delete all") < control.index("resume")
-    assert "let reference_start = first_feedback - 5.000000e-10" in control
+    # the source's pulse starts half its edge before the lead, so that it crosses half supply on time
+    assert "let reference_start = first_feedback - 5.500000e-10" in control
     assert stop >= 50e-9 + 12 / loop.F_REF
 
 
@@ -518,3 +519,21 @@ def test_model_agreement_without_a_detector_sweep_fails():
 def test_model_agreement_at_a_far_control_current_fails():
     with pytest.raises(loop.RunError):
         loop.model_agreement(model_params(), 4, transistor_check(0.15), 2e-6)
+
+
+# ---------------------------------------------------------------- step control
+def _deck(top_name, tmp_path):
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+             "band": 4, "logic": tmp_path / "logic"}
+    return loop.loop_deck(setup, top_name, "", "", [2e-9], 40e-9, 20e-12, ["v(div_main)"], "out.txt", 1000)
+
+
+def test_transistor_top_keeps_the_default_truncation_tolerance(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "loop_logic_lines", lambda **kwargs: [])
+    lines = _deck("nevlock", tmp_path).splitlines()
+    assert lines.index("set xtrtol=7") < lines.index("run")
+
+
+def test_behavioural_top_leaves_the_truncation_tolerance(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "loop_logic_lines", lambda **kwargs: [])
+    assert "xtrtol" not in _deck("nevlock_settling", tmp_path)
