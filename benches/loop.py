@@ -74,6 +74,10 @@ CHECK_ERROR   = 250e-12
 # under 0.1% (under 20 ps).
 CHECK_PLACE   = 50e-12
 CHECK_HOLD    = 50e-9
+# Each ring phase's drop below vdd (V) at the start of a whole transistor
+# run, p0 to p9: a running ring's state, read at 5 ns of a free run at
+# typ_1p20V_27C (band 4, code 128), whose swing is 0.566 V.
+RING_START    = (0.067, 0.255, 0.478, 0.563, 0.560, 0.510, 0.324, 0.072, 0.005, 0.015)
 CHECK_CYCLES  = int(os.environ.get("LOOP_CHECK_CYCLES", "10"))
 CHECK_RATIO   = 0.95
 CHECK_RMS     = 3e-12
@@ -674,9 +678,14 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         transistor_ring = [
             "* the spine as the clock buffer's load",
             *SPINE_LOAD,
-            "* The ring starts from initial conditions inside its swing. With p0 held",
-            "* at vdd the whole top's operating point found no solution at fast_1p26V_m40C.",
-            f".ic v(xpll.p0)={vdd - 0.15:.3f} v(xpll.p5)={vdd - 0.45:.3f}",
+            "* The ring starts from a running ring's state: each phase's drop below vdd",
+            "* read at 5 ns of a free run at typ_1p20V_27C, band 4, code 128. With p0",
+            "* and p5 alone set, the whole top's operating point failed gmin stepping",
+            "* at 8 of 17 codes from 154 to 158 at fast_1p26V_m40C and fell back to",
+            "* the slow transient operating point at some; with all ten it converged",
+            "* by gmin stepping at all 43 codes tried: 154 to 158 at fast_1p26V_m40C,",
+            "* 125 to 131 at typ_1p20V_27C and 168 to 174 at slow_1p14V_125C.",
+            ".ic " + " ".join(f"v(xpll.p{k})={vdd - drop:.3f}" for k, drop in enumerate(RING_START)),
         ]
     lines = [
         "nevlock closed loop",

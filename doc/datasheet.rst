@@ -461,7 +461,14 @@ The specification's closed loop on transistors would cost about 4.5 CPU-s per
 simulated nanosecond, so the loop bench uses the specification's two-run form.
 The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
-edge falls 100 ps late. The transistor run is judged on its approach to its
+edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
+its source crosses half supply on time. The lock point lies 40 to 120 ps late
+at the three corners, so the run starts a step of 130 ps or more from it,
+inside the detector's window of plus or minus 400 ps. The whole transistor
+top's decks keep ngspice's default truncation tolerance of 7, which ngspice
+otherwise lowers to 1 for the whole circuit once the logic's d_cosim device is
+in; the oscillator and model benches' ring runs use the same default. The
+transistor run is judged on its approach to its
 own lock point: the offsets are fitted to offset(k) = lock + a r^k, the count
 must be N in every feedback period, in_window must be high at every logic
 clock, r must be at most 0.95 with the error at least halved, and the sampler must call late where main
