@@ -64,10 +64,10 @@ SETTLE_TOL    = 5e-12
 SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
-# The transistor run's first offset. Its lock point lies 40 to 120 ps late
-# at the three corners (the preset's frequency error against the closed
-# loop's), so a 250 ps start leaves a step of 130 ps or more to fit, inside
-# the detector's window of +-400 ps at 500 MHz.
+# The transistor run's first offset. Its lock point, set by the preset's
+# frequency error against the closed loop's, lay within 60 ps of zero at the
+# three corners, so a 250 ps start leaves a step of about 190 ps or more to
+# fit, inside the detector's window of +-400 ps at 500 MHz.
 CHECK_ERROR   = 250e-12
 # The first offset may miss CHECK_ERROR by this much: the feedback edge is
 # predicted from one held divider period, over which the ring moves by

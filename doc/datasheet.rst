@@ -457,15 +457,16 @@ below.
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
 
-The specification's closed loop on transistors would cost about 4.5 CPU-s per
+The specification's closed loop on transistors would cost about 1.7 CPU-s per
 simulated nanosecond, so the loop bench uses the specification's two-run form.
 The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
 edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
-its source crosses half supply on time. The lock point lies 40 to 120 ps late
-at the three corners, so the run starts a step of 130 ps or more from it,
-inside the detector's window of plus or minus 400 ps. The whole transistor
-top's decks keep ngspice's default truncation tolerance of 7, which ngspice
+its source crosses half supply on time. The fitted lock point lies within
+60 ps of zero at the three corners, so the run starts a step of about 190 ps or
+more from it, inside the detector's window of plus or minus 400 ps. The whole
+transistor top's decks start the ring from a running ring's state on all ten
+phases, and keep ngspice's default truncation tolerance of 7, which ngspice
 otherwise lowers to 1 for the whole circuit once the logic's d_cosim device is
 in; the oscillator and model benches' ring runs use the same default. The
 transistor run is judged on its approach to its

@@ -74,7 +74,9 @@ run does not exist yet and the item stands in signoff/pending.
        because a reference edge inside div_half's one-cycle clear, which ends about 8.8 ns ahead of main, is
        lost. The flip sits at 0.44 T_ref on the leading side, not at T_ref/2, whatever the duty. A clear
        ending on the lead edge before the mid-count gave the owed sign at every phase and duty (commit dd44131)
-       but was not kept (doc/notes/detector-duty-flip.md). Not met, listed in signoff/pending
+       but was not kept; tried again on the loop bench's running-ring start, it locked at every corner but set
+       the reference flop with no reference edge at odd N at slow_1p14V_125C and 400 MHz
+       (doc/notes/detector-duty-flip.md). Not met, listed in signoff/pending
        (dr5_detector_duty); not run at the slow corner.
    * - DR-6
      - The 2 us transistor loop run can neither settle from the acquisition gain nor fit in 30 minutes.

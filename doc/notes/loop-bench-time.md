@@ -32,3 +32,15 @@ With the transistor preset taken from the settling search and 0.9 us acquisition
 ## Held start and a third worker
 
 The transistor run now lets the ring and divider run free until 50 ns before its reference starts (doc/notes/loop-model-agreement.md), which adds about 30 ns of the whole top, 2 to 3 CPU-minutes a corner. The typical corner, which also runs the two acquisition runs and the N = 12 power run, takes a third worker, and the runs off the transistor run's path start at nice 5. In the whole CI run on a clean clone of 2809b4e the bench took 53.27, 27.28 and 37.70 CPU-minutes and 25.20, 19.09 and 27.01 minutes on the wall at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, with the transistor run alone at 15 to 20 CPU-minutes. The typical corner alone, on a machine shared with three helper runs, took 23.49 minutes on the wall (signoff sim on 4e60687).
+
+## Truncation tolerance
+
+ngspice lowers the truncation tolerance from 7 to 1 for the whole circuit once an XSPICE device is in ("Reducing trtol to 1 for xspice 'A' devices"), and the logic's d_cosim device is one. That is why the whole transistor top took about 4.5 CPU-s per simulated ns whatever its step limit: its steps were set by a truncation error seven times tighter than the oscillator and model benches' ring runs use. Hand runs of the first 30 ns of the transistor run's deck at fast_1p26V_m40C:
+
+| setting | points accepted / rejected | Newton iterations | time | main period from 12 ns |
+|---|---|---|---|---|
+| trtol 1, 20 ps limit (as run) | 2418 / 818 | 12014 | 113 s | 2.01134 ns |
+| trtol 1, 40 ps limit | 2275 / 962 | 12318 | 115 s | 2.01194 ns |
+| trtol 7 (`set xtrtol=7`), 20 ps limit | 1575 / 72 | 6804 | 60 s | 2.01184 ns |
+
+The period moved by 0.025% with trtol 7, less than the 0.030% a doubled step limit gave. The whole transistor top's decks (the free run, the transistor run and the N = 12 power run) now set xtrtol to 7. The behavioural settling and acquisition decks keep ngspice's choice. With it the transistor run took 8.02, 7.10 and 7.30 CPU-minutes at fast, slow and typ, and the bench 18.37, 16.04 and 29.26 CPU-minutes and 10.96, 9.70 and 11.51 minutes on the wall (signoff sim loop, one corner each, the three at once on an 8-core machine, commit 76b2714).

@@ -19,3 +19,16 @@ In the whole CI run on 0848aee, with the carry-repaired DAC, both whole-top deck
 ## With the DAC's third cut and the divider's new clear
 
 With both changes the operating point failed again, at the transistor run's code and then at the free run's code at fast_1p26V_m40C and at the typical corner's N = 12 power run. Hand runs of the operating point alone showed the ring's initial conditions to be what the homotopies could not get past: without them the fast and slow free runs converged by source stepping in 48 s and the typical one by dynamic gmin in 12 s, and a 15 fC kick between p0 and p5 at 0.2 ns started the ring within 1.2 ns. The kick changed the free ring's early frequency, and with it the transistor run's preset, so neither change is in the released cells or bench (doc/notes/loop-model-agreement.md).
+
+## Start from a running ring's state
+
+The transistor run with a 250 ps step (commit 3e066ca) took the preset code 156.25 at fast_1p26V_m40C, where the whole top's operating point failed both gmin steppings and source stepping, and ngspice's transient operating point, which steps 100 ns at a time over 10 us by default, had not finished after 13 minutes. Hand runs of the operating point alone, on the decks the loop bench writes:
+
+| initial conditions | fast_1p26V_m40C, codes 154 to 158 by 1/4 | typ_1p20V_27C, 125 to 131 by 1/2 | slow_1p14V_125C, 168 to 174 by 1/2 |
+|---|---|---|---|
+| p0 and p5 (the bench until then) | gmin failed at 8 of 17; 6 went on to the transient operating point | gmin failed at 4 of 4 tried, source stepping converged | not run |
+| p0, p5, p1, p6, p2 and p7 | converged at 17 of 17 | transient operating point at 3 of 9 | gmin failed at 5 of 9, source stepping converged |
+| the same with a 10 GOhm shunt | transient operating point at 2 of 17 | transient operating point at 2 of 9 | gmin failed at 3 of 9 |
+| all ten phases at a running ring's state | dynamic gmin converged at 17 of 17 | 13 of 13 | 13 of 13 |
+
+The running state is each phase's drop below vdd read at 5 ns of a free run at typ_1p20V_27C (band 4, code 128), scaled to no corner. With every phase set, the ring's nodes are fixed and the rest of the top solves as a plain bias network. More gmin or source steps, a finer gmin factor and a 10 ps pseudo-transient were tried on the failing decks and did not converge. The loop bench's three corners then found every whole-top operating point by dynamic gmin stepping (signoff sim loop on 76b2714).

@@ -73,3 +73,22 @@ Three later variants of the transistor run's start were tried with the DAC's thi
 | preset read from the free run's last divider period before 58 ns, step from the late side | the free ring was still settling 0.26 to 0.38% between 14 to 34 ns and 34 to 55 ns | slow_1p14V_125C approached a lock point of -397.5 ps with a fit rms above 3 ps and lost lock (whole CI run on ef38c21) |
 
 The last two runs show the transistor top's ring still settling 50 ns after its start, in a direction that depends on how it was started, and a closed loop that runs 0.12 to 0.39% faster than the free ring over the same period. The preset from a free run therefore leaves the transistor run's lock point 100 to 400 ps from zero. A preset taken from a first closed-loop transistor run, at the cost of a second one, is the fix left to try.
+
+## The fast corner's miss and its fix
+
+The whole CI run on 2809b4e missed at fast_1p26V_m40C by 26.2%: that run's offsets went from 48.0 to 40.4 ps towards a fitted lock point of 39.3 ps, a step of 9 ps that an approach fit can't tell from a slow drift. Two faults in the run's start made it so.
+
+- The deck placed the reference 100 ps ahead of the predicted feedback edge, but started the pulse at that time, so its source crossed half supply half an edge (50 ps) later. Every corner's first offset read 48 to 56 ps, not 100.
+- The lock point depends on the preset's frequency error against the closed loop's, which was 40 to 120 ps late at the three corners, so a first offset of 50 to 100 ps left a step of 9 to 65 ps.
+
+The held free ring's slowness is the detector's: with the reference held low, ref_c is high through every window, so the early mixer gives its saturated output each feedback cycle. The detector sweep's saturated average (0.51, 0.44 and 0.66 uA at typ, slow and fast) against the control current (95.3, 87.0 and 115.1 uA) and the ring's 0.8 power law give 0.43, 0.41 and 0.46% slow, against the 0.46, 0.37 and 0.46% by which the held ring ran below the closed loop in that CI run. Before the divider's release no window opens, so the free run read there is the right one for the preset.
+
+The deck now starts the pulse half an edge early, and the first offset is 250 ps, inside the window of plus or minus 400 ps at 500 MHz; the bench fails a run whose first offset misses by more than 50 ps. The whole transistor top's decks also start the ring from a running ring's state on all ten phases (doc/notes/loop-fast-operating-point.md) and keep ngspice's default truncation tolerance (doc/notes/loop-bench-time.md). With the new start the transistor free run's offset from the settling deck fell from +0.66 to +0.29 MHz at fast and from +0.75 to -0.06 MHz at slow, so the presets now put the lock points near zero.
+
+| corner | first offset | last offset | fitted lock point | transistor share | model share | model_error_pct |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 245.2 ps | 29.6 ps | +0.3 ps | 0.191 | 0.193 | 1.0 |
+| slow_1p14V_125C | 247.7 ps | -8.7 ps | -57.9 ps | 0.167 | 0.167 | 0.3 |
+| fast_1p26V_m40C | 244.7 ps | 9.7 ps | -14.8 ps | 0.209 | 0.211 | 1.2 |
+
+Runs: signoff sim loop, one corner each, on commit 76b2714, schematic. The transistor shares are 1 - r of the fitted ratios 0.809, 0.833 and 0.791. The spur read from the transistor run's last eight cycles is now -45.10, -49.97 and -44.39 dBc, since those cycles hold more of the approach; the settling run's -55.49, -54.70 and -54.47 dBc did not move. A first run with the 250 ps step and the two-phase start (commit 3e066ca) gave 8.9% at typ and 10.0% at slow, with lock points at +103.5 and +116.0 ps, and its fast run stopped in the operating point.
