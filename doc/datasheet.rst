@@ -262,11 +262,10 @@ sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0 minutes on 8 cores and 199.9
-CPU-minutes, except the loop bench's rows, which come from the whole run on a clean clone of
-2809b4e, with the same cells and the transistor run's held start. That run's sign-off failed only
-model_agreement at fast_1p26V_m40C, which signoff/pending lists since. The performance table
-follows.
+clean clone of commit 8f3678c, which ended SIGNOFF OPEN in 23.1 minutes on 8 cores and 136.6
+CPU-minutes (spec group 1146 s, faults 138 s). The rows other than the loop bench's are the
+same as in the earlier whole runs on 0848aee and 2809b4e, whose cells are the same. The
+performance table follows.
 
 .. list-table::
    :header-rows: 1
@@ -351,33 +350,33 @@ follows.
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -55.49 / -45.53
-     - -54.70 / -49.20
-     - -54.47 / -48.52
+     - -55.49 / -45.10
+     - -54.70 / -49.97
+     - -54.47 / -44.39
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.802, 114.7
-     - 0.806, 117.4
-     - 0.826, 39.3
+     - 0.809, +0.3
+     - 0.833, -57.9
+     - 0.791, -14.8
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.198 / 0.198
-     - 0.169 / 0.194
-     - 0.219 / 0.174
+     - 0.193 / 0.191
+     - 0.167 / 0.167
+     - 0.211 / 0.209
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 0.0
-     - 12.9
-     - 26.2
+     - 1.0
+     - 0.3
+     - 1.2
      - at most 20
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - 3.893 / 4.174
-     - 3.347
-     - 4.800
+     - 3.897 / 4.218
+     - 3.351
+     - 4.806
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
    * - integral path, residual at the acquisition gain (LSB)
@@ -393,11 +392,17 @@ follows.
      - 0, 0
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 8.18, 5.83, 6.19, 53.73
-     - 7.40, 4.60, 5.80, 26.47
-     - 8.85, 5.36, 6.49, 37.02
+     - 6.62, 4.83, 4.58, 33.92
+     - 6.03, 3.77, 5.16, 19.40
+     - 6.91, 4.51, 5.34, 22.15
      -
      -
+   * - loop bench on the wall (min)
+     - 19.09
+     - 12.78
+     - 14.02
+     - at most 25 (plan)
+     - loop
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic).
@@ -592,15 +597,6 @@ signoff/pending.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
   passives).
-* The model and the transistor loop agree on the share of the phase error
-  removed a cycle within 0.0% at typ_1p20V_27C and 12.9% at slow_1p14V_125C,
-  but miss by 26.2% at fast_1p26V_m40C, against 20% (whole CI run on 2809b4e,
-  schematic). The transistor run's preset, read from a free run before the
-  divider's release, puts its first offset at fast only 9 ps from its lock
-  point, so that run is not a step response.
-* The transistor run's lock point lies at +114.7, +117.4 and +39.3 ps (typ,
-  slow, fast), because the free ring is still settling 50 ns after its start
-  and the closed loop runs 0.12 to 0.39% faster than it.
 * With the reference leading by more than about 8.8 ns, the detector and
   sampler call early instead of late at every duty, because a reference edge
   inside div_half's one-cycle clear is lost. There is still one stable lock
@@ -609,9 +605,9 @@ signoff/pending.
   rectification of the plate's swing. A switch and shared resistor held them
   within 18 mV but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* A whole CI run takes 37.5 minutes on 8 cores and 202 CPU-minutes (clean
-  clone of 2809b4e), against an aim of 30 minutes and 200 CPU-minutes. The loop
-  bench takes 53 CPU-minutes at typ_1p20V_27C and 27 minutes on the wall at
-  fast_1p26V_m40C.
+* At slow_1p14V_125C and 400 MHz, the bottom of the range, div_lead and
+  div_main rise in 63.0 and 60.8 ps and ref_t in 60.4 ps, over the plan's
+  60 ps (benches/divider_check.py, schematic); at 500 MHz they rise in at
+  most 54.5 ps.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

@@ -91,7 +91,7 @@ run does not exist yet and the item stands in signoff/pending.
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium
      - Benches share no results, record their CPU time, and the loop bench runs its two runs side by side.
-     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet.
+     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c.
    * - DR-8
      - A lost reference stops the logic's clock, so lock stays asserted.
      - medium
@@ -196,7 +196,7 @@ failing case. The table gives the fix and the test or run that covers it.
        div_main, and the transistor loop fails its sign check.
      - high
      - Equal two-stage buffers after the three retimers and after the reference flop, the complements into identical loads, and the reference flop's clock loaded like a retimer clock.
-     - benches/divider_check.py at three corners: edges at most 54.5 ps, window middle +0.5 ps from div_main at slow_1p14V_125C. The loop bench's lock_corners row at every corner in CI.
+     - benches/divider_check.py at three corners at 500 MHz: edges at most 54.5 ps, window middle +0.5 ps from div_main at slow_1p14V_125C. At 400 MHz at slow_1p14V_125C div_lead and div_main rise in 63.0 and 60.8 ps and ref_t in 60.4 ps, over 60 ps, listed in signoff/pending (divider_edges_400mhz). The loop bench's lock_corners row at every corner in CI.
    * - LR-3
      - At band 4, code 128 the ring runs at 461.6, 496.8 and 556.8 MHz at -40, 27 and 125 C (typical process),
        beyond the DAC's reach from a band centre, so a part calibrated cold loses lock hot.
@@ -212,8 +212,8 @@ failing case. The table gives the fix and the test or run that covers it.
      - The loop bench took 124 CPU-minutes at typ_1p20V_27C (47 minutes on the wall) and the whole CI 62
        minutes, before the model, detector and logic benches existed.
      - medium
-     - One preset run and ten transistor cycles, a binary band search, shared logic builds and two workers a corner. Free runs end two ring periods after the first feedback edge, the settling run lasts 0.6 us and the acquisition runs 0.8 us, each shown not to move its figures on the earlier runs' waveforms. The model bench runs its ring points in one ngspice session a worker, the oscillator bench reads 1.5 periods of four taps a band, and the detector deck draws its phases with B sources under KLU. Not met: the loop bench still takes 53.7 CPU-minutes at typ_1p20V_27C, most of it in ten whole-transistor cycles and two acquisition runs.
-     - Each bench's cpu_min in the CI log. The whole CI run on a clean clone of 2809b4e took 37.5 minutes on 8 cores and 202.3 CPU-minutes (loop 53.3, 27.3 and 37.7 CPU-minutes, 25.2, 19.1 and 27.0 minutes on the wall, with three workers at typ and the transistor run's held start). Listed in signoff/pending (ci_budget).
+     - One preset run and ten transistor cycles, a binary band search, shared logic builds and two workers a corner. Free runs end two ring periods after the first feedback edge, the settling run lasts 0.6 us and the acquisition runs 0.8 us, each shown not to move its figures on the earlier runs' waveforms. The model bench runs its ring points in one ngspice session a worker, the oscillator bench reads 1.5 periods of four taps a band, and the detector deck draws its phases with B sources under KLU. The whole transistor top's decks keep ngspice's default truncation tolerance of 7, which ngspice lowered to 1 for the whole circuit because of the logic's d_cosim device; that halved the transistor run's time (doc/notes/loop-bench-time.md).
+     - Each bench's cpu_min in the CI log. The whole CI run on a clean clone of 8f3678c took 23.1 minutes on 8 cores and 136.6 CPU-minutes; the loop bench 33.9, 19.4 and 22.2 CPU-minutes and 19.1, 12.8 and 14.0 minutes on the wall at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C. The run on 2809b4e, before the change, took 37.5 minutes and 202.3 CPU-minutes.
    * - LR-6
      - The spur was read from the settling run alone, whose ring is behavioural.
      - medium

@@ -31,10 +31,9 @@ The figures below are from the schematic with estimated wire loads. The loop
 dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
 corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
-`.ci/run` on a clean clone of commit 0848aee, which ended SIGNOFF OPEN in 37.0
-minutes on 8 cores (199.9 CPU-minutes; spec group 1829 s, faults 258 s). A
-second whole run on a clean clone of 4ce193a gave the same figures in 38.8
-minutes and 223.7 CPU-minutes.
+`.ci/run` on a clean clone of commit 8f3678c, which ended SIGNOFF OPEN in 23.1
+minutes on 8 cores (136.6 CPU-minutes, user and system; spec group 1146 s,
+faults 138 s, 483 tests in 54 s).
 Random jitter is an estimate from the ring's impulse sensitivity and device
 noise, not from a transient.
 
@@ -52,28 +51,30 @@ noise, not from a transient.
 | static phase error with mismatch, mean and 3 sigma (ps) | -11.9 +- 30.9 | -7.3 +- 48.8 | -16.3 +- 25.5 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
 | locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
 | settling time of a 300 ps step to 5 ps (us) | 0.380 | 0.401 | 0.340 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -55.49 / -45.53 | -54.70 / -49.20 | -54.47 / -48.52 | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | 0.802, 114.7 | 0.806, 117.4 | 0.826, 39.3 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.198 / 0.198 | 0.169 / 0.194 | 0.219 / 0.174 | | loop: model and transistor run |
-| model_error_pct (%) | 0.0 | 12.9 | 26.2 | at most 20 | loop: model against transistor run |
-| power at N = 10 / N = 12, corrector excluded (mW) | 3.893 / 4.174 | 3.347 | 4.800 | at most 12 at typ | loop: transistor and 600 MHz runs |
+| reference spur, settling / transistor run (dBc) | -55.49 / -45.10 | -54.70 / -49.97 | -54.47 / -44.39 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.809, +0.3 | 0.833, -57.9 | 0.791, -14.8 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.193 / 0.191 | 0.167 / 0.167 | 0.211 / 0.209 | | loop: model and transistor run |
+| model_error_pct (%) | 1.0 | 0.3 | 1.2 | at most 20 | loop: model against transistor run |
+| power at N = 10 / N = 12, corrector excluded (mW) | 3.897 / 4.218 | 3.351 | 4.806 | at most 12 at typ | loop: transistor and 600 MHz runs |
 | integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 8.95, 6.39, 5.97, 53.27 | 8.27, 5.20, 6.31, 27.28 | 9.60, 5.81, 6.70, 37.70 |  |  |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 6.62, 4.83, 4.58, 33.92 | 6.03, 3.77, 5.16, 19.40 | 6.91, 4.51, 5.34, 22.15 |  |  |
+| loop bench on the wall (min) | 19.09 | 12.78 | 14.02 | at most 25 (plan) | loop |
 
-The loop figures and bench CPU come from the whole CI run on commit 2809b4e (schematic); the
-other rows are unchanged from the whole CI run on 0848aee, whose cells are the
-same. The transistor run now starts after a 50 ns free run. model_agreement is
-met at typ_1p20V_27C and slow_1p14V_125C and missed at fast_1p26V_m40C, where
-the preset puts the run's first offset only 9 ps from its lock point
-(doc/notes/loop-model-agreement.md). Every row still open is in signoff/pending
-with its reason.
+The rows other than the loop bench's are the same as in the earlier whole CI
+runs on 0848aee and 2809b4e, whose cells are the same. The transistor run now
+starts from a running ring's state on all ten phases, holds its reference for
+50 ns and starts it 250 ps ahead of the predicted feedback edge, and its decks
+keep ngspice's default truncation tolerance (doc/notes/loop-model-agreement.md,
+doc/notes/loop-bench-time.md). Every row still open is in signoff/pending with
+its reason.
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
 prints its figures and writes build/plots/lock_transient.png. It takes about
-55 CPU-minutes, 25 minutes on the wall with three free cores:
+34 CPU-minutes, 12 minutes on the wall with three free cores (19 within the
+whole CI run):
 
     make all
 

@@ -19,3 +19,7 @@ The divider still counts correctly for N = 8 to 12 at the ring's highest frequen
 One check still misses at slow_1p14V_125C, 800 MHz, N = 11. There the bench's free-running reference rose 0.21 ns before div_half released the reference flop's clear, and ref_t rose 0.68 ns after the reference edge, beyond the check's 0.6 ns. The flop's clock arrived within its recovery time of the clear's release. In lock the reference edge sits at the window, about N/2 periods from div_half, so this race can only occur away from lock. The case is kept in the check as a listed miss.
 
 At the crossings the check was run at N = 12 only, at the crossing's top frequency plus 10%. It passes at ss, 1.14 V, -40 °C (670 MHz), ff, 1.14 V, 125 °C (1.06 GHz), ss with bcs passives at 1.14 V, 125 °C (800 MHz) and ff with wcs passives at 1.26 V, -40 °C (1.1 GHz), with 20 to 80% edges of at most 44.8, 35.9, 46.7 and 27.4 ps. The cold runs needed a 1 TΩ shunt on every node (rshunt) as well as noopiter for the bench's operating point to converge.
+
+## At the bottom of the range
+
+The edges above were read at 500 MHz. At the slow corner they slow down towards the bottom of the 400 to 600 MHz range. `benches/divider_check.py --corner slow_1p14V_125C --divide 10 --divide 11 --frequency 400e6` on the released cells (schematic) gives div_lead, div_main and div_lag rises of 63.0, 60.8 and 51.9 ps and a ref_t rise of 60.4 ps at N = 10 and 11, against the 60 ps asked, and at the check's default 300 MHz, below the range, 67.3 and 65.1 ps on div_lead and div_main (N = 10). The delays (272.0, 266.0 and 266.1 ps) and the window's middle (+2.1 ps at N = 10) stay as at 500 MHz. Why the buffered edges slow with the ring's frequency was not run apart; the taps' slower edges at a lower control current, passed through the retimer flops into the first buffer stage, are the likely path. No fix is made here; signoff/pending lists the case (divider_edges_400mhz).

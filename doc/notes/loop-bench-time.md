@@ -44,3 +44,5 @@ ngspice lowers the truncation tolerance from 7 to 1 for the whole circuit once a
 | trtol 7 (`set xtrtol=7`), 20 ps limit | 1575 / 72 | 6804 | 60 s | 2.01184 ns |
 
 The period moved by 0.025% with trtol 7, less than the 0.030% a doubled step limit gave. The whole transistor top's decks (the free run, the transistor run and the N = 12 power run) now set xtrtol to 7. The behavioural settling and acquisition decks keep ngspice's choice. With it the transistor run took 8.02, 7.10 and 7.30 CPU-minutes at fast, slow and typ, and the bench 18.37, 16.04 and 29.26 CPU-minutes and 10.96, 9.70 and 11.51 minutes on the wall (signoff sim loop, one corner each, the three at once on an 8-core machine, commit 76b2714).
+
+In the whole CI run on a clean clone of 8f3678c the loop bench took 33.92, 19.40 and 22.15 CPU-minutes and 19.09, 12.78 and 14.02 minutes on the wall at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, and the whole run 23.1 minutes on 8 cores and 136.6 CPU-minutes (user and system), against 37.5 minutes and 202.3 CPU-minutes on 2809b4e.

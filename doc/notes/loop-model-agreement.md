@@ -92,3 +92,5 @@ The deck now starts the pulse half an edge early, and the first offset is 250 ps
 | fast_1p26V_m40C | 244.7 ps | 9.7 ps | -14.8 ps | 0.209 | 0.211 | 1.2 |
 
 Runs: signoff sim loop, one corner each, on commit 76b2714, schematic. The transistor shares are 1 - r of the fitted ratios 0.809, 0.833 and 0.791. The spur read from the transistor run's last eight cycles is now -45.10, -49.97 and -44.39 dBc, since those cycles hold more of the approach; the settling run's -55.49, -54.70 and -54.47 dBc did not move. A first run with the 250 ps step and the two-phase start (commit 3e066ca) gave 8.9% at typ and 10.0% at slow, with lock points at +103.5 and +116.0 ps, and its fast run stopped in the operating point.
+
+The whole CI run on a clean clone of 8f3678c gave the same loop figures as these hand runs at all three corners (model_error_pct 1.0, 0.3 and 1.2%), and ended SIGNOFF OPEN with model_agreement met.
