@@ -36,6 +36,10 @@ REF_HIGH    = 2.5e-9
 REF_FIRST   = 6.3e-9
 REF_EDGE    = 100e-12
 STEPS       = 50
+# The step limit is fixed in time, not a share of the period: with the
+# period / 50 of the first cut (50 ps at 400 MHz) the 20 to 80% edges read
+# 63.0 ps at slow_1p14V_125C, 400 MHz, against 43.8 ps with 12.5 ps steps.
+STEP_LIMIT  = 10e-12
 ROUTES      = {"ref_t": "8f", "ref_c": "8f", "div_lead": "12f", "div_main": "15f",
                "div_lag": "12f", "div_half": "8f", "e1": "10f", "e2": "10f",
                "clk_logic": "20f", "late": "10f", "win": "10f"}
@@ -435,7 +439,7 @@ def deck(header, vdd, frequency, divides, data_file):
                                                "ref_t", "ref_c", "clk_logic")]
         saved.append(f"i(vdut_{tag})")
     lines += [".control",
-              f"tran {period / STEPS:g} {stop:g}",
+              f"tran {period / STEPS:g} {stop:g} 0 {min(period / STEPS, STEP_LIMIT):g}",
               "set wr_singlescale",
               f"wrdata {data_file} " + " ".join(s if s.startswith("i(") else f"v({s})"
                                                 for s in saved),

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+import divider_check
 from divider_check import check_divider, check_refbuf, divider_power, output_edges
 from measure import MeasureError
 
@@ -255,3 +256,11 @@ def test_output_edges_missing_vector_raises():
     del waves["div_main"]
     with pytest.raises(MeasureError):
         output_edges(waves, VDD, RELEASE)
+
+
+def test_deck_step_limit_is_fixed_in_time(tmp_path):
+    for frequency in (300e6, 750e6):
+        _, text = divider_check.deck(tmp_path / "header.spice", 1.2, frequency, [10], "out.txt")
+        tran = [line for line in text.splitlines() if line.startswith("tran ")]
+        assert len(tran) == 1
+        assert float(tran[0].split()[-1]) == pytest.approx(10e-12)
