@@ -551,10 +551,11 @@ lock times are the model's, with the logic in Icarus against the model's plant.
        below vdd
      - ``make freerun``, typ_1p20V_27C and slow_1p14V_125C
    * - divider
-     - div_lead, div_main and div_lag 20 to 80% rise 51.8, 49.4 and 54.5 ps at slow (44.2, 40.2, 34.5 typ;
-       35.3, 34.0, 27.4 fast); window middle +0.5, +1.6 and +0.7 ps from div_main (slow, typ, fast); counts
-       every N from 8 to 12 at 0.8, 1.0 and 1.1 GHz (slow, typ, fast); 0.18 mW at 500 MHz
-     - benches/divider_check.py, three corners
+     - div_lead, div_main and div_lag 20 to 80% rise 43.4, 42.0 and 44.3 ps at slow (31.8, 30.6, 32.6 typ;
+       24.1, 23.2, 24.1 fast) at 500 MHz, the same within 0.7 ps at 400 and 600 MHz; window middle +1.5,
+       +1.1 and +0.8 ps from div_main (slow, typ, fast); counts every N from 8 to 12 at 0.8, 1.0 and 1.1 GHz
+       (slow, typ, fast); 0.182 mW at 500 MHz (typ)
+     - benches/divider_check.py, three corners, 10 ps step limit, commit 1b10d98
    * - detector, pump, sampler
      - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.9 +- 30.9 ps (typ),
        -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
@@ -605,9 +606,5 @@ signoff/pending.
   rectification of the plate's swing. A switch and shared resistor held them
   within 18 mV but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* At slow_1p14V_125C and 400 MHz, the bottom of the range, div_lead and
-  div_main rise in 63.0 and 60.8 ps and ref_t in 60.4 ps, over the plan's
-  60 ps (benches/divider_check.py, schematic); at 500 MHz they rise in at
-  most 54.5 ps.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

@@ -196,7 +196,7 @@ failing case. The table gives the fix and the test or run that covers it.
        div_main, and the transistor loop fails its sign check.
      - high
      - Equal two-stage buffers after the three retimers and after the reference flop, the complements into identical loads, and the reference flop's clock loaded like a retimer clock.
-     - benches/divider_check.py at three corners at 500 MHz: edges at most 54.5 ps, window middle +0.5 ps from div_main at slow_1p14V_125C. At 400 MHz at slow_1p14V_125C div_lead and div_main rise in 63.0 and 60.8 ps and ref_t in 60.4 ps, over 60 ps, listed in signoff/pending (divider_edges_400mhz). The loop bench's lock_corners row at every corner in CI.
+     - benches/divider_check.py at three corners at 400, 500 and 600 MHz with a 10 ps step limit: edges at most 44.3 ps, window middle +1.5 ps from div_main at slow_1p14V_125C. The check first took its step limit as a fiftieth of the period and read the edges up to 63.0 ps at 400 MHz (doc/notes/divider-output-buffers.md). The loop bench's lock_corners row at every corner in CI.
    * - LR-3
      - At band 4, code 128 the ring runs at 461.6, 496.8 and 556.8 MHz at -40, 27 and 125 C (typical process),
        beyond the DAC's reach from a band centre, so a part calibrated cold loses lock hot.

@@ -34,6 +34,6 @@ The whole top's operating point failure that took this clear out came from the r
 
 - `signoff sim signoff/nevlock.toml loop detector`, all three corners: lock_corners met, model_error_pct 1.5, 0.0 and 0.7% and lock points +2.1, -56.5 and -12.7 ps (typ, slow, fast); static phase error with mismatch -12.1 +- 38.5, -5.9 +- 53.3 and -17.0 +- 33.3 ps, against -11.9 +- 30.9, -7.3 +- 48.8 and -16.3 +- 25.5 ps with the released clear.
 - `benches/detector_duty.py`: at slow_1p14V_125C, 30 and 70% duty, +-9.4 and +-9.8 ns gave the owed sign (7.31 CPU minutes); at fast_1p26V_m40C, 50% duty, the reference trailing by 9.8 ns was decided late and by 9.6 and 9.7 ns early, so there the trailing side's sign ends 0.2 to 0.3 ns short of T_ref/2, since the shorter flop and gate delays release the clear earlier.
-- `benches/divider_check.py` at N = 10 and 11: at typ_1p20V_27C, 400 MHz, both counts passed, with the clear ending 0.092 and 0.057 cycles before the mid-state. At slow_1p14V_125C, 400 MHz, N = 11, ref_t rose at 50.8 ns with no reference edge before it, and at 750 MHz, N = 10, ref_t was not cleared at all, since T/5 is shorter there than the flop and gate delays; the check's default 300 and 750 MHz also failed ref_c's 60 ps edge at fast_1p26V_m40C (72 ps).
+- `benches/divider_check.py` at N = 10 and 11: at typ_1p20V_27C, 400 MHz, both counts passed, with the clear ending 0.092 and 0.057 cycles before the mid-state. At slow_1p14V_125C, 400 MHz, N = 11, ref_t rose at 50.8 ns with no reference edge before it, and at 750 MHz, N = 10, ref_t was not cleared at all, since T/5 is shorter there than the flop and gate delays. Both stand with the check's step limit held at 10 ps (commit 1b10d98's check on these cells); a 72 ps ref_c edge at fast_1p26V_m40C and 300 MHz, read with the period-scaled limit, went away with it (doc/notes/divider-output-buffers.md).
 
 A reference flop that sets with no reference edge at odd N in the slow corner is a worse fault than the one the clear mends, so the released divider keeps its one-cycle clear. The odd-N path, a flop on lead's falling edge, is the part to redesign.

@@ -20,6 +20,14 @@ One check still misses at slow_1p14V_125C, 800 MHz, N = 11. There the bench's fr
 
 At the crossings the check was run at N = 12 only, at the crossing's top frequency plus 10%. It passes at ss, 1.14 V, -40 °C (670 MHz), ff, 1.14 V, 125 °C (1.06 GHz), ss with bcs passives at 1.14 V, 125 °C (800 MHz) and ff with wcs passives at 1.26 V, -40 °C (1.1 GHz), with 20 to 80% edges of at most 44.8, 35.9, 46.7 and 27.4 ps. The cold runs needed a 1 TΩ shunt on every node (rshunt) as well as noopiter for the bench's operating point to converge.
 
-## At the bottom of the range
+## Edges read with a fixed step limit
 
-The edges above were read at 500 MHz. At the slow corner they slow down towards the bottom of the 400 to 600 MHz range. `benches/divider_check.py --corner slow_1p14V_125C --divide 10 --divide 11 --frequency 400e6` on the released cells (schematic) gives div_lead, div_main and div_lag rises of 63.0, 60.8 and 51.9 ps and a ref_t rise of 60.4 ps at N = 10 and 11, against the 60 ps asked, and at the check's default 300 MHz, below the range, 67.3 and 65.1 ps on div_lead and div_main (N = 10). The delays (272.0, 266.0 and 266.1 ps) and the window's middle (+2.1 ps at N = 10) stay as at 500 MHz. Why the buffered edges slow with the ring's frequency was not run apart; the taps' slower edges at a lower control current, passed through the retimer flops into the first buffer stage, are the likely path. No fix is made here; signoff/pending lists the case (divider_edges_400mhz).
+The divider check's transient took its step limit as a fiftieth of the ring period, 40 ps at 500 MHz and 50 ps at 400 MHz, and read each 20 to 80% edge by interpolating between the points it kept. At slow_1p14V_125C and 400 MHz that gave div_lead and div_main rises of 63.0 and 60.8 ps and a ref_t rise of 60.4 ps, over the plan's 60 ps, and edges that grew as the frequency fell (67.3 ps at 300 MHz). The same deck with a 12.5 ps limit gave 43.8, 42.3 and 42.9 ps. The check now holds its step limit at 10 ps at every frequency (tested), and gives the figures below (`benches/divider_check.py --divide 10 --frequency 400e6 --frequency 500e6 --frequency 600e6`, schematic, commit 1b10d98, released cells):
+
+| corner | rises lead, main, lag at 400 / 500 / 600 MHz (ps) | ref_t rise (ps) | delays lead, main, lag at 500 MHz (ps) | window middle at 500 MHz (ps) | power at 400 / 500 / 600 MHz (mW) |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 31.8, 30.6, 32.6 / 31.8, 30.6, 32.6 / 31.8, 30.5, 32.1 | 30.9 to 31.4 | 187.7, 185.8, 186.4 | +1.1 | 0.146 / 0.182 / 0.219 |
+| slow_1p14V_125C | 43.4, 42.0, 44.3 / 43.4, 42.0, 44.3 / 43.3, 41.3, 44.3 | 42.2 to 42.4 | 263.7, 261.2, 261.9 | +1.5 | 0.130 / 0.162 / 0.195 |
+| fast_1p26V_m40C | 24.1, 23.2, 24.8 / 24.1, 23.2, 24.1 / 24.1, 23.3, 24.3 | 24.2 | 138.6, 137.5, 138.0 | +0.8 | 0.165 / 0.206 / 0.247 |
+
+The edges no longer depend on the frequency, and the slowest is 44.3 ps at slow_1p14V_125C. The earlier tables in this note were read with the period-scaled limit, so their edges are high by up to 10 ps and their delays by up to 6 ps.
