@@ -255,4 +255,6 @@ failing case. The table gives the fix and the test or run that covers it.
      - ``make idac-carries`` and the idac_carries bench: worst overshoot 0.27, 0.05 and 0.34 LSB, largest error
        from 20 ns after the step 0.36, 0.59 and 0.25 LSB (typ, slow, fast). A third cut with a shorter output
        mirror reached 0.237, 0.204 and 0.198 LSB but 0.329 LSB at fast and 125 C, and was not kept (commit
-       8d91cdb, doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step).
+       8d91cdb); tried again on the loop bench's running-ring start, the loop locked at every corner but the
+       oscillator bench's start deck found no operating point at slow_1p14V_125C and -40 C
+       (doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step).

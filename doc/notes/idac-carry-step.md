@@ -115,3 +115,7 @@ The error from 20 ns on reaches 0.36, 0.59 and 0.25 LSB at the typical, slow and
 ## Third cut, not kept
 
 A third cut shortened the output mirror to 12.8 by 4 um at the same W/L (its gate's time constant at code 31 from 17.5 to about 8 ns at typ), the cascodes to 12 by 2 um and the select caps to 15 fF (commit 8d91cdb). The idac_carries bench gave an error from 20 ns after every carry of 0.237, 0.204 and 0.198 LSB and a worst overshoot of 0.27, 0.20 and 0.81 LSB at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, but 0.254 LSB at typ and 125 C, 0.267 at slow and -40 C and 0.329 at fast and 125 C (signoff sim, schematic). Fixed-code drift stayed at 2.15% typ and 3.97% fast, and the model bench's jitter at typ moved from 63.22 to 62.98 ps. With it and the divider's new clear, the whole top's operating point at fast_1p26V_m40C failed at several codes and the loop bench's transistor run could not be started reliably in the time left, so the released cells keep the second cut. The route change's charge on div follows the gap between out and div, which one select cap size matches at one gap only, so the third cut misses away from each corner's own temperature as well.
+
+## Third cut tried again, not kept
+
+With the loop bench's ring now started from a running ring's state on all ten phases (doc/notes/loop-fast-operating-point.md), the third cut (commit 8d91cdb's ip/idac.sp on the cells of commit 9f777c1) was run again through `signoff sim signoff/nevlock.toml oscillator model loop idac_carries -j 8` (schematic, 13.8 minutes, 90 CPU-minutes). The loop locked at all three corners with model_error_pct 2.8, 3.1 and 0.5% (typ, slow, fast), the model bench gave jitter 62.98 ps at typ, bandwidth 1.526 to 1.995 MHz, lock time at most 14.57 us and ramp headroom at least 32.12 LSB, and the carry bench's worst overshoot read 0.81 LSB at fast_1p26V_m40C. But the oscillator bench's start deck found no operating point at slow_1p14V_125C and -40 C (gmin and source stepping failed on a singular matrix at the bias's resistor), so the range and overlap rows went unmeasured there, and the released cells keep the second cut.
