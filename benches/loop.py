@@ -604,7 +604,9 @@ def placed_reference(vdd, hold, lead, cycles):
     ends cycles + 0.1 reference periods after the start.
     """
     half = vdd / 2
-    margin = lead + 1e-9
+    # The pulse starts half its edge before its source crosses half supply.
+    start_lead = lead + EDGE / 2
+    margin = start_lead + 1e-9
     source = [
         "* reference through its source impedance: the early edge, then a train that",
         "* the control block starts once the ring has settled",
@@ -620,7 +622,7 @@ def placed_reference(vdd, hold, lead, cycles):
         "let hold_period = hold_last - hold_prev",
         f"let hold_count = floor((time[length(time) - 1] + {margin:.6e} - hold_last) / hold_period) + 1",
         "let first_feedback = hold_last + hold_count * hold_period",
-        f"let reference_start = first_feedback - {lead + EDGE / 2:.6e}",
+        f"let reference_start = first_feedback - {start_lead:.6e}",
         f"let run_end = reference_start + {(cycles + 0.1) / F_REF:.6e}",
         "let placed_hold_last = hold_last",
         "let placed_hold_period = hold_period",

@@ -402,7 +402,7 @@ performance table follows.
      - 12.78
      - 14.02
      - at most 25 (plan)
-     - loop
+     - loop, whole CI run
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic).
@@ -463,12 +463,14 @@ below.
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
 
 The specification's closed loop on transistors would cost about 1.7 CPU-s per
-simulated nanosecond, so the loop bench uses the specification's two-run form.
+simulated nanosecond (the transistor run's 7.1 to 8.0 CPU-minutes for about 256 ns,
+signoff sim loop on 76b2714, schematic), so the loop bench uses the specification's two-run form.
 The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
 edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
 its source crosses half supply on time. The fitted lock point lies within
-60 ps of zero at the three corners, so the run starts a step of about 190 ps or
+60 ps of zero at the three corners (+0.3, -57.9 and -14.8 ps, whole CI run on
+8f3678c, schematic), so the run starts a step of about 190 ps or
 more from it, inside the detector's window of plus or minus 400 ps. The whole
 transistor top's decks start the ring from a running ring's state on all ten
 phases, and keep ngspice's default truncation tolerance of 7, which ngspice
@@ -555,7 +557,7 @@ lock times are the model's, with the logic in Icarus against the model's plant.
        24.1, 23.2, 24.1 fast) at 500 MHz, the same within 0.7 ps at 400 and 600 MHz; window middle +1.5,
        +1.1 and +0.8 ps from div_main (slow, typ, fast); counts every N from 8 to 12 at 0.8, 1.0 and 1.1 GHz
        (slow, typ, fast); 0.182 mW at 500 MHz (typ)
-     - benches/divider_check.py, three corners, 10 ps step limit, commit 1b10d98
+     - benches/divider_check.py, three corners, 10 ps step limit, hand runs on 1b10d98, schematic
    * - detector, pump, sampler
      - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.9 +- 30.9 ps (typ),
        -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
@@ -587,24 +589,29 @@ The release is a schematic. The points below are known and stand in
 signoff/pending.
 
 * The integrated jitter estimate is 63.2 ps rms at typ_1p20V_27C against the
-  specification's 15 ps. Flicker of the control current dominates it, most of
+  specification's 15 ps (model bench in the whole CI run on 8f3678c, model on
+  schematic block figures). Flicker of the control current dominates it, most of
   all from the bias's amplifier (57.5 ps). A filtered bias output with longer
-  DAC mirrors reached 25.6 ps but moved the fixed-code drift at fast past 4%
+  DAC mirrors reached 25.6 ps (model bench, hand run,
+  doc/notes/jitter-control-current.md) but moved the fixed-code drift at fast past 4%
   and was withdrawn. The model's white and flicker fit reads a peaked spectrum
   low, so the estimate is optimistic.
 * The DAC's code step across a unary carry still lies up to 0.59 LSB from its
-  final value 20 ns after the step (slow_1p14V_125C), against 1/4 LSB. The
+  final value 20 ns after the step (slow_1p14V_125C, ``make idac-carries``,
+  schematic), against 1/4 LSB. The
   output mirror's pole sets that floor.
 * The fixed-code drift from -40 to 125 C meets the plan's 4% with little
   margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
-  passives).
+  passives; ``make drift``, schematic).
 * With the reference leading by more than about 8.8 ns, the detector and
-  sampler call early instead of late at every duty, because a reference edge
+  sampler call early instead of late at every duty (``make detector-duty``,
+  typ_1p20V_27C, schematic), because a reference edge
   inside div_half's one-cycle clear is lost. There is still one stable lock
   point, but while cycles slip the decisions lean towards a lower frequency.
-* The band bank's off plates sit about 60 mV below vdd, from the holders'
+* The band bank's off plates sit about 60 mV below vdd (``make freerun``,
+  typ_1p20V_27C and slow_1p14V_125C, schematic), from the holders'
   rectification of the plate's swing. A switch and shared resistor held them
-  within 18 mV but slowed the ring's settling after start-up and band changes
+  within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.

@@ -59,7 +59,7 @@ noise, not from a transient.
 | integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
 | bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 6.62, 4.83, 4.58, 33.92 | 6.03, 3.77, 5.16, 19.40 | 6.91, 4.51, 5.34, 22.15 |  |  |
-| loop bench on the wall (min) | 19.09 | 12.78 | 14.02 | at most 25 (plan) | loop |
+| loop bench on the wall (min) | 19.09 | 12.78 | 14.02 | at most 25 (plan) | loop, whole CI run |
 
 The rows other than the loop bench's are the same as in the earlier whole CI
 runs on 0848aee and 2809b4e, whose cells are the same. The transistor run now
@@ -73,8 +73,9 @@ its reason.
 
 Set up and run the main job, the closed loop at the typical corner, which
 prints its figures and writes build/plots/lock_transient.png. It takes about
-34 CPU-minutes, 12 minutes on the wall with three free cores (19 within the
-whole CI run):
+34 CPU-minutes and 19 minutes on the wall within the whole CI run on 8f3678c,
+and 11.5 minutes on the wall with three free cores (signoff sim loop on
+76b2714):
 
     make all
 
