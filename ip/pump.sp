@@ -10,10 +10,10 @@
 
 .subckt pump vdd vss e1 e2 acq ictl
 
-* ---------------------------------------------------------------- copy of I_ctl/8
-* The copy has one 2 um finger of the oscillator's reference load, so the
-* load must be drawn as eight such fingers for the ratio to hold.
-XMcopy  ncopy  ictl   vdd    vdd  sg13_lv_pmos w=2u   l=0.26u ng=1   $ fixed 1/8 of the 16 um load
+* ---------------------------------------------------------------- copy of I_ctl/7
+* The copy is a seventh of the oscillator's 16 um reference load, so the
+* load must be drawn as seven fingers of the copy's width for the ratio to hold.
+XMcopy  ncopy  ictl   vdd    vdd  sg13_lv_pmos w=2.285u l=0.26u ng=1  $ fixed 1/7 of the 16 um load
 XMmst   ncopy  ncopy  vss    vss  sg13_lv_nmos w=2u   l=4u    ng=1   $ Vgs near ictl matches copy Vds, 8 um2
 
 * ---------------------------------------------------------------- unit sinks

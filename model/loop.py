@@ -6,8 +6,8 @@ import math
 import numpy as np
 
 F_REF          = 50e6
-ALPHA_LOCKED   = 1 / 8
-GAIN_LOCKED    = 1 / 1024
+ALPHA_LOCKED   = 1 / 7
+GAIN_LOCKED    = 1 / 256
 SIGMA_FLOOR    = 2e-12
 UPDATE_DELAY   = 0.5
 
