@@ -324,7 +324,9 @@ def pump_currents(setup, temp, vctl):
     return {"ich": (up + down) / 2, "ich_up": up, "ich_down": down, "ich_acq": (acq_up + acq_down) / 2}
 
 
-def detector_sweep(setup, temp, vctl, window):
+def detector_sweep(setup, temp, vctl, window, threshold=True):
+    """Detector and pump gain from a phase sweep, and with threshold the
+    sampler's threshold by bisection."""
     def job(offset):
         def call():
             text = run(setup, "detector.sp", f"detector_{offset * 1e12:+.2f}ps", temp,
@@ -335,6 +337,8 @@ def detector_sweep(setup, temp, vctl, window):
     results = parallel([job(o) for o in offsets])
     averages = [r["pump_a"] for r in results]
     measured = detector.gain(offsets, averages, 1 / F_REF, LINEAR_SPAN * window)
+    if not threshold:
+        return {"gain": measured, "offsets": offsets, "averages": averages}
 
     # sampler threshold by bisection
     low, high = -THRESHOLD_SPAN, THRESHOLD_SPAN
