@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from cosim import CosimError, loop_logic_lines  # noqa: E402
+from model import pll  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 from measure import MeasureError, edges, lock, power, spur, step, wave  # noqa: E402
 
@@ -1076,8 +1077,47 @@ def power_lane(setup, workdir, control, mid, slope_law):
     return power_run(setup, workdir / "power", band_power, code_power)
 
 
-def model_measurement(setup, folder, corner):
-    """The model bench's block figures at this corner, without its noise and temperature-end runs."""
+def slope_codes(codes, code):
+    """The two measured codes either side of code from which the model reads its local slope.
+
+    The pair is the one pll.local_slope takes from the model bench's code
+    list: a code on a listed point pairs with the point below it, and a code
+    past either end with the end pair.
+    """
+    codes = sorted(codes)
+    if len(codes) < 2 or len(set(codes)) != len(codes):
+        raise RunError(f"the model's codes {codes} need two or more distinct points")
+    if not math.isfinite(code):
+        raise RunError(f"code {code!r} is not a number")
+    index = int(np.clip(np.searchsorted(codes, code) - 1, 0, len(codes) - 2))
+    return codes[index], codes[index + 1]
+
+
+def ring_pair(bench, model_setup, temp, band, pair, currents):
+    """Ring frequency at the band and the pair's two codes, run as the model bench's tuning table runs them.
+
+    The code nearer the middle of the list runs first from the rough guess
+    with room to spare, and the other takes its guess from it, so at code 128
+    each point's step and length are the model bench's own.
+    """
+    middle = bench.CODES[len(bench.CODES) // 2]
+    first, second = sorted(pair, key=lambda c: (abs(c - middle), c))
+    found = bench.ring_points(model_setup, temp, f"ring_{temp}_first", [(band, first)], currents,
+                              bench.band_guess, bench.FIRST_STRETCH)
+    row = {first: found[(band, first)]}
+    found = bench.ring_points(model_setup, temp, f"ring_{temp}", [(band, second)], currents,
+                              lambda b, c: bench.scaled_guess(row, currents, c), bench.RING_STRETCH)
+    row[second] = found[(band, second)]
+    return dict(sorted(row.items()))
+
+
+def model_measurement(setup, folder, corner, band, code):
+    """The model bench's block figures that the phase-step prediction reads, at this corner.
+
+    They are the DAC's currents, the ring at the transistor run's band and the
+    two listed codes either side of its code, the pump, and the detector
+    sweep without the sampler's threshold search.
+    """
     if STOPPING.is_set():
         raise RunError("the model measurement was not started, since another run failed")
     folder.mkdir(parents=True, exist_ok=True)
@@ -1085,15 +1125,28 @@ def model_measurement(setup, folder, corner):
     # One ngspice run at a time, since the measurement takes one of the bench's workers.
     bench.WORKERS = 1
     started = clock.monotonic()
+    temp = header_temp(setup["header"])
     model_setup = {"header": str(setup["header"]), "netlist": str(setup["netlist"]), "workdir": str(folder),
-                   "corner": corner or "unnamed", "temp": header_temp(setup["header"]), "vdd": setup["vdd"]}
+                   "corner": corner or "unnamed", "temp": temp, "vdd": setup["vdd"]}
     try:
-        params = bench.measure(model_setup, full=False)
+        currents, voltages = bench.dac_currents(model_setup, temp)
+        pair = slope_codes(currents, code)
+        row = ring_pair(bench, model_setup, temp, band, pair, currents)
+        pump = bench.pump_currents(model_setup, temp, voltages[128])
+        pump["i_ctl"] = currents[128]
+        window = 1 / (5 * N_DIV * F_REF)
+        sweep = bench.detector_sweep(model_setup, temp, voltages[128], window, threshold=False)
+        params = {"corner": model_setup["corner"], "kind": "schematic", "source": "benches/model.py",
+                  "temp": temp, "f_ref_hz": F_REF, "codes": list(pair), "tuning": {str(temp): {band: row}},
+                  "currents": {str(temp): currents}, "vctl": voltages, "pump": pump,
+                  "detector": {"gain": sweep["gain"], "offsets": sweep["offsets"], "averages": sweep["averages"]}}
         (folder / "model_params.json").write_text(json.dumps(params, indent=1, default=float) + "\n")
     except (bench.BenchError, ModelError) as failure:
         raise RunError(f"model measurement: {failure}") from None
     finally:
         with RUN_TIMES_LOCK:
+            for deck, seconds in sorted(bench.DECK_CPU.items()):
+                RUN_TIMES.append((f"model/{deck}", seconds / 60, float("nan")))
             RUN_TIMES.append(("model/measure", sum(bench.DECK_CPU.values()) / 60, (clock.monotonic() - started) / 60))
     return params
 
@@ -1115,11 +1168,13 @@ def model_agreement(params, band, check, check_current):
         share, fit = step.model_share(check["offsets"][0], drift, removed, len(check["offsets"]))
         error = step.error_pct(share, transistor)
         later = lock.approach(check["offsets"][1:])
+        table = pll.tuning(params, params["temp"])
+        code = table.code_for(band, N_DIV * F_REF)
+        codes = [int(c) for c in table.bands[band][0]]
     except (ModelError, KeyError, TypeError) as failure:
         raise RunError(f"model prediction: {failure!r}") from None
     return {"small": small, "share": share, "lock": fit["lock"], "drift": drift, "transistor": transistor,
-            "error": error, "later": later, "code": params["lock_point"]["code"],
-            "model_band": params["lock_point"]["band"]}
+            "error": error, "later": later, "code": code, "codes": codes}
 
 
 def worst_magnitude(values):
@@ -1173,7 +1228,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
             if corner == POWER_CORNER:
                 power_job = pool.submit(power_lane, setup, workdir, control, mid, fit["slope"])
             current_job = pool.submit(preset_current, setup, workdir / "control_preset", check_eighths)
-            model_job = pool.submit(model_measurement, setup, workdir / "model", corner)
+            model_job = pool.submit(model_measurement, setup, workdir / "model", corner, band, check_eighths / 8)
             settling, start, history = lane_job.result()
             check = check_job.result()
             acquired = None
@@ -1322,8 +1377,9 @@ def main(argv=None):
           f"{check_current * 1e6:.2f} uA: small-signal share {agreement['small']:.3f}; from the transistor run's "
           f"first offset {check['offsets'][0] * 1e12:.1f} ps and its drift of {agreement['drift'] * 1e12:.2f} ps a "
           f"cycle ({-agreement['drift'] * F_REF * 1e6:+.1f} ppm), share {agreement['share']:.3f} with its lock point at "
-          f"{agreement['lock'] * 1e12:.1f} ps; the model's own lock point is band {agreement['model_band']}, code "
-          f"{agreement['code']:.2f} (model on schematic block figures)")
+          f"{agreement['lock'] * 1e12:.1f} ps; the model's own lock code in band {band}, from its codes "
+          f"{' and '.join(str(c) for c in agreement['codes'])}, is {agreement['code']:.2f} (model on schematic block "
+          "figures)")
     later = agreement["later"]
     print(f"# transistor run fitted from its second offset on: share {1 - later['ratio']:.3f}, lock point "
           f"{later['lock'] * 1e12:.1f} ps, rms {later['rms'] * 1e12:.2f} ps (for comparison only, not judged)")
@@ -1346,7 +1402,8 @@ def main(argv=None):
     if acquired:
         report_acquire(*acquired)
     for name, cpu_run, wall_run in sorted(RUN_TIMES):
-        print(f"# run {name}: {cpu_run:.2f} CPU-min, {wall_run:.2f} min on the wall")
+        wall_text = f", {wall_run:.2f} min on the wall" if math.isfinite(wall_run) else ""
+        print(f"# run {name}: {cpu_run:.2f} CPU-min{wall_text}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     print(f"wall_min = {(clock.monotonic() - started) / 60:.2f}")
     if args.plot:

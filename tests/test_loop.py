@@ -548,3 +548,144 @@ def test_transistor_top_starts_every_ring_phase(tmp_path, monkeypatch):
     # p0 near the top of the swing and p3 near its bottom, below vdd
     assert float(values["v(xpll.p0)"]) == pytest.approx(VDD - 0.067)
     assert float(values["v(xpll.p3)"]) == pytest.approx(VDD - 0.563)
+
+
+# ---------------------------------------------------------------- model's slope codes
+MODEL_CODES = (0, 64, 128, 192, 255)
+
+
+@pytest.mark.parametrize("code, pair", [(129.3, (128, 192)), (128.0, (64, 128)), (0.0, (0, 64)),
+                                        (191.9, (128, 192)), (255.0, (192, 255)), (300.0, (192, 255)),
+                                        (-5.0, (0, 64))])
+def test_slope_codes_of_known_codes(code, pair):
+    assert loop.slope_codes(MODEL_CODES, code) == pair
+    assert loop.slope_codes(MODEL_CODES[::-1], code) == pair
+
+
+def test_slope_codes_match_the_model_slope():
+    # the band and pair alone give the slope that the whole table gives
+    full = model_params(slope=0.7)
+    for code in (3.0, 64.0, 100.5, 130.25, 171.0, 240.0):
+        low, high = loop.slope_codes(MODEL_CODES, code)
+        reduced = dict(full, tuning={"27": {"4": {str(c): full["tuning"]["27"]["4"][str(c)] for c in (low, high)}}})
+        assert loop.pll.local_slope(reduced, 27, 4, code) == loop.pll.local_slope(full, 27, 4, code)
+
+
+def test_slope_codes_refuse_a_short_list_or_a_garbled_code():
+    with pytest.raises(loop.RunError):
+        loop.slope_codes([128], 130.0)
+    with pytest.raises(loop.RunError):
+        loop.slope_codes([128, 128, 192], 130.0)
+    with pytest.raises(loop.RunError):
+        loop.slope_codes(MODEL_CODES, float("nan"))
+
+
+# ---------------------------------------------------------------- model measurement
+def fake_bench(monkeypatch, slope=0.75, fail=None):
+    """The model bench's own plan and guesses around made-up block figures; calls are logged."""
+    import types
+    real = loop.model_bench()
+    params = model_params(slope=slope)
+    currents = {int(c): i for c, i in params["currents"]["27"].items()}
+    # the pump's copy at an eighth of the control current at code 128, as the measurement takes it
+    ich = currents[128] / 8
+    gain = 2 * ich / (2 * math.pi)
+    params["pump"] = {"ich": ich, "i_ctl": currents[128]}
+    params["detector"] = {"gain": gain, "offsets": params["detector"]["offsets"],
+                          "averages": [gain * 2 * math.pi * o * loop.F_REF for o in params["detector"]["offsets"]]}
+    voltages = {c: 0.6 + c / 2550 for c in currents}
+    calls = []
+
+    def dac_currents(setup, temp, codes=real.CODES):
+        calls.append(("dac", temp))
+        return dict(currents), dict(voltages)
+
+    def ring_points(setup, temp, name, keys, given, guess, stretches):
+        calls.append(("ring", name, tuple(keys), [guess(b, c) for b, c in keys], stretches))
+        if fail == "ring":
+            raise real.BenchError("ring.sp: no frequency")
+        return {(b, c): params["tuning"]["27"][str(b)][str(c)] for b, c in keys}
+
+    def pump_currents(setup, temp, vctl):
+        calls.append(("pump", vctl))
+        ich = params["pump"]["ich"]
+        return {"ich": ich, "ich_up": ich, "ich_down": ich, "ich_acq": 2 * ich}
+
+    def detector_sweep(setup, temp, vctl, window, threshold=True):
+        calls.append(("detector", vctl, window, threshold))
+        if threshold:
+            raise AssertionError("the sampler's threshold search was asked for")
+        detector = params["detector"]
+        return {"gain": detector["gain"], "offsets": detector["offsets"], "averages": detector["averages"]}
+
+    bench = types.SimpleNamespace(
+        CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, RING_STRETCH=real.RING_STRETCH,
+        band_guess=real.band_guess, scaled_guess=real.scaled_guess, BenchError=real.BenchError, DECK_CPU={},
+        WORKERS=2, dac_currents=dac_currents, ring_points=ring_points, pump_currents=pump_currents,
+        detector_sweep=detector_sweep, phase_step_share=real.phase_step_share)
+    monkeypatch.setattr(loop, "model_bench", lambda: bench)
+    return bench, calls, voltages, params
+
+
+def measurement_setup(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n.param vdd=1.2\n")
+    return {"header": header, "netlist": tmp_path / "cells.spice", "vdd": VDD}
+
+
+def test_model_measurement_runs_only_the_prediction_blocks(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    bench, calls, voltages, _ = fake_bench(monkeypatch)
+    params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.25)
+    assert [call[0] for call in calls] == ["dac", "ring", "ring", "pump", "detector"]
+    # code 128 first from the rough guess, then 192 from code 128's reading
+    assert calls[1][2] == ((4, 128),) and calls[1][4] == bench.FIRST_STRETCH
+    assert calls[1][3] == [bench.band_guess(4, 128)]
+    assert calls[2][2] == ((4, 192),) and calls[2][4] == bench.RING_STRETCH
+    f128 = params["tuning"]["27"][4][128]
+    currents = params["currents"]["27"]
+    assert calls[2][3] == [pytest.approx(f128 * (currents[192] / currents[128]) ** 0.8)]
+    assert calls[3] == ("pump", voltages[128])
+    assert calls[4] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
+    assert sorted(params["tuning"]["27"]) == [4]
+    assert sorted(params["tuning"]["27"][4]) == [128, 192]
+    assert params["pump"]["i_ctl"] == currents[128]
+    assert bench.WORKERS == 1
+    saved = (tmp_path / "model" / "model_params.json").read_text()
+    assert '"192"' in saved
+
+
+def test_model_measurement_below_the_middle_code_runs_its_upper_code_first(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    bench, calls, _, _ = fake_bench(monkeypatch)
+    loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 2, 30.0)
+    assert calls[1][2] == ((2, 64),) and calls[2][2] == ((2, 0),)
+
+
+def test_model_measurement_gives_the_whole_table_share(tmp_path, monkeypatch):
+    # slope 0.75 and alpha 1/8 of the made-up figures give a share of 2 * 0.75 / 8
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    _, _, _, figures = fake_bench(monkeypatch)
+    params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
+    result = loop.model_agreement(params, 4, transistor_check(0.1875), 96e-6)
+    whole = loop.model_agreement(figures, 4, transistor_check(0.1875), 96e-6)
+    assert result["small"] == pytest.approx(0.1875, rel=1e-3)
+    assert result["small"] == whole["small"]
+    assert result["error"] == whole["error"]
+    assert result["codes"] == [128, 192]
+    assert result["code"] == pytest.approx(whole["code"])
+
+
+def test_model_agreement_outside_the_measured_band_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    fake_bench(monkeypatch)
+    params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
+    with pytest.raises(loop.RunError):
+        loop.model_agreement(params, 5, transistor_check(0.1875), 96e-6)
+
+
+def test_model_measurement_with_a_failed_ring_reading_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    fake_bench(monkeypatch, fail="ring")
+    with pytest.raises(loop.RunError, match="model measurement"):
+        loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
