@@ -1094,21 +1094,20 @@ def slope_codes(codes, code):
 
 
 def ring_pair(bench, model_setup, temp, band, pair, currents):
-    """Ring frequency at the band and the pair's two codes, run as the model bench's tuning table runs them.
+    """Ring frequency at the band and the pair's two codes, in one session of the model bench's ring deck.
 
-    The code nearer the middle of the list runs first from the rough guess
-    with room to spare, and the other takes its guess from it, so at code 128
-    each point's step and length are the model bench's own.
+    Each point takes the plan of the model bench's first code, a rough guess
+    with room to spare. The deck reads a one-point list as a scalar and
+    fails, so a pair with a failed reading runs again whole at the next
+    length.
     """
-    middle = bench.CODES[len(bench.CODES) // 2]
-    first, second = sorted(pair, key=lambda c: (abs(c - middle), c))
-    found = bench.ring_points(model_setup, temp, f"ring_{temp}_first", [(band, first)], currents,
-                              bench.band_guess, bench.FIRST_STRETCH)
-    row = {first: found[(band, first)]}
-    found = bench.ring_points(model_setup, temp, f"ring_{temp}", [(band, second)], currents,
-                              lambda b, c: bench.scaled_guess(row, currents, c), bench.RING_STRETCH)
-    row[second] = found[(band, second)]
-    return dict(sorted(row.items()))
+    for attempt, stretch in enumerate(bench.FIRST_STRETCH):
+        points = [bench.ring_plan(band, currents[code], bench.band_guess(band, code), stretch) for code in pair]
+        frequencies = bench.ring_session(model_setup, temp, f"ring_{temp}_{attempt}", points)
+        if len(frequencies) == len(pair) and all(f is not None for f in frequencies):
+            return dict(zip(pair, frequencies))
+    raise RunError(f"model measurement: ring.sp at {temp} C: no frequency at band {band}, codes {pair} after "
+                   f"{len(bench.FIRST_STRETCH)} run lengths")
 
 
 def model_measurement(setup, folder, corner, band, code):

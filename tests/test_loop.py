@@ -600,11 +600,15 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         calls.append(("dac", temp))
         return dict(currents), dict(voltages)
 
-    def ring_points(setup, temp, name, keys, given, guess, stretches):
-        calls.append(("ring", name, tuple(keys), [guess(b, c) for b, c in keys], stretches))
-        if fail == "ring":
-            raise real.BenchError("ring.sp: no frequency")
-        return {(b, c): params["tuning"]["27"][str(b)][str(c)] for b, c in keys}
+    def ring_session(setup, temp, name, points):
+        calls.append(("ring", name, [(p["band"], p["current"], p["step"], p["stop"]) for p in points]))
+        if len(points) < 2:
+            raise real.BenchError("ring.sp: Error: indexing a scalar (bands)")
+        by_current = {i: c for c, i in currents.items()}
+        found = [params["tuning"]["27"][str(p["band"])][str(by_current[p["current"]])] for p in points]
+        if fail == "ring" or (fail == "first" and name.endswith("_0")):
+            found[-1] = None
+        return found
 
     def pump_currents(setup, temp, vctl):
         calls.append(("pump", vctl))
@@ -619,9 +623,9 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         return {"gain": detector["gain"], "offsets": detector["offsets"], "averages": detector["averages"]}
 
     bench = types.SimpleNamespace(
-        CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, RING_STRETCH=real.RING_STRETCH,
-        band_guess=real.band_guess, scaled_guess=real.scaled_guess, BenchError=real.BenchError, DECK_CPU={},
-        WORKERS=2, dac_currents=dac_currents, ring_points=ring_points, pump_currents=pump_currents,
+        CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, band_guess=real.band_guess, ring_plan=real.ring_plan,
+        BenchError=real.BenchError, DECK_CPU={}, WORKERS=2, dac_currents=dac_currents, ring_session=ring_session,
+        pump_currents=pump_currents,
         detector_sweep=detector_sweep, phase_step_share=real.phase_step_share)
     monkeypatch.setattr(loop, "model_bench", lambda: bench)
     return bench, calls, voltages, params
@@ -637,29 +641,36 @@ def test_model_measurement_runs_only_the_prediction_blocks(tmp_path, monkeypatch
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     bench, calls, voltages, _ = fake_bench(monkeypatch)
     params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.25)
-    assert [call[0] for call in calls] == ["dac", "ring", "ring", "pump", "detector"]
-    # code 128 first from the rough guess, then 192 from code 128's reading
-    assert calls[1][2] == ((4, 128),) and calls[1][4] == bench.FIRST_STRETCH
-    assert calls[1][3] == [bench.band_guess(4, 128)]
-    assert calls[2][2] == ((4, 192),) and calls[2][4] == bench.RING_STRETCH
-    f128 = params["tuning"]["27"][4][128]
+    assert [call[0] for call in calls] == ["dac", "ring", "pump", "detector"]
     currents = params["currents"]["27"]
-    assert calls[2][3] == [pytest.approx(f128 * (currents[192] / currents[128]) ** 0.8)]
-    assert calls[3] == ("pump", voltages[128])
-    assert calls[4] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
+    # both codes in one session, each planned from the rough guess at the first length
+    expected = [bench.ring_plan(4, currents[c], bench.band_guess(4, c), bench.FIRST_STRETCH[0]) for c in (128, 192)]
+    assert calls[1][2] == [(p["band"], p["current"], p["step"], p["stop"]) for p in expected]
+    assert calls[2] == ("pump", voltages[128])
+    assert calls[3] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
     assert sorted(params["tuning"]["27"]) == [4]
     assert sorted(params["tuning"]["27"][4]) == [128, 192]
     assert params["pump"]["i_ctl"] == currents[128]
     assert bench.WORKERS == 1
-    saved = (tmp_path / "model" / "model_params.json").read_text()
-    assert '"192"' in saved
+    assert '"192"' in (tmp_path / "model" / "model_params.json").read_text()
 
 
-def test_model_measurement_below_the_middle_code_runs_its_upper_code_first(tmp_path, monkeypatch):
+def test_model_measurement_below_the_middle_code_runs_its_own_pair(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    bench, calls, _, _ = fake_bench(monkeypatch)
-    loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 2, 30.0)
-    assert calls[1][2] == ((2, 64),) and calls[2][2] == ((2, 0),)
+    _, calls, _, _ = fake_bench(monkeypatch)
+    params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 2, 30.0)
+    assert [point[0] for point in calls[1][2]] == [2, 2]
+    assert sorted(params["tuning"]["27"][2]) == [0, 64]
+
+
+def test_model_measurement_runs_a_failed_pair_again_whole(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    bench, calls, _, _ = fake_bench(monkeypatch, fail="first")
+    params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
+    rings = [call for call in calls if call[0] == "ring"]
+    assert len(rings) == 2 and all(len(call[2]) == 2 for call in rings)
+    assert rings[1][2][0][3] > rings[0][2][0][3]
+    assert sorted(params["tuning"]["27"][4]) == [128, 192]
 
 
 def test_model_measurement_gives_the_whole_table_share(tmp_path, monkeypatch):
