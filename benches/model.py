@@ -58,6 +58,7 @@ KICK_EDGE     = 10e-12
 KICK_STEPS    = 50
 BIAS_POINTS   = 8
 RING_NODES    = 10
+REPLICA_OFFSET = 2e-3
 
 SWEEP_WINDOWS = (-1.5, -0.5, -0.25, 0.0, 0.25, 0.5, 1.5)
 LINEAR_SPAN   = 0.5
@@ -65,7 +66,8 @@ THRESHOLD_SPAN = 32e-12
 THRESHOLD_STEPS = 5
 
 CONTROL_GROUPS = {"bias": ("xbias.",), "dac": ("xidac.",), "pump": ("xpump.",),
-                  "reference_load": ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr")}
+                  "reference_load": ("xvco.xmr", "xvco.xcr")}
+REPLICA_GROUP  = ("xvco.xa", "xvco.xr")
 RING_EXCLUDED  = ("xvco.xmr", "xvco.xr", "xvco.xa", "xvco.xcr", "xvco.xd", "xpump.")
 
 
@@ -193,7 +195,8 @@ def band_guess(band, code):
 def ring_control(points):
     """Point list of one ring.sp session, as ngspice vectors."""
     columns = {"bands": [p["band"] for p in points], "ictls": [p["current"] for p in points],
-               "steps": [p["step"] for p in points], "stops": [p["stop"] for p in points]}
+               "steps": [p["step"] for p in points], "stops": [p["stop"] for p in points],
+               "offsets": [p.get("offset", 0.0) for p in points]}
     return [f"compose {name} values " + " ".join(f"{v:.6g}" for v in values) for name, values in columns.items()]
 
 
@@ -224,11 +227,46 @@ def ring_plan(band, current, guess, stretch):
             "stop": RING_SETTLE + (RING_PERIODS + 0.5) * stretch / guess}
 
 
-def ring_session(setup, temp, name, points):
+def ring_session(setup, temp, name, points, text_out=None):
     control = ring_control(points)
     text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE, "periods": RING_PERIODS}, control,
                measures_checked=True)
+    if text_out is not None:
+        text_out.append(text)
     return read_points(text, points)
+
+
+def read_levels(text, count, name, source):
+    """One value of name for each of count points, as 'point k name = value'."""
+    found = {}
+    for match in re.finditer(rf"^point (\d+) {re.escape(name)} = (\S+)", text, flags=re.M):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError:
+            continue
+    values = [found.get(k, math.nan) for k in range(count)]
+    if not all(math.isfinite(v) and v != 0 for v in values):
+        raise BenchError(f"{source}: no {name} at every point")
+    return values
+
+
+def replica_sensitivity(setup, temp, current, frequency):
+    """The ring's d ln f / d vbn at band NOISE_BAND, from offsets at the
+    replica amplifier's input, which move vbn and nothing else."""
+    offsets = (0.0, -REPLICA_OFFSET, REPLICA_OFFSET)
+    points = [{**ring_plan(NOISE_BAND, current, frequency, RING_STRETCH[0]), "offset": offset}
+              for offset in offsets]
+    texts = []
+    frequencies = ring_session(setup, temp, "replica", points, texts)
+    if any(f is None for f in frequencies):
+        raise BenchError(f"ring.sp at {temp} C: no frequency at a replica offset")
+    vbn = read_levels(texts[0], len(points), "vbn_v", "ring.sp replica offsets")
+    try:
+        return {"offsets": list(offsets), "frequencies": frequencies, "vbn": vbn,
+                "per_vbn": noise.log_sensitivity(vbn, frequencies),
+                "per_offset": noise.log_sensitivity(offsets, frequencies)}
+    except ModelError as error:
+        raise BenchError(f"replica sensitivity: {error}") from None
 
 
 def scaled_guess(row, currents, code):
@@ -481,22 +519,29 @@ def ring_noise(setup, temp, current, sensitivity):
     for share, result in zip(shares, by_share):
         spectra.update(zip(share, result))
     results = [spectra[i] for i in indices]
-    white, flicker = [], []
-    for frequency, scale, devices in results:
-        density = grouped(scale, devices, excluded=RING_EXCLUDED)
-        w, f = noise.white_flicker_fit(frequency, density)
-        white.append(w)
-        flicker.append(f)
-    return phases, np.array(white), np.array(flicker)
+    sources = [source(frequency, grouped(scale, devices, excluded=RING_EXCLUDED))
+               for frequency, scale, devices in results]
+    return phases, sources
+
+
+def source(frequency, density):
+    """A noise source as the model takes it: the simulated spectrum and its
+    white and flicker fit, which stands in outside the simulated band."""
+    white, flicker = noise.white_flicker_fit(frequency, density)
+    return {"frequency": [float(f) for f in frequency], "density": [float(d) for d in density],
+            "white": white, "flicker": flicker}
 
 
 def control_noise(setup, temp):
+    """Control sources as currents into ictl (A^2/Hz), and the replica
+    path's devices as their noise at vbn (V^2/Hz)."""
     run(setup, "ctl_noise.sp", "ctl_noise", temp, {"band": NOISE_BAND, "code": 128})
-    frequency, scale, devices = read_noise(Path(setup["workdir"]) / "ctl_noise" / "noise_point.txt")
-    groups = {}
-    for name, prefixes in CONTROL_GROUPS.items():
-        groups[name] = noise.white_flicker_fit(frequency, grouped(scale, devices, prefixes))
-    return groups
+    folder = Path(setup["workdir"]) / "ctl_noise"
+    frequency, scale, devices = read_noise(folder / "noise_point.txt")
+    groups = {name: source(frequency, grouped(scale, devices, prefixes))
+              for name, prefixes in CONTROL_GROUPS.items()}
+    frequency, _, devices = read_noise(folder / "noise_vbn.txt")
+    return groups, source(frequency, grouped(1.0, devices, REPLICA_GROUP))
 
 
 # ---------------------------------------------------------------- measurement
@@ -541,13 +586,17 @@ def measure(setup, full=True):
 
     frequency = table[NOISE_BAND][128]
     sensitivity = isf(setup, temp, currents[128], frequency)
-    phases, white, flicker = ring_noise(setup, temp, currents[128], sensitivity)
+    phases, sources = ring_noise(setup, temp, currents[128], sensitivity)
     params["ring"] = {"band": NOISE_BAND, "code": 128, "i_ctl": currents[128],
                       "slope": pll.local_slope(params, temp, NOISE_BAND, 128),
                       "isf_phases": sensitivity["phases"].tolist(), "isf": sensitivity["isf"].tolist(),
                       "period": sensitivity["period"], "bias_phases": phases.tolist(),
-                      "white": white.tolist(), "flicker": flicker.tolist(), "nodes": RING_NODES}
-    params["control"] = {name: list(v) for name, v in control_noise(setup, temp).items()}
+                      "spectra": sources, "nodes": RING_NODES}
+    params["control"], vbn_noise = control_noise(setup, temp)
+    replica = replica_sensitivity(setup, temp, currents[128], frequency)
+    params["replica"] = {**vbn_noise, "sensitivity_per_v": replica["per_vbn"],
+                         "offset_sensitivity_per_v": replica["per_offset"], "offsets_v": replica["offsets"],
+                         "frequencies_hz": replica["frequencies"], "vbn_v": replica["vbn"]}
     return params
 
 
@@ -592,31 +641,50 @@ def lock_time(params, workdir):
 # ---------------------------------------------------------------- report
 def report(params, figures, headroom, lock_us):
     ideal = pll.loop_ideal(params)
+    replica = params["replica"]
     lines = [
         "# jitter_ps is an estimate from the ring's ISF and .noise device noise, since ngspice has",
         "# no periodic noise analysis and its devices are silent in transient",
         f"jitter_ps = {figures['jitter'] * 1e12:.3f}",
         f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.4f}",
-        f"peaking_db = {figures['peaking_1']:.3f}",
+        f"bandwidth_total_mhz = {figures['bandwidth_total_1'] / 1e6:.4f}",
+        f"bandwidth_total_half_sigma_mhz = {figures['bandwidth_total_0.5'] / 1e6:.4f}",
+        f"peaking_db = {figures['peaking']:.3f}",
         f"ramp_headroom_lsb = {headroom['least']:.2f}",
         f"detector_gain_ua_per_rad = {params['detector']['gain'] * 1e6:.4f}",
         f"ideal_gain_ua_per_rad = {ideal * 1e6:.4f}",
+        f"replica_dlnf_dvbn_per_v = {replica['sensitivity_per_v']:.4f}",
+        f"replica_dlnf_doffset_per_v = {replica['offset_sensitivity_per_v']:.4f}",
     ]
     if lock_us is not None:
         lines.append(f"lock_time_us = {lock_us:.3f}")
     for name, value in figures["jitter_by_source"].items():
-        lines.append(f"# jitter from {name}: {value * 1e12:.3f} ps rms")
+        lines.append(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    lines.append("# each source's simulated spectrum is integrated on its own points; the white and flicker fit")
+    lines.append("# stands in only outside the simulated band, 1 kHz to 1 GHz")
     lines.append("# not included: reference, detector, sampler and divider noise")
-    lines.append(f"# sampler sigma {figures['sigma'] * 1e12:.2f} ps, floored at 2 ps")
-    lines.append(f"# peaking at 0.5 sigma {figures['peaking_0.5']:.3f} dB, at 2 sigma {figures['peaking_2']:.3f} dB")
-    lines.append(f"# bandwidth taken at N = {figures['bandwidth_n']}")
+    lines.append(f"# sampler sigma {figures['sigma'] * 1e12:.2f} ps at N = {pll.NOMINAL_N}, floored at 2 ps")
+    lines.append(f"# peaking_db is the worst over N at 0.5, 1 and 2 sigma: {figures['peaking_0.5']:.3f}, "
+                 f"{figures['peaking_1']:.3f} and {figures['peaking_2']:.3f} dB")
+    lines.append(f"# whole loop's -3 dB point, widest over N: {figures['bandwidth_total_0.5'] / 1e6:.3f} MHz at "
+                 f"0.5 sigma (N = {figures['bandwidth_total_0.5_n']}), {figures['bandwidth_total_1'] / 1e6:.3f} MHz "
+                 f"at 1 sigma (N = {figures['bandwidth_total_1_n']}), {figures['bandwidth_total_2'] / 1e6:.3f} MHz "
+                 f"at 2 sigma; proportional path alone {figures['bandwidth'] / 1e6:.3f} MHz at N = "
+                 f"{figures['bandwidth_n']}")
     for n, point in figures["points"].items():
         lines.append(f"# N = {n}: band {point['band']}, code {point['code']:.1f}, share {point['share']:.4f}, "
-                     f"bandwidth {point['bandwidth'] / 1e6:.3f} MHz, peaking {point['peaking_1']:.3f} dB, "
+                     f"sigma {point['sigma'] * 1e12:.2f} ps, bandwidth {point['bandwidth'] / 1e6:.3f} MHz, "
+                     f"whole loop {point['bandwidth_total_0.5'] / 1e6:.3f} / {point['bandwidth_total_1'] / 1e6:.3f} MHz "
+                     f"at 0.5 / 1 sigma, peaking {point['peaking_0.5']:.3f} / {point['peaking_1']:.3f} dB, "
                      f"LSB {point['lsb'] * 100:.4f} %")
     pump = params["pump"]
     lines.append(f"# Ich {pump['ich'] * 1e6:.3f} uA (up {pump['ich_up'] * 1e6:.3f}, down {pump['ich_down'] * 1e6:.3f}), "
-                 f"acquisition {pump['ich_acq'] * 1e6:.3f} uA, I_ctl {pump['i_ctl'] * 1e6:.3f} uA at code 128")
+                 f"acquisition {pump['ich_acq'] * 1e6:.3f} uA, I_ctl {pump['i_ctl'] * 1e6:.3f} uA at code 128, "
+                 f"alpha {pll.alpha(params):.4f}")
+    lines.append("# replica path: offsets " + ", ".join(f"{v * 1e3:+.1f}" for v in replica["offsets_v"])
+                 + " mV at the amplifier's input gave the ring "
+                 + ", ".join(f"{f / 1e6:.3f}" for f in replica["frequencies_hz"]) + " MHz with vbn at "
+                 + ", ".join(f"{v * 1e3:.2f}" for v in replica["vbn_v"]) + " mV")
     lines.append(f"# sampler threshold {params['sampler_offset_s'] * 1e12:.2f} ps "
                  f"(within {params['sampler_resolution_s'] * 1e12:.1f} ps)")
     for name in ("cold_to_hot", "hot_to_cold"):

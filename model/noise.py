@@ -105,10 +105,86 @@ def control_rates(slope, current, white, flicker):
 
 
 def timing_spectrum(frequency, rates):
-    """One-sided spectrum of the free ring's timing error, s^2/Hz."""
+    """One-sided spectrum of the free ring's timing error, s^2/Hz.
+
+    rates is either (a, b) of a + b/f or the rate spectrum itself on the
+    frequency grid.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    a, b = rates
-    return (a + b / frequency) / (2 * np.pi * frequency) ** 2
+    if isinstance(rates, tuple):
+        a, b = rates
+        rates = a + b / frequency
+    return np.asarray(rates, dtype=float) / (2 * np.pi * frequency) ** 2
+
+
+# ---------------------------------------------------------------- simulated spectra
+def _spectrum_arrays(simulated_frequency, simulated_density):
+    f = np.asarray(simulated_frequency, dtype=float)
+    s = np.asarray(simulated_density, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
+        raise ModelError("a simulated spectrum needs matching frequency and density arrays of two points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(f <= 0) or np.any(s <= 0):
+        raise ModelError("a simulated spectrum holds a value that is not a positive number")
+    if np.any(np.diff(f) <= 0):
+        raise ModelError("a simulated spectrum's frequency does not increase")
+    return f, s
+
+
+def on_grid(frequency, simulated_frequency, simulated_density, white, flicker):
+    """A simulated density at the model's frequencies.
+
+    Inside the simulated band the density is interpolated between its own
+    points, linearly in log density against log frequency, so a peak that a
+    white and flicker fit would miss is kept. Outside that band the fit
+    white + flicker/f stands in.
+    """
+    f, s = _spectrum_arrays(simulated_frequency, simulated_density)
+    if not (np.isfinite(white) and np.isfinite(flicker)) or white < 0 or flicker < 0:
+        raise ModelError("a white or flicker level is negative or not a number")
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= f[0]) & (frequency <= f[-1])
+    result = white + flicker / frequency
+    result[inside] = np.exp(np.interp(np.log(frequency[inside]), np.log(f), np.log(s)))
+    return result
+
+
+def source_density(frequency, source):
+    """A source's density on the grid, from its simulated spectrum and fit."""
+    try:
+        return on_grid(frequency, source["frequency"], source["density"], source["white"], source["flicker"])
+    except (KeyError, TypeError):
+        raise ModelError("a noise source needs its simulated frequency, density, white and flicker") from None
+
+
+def ring_rate_spectrum(frequency, isf_phases, isf, bias_phases, sources, nodes):
+    """Rate of timing error of the free ring, from each bias point's spectrum.
+
+    sources[j] is the noise current at one ring node at bias point j, as
+    given to source_density. Its white part, cyclostationary, counts through
+    the ISF's rms; the rest, slow against the cycle, through the ISF's mean
+    weighted by each bias point's level. Nodes are taken as uncorrelated.
+    """
+    h = periodic_interpolate(isf_phases, isf, bias_phases)
+    if len(sources) != len(h):
+        raise ModelError("the ring needs one noise spectrum for each bias point")
+    white = np.array([float(source["white"]) for source in sources])
+    slow = np.array([np.maximum(source_density(frequency, source) - source["white"], 0.0) for source in sources])
+    a = nodes * float(np.mean(h ** 2 * white))
+    b = nodes * np.mean(h[:, None] * np.sqrt(slow), axis=0) ** 2
+    return a + b
+
+
+def log_sensitivity(levels, frequencies):
+    """d ln f / d x from ring frequencies read at two or more levels of x."""
+    x = np.asarray(levels, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if x.ndim != 1 or x.shape != f.shape or len(x) < 2:
+        raise ModelError("a sensitivity needs matching levels and frequencies, two or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(f))) or np.any(f <= 0):
+        raise ModelError("a sensitivity reading is not a positive finite frequency")
+    if np.ptp(x) <= 0:
+        raise ModelError("a sensitivity needs two different levels")
+    return float(np.polyfit(x, np.log(f), 1)[0])
 
 
 def white_flicker_fit(frequency, density, low=1e3, high=3e8):

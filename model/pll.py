@@ -88,12 +88,22 @@ def phase_step_share(params, band, code, n_div, i_ctl=None):
 
 
 # ---------------------------------------------------------------- noise
-def free_rates(params):
+def free_rates(params, frequency):
+    """Rate spectra of the free ring's timing error by source, 1/Hz.
+
+    Control sources are currents into the control node, through the ring's
+    slope. The replica path is the noise at vbn, through the ring's measured
+    d ln f / d vbn.
+    """
     ring = params["ring"]
-    rates = {"ring": noise.ring_rates(ring["isf_phases"], ring["isf"], ring["bias_phases"],
-                                      ring["white"], ring["flicker"], ring["nodes"])}
-    for name, (white, flicker) in params["control"].items():
-        rates[name] = noise.control_rates(ring["slope"], ring["i_ctl"], white, flicker)
+    if "spectra" not in ring or "replica" not in params:
+        raise ModelError("the parameters carry no simulated ring spectra or no replica path")
+    rates = {"ring": noise.ring_rate_spectrum(frequency, ring["isf_phases"], ring["isf"], ring["bias_phases"],
+                                              ring["spectra"], ring["nodes"])}
+    for name, source in params["control"].items():
+        rates[name] = (ring["slope"] / ring["i_ctl"]) ** 2 * noise.source_density(frequency, source)
+    replica = params["replica"]
+    rates["replica"] = replica["sensitivity_per_v"] ** 2 * noise.source_density(frequency, replica)
     return rates
 
 
@@ -101,7 +111,7 @@ def jitter(params, share, integral, integral_unit, lsb, frequency):
     """Output timing spectra by source, after the loop, s^2/Hz."""
     spectra = {}
     transfer = np.abs(loop.error_transfer(frequency, share, integral, params["f_ref_hz"])) ** 2
-    for name, rates in free_rates(params).items():
+    for name, rates in free_rates(params, frequency).items():
         spectra[name] = transfer * noise.timing_spectrum(frequency, rates)
     spectra["sigma_delta"] = transfer * noise.sigma_delta_spectrum(frequency, lsb, params["f_ref_hz"])
     spectra["bang_bang"] = noise.decision_spectrum(frequency, share, integral, integral_unit,
@@ -111,7 +121,7 @@ def jitter(params, share, integral, integral_unit, lsb, frequency):
 
 def corner_sigma(params, share, lsb, frequency):
     """Sampler's rms error, iterated with the describing function, floored at 2 ps."""
-    free = sum(noise.timing_spectrum(frequency, r) for r in free_rates(params).values())
+    free = sum(noise.timing_spectrum(frequency, r) for r in free_rates(params, frequency).values())
     sigma = loop.SIGMA_FLOOR
     for _ in range(SIGMA_ROUNDS):
         integral = loop.integral_per_cycle(lsb, loop.GAIN_LOCKED, sigma, params["f_ref_hz"])
@@ -152,6 +162,10 @@ def figures(params):
     result["bandwidth_n"] = worst
     for scale in SIGMA_SCALES:
         result[f"peaking_{scale:g}"] = max(p[f"peaking_{scale:g}"] for p in result["points"].values())
+        widest = max(result["points"], key=lambda n: result["points"][n][f"bandwidth_total_{scale:g}"])
+        result[f"bandwidth_total_{scale:g}"] = result["points"][widest][f"bandwidth_total_{scale:g}"]
+        result[f"bandwidth_total_{scale:g}_n"] = widest
+    result["peaking"] = max(result[f"peaking_{scale:g}"] for scale in SIGMA_SCALES)
 
     nominal = result["points"][NOMINAL_N]
     integral = loop.integral_per_cycle(nominal["lsb"], loop.GAIN_LOCKED, nominal["sigma"], f_ref)

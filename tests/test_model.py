@@ -146,6 +146,89 @@ def test_white_and_flicker_fit():
     assert flicker == pytest.approx(1e-19, rel=1e-3)
 
 
+# ---------------------------------------------------------------- simulated spectra
+PEAK_AT, PEAK_WIDTH = 3e5, 0.15 * math.log(10)
+
+
+def peaked(frequency, white=1e-24, flicker=1e-19, peak=1e-22):
+    """White and flicker with a log-normal bump at 300 kHz, 0.15 decades wide."""
+    frequency = np.asarray(frequency, dtype=float)
+    bump = peak * np.exp(-np.log(frequency / PEAK_AT) ** 2 / (2 * PEAK_WIDTH ** 2))
+    return white + flicker / frequency + bump
+
+
+def test_peaked_spectrum_integrates_to_its_known_answer():
+    simulated = np.logspace(3, 9, 61)
+    grid = np.logspace(4, math.log10(25e6), 4000)
+    source = {"frequency": simulated, "density": peaked(simulated), "white": 1e-24, "flicker": 1e-19}
+    found = np.trapezoid(noise.source_density(grid, source), grid)
+    bump = 1e-22 * PEAK_AT * PEAK_WIDTH * math.sqrt(2 * math.pi) * math.exp(PEAK_WIDTH ** 2 / 2)
+    known = 1e-24 * (25e6 - 1e4) + 1e-19 * math.log(25e6 / 1e4) + bump
+    assert found == pytest.approx(known, rel=0.03)
+
+    # the fit alone reads the bump low, which the simulated points keep
+    white, flicker = noise.white_flicker_fit(simulated, peaked(simulated))
+    fitted = white * (25e6 - 1e4) + flicker * math.log(25e6 / 1e4)
+    assert fitted < 0.8 * known
+
+
+def test_fit_stands_in_outside_the_simulated_band():
+    simulated = np.logspace(4, 6, 21)
+    source = {"frequency": simulated, "density": np.full(21, 5e-24), "white": 1e-24, "flicker": 1e-19}
+    found = noise.source_density([1e3, 1e5, 1e7], source)
+    assert found == pytest.approx([1e-24 + 1e-22, 5e-24, 1e-24 + 1e-26])
+
+
+@pytest.mark.parametrize("bad", [
+    {"density": [1e-24, float("nan")]},
+    {"density": [1e-24, -1e-24]},
+    {"frequency": [2e3, 1e3]},
+    {"density": [1e-24]},
+    {"white": -1.0},
+])
+def test_garbled_spectrum_fails(bad):
+    source = {"frequency": [1e3, 2e3], "density": [1e-24, 1e-24], "white": 1e-24, "flicker": 0.0, **bad}
+    with pytest.raises(ModelError):
+        noise.source_density([1.5e3], source)
+    with pytest.raises(ModelError):
+        noise.source_density([1.5e3], {"frequency": [1e3, 2e3]})
+
+
+def test_ring_spectra_give_the_fitted_rates():
+    frequency = np.logspace(4, 7, 31)
+    simulated = np.logspace(3, 9, 61)
+    sources = [{"frequency": simulated, "density": 4e-24 + 1e-15 / simulated, "white": 4e-24, "flicker": 1e-15}
+               for _ in range(2)]
+    rate = noise.ring_rate_spectrum(frequency, [0, 0.5], [1e3, 3e3], [0.0, 0.5], sources, 10)
+    a, b = noise.ring_rates([0, 0.5], [1e3, 3e3], [0.0, 0.5], [4e-24] * 2, [1e-15] * 2, 10)
+    assert rate == pytest.approx(a + b / frequency, rel=1e-6)
+    assert noise.timing_spectrum(frequency, rate) == pytest.approx(noise.timing_spectrum(frequency, (a, b)))
+
+
+def test_sensitivity_read_from_a_known_offset():
+    # a ring at 500 MHz that moves 0.49% for 2 mV, read at -2, 0 and +2 mV in either order
+    offsets = [0.0, -2e-3, 2e-3]
+    frequencies = [500e6 * math.exp(2.45 * x) for x in offsets]
+    assert noise.log_sensitivity(offsets, frequencies) == pytest.approx(2.45, rel=1e-6)
+    assert noise.log_sensitivity(offsets[::-1], frequencies[::-1]) == pytest.approx(2.45, rel=1e-6)
+    swapped = [frequencies[0], frequencies[2], frequencies[1]]
+    assert noise.log_sensitivity(offsets, swapped) == pytest.approx(-2.45, rel=1e-6)
+    falling = [500e6 * math.exp(-2.45 * x) for x in offsets]
+    assert noise.log_sensitivity(offsets, falling) == pytest.approx(-2.45, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, frequencies", [
+    ([0.0, 0.0], [5e8, 5.1e8]),
+    ([0.0, 1e-3], [5e8, float("nan")]),
+    ([0.0, 1e-3], [5e8, 0.0]),
+    ([0.0], [5e8]),
+    ([0.0, 1e-3], [5e8]),
+])
+def test_garbled_sensitivity_fails(levels, frequencies):
+    with pytest.raises(ModelError):
+        noise.log_sensitivity(levels, frequencies)
+
+
 def test_garbled_waveform_fails():
     with pytest.raises(ModelError):
         noise.rising_crossings([0, 1, 2], [0, float("nan"), 1])

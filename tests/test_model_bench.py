@@ -166,7 +166,19 @@ def test_ring_plan_and_point_list():
     lines = bench.ring_control([point, bench.ring_plan(7, 115e-6, 800e6, 1.3)])
     assert lines[0] == "compose bands values 4 7"
     assert lines[1] == "compose ictls values 9.5e-05 0.000115"
-    assert len(lines) == 4 and lines[3].startswith("compose stops values 7.9e-09 ")
+    assert len(lines) == 5 and lines[3].startswith("compose stops values 7.9e-09 ")
+    assert lines[4] == "compose offsets values 0 0"
+    offset = bench.ring_control([{**point, "offset": -2e-3}])
+    assert offset[4] == "compose offsets values -0.002"
+
+
+def test_replica_levels_are_read_for_every_point():
+    text = "point 0 vbn_v = 5.10E-01\npoint 1 vbn_v = 5.08E-01\npoint 2 vbn_v = 5.12E-01\n"
+    assert bench.read_levels(text, 3, "vbn_v", "case") == pytest.approx([0.510, 0.508, 0.512])
+    for broken in (text.replace("point 1 vbn_v = 5.08E-01", "point 1 vbn_v = garbled"),
+                   text.replace("point 2 vbn_v = 5.12E-01\n", ""), text.replace("5.08E-01", "0")):
+        with pytest.raises(bench.BenchError):
+            bench.read_levels(broken, 3, "vbn_v", "case")
 
 
 def test_dac_codes_are_read():
@@ -242,7 +254,9 @@ def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
     time = np.linspace(0, 10 * period, 2001)
     free = {"time": time, **{f"v(p{k})": 1 + time / period for k in range(bench.RING_NODES)}}
     sensitivity = {"free": free, "reference": period * np.arange(1, 10), "period": period}
-    phases, white, flicker = bench.ring_noise({"workdir": tmp_path}, 27, 95e-6, sensitivity)
+    phases, sources = bench.ring_noise({"workdir": tmp_path}, 27, 95e-6, sensitivity)
+    white = np.array([s["white"] for s in sources])
+    assert all(len(s["frequency"]) == len(s["density"]) > 10 for s in sources)
     assert len(sessions) == bench.WORKERS and sum(len(s) for s in sessions) == bench.BIAS_POINTS
     holds = 1 + (7 * period + phases * period) / period
     # white noise of the scaled devices goes as the hold squared

@@ -8,6 +8,8 @@ nevlock model bench: control-current noise into the ring's control node
 * .param band=4 code=128
 * The test source itest reads the noise as a current into ictl, which the
 * ring's reference load turns into frequency like the DAC's own current.
+* A second analysis reads each device's noise at vbn, the replica
+* amplifier's output into every stage's tail.
 .include corner.inc
 .include point.inc
 
@@ -61,5 +63,9 @@ option numdgt=9
 run
 setplot noise1
 wrdata noise_point.txt all
+destroy all
+noise v(xvco.vbn) itest dec 10 1k 1G 1
+setplot noise1
+wrdata noise_vbn.txt all
 .endc
 .end

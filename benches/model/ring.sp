@@ -13,6 +13,7 @@ nevlock model bench: ring frequency at a list of bands and control currents
 * compose ictls  values 95u   105u
 * compose steps  values 38.6p 35.0p
 * compose stops  values 9.8n  9.3n
+* compose offsets values 0    0
 * .endc
 * ictls are the DAC's currents at codes, from dac.sp with bias and idac.
 * A bench sink holds each here, because bias and idac double the cost of a
@@ -20,6 +21,9 @@ nevlock model bench: ring frequency at a list of bands and control currents
 * own operating point and start, so each reading is taken the same time
 * after the kick. One ngspice session runs the whole list, which saves the
 * netlist's parse of every point after the first.
+* A nonzero offset shifts the threshold of the replica amplifier's input
+* device XA2 for that point and the ones after it, so a list with offsets
+* starts with its zero points.
 .include corner.inc
 .include point.inc
 
@@ -86,14 +90,21 @@ while k < length(ictls)
   alter vband1 dc = $&level1
   alter vband0 dc = $&level0
   alter isink dc = $&current
+  let offset = offsets[k]
+  if offset ne 0
+    alter @n.xvco.xa2.nsg13_lv_pmos[delvto] = $&offset
+  end
   let t_first = 0
   let t_second = 0
   let ictl_a = 0
+  let vbn_v = 0
   tran $&step $&stop 0 $&step
   meas tran t_first when v(p2)=v(p7) cross=1 from=$&from
   meas tran t_second when v(p2)=v(p7) cross=$&last from=$&from
   meas tran ictl_a avg i(vsense) from=$&from to=$&stop
+  meas tran vbn_v avg v(xvco.vbn) from=$&from to=$&stop
   echo "point $&k t_first = $&t_first t_second = $&t_second ictl_a = $&ictl_a"
+  echo "point $&k vbn_v = $&vbn_v"
   destroy all
   let k = k + 1
 end

@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 from model import pll  # noqa: E402
 
 LABELS = {"ring": "ring devices (ISF)", "bias": "bias", "dac": "DAC", "pump": "pump",
-          "reference_load": "reference load and replica", "sigma_delta": "sub-LSB modulator",
+          "reference_load": "reference load", "replica": "replica amplifier and half cell",
+          "sigma_delta": "sub-LSB modulator",
           "bang_bang": "bang-bang decisions"}
 
 
