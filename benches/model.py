@@ -197,7 +197,9 @@ def ring_control(points):
     columns = {"bands": [p["band"] for p in points], "ictls": [p["current"] for p in points],
                "steps": [p["step"] for p in points], "stops": [p["stop"] for p in points],
                "offsets": [p.get("offset", 0.0) for p in points]}
-    return [f"compose {name} values " + " ".join(f"{v:.6g}" for v in values) for name, values in columns.items()]
+    # compose reads "0 -0.002" as one difference, so a negative value goes in parentheses
+    return [f"compose {name} values " + " ".join(f"({v:.6g})" if v < 0 else f"{v:.6g}" for v in values)
+            for name, values in columns.items()]
 
 
 def read_points(text, points):

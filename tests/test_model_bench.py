@@ -169,7 +169,7 @@ def test_ring_plan_and_point_list():
     assert len(lines) == 5 and lines[3].startswith("compose stops values 7.9e-09 ")
     assert lines[4] == "compose offsets values 0 0"
     offset = bench.ring_control([{**point, "offset": -2e-3}])
-    assert offset[4] == "compose offsets values -0.002"
+    assert offset[4] == "compose offsets values (-0.002)"
 
 
 def test_replica_levels_are_read_for_every_point():
