@@ -10,12 +10,20 @@ import numpy as np
 
 from loop_driver import (ACQUIRE, BAND_SEARCH, FAILED, LOCKED, PLANT_FILE, PRESET, REF_LOST,
                          BenchFailure, LoopBench)
+from model.loop import GAIN_LOCKED
 
 LOCK_LIMIT  = 20e-6
 HOLD_TIME   = 4e-6
 TARGET      = 50e6
 N_RANGE     = range(8, 13)
 LSB         = 1024
+
+# accumulator steps per decision in 1/1024 LSB, by gain
+ACQUIRE_STEP = LSB // 2
+TRACK_STEP   = LSB // 16
+LOCKED_STEP  = LSB * GAIN_LOCKED
+STEPS        = {0: ACQUIRE_STEP, 1: TRACK_STEP, 2: LOCKED_STEP, 3: 0}
+TRACK_CYCLES = 64
 
 ADDR_NDIV, ADDR_BAND, ADDR_CODE, ADDR_SUB, ADDR_STATUS = range(5)
 
@@ -392,31 +400,54 @@ async def preset_onto_rail(dut):
 
 
 # ---------------------------------------------------------------- gains at lock
-@cocotb.test()
-async def gains_at_lock(dut):
+async def lock_and_track(dut, duration=4e-6):
+    """Records from reset through lock and duration beyond, and the index of the lock edge."""
     bench, _ = await lock_from_reset(dut, 10, seed=7)
-    await bench.run(3e-6)
+    await bench.run(duration)
     records = bench.records
     edge = next(k for k, r in enumerate(records) if r.lock)
-    steps = [records[k].value - records[k - 1].value for k in range(1, len(records))]
-    acquiring = [k for k in range(1, edge) if records[k - 1].state == ACQUIRE and records[k].state == ACQUIRE]
-    check(all(abs(steps[k - 1]) == 512 for k in acquiring[2:]), "acquisition step is not 1/2 LSB")
-    check(records[edge - 1].acq == 1 and records[edge].acq == 0, "acq does not fall with lock")
-    check(abs(steps[edge - 1]) == 512, "the decision at the lock edge is not at the acquisition gain")
-    track = steps[edge:edge + 64]
-    check(all(abs(s) == 64 for s in track), f"gain after lock: {sorted(set(map(abs, track)))}")
-    check(all(abs(s) == 1 for s in steps[edge + 64:]), "gain after 64 locked cycles is not 1/1024 LSB")
+    return records, edge
 
-    run = 0
-    for record in records[:edge + 1]:
-        run = run + 1 if record.in_window else 0
+
+def sizes(steps):
+    return " or ".join(str(size) for size in sorted(set(map(abs, steps)))) or "none"
+
+
+@cocotb.test()
+async def integral_steps(dut):
+    check(LOCKED_STEP == int(LOCKED_STEP), f"locked gain {GAIN_LOCKED} is no whole step of 1/1024 LSB")
+    records, edge = await lock_and_track(dut)
+    steps = [records[k].value - records[k - 1].value for k in range(1, len(records))]
+
+    # the decision at the lock edge still takes the acquisition step
+    acquiring = [steps[k - 1] for k in range(1, edge + 1)
+                 if records[k - 1].state == ACQUIRE and records[k].state in (ACQUIRE, LOCKED)][2:]
+    tracking = steps[edge:edge + TRACK_CYCLES]
+    locked = steps[edge + TRACK_CYCLES:]
+    report(dut, f"integral steps read from the accumulator in 1/1024 LSB: acquisition {sizes(acquiring)} "
+                f"over {len(acquiring)} decisions, tracking {sizes(tracking)} over {len(tracking)}, "
+                f"locked {sizes(locked)} over {len(locked)}")
+    check(len(acquiring) >= 16 and all(abs(s) == ACQUIRE_STEP for s in acquiring),
+          f"acquisition step {sizes(acquiring)} in 1/1024 LSB, not {ACQUIRE_STEP}")
+    check(abs(steps[edge - 1]) == ACQUIRE_STEP, "the decision at the lock edge is not at the acquisition step")
+    check(len(tracking) == TRACK_CYCLES and all(abs(s) == TRACK_STEP for s in tracking),
+          f"step for {TRACK_CYCLES} cycles after lock {sizes(tracking)} in 1/1024 LSB, not {TRACK_STEP}")
+    check(len(locked) >= 100 and all(abs(s) == LOCKED_STEP for s in locked),
+          f"locked step {sizes(locked)} in 1/1024 LSB, not {LOCKED_STEP:.0f}")
+    check(any(s > 0 for s in locked) and any(s < 0 for s in locked), "locked decisions all of one sign")
+
+
+@cocotb.test()
+async def lock_declaration(dut):
+    records, edge = await lock_and_track(dut, duration=1e-6)
+    check(records[edge - 1].acq == 1 and records[edge].acq == 0, "acq does not fall with lock")
     window_run = 0
     for record in reversed(records[:edge]):
         if not record.in_window:
             break
         window_run += 1
     check(window_run == 64, f"lock declared after {window_run} cycles in window")
-    report(dut, f"gains at lock: 1/2 LSB to the lock edge, 64 x 1/16, then 1/1024; window run {window_run}")
+    report(dut, f"lock declaration: acq falls at the lock edge, window run {window_run}")
 
 
 # ---------------------------------------------------------------- decision at the clock edge
@@ -444,9 +475,8 @@ async def decision_across_edge(dut):
     await bench.run(len(plan) * 2 * bench.half + 8 * bench.half)
     bench.decision = None
     records = bench.records[first - 1:]
-    gains = {0: 512, 1: 64, 2: 1, 3: 0}
     steps = [records[k].value - records[k - 1].value for k in range(1, len(records))]
-    bad = [k for k in range(1, len(records)) if abs(steps[k - 1]) != gains[records[k - 1].gain]]
+    bad = [k for k in range(1, len(records)) if abs(steps[k - 1]) != STEPS[records[k - 1].gain]]
     check(not bad, f"{len(bad)} updates not exactly one step")
 
     # an edge takes the last change before it and steps two edges later

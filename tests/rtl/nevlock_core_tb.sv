@@ -8,6 +8,11 @@ module nevlock_core_tb;
     localparam real PERIOD = 20.0;
     localparam int  LSB    = 1024;
 
+    // accumulator steps by gain, in 1/1024 LSB
+    localparam int  ACQUIRE_STEP = LSB / 2;
+    localparam int  TRACK_STEP   = LSB / 16;
+    localparam int  LOCKED_STEP  = LSB / 256;
+
     logic        clk_logic    = 1'b0;
     logic        rst_n        = 1'b1;
     logic        late         = 1'b0;
@@ -125,10 +130,10 @@ module nevlock_core_tb;
     endtask
 
     task automatic gain_case();
-        // steps of 6 x 1/2, 16 x 1/16 and 8 x 1/1024 LSB from code 100.0
+        // steps of 6 x 1/2, 16 x 1/16 and 8 x 1/256 LSB from code 100.0
         int          count [3] = '{6, 16, 8};
-        logic [17:0] above [3] = '{103 * LSB, 101 * LSB, 100 * LSB + 8};
-        logic [17:0] below [3] = '{ 97 * LSB,  99 * LSB,  99 * LSB + 1016};
+        logic [17:0] above [3] = '{103 * LSB, 101 * LSB, 100 * LSB + 8 * LOCKED_STEP};
+        logic [17:0] below [3] = '{ 97 * LSB,  99 * LSB, 100 * LSB - 8 * LOCKED_STEP};
         logic [7:0]  code_above [3] = '{8'd103, 8'd101, 8'd100};
         logic [7:0]  code_below [3] = '{8'd97,  8'd99,  8'd99};
         logic [6:0]  sub_below  [3] = '{7'h00,  7'h00,  7'h7F};
@@ -324,7 +329,7 @@ module nevlock_core_tb;
             if (8'($random(seed)) == 0)
                 preset_value = 1'($random(seed)) ? 18'h3FFF0 : 18'h00010;
             @(posedge clk_logic);
-            step = (gain == 0) ? 512 : (gain == 1) ? 64 : (gain == 2) ? 1 : 0;
+            step = (gain == 0) ? ACQUIRE_STEP : (gain == 1) ? TRACK_STEP : (gain == 2) ? LOCKED_STEP : 0;
             if (preset_load)
                 next = preset_value;
             else if (model_sync[1])
