@@ -10,7 +10,6 @@ export PDK      := ihp-sg13g2
 export TMPDIR   := /tmp
 
 CORNER ?= typ_1p20V_27C
-CELLS  := bias idac vco taps dffr refbuf divider detector pump sampler clkbuf
 RUN    := build/runs/$(CORNER)
 
 .PHONY: all setup build test lock-run lock-long oscillator freerun idac-start idac-step idac-carries drift phase-noise-plot signoff clean
@@ -27,34 +26,42 @@ $(VENV)/.done:
 
 build: cosim
 
-# ---------------------------------------------------------------- corner inputs
-$(RUN)/header.spice: signoff/nevlock.limits.toml benches/lib/header.py
-	mkdir -p $(RUN)
-	$(PY) benches/lib/header.py $(CORNER) > $@
+# ---------------------------------------------------------------- sign-off benches
+# Benches that the sign-off runs go through signoff sim, so that a run here
+# has the sign-off's own header (seed, method and kit includes). The
+# environment passes through to the bench, which reads NEVLOCK_PLOT as the
+# default of its --plot option.
+SIM      := signoff sim signoff/nevlock.toml
+PLOT_DIR := $(abspath build/plots)
 
-$(RUN)/cells.spice: $(addprefix ip/,$(addsuffix .sp,$(CELLS)))
-	mkdir -p $(RUN)
-	cat $^ > $@
-
-CORNER_ENV = SIGNOFF_HEADER=$(abspath $(RUN)/header.spice) SIGNOFF_NETLIST=$(abspath $(RUN)/cells.spice) \
-	SIGNOFF_CORNER=$(CORNER)
-
-# ---------------------------------------------------------------- runs
-lock-run: setup $(RUN)/header.spice $(RUN)/cells.spice
-	mkdir -p $(RUN)/loop build/plots
-	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop) $(PY) benches/loop.py --plot build/plots/lock_transient.png
+lock-run: setup
+	mkdir -p $(PLOT_DIR)
+	NEVLOCK_PLOT=$(PLOT_DIR)/lock_transient.png $(SIM) loop --corner $(CORNER)
 
 # Two microseconds of settling, twenty transistor cycles, 1.5 us acquisition
 # runs and the 600 MHz power run at the chosen corner: about three times CI's
-# loop bench.
-lock-long: setup $(RUN)/header.spice $(RUN)/cells.spice
-	mkdir -p $(RUN)/loop_long
-	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/loop_long) LOOP_SETTLE_US=2.0 LOOP_CHECK_CYCLES=20 LOOP_ACQUIRE_US=1.5 \
-		LOOP_EXTRA_CORNER=$(CORNER) $(PY) benches/loop.py
+# loop bench, in a run folder of its own.
+lock-long: setup
+	LOOP_SETTLE_US=2.0 LOOP_CHECK_CYCLES=20 LOOP_ACQUIRE_US=1.5 LOOP_EXTRA_CORNER=$(CORNER) \
+		$(SIM) loop --corner $(CORNER) --out build/signoff/nevlock.sim.loop_long
 
-oscillator: setup $(RUN)/header.spice $(RUN)/cells.spice
-	mkdir -p $(RUN)/oscillator build/plots
-	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/oscillator) $(PY) benches/oscillator.py --plot build/plots/tuning.png
+# The sign-off runs the oscillator bench at -40 and 125 C only, and both runs
+# would write one plot, so the tuning curves come from a third run at the
+# corner's own temperature, read from the lock's corner list.
+CORNER_TEMP = $(shell $(PYTHON_SYS) -c 'import tomllib; print(next(c["temp"] for c in \
+	tomllib.load(open("signoff/nevlock.limits.toml", "rb"))["corner"] if c["name"] == "$(CORNER)"))')
+
+oscillator: setup
+	$(SIM) oscillator --corner $(CORNER)
+	mkdir -p $(PLOT_DIR)
+	test -n "$(CORNER_TEMP)"
+	NEVLOCK_PLOT=$(PLOT_DIR)/tuning.png $(SIM) oscillator --corner $(CORNER) --at temp=$(CORNER_TEMP) \
+		--out build/signoff/nevlock.sim.oscillator_plot
+
+# ---------------------------------------------------------------- hand decks
+$(RUN)/header.spice: signoff/nevlock.limits.toml benches/lib/header.py
+	mkdir -p $(RUN)
+	$(PY) benches/lib/header.py $(CORNER) > $@
 
 # 1 us of the free-running ring and taps, outside CI
 freerun: $(RUN)/header.spice
@@ -82,7 +89,7 @@ idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)
 
 idac-carries: setup
-	$(PY) benches/idac_step.py --carries --corner $(CORNER)
+	$(SIM) idac_carries --corner $(CORNER)
 
 # POINT is typ, slow, fast, ff_bcs_low, ss_bcs or ff_wcs
 POINT ?= typ
@@ -92,7 +99,7 @@ drift: setup
 MODEL_RUN := build/signoff/nevlock.sim.model/spec/model/$(CORNER)
 
 phase-noise-plot: setup
-	signoff sim signoff/nevlock.toml model --corner $(CORNER)
+	$(SIM) model --corner $(CORNER)
 	$(PY) doc/plots/phase_noise.py $(MODEL_RUN)/model_params.json \
 		--run "signoff sim signoff/nevlock.toml model --corner $(CORNER), schematic"
 
@@ -104,9 +111,8 @@ detector-duty: setup
 	$(PY) benches/detector_duty.py --corner $(CORNER) --workers $(WORKERS)
 
 .PHONY: detector-bench
-detector-bench: setup $(RUN)/header.spice $(RUN)/cells.spice
-	mkdir -p $(RUN)/detector
-	$(CORNER_ENV) SIGNOFF_DIR=$(abspath $(RUN)/detector) $(PY) benches/detector.py
+detector-bench: setup
+	$(SIM) detector --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests and sign-off
 test: setup

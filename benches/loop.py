@@ -1193,7 +1193,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--plot", type=Path, default=os.environ.get("NEVLOCK_PLOT"))
     args = parser.parse_args(argv)
 
     try:

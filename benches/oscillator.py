@@ -458,7 +458,7 @@ def plot(table, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--plot", type=Path, default=os.environ.get("NEVLOCK_PLOT"))
     args = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")

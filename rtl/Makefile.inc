@@ -17,6 +17,8 @@ LOGIC_DIR   ?= build/logic
 COSIM_DIR   ?= build/cosim
 COSIM_START ?= 131072
 PLANT       ?= tests/cases/logic/plant_typ.json
+CORNER      ?= typ_1p20V_27C
+SIM         ?= signoff sim signoff/nevlock.toml
 
 .PHONY: rtl-bench logic-bench logic-reset lock-time cosim cosim-demo
 
@@ -29,8 +31,9 @@ rtl-bench: $(RTL_DIR)/nevlock_core_tb.vvp
 	$(VVP) -n $<
 
 # ---------------------------------------------------------------- whole logic
+# the sign-off's own logic bench: the cases around the plant and the reset test
 logic-bench:
-	$(PYTHON) -m pytest tests/logic/test_logic.py -q
+	$(SIM) logic --corner $(CORNER)
 
 $(LOGIC_DIR)/reset.vvp: $(LOGIC_SOURCES) tests/rtl/nevlock_logic_reset_tb.sv
 	mkdir -p $(LOGIC_DIR)

@@ -88,15 +88,21 @@ pytest and cocotb from PyPI) and builds the logic for ngspice's d_cosim with
 Verilator. The machine must have ngspice 45 with its XSPICE code models and
 vlnggen script, Verilator, Icarus Verilog 13 (for the logic's testbench and
 cocotb), GNU make and the IHP SG13G2 kit under $PDK_ROOT. Other targets run one
-bench at CORNER: `make oscillator` (tuning curves), `make idac-step` (the DAC's
-step linearity from code 127 to 129), `make idac-carries` (the DAC's step
-across every unary carry), `make idac-start` (the DAC's current after reset),
-`make drift POINT=...` (the fixed-code frequency over temperature), `make
-freerun` (1 us of the free ring), `make detector-bench`, `make detector-duty`
-(the detector's sign over a reference period at 30, 50 and 70% duty), `make
-logic-bench`, `make logic-duty` (the logic's start-up over duty, phase and
-preset error), `make lock-time`, `make phase-noise-plot`, `make lock-long`
-(the loop bench's runs three times longer) and `make signoff`.
+bench at CORNER. A bench that the sign-off also runs is run through `signoff sim
+signoff/nevlock.toml BENCH --corner CORNER`, with the sign-off's own header, and
+leaves its runs under build/signoff: `make lock-run` (the loop bench that `make
+all` runs), `make oscillator` (the range and overlap figures at -40 and 125 C,
+then build/plots/tuning.png from a third run at the corner's own temperature),
+`make idac-carries` (the DAC's step across every unary carry), `make detector-bench`,
+`make logic-bench` (the logic's cases around the plant and its reset test),
+`make phase-noise-plot` and `make lock-long` (the loop bench's runs three times
+longer). The others write their own header: `make idac-step` (the DAC's step
+linearity from code 127 to 129), `make idac-start` (the DAC's current after
+reset), `make drift POINT=...` (the fixed-code frequency over temperature),
+`make freerun` (1 us of the free ring) and `make detector-duty` (the detector's
+sign over a reference period at 30, 50 and 70% duty). `make logic-duty` (the
+logic's start-up over duty, phase and preset error), `make lock-time` and `make
+signoff` complete the list.
 
 ## Sign-off
 
