@@ -23,10 +23,8 @@ CODES  = (0, 64, 128, 192, 255)
 CELLS  = ("bias", "idac", "vco", "taps", "dffr", "refbuf", "divider", "detector", "pump", "sampler", "clkbuf")
 F_REF  = 50e6
 
-# The pump, detector and sampler figures are the detector check's printed
-# results at typ_1p20V_27C (schematic), copied here rather than measured again.
-PUMP_FRACTION     = 0.996 * 0.125
-PUMP_FRACTION_ACQ = 0.996 * 0.375
+# The detector and sampler figures are the detector check's printed results
+# at typ_1p20V_27C (schematic), copied here rather than measured again.
 DETECTOR_RATIO    = 0.99
 SAMPLER_OFFSET    = -8.1e-12
 
@@ -49,6 +47,22 @@ def header(folder):
     return path
 
 
+def pump_fractions(path):
+    """Pump shares of the control current, locked and acquiring, in a model bench run."""
+    try:
+        params = json.loads(Path(path).read_text())
+        pump = params["pump"]
+        corner = params["corner"]
+        fractions = pump["ich"] / pump["i_ctl"], pump["ich_acq"] / pump["i_ctl"]
+    except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError) as error:
+        raise ValueError(f"{path}: no pump currents of a model bench run ({error!r})") from error
+    if corner != CORNER:
+        raise ValueError(f"{path}: a run at {corner}, not {CORNER}")
+    if not all(math.isfinite(value) for value in fractions) or not 0 < fractions[0] < fractions[1] < 1:
+        raise ValueError(f"{path}: pump fractions {fractions} do not satisfy 0 < pump < acquisition < 1")
+    return fractions
+
+
 def slope_fit(currents, table):
     """Mean over bands of d ln f / d ln I, fitted over the five codes."""
     logs = np.log([currents[code] for code in CODES])
@@ -61,7 +75,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=Path, default=ROOT / "tests/cases/logic/plant_typ.json")
     parser.add_argument("--work", type=Path, default=ROOT / "build/plant_params")
+    parser.add_argument("--model-run", type=Path, required=True,
+                        help=f"model_params.json of the model bench at {CORNER}")
     args = parser.parse_args(argv)
+    pump, pump_acq = pump_fractions(args.model_run)
 
     folder = args.work.resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,14 +100,15 @@ def main(argv=None):
         "kind": "schematic",
         "source": "oscillator bench decks (bias, idac, vco, taps) at five codes of every band; "
                   f"slope fitted from the control path's currents, {least:.3f} to {most:.3f} over bands; "
-                  "pump, detector and sampler from the detector check at typ_1p20V_27C; "
+                  f"pump from the model bench's run at {CORNER} ({pump:.4f} and {pump_acq:.4f} of the "
+                  "control current); detector and sampler from the detector check at typ_1p20V_27C; "
                   "sampler noise from the plan's range",
         "f_ref_hz": F_REF,
         "codes": list(CODES),
         "bands": [[round(table[band][code], 1) for code in CODES] for band in sorted(table)],
         "slope": round(slope, 4),
-        "pump_fraction": PUMP_FRACTION,
-        "pump_fraction_acq": PUMP_FRACTION_ACQ,
+        "pump_fraction": round(pump, 4),
+        "pump_fraction_acq": round(pump_acq, 4),
         "detector_gain_ratio": DETECTOR_RATIO,
         "sampler_offset_s": SAMPLER_OFFSET,
         "sampler_noise_s": SAMPLER_NOISE,

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
-# test_logic_benches.py: interface check and lock sweep parsing
+# test_logic_benches.py: interface check, lock sweep and plant pump reading
 # ---------------------------------------------------------------------------
+import json
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import lock_time  # noqa: E402
 import logic  # noqa: E402
+import plant_params  # noqa: E402
 
 CELLS = ("refbuf", "divider", "detector", "pump", "sampler", "idac", "vco")
 
@@ -61,3 +63,37 @@ def test_worst_lock_fails_without_lock_or_with_missing_runs():
         lock_time.worst_lock(lines[:-1] + ["lock 12 3 0.0 none"])
     with pytest.raises(ValueError):
         lock_time.worst_lock(lines + ["lock 12 3"])
+
+
+# ---------------------------------------------------------------- plant pump shares
+def model_run(tmp_path, pump, corner="typ_1p20V_27C"):
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps({"corner": corner, "pump": pump}))
+    return path
+
+
+def test_pump_shares_read_from_a_model_run(tmp_path):
+    path = model_run(tmp_path, {"ich": 14e-6, "ich_acq": 42e-6, "i_ctl": 98e-6})
+    locked, acquiring = plant_params.pump_fractions(path)
+    assert locked == pytest.approx(1 / 7)
+    assert acquiring == pytest.approx(3 / 7)
+
+
+@pytest.mark.parametrize("pump, corner", [
+    ({"ich": 42e-6, "ich_acq": 14e-6, "i_ctl": 98e-6}, "typ_1p20V_27C"),
+    ({"ich": 14e-6, "ich_acq": 42e-6, "i_ctl": 0.0}, "typ_1p20V_27C"),
+    ({"ich": 14e-6, "i_ctl": 98e-6}, "typ_1p20V_27C"),
+    ({"ich": 14e-6, "ich_acq": 42e-6, "i_ctl": 98e-6}, "slow_1p14V_125C"),
+])
+def test_pump_shares_refuse_a_swapped_missing_or_other_corner_run(tmp_path, pump, corner):
+    with pytest.raises(ValueError):
+        plant_params.pump_fractions(model_run(tmp_path, pump, corner))
+
+
+def test_pump_shares_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "model_params.json"
+    path.write_text('{"corner": "typ_1p20V_27C", "pump": ')
+    with pytest.raises(ValueError):
+        plant_params.pump_fractions(path)
+    with pytest.raises(ValueError):
+        plant_params.pump_fractions(tmp_path / "missing.json")
