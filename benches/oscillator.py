@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,15 +17,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from measure.bands import CODES, band_table  # noqa: E402
+from measure.bands import CODES, END_CODES, band_table  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.wave import read_wrdata  # noqa: E402
+from lib.cores import bench_workers  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
 
 BANDS = tuple(range(8))
+# The start check and the band sweeps are independent runs.
+WORKERS = 2
 F_TOP = 1.1e9
 RATIO = 1.13
 # The first sweep's band windows assume a wider step than the bank's 1.13, since
@@ -298,7 +302,11 @@ def segment_frequency(wave, vdd, t_start, t_stop):
 def _prepare(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    # Runs side by side share the folder, so an equal start-up file is left in
+    # place rather than truncated under a starting ngspice.
+    init = workdir / ".spiceinit"
+    if not init.is_file() or init.read_bytes() != SPICEINIT.read_bytes():
+        shutil.copy(SPICEINIT, init)
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
     for path in (header, netlist, STDCELLS):
@@ -343,9 +351,9 @@ def measure_bands(header, netlist, workdir, bands=BANDS, codes=CODES, vdd=None,
 
     The top band's highest code runs first with a cautious step and window.
     Each code then gets one run that steps down through the bands, with its
-    step and segments taken from that frequency. Bands only step down, so a
-    cell's plate is only ever pulled to vss by its switch and never waits on
-    its holder.
+    step and segments taken from the band's nearest measured codes. Bands
+    only step down, so a cell's plate is only ever pulled to vss by its
+    switch and never waits on its holder.
     """
     header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
     first = (max(bands), max(codes))
@@ -393,6 +401,24 @@ def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_curr
                            f"{len(edges)} rising edges of main in the last "
                            f"{START_WINDOW * 1e9:.0f} ns of {T_START * 1e9:.0f} ns")
     return len(edges)
+
+
+def sweep_codes(plot):
+    """DAC codes the bench runs: both ends for the rows, five for a tuning plot."""
+    return CODES if plot else END_CODES
+
+
+def run_bench(places, vdd, codes, workers=1):
+    """Start check and band table, side by side where two workers are given."""
+    if workers < 2:
+        check_start(*places, vdd=vdd)
+        return measure_bands(*places, codes=codes, vdd=vdd)
+    _prepare(*places, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        start = pool.submit(check_start, *places, vdd=vdd)
+        table = pool.submit(measure_bands, *places, codes=codes, vdd=vdd)
+        start.result()
+        return table.result()
 
 
 def header_vdd(header):
@@ -471,8 +497,7 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
         places = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                   os.environ["SIGNOFF_DIR"])
-        check_start(*places, vdd=vdd)
-        table = measure_bands(*places, vdd=vdd)
+        table = run_bench(places, vdd, sweep_codes(args.plot), bench_workers(WORKERS))
         lines = report_lines(table)
     except (BenchError, MeasureError, OSError, ValueError) as error:
         print(f"oscillator.py: {error}", file=sys.stderr)

@@ -61,7 +61,9 @@ def test_gap_is_negative():
 @pytest.mark.parametrize("freqs, message", [
     (bands((400, 450, 500)), "two bands"),
     ({0: FIRST[0], 2: FIRST[1]}, "numbered"),
-    ({0: {0: 400 * MHZ, 255: 500 * MHZ}, 1: FIRST[1]}, "codes"),
+    ({0: {0: 400 * MHZ, 255: 500 * MHZ}, 1: FIRST[1]}, "band 1 has codes"),
+    ({0: {0: 400 * MHZ}, 1: {0: 480 * MHZ}}, "need 0, 255"),
+    ({0: {64: 420 * MHZ, 255: 500 * MHZ}, 1: {64: 500 * MHZ, 255: 600 * MHZ}}, "need 0, 255"),
     ({0: FIRST[0], 1: {0: 480 * MHZ, 64: 510 * MHZ, 255: 600 * MHZ}}, "band 0 has"),
     ({0: {0: 400 * MHZ, 128: 450 * MHZ, 192: 500 * MHZ}, 1: FIRST[1]}, "codes"),
     ({0: FIRST[0], 1: {0: 480 * MHZ, 128: "fast", 255: 600 * MHZ}}, "not a number"),
@@ -104,6 +106,42 @@ def test_five_codes_interpolate_between_neighbours():
     assert band == 0
     assert code == 182
     assert expected == pytest.approx((340 + 20 * 54 / 64) * MHZ)
+
+
+# both ends of the DAC alone
+
+def ends(freqs):
+    return {band: {code: row[code] for code in (0, 255)} for band, row in freqs.items()}
+
+
+@pytest.mark.parametrize("freqs", [
+    FIRST,
+    LAST,
+    five((300, 320, 340, 360, 390), (340, 362, 385, 410, 440)),
+])
+def test_ends_alone_give_the_same_table(freqs):
+    assert band_table(ends(freqs)) == band_table(freqs)
+
+
+def test_ends_alone_known_figures():
+    table = band_table(ends(LAST))
+    assert table["f_low"] == 400 * MHZ
+    assert table["f_high"] == 705 * MHZ
+    assert table["bands"][1]["span_pct"] == pytest.approx(100 * 130 / 460)
+    assert table["overlap_pct"] == pytest.approx(100 * 15 / 130)
+    assert table["worst_pair"] == (1, 2)
+
+
+def test_ends_alone_must_rise():
+    freqs = ends(FIRST)
+    freqs[1] = {0: 600 * MHZ, 255: 480 * MHZ}
+    with pytest.raises(MeasureError, match="rise with code"):
+        band_table(freqs)
+
+
+def test_code_choice_needs_a_code_between_the_ends():
+    with pytest.raises(MeasureError, match="one between"):
+        pick_band_code(ends(FIRST), 450 * MHZ)
 
 
 # band and code choice

@@ -261,3 +261,87 @@ def test_stdcells_included_once(tmp_path):
     args = (7, [(7, 0.0, 3e-9)], 2e-11, 2e-8, "a.txt", VDD)
     assert "sg13g2_stdcell.spice" in oscillator.deck(Path("h.inc"), bare, *args)
     assert "sg13g2_stdcell.spice" not in oscillator.deck(Path("h.inc"), with_cells, *args)
+
+
+# codes and runs
+
+def bench_places(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt vco vdd vss\n.ends vco\n")
+    return CASES / "header_typ.inc", netlist, tmp_path / "run"
+
+
+def test_rows_take_the_dac_ends_and_a_plot_five_codes():
+    assert oscillator.sweep_codes(None) == (0, 255)
+    assert oscillator.sweep_codes(Path("tuning.png")) == (0, 64, 128, 192, 255)
+
+
+def fake_bench(tmp_path, monkeypatch, slope=0.78):
+    """measure_bands with ngspice left out: each run's name is recorded and
+    every segment reads a ring of known frequency."""
+    runs = []
+    segments = {}
+
+    def run(workdir, name, text):
+        runs.append(name)
+
+    def frequency(wave, vdd, begin, end):
+        name = Path(wave).stem
+        if name.startswith("osc_b"):
+            return 830e6
+        code = int(name[len("osc_c"):])
+        band = 7 - segments.setdefault(name, 0)
+        segments[name] += 1
+        current = oscillator.dac_current(code) / oscillator.dac_current(255)
+        return 830e6 * 1.13 ** (band - 7) * current ** slope
+
+    monkeypatch.setattr(oscillator, "_run", run)
+    monkeypatch.setattr(oscillator, "segment_frequency", frequency)
+    return runs, bench_places(tmp_path)
+
+
+def test_row_codes_run_the_top_code_then_code_0(tmp_path, monkeypatch):
+    runs, places = fake_bench(tmp_path, monkeypatch)
+    table = oscillator.measure_bands(*places, codes=oscillator.sweep_codes(None))
+    assert runs == ["osc_probe", "osc_c255", "osc_c0"]
+    assert all(sorted(row) == [0, 255] for row in table.values())
+    values = dict(line.split(" = ") for line in oscillator.report_lines(table))
+    assert values["f_high_mhz"] == "830.00"
+    assert float(values["f_low_mhz"]) == pytest.approx(830 / 1.13 ** 7 / 1.5375 ** 0.78, rel=1e-3)
+
+
+def test_plot_codes_run_every_code_downwards(tmp_path, monkeypatch):
+    runs, places = fake_bench(tmp_path, monkeypatch)
+    table = oscillator.measure_bands(*places, codes=oscillator.sweep_codes(Path("p.png")))
+    assert runs == ["osc_probe", "osc_c255", "osc_c192", "osc_c128", "osc_c64", "osc_c0"]
+    assert all(sorted(row) == [0, 64, 128, 192, 255] for row in table.values())
+
+
+def test_row_figures_equal_the_plot_run_ends(tmp_path, monkeypatch):
+    _, places = fake_bench(tmp_path, monkeypatch)
+    five = oscillator.measure_bands(*places, codes=oscillator.sweep_codes(Path("p.png")))
+    ends = {band: {code: row[code] for code in (0, 255)} for band, row in five.items()}
+    assert oscillator.report_lines(ends) == oscillator.report_lines(five)
+
+
+def test_start_check_and_sweeps_side_by_side(tmp_path, monkeypatch):
+    called = []
+    monkeypatch.setattr(oscillator, "check_start",
+                        lambda *places, vdd=None: called.append("start") or 5)
+    monkeypatch.setattr(oscillator, "measure_bands",
+                        lambda *places, codes, vdd=None: called.append(codes) or {"table": 1})
+    places = bench_places(tmp_path)
+    for workers in (1, 2):
+        called.clear()
+        assert oscillator.run_bench(places, 1.2, (0, 255), workers) == {"table": 1}
+        assert sorted(map(str, called)) == ["(0, 255)", "start"]
+
+
+def test_failed_start_check_fails_the_bench_with_two_workers(tmp_path, monkeypatch):
+    def stopped(*places, vdd=None):
+        raise MeasureError("the ring did not start from reset release")
+
+    monkeypatch.setattr(oscillator, "check_start", stopped)
+    monkeypatch.setattr(oscillator, "measure_bands", lambda *places, codes, vdd=None: {})
+    with pytest.raises(MeasureError, match="did not start"):
+        oscillator.run_bench(bench_places(tmp_path), 1.2, (0, 255), 2)

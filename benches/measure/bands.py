@@ -8,12 +8,13 @@ import numpy as np
 from measure import MeasureError
 
 CODES = (0, 64, 128, 192, 255)
+END_CODES = (0, 255)
 
 
-def _checked(freqs):
+def _checked(freqs, least=3):
     """Codes and a {band: [Hz by code]} table, after every check of the input.
 
-    Every band must hold the same codes, at least three of them and both
+    Every band must hold the same codes, at least least of them and both
     ends of the DAC.
     """
     if not isinstance(freqs, dict) or len(freqs) < 2:
@@ -25,8 +26,9 @@ def _checked(freqs):
         raise MeasureError("every band needs a dict of code -> Hz")
 
     codes = sorted(freqs[0])
-    if len(codes) < 3 or codes[0] != 0 or codes[-1] != 255:
-        raise MeasureError(f"codes {codes} need 0, 255 and one between")
+    if len(codes) < least or codes[0] != 0 or codes[-1] != 255:
+        between = " and one between" if least > 2 else ""
+        raise MeasureError(f"codes {codes} need 0, 255{between}")
     table = {}
     for band in bands:
         row = freqs[band]
@@ -53,9 +55,10 @@ def band_table(freqs):
     """Range, per-band span and adjacent overlap from codes 0 to 255.
 
     An overlap is the shared range of two adjacent bands as a share of the
-    narrower band's span in Hz, so a negative figure is a gap.
+    narrower band's span in Hz, so a negative figure is a gap. Codes between
+    the ends are checked to rise and are otherwise not used.
     """
-    _, table = _checked(freqs)
+    _, table = _checked(freqs, least=len(END_CODES))
     bands = sorted(table)
 
     rows = {}
