@@ -27,6 +27,9 @@ if __name__ == "model":
 from model import detector, noise, pll  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 
+sys.path.append(str(ROOT / "benches"))
+from lib.cores import CoresError, bench_workers  # noqa: E402
+
 DECKS     = ROOT / "benches" / "model"
 SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
 STDCELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -704,9 +707,11 @@ def main(argv=None):
     if missing:
         print(f"model.py: {', '.join(missing)} not set", file=sys.stderr)
         return 2
+    global WORKERS
     failure = None
     lines = []
     try:
+        WORKERS = bench_workers(WORKERS)
         setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                  "workdir": os.environ["SIGNOFF_DIR"],
                  "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
@@ -726,7 +731,7 @@ def main(argv=None):
         except (BenchError, OSError) as error:
             lock_us, failure = None, error
         lines = report(params, figures, headroom, lock_us)
-    except (BenchError, ModelError, OSError, KeyError, ValueError) as error:
+    except (BenchError, ModelError, CoresError, OSError, KeyError, ValueError) as error:
         failure = error
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for line in lines:
