@@ -38,7 +38,8 @@ run does not exist yet and the item stands in signoff/pending.
    * - DR-2
      - At 1/64 LSB per decision the bang-bang integral path peaks 2.1 to 5.6 dB, worse the quieter the ring.
      - high
-     - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision.
+     - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision. The
+       fraction is now 1/7 and the locked step 1/256 LSB (CR-4, CR-7).
      - Gains and signs are checked in the Icarus testbench. The pump copies 0.996 of I_ctl/8 at typ_1p20V_27C
        (block bench, schematic). The model bench prints bandwidth and peaking at each corner at its own sigma
        and at 0.5 and 2 times it (at most 0.131 dB), and a seeded per-cycle run of sign decisions agrees with
@@ -109,8 +110,9 @@ run does not exist yet and the item stands in signoff/pending.
    * - DR-10
      - A preset coarser than the proportional hold-in doubles acquisition.
      - medium
-     - A second pump leg of 2/8 from the end of the preset until lock.
-     - The logic bench shows acq falling at the lock edge, 1/16 LSB for 64 decisions, then 1/1024, and lock
+     - A second pump leg of 2/8 from the end of the preset until lock. The leg is two units of the pump's copy,
+       so at a copy of 1/7 it is 2/7 of the control current.
+     - The logic bench shows acq falling at the lock edge, 1/16 LSB for 64 decisions, then 1/256, and lock
        after exactly 64 cycles in window. The model bench's lock_time row runs the logic against the corner's
        plant over N = 8 to 12.
 
@@ -258,3 +260,93 @@ failing case. The table gives the fix and the test or run that covers it.
        8d91cdb); tried again on the loop bench's running-ring start, the loop locked at every corner but the
        oscillator bench's start deck found no operating point at slow_1p14V_125C and -40 C
        (doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step).
+
+4. Review of the calibrated loop
+================================
+
+The self-calibrating loop was read as landed, and the model's own code was run on
+the model bench's parameters at each corner with the loop's gains and noise
+sources varied. The revised noise plan was then given to a reviewer who had no
+part in it. The table gives each fault, its fix and the test or run that covers
+it. "Planned" means that the fix belongs to the noise plan's circuits, which are
+not built yet, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR-1
+     - The control current's flicker sets the jitter, and the loop suppresses it only between the integral
+       path's crossing near 17 kHz and the proportional bandwidth. The model bench estimated 63.2 ps at
+       typ_1p20V_27C against 15 ps.
+     - high
+     - Planned: the noise plan's control path at four to eight times its current and area, the replica scaled,
+       the bias filtered below 10 kHz, α near 1/7 and a locked step of 1/256 LSB. The loop's part (α and the
+       step) is built.
+     - The model bench's jitter row at typ_1p20V_27C with each source printed, bandwidth, peaking at 0.5, 1 and
+       2 sigma and the whole loop's -3 dB point at every corner. The jitter row stands in signoff/pending.
+   * - CR-2
+     - The model read the replica amplifier and half cell at the control node, where they do nothing, and fitted
+       each control source to white plus K/f, which read the bias's peaked spectrum a third low.
+     - high
+     - The model bench reads the replica devices' noise at vbn and the ring's d ln f/d vbn from threshold
+       offsets of 0 and ±2 mV at the replica amplifier's input, and the model integrates each source's
+       simulated spectrum on its own points, with the fit only outside 1 kHz to 1 GHz.
+     - Tests of a peaked spectrum with a known integral (the fit alone reads it over 20% low), of the fit
+       outside the band, of a sensitivity read from a known offset in either order, and of garbled inputs.
+       With the landed cells (pump at 1/8, step 1/1024 LSB) the corrected model gives 91.7 ps at
+       typ_1p20V_27C against the fit's 63.2 ps: bias 86.0, reference load 20.7, replica 16.6, pump 12.1, DAC
+       12.0 and ring 4.8 ps. The ring moves -2.41 per volt of offset at the replica amplifier's input and
+       3.78 per volt of vbn (model bench, schematic).
+   * - CR-3
+     - The make targets wrote their own corner header, without the sign-off's seed, method and kit includes.
+     - low
+     - The targets of benches that the sign-off runs call ``signoff sim signoff/nevlock.toml BENCH --corner C``.
+       benches/lib/header.py serves only the decks that the sign-off does not run.
+     - ``make logic-bench`` prints the same figures as ``signoff sim signoff/nevlock.toml logic``.
+   * - CR-4
+     - At α = 1/6 and 1/256 LSB the whole loop's -3 dB point reaches 3.07 MHz at the fast corner and N = 8,
+       and 3.35 MHz at half sigma, while the bandwidth row reads the proportional path alone.
+     - medium
+     - The pump copies 1/7 of the control current (measured 0.1392, 0.1445 and 0.1510 at slow, typ and fast).
+       The model bench prints the whole loop's -3 dB point at 0.5, 1 and 2 sigma, widest over N.
+     - The project's row whole_loop_bandwidth holds the point at half sigma under 3 MHz at every corner:
+       1.888, 2.177 and 2.389 MHz at slow_1p14V_125C, typ_1p20V_27C and fast_1p26V_m40C (model bench,
+       schematic block figures, model estimate).
+   * - CR-5
+     - With the bias filter's bypass closed in every operating point, no bench sees the leakage drop across its
+       resistor.
+     - low
+     - Planned with the bias filter: benches open the bypass and settle before they read the hot DAC tables.
+     - Listed in signoff/pending (bias_filter_leakage).
+   * - CR-6
+     - The pump's standing-sink return carries three units, so its noise and power grow with α.
+     - medium
+     - Planned with the noise plan: the pump's sinks and return scale with α·I_ctl, and the power budget
+       carries the larger control current.
+     - The model bench's pump source at α near 1/7 (10.9 ps at typ_1p20V_27C). Listed in signoff/pending
+       (pump_noise_scaling).
+   * - CR-7
+     - The plan gave the locked step as 1/256 LSB in one place and 1/1024 LSB in the sequencer's table.
+     - medium
+     - The accumulator steps 4/1024 LSB a decision once the 64 tracking cycles after lock are over.
+     - The logic bench's case integral_steps reads every step from the accumulator: 1/2 LSB in acquisition,
+       64 steps of 1/16 LSB after lock, then 1/256 LSB. The Icarus core testbench rejects a copy with the old
+       step.
+   * - CR-8
+     - The control current follows the supply, so the ring moves 4.7 to 5.7% per 100 mV at a fixed code.
+     - high
+     - Planned: a control current that does not follow vdd, within 0.5% of ring frequency per 100 mV at a
+       fixed code at every corner.
+     - Listed in signoff/pending (supply_pushing).
+   * - CR-9
+     - A whole CI run took 134 CPU-minutes on the machine that made it and 263 on a slower one of the same
+       kind, too long for a slow 2-core machine to land within 120 minutes.
+     - medium
+     - CI_FIX
+     - CI_RUN
