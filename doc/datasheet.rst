@@ -21,7 +21,7 @@ ring stages (72 degrees) either side of the main output, and each retimed
 output leaves the divider through a buffer of the same size and load. Two AND
 mixers open a window between div_lead and div_lag and split it at the reference
 edge into an early pulse e1 and a late pulse e2. Their difference drives a
-proportional pump of I_ctl/8 into the ring's control current, so the detector
+proportional pump of I_ctl/7 into the ring's control current, so the detector
 gain is twice that of a plain pump inside the window and saturates with the
 right sign out to half a reference period when the reference trails, but only
 to about 8.8 ns when it leads (``make detector-duty``, typ_1p20V_27C,
@@ -73,7 +73,7 @@ blocks are listed below with their state in this release.
      - window mixers and in_window flops
      - schematic
    * - pump
-     - proportional pump of I_ctl/8 and the 2/8 acquisition leg
+     - proportional pump of I_ctl/7 and the 2/7 acquisition leg
      - schematic
    * - sampler
      - integrating sampler (90 uA) and latch, fired after div_lag
@@ -177,7 +177,7 @@ reports.
      - one band toward the rail and preset again; cal_fail beyond band 0 or 7, or when that band fails too
    * - 4
      - locked
-     - 1/16 LSB for 64 decisions, then 1/1024 LSB
+     - 1/16 LSB for 64 decisions, then 1/256 LSB
      - 0
      - in_window lost in 4 of 8 cycles
      - acquire
