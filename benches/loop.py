@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from cosim import CosimError, loop_logic_lines  # noqa: E402
+from lib.cores import CoresError, bench_workers  # noqa: E402
 from model import pll  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 from measure import MeasureError, edges, lock, power, spur, step, wave  # noqa: E402
@@ -53,7 +54,8 @@ DIV_RELEASE   = 10e-9
 # two periods after that edge, since nothing later is read.
 FREE_PERIODS  = {"nevlock": 4, "nevlock_settling": N_DIV + 2}
 EARLY_REF     = (2e-9,)
-# The corner with the acquisition and N = 12 power runs takes a third worker.
+# The corner with the acquisition and N = 12 power runs takes a third worker
+# where the bench is given the cores; LOOP_WORKERS lowers either count.
 WORKERS       = {"extra": 3, "other": 2}
 # Runs off the transistor run's path start at a lower priority.
 BACKGROUND_NICE = 5
@@ -1184,6 +1186,21 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def worker_count(corner, environ=None, affinity=None):
+    """Parallel runs for this corner: the plan's count, or LOOP_WORKERS if lower, cut to the cores given."""
+    environ = os.environ if environ is None else environ
+    planned = WORKERS["extra" if corner == ACQUIRE_CORNER else "other"]
+    text = environ.get("LOOP_WORKERS", "").strip()
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise RunError(f"LOOP_WORKERS={text!r} is not a positive worker count")
+        planned = min(planned, int(text))
+    try:
+        return bench_workers(planned, environ=environ, affinity=affinity)
+    except CoresError as failure:
+        raise RunError(str(failure)) from None
+
+
 def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
     """Ring fit, divider timing and reference path, then the transistor and behavioural runs side by side.
 
@@ -1194,7 +1211,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
     take whichever worker is free. A failed run ends the others at once.
     """
     vdd = setup["vdd"]
-    workers = int(os.environ.get("LOOP_WORKERS", WORKERS["extra" if corner == ACQUIRE_CORNER else "other"]))
+    workers = worker_count(corner)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         try:
             fit_job = pool.submit(characterise, run_setup(setup, workdir / "fit"), workdir / "fit",
@@ -1403,6 +1420,7 @@ def main(argv=None):
     for name, cpu_run, wall_run in sorted(RUN_TIMES):
         wall_text = f", {wall_run:.2f} min on the wall" if math.isfinite(wall_run) else ""
         print(f"# run {name}: {cpu_run:.2f} CPU-min{wall_text}")
+    print(f"# {worker_count(corner)} workers")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     print(f"wall_min = {(clock.monotonic() - started) / 60:.2f}")
     if args.plot:
