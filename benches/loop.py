@@ -1095,21 +1095,35 @@ def slope_codes(codes, code):
     return codes[index], codes[index + 1]
 
 
-def ring_pair(bench, model_setup, temp, band, pair, currents):
-    """Ring frequency at the band and the pair's two codes, in one session of the model bench's ring deck.
+def ring_point(bench, model_setup, temp, name, band, code, currents, guess, stretches):
+    """One ring reading as the model bench's ring_points takes it, run again at each longer stretch.
 
-    Each point takes the plan of the model bench's first code, a rough guess
-    with room to spare. The deck reads a one-point list as a scalar and
-    fails, so a pair with a failed reading runs again whole at the next
-    length.
+    The ring deck reads a one-point list as a scalar and fails, so the point
+    runs twice in its session.
     """
-    for attempt, stretch in enumerate(bench.FIRST_STRETCH):
-        points = [bench.ring_plan(band, currents[code], bench.band_guess(band, code), stretch) for code in pair]
-        frequencies = bench.ring_session(model_setup, temp, f"ring_{temp}_{attempt}", points)
-        if len(frequencies) == len(pair) and all(f is not None for f in frequencies):
-            return dict(zip(pair, frequencies))
-    raise RunError(f"model measurement: ring.sp at {temp} C: no frequency at band {band}, codes {pair} after "
-                   f"{len(bench.FIRST_STRETCH)} run lengths")
+    for attempt, stretch in enumerate(stretches):
+        point = bench.ring_plan(band, currents[code], guess, stretch)
+        frequencies = bench.ring_session(model_setup, temp, f"{name}_{attempt}", [point, point])
+        if frequencies and frequencies[0] is not None:
+            return frequencies[0]
+    raise RunError(f"model measurement: ring.sp at {temp} C: no frequency at band {band}, code {code} after "
+                   f"{len(stretches)} run lengths")
+
+
+def ring_pair(bench, model_setup, temp, band, pair, currents):
+    """Ring frequency at the band and the pair's two codes, planned as the model bench's tuning table plans them.
+
+    The code nearer the middle of the list runs first from the rough guess
+    with room to spare, and the other takes its guess from that reading, so
+    with code 128 in the pair both readings are the model bench's own.
+    """
+    middle = bench.CODES[len(bench.CODES) // 2]
+    first, second = sorted(pair, key=lambda code: (abs(code - middle), code))
+    row = {first: ring_point(bench, model_setup, temp, f"ring_{temp}_first", band, first, currents,
+                             bench.band_guess(band, first), bench.FIRST_STRETCH)}
+    row[second] = ring_point(bench, model_setup, temp, f"ring_{temp}", band, second, currents,
+                             bench.scaled_guess(row, currents, second), bench.RING_STRETCH)
+    return dict(sorted(row.items()))
 
 
 def model_measurement(setup, folder, corner, band, code):

@@ -607,7 +607,7 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         by_current = {i: c for c, i in currents.items()}
         found = [params["tuning"]["27"][str(p["band"])][str(by_current[p["current"]])] for p in points]
         if fail == "ring" or (fail == "first" and name.endswith("_0")):
-            found[-1] = None
+            found = [None] * len(points)
         return found
 
     def pump_currents(setup, temp, vctl):
@@ -623,7 +623,8 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         return {"gain": detector["gain"], "offsets": detector["offsets"], "averages": detector["averages"]}
 
     bench = types.SimpleNamespace(
-        CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, band_guess=real.band_guess, ring_plan=real.ring_plan,
+        CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, RING_STRETCH=real.RING_STRETCH,
+        band_guess=real.band_guess, scaled_guess=real.scaled_guess, ring_plan=real.ring_plan,
         BenchError=real.BenchError, DECK_CPU={}, WORKERS=2, dac_currents=dac_currents, ring_session=ring_session,
         pump_currents=pump_currents,
         detector_sweep=detector_sweep, phase_step_share=real.phase_step_share)
@@ -641,34 +642,44 @@ def test_model_measurement_runs_only_the_prediction_blocks(tmp_path, monkeypatch
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     bench, calls, voltages, _ = fake_bench(monkeypatch)
     params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.25)
-    assert [call[0] for call in calls] == ["dac", "ring", "pump", "detector"]
+    assert [call[0] for call in calls] == ["dac", "ring", "ring", "pump", "detector"]
     currents = params["currents"]["27"]
-    # both codes in one session, each planned from the rough guess at the first length
-    expected = [bench.ring_plan(4, currents[c], bench.band_guess(4, c), bench.FIRST_STRETCH[0]) for c in (128, 192)]
-    assert calls[1][2] == [(p["band"], p["current"], p["step"], p["stop"]) for p in expected]
-    assert calls[2] == ("pump", voltages[128])
-    assert calls[3] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
+    row = params["tuning"]["27"][4]
+
+    def listed(point):
+        return (point["band"], point["current"], point["step"], point["stop"])
+
+    # code 128 first from the rough guess, then 192 from code 128's reading, each twice in its session
+    first = bench.ring_plan(4, currents[128], bench.band_guess(4, 128), bench.FIRST_STRETCH[0])
+    second = bench.ring_plan(4, currents[192], row[128] * (currents[192] / currents[128]) ** 0.8,
+                             bench.RING_STRETCH[0])
+    assert calls[1][2] == [listed(first)] * 2
+    assert calls[2][2] == [pytest.approx(listed(second))] * 2
+    assert calls[3] == ("pump", voltages[128])
+    assert calls[4] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
     assert sorted(params["tuning"]["27"]) == [4]
-    assert sorted(params["tuning"]["27"][4]) == [128, 192]
+    assert sorted(row) == [128, 192]
     assert params["pump"]["i_ctl"] == currents[128]
     assert bench.WORKERS == 1
     assert '"192"' in (tmp_path / "model" / "model_params.json").read_text()
 
 
-def test_model_measurement_below_the_middle_code_runs_its_own_pair(tmp_path, monkeypatch):
+def test_model_measurement_below_the_middle_code_runs_its_upper_code_first(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     _, calls, _, _ = fake_bench(monkeypatch)
     params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 2, 30.0)
-    assert [point[0] for point in calls[1][2]] == [2, 2]
+    currents = params["currents"]["27"]
+    assert calls[1][2][0][:2] == (2, currents[64])
+    assert calls[2][2][0][:2] == (2, currents[0])
     assert sorted(params["tuning"]["27"][2]) == [0, 64]
 
 
-def test_model_measurement_runs_a_failed_pair_again_whole(tmp_path, monkeypatch):
+def test_model_measurement_runs_a_failed_point_again_longer(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     bench, calls, _, _ = fake_bench(monkeypatch, fail="first")
     params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
     rings = [call for call in calls if call[0] == "ring"]
-    assert len(rings) == 2 and all(len(call[2]) == 2 for call in rings)
+    assert [call[1] for call in rings] == ["ring_27_first_0", "ring_27_first_1", "ring_27_0", "ring_27_1"]
     assert rings[1][2][0][3] > rings[0][2][0][3]
     assert sorted(params["tuning"]["27"][4]) == [128, 192]
 
