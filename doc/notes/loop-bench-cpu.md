@@ -53,3 +53,38 @@ The bench now also runs the model bench's block measurement without its noise an
 | fast_1p26V_m40C | no figure | | the transistor top's free run found no operating point, and its transient operating point was stopped after 30.8 CPU-minutes | signoff sim, two workers |
 
 The budget is not met. Ten cycles of the whole transistor top cost 11 to 16 CPU-minutes and more at the fast corner, the two acquisition runs about 14, the settling run 6 to 7 and the model's measurement 7, while every one of them feeds a row that this bench must judge.
+
+## The model's prediction measured alone
+
+The phase-step prediction reads only the ring's local slope at the transistor run's band and code, the pump's Ich and I_ctl, and the detector sweep's gain, offsets and averages. The bench therefore no longer runs the model bench's block measurement. It runs the DAC's currents at the model bench's five codes, the ring at the transistor run's band and the two listed codes either side of its code (the pair that the model's local slope reads), the pump, and the detector sweep without the sampler's threshold search. The code nearer mid-code runs first from the model bench's rough guess and the other from a guess scaled off that reading, as the model bench's tuning table runs them. The ring deck reads a one-point list as a scalar and fails, so each point runs twice in its session.
+
+The transistor run's codes were 127.750, 171.625 and 155 to 156 at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, so the pairs were codes 64 and 128 at typ and 128 and 192 at the other two. With code 128 in the pair, every reading is the model bench's own. The model bench's measurement without its noise and temperature ends was run by hand beside the new one on the bench's own transistor runs (commit aeca5af, schematic, hand runs on a machine shared with other benches, load 4 to 7):
+
+| corner | whole measurement (CPU min) | prediction alone (CPU min) | model_error_pct, whole | model_error_pct, alone |
+|---|---|---|---|---|
+| slow_1p14V_125C | 3.39 (40 ring points 2.38, detector with threshold 0.94) | 0.94 (4 ring points 0.31, detector 0.54) | 1.087 | 1.087 |
+| typ_1p20V_27C | 3.52 (40 ring points 2.71, detector with threshold 0.73) | 0.79 (4 ring points 0.23, detector 0.49) | 1.584 | 1.584 |
+
+The ring readings at the pair, the pump's currents and the detector sweep's points were equal to every printed digit. Only the model's own lock code, which the bench prints and no row reads, moved (131.73 against 132.14 at typ_1p20V_27C), since it is now read from the pair rather than from every code of the band. A first version ran both codes from the rough guess in one session. Its upper code at slow_1p14V_125C read 0.033% above the model bench's reading, which moved model_error_pct from 1.09 to 1.36%, so the model bench's plan was kept.
+
+The whole measurement cost 3.4 CPU-minutes in these runs, not the 6.7 to 7.3 of the table above, so the cut saves about 2.5 CPU-minutes a corner, 7 to 8 over the three corners.
+
+## Cuts looked at and not kept
+
+| run | finding | why not kept |
+|---|---|---|
+| acquisition runs (typ only) | cut at earlier ends, the waveforms gave the same hunt (mean 128.000, 126.000 to 130.000, 16 cycles) down to 37 of 40 cycles in the upward run and 35 in the downward run | at most 5 cycles of 41.5 simulated, about 1.7 of the 20.6 CPU-minutes the two runs took; a fixed end would hold only for these runs, and an end decided inside the run needs the hunt's turns read by ngspice's control language |
+| divider timing | the same figures down to an end at 75 ns at typ_1p20V_27C and 76 ns at slow_1p14V_125C, against 82 ns | at most 6 ns, about 0.2 CPU-minutes a corner; the ring started from its initial conditions at about 25 and 30 ns and was still settling at the divider's release at 40 ns (main's period 1997.4 ps at 39 ns against 2000.2 ps read), so the release can't come earlier |
+| settling deck at truncation tolerance 7 (`set xtrtol=7`) | 16,416 accepted points against 19,466 at slow_1p14V_125C | the figures moved: first offset 239.9 against 247.8 ps, frequency error +14.31 against -2.33 ppm, offset span 5.62 against 2.60 ps |
+
+## Runs at a seventh and 1/256 LSB
+
+The bench's own time in the runs of the loop-model agreement note's section on a seventh of the control current, made beside other benches on a machine with a load of 4 to 7, is given below. The transistor run alone took 13 to 15 CPU-minutes against 7.1 to 8.0 in the quieter runs above, so these figures can't be set against the whole CI run's.
+
+| corner | commit | workers | CPU minutes | minutes on the wall | largest runs (CPU minutes) |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | ea0d682 | 2 (LOOP_WORKERS) | 54.28 | 30.46 | transistor run 13.85, acquisition 10.04 and 10.61, settling 6.52, divider timing 2.77, power 2.02, model 0.66 |
+| slow_1p14V_125C | ea0d682 | 2 (LOOP_WORKERS) | 30.28 | 19.01 | transistor run 13.18, settling 7.13, divider timing 3.09, model 0.55 |
+| fast_1p26V_m40C | aeca5af | 1 | 33.71 | 33.79 | transistor run 15.24, settling 8.68, divider timing 3.57, model 0.97 |
+
+The bench now takes its worker count from the cores it is given. The sign-off runs a command bench with OMP_NUM_THREADS=1, so under signoff sim and in CI it runs one worker at every corner, and its minutes on the wall come near its CPU minutes, as at fast_1p26V_m40C above.

@@ -94,3 +94,15 @@ The deck now starts the pulse half an edge early, and the first offset is 250 ps
 Runs: signoff sim loop, one corner each, on commit 76b2714, schematic. The transistor shares are 1 - r of the fitted ratios 0.809, 0.833 and 0.791. The spur read from the transistor run's last eight cycles is now -45.10, -49.97 and -44.39 dBc, since those cycles hold more of the approach; the settling run's -55.49, -54.70 and -54.47 dBc did not move. A first run with the 250 ps step and the two-phase start (commit 3e066ca) gave 8.9% at typ and 10.0% at slow, with lock points at +103.5 and +116.0 ps, and its fast run stopped in the operating point.
 
 The whole CI run on a clean clone of 8f3678c gave the same loop figures as these hand runs at all three corners (model_error_pct 1.0, 0.3 and 1.2%), and ended SIGNOFF OPEN with model_agreement met.
+
+## At a seventh of the control current and 1/256 LSB
+
+With the pump's copy raised from an eighth to a seventh of the control current and the locked step from 1/1024 to 1/256 LSB, the transistor run keeps 0.779 of its error a cycle at typ_1p20V_27C against 0.809, a share that rose by 1.16 times against the copy's 8/7. Every row holds at the three corners (signoff sim loop, one corner each, schematic).
+
+| corner | transistor ratio | lock point | share, model / transistor | model_error_pct | spur, settling / transistor | settle_us |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.779 | +5.2 ps | 0.218 / 0.221 | 1.4 (1.58) | -53.30 / -44.64 dBc | 0.300 |
+| slow_1p14V_125C | 0.816 | -66.7 ps | 0.187 / 0.184 | 1.4 (1.09) | -53.92 / -50.02 dBc | 0.361 |
+| fast_1p26V_m40C | 0.760 | -15.6 ps | 0.239 / 0.240 | 0.4 | -54.76 / -44.64 dBc | 0.280 |
+
+The typical and slow runs were made on commit ea0d682, whose model measurement ran both ring codes from the rough guess. The figure in parentheses is the same run's with the model bench's own plan for the ring codes, which the bench now uses, from hand runs of the prediction on the bench's transistor runs (Loop bench: CPU still over CI's budget, section The model's prediction measured alone). The fast run was made on commit aeca5af. The acquisition runs at typ_1p20V_27C ended 0.500 LSB below the lock code from both sides (hunt from 126 to 130, mean 128.000, against the settling search's 128.500).
