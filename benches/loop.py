@@ -1434,7 +1434,7 @@ def main(argv=None):
     for name, cpu_run, wall_run in sorted(RUN_TIMES):
         wall_text = f", {wall_run:.2f} min on the wall" if math.isfinite(wall_run) else ""
         print(f"# run {name}: {cpu_run:.2f} CPU-min{wall_text}")
-    print(f"# {worker_count(corner)} workers")
+    print(f"# workers: {worker_count(corner)}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     print(f"wall_min = {(clock.monotonic() - started) / 60:.2f}")
     if args.plot:

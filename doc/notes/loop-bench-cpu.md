@@ -79,7 +79,7 @@ The whole measurement cost 3.4 CPU-minutes in these runs, not the 6.7 to 7.3 of 
 
 ## Runs at a seventh and 1/256 LSB
 
-The bench's own time in the runs of the loop-model agreement note's section on a seventh of the control current, made beside other benches on a machine with a load of 4 to 7, is given below. The transistor run alone took 13 to 15 CPU-minutes against 7.1 to 8.0 in the quieter runs above, so these figures can't be set against the whole CI run's.
+The bench's own time in the runs of Loop: the model's phase step against the transistor run's, section At a seventh of the control current and 1/256 LSB, made beside other benches on a machine with a load of 4 to 7, is given below. The transistor run alone took 13 to 15 CPU-minutes against 7.1 to 8.0 in the quieter runs above, so these figures can't be set against the whole CI run's.
 
 | corner | commit | workers | CPU minutes | minutes on the wall | largest runs (CPU minutes) |
 |---|---|---|---|---|---|
