@@ -1096,14 +1096,10 @@ def slope_codes(codes, code):
 
 
 def ring_point(bench, model_setup, temp, name, band, code, currents, guess, stretches):
-    """One ring reading as the model bench's ring_points takes it, run again at each longer stretch.
-
-    The ring deck reads a one-point list as a scalar and fails, so the point
-    runs twice in its session.
-    """
+    """One ring reading as the model bench's ring_points takes it, run again at each longer stretch."""
     for attempt, stretch in enumerate(stretches):
         point = bench.ring_plan(band, currents[code], guess, stretch)
-        frequencies = bench.ring_session(model_setup, temp, f"{name}_{attempt}", [point, point])
+        frequencies = bench.ring_session(model_setup, temp, f"{name}_{attempt}", [point])
         if frequencies and frequencies[0] is not None:
             return frequencies[0]
     raise RunError(f"model measurement: ring.sp at {temp} C: no frequency at band {band}, code {code} after "

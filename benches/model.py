@@ -233,6 +233,11 @@ def ring_plan(band, current, guess, stretch):
 
 
 def ring_session(setup, temp, name, points, text_out=None):
+    # ngspice makes a one-value list a scalar, which the deck cannot index, so
+    # a lone point gets a second of a few steps whose reading is dropped
+    if len(points) == 1:
+        return ring_session(setup, temp, name, points + [{**points[0], "stop": 3 * points[0]["step"]}],
+                            text_out)[:1]
     control = ring_control(points)
     text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE, "periods": RING_PERIODS}, control,
                measures_checked=True)

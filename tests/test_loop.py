@@ -602,8 +602,6 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
 
     def ring_session(setup, temp, name, points):
         calls.append(("ring", name, [(p["band"], p["current"], p["step"], p["stop"]) for p in points]))
-        if len(points) < 2:
-            raise real.BenchError("ring.sp: Error: indexing a scalar (bands)")
         by_current = {i: c for c, i in currents.items()}
         found = [params["tuning"]["27"][str(p["band"])][str(by_current[p["current"]])] for p in points]
         if fail == "ring" or (fail == "first" and name.endswith("_0")):
@@ -653,8 +651,8 @@ def test_model_measurement_runs_only_the_prediction_blocks(tmp_path, monkeypatch
     first = bench.ring_plan(4, currents[128], bench.band_guess(4, 128), bench.FIRST_STRETCH[0])
     second = bench.ring_plan(4, currents[192], row[128] * (currents[192] / currents[128]) ** 0.8,
                              bench.RING_STRETCH[0])
-    assert calls[1][2] == [listed(first)] * 2
-    assert calls[2][2] == [pytest.approx(listed(second))] * 2
+    assert calls[1][2] == [listed(first)]
+    assert calls[2][2] == [pytest.approx(listed(second))]
     assert calls[3] == ("pump", voltages[128])
     assert calls[4] == ("detector", voltages[128], pytest.approx(1 / (5 * 10 * loop.F_REF)), False)
     assert sorted(params["tuning"]["27"]) == [4]

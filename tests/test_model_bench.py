@@ -270,3 +270,18 @@ def test_ring_reading_spans_its_periods(monkeypatch):
     assert point["stop"] == pytest.approx(bench.RING_SETTLE + 2.5 * 1.1 / 500e6)
     text = "point 0 t_first = 5.0E-09 t_second = 9.0E-09 ictl_a = 1E-04\n"
     assert bench.read_points(text, [point]) == [pytest.approx(500e6)]
+
+
+def test_lone_ring_point_is_padded_and_read_alone(monkeypatch):
+    sent = []
+
+    def fake_run(setup, deck, folder, temp, params, control=None, measures_checked=False):
+        sent.append(control)
+        return ("point 0 t_first = 5.0E-09 t_second = 7.0E-09 ictl_a = 1E-04\n"
+                "point 1 t_first = 0 t_second = 0 ictl_a = 0\n")
+    monkeypatch.setattr(bench, "run", fake_run)
+    point = bench.ring_plan(4, 1e-4, 500e6, 1.3)
+    assert bench.ring_session({}, 27, "lone", [point]) == [pytest.approx(500e6)]
+    bands, _, steps, stops, _ = sent[0]
+    assert bands == "compose bands values 4 4"
+    assert float(stops.split()[-1]) == pytest.approx(3 * float(steps.split()[-1]))
