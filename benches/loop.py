@@ -1197,8 +1197,15 @@ def worst_magnitude(values):
 
 
 def worker_count(corner, environ=None, affinity=None):
-    """Parallel runs for this corner: the plan's count, or LOOP_WORKERS if lower, cut to the cores given."""
-    environ = os.environ if environ is None else environ
+    """Parallel runs for this corner: the plan's count, or LOOP_WORKERS if lower, cut to the cores given.
+
+    signoff marks every command bench as a one-core job through
+    OMP_NUM_THREADS=1. The loop bench ignores that mark and is cut only by the
+    process's cores, because at the typical corner it is the sign-off's
+    longest job and one worker would double the whole run's wall time.
+    """
+    environ = {name: value for name, value in (os.environ if environ is None else environ).items()
+               if name != "OMP_NUM_THREADS"}
     planned = WORKERS["extra" if corner == ACQUIRE_CORNER else "other"]
     text = environ.get("LOOP_WORKERS", "").strip()
     if text:

@@ -721,19 +721,21 @@ def test_workers_follow_the_plan_on_a_free_machine():
 
 
 def test_workers_of_a_one_core_job():
-    assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"OMP_NUM_THREADS": "1"}, affinity=EIGHT) == 1
+    # signoff's one-job mark does not cut the longest bench, the cores do
+    assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"OMP_NUM_THREADS": "1"}, affinity=EIGHT) == 3
+    assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"OMP_NUM_THREADS": "1"}, affinity={0, 1}) == 2
     assert loop.worker_count("fast_1p26V_m40C", environ={}, affinity={3}) == 1
 
 
 def test_loop_workers_lowers_but_never_raises():
     assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"LOOP_WORKERS": "2"}, affinity=EIGHT) == 2
     assert loop.worker_count("slow_1p14V_125C", environ={"LOOP_WORKERS": "6"}, affinity=EIGHT) == 2
-    assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"LOOP_WORKERS": "2", "OMP_NUM_THREADS": "1"},
+    assert loop.worker_count(loop.ACQUIRE_CORNER, environ={"LOOP_WORKERS": "1", "OMP_NUM_THREADS": "4"},
                              affinity=EIGHT) == 1
 
 
 @pytest.mark.parametrize("environ", [{"LOOP_WORKERS": "0"}, {"LOOP_WORKERS": "two"}, {"LOOP_WORKERS": "-1"},
-                                     {"OMP_NUM_THREADS": "many"}])
+                                     {"LOOP_WORKERS": "2.5"}])
 def test_garbled_worker_counts_fail(environ):
     with pytest.raises(loop.RunError):
         loop.worker_count(loop.ACQUIRE_CORNER, environ=environ, affinity=EIGHT)
