@@ -56,7 +56,7 @@ The budget is not met. Ten cycles of the whole transistor top cost 11 to 16 CPU-
 
 ## The model's prediction measured alone
 
-The phase-step prediction reads only the ring's local slope at the transistor run's band and code, the pump's Ich and I_ctl, and the detector sweep's gain, offsets and averages. The bench therefore no longer runs the model bench's block measurement. It runs the DAC's currents at the model bench's five codes, the ring at the transistor run's band and the two listed codes either side of its code (the pair that the model's local slope reads), the pump, and the detector sweep without the sampler's threshold search. The code nearer mid-code runs first from the model bench's rough guess and the other from a guess scaled off that reading, as the model bench's tuning table runs them. The ring deck reads a one-point list as a scalar and fails, so each point runs twice in its session.
+The phase-step prediction reads only the ring's local slope at the transistor run's band and code, the pump's Ich and I_ctl, and the detector sweep's gain, offsets and averages. The bench therefore no longer runs the model bench's block measurement. It runs the DAC's currents at the model bench's five codes, the ring at the transistor run's band and the two listed codes either side of its code (the pair that the model's local slope reads), the pump, and the detector sweep without the sampler's threshold search. The code nearer mid-code runs first from the model bench's rough guess and the other from a guess scaled off that reading, as the model bench's tuning table runs them. ngspice makes a one-value list a scalar, which the ring deck cannot index, so the model bench's ring session pads a lone point with a second of three time steps whose reading it drops.
 
 The transistor run's codes were 127.750, 171.625 and 155 to 156 at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, so the pairs were codes 64 and 128 at typ and 128 and 192 at the other two. With code 128 in the pair, every reading is the model bench's own. The model bench's measurement without its noise and temperature ends was run by hand beside the new one on the bench's own transistor runs (commit aeca5af, schematic, hand runs on a machine shared with other benches, load 4 to 7):
 
