@@ -98,12 +98,6 @@ def ring_rates(isf_phases, isf, bias_phases, white, flicker, nodes):
     return a, b
 
 
-def control_rates(slope, current, white, flicker):
-    """Rate of timing error from control-current noise, through the ring's slope."""
-    scale = (slope / current) ** 2
-    return scale * white, scale * flicker
-
-
 def timing_spectrum(frequency, rates):
     """One-sided spectrum of the free ring's timing error, s^2/Hz.
 

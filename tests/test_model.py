@@ -326,3 +326,40 @@ def test_bandwidth_nearest_a_limit_is_reported(order):
     low, high = order
     assert pll.worst_bandwidth({low: 1.1e6, high: 2.6e6}) == low
     assert pll.worst_bandwidth({low: 1.6e6, high: 2.9e6}) == high
+
+
+# ---------------------------------------------------------------- figures by source
+def noisy_params(replica_volts=2.6e-7):
+    """power_law_params with flat sources: white control current and a replica of flat vbn noise."""
+    params = power_law_params(0.7)
+    simulated = np.logspace(3, 9, 61)
+
+    def flat(level):
+        return {"frequency": simulated, "density": np.full(61, level), "white": level, "flicker": 0.0}
+    current = params["currents"]["27"][128]
+    params["ring"] = {"i_ctl": current, "slope": 0.7, "isf_phases": [0, 0.5], "isf": [0.0, 0.0],
+                      "bias_phases": [0.0, 0.5], "spectra": [flat(1e-30), flat(1e-30)], "nodes": 10}
+    params["control"] = {"bias": flat((1e-6 * current) ** 2)}
+    params["replica"] = {**flat(replica_volts ** 2), "sensitivity_per_v": 2.45}
+    return params
+
+
+def test_replica_path_scales_with_its_sensitivity_and_the_peaking_is_the_worst_sigma():
+    from model import pll
+    found = pll.figures(noisy_params())
+    quieter = pll.figures(noisy_params(replica_volts=1.3e-7))
+    assert set(found["jitter_by_source"]) >= {"ring", "bias", "replica", "sigma_delta", "bang_bang"}
+    assert quieter["jitter_by_source"]["replica"] == pytest.approx(found["jitter_by_source"]["replica"] / 2,
+                                                                    rel=0.1)
+    assert found["peaking"] == max(found[f"peaking_{s:g}"] for s in pll.SIGMA_SCALES)
+    assert found["bandwidth_total_0.5"] >= found["bandwidth_total_1"] >= found["bandwidth"] * 0.99
+    widest = found["bandwidth_total_0.5_n"]
+    assert found["points"][widest]["bandwidth_total_0.5"] == found["bandwidth_total_0.5"]
+
+
+def test_figures_need_the_replica_path_and_ring_spectra():
+    from model import pll
+    params = noisy_params()
+    del params["replica"]
+    with pytest.raises(ModelError):
+        pll.figures(params)
