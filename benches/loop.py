@@ -68,8 +68,8 @@ SETTLE_TMAX   = 40e-12
 PRESET_TRIES  = 4
 
 # The transistor run's first offset. Its lock point, set by the preset's
-# frequency error against the closed loop's, lay within 60 ps of zero at the
-# three corners, so a 250 ps start leaves a step of about 190 ps or more to
+# frequency error against the closed loop's, lay within 70 ps of zero at the
+# three corners, so a 250 ps start leaves a step of about 180 ps or more to
 # fit, inside the detector's window of +-400 ps at 500 MHz.
 CHECK_ERROR   = 250e-12
 # The first offset may miss CHECK_ERROR by this much: the feedback edge is

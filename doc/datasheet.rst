@@ -262,10 +262,9 @@ sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit 8f3678c, which ended SIGNOFF OPEN in 23.1 minutes on 8 cores and 136.6
-CPU-minutes (spec group 1146 s, faults 138 s). The rows other than the loop bench's are the
-same as in the earlier whole runs on 0848aee and 2809b4e, whose cells are the same. The
-performance table follows.
+clean clone of commit e17b4b5, which ended SIGNOFF OPEN in 42.5 minutes on 8 cores and 217.1
+CPU-minutes (spec group 1922 s, faults 487 s). The pump copies 1/7 of the control
+current and the locked integral step is 1/256 LSB. The performance table follows.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +277,9 @@ performance table follows.
      - Limit
      - Bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 249.63 / 254.87
-     - 204.04 / 208.75
-     - 310.14 / 313.06
+     - 249.61 / 254.88
+     - 204.05 / 208.74
+     - 310.29 / 312.83
      - at most 400
      - oscillator, schematic
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
@@ -290,45 +289,51 @@ performance table follows.
      - at least 600
      - oscillator, schematic
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 67.20 / 65.00
-     - 60.51 / 60.10
-     - 69.96 / 66.45
+     - 67.28 / 65.08
+     - 60.98 / 59.92
+     - 69.79 / 66.29
      - at least 10
      - oscillator, schematic
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 63.22
-     - 73.65
-     - 50.90
+     - 79.55
+     - 100.94
+     - 62.60
      - at most 15 at typ
      - model
    * - proportional bandwidth (MHz)
-     - 1.836
-     - 1.526
-     - 1.993
+     - 2.101
+     - 1.817
+     - 2.294
      - 1 to 3
      - model
-   * - jitter-transfer peaking (dB)
-     - 0.064
-     - 0.065
-     - 0.069
+   * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
+     - 2.139 / 2.177
+     - 1.853 / 1.888
+     - 2.342 / 2.389
+     - under 3 at 0.5 sigma
+     - model
+   * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
+     - 0.293
+     - 0.276
+     - 0.321
      - at most 2
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 14.29
-     - 14.73
-     - 14.47
+     - 14.45
+     - 14.55
+     - 14.05
      - at most 20
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 42.45
-     - 30.25
-     - 34.67
+     - 41.06
+     - 28.29
+     - 35.97
      - at least 16
      - model
    * - detector gain, measured / ideal (uA/rad)
-     - 3.904 / 3.887
-     - 3.155 / 3.207
-     - 4.698 / 4.687
+     - 4.390 / 4.384
+     - 3.537 / 3.605
+     - 5.304 / 5.284
      - reported
      - model bench, schematic
    * - static phase error with mismatch, mean and 3 sigma (ps)
@@ -344,65 +349,126 @@ performance table follows.
      - 1
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
-     - 0.380
-     - 0.401
-     - 0.340
+     - 0.300
+     - 0.361
+     - 0.280
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -55.49 / -45.10
-     - -54.70 / -49.97
-     - -54.47 / -44.39
+     - -53.30 / -44.64
+     - -53.92 / -50.02
+     - -54.76 / -44.64
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.809, +0.3
-     - 0.833, -57.9
-     - 0.791, -14.8
+     - 0.779, +5.2
+     - 0.816, -66.7
+     - 0.760, -15.6
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.193 / 0.191
-     - 0.167 / 0.167
-     - 0.211 / 0.209
+     - 0.218 / 0.221
+     - 0.186 / 0.184
+     - 0.239 / 0.240
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 1.0
-     - 0.3
-     - 1.2
+     - 1.6
+     - 1.1
+     - 0.4
      - at most 20
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - 3.897 / 4.218
-     - 3.351
-     - 4.806
+     - 3.915 / 4.234
+     - 3.366
+     - 4.831
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
    * - integral path, residual at the acquisition gain (LSB)
-     - 0.250
+     - 0.500
      - not run
      - not run
      - at most 1 at typ
      - loop: acquisition runs
-   * - logic bench failures, reset unknowns
-     - 0, 0
+   * - logic bench cases, failures, reset unknowns
+     - 21, 0, 0
      -
      -
-     - 0, 0
+     - 0 failures, 0 unknowns
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 6.62, 4.83, 4.58, 33.92
-     - 6.03, 3.77, 5.16, 19.40
-     - 6.91, 4.51, 5.34, 22.15
+     - 6.08, 8.44, 8.16, 58.47
+     - 5.21, 6.71, 8.85, 30.57
+     - 6.56, 8.09, 8.40, 35.25
      -
      -
    * - loop bench on the wall (min)
-     - 19.09
-     - 12.78
-     - 14.02
-     - at most 25 (plan)
+     - 32.03
+     - 20.35
+     - 23.73
+     -
      - loop, whole CI run
+
+The integrated jitter by source is listed below in ps rms from 10 kHz to 25 MHz
+(model estimate on schematic block figures). The first column is the same model on
+the cells before the pump's copy and the locked step changed, with the pump at
+1/8 and the step at 1/1024 LSB (``signoff sim signoff/nevlock.toml model`` on
+commit 87be748, typical corner), and the other three come from the CI run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Source
+     - typ, before
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - bias
+     - 85.96
+     - 74.66
+     - 95.81
+     - 57.96
+   * - reference load
+     - 20.65
+     - 17.05
+     - 20.84
+     - 14.36
+   * - replica amplifier and half cell
+     - 16.63
+     - 14.26
+     - 15.02
+     - 12.45
+   * - pump
+     - 12.06
+     - 10.88
+     - 12.87
+     - 9.46
+   * - DAC
+     - 11.96
+     - 10.63
+     - 11.63
+     - 9.57
+   * - ring devices
+     - 4.78
+     - 4.53
+     - 6.28
+     - 3.50
+   * - bang-bang decisions
+     - 1.06
+     - 2.54
+     - 2.80
+     - 2.23
+   * - sub-LSB modulator
+     - 0.96
+     - 0.97
+     - 0.84
+     - 0.99
+   * - total
+     - 91.68
+     - 79.55
+     - 100.94
+     - 62.60
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic).
@@ -410,8 +476,8 @@ doc/plots/lock_transient.png shows div_main - ref_t in each reference cycle of
 the typical-corner settling run of ``make lock-run`` (schematic, behavioural
 ring and divider fitted to the transistor ring and divider).
 doc/plots/phase_noise.png shows the output phase noise by source at
-typ_1p20V_27C from the model bench (model estimate on schematic block
-figures; the run is named in the plot).
+typ_1p20V_27C from the model bench of the CI run above (model estimate on
+schematic block figures; the run is named in the plot).
 
 6. Verification
 ===============
@@ -432,21 +498,28 @@ below.
      - What it runs
      - Figures
    * - oscillator
-     - bias, idac, vco and taps on transistors with the next stages as loads, every band at codes 0, 64, 128,
-       192 and 255, once at -40 and once at 125 C at each corner's process and supply
+     - bias, idac, vco and taps on transistors with the next stages as loads, every band at codes 0 and 255
+       (codes 0, 64, 128, 192 and 255 for the tuning plot of ``make oscillator``), once at -40 and once at
+       125 C at each corner's process and supply
      - f_low_mhz, f_high_mhz, overlap_pct
    * - model
      - Kvco at five codes of every band at the corner and at both temperature ends, the pump current, the
        detector gain from a phase sweep of detector and pump, the sampler's threshold, the ring's impulse
        sensitivity from charge kicks and its devices' .noise at the cycle's bias points, the control current's
-       .noise; then the model, and the logic under cocotb against the model's plant for the lock time
-     - jitter_ps, bandwidth_mhz, peaking_db, lock_time_us, ramp_headroom_lsb, detector gains
+       .noise at ictl, the replica amplifier's and half cell's .noise at vbn with the ring's d ln f/d vbn from
+       threshold offsets of 0 and ±2 mV at the amplifier's input; then the model, which integrates each
+       source's simulated spectrum on its own points, and the logic under cocotb against the model's plant
+       for the lock time
+     - jitter_ps and jitter by source, bandwidth_mhz, the whole loop's -3 dB point at 1 and 0.5 sigma,
+       peaking_db (worst over N at 0.5, 1 and 2 sigma), lock_time_us, ramp_headroom_lsb, detector gains,
+       replica sensitivities
    * - loop
      - the two-run form: a settling run with ring, taps and divider behavioural, fitted to the corner's
        transistor ring and divider, every other block on transistors and the logic in d_cosim; ten reference
        cycles of the whole transistor loop from near lock; at typ the acquisition runs and a run at N = 12;
-       the model bench's block measurement without its noise and temperature-end runs, and the model's
-       share of the error removed per cycle from the transistor run's state
+       the block figures that the model's phase step reads (the DAC's currents, the ring at the transistor
+       run's band and the two model codes either side of its code, the pump and the detector sweep), and the
+       model's share of the error removed per cycle from the transistor run's state
      - locked, settle_us, spur_dbc, power_mw, acquire_residual_lsb, transistor_share, model_share,
        model_error_pct
    * - detector
@@ -455,12 +528,20 @@ below.
        decisions
      - phase_error_ps
    * - logic
-     - 20 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
+     - 21 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
        test
      - failures, reset_unknowns
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
+
+Besides the specification's rows, signoff/nevlock.toml holds three of the
+project's own. The settling row holds a 300 ps step to 5 ps within 0.6 us in the
+settling run at typ_1p20V_27C. The integral_acquisition row holds the accumulator
+within 1 LSB of the lock code after presets 6 LSB either side of it at the
+acquisition gain. The whole_loop_bandwidth row holds the -3 dB point of the whole
+loop's jitter transfer, proportional and integral paths together, under 3 MHz at
+half the model's own sigma, widest over N = 8 to 12, at every corner.
 
 The specification's closed loop on transistors would cost about 1.7 CPU-s per
 simulated nanosecond (the transistor run's 7.1 to 8.0 CPU-minutes for about 256 ns,
@@ -469,8 +550,8 @@ The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
 edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
 its source crosses half supply on time. The fitted lock point lies within
-60 ps of zero at the three corners (+0.3, -57.9 and -14.8 ps, whole CI run on
-8f3678c, schematic), so the run starts a step of about 190 ps or
+70 ps of zero at the three corners (+5.2, -66.7 and -15.6 ps, whole CI run on
+e17b4b5, schematic), so the run starts a step of about 180 ps or
 more from it, inside the detector's window of plus or minus 400 ps. The whole
 transistor top's decks start the ring from a running ring's state on all ten
 phases, and keep ngspice's default truncation tolerance of 7, which ngspice
@@ -562,25 +643,27 @@ lock times are the model's, with the logic in Icarus against the model's plant.
      - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.9 +- 30.9 ps (typ),
        -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
        ``signoff sim ... detector`` runs)
-     - detector bench in the whole CI run on 0848aee, three corners
+     - detector bench in the whole CI runs on 0848aee and e17b4b5 (pump at 1/7), the same figures, three
+       corners
    * - detector, pump, sampler
      - sign of the sampler's decision over the reference phase, whole divider at N = 10: right from the
        window out to 9.8 ns trailing and 8.0 ns leading, wrong (early) at 9.0, 9.4 and 9.8 ns leading, the same
        at 30, 50 and 70% duty
      - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty
    * - model
-     - detector gain 3.904 uA/rad against an ideal 3.887 uA/rad; sampler threshold -1 ps
-     - model bench, typ_1p20V_27C, whole CI run on 0848aee
+     - detector gain 4.390 uA/rad against an ideal 4.384 uA/rad at a pump copy of 0.1445 of the control
+       current; sampler threshold -1 ps
+     - model bench, typ_1p20V_27C, whole CI run on e17b4b5
    * - clkbuf
      - spine rise and fall 61.4 and 55.2 ps at the driver end, 67.0 ps at the far end, 0.559 mW at 500 MHz;
        the same figures with the spine inside clkbuf and in the bench deck
      - driver run at 500 MHz, typ_1p20V_27C
    * - logic
-     - 20 cases, no failure; reset test of 3,315 checks with no unknown bit; worst lock time 14.29 us over N = 8
-       to 12 against the typical plant (model bench); 600 of 600 starts locked over 30, 50 and 70% duty, 100
-       phases and a 1% preset error either way, the slowest in 15.01 us; 258 flops in a Yosys synthesis, no
-       latch
-     - whole CI run on 0848aee, ``make logic-duty``
+     - 21 cases, no failure, and the reset test with no unknown bit; worst lock time 14.45 us over N = 8 to 12
+       against the typical plant (model bench); both in the whole CI run on e17b4b5. Before the pump's copy and
+       the locked step changed, 600 of 600 starts locked over 30, 50 and 70% duty, 100 phases and a 1% preset
+       error either way, the slowest in 15.01 us, and a Yosys synthesis gave 258 flops and no latch
+     - whole CI run on e17b4b5; ``make logic-duty`` on 0848aee, not run again
 
 8. Limitations
 ==============
@@ -588,14 +671,20 @@ lock times are the model's, with the logic in Icarus against the model's plant.
 The release is a schematic. The points below are known and stand in
 signoff/pending.
 
-* The integrated jitter estimate is 63.2 ps rms at typ_1p20V_27C against the
-  specification's 15 ps (model bench in the whole CI run on 8f3678c, model on
-  schematic block figures). Flicker of the control current dominates it, most of
-  all from the bias's amplifier (57.5 ps). A filtered bias output with longer
-  DAC mirrors reached 25.6 ps (model bench, hand run,
-  doc/notes/jitter-control-current.md) but moved the fixed-code drift at fast past 4%
-  and was withdrawn. The model's white and flicker fit reads a peaked spectrum
-  low, so the estimate is optimistic.
+* The integrated jitter estimate is 79.5 ps rms at typ_1p20V_27C against the
+  specification's 15 ps (model bench in the whole CI run named in section 5, model
+  on schematic block figures). Flicker of the control current dominates it, most
+  of all from the bias's amplifier (74.7 ps), then the ring's reference load
+  (17.1 ps), the replica amplifier and half cell (14.3 ps), the pump (10.9 ps)
+  and the DAC (10.6 ps). The model now integrates each source's simulated
+  spectrum and carries the replica path at vbn, which raised the estimate of the
+  cells before the loop's gains changed from 63.2 to 91.7 ps; the pump's copy of
+  1/7 and the locked step of 1/256 LSB brought it to 79.5 ps. The noise plan's
+  control path, replica and bias filter are not built yet.
+* The ring's frequency at a fixed code follows the supply by 4.7 to 5.7% per
+  100 mV (drift bench with the supply moved 50 mV either way, schematic),
+  because the control current follows vdd. A control current held against the
+  supply is part of the noise plan's circuits.
 * The DAC's code step across a unary carry still lies up to 0.59 LSB from its
   final value 20 ns after the step (slow_1p14V_125C, ``make idac-carries``,
   schematic), against 1/4 LSB. The
@@ -615,3 +704,5 @@ signoff/pending.
   to 60 to 75 ns, and was withdrawn.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.
+* A whole CI run takes 217.1 CPU-minutes on the machine of the run in section 5,
+  against a budget of 100 (doc/notes/ci-time.md).

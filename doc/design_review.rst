@@ -348,5 +348,14 @@ not built yet, and the item stands in signoff/pending.
      - A whole CI run took 134 CPU-minutes on the machine that made it and 263 on a slower one of the same
        kind, too long for a slow 2-core machine to land within 120 minutes.
      - medium
-     - CI_FIX
-     - CI_RUN
+     - The oscillator bench reads codes 0 and 255 in the sign-off and all five only for the tuning plot, which
+       halves its time points with the same figures within 0.07%. The loop bench measures only the block
+       figures its phase-step prediction reads (0.79 and 0.94 CPU-minutes at typ and slow against 3.52 and
+       3.39 for the model bench's whole measurement, the same model_error_pct to every printed digit). Benches
+       take their worker count from the cores they are given (benches/lib/cores.py): one under the sign-off's
+       one-core jobs, except the loop bench, the longest job, which keeps its planned workers cut to the
+       process's cores. Not met: the whole CI still takes 217 CPU-minutes on this machine.
+     - The whole CI run on a clean clone of e17b4b5 took 42.5 minutes on 8 cores and 217.1 CPU-minutes (loop
+       bench 58.5, 30.6 and 35.3 CPU-minutes at typ, slow and fast; model 23.2; detector 25.4; oscillator
+       17.9; faults 487 s). This machine ran the same decks 1.8 to 2.3 times slower than the one that measured
+       134 CPU-minutes (doc/notes/ci-time.md). Listed in signoff/pending (ci_budget).

@@ -31,51 +31,50 @@ The figures below are from the schematic with estimated wire loads. The loop
 dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
 corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
-`.ci/run` on a clean clone of commit 8f3678c, which ended SIGNOFF OPEN in 23.1
-minutes on 8 cores (136.6 CPU-minutes, user and system; spec group 1146 s,
-faults 138 s, 483 tests in 54 s).
+`.ci/run` on a clean clone of commit e17b4b5, which ended SIGNOFF OPEN in 42.5
+minutes on 8 cores (217.1 CPU-minutes, user and system; 560 tests).
 Random jitter is an estimate from the ring's impulse sensitivity and device
-noise, not from a transient.
+noise, not from a transient. The pump copies 1/7 of the control current and the
+locked integral step is 1/256 LSB.
 
 | figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench, kind |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.63 / 254.87 | 204.04 / 208.75 | 310.14 / 313.06 | at most 400 | oscillator, schematic |
+| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.61 / 254.88 | 204.05 / 208.74 | 310.29 / 312.83 | at most 400 | oscillator, schematic |
 | highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 853.68 / 801.41 | 744.22 / 704.31 | 976.46 / 904.77 | at least 600 | oscillator, schematic |
-| least band overlap at -40 / 125 C (% of narrower span) | 67.20 / 65.00 | 60.51 / 60.10 | 69.96 / 66.45 | at least 10 | oscillator, schematic |
-| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 63.22 | 73.65 | 50.90 | at most 15 at typ | model |
-| proportional bandwidth (MHz) | 1.836 | 1.526 | 1.993 | 1 to 3 | model |
-| jitter-transfer peaking (dB) | 0.064 | 0.065 | 0.069 | at most 2 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 14.29 | 14.73 | 14.47 | at most 20 | model, logic in Icarus |
-| temperature ramp headroom from either rail (LSB) | 42.45 | 30.25 | 34.67 | at least 16 | model |
-| detector gain, measured / ideal (uA/rad) | 3.904 / 3.887 | 3.155 / 3.207 | 4.698 / 4.687 | reported | model bench, schematic |
+| least band overlap at -40 / 125 C (% of narrower span) | 67.28 / 65.08 | 60.98 / 59.92 | 69.79 / 66.29 | at least 10 | oscillator, schematic |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 79.55 | 100.94 | 62.60 | at most 15 at typ | model |
+| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 74.66, 17.05, 14.26, 10.88, 10.63, 4.53 | 95.81, 20.84, 15.02, 12.87, 11.63, 6.28 | 57.96, 14.36, 12.45, 9.46, 9.57, 3.50 | | model |
+| proportional bandwidth (MHz) | 2.101 | 1.817 | 2.294 | 1 to 3 | model |
+| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.139 / 2.177 | 1.853 / 1.888 | 2.342 / 2.389 | under 3 at 0.5 sigma | model |
+| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 0.293 | 0.276 | 0.321 | at most 2 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.45 | 14.55 | 14.05 | at most 20 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 41.06 | 28.29 | 35.97 | at least 16 | model |
+| detector gain, measured / ideal (uA/rad) | 4.390 / 4.384 | 3.537 / 3.605 | 5.304 / 5.284 | reported | model bench, schematic |
+| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 3.770, -2.406 | 2.454, -1.926 | 4.547, -2.583 | reported | model bench, schematic |
 | static phase error with mismatch, mean and 3 sigma (ps) | -11.9 +- 30.9 | -7.3 +- 48.8 | -16.3 +- 25.5 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
 | locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
-| settling time of a 300 ps step to 5 ps (us) | 0.380 | 0.401 | 0.340 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -55.49 / -45.10 | -54.70 / -49.97 | -54.47 / -44.39 | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | 0.809, +0.3 | 0.833, -57.9 | 0.791, -14.8 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.193 / 0.191 | 0.167 / 0.167 | 0.211 / 0.209 | | loop: model and transistor run |
-| model_error_pct (%) | 1.0 | 0.3 | 1.2 | at most 20 | loop: model against transistor run |
-| power at N = 10 / N = 12, corrector excluded (mW) | 3.897 / 4.218 | 3.351 | 4.806 | at most 12 at typ | loop: transistor and 600 MHz runs |
-| integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
-| logic bench failures, reset unknowns | 0, 0 |  |  | 0, 0 | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 6.62, 4.83, 4.58, 33.92 | 6.03, 3.77, 5.16, 19.40 | 6.91, 4.51, 5.34, 22.15 |  |  |
-| loop bench on the wall (min) | 19.09 | 12.78 | 14.02 | at most 25 (plan) | loop, whole CI run |
+| settling time of a 300 ps step to 5 ps (us) | 0.300 | 0.361 | 0.280 | at most 0.6 at typ | loop: settling run |
+| reference spur, settling / transistor run (dBc) | -53.30 / -44.64 | -53.92 / -50.02 | -54.76 / -44.64 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.779, +5.2 | 0.816, -66.7 | 0.760, -15.6 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.218 / 0.221 | 0.186 / 0.184 | 0.239 / 0.240 | | loop: model and transistor run |
+| model_error_pct (%) | 1.6 | 1.1 | 0.4 | at most 20 | loop: model against transistor run |
+| power at N = 10 / N = 12, corrector excluded (mW) | 3.915 / 4.234 | 3.366 | 4.831 | at most 12 at typ | loop: transistor and 600 MHz runs |
+| integral path, residual at the acquisition gain (LSB) | 0.500 | not run | not run | at most 1 at typ | loop: acquisition runs |
+| logic bench cases, failures, reset unknowns | 21, 0, 0 |  |  | 0 failures, 0 unknowns | logic, model plant at typ |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 6.08, 8.44, 8.16, 58.47 | 5.21, 6.71, 8.85, 30.57 | 6.56, 8.09, 8.40, 35.25 |  |  |
+| loop bench on the wall (min) | 32.03 | 20.35 | 23.73 |  | loop, whole CI run |
 
-The rows other than the loop bench's are the same as in the earlier whole CI
-runs on 0848aee and 2809b4e, whose cells are the same. The transistor run now
-starts from a running ring's state on all ten phases, holds its reference for
-50 ns and starts it 250 ps ahead of the predicted feedback edge, and its decks
-keep ngspice's default truncation tolerance (doc/notes/loop-model-agreement.md,
-doc/notes/loop-bench-time.md). Every row still open is in signoff/pending with
-its reason.
+The jitter row stays open: flicker of the control current sets it, and the noise
+plan's control path, replica and bias filter are not built yet. Every row still
+open is in signoff/pending with its reason, and doc/plots/phase_noise.png shows
+the phase noise by source from the same run's typical corner.
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
-prints its figures and writes build/plots/lock_transient.png. It takes about
-34 CPU-minutes and 19 minutes on the wall within the whole CI run on 8f3678c,
-and 11.5 minutes on the wall with three free cores (signoff sim loop on
-76b2714):
+prints its figures and writes build/plots/lock_transient.png. It took 58.5
+CPU-minutes and 32.0 minutes on the wall with three workers within the whole CI
+run on e17b4b5:
 
     make all
 
