@@ -40,9 +40,10 @@ run does not exist yet and the item stands in signoff/pending.
      - high
      - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision. The
        fraction is now 1/7 and the locked step 1/256 LSB (CR-4, CR-7).
-     - Gains and signs are checked in the Icarus testbench. The pump copies 0.996 of I_ctl/8 at typ_1p20V_27C
-       (block bench, schematic). The model bench prints bandwidth and peaking at each corner at its own sigma
-       and at 0.5 and 2 times it (at most 0.131 dB), and a seeded per-cycle run of sign decisions agrees with
+     - Gains and signs are checked in the Icarus testbench. The pump copied 0.996 of I_ctl/8 at typ_1p20V_27C
+       (block bench, schematic), and copies 0.1445 of I_ctl at 1/7 (model bench in the CI run on e17b4b5). The
+       model bench prints bandwidth and peaking at each corner at its own sigma and at 0.5 and 2 times it (at
+       most 0.321 dB at 1/7 and 1/256 LSB), and a seeded per-cycle run of sign decisions agrees with
        the describing function within 1 dB in the model's tests. The phase-step comparison with the transistor
        run is the loop bench's model_agreement row.
    * - DR-3
@@ -92,7 +93,7 @@ run does not exist yet and the item stands in signoff/pending.
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium
      - Benches share no results, record their CPU time, and the loop bench runs its two runs side by side.
-     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c.
+     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c, and 42.5 minutes and 217.1 CPU-minutes on e17b4b5 on a slower machine (CR-9).
    * - DR-8
      - A lost reference stops the logic's clock, so lock stays asserted.
      - medium
