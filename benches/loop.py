@@ -1095,17 +1095,6 @@ def slope_codes(codes, code):
     return codes[index], codes[index + 1]
 
 
-def ring_point(bench, model_setup, temp, name, band, code, currents, guess, stretches):
-    """One ring reading as the model bench's ring_points takes it, run again at each longer stretch."""
-    for attempt, stretch in enumerate(stretches):
-        point = bench.ring_plan(band, currents[code], guess, stretch)
-        frequencies = bench.ring_session(model_setup, temp, f"{name}_{attempt}", [point])
-        if frequencies and frequencies[0] is not None:
-            return frequencies[0]
-    raise RunError(f"model measurement: ring.sp at {temp} C: no frequency at band {band}, code {code} after "
-                   f"{len(stretches)} run lengths")
-
-
 def ring_pair(bench, model_setup, temp, band, pair, currents):
     """Ring frequency at the band and the pair's two codes, planned as the model bench's tuning table plans them.
 
@@ -1115,10 +1104,12 @@ def ring_pair(bench, model_setup, temp, band, pair, currents):
     """
     middle = bench.CODES[len(bench.CODES) // 2]
     first, second = sorted(pair, key=lambda code: (abs(code - middle), code))
-    row = {first: ring_point(bench, model_setup, temp, f"ring_{temp}_first", band, first, currents,
-                             bench.band_guess(band, first), bench.FIRST_STRETCH)}
-    row[second] = ring_point(bench, model_setup, temp, f"ring_{temp}", band, second, currents,
-                             bench.scaled_guess(row, currents, second), bench.RING_STRETCH)
+    found = bench.ring_points(model_setup, temp, f"ring_{temp}_first", [(band, first)], currents,
+                              bench.band_guess, bench.FIRST_STRETCH)
+    row = {first: found[(band, first)]}
+    found = bench.ring_points(model_setup, temp, f"ring_{temp}", [(band, second)], currents,
+                              lambda b, c: bench.scaled_guess(row, currents, c), bench.RING_STRETCH)
+    row[second] = found[(band, second)]
     return dict(sorted(row.items()))
 
 

@@ -604,7 +604,7 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         calls.append(("ring", name, [(p["band"], p["current"], p["step"], p["stop"]) for p in points]))
         by_current = {i: c for c, i in currents.items()}
         found = [params["tuning"]["27"][str(p["band"])][str(by_current[p["current"]])] for p in points]
-        if fail == "ring" or (fail == "first" and name.endswith("_0")):
+        if fail == "ring" or (fail == "first" and name.endswith("_0_0")):
             found = [None] * len(points)
         return found
 
@@ -620,10 +620,12 @@ def fake_bench(monkeypatch, slope=0.75, fail=None):
         detector = params["detector"]
         return {"gain": detector["gain"], "offsets": detector["offsets"], "averages": detector["averages"]}
 
+    monkeypatch.setattr(real, "ring_session", ring_session)
+    monkeypatch.setattr(real, "WORKERS", 1)
     bench = types.SimpleNamespace(
         CODES=real.CODES, FIRST_STRETCH=real.FIRST_STRETCH, RING_STRETCH=real.RING_STRETCH,
         band_guess=real.band_guess, scaled_guess=real.scaled_guess, ring_plan=real.ring_plan,
-        BenchError=real.BenchError, DECK_CPU={}, WORKERS=2, dac_currents=dac_currents, ring_session=ring_session,
+        BenchError=real.BenchError, DECK_CPU={}, WORKERS=2, dac_currents=dac_currents, ring_points=real.ring_points,
         pump_currents=pump_currents,
         detector_sweep=detector_sweep, phase_step_share=real.phase_step_share)
     monkeypatch.setattr(loop, "model_bench", lambda: bench)
@@ -677,7 +679,7 @@ def test_model_measurement_runs_a_failed_point_again_longer(tmp_path, monkeypatc
     bench, calls, _, _ = fake_bench(monkeypatch, fail="first")
     params = loop.model_measurement(measurement_setup(tmp_path), tmp_path / "model", "typ", 4, 130.0)
     rings = [call for call in calls if call[0] == "ring"]
-    assert [call[1] for call in rings] == ["ring_27_first_0", "ring_27_first_1", "ring_27_0", "ring_27_1"]
+    assert [call[1] for call in rings] == ["ring_27_first_0_0", "ring_27_first_1_0", "ring_27_0_0", "ring_27_1_0"]
     assert rings[1][2][0][3] > rings[0][2][0][3]
     assert sorted(params["tuning"]["27"][4]) == [128, 192]
 
