@@ -585,7 +585,7 @@ the sign-off to a copy of the project.
      - Caught by
    * - tests/faults/pump_copy_ratio.patch
      - the pump's copy of the control current drawn at the wrong ratio
-     - bandwidth (model bench)
+     - pump_copy (pump bench, a few operating points a corner)
    * - tests/faults/rail_move_backwards.patch
      - the sequencer's rail move in acquisition steps away from the rail
      - logic_bench (logic bench)

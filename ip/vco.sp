@@ -46,7 +46,7 @@ XH7 b7 t7 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and
 .subckt vco vdd vss ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 
 * Control node
-XMR   ictl ictl vdd  vdd sg13_lv_pmos w=16u l=0.26u ng=4  $ reference load, the pump copies 1/8 of it
+XMR   ictl ictl vdd  vdd sg13_lv_pmos w=16u l=0.26u ng=4  $ reference load, the pump copies 1/7 of it
 XCR   ictl vdd  cap_cmim w=38u l=38u                      $ 2.2 pF, pole near 50 MHz
 XWR   ictl vss  cparasitic c=10f
 
