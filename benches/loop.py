@@ -64,7 +64,13 @@ SETTLE_ERROR  = 300e-12
 SETTLE_TIME   = float(os.environ.get("LOOP_SETTLE_US", "0.6")) * 1e-6
 LOCK_SPAN     = 0.2e-6
 SETTLE_TOL    = 5e-12
-SETTLE_TMAX   = 40e-12
+# The fitted-ring decks' steps are set by the truncation error at the edges,
+# and between them nothing moves but the ring's phase ramp, so the limit sets
+# the step there and no more. At 100 ps in place of 40 ps (hand runs of the
+# settling and upward acquisition decks, typ_1p20V_27C, commit 23d21f2) the
+# runs took 19% fewer Newton iterations, their offsets moved by at most 1.1 ps
+# a cycle, and a 20 ps run lay up to 3.1 ps from the 40 ps one.
+SETTLE_TMAX   = 100e-12
 PRESET_TRIES  = 4
 
 # The transistor run's first offset. Its lock point, set by the preset's

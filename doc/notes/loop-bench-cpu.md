@@ -11,9 +11,9 @@ The runs were timed with ngspice's `rusage` on the decks of the last CI run.
 | deck | equations | finding |
 |---|---|---|
 | whole transistor top (transistor run, free runs, 600 MHz power run) | 5,574 | 92% of the time in device loads, 3.6 Newton iterations a time point, 22% of the points rejected, median step 14 ps under the 20 ps limit |
-| settling top (settling and acquisition runs) | 2,352 | steps sit at the 40 ps limit between the reference cycle's edges, but the edge clusters carry the cost |
+| settling top (settling and acquisition runs) | 2,352 | steps sat at the 40 ps limit between the reference cycle's edges, but the edge clusters carry the cost |
 
-A 40 ps or 60 ps limit on the transistor run gave the same CPU per simulated ns as 20 ps (5.6 and 5.4 against 5.8 CPU-s per ns over its first 26 to 30 ns), and a 100 ps limit on the settling run about 6% less. The step limits were therefore kept, and the cuts below are in simulated time only.
+A 40 ps or 60 ps limit on the transistor run gave the same CPU per simulated ns as 20 ps (5.6 and 5.4 against 5.8 CPU-s per ns over its first 26 to 30 ns), and a 100 ps limit on the settling run about 6% less. The step limits were therefore kept, and the cuts below are in simulated time only. Later side-by-side runs of the settling and acquisition decks found 100 ps about 19% cheaper with the same figures, and the fitted-ring decks now run at 100 ps (Loop bench: step limit of the fitted-ring decks).
 
 CPU minutes also depend on the machine's load. The settling run cost 15.4 ms of CPU per accepted time point in the CI run and 21.5 ms in a run here while every core was busy, for the same deck.
 

@@ -17,7 +17,7 @@ The divider's reset is released at 10 ns rather than 40 ns. A free run of the wh
 
 The transistor run starts as soon as the ring fit and the reference path are known and has a worker to itself, and the behavioural runs follow one another on the other worker. The Verilator build of the logic is reused for runs with the same preset. Each run's CPU and wall time is printed. The whole transistor top costs about 4.5 CPU-s per simulated ns at the typical corner whatever the step limit, because the step is set by the truncation error on the ring's and divider's edges.
 
-A settling run with a 100 ps step limit gave the same settling time (0.400 us), spur (−54.99 against −55.02 dBc) and offsets within 2 ps, but ran only about 10% faster, so the 40 ps limit was kept.
+A settling run with a 100 ps step limit gave the same settling time (0.400 us), spur (−54.99 against −55.02 dBc) and offsets within 2 ps, but ran only about 10% faster, so the 40 ps limit was kept. It was raised to 100 ps later (Loop bench: step limit of the fitted-ring decks).
 
 The bench's own time per corner, on this machine shared with other runs, two workers, schematic netlist of the landed design:
 
