@@ -17,7 +17,7 @@
 .param swing   = 0.48
 .param tedge   = {0.25 * tvco}
 .param rring   = 2k
-.param tphase  = 0.2n
+.param tphase  = -1.2n
 .param release = 0.3n
 .param trim    = 0
 .param ictl    = 100u
@@ -33,6 +33,13 @@ vss   vss   0 0
 * B sources draw the same trapezoids as PULSE sources would. Each PULSE corner
 * is a breakpoint that cuts the time step, and the twenty corners a period
 * cost a third of the run's time points.
+*
+* The ring starts from rest. Each phase holds its level until the first of
+* its own edges at or after time zero (te) and runs on from there, so the
+* operating point sees no phase between levels. tphase puts the window's
+* lead edge 1.5 ns after the start, which leaves the taps a ring cycle to
+* settle. With that edge 1.1 ns after the start, window_middle_ps moved by
+* 2.7 ps in one of two samples at typ_1p20V_27C.
 .param vlow   = {vdd * (1 - swing)}
 .func wrap(t) {t - tvco * floor(t / tvco)}
 .func ring(t) {u(t) * max(0, min(1, min(wrap(t) / tedge, (tvco / 2 + tedge - wrap(t)) / tedge)))}
@@ -41,16 +48,21 @@ vss   vss   0 0
 .param tp2    = {tphase + 2 * tvco / 10}
 .param tp3    = {tphase + 3 * tvco / 10}
 .param tp4    = {tphase + 4 * tvco / 10}
-Bp0 sp0 0 V = vlow + (vdd - vlow) * ring(time - tp0)
-Bp1 sp1 0 V = vlow + (vdd - vlow) * ring(time - tp1)
-Bp2 sp2 0 V = vlow + (vdd - vlow) * ring(time - tp2)
-Bp3 sp3 0 V = vlow + (vdd - vlow) * ring(time - tp3)
-Bp4 sp4 0 V = vlow + (vdd - vlow) * ring(time - tp4)
-Bp5 sp5 0 V = vdd - (vdd - vlow) * ring(time - tp0)
-Bp6 sp6 0 V = vdd - (vdd - vlow) * ring(time - tp1)
-Bp7 sp7 0 V = vdd - (vdd - vlow) * ring(time - tp2)
-Bp8 sp8 0 V = vdd - (vdd - vlow) * ring(time - tp3)
-Bp9 sp9 0 V = vdd - (vdd - vlow) * ring(time - tp4)
+.param te0    = {tp0 - (tvco / 2) * min(0, floor(tp0 / (tvco / 2)))}
+.param te1    = {tp1 - (tvco / 2) * min(0, floor(tp1 / (tvco / 2)))}
+.param te2    = {tp2 - (tvco / 2) * min(0, floor(tp2 / (tvco / 2)))}
+.param te3    = {tp3 - (tvco / 2) * min(0, floor(tp3 / (tvco / 2)))}
+.param te4    = {tp4 - (tvco / 2) * min(0, floor(tp4 / (tvco / 2)))}
+Bp0 sp0 0 V = vlow + (vdd - vlow) * ring(max(time, te0) - tp0)
+Bp1 sp1 0 V = vlow + (vdd - vlow) * ring(max(time, te1) - tp1)
+Bp2 sp2 0 V = vlow + (vdd - vlow) * ring(max(time, te2) - tp2)
+Bp3 sp3 0 V = vlow + (vdd - vlow) * ring(max(time, te3) - tp3)
+Bp4 sp4 0 V = vlow + (vdd - vlow) * ring(max(time, te4) - tp4)
+Bp5 sp5 0 V = vdd - (vdd - vlow) * ring(max(time, te0) - tp0)
+Bp6 sp6 0 V = vdd - (vdd - vlow) * ring(max(time, te1) - tp1)
+Bp7 sp7 0 V = vdd - (vdd - vlow) * ring(max(time, te2) - tp2)
+Bp8 sp8 0 V = vdd - (vdd - vlow) * ring(max(time, te3) - tp3)
+Bp9 sp9 0 V = vdd - (vdd - vlow) * ring(max(time, te4) - tp4)
 rp0 sp0 p0 {rring}
 rp1 sp1 p1 {rring}
 rp2 sp2 p2 {rring}
@@ -74,8 +86,8 @@ XWp9 p9 vss cparasitic c=8f
 
 * ---------------------------------------------------------------- reference
 * trim moves the reference edge against the main edge that the window is
-* centred on, the ring's second. The search moves it further with alter,
-* from the values that .csparam hands to the control section.
+* centred on, the first after the release. The search moves it further with
+* alter, from the values that .csparam hands to the control section.
 .param delay  = {tphase + 1.42 * tvco}
 .param width  = {duty * tref - 100p}
 vref  sref 0 pulse(0 {vdd} {delay + trim} 100p 100p {width} {tref})
@@ -83,19 +95,21 @@ vref  sref 0 pulse(0 {vdd} {delay + trim} 100p 100p {width} {tref})
 .csparam ref_delay  = {delay + trim}
 .csparam ref_width  = {width}
 .csparam ref_period = {tref}
+.csparam supply     = {vdd}
 rref  sref ref 50
 
 * ---------------------------------------------------------------- divider state
-* The counter is left out. The last flop is loaded with a one before the
-* first lag edge, so the retimers open the window on the second lead edge.
-* div_half clears the reference flop until the counter's mid-count would.
+* The counter is left out. The last flop starts with a one (see the initial
+* conditions) and its clear is held off, so the retimers open the window on
+* the first lead edge after the release. div_half clears the reference flop
+* until the counter's mid-count would.
 vrst  srst  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
-vnext snext 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+vnext snext 0 0
 vhalf shalf 0 pwl(0 0 {release + 0.4n} 0 {release + 0.45n} {vdd})
 Xrst  rst   srst  vdd vss sg13g2_inv_1
 Xnext xnext snext vdd vss sg13g2_inv_1
 Xhalf div_half shalf vdd vss sg13g2_inv_1
-Xfx   vdd vss xnext lag rst x xb dffr
+Xfx   vdd vss xnext lag vss x xb dffr
 XWx   x  vss cparasitic c=3f
 XWxb  xb vss cparasitic c=1f
 
@@ -148,6 +162,12 @@ XWclk   clk_logic vss cparasitic c=20f
 * leaves them. Left to the operating point they would sit wherever their
 * switches' leakage puts them, which mismatch moves by tens of millivolts.
 .ic v(xsampler.capa)={vdd} v(xsampler.capb)={vdd}
+* The sampler's hold pair starts low and the last divider flop high. Left to
+* the operating point, the hold pair balances at its midpoint and falls about
+* 1.8 ns later at typ_1p20V_27C, at a time the solver sets, and the flop
+* would need a lag edge, one more ring cycle, to load its one.
+.ic v(xsampler.hq)=0 v(xsampler.hqb)={vdd}
+.ic v(xfx.sa)=0 v(xfx.sq)={vdd}
 * KLU solves the operating point's gmin steps in about half the time.
 .options noopiter klu
 
@@ -177,6 +197,14 @@ XWclk   clk_logic vss cparasitic c=20f
 * just after the read, whose time the first run fixes, since the ring and
 * the divider do not move with the trim. The search state is kept in
 * variables, since every tran starts a new plot.
+*
+* A run whose decision has settled stops there instead, and its decision is
+* read at that point: the latch's outputs within a tenth of the supply of
+* either rail, late at the matching rail, and the 200 ps latch reading
+* taken. div_lag and so the latch's tail stay on to the end of the run, so
+* nothing can move the decision after that. ngspice reports each such stop
+* on stderr as "doAnalyses: Too many iterations without convergence", though
+* no time step failed and a resumed run goes on normally.
 .control
 set width  = 2.05e-12
 set first  = 2e-12
@@ -185,7 +213,8 @@ set most   = 12
 set tlatch = 0.2e-9
 set linear = 0.6
 set tread  = 1.7e-9
-set tstop  = 6e-9
+set tstop  = 5e-9
+set settle = 0.1
 
 set count = 0
 set low   = 0
@@ -200,6 +229,11 @@ set high_level = "$&ref_high"
 set delay  = "$&ref_delay"
 set pwidth = "$&ref_width"
 set period = "$&ref_period"
+let rail_low  = $settle * $&supply
+let rail_high = (1 - $settle) * $&supply
+set rail_low  = "$&rail_low"
+set rail_high = "$&rail_high"
+set tsettle = 0
 set next_trim = 0
 set trim_last  = 0
 set latch_last = 0
@@ -210,7 +244,10 @@ while $count < $most
     let edge = $delay + trim
     alter @vref[pulse] = [ 0 $high_level $&edge 1e-10 1e-10 $pwidth $period ]
   end
+  stop when v(xsampler.ob) < $rail_low when v(xsampler.oa) > $rail_high when v(late) < $rail_low when time > $tsettle
+  stop when v(xsampler.oa) < $rail_low when v(xsampler.ob) > $rail_high when v(late) > $rail_high when time > $tsettle
   tran 5p $tstop 0 20p
+  let t_end = time[length(time) - 1]
   let supply = v(vdd)[0]
   let level  = 0.5 * supply
 
@@ -240,7 +277,20 @@ while $count < $most
     echo "detector bench: the run ends before the decision at trim $&trim"
     quit 1
   end
-  meas tran dec find v(late) at=$&at
+
+  * settled decision
+  if t_end < at_latch
+    delete all
+    stop when time > $&at_latch
+    resume
+    let t_end = time[length(time) - 1]
+  end
+  if t_end < at
+    let dec = v(late)[length(time) - 1]
+  else
+    meas tran dec find v(late) at=$&at
+  end
+  echo "trim_end $count time = $&t_end"
   let latch_out = v(xsampler.oa) - v(xsampler.ob)
   meas tran latch find latch_out at=$&at_latch
   let held = v(xsampler.capa) - v(xsampler.capb)
@@ -295,6 +345,8 @@ while $count < $most
   if $count = 0
     let tend = at + 0.1e-9
     set tstop = "$&tend"
+    let settle_from = at_latch
+    set tsettle = "$&settle_from"
     let window = 1e12 * (0.5 * (t_dl + t_dg) - t_dm)
     let skew = 1e12 * ((t_rt - t_rc) - (t_dm - t_mn))
     echo "window_middle_ps = $&window"
@@ -358,6 +410,7 @@ while $count < $most
   set diff_last  = "$&diff"
   set next_trim  = "$&move"
   set count = "$&next"
+  delete all
   destroy all
 end
 

@@ -93,6 +93,22 @@ def test_recorded_secant_search():
     assert hold == pytest.approx(1.534 * PS, abs=0.01 * PS)
 
 
+def test_recorded_settled_search():
+    steps, figures = read_log((CASES / "trim_search_settled.log").read_text())
+    assert len(steps) == 4
+    assert steps[2] == (pytest.approx(-43.6591 * PS), pytest.approx(-19.998 * PS), 1)
+    assert figures["window_middle_ps"] == pytest.approx(10.452)
+    value, bracket, hold = balance(steps)
+    assert value == pytest.approx(-18.430 * PS, abs=0.01 * PS)
+    assert bracket == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert hold == pytest.approx(2.027 * PS, abs=0.01 * PS)
+
+
+def test_end_line_is_not_a_step():
+    steps, figures = read_log("trim_end 0 time = 3.06408E-09\n")
+    assert steps == [] and figures == {}
+
+
 def test_latch_line_is_not_a_step():
     steps, figures = read_log("trim_latch 0 trim = 0 latch = 0.303001\n")
     assert steps == [] and figures == {}
