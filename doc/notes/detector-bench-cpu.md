@@ -9,7 +9,7 @@ Two changes were kept.
 - Settled decisions end a run. Each run is stopped once the sampler's latch outputs lie within a tenth of the supply of their rails and late sits at the matching rail, provided the 200 ps latch reading has been taken. The decision is then read at that point instead of 1.7 ns after div_lag rises. The latch's tail stays on until the end of the run, so a latch driven to its rails cannot change its decision afterwards. A run that has not settled by the fixed read time is read there, as before, and may still end undecided. Runs now end 0.3 to 0.8 ns after the latch fires at typ_1p20V_27C, 0.2 to 0.6 ns at fast_1p26V_m40C and 0.5 to 1.3 ns at slow_1p14V_125C.
 - The window opens 1.4 ns sooner. The ring's phases start from rest, each holding its level until its first own edge after time zero, and the last divider flop starts loaded (an initial condition, with its clear held off), so the retimers open the window on the first lead edge after the release. That edge comes 1.5 ns after the start, where the old deck's came 2.7 ns after the ring started. The sampler's hold pair is given its low state as an initial condition. At the operating point it balanced at its midpoint and fell about 1.8 ns later at typ_1p20V_27C, which would now be too close to the window.
 
-Everything else, the search itself, its minimum of four runs, its secant and the bench's checks, is unchanged. The window figures (window_middle_ps and clock_to_output_skew_ps) are read from the new first window.
+Everything else, the search itself, its minimum of four runs, its secant and the bench's checks, is unchanged. The new initial conditions and the stop name nodes inside dffr and sampler (xfx.sa, xfx.sq, xsampler.hq, xsampler.hqb, xsampler.oa, xsampler.ob), as the capacitors' initial condition already did, so a drawn layout of either cell must keep those nets labelled. The window figures (window_middle_ps and clock_to_output_skew_ps) are read from the new first window.
 
 ## 2. Results
 
