@@ -524,8 +524,8 @@ below.
        model_error_pct
    * - detector
      - ring-like differential phases through the taps, the divider's retimers and buffers, refbuf, detector,
-       pump and sampler, with mismatch (10 samples a corner); a bisection of the reference's delay for balanced
-       decisions
+       pump and sampler, with mismatch (10 samples a corner); a secant search of the reference's delay for
+       balanced decisions, each run ending once its decision has settled
      - phase_error_ps
    * - logic
      - 21 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
