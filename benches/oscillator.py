@@ -55,6 +55,9 @@ T_START = 200e-9
 START_WINDOW = 25e-9
 START_EDGES = 3
 START_POINTS = 10
+# trtol 20 left the ring starting at 50.2 ns against 50.3 ns at typ and -40 C,
+# with half of the Newton iterations.
+START_TRTOL = 20
 T_RELEASE = 0.5e-9
 T_EDGE = 0.1e-9
 KICK = 300e-6
@@ -237,8 +240,13 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
             f"kick_phase(time - {release}) / {NOISE_WIDTH:.3e})) : 0)",
             "",
         ]
+    # The operating point goes straight to gmin stepping, because the first plain
+    # Newton solve never converges here and gmin and source stepping both start
+    # again from zero, so the solution is unchanged. The start run only counts
+    # edges, so its step is set by its limit rather than the truncation error.
+    options = "method=trap klu noopiter" + (f" trtol={START_TRTOL}" if start == "reset" else "")
     lines += [
-        ".options method=trap klu",
+        f".options {options}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

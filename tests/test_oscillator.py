@@ -102,6 +102,16 @@ def test_reset_deck_releases_rst_n_with_noise_stand_in():
     assert "VRST rst_drive 0 PWL(0 0 5.000e-10 0 6.000e-10 {vdd})" in text
 
 
+def test_only_the_start_run_loosens_the_truncation_error():
+    kick = oscillator.deck(Path("h.inc"), Path("n.sp"), 255, [(7, 0.0, 3e-9)], 2e-11, 2e-8,
+                           "a.txt", VDD)
+    start = oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [(0, 0.0, 0.0)], 2e-10, 2e-7,
+                            "s.txt", VDD, start="reset")
+    assert ".options method=trap klu noopiter\n" in kick
+    assert "trtol" not in kick
+    assert f".options method=trap klu noopiter trtol={oscillator.START_TRTOL}\n" in start
+
+
 def test_deck_refuses_bad_start_and_empty_segments():
     with pytest.raises(oscillator.BenchError):
         oscillator.deck(Path("h.inc"), Path("n.sp"), 0, [(0, 0.0, 0.0)], 5e-11, 6e-8,
