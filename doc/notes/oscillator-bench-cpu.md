@@ -25,7 +25,7 @@ The following two changes were kept. Neither changes a deck that a figure is rea
 | every deck runs with `noopiter` | the first plain Newton solve never converged and cost 101 iterations a deck. Dynamic gmin stepping and source stepping both start again from zero, so every operating point, waveform and figure came out identical |
 | the start run has `trtol=20` | its step now sits at its limit (10 points a period of band 0's highest expected frequency). Its transient took 5943 iterations against 11360 at typ and -40 °C, and 4 time points were rejected against 615 |
 
-The start run only counts rising edges of main in its last 25 ns, so its start time was compared. The table below gives the first rising edge of main and the edges counted, from hand runs of the bench's start decks with and without the change.
+The start run only counts rising edges of main in its last 25 ns, so its start time was compared. The table below gives the first rising edge of main and the edges counted, from hand runs of the bench's start decks with and without the change. The fast corner's decks took the typical deck with the header's sections changed to ff and bcs and the supply to 1.26 V.
 
 | point | first edge before, after (ns) | edges counted before, after | start-run iterations before, after |
 |---|---|---|---|
@@ -33,6 +33,8 @@ The start run only counts rising edges of main in its last 25 ns, so its start t
 | typ_1p20V_27C, 125 °C | 64.04, 63.95 | 5, 5 | 8491, 5437 |
 | slow_1p14V_125C, -40 °C | 76.30, 76.34 | 4, 4 | 9726, 7379 |
 | slow_1p14V_125C, 125 °C | 85.84, 85.76 | 3, 3 | 5459, 4400 |
+| fast_1p26V_m40C, -40 °C | 41.82, 41.70 | 7, 7 | 15286, 7338 |
+| fast_1p26V_m40C, 125 °C | 18.62, 18.60 | 7, 6 | 13338, 6742 |
 
 At slow_1p14V_125C and 125 °C the check passes with exactly the three edges that it needs, before and after the change. Main's rising edges there are still about 10 ns apart at the end of the run, at half of band 0's measured frequency, because the control current is still rising.
 
