@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 if __name__ == "model":
     __path__ = [str(ROOT / "model")]
 
-from model import detector, noise, pll  # noqa: E402
+from model import detector, noise, pll, ramp  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
@@ -44,9 +44,11 @@ END_TEMPS     = (-40, 125)
 BANDS         = tuple(range(8))
 WORKERS       = 2
 
+# Half a period of p2-p7 reads the ring, because its two halves match in a
+# ring without mismatch. A run with mismatch samples needs whole periods.
 RING_POINTS   = 50
 RING_SETTLE   = 4e-9
-RING_PERIODS  = 1
+RING_PERIODS  = 0.5
 FIRST_STRETCH = (1.3, 2.6)
 RING_STRETCH  = (1.1, 2.2)
 GUESS_SLOPE   = 0.8
@@ -58,7 +60,7 @@ KICKS         = 20
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 10e-12
 KICK_EDGE     = 10e-12
-KICK_STEPS    = 50
+KICK_STEPS    = 40
 BIAS_POINTS   = 8
 RING_NODES    = 10
 REPLICA_OFFSET = 2e-3
@@ -67,6 +69,8 @@ SWEEP_WINDOWS = (-1.5, -0.5, -0.25, 0.0, 0.25, 0.5, 1.5)
 LINEAR_SPAN   = 0.5
 THRESHOLD_SPAN = 32e-12
 THRESHOLD_STEPS = 5
+DETECTOR_STOP = 23e-9
+DECISION_STOP = 14e-9
 
 CONTROL_GROUPS = {"bias": ("xbias.",), "dac": ("xidac.",), "pump": ("xpump.",),
                   "reference_load": ("xvco.xmr", "xvco.xcr")}
@@ -316,17 +320,22 @@ def ring_points(setup, temp, name, keys, currents, guess, stretches):
     return found
 
 
-def tuning_table(setup, temp, codes, known=None):
-    """Ring frequency at codes of every band, with the DAC's current at every code.
+def tuning_table(setup, temp, codes, known=None, bands=BANDS, currents=None):
+    """Ring frequency at codes of the listed bands, with the DAC's current at every code.
 
     known, a table at another temperature, sets each point's step and length.
     Without it the middle code runs first from a rough guess with room to
-    spare, and the other codes take their guesses from it.
+    spare, and the other codes take their guesses from it. currents, where
+    given, are the DAC's at temp from an earlier run.
     """
-    currents, voltages = dac_currents(setup, temp, CODES)
-    table = {b: {} for b in BANDS}
+    if currents is None:
+        currents, voltages = dac_currents(setup, temp, CODES)
+    else:
+        voltages = None
+    table = {b: {} for b in bands}
     if known is not None:
-        found = ring_points(setup, temp, f"ring_{temp}", [(b, c) for b in BANDS for c in codes], currents,
+        name = f"ring_{temp}" if voltages is not None else f"ring_{temp}_more"
+        found = ring_points(setup, temp, name, [(b, c) for b in bands for c in codes], currents,
                             lambda b, c: known[b][c], RING_STRETCH)
     else:
         first = codes[len(codes) // 2]
@@ -339,6 +348,55 @@ def tuning_table(setup, temp, codes, known=None):
     for (band, code), frequency in found.items():
         table[band][code] = frequency
     return {b: dict(sorted(row.items())) for b, row in table.items()}, currents, voltages
+
+
+def ramp_bands(table):
+    """Bands whose centres bracket every target that band search counts on a
+    ramp: from the highest band centred at or below the lowest counted target
+    to the lowest centred at or above the highest.
+
+    Search keeps the band centred nearest the counted target, and the
+    centres rise with band, so no band outside the bracket is ever kept.
+    A table of some bands that fails to bracket a target gets the band
+    beyond its end, and one whose centres do not rise with band gets every
+    band.
+    """
+    tuning = ramp.Tuning(table)
+    measured = sorted(tuning.bands)
+    centres = [tuning.centre(b) for b in measured]
+    if measured != list(range(measured[0], measured[-1] + 1)) or any(
+            high <= low for low, high in zip(centres, centres[1:])):
+        return list(BANDS)
+    low = pll.RANGE[0] * (1 - 1 / ramp.COUNT_CYCLES)
+    high = pll.RANGE[1] * (1 + 1 / ramp.COUNT_CYCLES)
+    first = max([b for b, c in zip(measured, centres) if c <= low], default=max(measured[0] - 1, BANDS[0]))
+    last = min([b for b, c in zip(measured, centres) if c >= high], default=min(measured[-1] + 1, BANDS[-1]))
+    return list(range(first, last + 1))
+
+
+def ramp_tables(setup, temp, table):
+    """Tuning tables and DAC currents at the end temperatures other than temp.
+
+    They hold only the bands that band search can keep across the range,
+    taken from table at temp, with a band more wherever an end table's own
+    centres fail to bracket a counted target. Codes between the rails are
+    filled.
+    """
+    ends = [end for end in END_TEMPS if end != temp]
+    bands = ramp_bands(table)
+    tables = {end: {} for end in ends}
+    currents = {}
+    while True:
+        for end in ends:
+            missing = [b for b in bands if b not in tables[end]]
+            if missing:
+                found, currents[end], _ = tuning_table(setup, end, END_CODES, table, missing, currents.get(end))
+                tables[end].update(found)
+        wider = sorted(set(bands).union(*(ramp_bands(fill_codes(tables[end], currents[end])) for end in ends)))
+        if wider == bands:
+            break
+        bands = wider
+    return {end: (fill_codes(dict(sorted(tables[end].items())), currents[end]), currents[end]) for end in ends}
 
 
 def fill_codes(table, currents):
@@ -375,11 +433,16 @@ def pump_currents(setup, temp, vctl):
 def detector_sweep(setup, temp, vctl, window, threshold=True):
     """Detector and pump gain from a phase sweep, and with threshold the
     sampler's threshold by bisection."""
-    def job(offset):
+    def job(offset, decision=False):
+        # the deck reads the sampler at 13 ns plus the window, so a decision alone stops 1 ns after
+        stop = DECISION_STOP + window if decision else DETECTOR_STOP
+        names = ["late_v"] if decision else ["pump_a", "late_v"]
+
         def call():
             text = run(setup, "detector.sp", f"detector_{offset * 1e12:+.2f}ps", temp,
-                       {"vctl": vctl, "window": window, "offset": offset})
-            return read_values(text, ["pump_a", "late_v"], f"detector.sp offset {offset:.3e}")
+                       {"vctl": vctl, "window": window, "offset": offset, "tstop": stop},
+                       measures_checked=decision)
+            return read_values(text, names, f"detector.sp offset {offset:.3e}")
         return call
     offsets = [scale * window for scale in SWEEP_WINDOWS]
     results = parallel([job(o) for o in offsets])
@@ -388,17 +451,20 @@ def detector_sweep(setup, temp, vctl, window, threshold=True):
     if not threshold:
         return {"gain": measured, "offsets": offsets, "averages": averages}
 
-    # sampler threshold by bisection
+    # sampler threshold by bisection, reusing any offset the sweep ran
+    swept = {offset: result["late_v"] for offset, result in zip(offsets, results)}
+
+    def late(offset):
+        level = swept[offset] if offset in swept else job(offset, decision=True)()["late_v"]
+        return level > setup["vdd"] / 2
     low, high = -THRESHOLD_SPAN, THRESHOLD_SPAN
-    decisions = {}
-    for offset in (low, high):
-        decisions[offset] = job(offset)()["late_v"] > setup["vdd"] / 2
+    decisions = dict(zip((low, high), parallel([lambda: late(low), lambda: late(high)])))
     if decisions[low] or not decisions[high]:
         raise BenchError(f"sampler decision does not turn from early to late within "
                          f"+-{THRESHOLD_SPAN * 1e12:.0f} ps")
     for _ in range(THRESHOLD_STEPS):
         middle = (low + high) / 2
-        decisions[middle] = job(middle)()["late_v"] > setup["vdd"] / 2
+        decisions[middle] = late(middle)
         low, high = (low, middle) if decisions[middle] else (middle, high)
     points = sorted(decisions)
     threshold = detector.threshold(points, [int(decisions[p]) for p in points])
@@ -568,11 +634,8 @@ def measure(setup, full=True):
               "temp": temp, "f_ref_hz": F_REF, "codes": list(CODES),
               "tuning": {str(temp): table}, "currents": {str(temp): currents},
               "vctl": voltages}
-    for end in END_TEMPS if full else ():
-        if end == temp:
-            continue
-        end_table, end_currents, _ = tuning_table(setup, end, END_CODES, table)
-        params["tuning"][str(end)] = fill_codes(end_table, end_currents)
+    for end, (end_table, end_currents) in (ramp_tables(setup, temp, table) if full else {}).items():
+        params["tuning"][str(end)] = end_table
         params["currents"][str(end)] = end_currents
     for end in END_TEMPS:
         if end == temp:
@@ -697,6 +760,11 @@ def report(params, figures, headroom, lock_us):
                  + ", ".join(f"{v * 1e3:.2f}" for v in replica["vbn_v"]) + " mV")
     lines.append(f"# sampler threshold {params['sampler_offset_s'] * 1e12:.2f} ps "
                  f"(within {params['sampler_resolution_s'] * 1e12:.1f} ps)")
+    for end in END_TEMPS:
+        if end != params["temp"]:
+            bands = sorted(int(b) for b in params["tuning"][str(end)])
+            lines.append(f"# ramp table at {end} C: bands {bands[0]} to {bands[-1]}, codes "
+                         + " and ".join(str(c) for c in END_CODES) + " run")
     for name in ("cold_to_hot", "hot_to_cold"):
         least, (target, band, first, last) = headroom[name]
         lines.append(f"# ramp {name}: {least:.1f} LSB at {target / 1e6:.2f} MHz, band {band}, "

@@ -142,7 +142,8 @@ def ring_point(current, stop):
     return {"band": 4, "current": current, "step": 3e-11, "stop": stop}
 
 
-def test_ring_points_are_read_and_checked():
+def test_ring_points_are_read_and_checked(monkeypatch):
+    monkeypatch.setattr(bench, "RING_PERIODS", 1)
     points = [ring_point(9.5337e-5, 9e-9), ring_point(7.46391e-5, 9e-9), ring_point(7.46391e-5, 9e-9),
               ring_point(7.46391e-5, 9e-9), ring_point(7.46391e-5, 6.5e-9), ring_point(7.46391e-5, 9e-9),
               ring_point(7.46391e-5, 9e-9)]
@@ -162,11 +163,11 @@ def test_ring_points_need_the_start_up():
 def test_ring_plan_and_point_list():
     point = bench.ring_plan(4, 95e-6, 500e6, 1.3)
     assert point["step"] == pytest.approx(1 / (bench.RING_POINTS * 500e6))
-    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * 1.3 / 500e6)
+    assert point["stop"] == pytest.approx(bench.RING_SETTLE + (bench.RING_PERIODS + 0.5) * 1.3 / 500e6)
     lines = bench.ring_control([point, bench.ring_plan(7, 115e-6, 800e6, 1.3)])
     assert lines[0] == "compose bands values 4 7"
     assert lines[1] == "compose ictls values 9.5e-05 0.000115"
-    assert len(lines) == 5 and lines[3].startswith("compose stops values 7.9e-09 ")
+    assert len(lines) == 5 and lines[3].startswith(f"compose stops values {point['stop']:.6g} ")
     assert lines[4] == "compose offsets values 0 0"
     offset = bench.ring_control([{**point, "offset": -2e-3}])
     assert offset[4] == "compose offsets values (-0.002)"
@@ -212,7 +213,8 @@ def test_tuning_table_guesses_and_runs_failed_points_again(monkeypatch):
     # the middle code first from the rough guess, then code 0 from it
     first = [p for name, points in calls if name.startswith("ring_27_first") for p in points]
     assert len(first) == 8 and all(p["current"] == currents[255] for p in first)
-    assert first[0]["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * 1.3 / bench.band_guess(first[0]["band"], 255))
+    span = bench.RING_PERIODS + 0.5
+    assert first[0]["stop"] == pytest.approx(bench.RING_SETTLE + span * 1.3 / bench.band_guess(first[0]["band"], 255))
     guessed = [p for name, points in calls if name.startswith("ring_27_0") for p in points]
     expected = 4e8 * 1.13 ** 3 * 1.31 ** 0.7 * (0.8 / 1.31) ** bench.GUESS_SLOPE
     assert [p["step"] for p in guessed if p["band"] == 3] == [pytest.approx(1 / (bench.RING_POINTS * expected))]
@@ -220,7 +222,7 @@ def test_tuning_table_guesses_and_runs_failed_points_again(monkeypatch):
     # band 3 failed at code 0 and ran again with the longer stretch
     retried = [p for name, points in calls if name.startswith("ring_27_1") for p in points]
     assert [p["band"] for p in retried] == [3]
-    assert retried[0]["stop"] == pytest.approx(bench.RING_SETTLE + 1.5 * bench.RING_STRETCH[1] / expected)
+    assert retried[0]["stop"] == pytest.approx(bench.RING_SETTLE + span * bench.RING_STRETCH[1] / expected)
 
 
 def test_tuning_table_fails_when_a_point_never_reads(monkeypatch):
@@ -264,6 +266,14 @@ def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
     assert np.all(np.diff(white) > 0)
 
 
+def test_ring_reading_of_half_a_period(monkeypatch):
+    monkeypatch.setattr(bench, "RING_PERIODS", 0.5)
+    point = bench.ring_plan(4, 1e-4, 500e6, 1.1)
+    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 1.0 * 1.1 / 500e6)
+    text = "point 0 t_first = 5.0E-09 t_second = 6.0E-09 ictl_a = 1E-04\n"
+    assert bench.read_points(text, [point]) == [pytest.approx(500e6)]
+
+
 def test_ring_reading_spans_its_periods(monkeypatch):
     monkeypatch.setattr(bench, "RING_PERIODS", 2)
     point = bench.ring_plan(4, 1e-4, 500e6, 1.1)
@@ -277,11 +287,87 @@ def test_lone_ring_point_is_padded_and_read_alone(monkeypatch):
 
     def fake_run(setup, deck, folder, temp, params, control=None, measures_checked=False):
         sent.append(control)
-        return ("point 0 t_first = 5.0E-09 t_second = 7.0E-09 ictl_a = 1E-04\n"
+        return ("point 0 t_first = 5.0E-09 t_second = 6.0E-09 ictl_a = 1E-04\n"
                 "point 1 t_first = 0 t_second = 0 ictl_a = 0\n")
     monkeypatch.setattr(bench, "run", fake_run)
     point = bench.ring_plan(4, 1e-4, 500e6, 1.3)
-    assert bench.ring_session({}, 27, "lone", [point]) == [pytest.approx(500e6)]
+    assert bench.ring_session({}, 27, "lone", [point]) == [pytest.approx(bench.RING_PERIODS / 1e-9)]
     bands, _, steps, stops, _ = sent[0]
     assert bands == "compose bands values 4 4"
     assert float(stops.split()[-1]) == pytest.approx(3 * float(steps.split()[-1]))
+
+
+def band_table(bands, scale=1.0):
+    """Centres 300 MHz times 1.13 per band, 10% either side at the rails."""
+    return {b: {0: 0.9 * scale * 300e6 * 1.13 ** b, 128: scale * 300e6 * 1.13 ** b,
+                255: 1.1 * scale * 300e6 * 1.13 ** b} for b in bands}
+
+
+def test_ramp_bands_bracket_the_counted_range():
+    # centres 383 and 625 MHz bracket 400 MHz less a count and 600 MHz plus one
+    assert bench.ramp_bands(band_table(bench.BANDS)) == [2, 3, 4, 5, 6]
+    assert bench.ramp_bands(band_table(range(3, 7))) == [2, 3, 4, 5, 6]
+    assert bench.ramp_bands(band_table(range(2, 6))) == [2, 3, 4, 5, 6]
+    assert bench.ramp_bands(band_table(bench.BANDS, 0.5)) == [7]
+    assert bench.ramp_bands(band_table(bench.BANDS, 2.0)) == [0, 1]
+    assert bench.ramp_bands(band_table(bench.BANDS, 2.1)) == [0]
+    assert bench.ramp_bands(band_table(bench.BANDS, 1.04)) == [1, 2, 3, 4, 5, 6]
+
+
+def test_ramp_bands_take_every_band_from_an_unordered_table():
+    table = band_table(bench.BANDS)
+    table[3], table[4] = table[4], table[3]
+    assert bench.ramp_bands(table) == list(bench.BANDS)
+    assert bench.ramp_bands({b: table[b] for b in (2, 3, 5, 6)}) == list(bench.BANDS)
+
+
+def test_ramp_tables_widen_to_bracket_each_end(monkeypatch):
+    currents = {c: 80e-6 + 0.2e-6 * c for c in bench.CODES}
+    # the cold ring is 8% slower, so its band 2 falls short of the lowest target
+    scales = {-40: 0.92, 125: 1.0}
+    calls = []
+
+    def tuning(setup, temp, codes, known, bands, given):
+        calls.append((temp, list(bands)))
+        assert given is None or given == currents
+        table = band_table(bands, scales[temp])
+        return {b: {c: table[b][c] for c in codes} for b in bands}, currents, None
+    monkeypatch.setattr(bench, "tuning_table", tuning)
+    tables = bench.ramp_tables({}, 27, band_table(bench.BANDS))
+    assert calls == [(-40, [2, 3, 4, 5, 6]), (125, [2, 3, 4, 5, 6]), (-40, [7]), (125, [7])]
+    assert sorted(tables) == [-40, 125]
+    assert sorted(tables[-40][0]) == sorted(tables[125][0]) == [2, 3, 4, 5, 6, 7]
+    assert sorted(tables[125][0][4]) == sorted(currents)
+    assert tables[125][0][4][128] == pytest.approx(300e6 * 1.13 ** 4, rel=0.01)
+
+
+def test_ramp_tables_skip_the_corner_temperature(monkeypatch):
+    currents = {c: 80e-6 + 0.2e-6 * c for c in bench.CODES}
+    calls = []
+
+    def tuning(setup, temp, codes, known, bands, given):
+        calls.append(temp)
+        table = band_table(bands)
+        return {b: {c: table[b][c] for c in codes} for b in bands}, currents, None
+    monkeypatch.setattr(bench, "tuning_table", tuning)
+    assert sorted(bench.ramp_tables({}, 125, band_table(bench.BANDS))) == [-40]
+    assert calls == [-40]
+
+
+def test_detector_threshold_reuses_the_sweep(monkeypatch):
+    folders, stops = [], []
+
+    def fake_run(setup, deck, folder, temp, params, control=None, measures_checked=False):
+        folders.append(folder)
+        stops.append(params["tstop"])
+        late = 1.2 if params["offset"] > -5e-12 else 0.0
+        return f"pump_a = {1e-3 * params['offset']:.6e}\nlate_v = {late}\n"
+    monkeypatch.setattr(bench, "run", fake_run)
+    sweep = bench.detector_sweep({"vdd": 1.2}, 27, 0.6, 400e-12)
+    assert len(folders) == len(set(folders)) == len(bench.SWEEP_WINDOWS) + 2 + bench.THRESHOLD_STEPS - 1
+    # the sweep reads the pump over a whole cycle, the threshold runs stop after the decision
+    swept = len(bench.SWEEP_WINDOWS)
+    assert stops[:swept] == [bench.DETECTOR_STOP] * swept
+    assert all(stop < bench.DETECTOR_STOP for stop in stops[swept:])
+    assert sweep["resolution"] == pytest.approx(2e-12)
+    assert -8e-12 <= sweep["threshold"] <= -2e-12

@@ -5,12 +5,13 @@ nevlock model bench: pump current against the reference's phase
 
 * ---------------------------------------------------------------- corner and point
 * Run from a folder holding corner.inc and point.inc, for example
-* .param vctl=0.626 window=400p offset=100p
+* .param vctl=0.626 window=400p offset=100p tstop=23n
 * window is T_vco/5, the spacing of div_lead and div_lag from main. A
 * positive offset puts the reference edge that far ahead of the window's
 * middle, as a late feedback clock does. The pump current is averaged over
 * the first cycle from 2 ns, and the sampler's decision is read 3 ns after
-* the window closes.
+* the window closes. A run for the decision alone may stop (tstop) soon
+* after it, leaving the pump's average unread.
 .include corner.inc
 .include point.inc
 .param period=20n middle=10n edge=50p
@@ -53,7 +54,7 @@ XWe2  e2 0 cparasitic c=10f   $ route to pump and sampler
 Vhold ictl 0 {vctl}
 
 .options method=trap
-.tran 5p {period + 3n} 0 100p
+.tran 5p {tstop} 0 100p
 
 * ---------------------------------------------------------------- measurements
 .meas tran pump_a avg par('-i(vhold)') from=2n to={period + 2n}

@@ -70,9 +70,9 @@ Ikick p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)   $ 30 fC, sets the ring off
 .csparam last={1 + 2*periods}
 
 * ---------------------------------------------------------------- points
-* A reading spans the first whole periods of the differential phase p2-p7
-* after tmeas, from its first crossing either way to the crossing that
-* closes the last period. The phases' slow slopes cross more steadily than
+* A reading spans periods of the differential phase p2-p7 after tmeas,
+* from its first crossing either way to the crossing 2*periods later, so
+* periods may be a half. The phases' slow slopes cross more steadily than
 * the buffered main tap.
 * Each point's plot is dropped before the next and its readings start at
 * zero, so a failed measure leaves no earlier value behind.
