@@ -48,7 +48,7 @@ The slow corner's figures at 23d21f2 are those of the last CI run. The jitter mo
 
 ## 3. Changes kept
 
-**End-temperature bands.** Band search keeps the band whose centre lies nearest the counted target, and the centres rise with band. A ramp table at -40 or 125 °C therefore runs only the bands from the highest one centred at or below 400 MHz less one count (1/64) to the lowest one centred at or above 600 MHz plus one count, taken from the corner's own table. Where an end table's own centres fail to bracket that range, the band beyond its end is run at both ends and the check is repeated. A table whose centres do not rise with band gets every band. The tables held bands 2 to 6 at both ends at typ (12 of 75 ring runs dropped) and bands 3 to 7 at -40 °C at slow (6 of 59). At typ the figures were the same to the last printed digit, and the ring frequencies moved by 6 ppm at most, since points shared their sessions differently. The corner's own table keeps every band and code. Bands 0 and 1 never hold a target there, but the lock time's plant runs band search over all 40 points.
+**End-temperature bands.** Band search keeps the band whose centre lies nearest the counted target, and the centres rise with band. A ramp table at -40 or 125 °C therefore runs only the bands from the highest one centred at or below 400 MHz less one count (1/64) to the lowest one centred at or above 600 MHz plus one count, taken from the corner's own table. Where an end table's own centres fail to bracket that range, the band beyond its end is run at both ends and the check is repeated. A table whose centres do not rise with band gets every band. The tables held bands 2 to 6 at both ends at typ (12 of 75 ring runs dropped) and bands 3 to 7 at -40 °C at slow (6 of 59). A run of the committed bench at fast_1p26V_m40C held bands 0 to 5 at 125 °C. At typ the figures were the same to the last printed digit, and the ring frequencies moved by 6 ppm at most, since points shared their sessions differently. The corner's own table keeps every band and code. Bands 0 and 1 never hold a target there, but the lock time's plant runs band search over all 40 points.
 
 **Sampler threshold search.** The search's first midpoint, 0 ps, is the phase sweep's own 0 ps run and is no longer run again. The search's six runs of its own read only the sampler's decision, which the deck reads 13 ns plus the window after the start, and stop 1 ns after it in place of at 23 ns. In a hand run at -4 ps the decision read -6.586 mV in both, and the shorter run took 1.38 against 1.77 CPU-s.
 
