@@ -262,8 +262,8 @@ sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit e17b4b5, which ended SIGNOFF OPEN in 42.5 minutes on 8 cores and 217.1
-CPU-minutes (spec group 1922 s, faults 487 s). The pump copies 1/7 of the control
+clean clone of commit 4660a06, which ended SIGNOFF OPEN in 18.3 minutes on 8 cores with four
+sign-off jobs and 88.8 CPU-minutes (spec group 993 s, faults 19 s). The pump copies 1/7 of the control
 current and the locked integral step is 1/256 LSB. The performance table follows.
 
 .. list-table::
@@ -295,39 +295,39 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - at least 10
      - oscillator, schematic
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 79.55
-     - 100.94
-     - 62.60
+     - 78.75
+     - 100.98
+     - 62.39
      - at most 15 at typ
      - model
    * - proportional bandwidth (MHz)
-     - 2.101
+     - 2.103
      - 1.817
-     - 2.294
+     - 2.298
      - 1 to 3
      - model
    * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
-     - 2.139 / 2.177
-     - 1.853 / 1.888
-     - 2.342 / 2.389
+     - 2.142 / 2.180
+     - 1.852 / 1.887
+     - 2.345 / 2.393
      - under 3 at 0.5 sigma
      - model
    * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
-     - 0.293
+     - 0.295
      - 0.276
-     - 0.321
+     - 0.322
      - at most 2
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
      - 14.45
-     - 14.55
-     - 14.05
+     - 14.53
+     - 14.29
      - at most 20
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 41.06
-     - 28.29
-     - 35.97
+     - 41.32
+     - 28.44
+     - 35.42
      - at least 16
      - model
    * - detector gain, measured / ideal (uA/rad)
@@ -336,10 +336,16 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - 5.304 / 5.284
      - reported
      - model bench, schematic
+   * - pump's unit step over the control current, late / early pulse
+     - 0.1445 / 0.1445
+     - 0.1392 / 0.1392
+     - 0.1510 / 0.1510
+     - 0.125 to 0.1667
+     - pump, schematic
    * - static phase error with mismatch, mean and 3 sigma (ps)
-     - -11.9 +- 30.9
-     - -7.3 +- 48.8
-     - -16.3 +- 25.5
+     - -11.5 +- 31.0
+     - -6.9 +- 48.8
+     - -16.7 +- 25.8
      - within +-150 (+-60 stretch)
      - detector, schematic, 10 samples
    * - locked, settling and transistor runs (1 = yes)
@@ -355,9 +361,9 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -53.30 / -44.64
-     - -53.92 / -50.02
-     - -54.76 / -44.64
+     - -53.28 / -44.64
+     - -54.27 / -50.02
+     - -54.74 / -44.64
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
@@ -367,15 +373,15 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.218 / 0.221
+     - 0.216 / 0.221
      - 0.186 / 0.184
-     - 0.239 / 0.240
+     - 0.240 / 0.240
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 1.6
-     - 1.1
-     - 0.4
+     - 2.5
+     - 0.8
+     - 0.2
      - at most 20
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
@@ -397,15 +403,15 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - 0 failures, 0 unknowns
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 6.08, 8.44, 8.16, 58.47
-     - 5.21, 6.71, 8.85, 30.57
-     - 6.56, 8.09, 8.40, 35.25
+     - 3.09, 3.65, 3.18, 26.37
+     - 2.82, 2.75, 3.15, 14.74
+     - 2.82, 3.33, 2.82, 17.18
      -
      -
    * - loop bench on the wall (min)
-     - 32.03
-     - 20.35
-     - 23.73
+     - 10.78
+     - 9.88
+     - 11.40
      -
      - loop, whole CI run
 
@@ -426,49 +432,49 @@ commit 87be748, typical corner), and the other three come from the CI run above.
      - fast_1p26V_m40C
    * - bias
      - 85.96
-     - 74.66
-     - 95.81
-     - 57.96
+     - 73.91
+     - 95.89
+     - 57.78
    * - reference load
      - 20.65
-     - 17.05
-     - 20.84
-     - 14.36
+     - 16.87
+     - 20.85
+     - 14.31
    * - replica amplifier and half cell
      - 16.63
-     - 14.26
-     - 15.02
-     - 12.45
+     - 14.22
+     - 14.82
+     - 12.36
    * - pump
      - 12.06
-     - 10.88
-     - 12.87
-     - 9.46
+     - 10.77
+     - 12.88
+     - 9.43
    * - DAC
      - 11.96
-     - 10.63
-     - 11.63
-     - 9.57
+     - 10.52
+     - 11.64
+     - 9.54
    * - ring devices
      - 4.78
-     - 4.53
-     - 6.28
-     - 3.50
+     - 4.41
+     - 6.20
+     - 3.36
    * - bang-bang decisions
      - 1.06
-     - 2.54
+     - 2.53
      - 2.80
-     - 2.23
+     - 2.22
    * - sub-LSB modulator
      - 0.96
      - 0.97
-     - 0.84
+     - 0.83
      - 0.99
    * - total
      - 91.68
-     - 79.55
-     - 100.94
-     - 62.60
+     - 78.75
+     - 100.98
+     - 62.39
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic).
@@ -502,8 +508,14 @@ below.
        (codes 0, 64, 128, 192 and 255 for the tuning plot of ``make oscillator``), once at -40 and once at
        125 C at each corner's process and supply
      - f_low_mhz, f_high_mhz, overlap_pct
+   * - pump
+     - bias, idac, vco, taps and an idle pump at band 4 and code 128 set the control current and voltage; three
+       more pumps held at that voltage, idle, early and late, give the unit step over the control current
+       (operating points only)
+     - copy_ratio
    * - model
-     - Kvco at five codes of every band at the corner and at both temperature ends, the pump current, the
+     - Kvco at five codes of every band at the corner and of the bands that bracket 400 to 600 MHz at both
+       temperature ends, the pump current, the
        detector gain from a phase sweep of detector and pump, the sampler's threshold, the ring's impulse
        sensitivity from charge kicks and its devices' .noise at the cycle's bias points, the control current's
        .noise at ictl, the replica amplifier's and half cell's .noise at vbn with the ring's d ln f/d vbn from
@@ -550,8 +562,8 @@ The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
 edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
 its source crosses half supply on time. The fitted lock point lies within
-70 ps of zero at the three corners (+5.2, -66.7 and -15.6 ps, whole CI run on
-e17b4b5, schematic), so the run starts a step of about 180 ps or
+70 ps of zero at the three corners (+5.2, -66.7 and -15.6 ps, whole CI runs on
+e17b4b5 and 4660a06, schematic), so the run starts a step of about 180 ps or
 more from it, inside the detector's window of plus or minus 400 ps. The whole
 transistor top's decks start the ring from a running ring's state on all ten
 phases, and keep ngspice's default truncation tolerance of 7, which ngspice
@@ -640,11 +652,10 @@ lock times are the model's, with the logic in Icarus against the model's plant.
        (slow, typ, fast); 0.182 mW at 500 MHz (typ)
      - benches/divider_check.py, three corners, 10 ps step limit, hand runs on 1b10d98, schematic
    * - detector, pump, sampler
-     - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.9 +- 30.9 ps (typ),
-       -7.3 +- 48.8 ps (slow), -16.3 +- 25.5 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
+     - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.5 +- 31.0 ps (typ),
+       -6.9 +- 48.8 ps (slow), -16.7 +- 25.8 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
        ``signoff sim ... detector`` runs)
-     - detector bench in the whole CI runs on 0848aee and e17b4b5 (pump at 1/7), the same figures, three
-       corners
+     - detector bench in the whole CI run on 4660a06 (pump at 1/7), three corners
    * - detector, pump, sampler
      - sign of the sampler's decision over the reference phase, whole divider at N = 10: right from the
        window out to 9.8 ns trailing and 8.0 ns leading, wrong (early) at 9.0, 9.4 and 9.8 ns leading, the same
@@ -652,18 +663,18 @@ lock times are the model's, with the logic in Icarus against the model's plant.
      - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty
    * - model
      - detector gain 4.390 uA/rad against an ideal 4.384 uA/rad at a pump copy of 0.1445 of the control
-       current; sampler threshold -1 ps
-     - model bench, typ_1p20V_27C, whole CI run on e17b4b5
+       current (0.1392 slow, 0.1510 fast, pump bench); sampler threshold -1 ps
+     - model and pump benches, whole CI run on 4660a06
    * - clkbuf
      - spine rise and fall 61.4 and 55.2 ps at the driver end, 67.0 ps at the far end, 0.559 mW at 500 MHz;
        the same figures with the spine inside clkbuf and in the bench deck
      - driver run at 500 MHz, typ_1p20V_27C
    * - logic
      - 21 cases, no failure, and the reset test with no unknown bit; worst lock time 14.45 us over N = 8 to 12
-       against the typical plant (model bench); both in the whole CI run on e17b4b5. Before the pump's copy and
+       against the typical plant (model bench); both in the whole CI run on 4660a06. Before the pump's copy and
        the locked step changed, 600 of 600 starts locked over 30, 50 and 70% duty, 100 phases and a 1% preset
        error either way, the slowest in 15.01 us, and a Yosys synthesis gave 258 flops and no latch
-     - whole CI run on e17b4b5; ``make logic-duty`` on 0848aee, not run again
+     - whole CI run on 4660a06; ``make logic-duty`` on 0848aee, not run again
 
 8. Limitations
 ==============
@@ -704,5 +715,3 @@ signoff/pending.
   to 60 to 75 ns, and was withdrawn.
 * The duty-cycle corrector and its detector are not designed, the logic has not
   been through the OpenROAD flow, and the ring is not drawn.
-* A whole CI run takes 217.1 CPU-minutes on the machine of the run in section 5,
-  against a budget of 100 (doc/notes/ci-time.md).

@@ -41,7 +41,7 @@ run does not exist yet and the item stands in signoff/pending.
      - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision. The
        fraction is now 1/7 and the locked step 1/256 LSB (CR-4, CR-7).
      - Gains and signs are checked in the Icarus testbench. The pump copied 0.996 of I_ctl/8 at typ_1p20V_27C
-       (block bench, schematic), and copies 0.1445 of I_ctl at 1/7 (model bench in the CI run on e17b4b5). The
+       (block bench, schematic), and copies 0.1445 of I_ctl at 1/7 (pump bench in the CI run on 4660a06). The
        model bench prints bandwidth and peaking at each corner at its own sigma and at 0.5 and 2 times it (at
        most 0.321 dB at 1/7 and 1/256 LSB), and a seeded per-cycle run of sign decisions agrees with
        the describing function within 1 dB in the model's tests. The phase-step comparison with the transistor
@@ -93,7 +93,7 @@ run does not exist yet and the item stands in signoff/pending.
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium
      - Benches share no results, record their CPU time, and the loop bench runs its two runs side by side.
-     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c, and 42.5 minutes and 217.1 CPU-minutes on e17b4b5 on a slower machine (CR-9).
+     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c, 42.5 minutes and 217.1 CPU-minutes on e17b4b5 on a slower machine, and 18.3 minutes and 88.8 CPU-minutes on 4660a06 (CR-9).
    * - DR-8
      - A lost reference stops the logic's clock, so lock stays asserted.
      - medium
@@ -355,8 +355,14 @@ not built yet, and the item stands in signoff/pending.
        3.39 for the model bench's whole measurement, the same model_error_pct to every printed digit). Benches
        take their worker count from the cores they are given (benches/lib/cores.py): one under the sign-off's
        one-core jobs, except the loop bench, the longest job, which keeps its planned workers cut to the
-       process's cores. Not met: the whole CI still takes 217 CPU-minutes on this machine.
-     - The whole CI run on a clean clone of e17b4b5 took 42.5 minutes on 8 cores and 217.1 CPU-minutes (loop
-       bench 58.5, 30.6 and 35.3 CPU-minutes at typ, slow and fast; model 23.2; detector 25.4; oscillator
-       17.9; faults 487 s). This machine ran the same decks 1.8 to 2.3 times slower than the one that measured
-       134 CPU-minutes (doc/notes/ci-time.md). Listed in signoff/pending (ci_budget).
+       process's cores. The pump fault is caught by a pump bench of a few operating points a corner in place
+       of the model bench's bandwidth row at three corners. The fitted-ring decks take a 100 ps step limit in
+       place of 40 ps, the detector bench's runs end once the decision has settled, the oscillator bench's
+       start run and operating points take fewer iterations, and the model bench runs only the bands that
+       bracket 400 to 600 MHz at the temperature ends, each with the same figures to a small fraction of its
+       margin. CI runs the sign-off with half the cores as jobs, because a deck's CPU time rose by 15% with
+       four copies running and by 37% with eight.
+     - The whole CI run on a clean clone of e17b4b5 took 42.5 minutes on 8 cores and 217.1 CPU-minutes on a
+       slower machine. The run on 4660a06 took 18.3 minutes on 8 cores and 88.8 CPU-minutes (loop bench 26.4,
+       14.7 and 17.2 CPU-minutes at typ, slow and fast; model 9.7; detector 9.2; oscillator 8.7; faults 19 s on
+       the wall), with every row met before still met (doc/notes/ci-time.md). Met on this machine.

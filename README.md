@@ -31,8 +31,9 @@ The figures below are from the schematic with estimated wire loads. The loop
 dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
 corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
-`.ci/run` on a clean clone of commit e17b4b5, which ended SIGNOFF OPEN in 42.5
-minutes on 8 cores (217.1 CPU-minutes, user and system; 560 tests).
+`.ci/run` on a clean clone of commit 4660a06, which ended SIGNOFF OPEN in 18.3
+minutes on 8 cores with four sign-off jobs (88.8 CPU-minutes, user and system;
+574 tests).
 Random jitter is an estimate from the ring's impulse sensitivity and device
 noise, not from a transient. The pump copies 1/7 of the control current and the
 locked integral step is 1/256 LSB.
@@ -42,27 +43,28 @@ locked integral step is 1/256 LSB.
 | lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.61 / 254.88 | 204.05 / 208.74 | 310.29 / 312.83 | at most 400 | oscillator, schematic |
 | highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 853.68 / 801.41 | 744.22 / 704.31 | 976.46 / 904.77 | at least 600 | oscillator, schematic |
 | least band overlap at -40 / 125 C (% of narrower span) | 67.28 / 65.08 | 60.98 / 59.92 | 69.79 / 66.29 | at least 10 | oscillator, schematic |
-| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 79.55 | 100.94 | 62.60 | at most 15 at typ | model |
-| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 74.66, 17.05, 14.26, 10.88, 10.63, 4.53 | 95.81, 20.84, 15.02, 12.87, 11.63, 6.28 | 57.96, 14.36, 12.45, 9.46, 9.57, 3.50 | | model |
-| proportional bandwidth (MHz) | 2.101 | 1.817 | 2.294 | 1 to 3 | model |
-| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.139 / 2.177 | 1.853 / 1.888 | 2.342 / 2.389 | under 3 at 0.5 sigma | model |
-| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 0.293 | 0.276 | 0.321 | at most 2 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 14.45 | 14.55 | 14.05 | at most 20 | model, logic in Icarus |
-| temperature ramp headroom from either rail (LSB) | 41.06 | 28.29 | 35.97 | at least 16 | model |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 78.75 | 100.98 | 62.39 | at most 15 at typ | model |
+| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 73.91, 16.87, 14.22, 10.77, 10.52, 4.41 | 95.89, 20.85, 14.82, 12.88, 11.64, 6.20 | 57.78, 14.31, 12.36, 9.43, 9.54, 3.36 | | model |
+| proportional bandwidth (MHz) | 2.103 | 1.817 | 2.298 | 1 to 3 | model |
+| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.142 / 2.180 | 1.852 / 1.887 | 2.345 / 2.393 | under 3 at 0.5 sigma | model |
+| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 0.295 | 0.276 | 0.322 | at most 2 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.45 | 14.53 | 14.29 | at most 20 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 41.32 | 28.44 | 35.42 | at least 16 | model |
 | detector gain, measured / ideal (uA/rad) | 4.390 / 4.384 | 3.537 / 3.605 | 5.304 / 5.284 | reported | model bench, schematic |
-| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 3.770, -2.406 | 2.454, -1.926 | 4.547, -2.583 | reported | model bench, schematic |
-| static phase error with mismatch, mean and 3 sigma (ps) | -11.9 +- 30.9 | -7.3 +- 48.8 | -16.3 +- 25.5 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
+| pump's unit step over the control current, late / early pulse | 0.1445 / 0.1445 | 0.1392 / 0.1392 | 0.1510 / 0.1510 | 0.125 to 0.1667 | pump, schematic |
+| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 3.761, -2.427 | 2.420, -1.922 | 4.527, -2.578 | reported | model bench, schematic |
+| static phase error with mismatch, mean and 3 sigma (ps) | -11.5 +- 31.0 | -6.9 +- 48.8 | -16.7 +- 25.8 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
 | locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
 | settling time of a 300 ps step to 5 ps (us) | 0.300 | 0.361 | 0.280 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -53.30 / -44.64 | -53.92 / -50.02 | -54.76 / -44.64 | at most -30 | loop: both runs |
+| reference spur, settling / transistor run (dBc) | -53.28 / -44.64 | -54.27 / -50.02 | -54.74 / -44.64 | at most -30 | loop: both runs |
 | transistor run: error kept a cycle, fitted lock point (ps) | 0.779, +5.2 | 0.816, -66.7 | 0.760, -15.6 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.218 / 0.221 | 0.186 / 0.184 | 0.239 / 0.240 | | loop: model and transistor run |
-| model_error_pct (%) | 1.6 | 1.1 | 0.4 | at most 20 | loop: model against transistor run |
+| share of the error removed a cycle, model / transistor run | 0.216 / 0.221 | 0.186 / 0.184 | 0.240 / 0.240 | | loop: model and transistor run |
+| model_error_pct (%) | 2.5 | 0.8 | 0.2 | at most 20 | loop: model against transistor run |
 | power at N = 10 / N = 12, corrector excluded (mW) | 3.915 / 4.234 | 3.366 | 4.831 | at most 12 at typ | loop: transistor and 600 MHz runs |
 | integral path, residual at the acquisition gain (LSB) | 0.500 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench cases, failures, reset unknowns | 21, 0, 0 |  |  | 0 failures, 0 unknowns | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 6.08, 8.44, 8.16, 58.47 | 5.21, 6.71, 8.85, 30.57 | 6.56, 8.09, 8.40, 35.25 |  |  |
-| loop bench on the wall (min) | 32.03 | 20.35 | 23.73 |  | loop, whole CI run |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 3.09, 3.65, 3.18, 26.37 | 2.82, 2.75, 3.15, 14.74 | 2.82, 3.33, 2.82, 17.18 |  |  |
+| loop bench on the wall (min) | 10.78 | 9.88 | 11.40 |  | loop, whole CI run |
 
 The jitter row stays open: flicker of the control current sets it, and the noise
 plan's control path, replica and bias filter are not built yet. Every row still
@@ -72,9 +74,9 @@ the phase noise by source from the same run's typical corner.
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
-prints its figures and writes build/plots/lock_transient.png. It took 58.5
-CPU-minutes and 32.0 minutes on the wall with three workers within the whole CI
-run on e17b4b5:
+prints its figures and writes build/plots/lock_transient.png. It took 26.4
+CPU-minutes and 10.8 minutes on the wall with three workers within the whole CI
+run on 4660a06:
 
     make all
 
@@ -108,8 +110,9 @@ signoff` complete the list.
 The project needs the `signoff` command, which judges every row of the
 specification at each corner of the lock from the project's own benches. Only a
 last line of SIGNOFF PASS is signed off. CI runs `signoff run
-signoff/nevlock.toml` whole and prints signoff/pending, the list of rows, cells
-and faults not yet met or built, each with its reason.
+signoff/nevlock.toml` whole, with half the machine's cores as jobs, and prints
+signoff/pending, the list of rows, cells and faults not yet met or built, each
+with its reason.
 
 ## Repository
 

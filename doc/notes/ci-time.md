@@ -1,53 +1,85 @@
-# CI time over its budget
+# CI time against its budget
 
-The whole CI run must stay under 100 CPU-minutes on the developer's machine, so
-that a slow 2-core machine still lands it within 120 minutes. The run on a clean
-clone of e17b4b5 (`env -i ... CI=true bash .ci/run` with a copy of shared/
-beside the clone, nothing else running) took 42.5 minutes on 8 cores and 217.1
-CPU-minutes (user 215.7, system 1.4), against 134 CPU-minutes for the run on
-8f3678c on another machine.
+The whole CI run must stay under 100 CPU-minutes on the developer's machine,
+so that a slow 2-core machine still lands it within 120 minutes.
 
-## Where the time went
+## Runs
 
-The table below gives each bench's cpu_min in that run, summed over its corners
-and points.
+Each run below is `env -i ... CI=true bash .ci/run` on a clean clone, with a
+copy of shared/ beside it and nothing else running. CPU-minutes are user plus
+system time from `time`.
 
-| part | CPU-minutes | largest runs |
+| commit | machine | sign-off jobs | wall (min) | CPU (min) | tests |
+|---|---|---|---|---|---|
+| 8f3678c | first 8-core machine | 8 | 23.1 | 136.6 | |
+| e17b4b5 | 8-core Xeon at 2.0 GHz | 8 | 42.5 | 217.1 | 560 |
+| 4660a06 | 8-core AMD EPYC | 4 | 18.3 | 88.8 | 574 |
+
+The run on 4660a06 ended SIGNOFF OPEN with every row met before still met. Its
+benches took the CPU-minutes below (cpu_min as each bench printed it).
+
+| part | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | sum |
+|---|---|---|---|---|
+| loop bench | 26.37 | 14.74 | 17.18 | 58.29 |
+| model bench | 3.65 | 2.75 | 3.33 | 9.73 |
+| detector bench, 10 samples | 3.18 | 3.15 | 2.82 | 9.15 |
+| oscillator bench, -40 and 125 C | 3.09 | 2.82 | 2.82 | 8.73 |
+| logic bench | 0.25 | | | 0.25 |
+
+The rest, about 2.6 CPU-minutes, is the set-up, the 574 tests, the pump bench
+and the two faults (19 s on the wall).
+
+## Cuts that the run on 4660a06 holds
+
+| cut | saving | figures |
 |---|---|---|
-| loop bench | 124.3 | typ 58.5 (two acquisition runs about 21, transistor run about 14, settling run about 7), slow 30.6, fast 35.3 (transistor runs 13 to 15, settling runs about 7, divider timing about 3 each) |
-| detector bench, 30 samples | 25.4 | four to six runs a sample, about 12 s of transient each |
-| model bench | 23.2 | 83 ring points a corner, about 60% of it |
-| model bench again for the pump fault | about 23 | the fault reruns the bandwidth row at every corner |
-| oscillator bench, six points | 17.9 | two codes a point |
-| tests, set-up, logic bench | about 5 | |
+| the pump fault is caught by the pump bench's copy-ratio row, a few operating points a corner, in place of the model bench's bandwidth row at three corners | the model bench once more at every corner, about 23 CPU-minutes on the Xeon | the fault reads 0.0746 at slow_1p14V_125C against at least 0.125 |
+| the fitted-ring decks' step limit is 100 ps in place of 40 ps (doc/notes/loop-fitted-step-limit.md) | 18 to 21% of the settling and acquisition runs | settle_us, spur, lock and residual as before |
+| each detector bench run ends once its decision has settled, and the window opens 1.4 ns sooner (doc/notes/detector-bench-cpu.md) | 20 to 26% | every sample within 2.2 ps |
+| the oscillator bench's decks skip the plain Newton operating point, and its start run takes a truncation tolerance of 20 (doc/notes/oscillator-bench-cpu.md) | 17% | the same figures to every printed digit |
+| the model bench runs only the bands that bracket 400 to 600 MHz at the temperature ends, reads the ring over half a period, takes 40 ISF points a period and shortens the threshold search (doc/notes/model-bench-cpu.md) | 18 to 19% | every figure with a limit within 1.2% of its margin |
+| CI runs the sign-off with half the cores as jobs | about a fifth of every run's CPU, from the table below | none |
 
-## Cause
+## Load
 
-This machine runs the same decks about twice as slowly as the one that
-measured 134 CPU-minutes. The oscillator bench's five-code run took 15.4
-CPU-minutes at typ_1p20V_27C here against 6.6 in the run on 8f3678c, the model
-bench 8.4 against 4.8 at the same corner, and the transistor run 13 to 15
-against 7 to 8 CPU-minutes. A ring deck of two points took 7.6 to 8.2 CPU-s
-alone and about 10 CPU-s with eight copies running, so a loaded machine adds
-about 30% more.
+A run's CPU time rises with the number of runs beside it. The settling deck of
+the loop bench (typ_1p20V_27C, 100 ps step limit, schematic with the fitted
+ring) was run by hand on the EPYC machine:
 
-## What was cut
+| copies running at once | CPU-s of each copy |
+|---|---|
+| 1 | 156.5 |
+| 4 | 177.7 to 182.1 |
+| 8 | 209.5 to 220.1 |
 
-The oscillator bench reads only codes 0 and 255 in the sign-off (half its
-time points, figures within 0.07%). The loop bench measures only what its
-phase-step prediction reads instead of the model bench's whole block
-measurement, which saved about 2.5 CPU-minutes a corner. Ending the
-acquisition runs at the hunt's last whole period (at most 1.7 CPU-minutes),
-the divider timing at 75 ns (0.2 a corner) and a coarser truncation tolerance
-in the settling deck (which moved its figures) were tried and not kept
-(doc/notes/loop-bench-cpu.md). A detector read 1 ns after the latch fired saved
-5% and left decisions near the threshold undecided at the slow corner
-(doc/notes/detector-bench-read-time.md).
+With eight jobs the machine finishes sooner, but each run costs about a third
+more CPU than alone, and a 2-core machine sees the lighter load. The loop
+bench also starts up to three workers inside its own job, so eight jobs put
+more runs than cores on the machine. CI therefore starts half as many jobs as
+there are cores, and at least two. The loop bench at typ_1p20V_27C, which
+takes about 11 minutes on the wall, still sets the run's length.
 
-## What is left
+## What was not measured
 
-The gap is more than half the run, and every large part feeds a row: ten
-transistor cycles at every corner, the settling run, the integral path's
-acquisition runs, ten mismatch samples a corner and the model bench twice over
-for the pump fault. Closing it needs cheaper forms of those runs rather than
-shorter ends, and the row stays in signoff/pending as ci_budget.
+The Xeon machine ran the same decks 1.8 to 2.3 times slower than the one that
+measured 134 CPU-minutes, and the EPYC machine ran the loop bench at
+typ_1p20V_27C on 23d21f2, before these cuts and beside other runs, in 30.7
+CPU-minutes against 58.5 on the Xeon.
+The run on 4660a06 was not repeated on a machine of the slower sort, where it
+would take roughly 160 CPU-minutes by that ratio (an estimate, not a run). No
+run was made with eight jobs on 4660a06, so the share of the saving that comes
+from the lighter load alone is read from the table above, not from a whole
+run.
+
+## Cuts looked at and not kept
+
+A 40 ps step limit in the transistor run moved the main tap's frequency by
+0.135% over its first 40 ns, and gear integration at 20 ps by 0.155% (hand
+runs on the Xeon of the e17b4b5 run's deck, typ_1p20V_27C, schematic), which is
+27 ps over the run's ten cycles. A shorter hold
+before the transistor run's reference would not move its start, since the
+reference waits for the feedback edge after two divider periods. Ending the
+acquisition runs at the hunt's last whole period, the divider timing at 75 ns
+and a coarser truncation tolerance in the settling deck are in
+doc/notes/loop-bench-cpu.md, and a detector read 1 ns after the latch fired is
+in doc/notes/detector-bench-read-time.md.
