@@ -266,19 +266,12 @@ def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
     assert np.all(np.diff(white) > 0)
 
 
-def test_ring_reading_of_half_a_period(monkeypatch):
-    monkeypatch.setattr(bench, "RING_PERIODS", 0.5)
+@pytest.mark.parametrize("periods, span, second", [(0.5, 1.0, "6.0E-09"), (2, 2.5, "9.0E-09")])
+def test_ring_reading_spans_its_periods(monkeypatch, periods, span, second):
+    monkeypatch.setattr(bench, "RING_PERIODS", periods)
     point = bench.ring_plan(4, 1e-4, 500e6, 1.1)
-    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 1.0 * 1.1 / 500e6)
-    text = "point 0 t_first = 5.0E-09 t_second = 6.0E-09 ictl_a = 1E-04\n"
-    assert bench.read_points(text, [point]) == [pytest.approx(500e6)]
-
-
-def test_ring_reading_spans_its_periods(monkeypatch):
-    monkeypatch.setattr(bench, "RING_PERIODS", 2)
-    point = bench.ring_plan(4, 1e-4, 500e6, 1.1)
-    assert point["stop"] == pytest.approx(bench.RING_SETTLE + 2.5 * 1.1 / 500e6)
-    text = "point 0 t_first = 5.0E-09 t_second = 9.0E-09 ictl_a = 1E-04\n"
+    assert point["stop"] == pytest.approx(bench.RING_SETTLE + span * 1.1 / 500e6)
+    text = f"point 0 t_first = 5.0E-09 t_second = {second} ictl_a = 1E-04\n"
     assert bench.read_points(text, [point]) == [pytest.approx(500e6)]
 
 
