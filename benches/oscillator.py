@@ -67,6 +67,14 @@ NOISE_WIDTH = 0.4e-9
 NOISE_PERIOD = 5e-9
 PERIOD_SPREAD = 0.01
 GAP_PERIODS = 1.2
+# Supply pushing at a fixed band and code, from runs at the corner's supply
+# and PUSH_STEP either side. The three runs share one time step, so the
+# integration error cancels in the ratio.
+PUSH_BAND = 4
+PUSH_CODE = 128
+PUSH_STEP = 0.05
+PUSH_POINTS = 60
+PUSH_CYCLES = 4
 
 
 class BenchError(RuntimeError):
@@ -137,7 +145,7 @@ def _band_source(name, bit_of, segments, vdd):
 
 
 def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current=None,
-         start="kick"):
+         start="kick", offset=0.0):
     """ngspice deck of one run at one DAC code over the bands of segments.
 
     segments lists (band, start, measure_from) in time order, and the band
@@ -147,13 +155,18 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
     operating point, and a small pulse every NOISE_PERIOD stands in for the
     device noise that starts a real ring. With control_current (A) the ictl
     node is sunk by a kit NMOS mirror from an ideal bench current in place of
-    bias and idac, for sizing runs.
+    bias and idac, for sizing runs. offset (V) moves the supply and every
+    input's high level from vdd.
     """
     if start not in ("kick", "reset"):
         raise BenchError(f"start {start!r} is neither 'kick' nor 'reset'")
     if not segments:
         raise BenchError("a run needs at least one band segment")
     levels = _levels(segments[0][0], code)
+    # The supply stays a parameter expression, because the operating point at
+    # typ and -40 C failed with the same value written as a number.
+    rail = "{vdd}" if offset == 0 else f"{{vdd{offset:+.4f}}}"
+    vdd = vdd + offset
     lines = [
         "oscillator bands and codes",
         f".include {header}",
@@ -164,7 +177,7 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         f".include {netlist}",
         "",
         "* supply and static inputs",
-        "VDD vdd 0 {vdd}",
+        f"VDD vdd 0 {rail}",
     ]
 
     # inputs through 1 k, as from a register's output
@@ -179,7 +192,7 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
     lines.append("")
     release = f"PWL(0 0 {T_RELEASE:.3e} 0 {T_RELEASE + T_EDGE:.3e} {{}})"
     if control_current is None:
-        rst = release.format("{vdd}") if start == "reset" else "{vdd}"
+        rst = release.format(rail) if start == "reset" else rail
         lines += [
             "* control current",
             f"VRST rst_drive 0 {rst}",
@@ -411,22 +424,62 @@ def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_curr
     return len(edges)
 
 
+def supply_pushing(header, netlist, workdir, table, vdd=None, control_current=None):
+    """Ring frequency at PUSH_BAND and PUSH_CODE at vdd and PUSH_STEP either side.
+
+    table is the band table of the same corner, which sets the runs' step.
+    Returns {supply: Hz} and the change per 100 mV in percent of the
+    frequency at vdd, from the two outer runs.
+    """
+    header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
+    if not table.get(PUSH_BAND):
+        raise BenchError(f"no band {PUSH_BAND} in the table to set the pushing runs")
+    expected = next_frequency(table[PUSH_BAND], PUSH_CODE)
+    step = 1 / (PUSH_POINTS * MARGIN * expected)
+    stop = T_SETTLE + PUSH_CYCLES * MARGIN / expected
+    found = {}
+    for index, offset in enumerate((-PUSH_STEP, 0.0, PUSH_STEP)):
+        wave = f"push_{index}.txt"
+        (workdir / wave).unlink(missing_ok=True)
+        _run(workdir, f"push_{index}", deck(header, netlist, PUSH_CODE, [(PUSH_BAND, 0.0, T_SETTLE)],
+                                           step, stop, wave, vdd, control_current, offset=offset))
+        found[vdd + offset] = segment_frequency(workdir / wave, vdd + offset, T_SETTLE, stop)
+    return found, pushing_pct(found, vdd)
+
+
+def pushing_pct(found, vdd):
+    """Frequency change per 100 mV of supply, in percent of the frequency at vdd."""
+    low, high = min(found), max(found)
+    middle = [v for v in found if abs(v - vdd) < 1e-9]
+    if len(found) != 3 or not middle or high - low < 1e-3:
+        raise BenchError(f"pushing needs runs below, at and above {vdd} V, got {sorted(found)}")
+    if not all(math.isfinite(f) and f > 0 for f in found.values()):
+        raise BenchError("a pushing run gave no usable frequency")
+    return 100 * (found[high] - found[low]) / found[middle[0]] * 0.1 / (high - low)
+
+
 def sweep_codes(plot):
     """DAC codes the bench runs: both ends for the rows, five for a tuning plot."""
     return CODES if plot else END_CODES
 
 
 def run_bench(places, vdd, codes, workers=1):
-    """Start check and band table, side by side where two workers are given."""
+    """Start check, band table and supply pushing, the start check beside
+    the others where two workers are given."""
     if workers < 2:
         check_start(*places, vdd=vdd)
-        return measure_bands(*places, codes=codes, vdd=vdd)
+        table = measure_bands(*places, codes=codes, vdd=vdd)
+        return table, supply_pushing(*places, table, vdd=vdd)
     _prepare(*places, vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
         start = pool.submit(check_start, *places, vdd=vdd)
-        table = pool.submit(measure_bands, *places, codes=codes, vdd=vdd)
-        start.result()
-        return table.result()
+        # A failed start check is the first fault to report.
+        try:
+            table = measure_bands(*places, codes=codes, vdd=vdd)
+            pushing = supply_pushing(*places, table, vdd=vdd)
+        finally:
+            start.result()
+        return table, pushing
 
 
 def header_vdd(header):
@@ -446,10 +499,16 @@ def header_vdd(header):
 
 
 # ---------------------------------------------------------------- report
-def report_lines(table):
+def report_lines(table, pushing=None):
     """The bench's figures as 'name = number' lines, frequencies in MHz."""
     result = band_table(table)
-    lines = [
+    lines = []
+    if pushing is not None:
+        found, pct = pushing
+        for supply, frequency in sorted(found.items()):
+            lines.append(f"push_{round(supply * 1000)}mv_mhz = {frequency / 1e6:.4f}")
+        lines += [f"supply_push_signed_pct = {pct:.3f}", f"supply_push_pct = {abs(pct):.3f}"]
+    lines += [
         f"f_low_mhz = {result['f_low'] / 1e6:.2f}",
         f"f_high_mhz = {result['f_high'] / 1e6:.2f}",
         f"overlap_pct = {result['overlap_pct']:.2f}",
@@ -505,8 +564,8 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
         places = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                   os.environ["SIGNOFF_DIR"])
-        table = run_bench(places, vdd, sweep_codes(args.plot), bench_workers(WORKERS))
-        lines = report_lines(table)
+        table, pushing = run_bench(places, vdd, sweep_codes(args.plot), bench_workers(WORKERS))
+        lines = report_lines(table, pushing)
     except (BenchError, MeasureError, OSError, ValueError) as error:
         print(f"oscillator.py: {error}", file=sys.stderr)
         return 1

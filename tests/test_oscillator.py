@@ -340,11 +340,13 @@ def test_start_check_and_sweeps_side_by_side(tmp_path, monkeypatch):
                         lambda *places, vdd=None: called.append("start") or 5)
     monkeypatch.setattr(oscillator, "measure_bands",
                         lambda *places, codes, vdd=None: called.append(codes) or {"table": 1})
+    monkeypatch.setattr(oscillator, "supply_pushing",
+                        lambda *places, vdd=None: called.append("push") or ({}, 0.1))
     places = bench_places(tmp_path)
     for workers in (1, 2):
         called.clear()
-        assert oscillator.run_bench(places, 1.2, (0, 255), workers) == {"table": 1}
-        assert sorted(map(str, called)) == ["(0, 255)", "start"]
+        assert oscillator.run_bench(places, 1.2, (0, 255), workers) == ({"table": 1}, ({}, 0.1))
+        assert sorted(map(str, called)) == ["(0, 255)", "push", "start"]
 
 
 def test_failed_start_check_fails_the_bench_with_two_workers(tmp_path, monkeypatch):
@@ -355,3 +357,62 @@ def test_failed_start_check_fails_the_bench_with_two_workers(tmp_path, monkeypat
     monkeypatch.setattr(oscillator, "measure_bands", lambda *places, codes, vdd=None: {})
     with pytest.raises(MeasureError, match="did not start"):
         oscillator.run_bench(bench_places(tmp_path), 1.2, (0, 255), 2)
+
+
+# ---------------------------------------------------------------- supply pushing
+def test_pushing_known_answer():
+    # 1% over the 100 mV between the outer runs, against 500 MHz at the middle
+    found = {1.15: 497.5e6, 1.2: 500e6, 1.25: 502.5e6}
+    assert oscillator.pushing_pct(found, 1.2) == pytest.approx(1.0)
+
+
+def test_pushing_scales_with_the_span_and_keeps_its_sign():
+    # the same 5 MHz over 50 mV is 2% per 100 mV, and a falling ring is negative
+    rising = {1.175: 497.5e6, 1.2: 500e6, 1.225: 502.5e6}
+    falling = {1.15: 502.5e6, 1.2: 500e6, 1.25: 497.5e6}
+    assert oscillator.pushing_pct(rising, 1.2) == pytest.approx(2.0)
+    assert oscillator.pushing_pct(falling, 1.2) == pytest.approx(-1.0)
+
+
+def test_pushing_in_either_order():
+    found = {1.25: 502.5e6, 1.15: 497.5e6, 1.2: 500e6}
+    assert oscillator.pushing_pct(found, 1.2) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("found", [
+    {1.15: 497.5e6, 1.25: 502.5e6},
+    {1.15: 497.5e6, 1.19: 500e6, 1.25: 502.5e6},
+    {1.15: 497.5e6, 1.2: float("nan"), 1.25: 502.5e6},
+    {1.15: 0.0, 1.2: 500e6, 1.25: 502.5e6},
+])
+def test_pushing_without_three_good_runs_fails(found):
+    with pytest.raises(oscillator.BenchError):
+        oscillator.pushing_pct(found, 1.2)
+
+
+def test_pushing_runs_the_supply_on_the_rail_and_inputs(tmp_path, monkeypatch):
+    places = bench_places(tmp_path)
+    decks = []
+    monkeypatch.setattr(oscillator, "_run", lambda workdir, name, text: decks.append(text))
+    monkeypatch.setattr(oscillator, "segment_frequency",
+                        lambda wave, vdd, begin, end: 500e6 * (1 + 0.1 * (vdd - 1.2)))
+    table = {oscillator.PUSH_BAND: {0: 400e6, 255: 600e6}}
+    found, pct = oscillator.supply_pushing(*places, table, vdd=1.2)
+    assert sorted(found) == pytest.approx([1.15, 1.2, 1.25])
+    assert pct == pytest.approx(1.0)
+    assert "VDD vdd 0 {vdd-0.0500}" in decks[0] and "Vcode7 code7_drive 0 1.1500" in decks[0]
+    assert "VDD vdd 0 {vdd}" in decks[1] and "Vcode7 code7_drive 0 1.2000" in decks[1]
+    assert "VDD vdd 0 {vdd+0.0500}" in decks[2] and "VRST rst_drive 0 {vdd+0.0500}" in decks[2]
+
+
+def test_pushing_needs_the_band_in_the_table(tmp_path):
+    with pytest.raises(oscillator.BenchError, match="no band"):
+        oscillator.supply_pushing(*bench_places(tmp_path), {0: {0: 1e8}}, vdd=1.2)
+
+
+def test_report_prints_pushing_as_magnitude_and_sign():
+    table = {0: {0: 300e6, 255: 380e6}, 1: {0: 340e6, 255: 430e6}}
+    lines = oscillator.report_lines(table, ({1.15: 497.5e6, 1.2: 500e6, 1.25: 502.5e6}, -0.4))
+    assert "supply_push_pct = 0.400" in lines
+    assert "supply_push_signed_pct = -0.400" in lines
+    assert "push_1150mv_mhz = 497.5000" in lines
