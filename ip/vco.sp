@@ -8,10 +8,10 @@
 .subckt vco_stage vdd vss vbp vbn inp inn outp outn
 XM1 outn inp  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
 XM2 outp inn  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
-XM3 outn outn vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
-XM4 outn vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
-XM5 outp outp vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
-XM6 outp vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 1.5x reference, tail = 3 I_ctl
+XM3 outn outn vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
+XM4 outn vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
+XM5 outp outp vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
+XM6 outp vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
 XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output resistance
 .ends vco_stage
 
@@ -46,25 +46,44 @@ XH7 b7 t7 vdd vdd sg13_hv_pmos w=0.15u l=3u  $ thick oxide, 330 kOhm at fast and
 .subckt vco vdd vss ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 
 * Control node
-XMR   ictl ictl vdd  vdd sg13_lv_pmos w=16u l=0.26u ng=4  $ reference load, the pump copies 1/7 of it
-XCR   ictl vdd  cap_cmim w=38u l=38u                      $ 2.2 pF, pole near 50 MHz
-XWR   ictl vss  cparasitic c=10f
+* The reference load is drawn as 28 fingers of the pump copy's 4.57 um width,
+* so the copy is exactly a seventh of it.
+XMR   ictl ictl vdd  vdd sg13_lv_pmos w=128u l=0.26u ng=28  $ 8x first area for flicker, loads' length for tracking
+XCR1  ictl vdd  cap_cmim w=38u l=38u                        $ 2.2 pF each, pole near 50 MHz with XMR's gm
+XCR2  ictl vdd  cap_cmim w=38u l=38u
+XCR3  ictl vdd  cap_cmim w=38u l=38u
+XCR4  ictl vdd  cap_cmim w=38u l=38u
+XCR5  ictl vdd  cap_cmim w=38u l=38u
+XCR6  ictl vdd  cap_cmim w=38u l=38u
+XCR7  ictl vdd  cap_cmim w=38u l=38u
+XCR8  ictl vdd  cap_cmim w=38u l=38u
+XCR9  ictl vdd  cap_cmim w=38u l=38u
+XWR   ictl vss  cparasitic c=40f                            $ route over the cap array to the stages
 
 * Replica half cell
-XR1 rep   vdd  rtail vss sg13_lv_nmos w=4u    l=0.13u ng=2  $ copy of the delay cell, input on
-XR3 rep   rep  vdd   vdd sg13_lv_pmos w=24u   l=0.26u ng=4  $ copy of the delay cell
-XR4 rep   ictl vdd   vdd sg13_lv_pmos w=24u   l=0.26u ng=4  $ copy of the delay cell
-XR7 rtail vbn  vss   vss sg13_lv_nmos w=16u   l=0.5u  ng=4  $ copy of the delay cell
+* Drawn as four half cells in parallel. Its load and tail noise reaches vbn
+* as a current against the tails' gm, so four copies cut it to a quarter.
+* Every finger matches the delay cell's.
+XR1 rep   vdd  rtail vss sg13_lv_nmos w=16u   l=0.13u ng=8   $ four copies of the delay cell, input on
+XR3 rep   rep  vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
+XR4 rep   ictl vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
+XR7 rtail vbn  vss   vss sg13_lv_nmos w=64u   l=0.5u  ng=16  $ four copies of the delay cell
 
 * Replica amplifier
 * The pair is PMOS so that vbn may sit below ictl. An NMOS pair left its
 * own drain 0.1 V at fast and hot, where ictl rises to 0.77 V and vbn falls
 * to 0.46 V, and the replica then missed ictl by 42 mV.
-XA1 amid  rep   atail vdd sg13_lv_pmos w=8u l=0.5u  ng=2  $ weak inversion, keeps the tail out of triode
-XA2 vbn   ictl  atail vdd sg13_lv_pmos w=8u l=0.5u  ng=2  $ weak inversion, keeps the tail out of triode
-XA3 amid  amid  vss   vss sg13_lv_nmos w=2u l=1u    ng=1  $ near the tails' density, so amid tracks vbn
-XA4 vbn   amid  vss   vss sg13_lv_nmos w=2u l=1u    ng=1  $ near the tails' density, so amid tracks vbn
-XA5 atail ictl  vdd   vdd sg13_lv_pmos w=4u l=0.26u ng=1  $ I_ctl/4, biased whenever the ring is
+* The amplifier runs at four times its first current, since its white noise
+* at vbn set the replica path from 300 kHz up. The pair keeps 1 um length,
+* because a pair at 2 um left the operating point in reset without a
+* solution at slow and -40 C. XCB holds the loop's crossover under the
+* mirror pole of the loads.
+XA1 amid  rep   atail vdd sg13_lv_pmos w=64u l=1u   ng=16  $ weak inversion, 16x area at 4x current
+XA2 vbn   ictl  atail vdd sg13_lv_pmos w=64u l=1u   ng=16  $ weak inversion, 16x area at 4x current
+XA3 amid  amid  vss   vss sg13_lv_nmos w=16u l=2u   ng=4   $ near the tails' density, so amid tracks vbn
+XA4 vbn   amid  vss   vss sg13_lv_nmos w=16u l=2u   ng=4   $ near the tails' density, so amid tracks vbn
+XA5 atail ictl  vdd   vdd sg13_lv_pmos w=16u l=0.26u ng=4  $ an 8th of XMR, biased whenever the ring is
+XCB   vbn  vss  cap_cmim w=26u l=26u                       $ 1 pF, under 0.1 dB of peaking in vbn
 
 * Ring, twisted at stage 0
 XS0 vdd vss ictl vbn p9 p4 p0 p5 vco_stage
