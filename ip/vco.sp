@@ -5,6 +5,8 @@
 * ---------------------------------------------------------------- delay cell
 * Non-inverting from inp to outp. Each load is a diode PMOS beside a PMOS at
 * vbp, so the swing runs from vdd down to vbp.
+* At 16 um the tail ran in triode at slow and 125 C, and the ring moved 0.82%
+* per 100 mV of supply with its current held. At 40 um it moves 0.22%.
 .subckt vco_stage vdd vss vbp vbn inp inn outp outn
 XM1 outn inp  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
 XM2 outp inn  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
@@ -12,7 +14,7 @@ XM3 outn outn vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail =
 XM4 outn vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
 XM5 outp outp vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
 XM6 outp vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
-XM7 tail vbn  vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4   $ long L for output resistance
+XM7 tail vbn  vss  vss sg13_lv_nmos w=40u   l=0.5u  ng=10  $ long L for output resistance, wide to stay saturated
 .ends vco_stage
 
 * ---------------------------------------------------------------- band cells of one phase
@@ -67,7 +69,7 @@ XWR   ictl vss  cparasitic c=40f                            $ route over the cap
 XR1 rep   vdd  rtail vss sg13_lv_nmos w=16u   l=0.13u ng=8   $ four copies of the delay cell, input on
 XR3 rep   rep  vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
 XR4 rep   ictl vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
-XR7 rtail vbn  vss   vss sg13_lv_nmos w=64u   l=0.5u  ng=16  $ four copies of the delay cell
+XR7 rtail vbn  vss   vss sg13_lv_nmos w=160u  l=0.5u  ng=40  $ four copies of the delay cell
 
 * Replica amplifier
 * The pair is PMOS so that vbn may sit below ictl. An NMOS pair left its
