@@ -78,6 +78,16 @@ With XMB1 at eight times its gate area, ibias reached 0.22 V about 100 ns after 
 
 With 16 µm tails the ring moved 0.820% per 100 mV at slow_1p14V_125C with its current held, against the 0.3% it should take of the 0.5% budget. The first design moved 0.832% at the same point, so the scaling did not cause it. At 1.09 V the tail node sat at 0.20 V in the ring's operating point, against a saturation voltage of 0.28 V, so the tail current rose with the supply. Tails of 32, 40 and 48 µm gave 0.332, 0.220 and 0.154% at slow, while the ring devices' share in the model bench rose from 4.49 to 4.68 ps at 40 µm and 5.17 ps at 48 µm. At 40 µm the band table moved up by about 2%, and the ramp headroom fell from 43.31 to 38.97 LSB.
 
+The wider tails cost some temperature tracking. The fixed-code spread from -40 to 125 °C at band 4 and code 128 (`.venv/bin/python benches/drift.py --point P`, schematic, with the DAC at eight times its output) is listed below. The bench's pump copy is still 2 µm, which makes its ictl about 12% denser than the chip's at eight times the current.
+
+| point | first design | 16 µm tails | 40 µm tails |
+|---|---|---|---|
+| typ | 2.25% | 2.15% | 2.49% |
+| slow | 1.60% | 1.47% | 2.14% |
+| fast | 3.97% | 3.90% | 4.34% |
+
+The first design's figures come from the datasheet. The DAC's temperature ramp covers the difference, and the bias's temperature slope can be fitted again against the new ring.
+
 ### 3.5 Reference load's share
 
 Eight times the reference load's area takes its share from 16.87 to 6.13 ps, above its 5 ps share. A further cut needs more area at the same length and density, which means more control current.
