@@ -12,7 +12,7 @@ export TMPDIR   := /tmp
 CORNER ?= typ_1p20V_27C
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start idac-step idac-carries drift phase-noise-plot signoff clean
+.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start bias-filter idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -84,6 +84,20 @@ idac-start: $(RUN)/header.spice
 	cd $(RUN)/idac_start && ngspice -b idac_start.sp > idac_start.log 2>&1
 	! grep -iE "^error|failed|aborted" $(RUN)/idac_start/idac_start.log
 	grep -E "^[a-z0-9_]+ = " $(RUN)/idac_start/idac_start.log
+
+# filtered bias line at code 128, at the corner's temperature or at TEMP, outside CI
+TEMP ?=
+FILTER_RUN := $(RUN)/bias_filter$(if $(TEMP),_$(TEMP))
+bias-filter:
+	mkdir -p $(FILTER_RUN)
+	cp benches/lib/spiceinit $(FILTER_RUN)/.spiceinit
+	$(PY) benches/lib/header.py $(CORNER) $(if $(TEMP),--temp $(TEMP)) > $(FILTER_RUN)/header.spice
+	cp benches/bias_filter.sp $(FILTER_RUN)/
+	echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $(FILTER_RUN)/stdcells.spice
+	cat ip/bias.sp ip/idac.sp > $(FILTER_RUN)/cells.spice
+	cd $(FILTER_RUN) && ngspice -b bias_filter.sp > bias_filter.log 2>&1
+	! grep -iE "^error|failed|aborted" $(FILTER_RUN)/bias_filter.log
+	grep -E "^[a-z0-9_]+ = " $(FILTER_RUN)/bias_filter.log
 
 idac-step: setup
 	$(PY) benches/idac_step.py --corner $(CORNER)

@@ -25,8 +25,8 @@ XWib   ibias 0 cparasitic c=15f
 * The ring copies the current of its reference diode, so that current is the
 * one measured. The gate load stands for the twenty cell loads and the replica.
 Vring  vdd    vref 0                                            $ ammeter
-XMR    ictl   ictl vref vdd sg13_lv_pmos w=16u l=0.26u ng=4     $ copy of the ring's reference load
-XCR    ictl   vdd  cap_cmim w=38u l=38u                         $ copy of the ring's 2.2 pF
+XMR    ictl   ictl vref vdd sg13_lv_pmos w=128u l=0.26u ng=32   $ copy of the ring's reference load
+XCR    ictl   vdd  cap_cmim w=107u l=107u                       $ copy of the ring's control capacitor
 XMG    vdd    ictl vdd  vdd sg13_lv_pmos w=436.8u l=0.26u ng=84 $ gates of 21 cell loads, 20.8u each
 XMPU   pump_d ictl vdd  vdd sg13_lv_pmos w=2u l=0.26u ng=1      $ pump mirror's gate
 XMPD   pump_d pump_d 0  0   sg13_lv_nmos w=1u l=0.26u ng=1      $ its diode load

@@ -26,7 +26,7 @@ XWibias ibias 0 cparasitic c=15f                $ bias route to the DAC
 
 * ---------------------------------------------------------------- ring's reference load and pump
 Vsense ictl dac_out 0
-XMR   ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4   $ copy of the ring's reference load
+XMR   ictl ictl vdd vdd sg13_lv_pmos w=128u l=0.26u ng=32 $ copy of the ring's reference load
 Xpump vdd 0 low low low ictl pump
 XWictl ictl 0 cparasitic c=25f                  $ control route to ring and pump
 

@@ -63,3 +63,7 @@ When the bypass lets go, its channel charge leaves the base current 0.3 to 0.4% 
 ## What remains
 
 The reference load XMR, a 16 µm by 0.26 µm diode that the ring's loads and the pump's copy mirror, gives about 20 ps by itself, more than the whole 15 ps budget allows. Its flicker falls only with a larger area, and a longer device breaks the ring's temperature tracking, as attempt 3 found. A fix needs the ring's loads, the replica and the reference load lengthened together, with the bank and the bias's temperature slope fitted again.
+
+## The filter's return
+
+The filtered bias line came back with thick-oxide mirrors on the filtered node, the diode's own cascode and a bypass whose operating point agrees with the open-bypass one at every point run, within 0.04%. With the control path at eight times, the model bench at typ_1p20V_27C gives the bias 0.89 ps and the DAC 2.58 ps. The figures and the failures on the way are in the note on the control current at eight times.
