@@ -165,14 +165,14 @@ XJ7  gd7 dv7 vdd vss sg13g2_inv_1
 * cell's div select drives its own drain across that gap through a small cap,
 * so a cell joining div no longer draws the charge from div, whose parts take
 * tens of ns to make it up, and a cell leaving div no longer drops it into out.
-XK1  c1  gf1 cap_cmim w=10.2u l=10.2u                   $ 160 fF, eight times the first cut's 20 fF
-XK2  c2  dv2 cap_cmim w=10.2u l=10.2u
-XK3  c3  dv3 cap_cmim w=10.2u l=10.2u
-XK4  c4  dv4 cap_cmim w=10.2u l=10.2u
-XK5  c5  dv5 cap_cmim w=10.2u l=10.2u
-XK6  c6  dv6 cap_cmim w=10.2u l=10.2u
-XK7  c7  dv7 cap_cmim w=10.2u l=10.2u
-XK8  c8  t7  cap_cmim w=10.2u l=10.2u
+XK1  c1  gf1 cap_cmim w=11.4u l=11.4u                   $ 200 fF; 120, 160, 240 and 280 fF tried in the carry bench
+XK2  c2  dv2 cap_cmim w=11.4u l=11.4u
+XK3  c3  dv3 cap_cmim w=11.4u l=11.4u
+XK4  c4  dv4 cap_cmim w=11.4u l=11.4u
+XK5  c5  dv5 cap_cmim w=11.4u l=11.4u
+XK6  c6  dv6 cap_cmim w=11.4u l=11.4u
+XK7  c7  dv7 cap_cmim w=11.4u l=11.4u
+XK8  c8  t7  cap_cmim w=11.4u l=11.4u
 
 * ---------------------------------------------------------------- divider
 * 256 equal parts share the routed cell's current. Binary slices take 8 to 128

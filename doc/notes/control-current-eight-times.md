@@ -50,10 +50,11 @@ The corner misses 2 kHz at fast and 125 C, where the passives are at their low e
 | `make idac-start`, typ, short at 2 µs (%) | 0.08 | -0.09 |
 | `make idac-start`, slow_1p14V_125C, short at 2 µs (%) | 0.82 | -0.17 |
 | `make idac-start`, fast_1p26V_m40C, short at 2 µs (%) | -0.15 | -0.12 |
-| `make idac-carries`, typ, worst error from 20 ns (LSB) | 0.36 | 0.76 (63 to 64) |
-| `make idac-carries`, typ, worst overshoot (LSB) | 0.27 | 1.09 (63 to 64) |
+| `make idac-carries`, typ, worst error from 20 ns (LSB) | 0.36 | 0.71 (160 to 159) |
+| `make idac-carries`, typ, worst overshoot (LSB) | 0.27 | 0.88 (224 to 223) |
+| `make idac-carries`, typ, longest settling (ns) | 28.1 | 37.7 |
 
-The before column of the drift rows was run on the previous sources and the first-cut ring, the after column with the eight-times ring. Each drift run takes 1.27 to 1.43 CPU-min, an idac-start run 0.17 CPU-min and the carry bench 0.59 CPU-min.
+The before column of the drift rows was run on the previous sources and the first-cut ring, the after column with the eight-times ring. Each drift run takes 1.27 to 1.43 CPU-min, an idac-start run 0.17 CPU-min and the carry bench 0.65 CPU-min.
 
 ### 2.4 Jitter
 
@@ -82,12 +83,12 @@ The detector gain in this run is 23.4 µA/rad and the proportional bandwidth 1.2
 - With the bypass pmos in the vdd well, its p+ junction fed XRF and left -1.10 mV at fast and 125 C with a 4 µm device and -0.26 mV with 1 µm. At 1 µm the bypass was too weak, and ibias lay 4 mV under dio at typ and 15 to 19 mV at the slow corner's ends when the bypass opened. The pmos now sits in a well on dio.
 - The offset-free reference fell 13.5% from 27 to 125 C at typ against 10.5% before (bias alone, DC operating points), and the fixed-code drift at typ rose to 7.23%. XR1 went from 60 to 48 µm, which with the diode's cascode gives the drift of table 2.3.
 - At eight times, the cells' reference node carries about 200 pF of gates, and the cascode gates about 72 pF. At slow and 125 C the current was 6.3% short 2 µs after release. The reference diode now runs at two cells, the cascode gate chain at 36 µA and the divider gate chain at 36 µA, and vcn is held up in reset.
-- With the divider parts at their first-cut size, each carry kicked div and vgd by 58 mV and the carry error reached 2.4 LSB. The parts are now 16 µm wide.
+- With the divider parts at their first-cut size, each carry kicked div and vgd by 58 mV and the carry error reached 2.4 LSB. The parts are now 16 µm wide, which left 0.76 LSB. The route caps XK1 to XK8 at 120, 160, 200, 240 and 280 fF gave 1.00, 0.76, 0.71, 0.79 and 0.89 LSB, and vgd's cap at 0.1 or 5 pF instead of 0.8 pF made it worse, so the caps are 200 fF.
 - Mirrors of 20 µm by 4 µm held the branch mirrors in saturation at slow, 125 C and 1.09 V, but the reference then settled late and the bypass opened with ibias 17 mV under the diode at slow and -40 C. They were not kept.
 
 ## 4. Open items
 
-- The carry error at typ is 0.76 LSB and the overshoot 1.09 LSB, against 0.36 and 0.27 LSB before. A carry still moves div and vgd by about 18 mV for 30 ns.
+- The carry error at typ is 0.71 LSB and the overshoot 0.88 LSB, against 0.36 and 0.27 LSB before. A carry still moves div and vgd by about 18 mV for 30 ns. The slow and fast corners were not run.
 - The control current moves 0.21 to 0.35% per 100 mV against 0.2%, and the ring 1.13% at the slow corner, mostly its own.
 - At slow, -40 C, 1.09 V and code 255 the control node sits at 0.424 V and the base cascode has 0.08 V across it.
 - The capacitors grew: XCF is 130 by 130 µm, XCD 102 by 102 µm, and the filter resistor is 8.4 mm of 0.5 µm rppd.
