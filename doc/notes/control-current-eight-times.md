@@ -88,7 +88,14 @@ The detector gain in this run is 23.4 µA/rad and the proportional bandwidth 1.2
 
 ## 4. Open items
 
-- The carry error at typ is 0.71 LSB and the overshoot 0.88 LSB, against 0.36 and 0.27 LSB before. A carry still moves div and vgd by about 18 mV for 30 ns. The slow and fast corners were not run.
+- The carry steps are worse than before at every corner. A carry still moves div and vgd by about 18 mV for 30 ns at typ. The carry bench gives the following, in LSB (`signoff sim signoff/nevlock.toml idac_carries --corner C`, 0.65 to 0.70 CPU-min each).
+
+| corner | error from 20 ns, before | error from 20 ns | worst step | overshoot, before | overshoot |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.36 | 0.71 | 160 to 159 | 0.27 | 0.88 |
+| slow_1p14V_125C | 0.59 | 1.53 | 223 to 224 | 0.05 | 0.75 |
+| fast_1p26V_m40C | 0.25 | 0.77 | 63 to 64 | 0.34 | 1.64 |
+
 - The control current moves 0.21 to 0.35% per 100 mV against 0.2%, and the ring 1.13% at the slow corner, mostly its own.
 - At slow, -40 C, 1.09 V and code 255 the control node sits at 0.424 V and the base cascode has 0.08 V across it.
 - The capacitors grew: XCF is 130 by 130 µm, XCD 102 by 102 µm, and the filter resistor is 8.4 mm of 0.5 µm rppd.
