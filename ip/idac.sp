@@ -129,50 +129,53 @@ XC9  lvl vgc x9  vdd sg13_lv_pmos w=24u l=4u m=8
 XLR  lvl lvl out vss sg13_lv_nmos w=20u l=1u m=8        $ passes the pedestal, lvl sits one Vgs above out
 
 * ---------------------------------------------------------------- thermometer decode
-XT1  t1  code7 code6 code5 vdd vss sg13g2_or3_1
-XT2  t2  code7 code6 vdd vss sg13g2_or2_1
-XT3  t3  code6 code5 code7 vdd vss sg13g2_a21o_1
-XT4  t4  code7 vdd vss sg13g2_buf_1
+* The decode and bit drivers are two and four times the unit cells. The route
+* switches and their caps grew eight times, and unit drivers slowed the route
+* edges enough to put up to 0.9 LSB of overshoot into a carry step.
+XT1  t1  code7 code6 code5 vdd vss sg13g2_or3_2
+XT2  t2  code7 code6 vdd vss sg13g2_or2_2
+XT3  t3  code6 code5 code7 vdd vss sg13g2_a21o_2
+XT4  t4  code7 vdd vss sg13g2_buf_4
 XT5N gf5 code6 code5 code7 vdd vss sg13g2_o21ai_1
-XT6  t6  code7 code6 vdd vss sg13g2_and2_1
-XT7  t7  code7 code6 code5 vdd vss sg13g2_and3_1
-XT5  t5  gf5 vdd vss sg13g2_inv_1
+XT6  t6  code7 code6 vdd vss sg13g2_and2_2
+XT7  t7  code7 code6 code5 vdd vss sg13g2_and3_2
+XT5  t5  gf5 vdd vss sg13g2_inv_4
 
-XG1  gf1 t1 vdd vss sg13g2_inv_1
-XG2  gf2 t2 vdd vss sg13g2_inv_1
-XG3  gf3 t3 vdd vss sg13g2_inv_1
-XG4  gf4 t4 vdd vss sg13g2_inv_1
-XG6  gf6 t6 vdd vss sg13g2_inv_1
-XG7  gf7 t7 vdd vss sg13g2_inv_1
+XG1  gf1 t1 vdd vss sg13g2_inv_4
+XG2  gf2 t2 vdd vss sg13g2_inv_4
+XG3  gf3 t3 vdd vss sg13g2_inv_4
+XG4  gf4 t4 vdd vss sg13g2_inv_4
+XG6  gf6 t6 vdd vss sg13g2_inv_4
+XG7  gf7 t7 vdd vss sg13g2_inv_4
 
 * divider route of cell k when t(k-1) is high and t(k) is low
-XH2  dv2 t2 t1 vdd vss sg13g2_nor2b_1
-XH3  dv3 t3 t2 vdd vss sg13g2_nor2b_1
-XH4  dv4 t4 t3 vdd vss sg13g2_nor2b_1
-XH5  dv5 t5 t4 vdd vss sg13g2_nor2b_1
-XH6  dv6 t6 t5 vdd vss sg13g2_nor2b_1
-XH7  dv7 t7 t6 vdd vss sg13g2_nor2b_1
+XH2  dv2 t2 t1 vdd vss sg13g2_nor2b_2
+XH3  dv3 t3 t2 vdd vss sg13g2_nor2b_2
+XH4  dv4 t4 t3 vdd vss sg13g2_nor2b_2
+XH5  dv5 t5 t4 vdd vss sg13g2_nor2b_2
+XH6  dv6 t6 t5 vdd vss sg13g2_nor2b_2
+XH7  dv7 t7 t6 vdd vss sg13g2_nor2b_2
 
-XJ2  gd2 dv2 vdd vss sg13g2_inv_1
-XJ3  gd3 dv3 vdd vss sg13g2_inv_1
-XJ4  gd4 dv4 vdd vss sg13g2_inv_1
-XJ5  gd5 dv5 vdd vss sg13g2_inv_1
-XJ6  gd6 dv6 vdd vss sg13g2_inv_1
-XJ7  gd7 dv7 vdd vss sg13g2_inv_1
+XJ2  gd2 dv2 vdd vss sg13g2_inv_4
+XJ3  gd3 dv3 vdd vss sg13g2_inv_4
+XJ4  gd4 dv4 vdd vss sg13g2_inv_4
+XJ5  gd5 dv5 vdd vss sg13g2_inv_4
+XJ6  gd6 dv6 vdd vss sg13g2_inv_4
+XJ7  gd7 dv7 vdd vss sg13g2_inv_4
 
 * ---------------------------------------------------------------- route charge
 * A cell's drain sits near 0.25 V on out or dump and near 0.65 V on div. Each
 * cell's div select drives its own drain across that gap through a small cap,
 * so a cell joining div no longer draws the charge from div, whose parts take
 * tens of ns to make it up, and a cell leaving div no longer drops it into out.
-XK1  c1  gf1 cap_cmim w=11.4u l=11.4u                   $ 200 fF; 120, 160, 240 and 280 fF tried in the carry bench
-XK2  c2  dv2 cap_cmim w=11.4u l=11.4u
-XK3  c3  dv3 cap_cmim w=11.4u l=11.4u
-XK4  c4  dv4 cap_cmim w=11.4u l=11.4u
-XK5  c5  dv5 cap_cmim w=11.4u l=11.4u
-XK6  c6  dv6 cap_cmim w=11.4u l=11.4u
-XK7  c7  dv7 cap_cmim w=11.4u l=11.4u
-XK8  c8  t7  cap_cmim w=11.4u l=11.4u
+XK1  c1  gf1 cap_cmim w=10.2u l=10.2u                   $ 160 fF; 120 and 200 fF tried in the carry bench
+XK2  c2  dv2 cap_cmim w=10.2u l=10.2u
+XK3  c3  dv3 cap_cmim w=10.2u l=10.2u
+XK4  c4  dv4 cap_cmim w=10.2u l=10.2u
+XK5  c5  dv5 cap_cmim w=10.2u l=10.2u
+XK6  c6  dv6 cap_cmim w=10.2u l=10.2u
+XK7  c7  dv7 cap_cmim w=10.2u l=10.2u
+XK8  c8  t7  cap_cmim w=10.2u l=10.2u
 
 * ---------------------------------------------------------------- divider
 * 256 equal parts share the routed cell's current. Binary slices take 8 to 128
@@ -223,32 +226,32 @@ XAU7 u7 bu7  out  vss sg13_lv_nmos w=0.15u l=0.13u m=8
 XBU7 u7 bu7n dump vss sg13_lv_nmos w=0.15u l=0.13u m=8
 
 * ---------------------------------------------------------------- bit drivers
-XNQ0 bq0n code0 vdd vss sg13g2_inv_1
-XPQ0 bq0  bq0n  vdd vss sg13g2_inv_1
-XNQ1 bq1n code1 vdd vss sg13g2_inv_1
-XPQ1 bq1  bq1n  vdd vss sg13g2_inv_1
-XNQ2 bq2n code2 vdd vss sg13g2_inv_1
-XPQ2 bq2  bq2n  vdd vss sg13g2_inv_1
-XNQ3 bq3n code3 vdd vss sg13g2_inv_1
-XPQ3 bq3  bq3n  vdd vss sg13g2_inv_1
-XNQ4 bq4n code4 vdd vss sg13g2_inv_1
-XPQ4 bq4  bq4n  vdd vss sg13g2_inv_1
-XNU0 bu0n sub0  vdd vss sg13g2_inv_1
-XPU0 bu0  bu0n  vdd vss sg13g2_inv_1
-XNU1 bu1n sub1  vdd vss sg13g2_inv_1
-XPU1 bu1  bu1n  vdd vss sg13g2_inv_1
-XNU2 bu2n sub2  vdd vss sg13g2_inv_1
-XPU2 bu2  bu2n  vdd vss sg13g2_inv_1
-XNU3 bu3n sub3  vdd vss sg13g2_inv_1
-XPU3 bu3  bu3n  vdd vss sg13g2_inv_1
-XNU4 bu4n sub4  vdd vss sg13g2_inv_1
-XPU4 bu4  bu4n  vdd vss sg13g2_inv_1
-XNU5 bu5n sub5  vdd vss sg13g2_inv_1
-XPU5 bu5  bu5n  vdd vss sg13g2_inv_1
-XNU6 bu6n sub6  vdd vss sg13g2_inv_1
-XPU6 bu6  bu6n  vdd vss sg13g2_inv_1
-XNU7 bu7n sub7  vdd vss sg13g2_inv_1
-XPU7 bu7  bu7n  vdd vss sg13g2_inv_1
+XNQ0 bq0n code0 vdd vss sg13g2_inv_2
+XPQ0 bq0  bq0n  vdd vss sg13g2_inv_2
+XNQ1 bq1n code1 vdd vss sg13g2_inv_2
+XPQ1 bq1  bq1n  vdd vss sg13g2_inv_2
+XNQ2 bq2n code2 vdd vss sg13g2_inv_2
+XPQ2 bq2  bq2n  vdd vss sg13g2_inv_2
+XNQ3 bq3n code3 vdd vss sg13g2_inv_2
+XPQ3 bq3  bq3n  vdd vss sg13g2_inv_2
+XNQ4 bq4n code4 vdd vss sg13g2_inv_2
+XPQ4 bq4  bq4n  vdd vss sg13g2_inv_2
+XNU0 bu0n sub0  vdd vss sg13g2_inv_2
+XPU0 bu0  bu0n  vdd vss sg13g2_inv_2
+XNU1 bu1n sub1  vdd vss sg13g2_inv_2
+XPU1 bu1  bu1n  vdd vss sg13g2_inv_2
+XNU2 bu2n sub2  vdd vss sg13g2_inv_2
+XPU2 bu2  bu2n  vdd vss sg13g2_inv_2
+XNU3 bu3n sub3  vdd vss sg13g2_inv_2
+XPU3 bu3  bu3n  vdd vss sg13g2_inv_2
+XNU4 bu4n sub4  vdd vss sg13g2_inv_2
+XPU4 bu4  bu4n  vdd vss sg13g2_inv_2
+XNU5 bu5n sub5  vdd vss sg13g2_inv_2
+XPU5 bu5  bu5n  vdd vss sg13g2_inv_2
+XNU6 bu6n sub6  vdd vss sg13g2_inv_2
+XPU6 bu6  bu6n  vdd vss sg13g2_inv_2
+XNU7 bu7n sub7  vdd vss sg13g2_inv_2
+XPU7 bu7  bu7n  vdd vss sg13g2_inv_2
 
 * ---------------------------------------------------------------- output mirror
 * The DAC runs at two and a half times its output current and mirrors down.

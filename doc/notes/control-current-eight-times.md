@@ -1,6 +1,6 @@
 # Control current at eight times, filtered bias line and supply rejection
 
-The DAC now carries eight times its first-cut current, 598 to 924 µA over codes 0 to 255, with its base mirror, cells, pedestal, divider, steering switches and output mirror at eight times their area and the same lengths. The bias ends in a 40 µA thick-oxide diode whose gate reaches the DAC through a 4.4 MΩ rppd and cap_cmim low-pass near 2 kHz, outside the reference's own loop, and the port ibias now carries that filtered gate voltage. The control current no longer follows the supply. The bias amplifier has a second stage, every nmos mirror whose drain would follow vdd is cascoded, and the cells' reference diode carries a cascode of its own.
+The DAC now carries eight times its first-cut current, 596 to 922 µA over codes 0 to 255, with its base mirror, cells, pedestal, divider, steering switches and output mirror at eight times their area and the same lengths. The bias ends in a 40 µA thick-oxide diode whose gate reaches the DAC through a 4.4 MΩ rppd and cap_cmim low-pass near 2 kHz, outside the reference's own loop, and the port ibias now carries that filtered gate voltage. The control current no longer follows the supply. The bias amplifier has a second stage, every nmos mirror whose drain would follow vdd is cascoded, and the cells' reference diode carries a cascode of its own.
 
 All figures are schematic runs with an eight-times copy of the ring's reference load on the control node (128 µm by 0.26 µm). The ring, fixed-code and model runs also had the ring's reference load, control capacitor and pump at eight times, which are not part of this change.
 
@@ -26,7 +26,7 @@ The control current at band 4 and code 128 and the ring's frequency were read by
 
 The control current was 5.9 to 6.9% per 100 mV before. The slow corner misses the ring's 0.5% bound. With an ideal 690.74 µA source in place of bias and DAC (a hand deck, not part of the IP), the ring alone moves 0.82% per 100 mV there and 0.125% at typ, so the rest of the slow figure lies in the ring, mostly between 1.09 and 1.14 V.
 
-The control current at typ_1p20V_27C over codes 0, 128 and 255 is 597.7, 761.8 and 924.1 µA (DC operating points into the copy of the reference load).
+The control current at typ_1p20V_27C over codes 0, 128 and 255 is 596.1, 761.8 and 921.6 µA (DC operating points into the copy of the reference load).
 
 ### 2.2 Filter, bypass and power
 
@@ -50,11 +50,11 @@ The corner misses 2 kHz at fast and 125 C, where the passives are at their low e
 | `make idac-start`, typ, short at 2 µs (%) | 0.08 | -0.09 |
 | `make idac-start`, slow_1p14V_125C, short at 2 µs (%) | 0.82 | -0.17 |
 | `make idac-start`, fast_1p26V_m40C, short at 2 µs (%) | -0.15 | -0.12 |
-| `make idac-carries`, typ, worst error from 20 ns (LSB) | 0.36 | 0.71 (160 to 159) |
-| `make idac-carries`, typ, worst overshoot (LSB) | 0.27 | 0.88 (224 to 223) |
-| `make idac-carries`, typ, longest settling (ns) | 28.1 | 37.7 |
+| `make idac-carries`, typ, worst error from 20 ns (LSB) | 0.36 | 0.39 (160 to 159) |
+| `make idac-carries`, typ, worst overshoot (LSB) | 0.27 | 0.38 (63 to 64) |
+| `make idac-carries`, typ, longest settling (ns) | 28.1 | 28.7 |
 
-The before column of the drift rows was run on the previous sources and the first-cut ring, the after column with the eight-times ring. Each drift run takes 1.27 to 1.43 CPU-min, an idac-start run 0.17 CPU-min and the carry bench 0.65 CPU-min.
+The before column of the drift rows was run on the previous sources and the first-cut ring, the after column with the eight-times ring. One microsecond after release the current is still 8.2, 30.1 and 1.0% short at typ, slow and fast, against 3.7, 13.3 and 1.6% before, since the 240 pF of part gates and the 200 pF on the cells' reference take that long to settle. Band search waits 2 µs. Each drift run takes 1.27 to 1.43 CPU-min, an idac-start run 0.17 CPU-min and the carry bench 0.68 to 0.78 CPU-min.
 
 ### 2.4 Jitter
 
@@ -83,19 +83,20 @@ The detector gain in this run is 23.4 µA/rad and the proportional bandwidth 1.2
 - With the bypass pmos in the vdd well, its p+ junction fed XRF and left -1.10 mV at fast and 125 C with a 4 µm device and -0.26 mV with 1 µm. At 1 µm the bypass was too weak, and ibias lay 4 mV under dio at typ and 15 to 19 mV at the slow corner's ends when the bypass opened. The pmos now sits in a well on dio.
 - The offset-free reference fell 13.5% from 27 to 125 C at typ against 10.5% before (bias alone, DC operating points), and the fixed-code drift at typ rose to 7.23%. XR1 went from 60 to 48 µm, which with the diode's cascode gives the drift of table 2.3.
 - At eight times, the cells' reference node carries about 200 pF of gates, and the cascode gates about 72 pF. At slow and 125 C the current was 6.3% short 2 µs after release. The reference diode now runs at two cells, the cascode gate chain at 36 µA and the divider gate chain at 36 µA, and vcn is held up in reset.
-- With the divider parts at their first-cut size, each carry kicked div and vgd by 58 mV and the carry error reached 2.4 LSB. The parts are now 16 µm wide, which left 0.76 LSB. The route caps XK1 to XK8 at 120, 160, 200, 240 and 280 fF gave 1.00, 0.76, 0.71, 0.79 and 0.89 LSB, and vgd's cap at 0.1 or 5 pF instead of 0.8 pF made it worse, so the caps are 200 fF.
+- With the divider parts at their first-cut size, each carry kicked div and vgd by 58 mV and the carry error reached 2.4 LSB at typ. The parts are now 16 µm wide, which left 0.76 LSB and 1.09 LSB of overshoot. The route caps at 120 to 280 fF and vgd's cap at 0.1 or 5 pF did not bring it below 0.71 LSB. The unit-size decode and bit drivers were the rest, since they drive eight times the switch gates and route caps. At two and four times, with 160 fF route caps, the carry bench gives the figures below, in LSB (`signoff sim signoff/nevlock.toml idac_carries --corner C`).
+
+| corner | error from 20 ns, before | error from 20 ns | worst step | overshoot, before | overshoot |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.36 | 0.39 | 160 to 159 | 0.27 | 0.38 |
+| slow_1p14V_125C | 0.59 | 0.81 | 223 to 224 | 0.05 | 0.03 |
+| fast_1p26V_m40C | 0.25 | 0.51 | 63 to 64 | 0.34 | 0.94 |
+
+With 200 fF the errors were 0.42, 1.20 and 0.32 LSB and the overshoots 0.09, 0.05 and 0.49 LSB.
 - Mirrors of 20 µm by 4 µm held the branch mirrors in saturation at slow, 125 C and 1.09 V, but the reference then settled late and the bypass opened with ibias 17 mV under the diode at slow and -40 C. They were not kept.
 
 ## 4. Open items
 
-- The carry steps are worse than before at every corner. A carry still moves div and vgd by about 18 mV for 30 ns at typ. The carry bench gives the following, in LSB (`signoff sim signoff/nevlock.toml idac_carries --corner C`, 0.65 to 0.70 CPU-min each).
-
-| corner | error from 20 ns, before | error from 20 ns | worst step | overshoot, before | overshoot |
-|---|---|---|---|---|---|
-| typ_1p20V_27C | 0.36 | 0.71 | 160 to 159 | 0.27 | 0.88 |
-| slow_1p14V_125C | 0.59 | 1.53 | 223 to 224 | 0.05 | 0.75 |
-| fast_1p26V_m40C | 0.25 | 0.77 | 63 to 64 | 0.34 | 1.64 |
-
+- The carry error is above its first-cut figure at every corner, most at slow (0.81 against 0.59 LSB), and the overshoot at fast is 0.94 LSB.
 - The control current moves 0.21 to 0.35% per 100 mV against 0.2%, and the ring 1.13% at the slow corner, mostly its own.
 - At slow, -40 C, 1.09 V and code 255 the control node sits at 0.424 V and the base cascode has 0.08 V across it.
 - The capacitors grew: XCF is 130 by 130 µm, XCD 102 by 102 µm, and the filter resistor is 8.4 mm of 0.5 µm rppd.
