@@ -109,8 +109,8 @@ def deck(points, header_file, vdd):
         + " " + " ".join(f"s{k}" for k in range(7, -1, -1)) + " ictl idac",
         "* vco reference load on the control node",
         "Vsense vdd vload 0",
-        "XML ictl ictl vload vdd sg13_lv_pmos w=16u l=0.26u",
-        "XCL ictl vdd cap_cmim w=40u l=40u",
+        "XML ictl ictl vload vdd sg13_lv_pmos w=128u l=0.26u ng=32",
+        "XCL ictl vdd cap_cmim w=107u l=107u",
     ]
     lines += [f"Vc{k} c{k} 0 0" for k in range(8)]
     lines += [f"Vs{k} s{k} 0 0" for k in range(8)]

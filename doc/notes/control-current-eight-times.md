@@ -47,6 +47,8 @@ The corner misses 2 kHz at fast and 125 C, where the passives are at their low e
 | `make drift POINT=typ`, spread (%) | 2.25 | 0.86 |
 | `make drift POINT=slow`, spread (%) | 1.60 | 0.87 |
 | `make drift POINT=fast`, spread (%) | 3.99 | 3.19 |
+| `make idac-step`, typ, span (% of base) | 54.4 | 54.83 |
+| `make idac-step`, typ, largest step at 1/64 LSB (LSB) | 0.0327, monotonic | 0.0380, monotonic |
 | `make idac-start`, typ, short at 2 µs (%) | 0.08 | -0.09 |
 | `make idac-start`, slow_1p14V_125C, short at 2 µs (%) | 0.82 | -0.17 |
 | `make idac-start`, fast_1p26V_m40C, short at 2 µs (%) | -0.15 | -0.12 |
