@@ -87,6 +87,16 @@ XNV0 nv0  nv0  vss vss sg13_lv_nmos w=25.6u l=8u    $ twin of the DAC's XNV
 XRF  dio  ibias vss rppd w=0.5u l=256u b=32         $ 4.4 MOhm in 33 legs
 XCF  ibias vss cap_cmim w=130u l=130u               $ with the mirror gates, corner near 1.9 kHz
 
+* ---------------------------------------------------------------- precharge in reset
+* The 40 uA diode alone took 0.4 to 0.7 us to charge ibias's 33 pF after
+* release, and the ring started up to 0.74 us late at slow and -40 C. In
+* reset a switched divider holds dio, and through the bypass ibias, near
+* its working level, so release leaves only the last few tens of mV.
+XMPP pcu  rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u   $ on in reset only
+XRPU pcu  dio   vss rppd w=1u l=15u b=0              $ 4 kOhm
+XRPD dio  pcd   vss rppd w=1u l=38.5u b=0            $ 10 kOhm, dio near 0.72 vdd, 100 ns with the gates
+XMNP pcd  rstb  vss vss sg13_lv_nmos w=2u l=0.13u   $ on in reset only
+
 * ---------------------------------------------------------------- filter bypass
 * XSB and XSBN short XRF in reset and until settle crosses the inverter's
 * threshold, 1.6 to 1.8 us after the reference starts, so ibias follows the

@@ -4,8 +4,8 @@
 `timescale 1ns/1ps
 
 module nevlock_logic #(
-    // 2 us, since the DAC's control current is still 7 to 16% short 1 us after
-    // release, while the base current and the cell reference settle
+    // 2 us, since the DAC's control current is still up to 2.6% off 1 us after
+    // release, while the bias filter's cap and the cell reference settle
     parameter int RESET_CYCLES = 100
 ) (
     input  logic       clk_logic,
