@@ -55,6 +55,13 @@ GUESS_SLOPE   = 0.8
 RING_GUESS    = 650e6
 BAND_RATIO    = 1.13
 
+# The DAC table's runs open the bias filter's bypass and read the current
+# once the filter has settled, five of its time constants after the bypass
+# lets go (1.6 to 1.8 us after release, and the filter corner near 1.9 kHz).
+DAC_OPEN      = 600e-6
+DAC_STEP      = 2e-6
+HOT_TEMP      = 125
+
 NOISE_BAND    = 4
 KICKS         = 20
 KICK_CHARGE   = 2e-15
@@ -168,30 +175,46 @@ def read_values(text, names, source):
     return values
 
 
+# DAC currents with the bias filter's bypass closed, by temperature, for the report
+CLOSED_CURRENTS = {}
+
+
 def parallel(jobs):
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(lambda job: job(), jobs))
 
 
 # ---------------------------------------------------------------- control current and ring
-def read_codes(text, codes, source):
-    """DAC current and control voltage at each listed code, every one required."""
+def read_codes(text, codes, source, closed=None):
+    """DAC current and control voltage at each listed code, every one required.
+
+    The current is the one read with the bias filter's bypass open. Where
+    closed is a dictionary, it gets the current of the operating point taken
+    with the bypass closed.
+    """
     found = {}
-    for match in re.finditer(r"^code (\S+) i_a = (\S+) v_v = (\S+)", text, flags=re.M):
+    pattern = r"^code (\S+) i_a = (\S+) v_v = (\S+) closed_a = (\S+)"
+    for match in re.finditer(pattern, text, flags=re.M):
         try:
-            found[round(float(match.group(1)))] = (float(match.group(2)), float(match.group(3)))
+            found[round(float(match.group(1)))] = tuple(float(match.group(k)) for k in (2, 3, 4))
         except ValueError:
             continue
     for code in codes:
         if code not in found or not all(math.isfinite(x) for x in found[code]):
             raise BenchError(f"{source}: no reading at code {code}")
+    if closed is not None:
+        closed.update({c: found[c][2] for c in codes})
     return {c: found[c][0] for c in codes}, {c: found[c][1] for c in codes}
 
 
 def dac_currents(setup, temp, codes=CODES):
-    control = ["compose codes values " + " ".join(str(c) for c in codes)]
+    control = ["compose codes values " + " ".join(str(c) for c in codes),
+               f"let tstep = {DAC_STEP:.4g}", f"let topen = {DAC_OPEN:.4g}"]
     text = run(setup, "dac.sp", f"dac_{temp}", temp, {}, control)
-    return read_codes(text, codes, f"dac.sp at {temp} C")
+    closed = {}
+    currents, voltages = read_codes(text, codes, f"dac.sp at {temp} C", closed)
+    CLOSED_CURRENTS[temp] = closed
+    return currents, voltages
 
 
 def band_guess(band, code):
@@ -760,6 +783,7 @@ def report(params, figures, headroom, lock_us):
                  + ", ".join(f"{v * 1e3:.2f}" for v in replica["vbn_v"]) + " mV")
     lines.append(f"# sampler threshold {params['sampler_offset_s'] * 1e12:.2f} ps "
                  f"(within {params['sampler_resolution_s'] * 1e12:.1f} ps)")
+    lines += filter_lines(params, CLOSED_CURRENTS.get(HOT_TEMP))
     for end in END_TEMPS:
         if end != params["temp"]:
             bands = sorted(int(b) for b in params["tuning"][str(end)])
@@ -769,6 +793,25 @@ def report(params, figures, headroom, lock_us):
         least, (target, band, first, last) = headroom[name]
         lines.append(f"# ramp {name}: {least:.1f} LSB at {target / 1e6:.2f} MHz, band {band}, "
                      f"code {first:.1f} then {last:.1f}")
+    return lines
+
+
+def filter_lines(params, closed):
+    """The hot DAC table read with the bias filter's bypass closed and open."""
+    opened = params["currents"].get(str(HOT_TEMP))
+    if not closed or not opened:
+        raise BenchError(f"no DAC table at {HOT_TEMP} C with the bypass both closed and open")
+    lines = []
+    shifts = []
+    for code in sorted(opened, key=int):
+        if int(code) not in closed:
+            raise BenchError(f"no closed-bypass reading at code {code} and {HOT_TEMP} C")
+        before, after = closed[int(code)], opened[code]
+        shifts.append(100 * (after - before) / before)
+        lines += [f"dac_hot_closed_c{code}_ua = {before * 1e6:.4f}",
+                  f"dac_hot_open_c{code}_ua = {after * 1e6:.4f}"]
+    worst = max(shifts, key=abs)
+    lines.append(f"dac_hot_filter_shift_pct = {worst:.4f}")
     return lines
 
 

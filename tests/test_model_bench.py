@@ -183,9 +183,37 @@ def test_replica_levels_are_read_for_every_point():
 
 
 def test_dac_codes_are_read():
-    currents, voltages = bench.read_codes((CASES / "dac_codes.log").read_text(), bench.CODES, "dac_codes.log")
+    closed = {}
+    currents, voltages = bench.read_codes((CASES / "dac_codes.log").read_text(), bench.CODES, "dac_codes.log",
+                                          closed)
     assert currents[128] == pytest.approx(9.533702e-5) and currents[255] == pytest.approx(1.151322e-4)
     assert voltages[0] == pytest.approx(0.6507255) and voltages[192] == pytest.approx(0.6144379)
+    assert closed[128] == pytest.approx(9.543702e-5) and closed[0] == pytest.approx(7.464012e-5)
+
+
+def test_dac_codes_without_the_closed_reading_fail():
+    text = (CASES / "dac_codes.log").read_text().replace(" closed_a = 9.543702e-05", "")
+    with pytest.raises(bench.BenchError, match="code 128"):
+        bench.read_codes(text, bench.CODES, "case")
+
+
+def test_filter_lines_print_both_readings_and_the_worst_shift():
+    # code 0 moves -0.2% and code 255 +0.1% once the bypass opens
+    params = {"currents": {"125": {0: 99.8e-6, 255: 200.2e-6}}}
+    lines = bench.filter_lines(params, {0: 100e-6, 255: 200e-6})
+    assert "dac_hot_closed_c0_ua = 100.0000" in lines and "dac_hot_open_c0_ua = 99.8000" in lines
+    assert "dac_hot_open_c255_ua = 200.2000" in lines
+    assert lines[-1] == "dac_hot_filter_shift_pct = -0.2000"
+    params = {"currents": {"125": {0: 100.1e-6, 255: 199.2e-6}}}
+    assert bench.filter_lines(params, {0: 100e-6, 255: 200e-6})[-1] == "dac_hot_filter_shift_pct = -0.4000"
+
+
+@pytest.mark.parametrize("closed", [None, {}, {0: 100e-6}])
+def test_filter_lines_without_both_hot_readings_fail(closed):
+    with pytest.raises(bench.BenchError):
+        bench.filter_lines({"currents": {"125": {0: 99.8e-6, 255: 200.2e-6}}}, closed)
+    with pytest.raises(bench.BenchError):
+        bench.filter_lines({"currents": {"27": {0: 99.8e-6}}}, {0: 100e-6})
 
 
 @pytest.mark.parametrize("name", ["dac_codes_garbled.log", "ring_points.log"])

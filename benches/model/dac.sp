@@ -44,15 +44,19 @@ Vsense ictl dac_out 0
 * The ring's only DC load on ictl is its reference load, so a copy of it
 * stands in here. The whole ring's operating point, an unstable balance,
 * failed to converge at the slow corner and -40 C.
-XMR ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4   $ copy of the ring's reference load
+XMR ictl ictl vdd vdd sg13_lv_pmos w=128u l=0.26u ng=28   $ copy of the ring's reference load
 Xpump vdd 0 low low low ictl pump
 XWictl ictl 0 cparasitic c=25f   $ control route to ring and pump
 
 .csparam supply={vdd}
 
 * ---------------------------------------------------------------- codes
-* Every code gets its own operating point, and its plot is dropped before
-* the next.
+* Every code gets its own run and its plot is dropped before the next. The
+* operating point is taken with the bias filter's bypass closed (the .ic
+* holds its timer in reset), and the run then lets the bypass open and the
+* filter settle, so the last point carries the filter's leakage drop.
+.ic v(xbias.settle)=0
+
 .control
 let k = 0
 while k < length(codes)
@@ -73,10 +77,12 @@ while k < length(codes)
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  op
-  let current = i(vsense)
-  let voltage = v(ictl)
-  echo "code $&code i_a = $&current v_v = $&voltage"
+  tran $&tstep $&topen 0 $&tstep
+  let last = length(time) - 1
+  let closed = i(vsense)[0]
+  let current = i(vsense)[last]
+  let voltage = v(ictl)[last]
+  echo "code $&code i_a = $&current v_v = $&voltage closed_a = $&closed"
   destroy all
   let k = k + 1
 end
