@@ -20,7 +20,7 @@
 .param tphase  = -1.2n
 .param release = 0.3n
 .param trim    = 0
-.param ictl    = 100u
+.param ictl    = 800u
 
 vdd   vdd   0 {vdd}
 vss   vss   0 0
@@ -133,11 +133,11 @@ Xlogic  logic_in clk_logic vdd vss sg13g2_inv_2
 XLcnt   cnt       vss cparasitic c=17f
 
 * Control node as the oscillator presents it, with a bench sink
-XPload  ictl  ictl  vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
-XCctl   ictl  vdd   cap_cmim w=38u l=38u
+XPload  ictl  ictl  vdd vdd sg13_lv_pmos w=128u l=0.26u ng=28
+XCctl   ictl  vdd   cap_cmim w=114u l=114u
 Isink   vdd   nsink {ictl}
-XMsr    nsink nsink vss vss sg13_lv_nmos w=4u l=1u
-XMsk    ictl  nsink vss vss sg13_lv_nmos w=4u l=1u
+XMsr    nsink nsink vss vss sg13_lv_nmos w=4u l=1u m=8
+XMsk    ictl  nsink vss vss sg13_lv_nmos w=4u l=1u m=8
 
 * ---------------------------------------------------------------- wire loads
 XWictl  ictl      vss cparasitic c=25f

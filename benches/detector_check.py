@@ -24,9 +24,9 @@ BLOCKS = ["dffr", "detector", "pump", "sampler"]
 T_REF       = 20e-9
 FIRST       = 15e-9
 EDGE        = 60e-12
-I_CTL       = 100e-6
+I_CTL       = 800e-6
 SINK        = I_CTL
-C_CTL       = "w=51.6u l=51.6u"
+C_CTL       = "w=154.8u l=154.8u"
 T_STEP      = 20e-12
 PULSE_GUARD = 0.5e-9
 QUIET       = 3e-9
@@ -208,11 +208,11 @@ def states_stimulus(vdd):
 def ctl_node(lines):
     lines += [
         "* control node as the oscillator presents it, with a bench sink",
-        "XPload ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8",
+        "XPload ictl ictl vdd vdd sg13_lv_pmos w=128u l=0.26u ng=28",
         "XCctl  ictl vss cap_cmim " + C_CTL,
         f"Isink  vdd nsink {SINK:g}",
-        "XMsr   nsink nsink vss vss sg13_lv_nmos w=4u l=1u",
-        "XMsk   ictl  nsink vss vss sg13_lv_nmos w=4u l=1u",
+        "XMsr   nsink nsink vss vss sg13_lv_nmos w=4u l=1u m=8",
+        "XMsk   ictl  nsink vss vss sg13_lv_nmos w=4u l=1u m=8",
         "XWictl ictl vss cparasitic c=25f",
     ]
 

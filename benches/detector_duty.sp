@@ -20,7 +20,7 @@
 .param rring   = 2k
 .param tphase  = 0.2n
 .param release = 0.3n
-.param ictl    = 100u
+.param ictl    = 800u
 
 vdd   vdd   0 {vdd}
 vss   vss   0 0
@@ -94,11 +94,11 @@ Xfb     fb_in    div_main  vdd vss sg13g2_inv_1
 Xlogic  logic_in clk_logic vdd vss sg13g2_inv_2
 
 * Control node as the oscillator presents it, with a bench sink
-XPload  ictl  ictl  vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4   $ the ring's reference load, eight 2 um fingers
-XCctl   ictl  vdd   cap_cmim w=38u l=38u                      $ the control node's pole capacitor
+XPload  ictl  ictl  vdd vdd sg13_lv_pmos w=128u l=0.26u ng=28  $ the ring's reference load
+XCctl   ictl  vdd   cap_cmim w=114u l=114u                     $ the control node's pole capacitor
 Isink   vdd   nsink {ictl}
-XMsr    nsink nsink vss vss sg13_lv_nmos w=4u l=1u             $ bench sink mirror, long for output resistance
-XMsk    ictl  nsink vss vss sg13_lv_nmos w=4u l=1u             $ same as its diode
+XMsr    nsink nsink vss vss sg13_lv_nmos w=4u l=1u m=8            $ bench sink mirror, long for output resistance
+XMsk    ictl  nsink vss vss sg13_lv_nmos w=4u l=1u m=8            $ same as its diode
 
 * ---------------------------------------------------------------- wire loads
 * div_half's route to the reference flop sits inside the divider.

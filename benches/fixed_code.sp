@@ -52,8 +52,8 @@ Xvco   vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 Xtaps  vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
 
 * ---------------------------------------------------------------- next stages and routes
-XMPU   pump_d ictl   vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1  $ pump mirror's gate on ictl
-XMPD   pump_d pump_d 0   0   sg13_lv_nmos w=1u l=0.26u ng=1  $ its diode load
+XMPU   pump_d ictl   vdd vdd sg13_lv_pmos w=18.2857u l=0.26u ng=4  $ pump copy's gate on ictl
+XMPD   pump_d pump_d 0   0   sg13_lv_nmos w=2u l=4u m=8               $ its diode load
 XWictl ictl   0 cparasitic c=25f
 XLlead lead_l  lead vdd 0 sg13g2_inv_1                       $ detector and divider inputs
 XLmain main_l  main vdd 0 sg13g2_inv_1
@@ -68,6 +68,10 @@ XWcnt  cnt  0 cparasitic c=12f
 * The operating point of a balanced ring is a stable solution, so a short
 * current pulse out of p0 sets it off.
 Ikick  p0 0 PWL(0 0 0.1n 300u 0.2n 300u 0.3n 0)
+
+* The operating point is taken with the bias filter's bypass closed, and the
+* run ends long before the bypass lets go.
+.ic v(xbias.settle)=0
 
 .options method=trap
 .tran 40p 44n 0 40p

@@ -232,6 +232,9 @@ def control_currents(setup, workdir, codes):
         "* ammeter between the sinks and the ring's reference load",
         "Vsense ictl sink 0",
         "Xvco vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco",
+        "* Each operating point is a short transient's first point, so that the .ic",
+        "* holds the bias filter's bypass closed.",
+        ".ic v(xbias.settle)=0",
         ".control",
         "option numdgt=9",
     ]
@@ -241,7 +244,7 @@ def control_currents(setup, workdir, codes):
             if old != new:
                 lines.append(f"alter Vcode{index} dc={new * vdd:g}")
         previous = code
-        lines += ["op", "let isense = i(vsense)", "let vctl = v(ictl)",
+        lines += ["tran 1p 1p", "let isense = i(vsense)[0]", "let vctl = v(ictl)[0]",
                   f"echo \"point {code} $&isense $&vctl\"", "destroy all"]
     lines += [".endc", ".end"]
     log = run_deck("\n".join(lines) + "\n", workdir, "control")
@@ -696,7 +699,10 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
             "* the slow transient operating point at some; with all ten it converged",
             "* by gmin stepping at all 43 codes tried: 154 to 158 at fast_1p26V_m40C,",
             "* 125 to 131 at typ_1p20V_27C and 168 to 174 at slow_1p14V_125C.",
-            ".ic " + " ".join(f"v(xpll.p{k})={vdd - drop:.3f}" for k, drop in enumerate(RING_START)),
+            "* The bias filter's bypass is closed for the operating point and lets go",
+            "* about 1 us into the run, as after a reset.",
+            ".ic " + " ".join(f"v(xpll.p{k})={vdd - drop:.3f}" for k, drop in enumerate(RING_START))
+            + " v(xpll.xbias.settle)=0",
         ]
     lines = [
         "nevlock closed loop",

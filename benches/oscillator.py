@@ -201,6 +201,9 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
             "Xidac vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0",
             "+ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl idac",
             "XWibias ibias 0 cparasitic c=15f",
+            "* The operating point is taken with the bias filter's bypass closed, and",
+            "* every run ends before the bypass lets go.",
+            ".ic v(xbias.settle)=0",
         ]
     else:
         value = f"{control_current:.6e}"
@@ -219,8 +222,8 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         "Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps",
         "",
         "* next stages and routes",
-        "XMPUMP pump_d ictl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1",
-        "XMPUMPD pump_d pump_d 0 0 sg13_lv_nmos w=1u l=0.26u ng=1",
+        "XMPUMP pump_d ictl vdd vdd sg13_lv_pmos w=18.2857u l=0.26u ng=4",
+        "XMPUMPD pump_d pump_d 0 0 sg13_lv_nmos w=2u l=4u m=8",
         "XWictl ictl 0 cparasitic c=25f",
         "XLlead lead_l lead vdd 0 sg13g2_inv_1",
         "XLmain main_l main vdd 0 sg13g2_inv_1",

@@ -52,21 +52,25 @@ Xlate  vdd 0 low e2  low n_late  pump
 * A late pulse adds one unit to the pump's sink and an early pulse removes
 * one, so each step over the control current is the copy ratio. A source's
 * current flows into its positive node, so a pump's sink reads as -i.
+* Each operating point is the first point of a short transient, so that the
+* .ic holds the bias filter's bypass closed.
+.ic v(xbias.settle)=0
+
 .control
-op
-let control = i(vdac)
-let level = v(ictl)
+tran 1p 1p
+let control = i(vdac)[0]
+let level = v(ictl)[0]
 set control_a = "$&control"
 set level_v = "$&level"
 destroy all
 
 alterparam vhold = $level_v
 reset
-op
+tran 1p 1p
 let control_ua = $control_a * 1e6
 let ictl_v = $level_v
-let late_step = (i(vidle) - i(vlate)) / $control_a
-let early_step = (i(vearly) - i(vidle)) / $control_a
+let late_step = (i(vidle)[0] - i(vlate)[0]) / $control_a
+let early_step = (i(vearly)[0] - i(vidle)[0]) / $control_a
 print control_ua ictl_v
 let copy_ratio = late_step
 print copy_ratio

@@ -29,8 +29,8 @@ XWictl ictl 0 cparasitic c=25f
 * ---------------------------------------------------------------- ring, taps and loads
 Xvco  vdd 0 ictl band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
-XMPUMP  pump_d ictl   vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-XMPUMPD pump_d pump_d 0   0   sg13_lv_nmos w=1u l=0.26u ng=1
+XMPUMP  pump_d ictl   vdd vdd sg13_lv_pmos w=18.2857u l=0.26u ng=4
+XMPUMPD pump_d pump_d 0   0   sg13_lv_nmos w=2u l=4u m=8
 XLlead  lead_l  lead vdd 0 sg13g2_inv_1
 XLmain  main_l  main vdd 0 sg13g2_inv_1
 XLspine spine_l main vdd 0 sg13g2_inv_1

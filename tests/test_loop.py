@@ -544,7 +544,8 @@ def test_transistor_top_starts_every_ring_phase(tmp_path, monkeypatch):
     ic = [line for line in _deck("nevlock", tmp_path).splitlines() if line.startswith(".ic ")]
     assert len(ic) == 1
     values = dict(item.split("=") for item in ic[0].split()[1:])
-    assert sorted(values) == sorted(f"v(xpll.p{k})" for k in range(10))
+    assert sorted(values) == sorted([f"v(xpll.p{k})" for k in range(10)] + ["v(xpll.xbias.settle)"])
+    assert float(values["v(xpll.xbias.settle)"]) == 0
     # p0 near the top of the swing and p3 near its bottom, below vdd
     assert float(values["v(xpll.p0)"]) == pytest.approx(VDD - 0.067)
     assert float(values["v(xpll.p3)"]) == pytest.approx(VDD - 0.563)

@@ -50,3 +50,15 @@ def test_missing_cell_prints_no_ratio(tmp_path, ngspice):
     stubs = re.sub(r"\.subckt pump .*?\.ends pump\n", "", STUBS.read_text(), flags=re.S)
     log = run_deck(tmp_path, stubs)
     assert not re.search(r"^copy_ratio\s*=\s*[-+0-9.]", log, re.M)
+
+
+def test_operating_point_holds_the_bypass_closed(tmp_path, ngspice):
+    # with the hold gone the stand-in DAC halves, and both ratios double
+    deck = DECK.read_text()
+    assert ".ic v(xbias.settle)=0" in deck
+    free = deck.replace(".ic v(xbias.settle)=0", "")
+    title, body = free.split("\n", 1)
+    (tmp_path / "deck.sp").write_text(f"{title}\n{STUBS.read_text()}\n{body}")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert figures(result.stdout + result.stderr, "copy_ratio") == pytest.approx([0.24, 0.16], rel=1e-6)
