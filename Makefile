@@ -12,7 +12,7 @@ export TMPDIR   := /tmp
 CORNER ?= typ_1p20V_27C
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start bias-filter idac-step idac-carries drift phase-noise-plot signoff clean
+.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start bias-filter oscillator-crossing idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -57,6 +57,21 @@ oscillator: setup
 	test -n "$(CORNER_TEMP)"
 	NEVLOCK_PLOT=$(PLOT_DIR)/tuning.png $(SIM) oscillator --corner $(CORNER) --at temp=$(CORNER_TEMP) \
 		--out build/signoff/nevlock.sim.oscillator_plot
+
+# The oscillator bench at a crossing outside the lock's corners, outside CI.
+# POINT is one of benches/drift.py's points (ff_bcs_low, ss_bcs, ff_wcs) and
+# TEMP its temperature.
+TEMP ?= 125
+CROSSING_RUN := build/runs/crossing_$(POINT)_$(TEMP)
+oscillator-crossing: setup
+	mkdir -p $(CROSSING_RUN)
+	$(PY) -c 'import sys; sys.path[:0] = ["benches", "benches/lib"]; import drift, header; \
+		corner, opts = drift.POINTS["$(POINT)"]; \
+		sys.stdout.write(header.header(corner, $(TEMP), opts.get("vdd"), opts.get("process"), \
+		opts.get("res"), opts.get("cap")))' > $(CROSSING_RUN)/header.spice
+	cat ip/bias.sp ip/idac.sp ip/vco.sp ip/taps.sp > $(CROSSING_RUN)/cells.spice
+	SIGNOFF_HEADER=$(CROSSING_RUN)/header.spice SIGNOFF_NETLIST=$(CROSSING_RUN)/cells.spice \
+		SIGNOFF_DIR=$(CROSSING_RUN) $(PY) benches/oscillator.py | tee $(CROSSING_RUN)/figures.txt
 
 # ---------------------------------------------------------------- hand decks
 $(RUN)/header.spice: signoff/nevlock.limits.toml benches/lib/header.py
