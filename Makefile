@@ -60,14 +60,14 @@ oscillator: setup
 
 # The oscillator bench at a crossing outside the lock's corners, outside CI.
 # POINT is one of benches/drift.py's points (ff_bcs_low, ss_bcs, ff_wcs) and
-# TEMP its temperature.
-TEMP ?= 125
-CROSSING_RUN := build/runs/crossing_$(POINT)_$(TEMP)
+# CROSSING_TEMP its temperature.
+CROSSING_TEMP ?= 125
+CROSSING_RUN := build/runs/crossing_$(POINT)_$(CROSSING_TEMP)
 oscillator-crossing: setup
 	mkdir -p $(CROSSING_RUN)
 	$(PY) -c 'import sys; sys.path[:0] = ["benches", "benches/lib"]; import drift, header; \
 		corner, opts = drift.POINTS["$(POINT)"]; \
-		sys.stdout.write(header.header(corner, $(TEMP), opts.get("vdd"), opts.get("process"), \
+		sys.stdout.write(header.header(corner, $(CROSSING_TEMP), opts.get("vdd"), opts.get("process"), \
 		opts.get("res"), opts.get("cap")))' > $(CROSSING_RUN)/header.spice
 	cat ip/bias.sp ip/idac.sp ip/vco.sp ip/taps.sp > $(CROSSING_RUN)/cells.spice
 	SIGNOFF_HEADER=$(CROSSING_RUN)/header.spice SIGNOFF_NETLIST=$(CROSSING_RUN)/cells.spice \

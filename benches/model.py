@@ -60,6 +60,7 @@ BAND_RATIO    = 1.13
 # lets go (1.6 to 1.8 us after release, and the filter corner near 1.9 kHz).
 DAC_OPEN      = 600e-6
 DAC_STEP      = 2e-6
+DAC_POINT     = 1e-12
 HOT_TEMP      = 125
 
 NOISE_BAND    = 4
@@ -208,8 +209,14 @@ def read_codes(text, codes, source, closed=None):
 
 
 def dac_currents(setup, temp, codes=CODES):
+    """DAC current and control voltage at each code. Only the hot table waits
+    for the bias filter's bypass to open, since the leakage drop it would show
+    shrinks by decades towards the cold end; the others read the held
+    operating point."""
+    stop = DAC_OPEN if temp >= HOT_TEMP else 2 * DAC_POINT
+    step = DAC_STEP if temp >= HOT_TEMP else DAC_POINT
     control = ["compose codes values " + " ".join(str(c) for c in codes),
-               f"let tstep = {DAC_STEP:.4g}", f"let topen = {DAC_OPEN:.4g}"]
+               f"let tstep = {step:.4g}", f"let topen = {stop:.4g}"]
     text = run(setup, "dac.sp", f"dac_{temp}", temp, {}, control)
     closed = {}
     currents, voltages = read_codes(text, codes, f"dac.sp at {temp} C", closed)

@@ -69,11 +69,12 @@ PERIOD_SPREAD = 0.01
 GAP_PERIODS = 1.2
 # Supply pushing at a fixed band and code, from runs at the corner's supply
 # and PUSH_STEP either side. The three runs share one time step, so the
-# integration error cancels in the ratio.
+# integration error cancels in the ratio. 40 points a period read 0.161% per
+# 100 mV at typ and -40 C, as 60 did, and 30 with three periods read 0.165%.
 PUSH_BAND = 4
 PUSH_CODE = 128
 PUSH_STEP = 0.05
-PUSH_POINTS = 60
+PUSH_POINTS = 40
 PUSH_CYCLES = 4
 
 

@@ -12,7 +12,8 @@ nevlock 400 to 600 MHz fabric-clock PLL
 nevlock multiplies a 50 MHz reference by N = 8 to 12 and drives a 0.5 pF clock
 spine at 400 to 600 MHz. It is built on IHP SG13G2 1.2 V devices (sg13_lv_nmos,
 sg13_lv_pmos, rppd and cap_cmim, with thick-oxide PMOS holders in the band
-bank) and its logic is synthesisable SystemVerilog.
+bank and thick-oxide NMOS mirrors on the filtered bias line) and its logic is
+synthesisable SystemVerilog.
 
 The phase detector is the modified Costas loop of "A Modified Costas Loop for
 Clock Recovery and Frequency Synthesis" (Amourah and Geiger, Section 2). The
@@ -55,13 +56,17 @@ blocks are listed below with their state in this release.
      - reference receiver, reference flop set by ref and cleared by div_half, buffered like the retimers
      - schematic
    * - bias
-     - rppd-referenced base current, a quarter PTAT, set against the ring's temperature slope
+     - rppd-referenced current, a quarter PTAT, set against the ring's temperature slope, with a two-stage
+       amplifier; a 40 uA thick-oxide diode whose gate reaches ibias through an rppd and cap_cmim low-pass near
+       2 kHz, bypassed in reset and for about 1.6 us after, and precharged in reset
      - schematic
    * - idac
-     - base current and 8-bit DAC spanning 54% of it, eight 1/8-LSB cells
+     - base current and 8-bit DAC spanning 54% of it, eight 1/8-LSB cells, at eight times the first cut's
+       current and area (I_ctl 596 to 922 uA at typ_1p20V_27C), cascoded thick-oxide mirrors on ibias
      - schematic
    * - vco
-     - five symmetric-load stages, replica bias with a PMOS amplifier pair, 3-bit band bank with held plates
+     - five symmetric-load stages, a 128 um reference load on a 19.8 pF control node, replica bias with a PMOS
+       amplifier pair and four half cells, 3-bit band bank with held plates
      - schematic
    * - taps
      - differential-to-CMOS converters for lead, main, lag and cnt

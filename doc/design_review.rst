@@ -269,8 +269,9 @@ The self-calibrating loop was read as landed, and the model's own code was run o
 the model bench's parameters at each corner with the loop's gains and noise
 sources varied. The revised noise plan was then given to a reviewer who had no
 part in it. The table gives each fault, its fix and the test or run that covers
-it. "Planned" means that the fix belongs to the noise plan's circuits, which are
-not built yet, and the item stands in signoff/pending.
+it. The noise plan's circuits (CR-1, CR-5, CR-6 and CR-8) are built, and every
+figure of theirs below comes from the whole CI run named in the datasheet's
+section 5 (schematic, and model where the row says so).
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +287,18 @@ not built yet, and the item stands in signoff/pending.
        path's crossing near 17 kHz and the proportional bandwidth. The model bench estimated 63.2 ps at
        typ_1p20V_27C against 15 ps.
      - high
-     - Planned: the noise plan's control path at four to eight times its current and area, the replica scaled,
-       the bias filtered below 10 kHz, α near 1/7 and a locked step of 1/256 LSB. The loop's part (α and the
-       step) is built.
-     - The model bench's jitter row at typ_1p20V_27C with each source printed, bandwidth, peaking at 0.5, 1 and
-       2 sigma and the whole loop's -3 dB point at every corner. The jitter row stands in signoff/pending.
+     - Built: the control path at eight times its current and area (the ring's reference load 128 µm, the
+       control capacitor 19.8 pF, the DAC's mirrors, cells and divider, the pump's copy, sinks and return), the
+       replica amplifier at four times its current and area and the half cell four times over, the bias
+       filtered near 2 kHz outside its own loop behind thick-oxide mirror gates, α near 1/7 and a locked step
+       of 1/256 LSB.
+     - The model bench's jitter row: 9.58 ps at typ_1p20V_27C (bias 0.47, reference load 4.89, replica 5.53,
+       pump 2.92, DAC 2.10, ring 4.68 ps), 11.09 ps at slow_1p14V_125C and 8.64 ps at fast_1p26V_m40C, model
+       estimate on schematic block figures. Peaking at 0.5 sigma is 1.89, 1.84 and 1.90 dB and the whole
+       loop's -3 dB point at half sigma 2.69, 2.42 and 2.91 MHz (typ, slow, fast), both met with a smaller
+       margin than before, because the sampler's sigma is the loop's own jitter. Temperature hold, range,
+       overlap, lock at every corner, model agreement, spur and static phase error are held (datasheet,
+       section 5).
    * - CR-2
      - The model read the replica amplifier and half cell at the control node, where they do nothing, and fitted
        each control source to white plus K/f, which read the bias's peaked spectrum a third low.
@@ -323,15 +331,24 @@ not built yet, and the item stands in signoff/pending.
      - With the bias filter's bypass closed in every operating point, no bench sees the leakage drop across its
        resistor.
      - low
-     - Planned with the bias filter: benches open the bypass and settle before they read the hot DAC tables.
-     - Listed in signoff/pending (bias_filter_leakage).
+     - Built: the filter's mirror gates are thick-oxide. The model bench's DAC tables are read in transients
+       that take the operating point with the bypass held closed (an .ic on the bias's settle node), let the
+       bypass open and the filter settle for 600 µs, and read again. The transient benches take their
+       operating points the same way. A precharge in reset holds the filter near its working level, so the
+       ring starts at once after release.
+     - The model bench prints the 125 C table both ways: the worst change is -0.0078% at typ_1p20V_27C.
+       ``make bias-filter``: drop across the resistor 0.0001 mV at typ and -0.041 mV at fast and 125 C,
+       against 0.5 mV. The DAC carry bench, the DAC step bench and the control-current .noise take their
+       operating points with the bypass open, where it agrees with the held one within 0.04%
+       (doc/notes/control-current-eight-times.md).
    * - CR-6
      - The pump's standing-sink return carries three units, so its noise and power grow with α.
      - medium
-     - Planned with the noise plan: the pump's sinks and return scale with α·I_ctl, and the power budget
-       carries the larger control current.
-     - The model bench's pump source at α near 1/7 (10.9 ps at typ_1p20V_27C). Listed in signoff/pending
-       (pump_noise_scaling).
+     - Built: the pump's copy stays 1/7 of the 128 µm reference load, and its mirror, sinks, return and dummy
+       grow eightfold at their densities, the return mirror to 57.6 by 0.6 µm.
+     - The model bench's pump source: 2.92 ps at typ_1p20V_27C. Power in the loop bench: 8.83 mW at
+       typ_1p20V_27C and N = 10, against the plan's 11 mW with the corrector; the bias and DAC draw 2.65 mW
+       with the control current, over their 1.2 mW column, and the pump 1.30 mW.
    * - CR-7
      - The plan gave the locked step as 1/256 LSB in one place and 1/1024 LSB in the sequencer's table.
      - medium
@@ -342,9 +359,13 @@ not built yet, and the item stands in signoff/pending.
    * - CR-8
      - The control current follows the supply, so the ring moves 4.7 to 5.7% per 100 mV at a fixed code.
      - high
-     - Planned: a control current that does not follow vdd, within 0.5% of ring frequency per 100 mV at a
-       fixed code at every corner.
-     - Listed in signoff/pending (supply_pushing).
+     - Built: the bias's amplifier has a second stage, so its offset no longer follows vdd, and its output
+       diode and the DAC's mirrors are cascoded with the cell and cascode bias chains hung from ibias. The
+       ring's tails are 40 µm, so they stay saturated at 1.09 V and slow_1p14V_125C.
+     - The project's row supply_pushing in the oscillator bench, at the corner's supply and 50 mV either side at
+       both temperature ends: 0.16 / 0.08% per 100 mV (typ, -40 / 125 C), 0.47 / 0.47 (slow), 0.19 / 0.11
+       (fast), against 0.5%. At the crossing of ss with bcs passives it is 1.72 and 1.32% (``make
+       oscillator-crossing``, outside CI).
    * - CR-9
      - A whole CI run took 134 CPU-minutes on the machine that made it and 263 on a slower one of the same
        kind, too long for a slow 2-core machine to land within 120 minutes.

@@ -392,3 +392,18 @@ def test_detector_threshold_reuses_the_sweep(monkeypatch):
     assert all(stop < bench.DETECTOR_STOP for stop in stops[swept:])
     assert sweep["resolution"] == pytest.approx(2e-12)
     assert -8e-12 <= sweep["threshold"] <= -2e-12
+
+
+@pytest.mark.parametrize("temp, stop", [(125, bench.DAC_OPEN), (27, 2 * bench.DAC_POINT), (-40, 2 * bench.DAC_POINT)])
+def test_only_the_hot_table_waits_for_the_bypass(monkeypatch, temp, stop):
+    seen = []
+
+    def run(setup, deck, folder, temp, params, control=None):
+        seen.extend(control)
+        return (CASES / "dac_codes.log").read_text()
+
+    monkeypatch.setattr(bench, "run", run)
+    currents, _ = bench.dac_currents({}, temp)
+    assert currents[128] == pytest.approx(9.533702e-5)
+    assert f"let topen = {stop:.4g}" in seen
+    assert bench.CLOSED_CURRENTS[temp][128] == pytest.approx(9.543702e-5)

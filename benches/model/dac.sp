@@ -53,8 +53,9 @@ XWictl ictl 0 cparasitic c=25f   $ control route to ring and pump
 * ---------------------------------------------------------------- codes
 * Every code gets its own run and its plot is dropped before the next. The
 * operating point is taken with the bias filter's bypass closed (the .ic
-* holds its timer in reset), and the run then lets the bypass open and the
-* filter settle, so the last point carries the filter's leakage drop.
+* holds its timer in reset). For the hot table the run then lets the bypass
+* open and the filter settle, so its last point carries the filter's
+* leakage drop; the other tables stop at once.
 .ic v(xbias.settle)=0
 
 .control

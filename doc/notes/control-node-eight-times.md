@@ -94,4 +94,4 @@ Eight times the reference load's area takes its share from 16.87 to 6.13 ps, abo
 
 ## 4. Bench copies of the reference load
 
-Several benches stand in for the ring's reference load or the pump's copy at their first sizes, and must follow the load to 128 µm for their figures to hold: benches/model/dac.sp (XMR, which otherwise puts vctl at 0.33 V and the pump's share at 0.38, so the lock-time run stops), the oscillator bench's pump copy XMPUMP at 2 µm (now 18.29 µm in four fingers, so the bench's ictl runs about 12% denser than the chip's), and the copies in benches/fixed_code.sp, benches/vco_freerun.sp, benches/idac_start.sp, benches/idac_carry.sp, benches/idac_step.py, benches/detector.sp, benches/detector_duty.sp and benches/detector_check.py.
+Several benches stand in for the ring's reference load or the pump's copy, and their copies followed the load to 128 µm and the copy to 18.29 µm in four fingers, so that their figures hold: benches/model/dac.sp (whose first-size XMR put vctl at 0.33 V and the pump's share at 0.38, so the lock-time run stopped), the oscillator bench's XMPUMP, benches/fixed_code.sp, benches/vco_freerun.sp, benches/idac_start.sp, benches/idac_carry.sp, benches/idac_step.py, benches/detector.sp, benches/detector_duty.sp and benches/detector_check.py. The drift figures in section 3.4 were taken before the pump copy in benches/fixed_code.sp followed.
