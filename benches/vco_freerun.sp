@@ -21,9 +21,9 @@ Rband0 band0 band0_dr 1k
 
 * ---------------------------------------------------------------- control current
 * Constant mid-code current through a kit mirror, so any drift is the ring's.
-ICTL  vdd  cmir 95u
-XMCA  cmir cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2
-XMCB  ictl cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2
+ICTL  vdd  cmir 760u
+XMCA  cmir cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2 m=8
+XMCB  ictl cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2 m=8
 XWictl ictl 0 cparasitic c=25f
 
 * ---------------------------------------------------------------- ring, taps and loads

@@ -267,8 +267,8 @@ sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit 4660a06, which ended SIGNOFF OPEN in 18.3 minutes on 8 cores with four
-sign-off jobs and 88.8 CPU-minutes (spec group 993 s, faults 19 s). The pump copies 1/7 of the control
+clean clone of commit 69efe37, which ended SIGNOFF OPEN in 24.3 minutes on 8 cores with three
+sign-off jobs and 92.4 CPU-minutes (spec group 1343 s, faults 40 s). The pump copies 1/7 of the control
 current and the locked integral step is 1/256 LSB. The performance table follows.
 
 .. list-table::
@@ -282,75 +282,99 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - Limit
      - Bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 249.61 / 254.88
-     - 204.05 / 208.74
-     - 310.29 / 312.83
+     - 250.62 / 260.85
+     - 219.29 / 226.73
+     - 291.50 / 297.93
      - at most 400
      - oscillator, schematic
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
-     - 853.68 / 801.41
-     - 744.22 / 704.31
-     - 976.46 / 904.77
+     - 876.55 / 825.35
+     - 825.06 / 775.91
+     - 932.64 / 861.45
      - at least 600
      - oscillator, schematic
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 67.28 / 65.08
-     - 60.98 / 59.92
-     - 69.79 / 66.29
+     - 66.98 / 64.04
+     - 62.09 / 60.22
+     - 69.22 / 64.98
      - at least 10
      - oscillator, schematic
+   * - supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV)
+     - 0.145 / 0.079
+     - 0.456 / 0.489
+     - 0.203 / 0.113
+     - at most 0.5
+     - oscillator, schematic
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 78.75
-     - 100.98
-     - 62.39
+     - 9.43
+     - 11.09
+     - 8.54
      - at most 15 at typ
      - model
+   * - jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms)
+     - 0.47, 4.88, 5.53, 2.91, 2.10, 4.39
+     - 0.44, 5.42, 5.83, 3.09, 2.19, 6.55
+     - 0.48, 4.32, 5.02, 2.68, 1.90, 3.99
+     -
+     - model
    * - proportional bandwidth (MHz)
-     - 2.103
-     - 1.817
-     - 2.298
+     - 2.062
+     - 1.827
+     - 2.199
      - 1 to 3
      - model
    * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
-     - 2.142 / 2.180
-     - 1.852 / 1.887
-     - 2.345 / 2.393
+     - 2.395 / 2.700
+     - 2.138 / 2.421
+     - 2.575 / 2.916
      - under 3 at 0.5 sigma
      - model
    * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
-     - 0.295
-     - 0.276
-     - 0.322
+     - 1.917
+     - 1.835
+     - 1.914
      - at most 2
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 14.45
-     - 14.53
-     - 14.29
+     - 14.57
+     - 14.33
+     - 14.31
      - at most 20
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 41.32
-     - 28.44
-     - 35.42
+     - 52.17
+     - 31.14
+     - 39.32
      - at least 16
      - model
    * - detector gain, measured / ideal (uA/rad)
-     - 4.390 / 4.384
-     - 3.537 / 3.605
-     - 5.304 / 5.284
+     - 34.336 / 34.319
+     - 30.964 / 30.579
+     - 37.702 / 37.654
      - reported
      - model bench, schematic
    * - pump's unit step over the control current, late / early pulse
-     - 0.1445 / 0.1445
-     - 0.1392 / 0.1392
-     - 0.1510 / 0.1510
+     - 0.1415 / 0.1415
+     - 0.1349 / 0.1349
+     - 0.1489 / 0.1489
      - 0.125 to 0.1667
      - pump, schematic
+   * - ring's d ln f/d vbn, and per volt of replica offset (1/V)
+     - 5.350, -2.465
+     - 3.700, -2.008
+     - 6.628, -2.784
+     - reported
+     - model bench, schematic
+   * - DAC table at 125 C, worst change once the bias filter's bypass opens (%)
+     - -0.0078
+     - -0.0113
+     - 0.0364
+     - reported
+     - model bench, schematic
    * - static phase error with mismatch, mean and 3 sigma (ps)
-     - -11.5 +- 31.0
-     - -6.9 +- 48.8
-     - -16.7 +- 25.8
+     - -7.0 +- 30.4
+     - -2.5 +- 48.7
+     - -12.5 +- 26.0
      - within +-150 (+-60 stretch)
      - detector, schematic, 10 samples
    * - locked, settling and transistor runs (1 = yes)
@@ -360,43 +384,43 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - 1
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
-     - 0.300
+     - 0.400
      - 0.361
-     - 0.280
+     - 0.300
      - at most 0.6 at typ
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -53.28 / -44.64
-     - -54.27 / -50.02
-     - -54.74 / -44.64
+     - -64.24 / -44.01
+     - -54.60 / -47.14
+     - -66.63 / -43.97
      - at most -30
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.779, +5.2
-     - 0.816, -66.7
-     - 0.760, -15.6
+     - 0.778, -4.0
+     - 0.799, -18.6
+     - 0.763, -23.2
      - ratio at most 0.95
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.216 / 0.221
-     - 0.186 / 0.184
-     - 0.240 / 0.240
+     - 0.213 / 0.222
+     - 0.186 / 0.201
+     - 0.228 / 0.237
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 2.5
-     - 0.8
-     - 0.2
+     - 4.1
+     - 7.0
+     - 4.0
      - at most 20
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - 3.915 / 4.234
-     - 3.366
-     - 4.831
+     - 8.328 / 8.834
+     - 7.175
+     - 9.353
      - at most 12 at typ
      - loop: transistor and 600 MHz runs
    * - integral path, residual at the acquisition gain (LSB)
-     - 0.500
+     - 0.250
      - not run
      - not run
      - at most 1 at typ
@@ -408,23 +432,22 @@ current and the locked integral step is 1/256 LSB. The performance table follows
      - 0 failures, 0 unknowns
      - logic, model plant at typ
    * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 3.09, 3.65, 3.18, 26.37
-     - 2.82, 2.75, 3.15, 14.74
-     - 2.82, 3.33, 2.82, 17.18
+     - 4.13, 3.75, 2.92, 25.88
+     - 3.80, 3.34, 3.24, 14.56
+     - 4.12, 3.77, 2.81, 16.56
      -
      -
    * - loop bench on the wall (min)
-     - 10.78
-     - 9.88
-     - 11.40
+     - 10.16
+     - 9.62
+     - 11.04
      -
      - loop, whole CI run
 
 The integrated jitter by source is listed below in ps rms from 10 kHz to 25 MHz
-(model estimate on schematic block figures). The first column is the same model on
-the cells before the pump's copy and the locked step changed, with the pump at
-1/8 and the step at 1/1024 LSB (``signoff sim signoff/nevlock.toml model`` on
-commit 87be748, typical corner), and the other three come from the CI run above.
+(model estimate on schematic block figures). The first column is the whole CI
+run on 4660a06, before the noise plan's circuits, and the other three come
+from the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -436,59 +459,110 @@ commit 87be748, typical corner), and the other three come from the CI run above.
      - slow_1p14V_125C
      - fast_1p26V_m40C
    * - bias
-     - 85.96
      - 73.91
-     - 95.89
-     - 57.78
+     - 0.47
+     - 0.44
+     - 0.48
    * - reference load
-     - 20.65
      - 16.87
-     - 20.85
-     - 14.31
+     - 4.88
+     - 5.42
+     - 4.32
    * - replica amplifier and half cell
-     - 16.63
      - 14.22
-     - 14.82
-     - 12.36
+     - 5.53
+     - 5.83
+     - 5.02
    * - pump
-     - 12.06
      - 10.77
-     - 12.88
-     - 9.43
+     - 2.91
+     - 3.09
+     - 2.68
    * - DAC
-     - 11.96
      - 10.52
-     - 11.64
-     - 9.54
+     - 2.10
+     - 2.19
+     - 1.90
    * - ring devices
-     - 4.78
      - 4.41
-     - 6.20
-     - 3.36
+     - 4.39
+     - 6.55
+     - 3.99
    * - bang-bang decisions
-     - 1.06
      - 2.53
-     - 2.80
-     - 2.22
+     - 1.02
+     - 1.12
+     - 0.95
    * - sub-LSB modulator
-     - 0.96
      - 0.97
-     - 0.83
-     - 0.99
+     - 1.07
+     - 1.00
+     - 1.10
    * - total
-     - 91.68
      - 78.75
-     - 100.98
-     - 62.39
+     - 9.43
+     - 11.09
+     - 8.54
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
-typ_1p20V_27C from the oscillator bench's --plot option (schematic).
+typ_1p20V_27C from the oscillator bench's --plot option (schematic, ``make
+oscillator``'s plot run on the cells of 69efe37).
 doc/plots/lock_transient.png shows div_main - ref_t in each reference cycle of
-the typical-corner settling run of ``make lock-run`` (schematic, behavioural
-ring and divider fitted to the transistor ring and divider).
+the typical-corner settling run of ``make lock-run`` on the cells of 69efe37
+(schematic, behavioural ring and divider fitted to the transistor ring and
+divider).
 doc/plots/phase_noise.png shows the output phase noise by source at
 typ_1p20V_27C from the model bench of the CI run above (model estimate on
 schematic block figures; the run is named in the plot).
+
+The ring's frequency at band 4 and code 128 moves with the supply by at most
+0.489% per 100 mV at the lock's corners (oscillator bench, runs at the
+corner's supply and 50 mV either side at both temperature ends, table above).
+At slow_1p14V_125C and 125 C the same runs at 60 points a period in place of 40
+read 0.474%. The oscillator bench was also run outside CI at four crossings of
+process, supply and passives (``make oscillator-crossing``, schematic, on the
+cells of the CI run above, 1.8 to 2.1 CPU-minutes each). The crossings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Crossing
+     - f_low (MHz)
+     - f_high (MHz)
+     - least overlap (%)
+     - band spans (%)
+     - supply pushing (% per 100 mV)
+   * - ff, 1.14 V, 125 C, bcs passives
+     - 297.29
+     - 860.11
+     - 64.79
+     - 33.45 to 35.56
+     - 0.143
+   * - ff, 1.26 V, 125 C, wcs passives
+     - 213.07
+     - 696.16
+     - 58.97
+     - 33.58 to 36.04
+     - 0.193
+   * - ss, 1.14 V, -40 C, bcs passives
+     - 304.60
+     - 988.00
+     - 65.48
+     - 37.32 to 40.26
+     - 1.750
+   * - ss, 1.14 V, 125 C, bcs passives
+     - 313.28
+     - 932.41
+     - 63.99
+     - 33.47 to 35.89
+     - 1.322
+
+Slow and cold with wcs passives is the slow corner's own -40 C point in the
+table above. The range and overlap hold at every crossing. The supply pushing
+does not hold at ss with bcs passives, where nearly all of the change lies
+between 1.09 and 1.14 V. Its cause has not been analysed yet (section 8).
 
 6. Verification
 ===============
@@ -511,15 +585,18 @@ below.
    * - oscillator
      - bias, idac, vco and taps on transistors with the next stages as loads, every band at codes 0 and 255
        (codes 0, 64, 128, 192 and 255 for the tuning plot of ``make oscillator``), once at -40 and once at
-       125 C at each corner's process and supply
-     - f_low_mhz, f_high_mhz, overlap_pct
+       125 C at each corner's process and supply; then band 4 at code 128 at the corner's supply and 50 mV
+       either side, supply and input levels together
+     - f_low_mhz, f_high_mhz, overlap_pct, supply_push_pct
    * - pump
      - bias, idac, vco, taps and an idle pump at band 4 and code 128 set the control current and voltage; three
        more pumps held at that voltage, idle, early and late, give the unit step over the control current
        (operating points only)
      - copy_ratio
    * - model
-     - Kvco at five codes of every band at the corner and of the bands that bracket 400 to 600 MHz at both
+     - the DAC's current at five codes in transients that take the operating point with the bias filter's
+       bypass held closed, and at 125 C let it open and the filter settle for 600 us before the second
+       reading; Kvco at five codes of every band at the corner and of the bands that bracket 400 to 600 MHz at both
        temperature ends, the pump current, the
        detector gain from a phase sweep of detector and pump, the sampler's threshold, the ring's impulse
        sensitivity from charge kicks and its devices' .noise at the cycle's bias points, the control current's
@@ -529,7 +606,7 @@ below.
        for the lock time
      - jitter_ps and jitter by source, bandwidth_mhz, the whole loop's -3 dB point at 1 and 0.5 sigma,
        peaking_db (worst over N at 0.5, 1 and 2 sigma), lock_time_us, ramp_headroom_lsb, detector gains,
-       replica sensitivities
+       replica sensitivities, the 125 C DAC table with the bypass closed and open
    * - loop
      - the two-run form: a settling run with ring, taps and divider behavioural, fitted to the corner's
        transistor ring and divider, every other block on transistors and the logic in d_cosim; ten reference
@@ -552,13 +629,20 @@ below.
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
 
-Besides the specification's rows, signoff/nevlock.toml holds three of the
+Besides the specification's rows, signoff/nevlock.toml holds five of the
 project's own. The settling row holds a 300 ps step to 5 ps within 0.6 us in the
 settling run at typ_1p20V_27C. The integral_acquisition row holds the accumulator
 within 1 LSB of the lock code after presets 6 LSB either side of it at the
 acquisition gain. The whole_loop_bandwidth row holds the -3 dB point of the whole
 loop's jitter transfer, proportional and integral paths together, under 3 MHz at
-half the model's own sigma, widest over N = 8 to 12, at every corner.
+half the model's own sigma, widest over N = 8 to 12, at every corner. The
+pump_copy row holds the pump's unit step between 0.125 and 0.1667 of the control
+current, and the supply_pushing row holds the ring's frequency at band 4 and code
+128 within 0.5% per 100 mV of supply at both temperature ends of every corner.
+The DAC carry bench and the DAC step bench read operating points with the bias
+filter's bypass open, and so does the control current's .noise, which always
+solves its own operating point. Held and open operating points agree within
+0.04% at typ_1p20V_27C and at fast_1p26V_m40C and 125 C (``make bias-filter``).
 
 The specification's closed loop on transistors would cost about 1.7 CPU-s per
 simulated nanosecond (the transistor run's 7.1 to 8.0 CPU-minutes for about 256 ns,
@@ -567,8 +651,8 @@ The transistor run's ring and divider run free until 50 ns. Its deck then reads
 the last divider period and starts the reference so that the next feedback
 edge falls 250 ps late, the pulse starting half its 100 ps edge early so that
 its source crosses half supply on time. The fitted lock point lies within
-70 ps of zero at the three corners (+5.2, -66.7 and -15.6 ps, whole CI runs on
-e17b4b5 and 4660a06, schematic), so the run starts a step of about 180 ps or
+25 ps of zero at the three corners (-4.0, -18.6 and -23.2 ps at typ, slow and
+fast, whole CI run on 69efe37, schematic), so the run starts a step of about 180 ps or
 more from it, inside the detector's window of plus or minus 400 ps. The whole
 transistor top's decks start the ring from a running ring's state on all ten
 phases, and keep ngspice's default truncation tolerance of 7, which ngspice
@@ -622,34 +706,37 @@ lock times are the model's, with the logic in Icarus against the model's plant.
      - Figure
      - Run
    * - idac
-     - span 54.4% of the base current (74.5 to 115.1 uA at the control node), LSB 158.4 nA; monotonic from
-       127 to 129 in 1/64-LSB steps with a largest step of 0.033 LSB (0.077 LSB at slow_1p14V_125C); bias and
-       idac 0.367 mW
-     - ``make idac-step``, typ_1p20V_27C
+     - I_ctl 596.1, 761.8 and 921.6 uA at codes 0, 128 and 255 (span 54.8% of the base current); monotonic
+       from 127 to 129 in 1/64-LSB steps with a largest step of 0.038 LSB; bias and idac draw 82.9 and
+       1362.7 uA besides the control current at code 128
+     - ``make idac-step`` and ``make bias-filter``, typ_1p20V_27C
    * - idac
-     - band 4 at codes 0, 128 and 255: 415.2, 498.2 and 573.1 MHz, a reach of -16.7% and +15.0% from mid-code
-     - ``benches/drift.py``, typ_1p20V_27C, bias before its last revision
-   * - idac
-     - across the unary carries, worst overshoot 0.27 LSB (typ), 0.05 LSB (slow), 0.34 LSB (fast); largest
-       error from 20 ns after the step 0.36 LSB (typ, 32 to 31), 0.59 LSB (slow, 223 to 224), 0.25 LSB (fast,
-       63 to 64), against 1/4 LSB
-     - ``make idac-carries``, three corners
+     - across the unary carries, worst overshoot 0.38 LSB (typ), 0.03 LSB (slow), 0.94 LSB (fast); largest
+       error from 20 ns after the step 0.39 LSB (typ, 160 to 159), 0.81 LSB (slow, 223 to 224), 0.51 LSB
+       (fast, 63 to 64), against 1/4 LSB
+     - ``make idac-carries``, three corners, on the cells of 69efe37
+   * - bias
+     - filter corner 1947 Hz (typ) and 2310 Hz (fast, 125 C); drop across the filter resistor 0.0001 and
+       -0.041 mV; bypass opens 1.57 and 1.69 us after the reference starts, moving the control current by
+       +0.09 and +0.10%; held and open operating points within 0.04%
+     - ``make bias-filter``, typ_1p20V_27C and fast_1p26V_m40C at 125 C
    * - bias, idac, vco, taps
-     - fixed-code spread from -40 to 125 C at band 4, code 128: 2.25% (typ), 1.60% (slow), 3.97% (fast),
-       3.91% (ff, 1.14 V, bcs), 3.03% (ss, bcs), 1.27% (ff, wcs), against the plan's 4%
-     - ``make drift``, each point
+     - fixed-code spread from -40 to 125 C at band 4, code 128: 1.13% (typ), 1.48% (slow), 3.47% (fast),
+       3.44% (ff, 1.14 V, bcs), 1.84% (ss, bcs), 4.96% (ff, wcs), against the plan's 4%
+     - ``make drift``, each point, on the cells of 69efe37
    * - bias, idac
-     - control current at code 128 after rst_n release: 3.8% short 1 us after and 0.08% 2 us after (typ);
-       13.3% and 0.82% (slow); 1.6% and -0.15% (fast); band search starts 2 us after release
+     - control current at code 128 after rst_n release: 0.40% high 1 us after and 0.09% high 2 us after
+       (typ); 2.63% and 0.02% high (slow); 0.12% and 0.12% high (fast); band search starts 2 us after release
      - ``make idac-start``, three corners
    * - vco
-     - at 95 uA in band 4: 497.1, 511.8 and 538.8 MHz at -40, 27 and 125 C (tt, 1.20 V); +9.3% (ss, 1.14 V)
-       and +7.2% (ff, 1.26 V) over the range
+     - at 95 uA in band 4 before the control path went to eight times: 497.1, 511.8 and 538.8 MHz at -40,
+       27 and 125 C (tt, 1.20 V); +9.3% (ss, 1.14 V) and +7.2% (ff, 1.26 V) over the range
      - oscillator deck with a bench mirror in place of bias and idac
    * - vco
-     - 1 us free run at band 4 and 95 uA: drift -7.7 ppm (typ) and -27.9 ppm (slow); off plates 58 to 62 mV
-       below vdd
-     - ``make freerun``, typ_1p20V_27C and slow_1p14V_125C
+     - 1 us free run at band 4 and 760 uA: drift -101.3 ppm (typ) and +2.1 ppm (slow); off plates 57 to 64 mV
+       below vdd; control node pole 51.2, 36.7 and 69.2 MHz (typ, slow, fast); vco 3.33 mA and pump 1.08 mA
+       at typ
+     - ``make freerun``, typ_1p20V_27C and slow_1p14V_125C; hand runs for the pole and currents
    * - divider
      - div_lead, div_main and div_lag 20 to 80% rise 43.4, 42.0 and 44.3 ps at slow (31.8, 30.6, 32.6 typ;
        24.1, 23.2, 24.1 fast) at 500 MHz, the same within 0.7 ps at 400 and 600 MHz; window middle +1.5,
@@ -657,65 +744,73 @@ lock times are the model's, with the logic in Icarus against the model's plant.
        (slow, typ, fast); 0.182 mW at 500 MHz (typ)
      - benches/divider_check.py, three corners, 10 ps step limit, hand runs on 1b10d98, schematic
    * - detector, pump, sampler
-     - static phase error with mismatch, mean and 3 sigma over 10 samples: -11.5 +- 31.0 ps (typ),
-       -6.9 +- 48.8 ps (slow), -16.7 +- 25.8 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
-       ``signoff sim ... detector`` runs)
-     - detector bench in the whole CI run on 4660a06 (pump at 1/7), three corners
+     - static phase error with mismatch, mean and 3 sigma over 10 samples: -7.0 +- 30.4 ps (typ),
+       -2.5 +- 48.7 ps (slow), -12.5 +- 26.0 ps (fast); without mismatch -5.6, -3.1 and -7.4 ps (earlier
+       ``signoff sim ... detector`` runs, pump before eight times)
+     - detector bench in the whole CI run on 69efe37 (pump at 1/7 of eight times the control current), three
+       corners
    * - detector, pump, sampler
      - sign of the sampler's decision over the reference phase, whole divider at N = 10: right from the
        window out to 9.8 ns trailing and 8.0 ns leading, wrong (early) at 9.0, 9.4 and 9.8 ns leading, the same
        at 30, 50 and 70% duty
      - ``make detector-duty``, typ_1p20V_27C, 16 phases a duty
    * - model
-     - detector gain 4.390 uA/rad against an ideal 4.384 uA/rad at a pump copy of 0.1445 of the control
-       current (0.1392 slow, 0.1510 fast, pump bench); sampler threshold -1 ps
-     - model and pump benches, whole CI run on 4660a06
+     - detector gain 34.336 uA/rad against an ideal 34.319 uA/rad at a pump copy of 0.1415 of the control
+       current (0.1349 slow, 0.1489 fast, pump bench); sampler threshold -7.0 ps
+     - model and pump benches, whole CI run on 69efe37
    * - clkbuf
      - spine rise and fall 61.4 and 55.2 ps at the driver end, 67.0 ps at the far end, 0.559 mW at 500 MHz;
        the same figures with the spine inside clkbuf and in the bench deck
      - driver run at 500 MHz, typ_1p20V_27C
    * - logic
-     - 21 cases, no failure, and the reset test with no unknown bit; worst lock time 14.45 us over N = 8 to 12
-       against the typical plant (model bench); both in the whole CI run on 4660a06. Before the pump's copy and
+     - 21 cases, no failure, and the reset test with no unknown bit; worst lock time 14.57 us over N = 8 to 12
+       against the typical plant (model bench); both in the whole CI run on 69efe37. Before the pump's copy and
        the locked step changed, 600 of 600 starts locked over 30, 50 and 70% duty, 100 phases and a 1% preset
        error either way, the slowest in 15.01 us, and a Yosys synthesis gave 258 flops and no latch
-     - whole CI run on 4660a06; ``make logic-duty`` on 0848aee, not run again
+     - whole CI run on 69efe37; ``make logic-duty`` on 0848aee, not run again
 
 8. Limitations
 ==============
 
-The release is a schematic. The points below are known and stand in
-signoff/pending.
+The release is a schematic. The points below are known, and those that miss a
+limit or a review case stand in signoff/pending.
 
-* The integrated jitter estimate is 79.5 ps rms at typ_1p20V_27C against the
-  specification's 15 ps (model bench in the whole CI run named in section 5, model
-  on schematic block figures). Flicker of the control current dominates it, most
-  of all from the bias's amplifier (74.7 ps), then the ring's reference load
-  (17.1 ps), the replica amplifier and half cell (14.3 ps), the pump (10.9 ps)
-  and the DAC (10.6 ps). The model now integrates each source's simulated
-  spectrum and carries the replica path at vbn, which raised the estimate of the
-  cells before the loop's gains changed from 63.2 to 91.7 ps; the pump's copy of
-  1/7 and the locked step of 1/256 LSB brought it to 79.5 ps. The noise plan's
-  control path, replica and bias filter are not built yet.
-* The ring's frequency at a fixed code follows the supply by 4.7 to 5.7% per
-  100 mV (drift bench with the supply moved 50 mV either way, schematic),
-  because the control current follows vdd. A control current held against the
-  supply is part of the noise plan's circuits.
-* The DAC's code step across a unary carry still lies up to 0.59 LSB from its
-  final value 20 ns after the step (slow_1p14V_125C, ``make idac-carries``,
-  schematic), against 1/4 LSB. The
-  output mirror's pole sets that floor.
-* The fixed-code drift from -40 to 125 C meets the plan's 4% with little
-  margin at the fast end (3.97% at ff, 1.26 V and 3.91% at ff, 1.14 V with bcs
-  passives; ``make drift``, schematic).
+* The jitter-transfer peaking at half the model's sigma is 1.92, 1.84 and
+  1.91 dB at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C against 2 dB,
+  and the whole loop's -3 dB point at half sigma reaches 2.92 MHz at the fast
+  corner against 3 MHz (model bench in the whole CI run named in section 5).
+  Both are met, with less margin than before the noise plan, because the
+  sampler's sigma is the loop's own jitter and the bang-bang gain rose as the
+  jitter fell from 78.8 to 9.4 ps.
+* The ring's fixed-code supply pushing at slow_1p14V_125C and 125 C is 0.489%
+  per 100 mV against 0.5% (0.474% with 60 points a period), nearly all of it
+  between 1.09 and 1.14 V. At the crossing of ss with bcs passives it is 1.75%
+  and 1.32% at -40 and 125 C (section 5), which the specification does not
+  judge, and its cause has not been analysed.
+* The bias and DAC draw 2.65 mW with the control current at typ_1p20V_27C,
+  and the pump 1.30 mW, against the power plan's 1.2 mW for bias and DAC and
+  1.3 mW for the reference path, detector, pump and sampler together. The whole loop draws 8.33 and 8.83 mW
+  at N = 10 and 12 (section 5), so 3.2 mW remain for the duty-cycle corrector
+  and its detector under the 12 mW limit.
+* The DAC's code step across a unary carry lies up to 0.81 LSB from its final
+  value 20 ns after the step (slow_1p14V_125C, ``make idac-carries``,
+  schematic), against 1/4 LSB, and overshoots by up to 0.94 LSB at
+  fast_1p26V_m40C. The output mirror's pole sets that floor.
+* The fixed-code drift from -40 to 125 C is 4.96% at ff with wcs passives,
+  over the plan's 4% (``make drift``, schematic); the model's temperature hold
+  at the lock's corners is 31 to 52 LSB against 16.
+* The DAC carry bench, the DAC step bench and the control current's .noise take
+  their operating points with the bias filter's bypass open. The held and open
+  operating points agree within 0.04% (``make bias-filter``).
 * With the reference leading by more than about 8.8 ns, the detector and
   sampler call early instead of late at every duty (``make detector-duty``,
   typ_1p20V_27C, schematic), because a reference edge
   inside div_half's one-cycle clear is lost. There is still one stable lock
   point, but while cycles slip the decisions lean towards a lower frequency.
-* The band bank's off plates sit about 60 mV below vdd (``make freerun``,
+* The band bank's off plates sit 57 to 64 mV below vdd (``make freerun``,
   typ_1p20V_27C and slow_1p14V_125C, schematic), from the holders'
-  rectification of the plate's swing. A switch and shared resistor held them
+  rectification of the plate's swing, and the 1 us free run at 760 uA drifts
+  -101.3 ppm at typ_1p20V_27C, a cause not yet analysed. A switch and shared resistor held them
   within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
 * The duty-cycle corrector and its detector are not designed, the logic has not

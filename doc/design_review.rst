@@ -93,7 +93,7 @@ run does not exist yet and the item stands in signoff/pending.
      - A whole CI run exceeds 30 minutes on 8 cores.
      - medium
      - Benches share no results, record their CPU time, and the loop bench runs its two runs side by side.
-     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c, 42.5 minutes and 217.1 CPU-minutes on e17b4b5 on a slower machine, and 18.3 minutes and 88.8 CPU-minutes on 4660a06 (CR-9).
+     - Every bench prints cpu_min. The whole CI time is recorded in the datasheet: 23.1 minutes on 8 cores and 136.6 CPU-minutes on a clean clone of 8f3678c, 42.5 minutes and 217.1 CPU-minutes on e17b4b5 on a slower machine, 18.3 minutes and 88.8 CPU-minutes on 4660a06, and 24.3 minutes and 92.4 CPU-minutes on 69efe37 with the noise plan's circuits (CR-9).
    * - DR-8
      - A lost reference stops the logic's clock, so lock stays asserted.
      - medium
@@ -292,10 +292,10 @@ section 5 (schematic, and model where the row says so).
        replica amplifier at four times its current and area and the half cell four times over, the bias
        filtered near 2 kHz outside its own loop behind thick-oxide mirror gates, α near 1/7 and a locked step
        of 1/256 LSB.
-     - The model bench's jitter row: 9.58 ps at typ_1p20V_27C (bias 0.47, reference load 4.89, replica 5.53,
-       pump 2.92, DAC 2.10, ring 4.68 ps), 11.09 ps at slow_1p14V_125C and 8.64 ps at fast_1p26V_m40C, model
-       estimate on schematic block figures. Peaking at 0.5 sigma is 1.89, 1.84 and 1.90 dB and the whole
-       loop's -3 dB point at half sigma 2.69, 2.42 and 2.91 MHz (typ, slow, fast), both met with a smaller
+     - The model bench's jitter row: 9.43 ps at typ_1p20V_27C (bias 0.47, reference load 4.88, replica 5.53,
+       pump 2.91, DAC 2.10, ring 4.39 ps), 11.09 ps at slow_1p14V_125C and 8.54 ps at fast_1p26V_m40C, model
+       estimate on schematic block figures. Peaking at 0.5 sigma is 1.92, 1.84 and 1.91 dB and the whole
+       loop's -3 dB point at half sigma 2.70, 2.42 and 2.92 MHz (typ, slow, fast), both met with a smaller
        margin than before, because the sampler's sigma is the loop's own jitter. Temperature hold, range,
        overlap, lock at every corner, model agreement, spur and static phase error are held (datasheet,
        section 5).
@@ -346,7 +346,7 @@ section 5 (schematic, and model where the row says so).
      - medium
      - Built: the pump's copy stays 1/7 of the 128 µm reference load, and its mirror, sinks, return and dummy
        grow eightfold at their densities, the return mirror to 57.6 by 0.6 µm.
-     - The model bench's pump source: 2.92 ps at typ_1p20V_27C. Power in the loop bench: 8.83 mW at
+     - The model bench's pump source: 2.91 ps at typ_1p20V_27C. Power in the loop bench: 8.83 mW at
        typ_1p20V_27C and N = 10, against the plan's 11 mW with the corrector; the bias and DAC draw 2.65 mW
        with the control current, over their 1.2 mW column, and the pump 1.30 mW.
    * - CR-7
@@ -363,8 +363,8 @@ section 5 (schematic, and model where the row says so).
        diode and the DAC's mirrors are cascoded with the cell and cascode bias chains hung from ibias. The
        ring's tails are 40 µm, so they stay saturated at 1.09 V and slow_1p14V_125C.
      - The project's row supply_pushing in the oscillator bench, at the corner's supply and 50 mV either side at
-       both temperature ends: 0.16 / 0.08% per 100 mV (typ, -40 / 125 C), 0.47 / 0.47 (slow), 0.19 / 0.11
-       (fast), against 0.5%. At the crossing of ss with bcs passives it is 1.72 and 1.32% (``make
+       both temperature ends: 0.15 / 0.08% per 100 mV (typ, -40 / 125 C), 0.46 / 0.49 (slow), 0.20 / 0.11
+       (fast), against 0.5%. At slow_1p14V_125C and 125 C the same runs at 60 points a period read 0.47%. At the crossing of ss with bcs passives it is 1.75 and 1.32% at -40 and 125 C (``make
        oscillator-crossing``, outside CI).
    * - CR-9
      - A whole CI run took 134 CPU-minutes on the machine that made it and 263 on a slower one of the same
@@ -386,4 +386,7 @@ section 5 (schematic, and model where the row says so).
      - The whole CI run on a clean clone of e17b4b5 took 42.5 minutes on 8 cores and 217.1 CPU-minutes on a
        slower machine. The run on 4660a06 took 18.3 minutes on 8 cores and 88.8 CPU-minutes (loop bench 26.4,
        14.7 and 17.2 CPU-minutes at typ, slow and fast; model 9.7; detector 9.2; oscillator 8.7; faults 19 s on
-       the wall), with every row met before still met (doc/notes/ci-time.md). Met on this machine.
+       the wall), with every row met before still met (doc/notes/ci-time.md). With the noise plan's circuits
+       the run on 4b284f7 took 104.5 CPU-minutes with four jobs; the one on 69efe37, with three jobs, the
+       bypass wait on the hot DAC table only and the supply pushing at 40 points a period, took 24.3 minutes
+       and 92.4 CPU-minutes. Met on this machine.

@@ -31,52 +31,56 @@ The figures below are from the schematic with estimated wire loads. The loop
 dynamics, lock time, temperature hold and jitter come from the phase-domain
 model, whose parameters the model bench measures on the schematic at the same
 corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
-`.ci/run` on a clean clone of commit 4660a06, which ended SIGNOFF OPEN in 18.3
-minutes on 8 cores with four sign-off jobs (88.8 CPU-minutes, user and system;
-574 tests).
+`.ci/run` on a clean clone of commit 69efe37, which ended SIGNOFF OPEN in 24.3
+minutes on 8 cores with three sign-off jobs (92.4 CPU-minutes, user and system;
+593 tests).
 Random jitter is an estimate from the ring's impulse sensitivity and device
 noise, not from a transient. The pump copies 1/7 of the control current and the
 locked integral step is 1/256 LSB.
 
 | figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | bench, kind |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 249.61 / 254.88 | 204.05 / 208.74 | 310.29 / 312.83 | at most 400 | oscillator, schematic |
-| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 853.68 / 801.41 | 744.22 / 704.31 | 976.46 / 904.77 | at least 600 | oscillator, schematic |
-| least band overlap at -40 / 125 C (% of narrower span) | 67.28 / 65.08 | 60.98 / 59.92 | 69.79 / 66.29 | at least 10 | oscillator, schematic |
-| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 78.75 | 100.98 | 62.39 | at most 15 at typ | model |
-| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 73.91, 16.87, 14.22, 10.77, 10.52, 4.41 | 95.89, 20.85, 14.82, 12.88, 11.64, 6.20 | 57.78, 14.31, 12.36, 9.43, 9.54, 3.36 | | model |
-| proportional bandwidth (MHz) | 2.103 | 1.817 | 2.298 | 1 to 3 | model |
-| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.142 / 2.180 | 1.852 / 1.887 | 2.345 / 2.393 | under 3 at 0.5 sigma | model |
-| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 0.295 | 0.276 | 0.322 | at most 2 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 14.45 | 14.53 | 14.29 | at most 20 | model, logic in Icarus |
-| temperature ramp headroom from either rail (LSB) | 41.32 | 28.44 | 35.42 | at least 16 | model |
-| detector gain, measured / ideal (uA/rad) | 4.390 / 4.384 | 3.537 / 3.605 | 5.304 / 5.284 | reported | model bench, schematic |
-| pump's unit step over the control current, late / early pulse | 0.1445 / 0.1445 | 0.1392 / 0.1392 | 0.1510 / 0.1510 | 0.125 to 0.1667 | pump, schematic |
-| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 3.761, -2.427 | 2.420, -1.922 | 4.527, -2.578 | reported | model bench, schematic |
-| static phase error with mismatch, mean and 3 sigma (ps) | -11.5 +- 31.0 | -6.9 +- 48.8 | -16.7 +- 25.8 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
+| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 250.62 / 260.85 | 219.29 / 226.73 | 291.50 / 297.93 | at most 400 | oscillator, schematic |
+| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 876.55 / 825.35 | 825.06 / 775.91 | 932.64 / 861.45 | at least 600 | oscillator, schematic |
+| least band overlap at -40 / 125 C (% of narrower span) | 66.98 / 64.04 | 62.09 / 60.22 | 69.22 / 64.98 | at least 10 | oscillator, schematic |
+| supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV) | 0.145 / 0.079 | 0.456 / 0.489 | 0.203 / 0.113 | at most 0.5 | oscillator, schematic |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 9.43 | 11.09 | 8.54 | at most 15 at typ | model |
+| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 0.47, 4.88, 5.53, 2.91, 2.10, 4.39 | 0.44, 5.42, 5.83, 3.09, 2.19, 6.55 | 0.48, 4.32, 5.02, 2.68, 1.90, 3.99 |  | model |
+| proportional bandwidth (MHz) | 2.062 | 1.827 | 2.199 | 1 to 3 | model |
+| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.395 / 2.700 | 2.138 / 2.421 | 2.575 / 2.916 | under 3 at 0.5 sigma | model |
+| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 1.917 | 1.835 | 1.914 | at most 2 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.57 | 14.33 | 14.31 | at most 20 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 52.17 | 31.14 | 39.32 | at least 16 | model |
+| detector gain, measured / ideal (uA/rad) | 34.336 / 34.319 | 30.964 / 30.579 | 37.702 / 37.654 | reported | model bench, schematic |
+| pump's unit step over the control current, late / early pulse | 0.1415 / 0.1415 | 0.1349 / 0.1349 | 0.1489 / 0.1489 | 0.125 to 0.1667 | pump, schematic |
+| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 5.350, -2.465 | 3.700, -2.008 | 6.628, -2.784 | reported | model bench, schematic |
+| DAC table at 125 C, worst change once the bias filter's bypass opens (%) | -0.0078 | -0.0113 | 0.0364 | reported | model bench, schematic |
+| static phase error with mismatch, mean and 3 sigma (ps) | -7.0 +- 30.4 | -2.5 +- 48.7 | -12.5 +- 26.0 | within +-150 (+-60 stretch) | detector, schematic, 10 samples |
 | locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 | loop, schematic |
-| settling time of a 300 ps step to 5 ps (us) | 0.300 | 0.361 | 0.280 | at most 0.6 at typ | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -53.28 / -44.64 | -54.27 / -50.02 | -54.74 / -44.64 | at most -30 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | 0.779, +5.2 | 0.816, -66.7 | 0.760, -15.6 | ratio at most 0.95 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.216 / 0.221 | 0.186 / 0.184 | 0.240 / 0.240 | | loop: model and transistor run |
-| model_error_pct (%) | 2.5 | 0.8 | 0.2 | at most 20 | loop: model against transistor run |
-| power at N = 10 / N = 12, corrector excluded (mW) | 3.915 / 4.234 | 3.366 | 4.831 | at most 12 at typ | loop: transistor and 600 MHz runs |
-| integral path, residual at the acquisition gain (LSB) | 0.500 | not run | not run | at most 1 at typ | loop: acquisition runs |
+| settling time of a 300 ps step to 5 ps (us) | 0.400 | 0.361 | 0.300 | at most 0.6 at typ | loop: settling run |
+| reference spur, settling / transistor run (dBc) | -64.24 / -44.01 | -54.60 / -47.14 | -66.63 / -43.97 | at most -30 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.778, -4.0 | 0.799, -18.6 | 0.763, -23.2 | ratio at most 0.95 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.213 / 0.222 | 0.186 / 0.201 | 0.228 / 0.237 |  | loop: model and transistor run |
+| model_error_pct (%) | 4.1 | 7.0 | 4.0 | at most 20 | loop: model against transistor run |
+| power at N = 10 / N = 12, corrector excluded (mW) | 8.328 / 8.834 | 7.175 | 9.353 | at most 12 at typ | loop: transistor and 600 MHz runs |
+| integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | loop: acquisition runs |
 | logic bench cases, failures, reset unknowns | 21, 0, 0 |  |  | 0 failures, 0 unknowns | logic, model plant at typ |
-| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 3.09, 3.65, 3.18, 26.37 | 2.82, 2.75, 3.15, 14.74 | 2.82, 3.33, 2.82, 17.18 |  |  |
-| loop bench on the wall (min) | 10.78 | 9.88 | 11.40 |  | loop, whole CI run |
+| bench CPU (min): oscillator (two points), model, detector (10 samples), loop | 4.13, 3.75, 2.92, 25.88 | 3.80, 3.34, 3.24, 14.56 | 4.12, 3.77, 2.81, 16.56 |  |  |
+| loop bench on the wall (min) | 10.16 | 9.62 | 11.04 |  | loop, whole CI run |
 
-The jitter row stays open: flicker of the control current sets it, and the noise
-plan's control path, replica and bias filter are not built yet. Every row still
-open is in signoff/pending with its reason, and doc/plots/phase_noise.png shows
-the phase noise by source from the same run's typical corner.
+The jitter row is met at the typical corner with every source printed. The
+control path runs at eight times its first current and area, the replica at four
+times, and the bias reaches the DAC through a low-pass near 2 kHz, so flicker of
+the control current no longer dominates. Every row still open is in
+signoff/pending with its reason, and doc/plots/phase_noise.png shows the phase
+noise by source from the same run's typical corner.
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
-prints its figures and writes build/plots/lock_transient.png. It took 26.4
-CPU-minutes and 10.8 minutes on the wall with three workers within the whole CI
-run on 4660a06:
+prints its figures and writes build/plots/lock_transient.png. It took 25.9
+CPU-minutes and 10.2 minutes on the wall with three workers within the whole CI
+run on 69efe37:
 
     make all
 
@@ -99,7 +103,9 @@ then build/plots/tuning.png from a third run at the corner's own temperature),
 `make phase-noise-plot` and `make lock-long` (the loop bench's runs three times
 longer). The others write their own header: `make idac-step` (the DAC's step
 linearity from code 127 to 129), `make idac-start` (the DAC's current after
-reset), `make drift POINT=...` (the fixed-code frequency over temperature),
+reset), `make bias-filter` (the bias filter's corner, drop and bypass release,
+at CORNER or TEMP), `make oscillator-crossing POINT=... CROSSING_TEMP=...` (the
+oscillator bench at a crossing of process, supply and passives), `make drift POINT=...` (the fixed-code frequency over temperature),
 `make freerun` (1 us of the free ring) and `make detector-duty` (the detector's
 sign over a reference period at 30, 50 and 70% duty). `make logic-duty` (the
 logic's start-up over duty, phase and preset error), `make lock-time` and `make

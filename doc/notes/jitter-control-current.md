@@ -70,18 +70,18 @@ The filtered bias line came back with thick-oxide mirrors on the filtered node, 
 
 ## The noise plan built
 
-With the control path at eight times its current and area, the replica amplifier at four times and its half cell four times over, and the bias filtered near 2 kHz, the model bench gives the figures below in ps rms (`signoff sim signoff/nevlock.toml model --corner C`, schematic block figures, model estimate). The first column is the whole CI run on 4660a06.
+With the control path at eight times its current and area, the replica amplifier at four times and its half cell four times over, and the bias filtered near 2 kHz, the model bench gives the figures below in ps rms (model bench in the whole CI run on 69efe37, schematic block figures, model estimate). The first column is the whole CI run on 4660a06.
 
 | source | typ, before | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|---|
 | bias | 73.91 | 0.47 | 0.44 | 0.48 |
-| reference load | 16.87 | 4.89 | 5.42 | 4.32 |
-| replica amplifier and half cell | 14.22 | 5.53 | 5.83 | 5.03 |
-| pump | 10.77 | 2.92 | 3.09 | 2.68 |
+| reference load | 16.87 | 4.88 | 5.42 | 4.32 |
+| replica amplifier and half cell | 14.22 | 5.53 | 5.83 | 5.02 |
+| pump | 10.77 | 2.91 | 3.09 | 2.68 |
 | DAC | 10.52 | 2.10 | 2.19 | 1.90 |
-| ring devices | 4.41 | 4.68 | 6.55 | 4.20 |
-| bang-bang decisions | 2.53 | 1.03 | 1.12 | 0.95 |
+| ring devices | 4.41 | 4.39 | 6.55 | 3.99 |
+| bang-bang decisions | 2.53 | 1.02 | 1.12 | 0.95 |
 | sub-LSB modulator | 0.97 | 1.08 | 1.00 | 1.10 |
-| total | 78.75 | 9.58 | 11.09 | 8.64 |
+| total | 78.75 | 9.43 | 11.09 | 8.54 |
 
-The jitter row is met at typ_1p20V_27C, within the 10 ps stretch goal too. Because the sampler's sigma is the loop's own jitter, the bang-bang path's gain rose with the cut, and the worst peaking at half sigma went from 0.30 to 1.89 dB against 2 dB.
+The jitter row is met at typ_1p20V_27C, within the 10 ps stretch goal too. Because the sampler's sigma is the loop's own jitter, the bang-bang path's gain rose with the cut, and the worst peaking at half sigma went from 0.30 to 1.92 dB against 2 dB.
