@@ -55,9 +55,9 @@ GUESS_SLOPE   = 0.8
 RING_GUESS    = 650e6
 BAND_RATIO    = 1.13
 
-# The DAC table's runs open the bias filter's bypass and read the current
-# once the filter has settled, five of its time constants after the bypass
-# lets go (1.6 to 1.8 us after release, and the filter corner near 1.9 kHz).
+# The hot DAC table's runs let the bias filter's bypass open and read the
+# current again once the filter has settled, five of its time constants after
+# the bypass lets go (1.6 to 1.8 us after release, corner near 1.9 kHz).
 DAC_OPEN      = 600e-6
 DAC_STEP      = 2e-6
 DAC_POINT     = 1e-12
@@ -189,9 +189,9 @@ def parallel(jobs):
 def read_codes(text, codes, source, closed=None):
     """DAC current and control voltage at each listed code, every one required.
 
-    The current is the one read with the bias filter's bypass open. Where
-    closed is a dictionary, it gets the current of the operating point taken
-    with the bypass closed.
+    The current is the run's last reading, after the bias filter's bypass
+    opened in the hot table's runs. Where closed is a dictionary, it gets the
+    current of the operating point taken with the bypass closed.
     """
     found = {}
     pattern = r"^code (\S+) i_a = (\S+) v_v = (\S+) closed_a = (\S+)"
