@@ -68,9 +68,9 @@ NOISE_PERIOD = 5e-9
 PERIOD_SPREAD = 0.01
 GAP_PERIODS = 1.2
 # Supply pushing at a fixed band and code, from runs at the corner's supply
-# and PUSH_STEP either side. The three runs share one time step, so the
-# integration error cancels in the ratio. 40 points a period read 0.161% per
-# 100 mV at typ and -40 C, as 60 did, and 30 with three periods read 0.165%.
+# and PUSH_STEP either side, which share one time step. The step still moves
+# the figure: 40 points a period read 0.145% per 100 mV at typ and -40 C and
+# 0.489% at slow and 125 C, where 60 points read 0.161% and 0.474%.
 PUSH_BAND = 4
 PUSH_CODE = 128
 PUSH_STEP = 0.05

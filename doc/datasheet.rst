@@ -62,7 +62,8 @@ blocks are listed below with their state in this release.
      - schematic
    * - idac
      - base current and 8-bit DAC spanning 54% of it, eight 1/8-LSB cells, at eight times the first cut's
-       current and area (I_ctl 596 to 922 uA at typ_1p20V_27C), cascoded thick-oxide mirrors on ibias
+       current and area (I_ctl 596 to 922 uA at typ_1p20V_27C, ``make idac-step``, schematic), cascoded
+       thick-oxide mirrors on ibias
      - schematic
    * - vco
      - five symmetric-load stages, a 128 um reference load on a 19.8 pF control node, replica bias with a PMOS

@@ -88,4 +88,4 @@ in doc/notes/detector-bench-read-time.md.
 
 The noise plan's circuits added the supply pushing runs to the oscillator bench, transients with the bias filter's bypass to the model bench's DAC tables, and a start run in which the ring oscillates from release. A whole `.ci/run` on a clean clone of 4b284f7 with four sign-off jobs then took 21.8 minutes and 104.5 CPU-minutes (spec group 1196 s), with the loop bench at 30.1, 16.9 and 18.8 CPU-minutes, the oscillator bench at 4.5, 4.2 and 4.4 and the model bench at 4.4, 3.5 and 4.2 (typ, slow, fast). The loop bench at typ took 24.9 CPU-minutes in a run beside two other loop benches and nothing else.
 
-Three changes followed. Only the 125 C DAC table waits 600 us for the bypass to open, the others read the held operating point. The pushing runs take 40 points a period in place of 60, which read 0.161% per 100 mV at typ and -40 C either way. CI starts three eighths of the cores as sign-off jobs in place of half. The whole run on 69efe37 then took 24.3 minutes on the wall and 92.4 CPU-minutes (spec group 1343 s, faults 40 s, 593 tests), with the loop bench at 25.9, 14.6 and 16.6 CPU-minutes. At slow_1p14V_125C and 125 C the pushing reads 0.489% at 40 points against 0.474% at 60.
+Three changes followed. Only the 125 C DAC table waits 600 us for the bypass to open, the others read the held operating point. The pushing runs take 40 points a period in place of 60, which moves the figure by up to 0.016% per 100 mV (0.145 against 0.161% at typ and -40 C, 0.489 against 0.474% at slow and 125 C). CI starts three eighths of the cores as sign-off jobs in place of half. The whole run on 69efe37 then took 24.3 minutes on the wall and 92.4 CPU-minutes (spec group 1343 s, faults 40 s, 593 tests), with the loop bench at 25.9, 14.6 and 16.6 CPU-minutes. At slow_1p14V_125C and 125 C the pushing reads 0.489% at 40 points against 0.474% at 60.
