@@ -183,7 +183,7 @@ reports.
      - one band toward the rail and preset again; cal_fail beyond band 0 or 7, or when that band fails too
    * - 4
      - locked
-     - 1/16 LSB for 64 decisions, then 1/256 LSB
+     - 1/16 LSB for 64 decisions, then 1/512 LSB
      - 0
      - in_window lost in 4 of 8 cycles
      - acquire

@@ -7,7 +7,7 @@ import numpy as np
 
 F_REF          = 50e6
 ALPHA_LOCKED   = 1 / 7
-GAIN_LOCKED    = 1 / 256
+GAIN_LOCKED    = 1 / 512
 SIGMA_FLOOR    = 2e-12
 UPDATE_DELAY   = 0.5
 

@@ -28,7 +28,7 @@ module integral_accumulator #(
         case (gain)
             2'd0:    step = 18'd512;
             2'd1:    step = 18'd64;
-            2'd2:    step = 18'd4;
+            2'd2:    step = 18'd2;
             default: step = 18'd0;
         endcase
 

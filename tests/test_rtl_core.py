@@ -50,7 +50,7 @@ def test_bench_passes(tmp_path):
 BROKEN = [
     ("integral_accumulator", "else if (late)", "else if (!late)"),
     ("integral_accumulator", "2'd1:    step = 18'd64;", "2'd1:    step = 18'd128;"),
-    ("integral_accumulator", "2'd2:    step = 18'd4;", "2'd2:    step = 18'd1;"),
+    ("integral_accumulator", "2'd2:    step = 18'd2;", "2'd2:    step = 18'd4;"),
     ("integral_accumulator", "value_next = carry ? '1 : raised;", "value_next = raised;"),
     ("integral_accumulator", "else if (!late_valid)", "else if (1'b0)"),
     ("decision_synchronizer", "late_sync  <= capture;", "late_sync  <= late;"),

@@ -11,7 +11,7 @@ module nevlock_core_tb;
     // accumulator steps by gain, in 1/1024 LSB
     localparam int  ACQUIRE_STEP = LSB / 2;
     localparam int  TRACK_STEP   = LSB / 16;
-    localparam int  LOCKED_STEP  = LSB / 256;
+    localparam int  LOCKED_STEP  = LSB / 512;
 
     logic        clk_logic    = 1'b0;
     logic        rst_n        = 1'b1;
@@ -130,7 +130,7 @@ module nevlock_core_tb;
     endtask
 
     task automatic gain_case();
-        // steps of 6 x 1/2, 16 x 1/16 and 8 x 1/256 LSB from code 100.0
+        // steps of 6 x 1/2, 16 x 1/16 and 8 x 1/512 LSB from code 100.0
         int          count [3] = '{6, 16, 8};
         logic [17:0] above [3] = '{103 * LSB, 101 * LSB, 100 * LSB + 8 * LOCKED_STEP};
         logic [17:0] below [3] = '{ 97 * LSB,  99 * LSB, 100 * LSB - 8 * LOCKED_STEP};
