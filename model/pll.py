@@ -11,6 +11,7 @@ from model.loop import ModelError
 DIVIDERS      = tuple(range(8, 13))
 NOMINAL_N     = 10
 RANGE         = (400e6, 600e6)
+STATIC_ERROR  = 105e-12
 SIGMA_SCALES  = (0.5, 1.0, 2.0)
 SIGMA_ROUNDS  = 6
 
@@ -85,6 +86,30 @@ def phase_step_share(params, band, code, n_div, i_ctl=None):
         raise ModelError(f"control current {i_ctl:.3e} A is far from the measured {params['pump']['i_ctl']:.3e} A")
     slope = local_slope(params, params["temp"], band, code)
     return loop.proportional_share(slope, alpha(params), gain_ratio(params))
+
+
+# ---------------------------------------------------------------- supply step
+def supply_step_mv(params, n_div, pushing_pct, static_error=STATIC_ERROR):
+    """Largest supply step whose frequency change the proportional path holds inside the window.
+
+    A step moves the ring by pushing_pct per 100 mV. The pump removes share of
+    the error a cycle, so the error settles where share t_e = T_ref df/f, and
+    it must stay inside the window T_vco/5 less the static phase error.
+    """
+    pushing = _positive_figure("supply pushing", pushing_pct) / 100 / 0.1
+    f_ref = params["f_ref_hz"]
+    band, code = lock_point(params, params["temp"], n_div)
+    share = phase_step_share(params, band, code, n_div)
+    room = 1 / (5 * n_div * f_ref) - static_error
+    if room <= 0:
+        raise ModelError(f"the static phase error {static_error:.3e} s fills the window at N = {n_div}")
+    return 1e3 * share * room * f_ref / pushing
+
+
+def _positive_figure(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
 
 
 # ---------------------------------------------------------------- noise

@@ -308,6 +308,37 @@ def test_lock_point_picks_the_nearest_band_centre():
     assert ramp.Tuning(params["tuning"]["27"]).frequency(band, code) == pytest.approx(500e6, rel=1e-9)
 
 
+@pytest.mark.parametrize("n_div, window", [(8, 500e-12), (12, 1e-9 / 3)])
+def test_supply_step_from_the_window_and_the_share(n_div, window):
+    from model import pll
+    params = power_law_params(0.7)
+    share = 2 * 0.7 * 0.125 * 0.9
+    # 0.5% per 100 mV is 0.05 per volt
+    expected = 1e3 * share * (window - 105e-12) * 50e6 / 0.05
+    assert pll.supply_step_mv(params, n_div, 0.5) == pytest.approx(expected, rel=1e-9)
+    assert pll.supply_step_mv(params, n_div, 0.25) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_supply_step_is_smaller_at_the_narrower_window():
+    from model import pll
+    params = power_law_params(0.7)
+    assert pll.supply_step_mv(params, 12, 0.5) < pll.supply_step_mv(params, 8, 0.5)
+    assert pll.supply_step_mv(params, 12, 0.5, static_error=0) > pll.supply_step_mv(params, 12, 0.5)
+
+
+@pytest.mark.parametrize("pushing", [0, -0.3, float("nan"), None, "0.5", True])
+def test_supply_step_refuses_a_garbled_pushing(pushing):
+    from model import pll
+    with pytest.raises(ModelError):
+        pll.supply_step_mv(power_law_params(0.7), 12, pushing)
+
+
+def test_supply_step_fails_where_the_static_error_fills_the_window():
+    from model import pll
+    with pytest.raises(ModelError):
+        pll.supply_step_mv(power_law_params(0.7), 12, 0.5, static_error=400e-12)
+
+
 # ---------------------------------------------------------------- describing function
 @pytest.mark.parametrize("frequency", [1.0e6, 1.5e6, 2.0e6])
 def test_noisy_per_cycle_run_agrees_with_the_describing_function(frequency):
