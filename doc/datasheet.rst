@@ -675,8 +675,9 @@ run's share.
 6.2 Faults
 ----------
 
-Two planted faults come with the parts they test. Each is a patch applied by
-the sign-off to a copy of the project.
+Three planted faults come with the parts they test. Each is a patch applied by
+the sign-off to a copy of the project, and one of them moves a row of the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -691,6 +692,9 @@ the sign-off to a copy of the project.
    * - tests/faults/rail_move_backwards.patch
      - the sequencer's rail move in acquisition steps away from the rail
      - logic_bench (logic bench)
+   * - tests/faults/bias_bypass_swapped.patch
+     - the gate lines of the bias filter's bypass swapped, so the filter is shorted in service
+     - jitter (model bench at typ_1p20V_27C, the one corner where the row is judged)
 
 7. Block figures
 ================
