@@ -93,10 +93,19 @@ CHECK_RMS     = 3e-12
 SAMPLER_BAND  = 20e-12
 SPUR_CYCLES   = 8
 
+# The divider timing deck releases the divider once the ring runs from its
+# operating point, and stops after div_half's fall that follows the second
+# feedback edge: release to first edge 2 ring periods, then N periods, then
+# div_half's fall 5.5 periods later (11 ns at 500 MHz), with 2 ns to spare.
+TIMING_RELEASE = 4e-9
+TIMING_SPAN    = 1.85 / F_REF
+
 ACQUIRE_LSB   = 6
 ACQUIRE_CORNER = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
 ACQUIRE_TIME  = float(os.environ.get("LOOP_ACQUIRE_US", "0.8")) * 1e-6
 ACQUIRE_GAIN  = 0
+# reference cycles that an acquisition run goes on for after the read that shows its hunt's third turn
+HUNT_AFTER    = 1
 POWER_N       = 12
 POWER_CORNER  = os.environ.get("LOOP_EXTRA_CORNER", "typ_1p20V_27C")
 POWER_SPAN    = 20e-9
@@ -503,10 +512,8 @@ def divider_timing(setup, workdir, band, current):
     sampler and spine driver load the outputs as in the top level.
     """
     vdd = setup["vdd"]
-    # The run starts from its initial conditions, and the ring takes about 20 ns
-    # to start from them, so the divider is released well after.
-    release = 40e-9
-    stop = release + 2 / F_REF + 2e-9
+    release = TIMING_RELEASE
+    stop = release + TIMING_SPAN
     saved = ["v(main)", "v(div_lead)", "v(div_main)", "v(div_lag)", "v(div_half)"]
     lines = [
         "nevlock divider timing",
@@ -537,13 +544,14 @@ def divider_timing(setup, workdir, band, current):
         "XWdmain div_main 0 cparasitic c=15f",
         "XWdlag div_lag 0 cparasitic c=12f",
         "XWdhalf div_half 0 cparasitic c=8f",
-        f".ic v(p0)={vdd - 0.15:.3f} v(p5)={vdd - 0.45:.3f}",
-        "* The operating point of the ring, divider and detector found no solution at",
-        "* fast_1p26V_m40C by gmin, source or transient stepping, so the run starts from",
-        "* the initial conditions alone; every node settles long before the divider's release.",
+        "* The ring starts from a running ring's state, as in the whole transistor top.",
+        "* With p0 and p5 alone set, the operating point found no solution at",
+        "* fast_1p26V_m40C, and a start from initial conditions alone left the control",
+        "* node charging for 30 ns and more.",
+        ".ic " + " ".join(f"v(p{k})={vdd - drop:.3f}" for k, drop in enumerate(RING_START)),
         ".options klu method=trap",
         f".save {' '.join(saved)}",
-        f".tran 5p {stop:.4e} 0 20p uic",
+        f".tran 5p {stop:.4e} 0 20p",
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
@@ -669,13 +677,91 @@ def placed_times(log):
     return found
 
 
+def hunt_control(first_read, last_read, vdd, after=HUNT_AFTER):
+    """Control block that reads the DAC code once a reference cycle and ends the run after the hunt's third turn.
+
+    The code and its eighths are read at first_read and every reference
+    period after it, up to last_read. A turn is a change of the code's
+    direction, as lock.hunt_centre counts it. The residual is read over the
+    hunt's last whole period, from its third-last turn to its last, so the run
+    stops after cycles more reads once a read shows the third turn. A run
+    that never turns three times goes on to its own end. The breakpoints
+    only stop the run and resume it, so its time steps and its waveform up
+    to the end are those of the uncut run.
+    """
+    half = vdd / 2
+    code = " + ".join(f"{1 << k}*(v(code{k})[hunt_point] gt {half:g})" for k in range(8))
+    eighths = " + ".join(f"(v(sub{k})[hunt_point] gt {half:g})" for k in range(8))
+    return [
+        f"let hunt_read = {first_read:.9e}",
+        "let hunt_previous = -1",
+        "let hunt_direction = 0",
+        "let hunt_turns = 0",
+        "let hunt_reads = 0",
+        f"let hunt_left = {after + 1}",
+        "let hunt_going = 1",
+        "stop when time > $&hunt_read",
+        "run",
+        "while hunt_going",
+        "  let hunt_point = length(time) - 1",
+        f"  let hunt_code = {code} + ({eighths})/8",
+        "  let hunt_reads = hunt_reads + 1",
+        "  if hunt_previous ge 0",
+        "    if hunt_code ne hunt_previous",
+        "      let hunt_sign = 2*(hunt_code gt hunt_previous) - 1",
+        "      if hunt_direction ne 0",
+        "        if hunt_sign ne hunt_direction",
+        "          let hunt_turns = hunt_turns + 1",
+        "        end",
+        "      end",
+        "      let hunt_direction = hunt_sign",
+        "    end",
+        "  end",
+        "  let hunt_previous = hunt_code",
+        "  if hunt_turns ge 3",
+        "    let hunt_left = hunt_left - 1",
+        "  end",
+        f"  let hunt_read = hunt_read + {1 / F_REF:.9e}",
+        "  delete all",
+        f"  if hunt_left le 0",
+        "    let hunt_going = 0",
+        f"  else",
+        f"    if hunt_read gt {last_read:.9e}",
+        "      let hunt_going = 0",
+        "      resume",
+        "    else",
+        "      stop when time > $&hunt_read",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "let hunt_end = time[length(time) - 1]",
+        "echo \"hunt_stop $&hunt_turns $&hunt_reads $&hunt_end\"",
+    ]
+
+
+def hunt_stop(log):
+    """Turns, reads and end time that the hunt control block printed once."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("hunt_stop")]
+    if len(lines) != 1:
+        raise RunError(f"the run's log gives {len(lines)} hunt_stop lines, not one")
+    words = lines[0]
+    try:
+        turns, reads, end = (float(word) for word in words[1:])
+    except ValueError:
+        raise RunError(f"garbled hunt_stop line: {' '.join(words)}") from None
+    if not (turns >= 0 and reads >= 1 and end > 0 and turns == int(turns) and reads == int(reads)):
+        raise RunError(f"hunt_stop line out of range: {' '.join(words)}")
+    return {"turns": int(turns), "reads": int(reads), "end": end}
+
+
 def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, data_file, preset, gain=GAIN_LOCKED,
-              acq=0, placed=None):
+              acq=0, placed=None, control=None):
     vdd = setup["vdd"]
     if placed is None:
         reference = ["* reference through its source impedance",
                      f"Vrefsrc refsrc 0 PWL({pwl_pulses(ref_rises, 0.5 / F_REF, vdd, stop)})"]
-        control = ["run"]
+        control = control or ["run"]
     else:
         reference, control, stop = placed
     transistor_ring = []
@@ -1054,8 +1140,11 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     stop = start + ACQUIRE_TIME
     saved = ["v(xpll.ref_t)", "v(div_main)", "v(clk_logic)"] + [f"v(code{k})" for k in range(8)] + \
             [f"v(sub{k})" for k in range(8)]
-    run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, saved, "acquire.txt",
-                       start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1), folder, "acquire", background=True)
+    control = hunt_control(start + 0.75 / F_REF, stop - 1 / F_REF, setup["vdd"])
+    log = run_deck(loop_deck(setup, "nevlock_settling", top, models, rises, stop, SETTLE_TMAX, saved, "acquire.txt",
+                             start_code * FRACTION // 8, gain=ACQUIRE_GAIN, acq=1, control=control),
+                   folder, "acquire", background=True)
+    ended = hunt_stop(log)
     table = wave.read_wrdata(folder / "acquire.txt", saved)
     half = setup["vdd"] / 2
     time = table["time"]
@@ -1070,10 +1159,12 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
         subs = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
         codes.append(code + subs / 8)
     hunt = lock.hunt_centre(codes)
+    if ended["turns"] < 3 and time[-1] < stop - 1e-12:
+        raise RunError(f"{folder.name}: the run ended at {time[-1] * 1e6:.3f} us after {ended['turns']} turns")
     ref_t, div, offsets = offsets_of(table, half, start)
     return {"start": start_code / 8, "final": hunt["mean"], "offsets": offsets,
             "hunt_start": float(reads[hunt["start"]] - start), "cycles": hunt["cycles"],
-            "swing": (hunt["low"], hunt["high"])}
+            "swing": (hunt["low"], hunt["high"]), "end": float(time[-1] - start), "turns": ended["turns"]}
 
 
 def behavioural_lane(setup, workdir, models, code, slope, delay_ref, searched):
@@ -1455,7 +1546,8 @@ def report_acquire(runs, eighths):
         low, high = run["swing"]
         print(f"# acquisition {direction}: preset {run['start']:.3f}, lock code {eighths / 8:.3f}; the code's mean "
               f"over the hunt's last whole period ({run['cycles']} cycles from {run['hunt_start'] * 1e6:.3f} us) "
-              f"{run['final']:.3f}, from {low:.3f} to {high:.3f}; offsets (ps) "
+              f"{run['final']:.3f}, from {low:.3f} to {high:.3f}; run ended at {run['end'] * 1e6:.3f} us after "
+              f"{run['turns']} turns; offsets (ps) "
               + " ".join(f"{o * 1e12:.0f}" for o in run["offsets"]))
     print("# acquire_residual_lsb and acquire_swing_lsb read the hunt's last whole period, "
           "mean against the settling search's lock code, and span")

@@ -2,11 +2,13 @@
 # test_loop.py: loop bench fits, checks and picks
 # ---------------------------------------------------------------------------
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 import loop
+from measure import lock
 
 VDD = 1.2
 
@@ -437,6 +439,79 @@ def test_placed_reference_starts_the_train_in_the_control_block():
     assert stop >= 50e-9 + 12 / loop.F_REF
 
 
+# ---------------------------------------------------------------- acquisition run's end
+def hunt_deck(folder, codes, after=loop.HUNT_AFTER):
+    """DAC lines that step through codes once a reference period, under the hunt control block."""
+    period = 1 / loop.F_REF
+    lines = ["hunt control"]
+    for name, bit in [(f"code{k}", lambda c, k=k: (int(c) >> k) & 1) for k in range(8)] + \
+                     [(f"sub{k}", lambda c, k=k: int(k < round(8 * (c - int(c))))) for k in range(8)]:
+        points = []
+        for index, code in enumerate(codes):
+            level = bit(code) * VDD
+            points += [f"{index * period + 1e-9:.4e} {level:g}", f"{(index + 1) * period + 0.9e-9:.4e} {level:g}"]
+        lines.append(f"V{name} {name} 0 PWL(0 {bit(codes[0]) * VDD:g} {' '.join(points)})")
+        lines.append(f"R{name} {name} 0 1k")
+    stop = len(codes) * period
+    lines += [f".tran 0.1n {stop:.4e} 0 1n", ".control",
+              *loop.hunt_control(0.5 * period, stop - period, VDD, after=after),
+              "wrdata hunt.txt v(code0)", ".endc", ".end"]
+    (folder / "hunt.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "hunt.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return loop.hunt_stop(result.stdout)
+
+
+HUNT = [122, 123.5, 125, 126.5, 128, 129.5, 130.5, 131, 130.5, 129, 127.5, 126, 125.5, 125.5, 126.5, 128,
+        129.5, 131, 130, 128.5, 127, 126, 126.5, 128, 129, 129.5, 129.5, 129.5]
+
+
+def test_hunt_control_ends_a_cycle_after_the_third_turn(tmp_path):
+    ended = hunt_deck(tmp_path, HUNT)
+    # the third turn, at 131, shows in the read of 130 (read 19 of the run)
+    assert ended["turns"] == 3
+    assert ended["reads"] == 19 + loop.HUNT_AFTER
+    assert ended["end"] == pytest.approx((ended["reads"] - 0.5) / loop.F_REF, abs=1.5e-9)
+    hunt = lock.hunt_centre(HUNT[:ended["reads"]])
+    assert hunt == lock.hunt_centre(HUNT[:19])
+    assert hunt["mean"] == pytest.approx(np.mean(HUNT[7:17]))
+
+
+def test_hunt_control_ends_on_a_falling_hunt_as_well(tmp_path):
+    falling = [256 - code for code in HUNT]
+    ended = hunt_deck(tmp_path, falling)
+    assert ended["turns"] == 3
+    assert ended["reads"] == 19 + loop.HUNT_AFTER
+
+
+def test_hunt_control_runs_a_hunt_of_two_turns_to_its_end(tmp_path):
+    short = HUNT[:17] + [131] * 11
+    ended = hunt_deck(tmp_path, short)
+    assert ended["turns"] == 2
+    assert ended["end"] == pytest.approx(len(short) / loop.F_REF, abs=1e-12)
+
+
+def test_hunt_control_does_not_count_a_held_code_as_a_turn(tmp_path):
+    held = [122, 124, 124, 124, 126, 126, 128, 128, 128, 130, 130, 132, 132, 132, 134, 136]
+    ended = hunt_deck(tmp_path, held)
+    assert ended["turns"] == 0
+
+
+HUNT_LOG = "Note: ngspice\nhunt_stop 3 21 4.101E-07\nNote: done\n"
+
+
+def test_hunt_stop_of_a_known_log():
+    assert loop.hunt_stop(HUNT_LOG) == {"turns": 3, "reads": 21, "end": pytest.approx(410.1e-9)}
+
+
+@pytest.mark.parametrize("log", ["Note: ngspice\n", HUNT_LOG + "hunt_stop 3 22 4.3E-07\n",
+                                 HUNT_LOG.replace("4.101E-07", "nan(ind)"), HUNT_LOG.replace(" 21 ", " 21 1 "),
+                                 HUNT_LOG.replace(" 21 ", " 0 ")])
+def test_hunt_stop_refuses_a_missing_or_garbled_line(log):
+    with pytest.raises(loop.RunError, match="hunt_stop"):
+        loop.hunt_stop(log)
+
+
 # ---------------------------------------------------------------- corner temperature
 def test_temperature_from_the_environment(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
@@ -549,6 +624,42 @@ def test_transistor_top_starts_every_ring_phase(tmp_path, monkeypatch):
     # p0 near the top of the swing and p3 near its bottom, below vdd
     assert float(values["v(xpll.p0)"]) == pytest.approx(VDD - 0.067)
     assert float(values["v(xpll.p3)"]) == pytest.approx(VDD - 0.563)
+
+
+def timing_deck(tmp_path, monkeypatch):
+    captured = {}
+
+    def capture(text, workdir, name, background=False):
+        captured["text"] = text
+        raise loop.RunError("captured")
+
+    monkeypatch.setattr(loop, "run_deck", capture)
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(loop.RunError, match="captured"):
+        loop.divider_timing(setup, tmp_path, 4, 700e-6)
+    return captured["text"].splitlines()
+
+
+def test_divider_timing_starts_a_running_ring_from_its_operating_point(tmp_path, monkeypatch):
+    lines = timing_deck(tmp_path, monkeypatch)
+    ic = [line for line in lines if line.startswith(".ic ")]
+    assert len(ic) == 1
+    values = dict(item.split("=") for item in ic[0].split()[1:])
+    assert sorted(values) == sorted(f"v(p{k})" for k in range(10))
+    assert float(values["v(p3)"]) == pytest.approx(VDD - 0.563)
+    tran = [line for line in lines if line.startswith(".tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+
+
+def test_divider_timing_runs_past_div_half_after_the_second_feedback_edge(tmp_path, monkeypatch):
+    lines = timing_deck(tmp_path, monkeypatch)
+    release = [line for line in lines if line.startswith("Vdivrst ")][0]
+    assert "PWL(0 0 4.0000e-09 0 4.1000e-09 1.2)" in release
+    stop = float([line for line in lines if line.startswith(".tran ")][0].split()[2])
+    # first edge 2 periods after the release, second N periods later, div_half's fall 5.5 periods after that
+    period = 1 / (loop.N_DIV * loop.F_REF)
+    assert stop - 4e-9 > (2 + loop.N_DIV + 5.5) * period + 1.5e-9
+    assert stop < 45e-9
 
 
 # ---------------------------------------------------------------- model's slope codes
