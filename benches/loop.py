@@ -112,7 +112,10 @@ POWER_SPAN    = 20e-9
 
 FIT_CODES     = (0, 128, 255)
 FIT_WINDOW    = 5
-FIT_SETTLE    = 25e-9
+# The ring starts from a running ring's state, and its frequency over the
+# window after 10 ns lay within 0.005% of that after 25 ns at all three
+# corners, at codes 0, 128 and 255.
+FIT_SETTLE    = 10e-9
 CHOOSE_SETTLE = 10e-9
 FIT_RESIDUAL  = 0.01
 
@@ -289,7 +292,7 @@ def characterise(setup, workdir, runs, settle=None):
         "XLlag lag_l lag vdd 0 sg13g2_inv_1",
         "XLcnt cnt_l cnt vdd 0 sg13g2_inv_2",
         *TAP_WIRES,
-        f".ic v(p0)={vdd:.3f} v(p5)={vdd - 0.3:.3f}",
+        ".ic " + " ".join(f"v(p{k})={vdd - drop:.3f}" for k, drop in enumerate(RING_START)),
         ".options method=trap",
         ".control",
         "set wr_singlescale",
@@ -806,7 +809,9 @@ def loop_deck(setup, top_name, top_text, models, ref_rises, stop, tmax, saved, d
         f"Vdivrst divrstsrc 0 PWL(0 0 {DIV_RELEASE:.6e} 0 {DIV_RELEASE + EDGE:.6e} {vdd})",
         "Rdivrst divrstsrc div_rst_n 1k",
         *static_inputs(setup, setup["band"], acq=acq),
-        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd, folder=setup["logic"]),
+        # one logic build for each preset, which every run from that preset shares
+        *loop_logic_lines(preset=preset, gain=gain, load_until=DIV_RELEASE, vdd=vdd,
+                          folder=Path(setup["logic"]) / f"preset_{preset}"),
         f"Xpll vdd vss ref rst_n div_rst_n spine clk_logic late in_window div_main acq",
         "+ band2 band1 band0 ndiv3 ndiv2 ndiv1 ndiv0",
         "+ code7 code6 code5 code4 code3 code2 code1 code0",
@@ -1023,7 +1028,7 @@ def plot(settling, start, path, corner):
 def run_setup(setup, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches/lib/spiceinit", folder / ".spiceinit")
-    return dict(setup, workdir=folder, logic=folder / "logic")
+    return dict(setup, workdir=folder)
 
 
 def settling_run(setup, folder, models, code, slope, delay_ref, searched):

@@ -662,6 +662,38 @@ def test_divider_timing_runs_past_div_half_after_the_second_feedback_edge(tmp_pa
     assert stop < 45e-9
 
 
+def test_runs_from_one_preset_share_a_logic_build(tmp_path, monkeypatch):
+    folders = []
+    monkeypatch.setattr(loop, "loop_logic_lines", lambda **kwargs: folders.append(kwargs["folder"]) or [])
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+             "band": 4, "logic": tmp_path / "logic"}
+    for folder, preset in (("settling", 115000), ("transistor", 115000), ("acquire_up", 121000)):
+        run = loop.run_setup(setup, tmp_path / folder)
+        loop.loop_deck(run, "nevlock", "", "", [2e-9], 40e-9, 20e-12, ["v(div_main)"], "out.txt", preset)
+    assert folders[0] == folders[1] == tmp_path / "logic" / "preset_115000"
+    assert folders[2] == tmp_path / "logic" / "preset_121000"
+
+
+def test_fit_runs_start_every_ring_phase(tmp_path, monkeypatch):
+    captured = {}
+
+    def capture(text, workdir, name, background=False):
+        captured["text"] = text
+        raise loop.RunError("captured")
+
+    monkeypatch.setattr(loop, "run_deck", capture)
+    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(loop.RunError, match="captured"):
+        loop.characterise(setup, tmp_path, [(4, 600e-6), (4, 900e-6)])
+    lines = captured["text"].splitlines()
+    ic = [line for line in lines if line.startswith(".ic ")]
+    assert len(ic) == 1
+    assert sorted(dict(item.split("=") for item in ic[0].split()[1:])) == sorted(f"v(p{k})" for k in range(10))
+    # each run lasts the settling time and five periods at 300 MHz
+    stops = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    assert stops == pytest.approx([10e-9 + 5 / 300e6] * 2, rel=1e-3, abs=0)
+
+
 # ---------------------------------------------------------------- model's slope codes
 MODEL_CODES = (0, 64, 128, 192, 255)
 
