@@ -88,3 +88,82 @@ The bench's own time in the runs of Loop: the model's phase step against the tra
 | fast_1p26V_m40C | aeca5af | 1 | 33.71 | 33.79 | transistor run 15.24, settling 8.68, divider timing 3.57, model 0.97 |
 
 The bench now takes its worker count from the cores it is given. The sign-off runs a command bench with OMP_NUM_THREADS=1, so under signoff sim and in CI it runs one worker at every corner, and its minutes on the wall come near its CPU minutes, as at fast_1p26V_m40C above.
+
+## Acquisition end, divider timing start and fit start
+
+The last whole CI run (commit 69efe37) gave the loop bench 25.9, 14.6 and 16.6 CPU-minutes at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, 57 in all against the plan's 34. Four cuts were kept.
+
+| cut | what changed | saving, typ_1p20V_27C runs below |
+|---|---|---|
+| acquisition runs | the deck's control block reads the DAC code once a reference cycle, 15 ns after each reference edge, counts the hunt's turns as lock.hunt_centre does, and ends the run one cycle after the read that shows the third turn; a run with fewer turns goes on to 0.8 us | the upward run ended at 0.775 us, the downward run showed its third turn at its 39th read and ran to its end, so about 3% of one run |
+| divider timing deck | the ring starts from the running ring's state that the transistor top uses (all ten phases), the deck takes an operating point in place of `uic`, and the divider is released at 4 ns in place of 40 ns; the deck stops 37 ns after the release, past div_half's fall after the second feedback edge | 82 to 41 ns simulated, 2.50 to 1.42 CPU-minutes |
+| fit and band runs | the same ten-phase start in place of p0 and p5 alone, and the fit read after 10 ns in place of 25 ns | fit 1.11 to 0.69 CPU-minutes |
+| logic builds | one Verilator build for each preset, shared by every run from it, so the transistor top's free run takes the settling search's first build | one build, about 15 CPU-s, at every corner |
+
+### Acquisition end
+
+The residual is read over the hunt's last whole period, from its third-last turn to its last, and a steady hunt has the same mean over every whole period. The upward deck of the baseline run below was run by hand with the new control block beside its own uncut waveform, with the bench's own reading of both:
+
+| run | hunt mean, span, cycles, start | residual (LSB) | end | points |
+|---|---|---|---|---|
+| uncut, 0.8 us | 112.500, 110.250 to 114.750, 18, read 18 | 0.250 | 0.800 us | 18,508 |
+| ended after the third turn | 112.500, 110.250 to 114.750, 18, read 18 | 0.250 | 0.775 us | 18,091 |
+
+`stop when time > t` puts a breakpoint at t, so the steps after each read differ from the uncut run's and the cycle offsets moved by up to 1.3 ps, as a changed step limit moves them. The hunt and the residual did not move. The turns came late in both baseline runs (reads 37 and 39 of 40), so the cut saves little, but a run whose hunt settles sooner now stops sooner. The control block has tests with a known code sequence in ngspice, rising and falling, a hunt of two turns that must run to its end and a held code that is no turn.
+
+### Divider timing
+
+The old deck started from `uic` with p0 and p5 set, so the control node charged from 0 V and the ring was still settling at the release. Its period read short, by 0.8% at slow_1p14V_125C. The new deck's ring runs from its operating point. The table gives the figures that the fitted models take (ps). The hand runs used the bench's control current at each corner.
+
+| corner, deck | period | main to div_main | div_lead | div_lag | div_half | 20 to 80% rises |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C, old, bench on 8a0f046 | 2000.6 | 193.5 | −401.2 | 399.0 | 9009 to 10976 | 34, 33, 35 |
+| typ_1p20V_27C, new, bench on 6f8ead0 | 2002.0 | 193.9 | −401.9 | 399.5 | 9008 to 10975 | 35, 33, 36 |
+| slow_1p14V_125C, old, hand run | 1985.9 | 272.2 | −400.8 | 395.4 | 8978 to 10920 | 46, 45, 47 |
+| slow_1p14V_125C, new, hand run | 2001.6 | 272.0 | −403.4 | 398.5 | 9010 to 10957 | 45, 45, 47 |
+| fast_1p26V_m40C, old, hand run | 2002.4 | 144.2 | −400.8 | 400.3 | 9005 to 10983 | 27, 26, 29 |
+| fast_1p26V_m40C, new, hand run | 2002.7 | 144.2 | −401.5 | 400.4 | 9005 to 10983 | 27, 26, 29 |
+
+The operating point converged at all three corners. The edge places moved by at most 3 ps, and div_half's edges by a fraction of a period as the period moved.
+
+### Fit start
+
+With all ten phases set, the ring's mean frequency over the fit's window (five periods at 300 MHz) read after 10 ns lay within 0.005% of the reading after 25 ns in the same runs, at codes 0, 128 and 255 and at all three corners (hand runs, schematic). The old start was still settling at 25 ns, where it read 0.002 to 0.027% above the new start at typ_1p20V_27C. The ring fit moved from f0 503.32 MHz and slope 0.784 to 503.24 MHz and 0.785 at typ_1p20V_27C.
+
+### Looked at and not kept
+
+| idea | finding | why not kept |
+|---|---|---|
+| the transistor run's reference a divider period sooner, predicted from ring periods after the first feedback edge | while the reference is held, the pump kicks the control node at each feedback edge (0.6281 to 0.6302 V), and the main tap's period rises to 2025 ps and recovers over about 10 ns (baseline run's waveform, typ_1p20V_27C) | a prediction from eight periods after the edge would miss by about 26 ps against the 50 ps that the first offset may miss by; about 8% of the run |
+| `reltol=2e-3` | transistor top's free run 56.5 against 52.4 CPU-s, 939 against 957 points; settling deck's free run 18.3 against 18.7 CPU-s, 592 against 663 points (hand runs side by side, typ_1p20V_27C, load 3 to 5) | no saving |
+| the divider timing read from the transistor top's free run | that run would need about 29 ns more of the whole top, at about 4 CPU-s a ns here | about the new deck's own cost |
+| fewer workers | not measured, since other benches shared the machine throughout | |
+
+### Runs
+
+All runs are `signoff sim signoff/nevlock.toml loop --corner C`, schematic with the fitted ring in the settling and acquisition runs, on a machine that other benches shared. The 1-minute load is given at the start, the middle and the end. The deck of the transistor run at typ_1p20V_27C was the same in both runs there (preset 111.750, every figure equal), and it took 13.68 and 12.04 CPU-minutes, so the load alone made about 12% of the difference between the two totals.
+
+| corner | commit | load | cpu_min | wall_min | check | acquisition up, down | settle | divider timing | fit | power (N = 12) | transistor free run | model |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 8a0f046 | 1.7, 5.8, 3.6 | 51.71 | 20.96 | 13.68 | 9.69, 8.49 | 6.83 | 2.50 | 1.11 | 1.93 | 1.21 | 0.92 |
+| typ_1p20V_27C | 6f8ead0 | 2.8, 6.1, 2.8 | 43.06 | 16.92 | 12.04 | 7.69, 7.86 | 5.70 | 1.42 | 0.69 | 1.91 | 0.96 | 0.75 |
+| slow_1p14V_125C | 6f8ead0 | 2.9, 5.0, 3.9 | 23.89 | 15.72 | 12.18 | | 4.96 | 1.40 | 0.70 | | 1.00 | 0.98 |
+| fast_1p26V_m40C | 6f8ead0 | 1.5, 2.2, 1.0 | 27.88 | 17.74 | 13.20 | | 6.44 | 1.88 | 0.91 | | 1.61 | 0.73 |
+
+The figures of the same runs, with the CI run on 69efe37 at the other two corners (1/256 LSB locked step, so the settling run's figures there differ by more than these cuts):
+
+| figure | typ, 8a0f046 | typ, 6f8ead0 | slow, CI 69efe37 | slow, 6f8ead0 | fast, CI 69efe37 | fast, 6f8ead0 |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| settle_us | 0.360 | 0.360 | 0.361 | 0.401 | 0.300 | 0.300 |
+| spur_dbc, settling / transistor run | −63.67 / −44.01 | −63.77 / −44.01 | −54.60 / −47.14 | −58.19 / −47.14 | −66.63 / −43.97 | −61.65 / −43.97 |
+| power_mw (N = 10 / N = 12) | 8.328 / 8.834 | 8.328 / 8.840 | 7.175 | 7.175 | 9.353 | 9.353 |
+| model_error_pct | 4.1 | 4.1 | 7.0 | 7.0 | 4.0 | 4.0 |
+| transistor_ratio | 0.778 | 0.778 | 0.799 | 0.799 | 0.763 | 0.763 |
+| acquire_residual_lsb | 0.250 | 0.250 | not run | not run | not run | not run |
+
+The settling search's lock code moved from 112.250 to 112.375 at typ_1p20V_27C with the new divider timing, so the acquisition presets moved with it, and both residuals stayed at 0.250 LSB.
+
+### What is left
+
+The budget is not met. These runs took 94.8 CPU-minutes for the three corners on this machine, where the baseline at typ_1p20V_27C took twice the CI run's figure. The cuts save about 1.5 CPU-minutes at typ_1p20V_27C and 1.2 at each other corner on this machine's figures (the transistor run's own change removed), which would be roughly 2 of the CI run's 57 if the machines scale alike. That is an estimate, since no CI run was made. The transistor run (12 to 13 CPU-minutes here at every corner), the two acquisition runs (15.6 here) and the settling run (5 to 6.4 here) hold about four fifths of the bench, and each feeds a row. Their step limits, the transistor top's truncation tolerance, `reltol` and the settling deck's truncation tolerance have all been tried without a saving that kept the figures.
