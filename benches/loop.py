@@ -687,10 +687,10 @@ def hunt_control(first_read, last_read, vdd, after=HUNT_AFTER):
     period after it, up to last_read. A turn is a change of the code's
     direction, as lock.hunt_centre counts it. The residual is read over the
     hunt's last whole period, from its third-last turn to its last, so the run
-    stops after cycles more reads once a read shows the third turn. A run
-    that never turns three times goes on to its own end. The breakpoints
-    only stop the run and resume it, so its time steps and its waveform up
-    to the end are those of the uncut run.
+    ends after reads more once a read shows the third turn. A run that never
+    turns three times goes on to its own end. Each read stops the run at a
+    breakpoint, which shortens the steps just after it, so the cycle offsets
+    move by about a ps against the uncut run while the hunt stays the same.
     """
     half = vdd / 2
     code = " + ".join(f"{1 << k}*(v(code{k})[hunt_point] gt {half:g})" for k in range(8))
@@ -726,9 +726,9 @@ def hunt_control(first_read, last_read, vdd, after=HUNT_AFTER):
         "  end",
         f"  let hunt_read = hunt_read + {1 / F_REF:.9e}",
         "  delete all",
-        f"  if hunt_left le 0",
+        "  if hunt_left le 0",
         "    let hunt_going = 0",
-        f"  else",
+        "  else",
         f"    if hunt_read gt {last_read:.9e}",
         "      let hunt_going = 0",
         "      resume",

@@ -109,7 +109,7 @@ The residual is read over the hunt's last whole period, from its third-last turn
 | uncut, 0.8 us | 112.500, 110.250 to 114.750, 18, read 18 | 0.250 | 0.800 us | 18,508 |
 | ended after the third turn | 112.500, 110.250 to 114.750, 18, read 18 | 0.250 | 0.775 us | 18,091 |
 
-`stop when time > t` puts a breakpoint at t, so the steps after each read differ from the uncut run's and the cycle offsets moved by up to 1.3 ps, as a changed step limit moves them. The hunt and the residual did not move. The turns came late in both baseline runs (reads 37 and 39 of 40), so the cut saves little, but a run whose hunt settles sooner now stops sooner. The control block has tests with a known code sequence in ngspice, rising and falling, a hunt of two turns that must run to its end and a held code that is no turn.
+`stop when time > t` puts a breakpoint at t, so the steps after each read differ from the uncut run's and the cycle offsets moved by up to 1.3 ps, as a changed step limit moves them. The hunt and the residual did not move. The third turn came late in both baseline runs (at the 38th read of the upward run and at the end of the downward run), so the cut saves little, but a run whose hunt settles sooner now stops sooner. The control block has tests with a known code sequence in ngspice, rising and falling, a hunt of two turns that must run to its end and a held code that is no turn.
 
 ### Divider timing
 
@@ -124,18 +124,18 @@ The old deck started from `uic` with p0 and p5 set, so the control node charged 
 | fast_1p26V_m40C, old, hand run | 2002.4 | 144.2 | −400.8 | 400.3 | 9005 to 10983 | 27, 26, 29 |
 | fast_1p26V_m40C, new, hand run | 2002.7 | 144.2 | −401.5 | 400.4 | 9005 to 10983 | 27, 26, 29 |
 
-The operating point converged at all three corners. The edge places moved by at most 3 ps, and div_half's edges by a fraction of a period as the period moved.
+The operating point converged at all three corners. The edge places moved by about 3 ps at most, and div_half's edges by a fraction of a period as the period moved.
 
 ### Fit start
 
-With all ten phases set, the ring's mean frequency over the fit's window (five periods at 300 MHz) read after 10 ns lay within 0.005% of the reading after 25 ns in the same runs, at codes 0, 128 and 255 and at all three corners (hand runs, schematic). The old start was still settling at 25 ns, where it read 0.002 to 0.027% above the new start at typ_1p20V_27C. The ring fit moved from f0 503.32 MHz and slope 0.784 to 503.24 MHz and 0.785 at typ_1p20V_27C.
+With all ten phases set, the ring's mean frequency over the fit's window (five periods at 300 MHz) read after 10 ns lay within 0.005% of the reading after 25 ns in the same runs, at codes 0, 128 and 255 and at all three corners (hand runs, schematic). The old start was still settling at 25 ns, where it read 0.020 to 0.024% above the new start at typ_1p20V_27C. The ring fit moved from f0 503.32 MHz and slope 0.784 to 503.24 MHz and 0.785 at typ_1p20V_27C.
 
 ### Looked at and not kept
 
 | idea | finding | why not kept |
 |---|---|---|
 | the transistor run's reference a divider period sooner, predicted from ring periods after the first feedback edge | while the reference is held, the pump kicks the control node at each feedback edge (0.6281 to 0.6302 V), and the main tap's period rises to 2025 ps and recovers over about 10 ns (baseline run's waveform, typ_1p20V_27C) | a prediction from eight periods after the edge would miss by about 26 ps against the 50 ps that the first offset may miss by; about 8% of the run |
-| `reltol=2e-3` | transistor top's free run 56.5 against 52.4 CPU-s, 939 against 957 points; settling deck's free run 18.3 against 18.7 CPU-s, 592 against 663 points (hand runs side by side, typ_1p20V_27C, load 3 to 5) | no saving |
+| `reltol=2e-3` | transistor top's free run 56.5 against 52.4 CPU-s, 939 against 957 points; settling deck's free run 18.3 against 18.7 CPU-s, 592 against 663 points (hand runs side by side, typ_1p20V_27C, load about 3) | no saving |
 | the divider timing read from the transistor top's free run | that run would need about 29 ns more of the whole top, at about 4 CPU-s a ns here | about the new deck's own cost |
 | fewer workers | not measured, since other benches shared the machine throughout | |
 
@@ -166,4 +166,4 @@ The settling search's lock code moved from 112.250 to 112.375 at typ_1p20V_27C w
 
 ### What is left
 
-The budget is not met. These runs took 94.8 CPU-minutes for the three corners on this machine, where the baseline at typ_1p20V_27C took twice the CI run's figure. The cuts save about 1.5 CPU-minutes at typ_1p20V_27C and 1.2 at each other corner on this machine's figures (the transistor run's own change removed), which would be roughly 2 of the CI run's 57 if the machines scale alike. That is an estimate, since no CI run was made. The transistor run (12 to 13 CPU-minutes here at every corner), the two acquisition runs (15.6 here) and the settling run (5 to 6.4 here) hold about four fifths of the bench, and each feeds a row. Their step limits, the transistor top's truncation tolerance, `reltol` and the settling deck's truncation tolerance have all been tried without a saving that kept the figures.
+The budget is not met. These runs took 94.8 CPU-minutes for the three corners on this machine, where the baseline at typ_1p20V_27C took twice the CI run's figure. The cuts save about 2 CPU-minutes at typ_1p20V_27C and 1.5 at each other corner on this machine's figures (divider timing 0.85 to 1.1, fit about 0.4, one build 0.25, the upward acquisition run 0.2), which would be roughly 2.5 of the CI run's 57 if the machines scale alike. That is an estimate, since no CI run was made. The transistor run (12 to 13 CPU-minutes here at every corner), the two acquisition runs (15.6 here) and the settling run (5.0 to 6.4 here) hold about three quarters of the bench, and each feeds a row. Their step limits, the transistor top's truncation tolerance, `reltol` and the settling deck's truncation tolerance have all been tried without a saving that kept the figures.
