@@ -60,8 +60,10 @@ oscillator: setup
 
 # The oscillator bench at a crossing outside the lock's corners, outside CI.
 # POINT is one of benches/drift.py's points (ff_bcs_low, ss_bcs, ff_wcs) and
-# CROSSING_TEMP its temperature.
+# CROSSING_TEMP its temperature. SPLIT=1 adds pushing runs that move the ring's
+# supply alone and the bias and DAC's alone.
 CROSSING_TEMP ?= 125
+SPLIT         ?=
 CROSSING_RUN := build/runs/crossing_$(POINT)_$(CROSSING_TEMP)
 oscillator-crossing: setup
 	mkdir -p $(CROSSING_RUN)
@@ -71,7 +73,8 @@ oscillator-crossing: setup
 		opts.get("res"), opts.get("cap")))' > $(CROSSING_RUN)/header.spice
 	cat ip/bias.sp ip/idac.sp ip/vco.sp ip/taps.sp > $(CROSSING_RUN)/cells.spice
 	SIGNOFF_HEADER=$(CROSSING_RUN)/header.spice SIGNOFF_NETLIST=$(CROSSING_RUN)/cells.spice \
-		SIGNOFF_DIR=$(CROSSING_RUN) $(PY) benches/oscillator.py | tee $(CROSSING_RUN)/figures.txt
+		SIGNOFF_DIR=$(CROSSING_RUN) $(PY) benches/oscillator.py $(if $(SPLIT),--split) \
+		| tee $(CROSSING_RUN)/figures.txt; test $${PIPESTATUS[0]} -eq 0
 
 # ---------------------------------------------------------------- hand decks
 $(RUN)/header.spice: signoff/nevlock.limits.toml benches/lib/header.py

@@ -76,6 +76,10 @@ PUSH_CODE = 128
 PUSH_STEP = 0.05
 PUSH_POINTS = 40
 PUSH_CYCLES = 4
+PUSH_PARTS = ("both", "ring", "control")
+# specification's supply range, for the printed pushing inside it
+SUPPLY_LOW = 1.14
+SUPPLY_HIGH = 1.26
 
 
 class BenchError(RuntimeError):
@@ -146,7 +150,7 @@ def _band_source(name, bit_of, segments, vdd):
 
 
 def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current=None,
-         start="kick", offset=0.0):
+         start="kick", offset=0.0, control_offset=None):
     """ngspice deck of one run at one DAC code over the bands of segments.
 
     segments lists (band, start, measure_from) in time order, and the band
@@ -157,7 +161,9 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
     device noise that starts a real ring. With control_current (A) the ictl
     node is sunk by a kit NMOS mirror from an ideal bench current in place of
     bias and idac, for sizing runs. offset (V) moves the supply and every
-    input's high level from vdd.
+    input's high level from vdd. control_offset, where given, moves the bias
+    and DAC's own supply (vddc) and their inputs instead, while offset then
+    moves only the ring, taps and their loads.
     """
     if start not in ("kick", "reset"):
         raise BenchError(f"start {start!r} is neither 'kick' nor 'reset'")
@@ -166,8 +172,14 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
     levels = _levels(segments[0][0], code)
     # The supply stays a parameter expression, because the operating point at
     # typ and -40 C failed with the same value written as a number.
-    rail = "{vdd}" if offset == 0 else f"{{vdd{offset:+.4f}}}"
+    split = control_offset is not None
+    if not split:
+        control_offset = offset
+    rail = _rail(offset)
+    control_rail = _rail(control_offset)
+    control_vdd = vdd + control_offset
     vdd = vdd + offset
+    control_node = "vddc" if split else "vdd"
     lines = [
         "oscillator bands and codes",
         f".include {header}",
@@ -180,6 +192,8 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         "* supply and static inputs",
         f"VDD vdd 0 {rail}",
     ]
+    if split:
+        lines.append(f"VDDC vddc 0 {control_rail}")
 
     # inputs through 1 k, as from a register's output
     for name, bit in levels.items():
@@ -187,19 +201,19 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
             k = int(name[4:])
             lines.append(_band_source(name, lambda band, k=k: (band >> k) & 1, segments, vdd))
         else:
-            lines.append(f"V{name} {name}_drive 0 {vdd * bit:.4f}")
+            lines.append(f"V{name} {name}_drive 0 {control_vdd * bit:.4f}")
         lines.append(f"R{name} {name} {name}_drive 1k")
 
     lines.append("")
     release = f"PWL(0 0 {T_RELEASE:.3e} 0 {T_RELEASE + T_EDGE:.3e} {{}})"
     if control_current is None:
-        rst = release.format(rail) if start == "reset" else rail
+        rst = release.format(control_rail) if start == "reset" else control_rail
         lines += [
             "* control current",
             f"VRST rst_drive 0 {rst}",
             "Rrst_n rst_n rst_drive 1k",
-            "Xbias vdd 0 rst_n ibias bias",
-            "Xidac vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0",
+            f"Xbias {control_node} 0 rst_n ibias bias",
+            f"Xidac {control_node} 0 ibias code7 code6 code5 code4 code3 code2 code1 code0",
             "+ sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl idac",
             "XWibias ibias 0 cparasitic c=15f",
             "* The operating point is taken with the bias filter's bypass closed, and",
@@ -211,7 +225,7 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         source = release.format(value) if start == "reset" else value
         lines += [
             "* control current from a bench mirror",
-            f"ICTL vdd cmir {source}",
+            f"ICTL {control_node} cmir {source}",
             "XMCA cmir cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2",
             "XMCB ictl cmir 0 0 sg13_lv_nmos w=10u l=1u ng=2",
         ]
@@ -274,6 +288,10 @@ def deck(header, netlist, code, segments, step, stop, wave, vdd, control_current
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _rail(offset):
+    return "{vdd}" if offset == 0 else f"{{vdd{offset:+.4f}}}"
 
 
 # ---------------------------------------------------------------- runs
@@ -428,26 +446,35 @@ def check_start(header, netlist, workdir, band=0, code=0, vdd=None, control_curr
     return len(edges)
 
 
-def supply_pushing(header, netlist, workdir, table, vdd=None, control_current=None):
+def supply_pushing(header, netlist, workdir, table, vdd=None, control_current=None,
+                   part="both"):
     """Ring frequency at PUSH_BAND and PUSH_CODE at vdd and PUSH_STEP either side.
 
     table is the band table of the same corner, which sets the runs' step.
-    Returns {supply: Hz} and the change per 100 mV in percent of the
-    frequency at vdd, from the two outer runs.
+    part "both" moves every supply, "ring" only the ring's (bias and DAC held
+    at vdd) and "control" only the bias and DAC's (ring held). Returns
+    {supply: Hz} and the change per 100 mV in percent of the frequency at
+    vdd, from the two outer runs.
     """
+    if part not in PUSH_PARTS:
+        raise BenchError(f"pushing part {part!r} is none of {', '.join(PUSH_PARTS)}")
     header, netlist, workdir, vdd = _prepare(header, netlist, workdir, vdd)
     if not table.get(PUSH_BAND):
         raise BenchError(f"no band {PUSH_BAND} in the table to set the pushing runs")
     expected = next_frequency(table[PUSH_BAND], PUSH_CODE)
     step = 1 / (PUSH_POINTS * MARGIN * expected)
     stop = T_SETTLE + PUSH_CYCLES * MARGIN / expected
+    prefix = "push" if part == "both" else f"push_{part}"
     found = {}
     for index, offset in enumerate((-PUSH_STEP, 0.0, PUSH_STEP)):
-        wave = f"push_{index}.txt"
+        ring, control = {"both": (offset, None), "ring": (offset, 0.0),
+                         "control": (0.0, offset)}[part]
+        wave = f"{prefix}_{index}.txt"
         (workdir / wave).unlink(missing_ok=True)
-        _run(workdir, f"push_{index}", deck(header, netlist, PUSH_CODE, [(PUSH_BAND, 0.0, T_SETTLE)],
-                                           step, stop, wave, vdd, control_current, offset=offset))
-        found[vdd + offset] = segment_frequency(workdir / wave, vdd + offset, T_SETTLE, stop)
+        _run(workdir, f"{prefix}_{index}",
+             deck(header, netlist, PUSH_CODE, [(PUSH_BAND, 0.0, T_SETTLE)], step, stop, wave,
+                  vdd, control_current, offset=ring, control_offset=control))
+        found[vdd + offset] = segment_frequency(workdir / wave, vdd + ring, T_SETTLE, stop)
     return found, pushing_pct(found, vdd)
 
 
@@ -460,6 +487,26 @@ def pushing_pct(found, vdd):
     if not all(math.isfinite(f) and f > 0 for f in found.values()):
         raise BenchError("a pushing run gave no usable frequency")
     return 100 * (found[high] - found[low]) / found[middle[0]] * 0.1 / (high - low)
+
+
+def steps_in_range(supplies, low=SUPPLY_LOW, high=SUPPLY_HIGH):
+    """Adjacent pairs of the pushing runs' supplies that lie inside low to high."""
+    ordered = sorted(supplies)
+    inside = [v for v in ordered if low - 1e-6 <= v <= high + 1e-6]
+    return [(a, b) for a, b in zip(ordered, ordered[1:]) if a in inside and b in inside]
+
+
+def pushing_in_range_pct(found, vdd):
+    """Largest pushing of one step inside the specification's supply range,
+    signed, in percent per 100 mV of the frequency at vdd."""
+    pushing_pct(found, vdd)
+    steps = steps_in_range(found)
+    if not steps:
+        raise BenchError(f"no pushing step lies inside {SUPPLY_LOW} to {SUPPLY_HIGH} V, "
+                         f"runs at {sorted(found)}")
+    middle = next(f for v, f in found.items() if abs(v - vdd) < 1e-9)
+    values = [100 * (found[b] - found[a]) / middle * 0.1 / (b - a) for a, b in steps]
+    return max(values, key=abs)
 
 
 def sweep_codes(plot):
@@ -486,6 +533,16 @@ def run_bench(places, vdd, codes, workers=1):
         return table, pushing
 
 
+def split_pushing(places, table, vdd, workers=1):
+    """Pushing of the ring's supply alone and of the bias and DAC's alone,
+    as {part: ({supply: Hz}, pct)}."""
+    parts = ("ring", "control")
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        runs = {part: pool.submit(supply_pushing, *places, table, vdd=vdd, part=part)
+                for part in parts}
+        return {part: runs[part].result() for part in parts}
+
+
 def header_vdd(header):
     """Supply voltage from the header's .param vdd line."""
     for line in Path(header).read_text().splitlines():
@@ -503,15 +560,25 @@ def header_vdd(header):
 
 
 # ---------------------------------------------------------------- report
-def report_lines(table, pushing=None):
-    """The bench's figures as 'name = number' lines, frequencies in MHz."""
+def report_lines(table, pushing=None, parts=None):
+    """The bench's figures as 'name = number' lines, frequencies in MHz.
+
+    parts, where given, holds the split pushing runs as {part: (found, pct)}.
+    """
     result = band_table(table)
     lines = []
     if pushing is not None:
         found, pct = pushing
         for supply, frequency in sorted(found.items()):
             lines.append(f"push_{round(supply * 1000)}mv_mhz = {frequency / 1e6:.4f}")
-        lines += [f"supply_push_signed_pct = {pct:.3f}", f"supply_push_pct = {abs(pct):.3f}"]
+        inside = pushing_in_range_pct(found, sorted(found)[1])
+        lines += [f"supply_push_signed_pct = {pct:.3f}", f"supply_push_pct = {abs(pct):.3f}",
+                  f"supply_push_in_range_signed_pct = {inside:.3f}",
+                  f"supply_push_in_range_pct = {abs(inside):.3f}"]
+    for part, (found, pct) in (parts or {}).items():
+        for supply, frequency in sorted(found.items()):
+            lines.append(f"push_{part}_{round(supply * 1000)}mv_mhz = {frequency / 1e6:.4f}")
+        lines.append(f"supply_push_{part}_signed_pct = {pct:.3f}")
     lines += [
         f"f_low_mhz = {result['f_low'] / 1e6:.2f}",
         f"f_high_mhz = {result['f_high'] / 1e6:.2f}",
@@ -556,6 +623,8 @@ def plot(table, path, title):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=Path, default=os.environ.get("NEVLOCK_PLOT"))
+    parser.add_argument("--split", action="store_true",
+                        help="also push the ring's supply and the bias and DAC's on their own")
     args = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -568,8 +637,10 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
         places = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                   os.environ["SIGNOFF_DIR"])
-        table, pushing = run_bench(places, vdd, sweep_codes(args.plot), bench_workers(WORKERS))
-        lines = report_lines(table, pushing)
+        workers = bench_workers(WORKERS)
+        table, pushing = run_bench(places, vdd, sweep_codes(args.plot), workers)
+        parts = split_pushing(places, table, vdd, workers) if args.split else None
+        lines = report_lines(table, pushing, parts)
     except (BenchError, MeasureError, OSError, ValueError) as error:
         print(f"oscillator.py: {error}", file=sys.stderr)
         return 1

@@ -416,3 +416,105 @@ def test_report_prints_pushing_as_magnitude_and_sign():
     assert "supply_push_pct = 0.400" in lines
     assert "supply_push_signed_pct = -0.400" in lines
     assert "push_1150mv_mhz = 497.5000" in lines
+
+
+def test_split_deck_gives_the_bias_and_dac_their_own_supply(tmp_path):
+    segments = [(4, 0.0, 3e-9)]
+    ring = oscillator.deck(Path("h.inc"), Path("n.sp"), 128, segments, 2e-11, 2e-8, "a.txt", VDD,
+                           offset=-0.05, control_offset=0.0)
+    control = oscillator.deck(Path("h.inc"), Path("n.sp"), 128, segments, 2e-11, 2e-8, "a.txt",
+                              VDD, offset=0.0, control_offset=0.05)
+    assert "VDD vdd 0 {vdd-0.0500}" in ring and "VDDC vddc 0 {vdd}" in ring
+    assert "Xbias vddc 0 rst_n ibias bias" in ring and "Xidac vddc 0 ibias" in ring
+    assert "Vcode7 code7_drive 0 1.2000" in ring and "Vband2 band2_drive 0 1.1500" in ring
+    assert "VDD vdd 0 {vdd}" in control and "VDDC vddc 0 {vdd+0.0500}" in control
+    assert "Vcode7 code7_drive 0 1.2500" in control and "VRST rst_drive 0 {vdd+0.0500}" in control
+    assert "Vband2 band2_drive 0 1.2000" in control
+    assert "Xvco vdd 0 ictl" in control and "XMPUMP pump_d ictl vdd vdd" in control
+    whole = oscillator.deck(Path("h.inc"), Path("n.sp"), 128, segments, 2e-11, 2e-8, "a.txt", VDD,
+                            offset=0.05)
+    assert "VDDC" not in whole and "Xbias vdd 0 rst_n ibias bias" in whole
+
+
+@pytest.mark.parametrize("part, rails", [
+    ("ring", ("{vdd-0.0500}", "{vdd}")),
+    ("control", ("{vdd}", "{vdd-0.0500}")),
+])
+def test_split_pushing_moves_one_supply(tmp_path, monkeypatch, part, rails):
+    decks = []
+    thresholds = []
+    monkeypatch.setattr(oscillator, "_run", lambda workdir, name, text: decks.append((name, text)))
+
+    def frequency(wave, vdd, begin, end):
+        thresholds.append(vdd)
+        return 500e6
+
+    monkeypatch.setattr(oscillator, "segment_frequency", frequency)
+    table = {oscillator.PUSH_BAND: {0: 400e6, 255: 600e6}}
+    found, pct = oscillator.supply_pushing(*bench_places(tmp_path), table, vdd=1.2, part=part)
+    assert sorted(found) == pytest.approx([1.15, 1.2, 1.25])
+    assert pct == pytest.approx(0.0)
+    name, text = decks[0]
+    assert name == f"push_{part}_0"
+    assert f"VDD vdd 0 {rails[0]}" in text and f"VDDC vddc 0 {rails[1]}" in text
+    # the taps sit on the ring's supply, so their threshold follows it alone
+    expected = [1.15, 1.2, 1.25] if part == "ring" else [1.2, 1.2, 1.2]
+    assert thresholds == pytest.approx(expected)
+
+
+def test_pushing_refuses_an_unknown_part(tmp_path):
+    with pytest.raises(oscillator.BenchError, match="part"):
+        oscillator.supply_pushing(*bench_places(tmp_path), {4: {128: 5e8}}, vdd=1.2, part="taps")
+
+
+# ---------------------------------------------------------------- pushing inside the supply range
+@pytest.mark.parametrize("vdd, steps", [
+    (1.14, [(1.14, 1.19)]),
+    (1.26, [(1.21, 1.26)]),
+    (1.20, [(1.15, 1.20), (1.20, 1.25)]),
+    (1.10, []),
+])
+def test_steps_inside_the_supply_range(vdd, steps):
+    supplies = [vdd - 0.05, vdd, vdd + 0.05]
+    assert oscillator.steps_in_range(supplies) == [pytest.approx(step) for step in steps]
+    assert oscillator.steps_in_range(list(reversed(supplies))) == \
+        [pytest.approx(step) for step in steps]
+
+
+def test_pushing_in_range_takes_the_upper_step_at_the_low_corner():
+    # 1.14 V: only 1.14 to 1.19 V counts, 1% per 100 mV there against 4% below
+    found = {1.09: 490e6, 1.14: 500e6, 1.19: 502.5e6}
+    assert oscillator.pushing_in_range_pct(found, 1.14) == pytest.approx(1.0)
+
+
+def test_pushing_in_range_takes_the_lower_step_at_the_high_corner():
+    found = {1.21: 497.5e6, 1.26: 500e6, 1.31: 510e6}
+    assert oscillator.pushing_in_range_pct(found, 1.26) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("found", [
+    {1.15: 497.5e6, 1.2: 500e6, 1.25: 497.0e6},
+    {1.25: 497.0e6, 1.15: 497.5e6, 1.2: 500e6},
+])
+def test_pushing_in_range_takes_the_worse_step_either_way(found):
+    # 1.0% on the lower step, -1.2% on the upper one
+    assert oscillator.pushing_in_range_pct(found, 1.2) == pytest.approx(-1.2)
+
+
+def test_pushing_in_range_refuses_a_supply_outside():
+    with pytest.raises(oscillator.BenchError, match="inside"):
+        oscillator.pushing_in_range_pct({1.05: 495e6, 1.1: 500e6, 1.15: 505e6}, 1.1)
+    with pytest.raises(oscillator.BenchError):
+        oscillator.pushing_in_range_pct({1.14: 500e6, 1.19: 502.5e6}, 1.14)
+
+
+def test_report_prints_the_split_parts():
+    table = {0: {0: 300e6, 255: 380e6}, 1: {0: 340e6, 255: 430e6}}
+    pushing = ({1.09: 490e6, 1.14: 500e6, 1.19: 502.5e6}, 1.25)
+    parts = {"ring": ({1.09: 492e6, 1.14: 500e6, 1.19: 503e6}, 2.2),
+             "control": ({1.09: 503e6, 1.14: 500e6, 1.19: 499e6}, -0.8)}
+    lines = oscillator.report_lines(table, pushing, parts)
+    assert "supply_push_in_range_pct = 1.000" in lines
+    assert "supply_push_ring_signed_pct = 2.200" in lines
+    assert "supply_push_control_signed_pct = -0.800" in lines
+    assert "push_control_1090mv_mhz = 503.0000" in lines
