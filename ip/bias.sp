@@ -4,18 +4,23 @@
 .subckt bias vdd vss rst_n ibias
 
 * ---------------------------------------------------------------- mirror
-XMPA nad  pg   vdd vdd sg13_lv_pmos w=10u l=4u     $ 10 uA in moderate inversion, pg near 0.55 V
-XMPB nbd  pg   vdd vdd sg13_lv_pmos w=10u l=4u     $ twin of XMPA
-XMPO dio  pg   vdd vdd sg13_lv_pmos w=10u l=4u m=4 $ four units give 40 uA out
-XMPT tail pg   vdd vdd sg13_lv_pmos w=4u l=8u      $ 2 uA amplifier tail, long so la holds with vdd
-XMPD pg   pg   vdd vdd sg13_lv_pmos w=2u l=4u      $ 2 uA diode, weak so the kick can pull pg
+* The mirror runs at half its first density. At 10 um, ss, 1.09 V and -40 C
+* it needed 0.28 V of drain against the 0.20 to 0.22 V that nad and dio
+* leave it, and the output rose 1.0% as the supply fell 50 mV.
+XMPA nad  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ 10 uA, Vdsat 0.21 V at ss and -40 C
+XMPB nbd  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ twin of XMPA
+XMPO dio  pg   vdd vdd sg13_lv_pmos w=20u l=4u m=4 $ four units give 40 uA out
+XMPT tail pg   vdd vdd sg13_lv_pmos w=8u l=8u      $ 2 uA amplifier tail, long so la holds with vdd
+XMPD pg   pg   vdd vdd sg13_lv_pmos w=4u l=4u      $ 2 uA diode, weak so the kick can pull pg
 
-* XRSA and XRSB drop 0.25 V, so the branch mirrors work near XMPO's
+* XRSA and XRSB drop 0.24 V, so the branch mirrors work near XMPO's
 * source-drain voltage and their output conductance matches. Without them the
 * output gained 0.8% per 100 mV of supply over the branch current, and with
-* 0.3 V it lost 1.5% at ss, 125 C and 1.09 V.
-XRSA nad  na   vss rppd w=0.5u l=48u b=0            $ 25 kOhm, 0.25 V at 10 uA
-XRSB nbd  nb   vss rppd w=0.5u l=48u b=0            $ twin of XRSA
+* 0.3 V it lost 1.5% at ss, 125 C and 1.09 V. With the wider mirror and the
+* lower dio, lengths from 36.5 to 48 um moved the DAC's output from +0.9% to
+* -0.8% per 100 mV at ss, bcs and -40 C, and 46 um sits near the middle.
+XRSA nad  na   vss rppd w=0.5u l=46u b=0            $ 24 kOhm, 0.24 V at 10 uA
+XRSB nbd  nb   vss rppd w=0.5u l=46u b=0            $ twin of XRSA
 
 * ---------------------------------------------------------------- branches
 XD1  na   na   lift vss sg13_lv_nmos w=8u l=1u       $ weak inversion, Vgs near 0.25 V
@@ -75,9 +80,9 @@ XMCA amp  sb   vss vss sg13_hv_nmos w=0.45u l=1u   $ sb near 0.38 V at the opera
 * DAC's thick-oxide mirrors copy it. Their current moves 12% between 0.3 and
 * 0.74 V of drain, so the diode is cascoded from a twin of the DAC's cascode
 * bias and its drain d0 sits on the mirrors' drain level.
-XMB0 d0   dio  vss vss sg13_hv_nmos w=32u l=2u m=2  $ 40 uA at Vgs near 0.75 V
+XMB0 d0   dio  vss vss sg13_hv_nmos w=32u l=2u m=4  $ 40 uA at half the first density, dio 60 mV lower
 XKB0 dio  vcb  d0  vss sg13_lv_nmos w=37.6u l=2u    $ the DAC cascodes' density
-XMPV vcb  pg   vdd vdd sg13_lv_pmos w=10u l=4u      $ 10 uA, one unit
+XMPV vcb  pg   vdd vdd sg13_lv_pmos w=20u l=4u      $ 10 uA, one unit
 XKV0 vcb  vcb  nv0 vss sg13_lv_nmos w=9.6u l=2u     $ twin of the DAC's XKV
 XNV0 nv0  nv0  vss vss sg13_lv_nmos w=25.6u l=8u    $ twin of the DAC's XNV
 
@@ -103,7 +108,7 @@ XMNP pcd  rstb  vss vss sg13_lv_nmos w=2u l=0.13u   $ on in reset only
 * diode meanwhile. Benches hold settle at vss for their operating point.
 * XSB sits in a well of its own on dio. In the vdd well its p+ junction fed
 * XRF and left 1.1 mV across it at fast and 125 C.
-XMSC settle pg  vdd vdd sg13_lv_pmos w=1.6u l=8u    $ about 0.5 uA once the reference runs
+XMSC settle pg  vdd vdd sg13_lv_pmos w=3.2u l=8u    $ about 0.5 uA once the reference runs
 XCS  settle vss cap_cmim w=40u l=40u                $ 2.4 pF
 XMSR settle rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ settle at vss in reset
 XIS1 open_n settle vdd vss sg13g2_inv_1

@@ -7,10 +7,13 @@
 * ---------------------------------------------------------------- nmos mirrors from ibias
 * ibias is the filtered gate of the bias's 40 uA thick-oxide diode, so these
 * mirrors are thick-oxide too, for matching and for a gate leakage that the
-* filter's 4.4 MOhm can carry.
-XMB1  nb1   ibias vss vss sg13_hv_nmos w=53.5u l=2u m=16 $ base current less the pedestal, about 540 uA
-XMB2  nb2   ibias vss vss sg13_hv_nmos w=40.2u l=2u m=8  $ 220 uA, two DAC cells, sets the 55% span
-XMV   pv    ibias vss vss sg13_hv_nmos w=16u l=2u        $ 10 uA for the cascode bias
+* filter's 4.4 MOhm can carry. They run at half their first density, as the
+* bias diode does. pref leaves XMB2 and its cascode only 0.29 V at ss, 1.09 V
+* and 125 C, where XMB2 then sat at the edge of saturation and the cells'
+* current rose 2.2% per 100 mV of supply; at half the density it needs 0.19 V.
+XMB1  nb1   ibias vss vss sg13_hv_nmos w=53.5u l=2u m=32 $ base current less the pedestal, about 540 uA
+XMB2  nb2   ibias vss vss sg13_hv_nmos w=40.2u l=2u m=16 $ 220 uA, two DAC cells, sets the 55% span
+XMV   pv    ibias vss vss sg13_hv_nmos w=32u l=2u        $ 10 uA for the cascode bias
 
 * ---------------------------------------------------------------- nmos cascodes
 * The mirrors' drains would sit at ictl and pref, which follow vdd. The

@@ -7,9 +7,13 @@
 * vbp, so the swing runs from vdd down to vbp.
 * At 16 um the tail ran in triode at slow and 125 C, and the ring moved 0.82%
 * per 100 mV of supply with its current held. At 40 um it moves 0.22%.
+* The input pair is 8 um wide, so its Vgs leaves the tail 0.1 V more drain.
+* At 4 um the replica's tail sat at 0.17 V and a balanced stage's at 0.10 V
+* at ss, bcs, 1.09 V and -40 C, against 0.16 V of Vdsat, and the ring's own
+* supply moved it 2.7% per 100 mV there.
 .subckt vco_stage vdd vss vbp vbn inp inn outp outn
-XM1 outn inp  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
-XM2 outp inn  tail vss sg13_lv_nmos w=4u    l=0.13u ng=2   $ min L for speed, the loads set the flicker
+XM1 outn inp  tail vss sg13_lv_nmos w=8u    l=0.13u ng=2   $ min L for speed, wide for a low Vgs over the tail
+XM2 outp inn  tail vss sg13_lv_nmos w=8u    l=0.13u ng=2   $ min L for speed, wide for a low Vgs over the tail
 XM3 outn outn vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
 XM4 outn vbp  vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
 XM5 outp outp vdd  vdd sg13_lv_pmos w=24u   l=0.26u ng=4   $ 3/16 of XMR, tail = 3/8 I_ctl
@@ -66,7 +70,7 @@ XWR   ictl vss  cparasitic c=40f                            $ route over the cap
 * Drawn as four half cells in parallel. Its load and tail noise reaches vbn
 * as a current against the tails' gm, so four copies cut it to a quarter.
 * Every finger matches the delay cell's.
-XR1 rep   vdd  rtail vss sg13_lv_nmos w=16u   l=0.13u ng=8   $ four copies of the delay cell, input on
+XR1 rep   vdd  rtail vss sg13_lv_nmos w=32u   l=0.13u ng=8   $ four copies of the delay cell, input on
 XR3 rep   rep  vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
 XR4 rep   ictl vdd   vdd sg13_lv_pmos w=96u   l=0.26u ng=16  $ four copies of the delay cell
 XR7 rtail vbn  vss   vss sg13_lv_nmos w=160u  l=0.5u  ng=40  $ four copies of the delay cell
