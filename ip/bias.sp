@@ -11,7 +11,7 @@ XMPA nad  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ 10 uA, Vdsat 0.21 V at ss a
 XMPB nbd  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ twin of XMPA
 XMPO dio  pg   vdd vdd sg13_lv_pmos w=20u l=4u m=4 $ four units give 40 uA out
 XMPT tail pg   vdd vdd sg13_lv_pmos w=8u l=8u      $ 2 uA amplifier tail, long so la holds with vdd
-XMPD pg   pg   vdd vdd sg13_lv_pmos w=4u l=4u      $ 2 uA diode, weak so the kick can pull pg
+XMPD pg   pg   vdd vdd sg13_lv_pmos w=8u l=4u      $ 5 uA diode, weak so the kick can pull pg
 
 * XRSA and XRSB drop 0.24 V, so the branch mirrors work near XMPO's
 * source-drain voltage and their output conductance matches. Without them the
@@ -39,11 +39,15 @@ XRL  lift vss  vss rppd w=1u l=40u b=0              $ 10 kOhm, 0.2 V at the 20 u
 * pg follows vdd, and a pair loaded at pg saw its drains part with the supply,
 * so its offset moved the current 2.9% per 100 mV. Here both drains sit one
 * nmos Vgs above vss.
+* XMPD takes twice its first share of the mirror's density, because the
+* wider mirror doubled pg's capacitance, and with the first share the loop
+* rang for 2 us after release at slow and 125 C and left ibias 0.3% high
+* when the filter's bypass let go.
 XMI1 la   na   tail vdd sg13_lv_pmos w=16u l=2u    $ pmos pair at 0.45 V common mode, wide so tail stays low
 XMI2 amp  nb   tail vdd sg13_lv_pmos w=16u l=2u    $ twin of XMI1
 XML1 la   la   vss vss sg13_lv_nmos w=1u l=4u      $ long load for gain
 XML2 amp  la   vss vss sg13_lv_nmos w=1u l=4u      $ twin of XML1
-XMG  pg   amp  vss vss sg13_lv_nmos w=1u l=4u m=2  $ two loads, so amp sits on la's level at 2 uA
+XMG  pg   amp  vss vss sg13_lv_nmos w=1u l=4u m=4  $ four loads, so amp sits on la's level at 5 uA
 XCA  amp  az   cap_cmim w=18u l=18u                $ dominant pole of the loop, about 0.5 pF
 XRZ  az   vss  vss rppd w=0.5u l=190u b=0            $ 100 kOhm, zero near 3 MHz against ringing
 
@@ -99,7 +103,7 @@ XCF  ibias vss cap_cmim w=130u l=130u               $ with the mirror gates, cor
 * its working level, so release leaves only the last few tens of mV.
 XMPP pcu  rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u   $ on in reset only
 XRPU pcu  dio   vss rppd w=1u l=15u b=0              $ 4 kOhm
-XRPD dio  pcd   vss rppd w=1u l=38.5u b=0            $ 10 kOhm, dio near 0.72 vdd, 100 ns with the gates
+XRPD dio  pcd   vss rppd w=1u l=30.5u b=0            $ 7.9 kOhm, dio near 0.66 vdd, 100 ns with the gates
 XMNP pcd  rstb  vss vss sg13_lv_nmos w=2u l=0.13u   $ on in reset only
 
 * ---------------------------------------------------------------- filter bypass
