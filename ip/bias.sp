@@ -4,18 +4,23 @@
 .subckt bias vdd vss rst_n ibias
 
 * ---------------------------------------------------------------- mirror
-XMPA nad  pg   vdd vdd sg13_lv_pmos w=10u l=4u     $ 10 uA in moderate inversion, pg near 0.55 V
-XMPB nbd  pg   vdd vdd sg13_lv_pmos w=10u l=4u     $ twin of XMPA
-XMPO dio  pg   vdd vdd sg13_lv_pmos w=10u l=4u m=4 $ four units give 40 uA out
-XMPT tail pg   vdd vdd sg13_lv_pmos w=4u l=8u      $ 2 uA amplifier tail, long so la holds with vdd
-XMPD pg   pg   vdd vdd sg13_lv_pmos w=2u l=4u      $ 2 uA diode, weak so the kick can pull pg
+* The mirror runs at half its first density. At 10 um, ss, 1.09 V and -40 C
+* it needed 0.28 V of drain against the 0.20 to 0.22 V that nad and dio
+* leave it, and the output rose 1.0% as the supply fell 50 mV.
+XMPA nad  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ 10 uA, Vdsat 0.21 V at ss and -40 C
+XMPB nbd  pg   vdd vdd sg13_lv_pmos w=20u l=4u     $ twin of XMPA
+XMPO dio  pg   vdd vdd sg13_lv_pmos w=20u l=4u m=4 $ four units give 40 uA out
+XMPT tail pg   vdd vdd sg13_lv_pmos w=8u l=8u      $ 2 uA amplifier tail, long so la holds with vdd
+XMPD pg   pg   vdd vdd sg13_lv_pmos w=8u l=4u      $ 5 uA diode, weak so the kick can pull pg
 
-* XRSA and XRSB drop 0.25 V, so the branch mirrors work near XMPO's
+* XRSA and XRSB drop 0.24 V, so the branch mirrors work near XMPO's
 * source-drain voltage and their output conductance matches. Without them the
 * output gained 0.8% per 100 mV of supply over the branch current, and with
-* 0.3 V it lost 1.5% at ss, 125 C and 1.09 V.
-XRSA nad  na   vss rppd w=0.5u l=48u b=0            $ 25 kOhm, 0.25 V at 10 uA
-XRSB nbd  nb   vss rppd w=0.5u l=48u b=0            $ twin of XRSA
+* 0.3 V it lost 1.5% at ss, 125 C and 1.09 V. With the wider mirror and the
+* lower dio, lengths from 36.5 to 48 um moved the DAC's output from +0.9% to
+* -0.8% per 100 mV at ss, bcs and -40 C, and 46 um sits near the middle.
+XRSA nad  na   vss rppd w=0.5u l=46u b=0            $ 24 kOhm, 0.24 V at 10 uA
+XRSB nbd  nb   vss rppd w=0.5u l=46u b=0            $ twin of XRSA
 
 * ---------------------------------------------------------------- branches
 XD1  na   na   lift vss sg13_lv_nmos w=8u l=1u       $ weak inversion, Vgs near 0.25 V
@@ -34,11 +39,15 @@ XRL  lift vss  vss rppd w=1u l=40u b=0              $ 10 kOhm, 0.2 V at the 20 u
 * pg follows vdd, and a pair loaded at pg saw its drains part with the supply,
 * so its offset moved the current 2.9% per 100 mV. Here both drains sit one
 * nmos Vgs above vss.
+* XMPD takes twice its first share of the mirror's density, because the
+* wider mirror doubled pg's capacitance, and with the first share the loop
+* rang for 2 us after release at slow and 125 C and left ibias 0.3% high
+* when the filter's bypass let go.
 XMI1 la   na   tail vdd sg13_lv_pmos w=16u l=2u    $ pmos pair at 0.45 V common mode, wide so tail stays low
 XMI2 amp  nb   tail vdd sg13_lv_pmos w=16u l=2u    $ twin of XMI1
 XML1 la   la   vss vss sg13_lv_nmos w=1u l=4u      $ long load for gain
 XML2 amp  la   vss vss sg13_lv_nmos w=1u l=4u      $ twin of XML1
-XMG  pg   amp  vss vss sg13_lv_nmos w=1u l=4u m=2  $ two loads, so amp sits on la's level at 2 uA
+XMG  pg   amp  vss vss sg13_lv_nmos w=1u l=4u m=4  $ four loads, so amp sits on la's level at 5 uA
 XCA  amp  az   cap_cmim w=18u l=18u                $ dominant pole of the loop, about 0.5 pF
 XRZ  az   vss  vss rppd w=0.5u l=190u b=0            $ 100 kOhm, zero near 3 MHz against ringing
 
@@ -75,9 +84,9 @@ XMCA amp  sb   vss vss sg13_hv_nmos w=0.45u l=1u   $ sb near 0.38 V at the opera
 * DAC's thick-oxide mirrors copy it. Their current moves 12% between 0.3 and
 * 0.74 V of drain, so the diode is cascoded from a twin of the DAC's cascode
 * bias and its drain d0 sits on the mirrors' drain level.
-XMB0 d0   dio  vss vss sg13_hv_nmos w=32u l=2u m=2  $ 40 uA at Vgs near 0.75 V
+XMB0 d0   dio  vss vss sg13_hv_nmos w=32u l=2u m=4  $ 40 uA at half the first density, dio 60 mV lower
 XKB0 dio  vcb  d0  vss sg13_lv_nmos w=37.6u l=2u    $ the DAC cascodes' density
-XMPV vcb  pg   vdd vdd sg13_lv_pmos w=10u l=4u      $ 10 uA, one unit
+XMPV vcb  pg   vdd vdd sg13_lv_pmos w=20u l=4u      $ 10 uA, one unit
 XKV0 vcb  vcb  nv0 vss sg13_lv_nmos w=9.6u l=2u     $ twin of the DAC's XKV
 XNV0 nv0  nv0  vss vss sg13_lv_nmos w=25.6u l=8u    $ twin of the DAC's XNV
 
@@ -94,7 +103,7 @@ XCF  ibias vss cap_cmim w=130u l=130u               $ with the mirror gates, cor
 * its working level, so release leaves only the last few tens of mV.
 XMPP pcu  rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u   $ on in reset only
 XRPU pcu  dio   vss rppd w=1u l=15u b=0              $ 4 kOhm
-XRPD dio  pcd   vss rppd w=1u l=38.5u b=0            $ 10 kOhm, dio near 0.72 vdd, 100 ns with the gates
+XRPD dio  pcd   vss rppd w=1u l=30.5u b=0            $ 7.9 kOhm, dio near 0.66 vdd, 100 ns with the gates
 XMNP pcd  rstb  vss vss sg13_lv_nmos w=2u l=0.13u   $ on in reset only
 
 * ---------------------------------------------------------------- filter bypass
@@ -103,7 +112,7 @@ XMNP pcd  rstb  vss vss sg13_lv_nmos w=2u l=0.13u   $ on in reset only
 * diode meanwhile. Benches hold settle at vss for their operating point.
 * XSB sits in a well of its own on dio. In the vdd well its p+ junction fed
 * XRF and left 1.1 mV across it at fast and 125 C.
-XMSC settle pg  vdd vdd sg13_lv_pmos w=1.6u l=8u    $ about 0.5 uA once the reference runs
+XMSC settle pg  vdd vdd sg13_lv_pmos w=3.2u l=8u    $ about 0.5 uA once the reference runs
 XCS  settle vss cap_cmim w=40u l=40u                $ 2.4 pF
 XMSR settle rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ settle at vss in reset
 XIS1 open_n settle vdd vss sg13g2_inv_1
