@@ -61,13 +61,13 @@ blocks are listed below with their state in this release.
        2 kHz, bypassed in reset and for about 1.6 us after, and precharged in reset
      - schematic
    * - idac
-     - base current and 8-bit DAC spanning 54% of it, eight 1/8-LSB cells, at eight times the first cut's
-       current and area (I_ctl 596 to 922 uA at typ_1p20V_27C, ``make idac-step``, schematic), cascoded
-       thick-oxide mirrors on ibias
+     - base current and 8-bit DAC spanning 55% of it, eight 1/8-LSB cells, at eight times the first cut's
+       current and area (I_ctl 595.7 to 921.7 uA at typ_1p20V_27C, model bench in the whole CI run on
+       fd1ccea, schematic), cascoded thick-oxide mirrors at half their first density on ibias
      - schematic
    * - vco
-     - five symmetric-load stages, a 128 um reference load on a 19.8 pF control node, replica bias with a PMOS
-       amplifier pair and four half cells, 3-bit band bank with held plates
+     - five symmetric-load stages with 8 um input pairs, a 128 um reference load on a 19.8 pF control node,
+       replica bias with a PMOS amplifier pair and four half cells, 3-bit band bank with held plates
      - schematic
    * - taps
      - differential-to-CMOS converters for lead, main, lag and cnt
@@ -268,180 +268,210 @@ sensitivity and the devices' noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit 69efe37, which ended SIGNOFF OPEN in 24.3 minutes on 8 cores with three
-sign-off jobs and 92.4 CPU-minutes (spec group 1343 s, faults 40 s). The pump copies 1/7 of the control
-current and the locked integral step is 1/256 LSB. The performance table follows.
+clean clone of commit fd1ccea, which ended SIGNOFF OPEN in 51.6 minutes on 8 cores with three
+sign-off jobs and 185.9 CPU-minutes (spec group 2539 s, faults 414 s). This machine ran the same
+decks about twice as slowly as the one of the earlier runs named in this datasheet. The pump copies
+1/7 of the control current and the locked integral step is 1/512 LSB. The margin is the least
+distance of a met row's worst figure from its limit. The performance table follows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 12 12
+   :widths: 30 13 13 13 11 9 11
 
    * - Figure
      - typ_1p20V_27C
      - slow_1p14V_125C
      - fast_1p26V_m40C
      - Limit
+     - Margin
      - Bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 250.62 / 260.85
-     - 219.29 / 226.73
-     - 291.50 / 297.93
+     - 248.65 / 265.90
+     - 216.98 / 230.30
+     - 289.29 / 305.07
      - at most 400
+     - 94.93
      - oscillator, schematic
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
-     - 876.55 / 825.35
-     - 825.06 / 775.91
-     - 932.64 / 861.45
+     - 823.94 / 802.82
+     - 783.73 / 756.00
+     - 880.23 / 843.16
      - at least 600
+     - 156.00
      - oscillator, schematic
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 66.98 / 64.04
-     - 62.09 / 60.22
-     - 69.22 / 64.98
+     - 70.06 / 66.90
+     - 67.59 / 65.73
+     - 71.13 / 67.44
      - at least 10
+     - 55.73
      - oscillator, schematic
    * - supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV)
-     - 0.145 / 0.079
-     - 0.456 / 0.489
-     - 0.203 / 0.113
+     - 0.213 / 0.129
+     - 0.043 / 0.064
+     - 0.263 / 0.187
      - at most 0.5
+     - 0.237
      - oscillator, schematic
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 9.43
-     - 11.09
-     - 8.54
-     - at most 15 at typ
+     - 10.15
+     - 10.91
+     - 8.85
+     - at most 15 at typ (10 stretch)
+     - 4.85 (stretch missed by 0.15)
      - model
    * - jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms)
-     - 0.47, 4.88, 5.53, 2.91, 2.10, 4.39
-     - 0.44, 5.42, 5.83, 3.09, 2.19, 6.55
-     - 0.48, 4.32, 5.02, 2.68, 1.90, 3.99
+     - 0.77, 5.41, 5.56, 3.13, 2.39, 5.03
+     - 0.65, 5.79, 5.00, 3.23, 2.40, 6.49
+     - 0.76, 4.74, 5.24, 2.86, 2.16, 3.69
+     -
      -
      - model
    * - proportional bandwidth (MHz)
-     - 2.062
-     - 1.827
-     - 2.199
+     - 2.093
+     - 1.900
+     - 2.270
      - 1 to 3
+     - 0.730
      - model
    * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
-     - 2.395 / 2.700
-     - 2.138 / 2.421
-     - 2.575 / 2.916
+     - 2.248 / 2.397
+     - 2.064 / 2.222
+     - 2.445 / 2.612
      - under 3 at 0.5 sigma
+     - 0.388
      - model
    * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
-     - 1.917
-     - 1.835
-     - 1.914
+     - 1.014
+     - 1.031
+     - 1.038
      - at most 2
+     - 0.962
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 14.57
-     - 14.33
-     - 14.31
+     - 14.51
+     - 14.65
+     - 14.01
      - at most 20
+     - 5.35
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 52.17
-     - 31.14
-     - 39.32
+     - 43.61
+     - 49.49
+     - 56.01
      - at least 16
+     - 27.61
      - model
    * - detector gain, measured / ideal (uA/rad)
-     - 34.336 / 34.319
-     - 30.964 / 30.579
-     - 37.702 / 37.654
+     - 34.337 / 34.313
+     - 30.995 / 30.609
+     - 37.640 / 37.614
      - reported
+     -
      - model bench, schematic
    * - pump's unit step over the control current, late / early pulse
      - 0.1415 / 0.1415
-     - 0.1349 / 0.1349
+     - 0.1348 / 0.1348
      - 0.1489 / 0.1489
      - 0.125 to 0.1667
+     - 0.0098
      - pump, schematic
    * - ring's d ln f/d vbn, and per volt of replica offset (1/V)
-     - 5.350, -2.465
-     - 3.700, -2.008
-     - 6.628, -2.784
+     - 5.345, -2.407
+     - 3.271, -1.695
+     - 6.887, -2.829
      - reported
+     -
      - model bench, schematic
    * - DAC table at 125 C, worst change once the bias filter's bypass opens (%)
-     - -0.0078
-     - -0.0113
-     - 0.0364
+     - -0.0011
+     - -0.0110
+     - 0.0928
      - reported
+     -
      - model bench, schematic
-   * - static phase error with mismatch, mean and 3 sigma (ps)
-     - -7.0 +- 30.4
-     - -2.5 +- 48.7
-     - -12.5 +- 26.0
+   * - static phase error with mismatch, 3 sigma low / high (ps)
+     - -37.4 / 23.4
+     - -51.1 / 46.2
+     - -38.5 / 13.5
      - within +-150 (+-60 stretch)
+     - 98.9 (stretch met)
      - detector, schematic, 10 samples
    * - locked, settling and transistor runs (1 = yes)
      - 1
      - 1
      - 1
      - 1
+     -
      - loop, schematic
    * - settling time of a 300 ps step to 5 ps (us)
-     - 0.400
+     - 0.340
      - 0.361
      - 0.300
      - at most 0.6 at typ
+     - 0.260
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -64.24 / -44.01
-     - -54.60 / -47.14
-     - -66.63 / -43.97
+     - -63.86 / -42.48
+     - -55.03 / -45.08
+     - -60.87 / -43.02
      - at most -30
+     - 12.48
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.778, -4.0
-     - 0.799, -18.6
-     - 0.763, -23.2
+     - 0.781, 14.8
+     - 0.790, 17.1
+     - 0.758, -3.5
      - ratio at most 0.95
+     - 0.160
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.213 / 0.222
-     - 0.186 / 0.201
-     - 0.228 / 0.237
+     - 0.217 / 0.219
+     - 0.191 / 0.210
+     - 0.232 / 0.242
+     -
      -
      - loop: model and transistor run
    * - model_error_pct (%)
+     - 0.7
+     - 9.3
      - 4.1
-     - 7.0
-     - 4.0
      - at most 20
+     - 10.7
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - 8.328 / 8.834
-     - 7.175
-     - 9.353
+     - 8.484 / 8.297
+     - 7.268
+     - 9.521
      - at most 12 at typ
+     - 3.516
      - loop: transistor and 600 MHz runs
    * - integral path, residual at the acquisition gain (LSB)
      - 0.250
      - not run
      - not run
      - at most 1 at typ
+     - 0.750
      - loop: acquisition runs
    * - logic bench cases, failures, reset unknowns
      - 21, 0, 0
      -
      -
      - 0 failures, 0 unknowns
+     -
      - logic, model plant at typ
-   * - bench CPU (min): oscillator (two points), model, detector (10 samples), loop
-     - 4.13, 3.75, 2.92, 25.88
-     - 3.80, 3.34, 3.24, 14.56
-     - 4.12, 3.77, 2.81, 16.56
+   * - bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), loop
+     - 3.62 / 3.50, 8.63, 5.37, 52.94
+     - 3.54 / 3.43, 5.82, 6.07, 27.80
+     - 4.40 / 4.09, 6.44, 5.23, 31.80
+     -
      -
      -
    * - loop bench on the wall (min)
-     - 10.16
-     - 9.62
-     - 11.04
+     - 21.25
+     - 17.76
+     - 20.61
+     -
      -
      - loop, whole CI run
 
@@ -461,49 +491,49 @@ from the CI run above.
      - fast_1p26V_m40C
    * - bias
      - 73.91
-     - 0.47
-     - 0.44
-     - 0.48
+     - 0.77
+     - 0.65
+     - 0.76
    * - reference load
      - 16.87
-     - 4.88
-     - 5.42
-     - 4.32
+     - 5.41
+     - 5.79
+     - 4.74
    * - replica amplifier and half cell
      - 14.22
-     - 5.53
-     - 5.83
-     - 5.02
+     - 5.56
+     - 5.00
+     - 5.24
    * - pump
      - 10.77
-     - 2.91
-     - 3.09
-     - 2.68
+     - 3.13
+     - 3.23
+     - 2.86
    * - DAC
      - 10.52
-     - 2.10
-     - 2.19
-     - 1.90
+     - 2.39
+     - 2.40
+     - 2.16
    * - ring devices
      - 4.41
-     - 4.39
-     - 6.55
-     - 3.99
+     - 5.03
+     - 6.49
+     - 3.69
    * - bang-bang decisions
      - 2.53
-     - 1.02
-     - 1.12
-     - 0.95
+     - 0.71
+     - 0.78
+     - 0.64
    * - sub-LSB modulator
      - 0.97
-     - 1.07
+     - 1.01
+     - 1.03
      - 1.00
-     - 1.10
    * - total
      - 78.75
-     - 9.43
-     - 11.09
-     - 8.54
+     - 10.15
+     - 10.91
+     - 8.85
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic, ``make
@@ -517,53 +547,99 @@ typ_1p20V_27C from the model bench of the CI run above (model estimate on
 schematic block figures; the run is named in the plot).
 
 The ring's frequency at band 4 and code 128 moves with the supply by at most
-0.489% per 100 mV at the lock's corners (oscillator bench, runs at the
+0.263% per 100 mV at the lock's corners (oscillator bench, runs at the
 corner's supply and 50 mV either side at both temperature ends, table above).
-At slow_1p14V_125C and 125 C the same runs at 60 points a period in place of 40
-read 0.474%. The oscillator bench was also run outside CI at four crossings of
-process, supply and passives (``make oscillator-crossing``, schematic, on the
-cells of the CI run above, 1.8 to 2.1 CPU-minutes each). The crossings are
-listed below.
+The bench also prints the pushing over the 50 mV steps that lie inside the
+specification's 1.14 to 1.26 V, which carries no row. The oscillator bench was
+run outside CI at six crossings of process, supply, passives and temperature
+(``make oscillator-crossing POINT=P CROSSING_TEMP=T SPLIT=1``, schematic, on
+the cells of e0193f2, which the CI run above carries unchanged, 4.9 to 5.9
+CPU-minutes each). The split runs move the ring's supply alone, with the bias
+and DAC on a supply of their own at the corner's value, and then the bias and
+DAC's supply alone. The crossings are listed below, with the pushing in % per
+100 mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 20 10 10 10 10 10 10 10
 
    * - Crossing
      - f_low (MHz)
      - f_high (MHz)
      - least overlap (%)
-     - band spans (%)
-     - supply pushing (% per 100 mV)
-   * - ff, 1.14 V, 125 C, bcs passives
-     - 297.29
-     - 860.11
-     - 64.79
-     - 33.45 to 35.56
-     - 0.143
-   * - ff, 1.26 V, 125 C, wcs passives
-     - 213.07
-     - 696.16
-     - 58.97
-     - 33.58 to 36.04
-     - 0.193
-   * - ss, 1.14 V, -40 C, bcs passives
-     - 304.60
-     - 988.00
-     - 65.48
-     - 37.32 to 40.26
-     - 1.750
-   * - ss, 1.14 V, 125 C, bcs passives
-     - 313.28
-     - 932.41
-     - 63.99
-     - 33.47 to 35.89
-     - 1.322
+     - pushing
+     - ring part
+     - bias and DAC part
+     - inside 1.14 to 1.26 V
+   * - ss, 1.14 V, bcs, -40 C
+     - 300.14
+     - 953.40
+     - 70.77
+     - 0.057
+     - 0.238
+     - -0.209
+     - 0.003
+   * - ss, 1.14 V, bcs, 125 C
+     - 318.17
+     - 922.14
+     - 68.32
+     - 0.250
+     - 0.036
+     - 0.211
+     - 0.114
+   * - ff, 1.14 V, bcs, -40 C
+     - 288.42
+     - 879.09
+     - 71.41
+     - 0.221
+     - 0.102
+     - 0.088
+     - 0.182
+   * - ff, 1.14 V, bcs, 125 C
+     - 304.36
+     - 840.90
+     - 67.61
+     - 0.179
+     - 0.039
+     - 0.131
+     - 0.197
+   * - ff, 1.26 V, wcs, -40 C
+     - 209.94
+     - 722.43
+     - 67.43
+     - 0.325
+     - 0.222
+     - 0.097
+     - 0.365
+   * - ff, 1.26 V, wcs, 125 C
+     - 218.76
+     - 679.91
+     - 63.38
+     - 0.296
+     - 0.138
+     - 0.154
+     - 0.306
 
 Slow and cold with wcs passives is the slow corner's own -40 C point in the
-table above. The range and overlap hold at every crossing. The supply pushing
-does not hold at ss with bcs passives, where nearly all of the change lies
-between 1.09 and 1.14 V. Its cause has not been analysed yet (section 8).
+table above. The range, the overlap and the pushing hold at every crossing.
+Before the present cells the crossing of ss with bcs passives moved 1.75% and
+1.32% per 100 mV at -40 and 125 C, nearly all between 1.09 and 1.14 V. The
+split at -40 C gave 2.74% from the ring and -1.10% from the bias and DAC. The
+stage tails sat one input-pair Vgs under the supply and fell into triode, and
+the bias's PMOS mirror lost its drain voltage. The input pair is now 8 um wide,
+the bias's PMOS mirror and the thick-oxide mirrors run at half their former
+density, and the branch resistors were set again from a sweep
+(doc/notes/supply-crossing.md).
+
+A supply step moves the ring, and the proportional path holds the phase error
+where it removes the movement each cycle. That error must stay inside the
+window (T_vco/5) less the 105 ps static phase error budget. The largest step
+that the loop holds, from the worse pushing of each corner's two temperature
+ends and the model's proportional share at the corner's lock point, is listed
+below (model on schematic block figures). A larger step leaves the window until
+the integral path has moved the code.
+
+.. include:: tables/supply_step.rst
 
 6. Verification
 ===============
@@ -587,8 +663,9 @@ below.
      - bias, idac, vco and taps on transistors with the next stages as loads, every band at codes 0 and 255
        (codes 0, 64, 128, 192 and 255 for the tuning plot of ``make oscillator``), once at -40 and once at
        125 C at each corner's process and supply; then band 4 at code 128 at the corner's supply and 50 mV
-       either side, supply and input levels together
-     - f_low_mhz, f_high_mhz, overlap_pct, supply_push_pct
+       either side, supply and input levels together; outside CI, with --split, the same runs with only the
+       ring's supply moving and with only the bias and DAC's
+     - f_low_mhz, f_high_mhz, overlap_pct, supply_push_pct, supply_push_in_range_pct (no row)
    * - pump
      - bias, idac, vco, taps and an idle pump at band 4 and code 128 set the control current and voltage; three
        more pumps held at that voltage, idle, early and late, give the unit step over the control current
@@ -780,30 +857,30 @@ lock times are the model's, with the logic in Icarus against the model's plant.
 The release is a schematic. The points below are known, and those that miss a
 limit or a review case stand in signoff/pending.
 
-* The jitter-transfer peaking at half the model's sigma is 1.92, 1.84 and
-  1.91 dB at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C against 2 dB,
-  and the whole loop's -3 dB point at half sigma reaches 2.92 MHz at the fast
-  corner against 3 MHz (model bench in the whole CI run named in section 5).
-  Both are met, with less margin than before the noise plan, because the
-  sampler's sigma is the loop's own jitter and the bang-bang gain rose as the
-  jitter fell from 78.8 to 9.4 ps.
-* The ring's fixed-code supply pushing at slow_1p14V_125C and 125 C is 0.489%
-  per 100 mV against 0.5% (0.474% with 60 points a period), nearly all of it
-  between 1.09 and 1.14 V. At the crossing of ss with bcs passives it is 1.75%
-  and 1.32% at -40 and 125 C (section 5), which the specification does not
-  judge, and its cause has not been analysed.
-* The bias and DAC draw 2.65 mW with the control current at typ_1p20V_27C,
-  and the pump 1.30 mW, against the power plan's 1.2 mW for bias and DAC and
-  1.3 mW for the reference path, detector, pump and sampler together. The whole loop draws 8.33 and 8.83 mW
-  at N = 10 and 12 (section 5), so 3.2 mW remain for the duty-cycle corrector
-  and its detector under the 12 mW limit.
+* The integrated jitter at typ_1p20V_27C is 10.15 ps, within the 15 ps limit
+  but 0.15 ps over the 10 ps stretch goal (model bench in the whole CI run
+  named in section 5). It was 9.43 ps before the bias's mirrors went to half
+  density for the low supply, which raised the bias's and the DAC's shares.
+* The whole CI run took 185.9 CPU-minutes on 8 cores, against the 100 that
+  CI's plan allows, and the loop bench 112.5 of them against its share of 40.
+  The machine ran the same decks about twice as slowly as the one of the run on
+  69efe37 (92.4 CPU-minutes), so the cuts of doc/notes/loop-bench-cpu.md did
+  not bring the run within its budget.
+* The bias and DAC drew 2.65 mW with the control current at typ_1p20V_27C,
+  and the pump 1.30 mW, on the cells of 69efe37, against the power plan's 1.2 mW
+  for bias and DAC and 1.3 mW for the reference path, detector, pump and
+  sampler together. The whole loop draws 8.48 and 8.30 mW at N = 10 and 12
+  (section 5), so 3.5 mW remain for the duty-cycle corrector and its detector
+  under the 12 mW limit. The DAC's carry steps were not run again on the
+  present cells, whose thick-oxide mirrors feed the cell reference.
 * The DAC's code step across a unary carry lies up to 0.81 LSB from its final
   value 20 ns after the step (slow_1p14V_125C, ``make idac-carries``,
   schematic), against 1/4 LSB, and overshoots by up to 0.94 LSB at
   fast_1p26V_m40C. The output mirror's pole sets that floor.
 * The fixed-code drift from -40 to 125 C is 4.96% at ff with wcs passives,
-  over the plan's 4% (``make drift``, schematic); the model's temperature hold
-  at the lock's corners is 31 to 52 LSB against 16.
+  over the plan's 4% (``make drift`` on the cells of 69efe37, schematic, not
+  run again on the present cells); the model's temperature hold at the lock's
+  corners is 44 to 56 LSB against 16.
 * The DAC carry bench, the DAC step bench and the control current's .noise take
   their operating points with the bias filter's bypass open. The held and open
   operating points agree within 0.04% (``make bias-filter``).

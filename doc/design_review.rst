@@ -39,11 +39,12 @@ run does not exist yet and the item stands in signoff/pending.
      - At 1/64 LSB per decision the bang-bang integral path peaks 2.1 to 5.6 dB, worse the quieter the ring.
      - high
      - Pump fraction 1/8. Accumulator of 10 fractional bits with 1/2, 1/16 and 1/1024 LSB per decision. The
-       fraction is now 1/7 and the locked step 1/256 LSB (CR-4, CR-7).
+       fraction is now 1/7 and the locked step 1/512 LSB (CR-4, CR-7, NR-3).
      - Gains and signs are checked in the Icarus testbench. The pump copied 0.996 of I_ctl/8 at typ_1p20V_27C
        (block bench, schematic), and copies 0.1445 of I_ctl at 1/7 (pump bench in the CI run on 4660a06). The
        model bench prints bandwidth and peaking at each corner at its own sigma and at 0.5 and 2 times it (at
-       most 0.321 dB at 1/7 and 1/256 LSB), and a seeded per-cycle run of sign decisions agrees with
+       most 1.038 dB at 1/7 and 1/512 LSB, whole CI run on fd1ccea), and a seeded per-cycle run of sign
+       decisions agrees with
        the describing function within 1 dB in the model's tests. The phase-step comparison with the transistor
        run is the loop bench's model_agreement row.
    * - DR-3
@@ -270,8 +271,8 @@ the model bench's parameters at each corner with the loop's gains and noise
 sources varied. The revised noise plan was then given to a reviewer who had no
 part in it. The table gives each fault, its fix and the test or run that covers
 it. The noise plan's circuits (CR-1, CR-5, CR-6 and CR-8) are built, and every
-figure of theirs below comes from the whole CI run named in the datasheet's
-section 5 (schematic, and model where the row says so).
+figure of theirs below comes from the whole CI run on 69efe37 (schematic, and
+model where the row says so), unless the row names a later run.
 
 .. list-table::
    :header-rows: 1
@@ -352,10 +353,11 @@ section 5 (schematic, and model where the row says so).
    * - CR-7
      - The plan gave the locked step as 1/256 LSB in one place and 1/1024 LSB in the sequencer's table.
      - medium
-     - The accumulator steps 4/1024 LSB a decision once the 64 tracking cycles after lock are over.
+     - The accumulator stepped 4/1024 LSB a decision once the 64 tracking cycles after lock were over, and
+       steps 2/1024 LSB since NR-3.
      - The logic bench's case integral_steps reads every step from the accumulator: 1/2 LSB in acquisition,
-       64 steps of 1/16 LSB after lock, then 1/256 LSB. The Icarus core testbench rejects a copy with the old
-       step.
+       64 steps of 1/16 LSB after lock, then 1/512 LSB. The Icarus core testbench rejects a copy with the
+       1/256 LSB step.
    * - CR-8
      - The control current follows the supply, so the ring moves 4.7 to 5.7% per 100 mV at a fixed code.
      - high
@@ -364,8 +366,8 @@ section 5 (schematic, and model where the row says so).
        ring's tails are 40 µm, so they stay saturated at 1.09 V and slow_1p14V_125C.
      - The project's row supply_pushing in the oscillator bench, at the corner's supply and 50 mV either side at
        both temperature ends: 0.15 / 0.08% per 100 mV (typ, -40 / 125 C), 0.46 / 0.49 (slow), 0.20 / 0.11
-       (fast), against 0.5%. At slow_1p14V_125C and 125 C the same runs at 60 points a period read 0.47%. At the crossing of ss with bcs passives it is 1.75 and 1.32% at -40 and 125 C (``make
-       oscillator-crossing``, outside CI).
+       (fast), against 0.5%. At slow_1p14V_125C and 125 C the same runs at 60 points a period read 0.47%. At the crossing of ss with bcs passives it was 1.75 and 1.32% at -40 and 125 C (``make
+       oscillator-crossing``, outside CI), mended under NR-2.
    * - CR-9
      - A whole CI run took 134 CPU-minutes on the machine that made it and 263 on a slower one of the same
        kind, too long for a slow 2-core machine to land within 120 minutes.
@@ -389,4 +391,90 @@ section 5 (schematic, and model where the row says so).
        the wall), with every row met before still met (doc/notes/ci-time.md). With the noise plan's circuits
        the run on 4b284f7 took 104.5 CPU-minutes with four jobs; the one on 69efe37, with three jobs, the
        bypass wait on the hot DAC table only and the supply pushing at 40 points a period, took 24.3 minutes
-       and 92.4 CPU-minutes. Met on this machine.
+       and 92.4 CPU-minutes. Met on this machine. The run on fd1ccea took 185.9 CPU-minutes on a machine
+       that ran the same decks about twice as slowly, which is open under NR-5.
+
+5. Review of the noise plan's circuits
+======================================
+
+The noise plan's circuits were read as landed, with a fresh-clone CI run, hand
+runs of the loop's transistor deck with the supply stepped, operating points
+at ss with bcs passives and the model's code on the bench's parameters with the
+locked step varied. A revised plan was then given to a reviewer who had no part
+in it. The table gives each fault, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NR-1
+     - No circuit fault moves a row of the model: the pump's fault fails pump_copy, a transistor row, and the
+       corrector's will fail the duty row.
+     - high
+     - Built: a third planted fault, tests/faults/bias_bypass_swapped.patch, swaps the gate lines of the bias
+       filter's bypass, so the filter is shorted in service. The pump's fault stays on its own row.
+     - The sign-off's faults group reruns the model bench at typ_1p20V_27C, the one corner where jitter is
+       judged: 67.2 ps against 15 ps in a hand run of the sign-off's model bench on a patched copy (8a0f046, bias source
+       66.3 ps); the faults group of the whole CI run on fd1ccea passed all three faults in 414 s.
+   * - NR-2
+     - At ss, 1.14 V and bcs passives the fixed-code pushing was 1.75 and 1.32% per 100 mV at -40 and 125 C,
+       neither mended nor listed.
+     - medium
+     - Built: the split runs of ``make oscillator-crossing ... SPLIT=1`` found 2.74% from the ring and -1.10%
+       from the bias and DAC at -40 C. The input pair is 8 µm, so the tails stay out of triode at 1.09 V; the
+       bias's PMOS mirror and the thick-oxide mirrors run at half their former density, and the branch
+       resistors were set again from a sweep (doc/notes/supply-crossing.md).
+     - ``make oscillator-crossing`` at ss and ff, 1.14 and 1.26 V, bcs and wcs passives, both temperature
+       ends, on the cells of e0193f2: at most 0.325% per 100 mV (ff, 1.26 V, wcs, -40 C), with both parts
+       printed (datasheet section 5). The row supply_pushing at the lock's corners: at most 0.263% per 100 mV at the lock's corners (whole CI run on fd1ccea), against 0.489% before.
+   * - NR-3
+     - Peaking reached 1.92 dB against 2 and the whole loop's half-sigma point 2.92 MHz against 3, so the
+       extracted ring's new gain could break rows with no circuit fault.
+     - medium
+     - Built: the locked step is 1/512 LSB (2/1024 a decision) in the accumulator, the model, the core
+       testbench and the logic bench's cases.
+     - Model bench in the whole CI run on fd1ccea: peaking 1.014 / 1.031 / 1.038 dB and the whole loop's
+       -3 dB point 2.397 / 2.222 / 2.612 MHz at half sigma (typ / slow / fast), within the aims of 1.5 dB
+       and 2.7 MHz; jitter 10.15 ps at typ against 15 ps. The logic bench's integral_steps case reads 2/1024 LSB from the
+       accumulator, and the core testbench rejects a copy with the old step.
+   * - NR-4
+     - DR-2's test column gave a peaking figure that the model bench no longer printed.
+     - low
+     - DR-2 gives the figure of the run it names.
+     - Reading DR-2 against the README's table.
+   * - NR-5
+     - The remaining blocks do not fit in CI's CPU time: the loop bench took 57 of 85 to 96 CPU-minutes
+       before the extracted ring, the flow, the corrector and two more faults.
+     - high
+     - Partly built: the acquisition runs end a cycle after the hunt's third turn, and the divider timing and
+       fit runs start from a running ring's state with the divider released at 4 ns, each with the same
+       figures (doc/notes/loop-bench-cpu.md). The model-row fault is aimed at jitter, judged at one corner.
+     - Open: the whole CI run on fd1ccea took 185.9 CPU-minutes and 51.6 minutes on 8 cores, the loop bench
+       52.9, 27.8 and 31.8 at typ, slow and fast, on a machine that ran the same decks about twice as
+       slowly as the one of the run on 69efe37. The aims of 78 for the whole run and 34 for the loop bench
+       are not met (signoff/pending, loop_bench_cpu and ci_cpu).
+   * - NR-6
+     - The first CPU allocation lay under the loop bench's floor of three check decks and three settling runs.
+     - high
+     - The allocation of the plan's section 6 (loop 40, oscillator 10, detector 8, model 11, faults 9), with
+       every corner keeping its ten-cycle transistor run.
+     - Each bench's cpu_min in the whole CI run on fd1ccea, given in the README's table: the loop bench is
+       over its share there (NR-5).
+   * - NR-7
+     - A supply step inside the range can leave the window at N = 12.
+     - medium
+     - The datasheet states the largest supply step that the proportional path holds inside the window at
+       N = 8 and N = 12 at each corner, from the measured pushing and gains.
+     - doc/tables/supply_step.py on the whole CI run on fd1ccea (model on schematic block figures), with tests of
+       its known answers.
+   * - NR-8
+     - The plan's block table (section 4) kept the first cut's pump fraction and DAC span.
+     - low
+     - The plan's table gives 1/7 and about 55%. The datasheet's block table gives the built figures, 1/7 and
+       55% (54.7% at typ_1p20V_27C, model bench in the whole CI run on fd1ccea).
+     - Reading the tables against section 3 and the netlists.

@@ -89,3 +89,19 @@ in doc/notes/detector-bench-read-time.md.
 The noise plan's circuits added the supply pushing runs to the oscillator bench, transients with the bias filter's bypass to the model bench's DAC tables, and a start run in which the ring oscillates from release. A whole `.ci/run` on a clean clone of 4b284f7 with four sign-off jobs then took 21.8 minutes and 104.5 CPU-minutes (spec group 1196 s), with the loop bench at 30.1, 16.9 and 18.8 CPU-minutes, the oscillator bench at 4.5, 4.2 and 4.4 and the model bench at 4.4, 3.5 and 4.2 (typ, slow, fast). The loop bench at typ took 24.9 CPU-minutes in a run beside two other loop benches and nothing else.
 
 Three changes followed. Only the 125 C DAC table waits 600 us for the bypass to open, the others read the held operating point. The pushing runs take 40 points a period in place of 60, which moves the figure by up to 0.016% per 100 mV (0.145 against 0.161% at typ and -40 C, 0.489 against 0.474% at slow and 125 C). CI starts three eighths of the cores as sign-off jobs in place of half. The whole run on 69efe37 then took 24.3 minutes on the wall and 92.4 CPU-minutes (spec group 1343 s, faults 40 s, 593 tests), with the loop bench at 25.9, 14.6 and 16.6 CPU-minutes. At slow_1p14V_125C and 125 C the pushing reads 0.489% at 40 points against 0.474% at 60.
+
+## With the locked step at 1/512 LSB, the supply mend and the model-row fault
+
+The whole `.ci/run` on a clean clone of fd1ccea, with shared/ beside it, an empty HOME and nothing else running, ended SIGNOFF OPEN in 51.6 minutes on 8 cores and 185.9 CPU-minutes (user 184.9, sys 1.0; spec group 2539 s, faults 414 s, 640 tests). The benches printed the CPU-minutes below against their shares of CI's plan.
+
+| bench | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | sum | share |
+|---|---|---|---|---|---|
+| loop | 52.94 | 27.80 | 31.80 | 112.54 | 40 |
+| oscillator, -40 and 125 C | 7.12 | 6.97 | 8.49 | 22.58 | 10 |
+| model | 8.63 | 5.82 | 6.44 | 20.89 | 11 |
+| detector, 10 samples | 5.37 | 6.07 | 5.23 | 16.67 | 8 |
+| logic | 0.57 | | | 0.57 | 2 |
+
+The faults group (pump bench at three corners, the logic bench, and the model bench at typ_1p20V_27C for the bias filter's bypass) took 414 s on the wall. Every bench took about twice its CPU of the run on 69efe37, with the same decks or nearly so (the model bench at typ_1p20V_27C took 7.54 CPU-minutes on 8a0f046 here beside one other run, against 3.75 there), so this machine runs the decks about twice as slowly as the one that made the earlier figures. The loop bench's cuts of this change (doc/notes/loop-bench-cpu.md) saved about 2 CPU-minutes at typ_1p20V_27C and 1.5 at each other corner in hand runs here, and the new fault added one model bench at one corner. The budget of 100 CPU-minutes is not met on this machine. A 2-core machine of this speed would need about 95 to 100 minutes on the wall (an estimate, not a run).
+
+Two statements above are superseded: the divider timing deck now releases its divider at 4 ns from a running ring's operating point, and the acquisition runs end a cycle after the hunt's third turn, read by the deck's own control block.
