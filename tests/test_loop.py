@@ -626,7 +626,8 @@ def test_transistor_top_starts_every_ring_phase(tmp_path, monkeypatch):
     assert float(values["v(xpll.p3)"]) == pytest.approx(VDD - 0.563)
 
 
-def timing_deck(tmp_path, monkeypatch):
+def captured_deck(tmp_path, monkeypatch, make_deck):
+    """The deck text that make_deck(setup) hands to ngspice, which is never run."""
     captured = {}
 
     def capture(text, workdir, name, background=False):
@@ -636,8 +637,12 @@ def timing_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_deck", capture)
     setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(loop.RunError, match="captured"):
-        loop.divider_timing(setup, tmp_path, 4, 700e-6)
+        make_deck(setup)
     return captured["text"].splitlines()
+
+
+def timing_deck(tmp_path, monkeypatch):
+    return captured_deck(tmp_path, monkeypatch, lambda setup: loop.divider_timing(setup, tmp_path, 4, 700e-6))
 
 
 def test_divider_timing_starts_a_running_ring_from_its_operating_point(tmp_path, monkeypatch):
@@ -675,17 +680,8 @@ def test_runs_from_one_preset_share_a_logic_build(tmp_path, monkeypatch):
 
 
 def test_fit_runs_start_every_ring_phase(tmp_path, monkeypatch):
-    captured = {}
-
-    def capture(text, workdir, name, background=False):
-        captured["text"] = text
-        raise loop.RunError("captured")
-
-    monkeypatch.setattr(loop, "run_deck", capture)
-    setup = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    with pytest.raises(loop.RunError, match="captured"):
-        loop.characterise(setup, tmp_path, [(4, 600e-6), (4, 900e-6)])
-    lines = captured["text"].splitlines()
+    lines = captured_deck(tmp_path, monkeypatch,
+                          lambda setup: loop.characterise(setup, tmp_path, [(4, 600e-6), (4, 900e-6)]))
     ic = [line for line in lines if line.startswith(".ic ")]
     assert len(ic) == 1
     assert sorted(dict(item.split("=") for item in ic[0].split()[1:])) == sorted(f"v(p{k})" for k in range(10))

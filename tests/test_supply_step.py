@@ -50,25 +50,16 @@ def test_table_names_its_run_and_every_corner(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["supply_pushing,typ_1p20V_27C temp=-40,abc,%/100 mV,schematic",
-                                  "supply_pushing,typ_1p20V_27C temp=-40,-0.2,%/100 mV,schematic"])
-def test_garbled_pushing_fails(tmp_path, line):
+                                  "supply_pushing,typ_1p20V_27C temp=-40,-0.2,%/100 mV,schematic",
+                                  "range_low,typ_1p20V_27C,250,MHz,schematic",
+                                  "supply_pushing,typ_1p20V_27C_x,0.3,%,schematic"])
+def test_garbled_or_absent_pushing_fails(tmp_path, line):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n" + line + "\n")
     with pytest.raises(supply_step.TableError):
         supply_step.worst_pushing(values, "typ_1p20V_27C")
 
 
-def test_missing_row_or_parameters_fail(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nrange_low,typ_1p20V_27C,250,MHz,schematic\n")
-    with pytest.raises(supply_step.TableError):
-        supply_step.worst_pushing(values, "typ_1p20V_27C")
+def test_missing_parameters_fail(tmp_path):
     with pytest.raises(supply_step.TableError):
         supply_step.corner_steps(tmp_path, "typ_1p20V_27C")
-
-
-def test_a_corner_name_does_not_match_a_longer_one(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nsupply_pushing,typ_1p20V_27C_x,0.3,%,schematic\n")
-    with pytest.raises(supply_step.TableError):
-        supply_step.worst_pushing(values, "typ_1p20V_27C")
