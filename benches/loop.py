@@ -687,7 +687,7 @@ def hunt_control(first_read, last_read, vdd, after=HUNT_AFTER):
     period after it, up to last_read. A turn is a change of the code's
     direction, as lock.hunt_centre counts it. The residual is read over the
     hunt's last whole period, from its third-last turn to its last, so the run
-    ends after reads more once a read shows the third turn. A run that never
+    ends `after` reads past the one that shows the third turn. A run that never
     turns three times goes on to its own end. Each read stops the run at a
     breakpoint, which shortens the steps just after it, so the cycle offsets
     move by about a ps against the uncut run while the hunt stays the same.
