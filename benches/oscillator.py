@@ -480,13 +480,23 @@ def supply_pushing(header, netlist, workdir, table, vdd=None, control_current=No
 
 def pushing_pct(found, vdd):
     """Frequency change per 100 mV of supply, in percent of the frequency at vdd."""
+    middle = _pushing_middle(found, vdd)
+    return _step_pct(found, min(found), max(found), middle)
+
+
+def _pushing_middle(found, vdd):
+    """The frequency at vdd, once the three runs are checked."""
     low, high = min(found), max(found)
     middle = [v for v in found if abs(v - vdd) < 1e-9]
     if len(found) != 3 or not middle or high - low < 1e-3:
         raise BenchError(f"pushing needs runs below, at and above {vdd} V, got {sorted(found)}")
     if not all(math.isfinite(f) and f > 0 for f in found.values()):
         raise BenchError("a pushing run gave no usable frequency")
-    return 100 * (found[high] - found[low]) / found[middle[0]] * 0.1 / (high - low)
+    return found[middle[0]]
+
+
+def _step_pct(found, low, high, middle):
+    return 100 * (found[high] - found[low]) / middle * 0.1 / (high - low)
 
 
 def steps_in_range(supplies, low=SUPPLY_LOW, high=SUPPLY_HIGH):
@@ -499,14 +509,12 @@ def steps_in_range(supplies, low=SUPPLY_LOW, high=SUPPLY_HIGH):
 def pushing_in_range_pct(found, vdd):
     """Largest pushing of one step inside the specification's supply range,
     signed, in percent per 100 mV of the frequency at vdd."""
-    pushing_pct(found, vdd)
+    middle = _pushing_middle(found, vdd)
     steps = steps_in_range(found)
     if not steps:
         raise BenchError(f"no pushing step lies inside {SUPPLY_LOW} to {SUPPLY_HIGH} V, "
                          f"runs at {sorted(found)}")
-    middle = next(f for v, f in found.items() if abs(v - vdd) < 1e-9)
-    values = [100 * (found[b] - found[a]) / middle * 0.1 / (b - a) for a, b in steps]
-    return max(values, key=abs)
+    return max((_step_pct(found, low, high, middle) for low, high in steps), key=abs)
 
 
 def sweep_codes(plot):

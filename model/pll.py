@@ -96,7 +96,9 @@ def supply_step_mv(params, n_div, pushing_pct, static_error=STATIC_ERROR):
     the error a cycle, so the error settles where share t_e = T_ref df/f, and
     it must stay inside the window T_vco/5 less the static phase error.
     """
-    pushing = _positive_figure("supply pushing", pushing_pct) / 100 / 0.1
+    if isinstance(pushing_pct, bool) or not isinstance(pushing_pct, (int, float)):
+        raise ModelError(f"supply pushing must be a number, got {pushing_pct!r}")
+    pushing = loop._positive("supply pushing", pushing_pct) / 100 / 0.1
     f_ref = params["f_ref_hz"]
     band, code = lock_point(params, params["temp"], n_div)
     share = phase_step_share(params, band, code, n_div)
@@ -104,12 +106,6 @@ def supply_step_mv(params, n_div, pushing_pct, static_error=STATIC_ERROR):
     if room <= 0:
         raise ModelError(f"the static phase error {static_error:.3e} s fills the window at N = {n_div}")
     return 1e3 * share * room * f_ref / pushing
-
-
-def _positive_figure(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ModelError(f"{name} must be a positive number, got {value!r}")
-    return float(value)
 
 
 # ---------------------------------------------------------------- noise
