@@ -131,7 +131,7 @@ def has_stdcells(netlist):
         return False
 
 
-def prepare(folder, header, netlist=None, params=None, deck_file=DECK):
+def prepare(folder, header, netlist=None, params=None, deck_file=DECK, cells=CELLS):
     """Fill folder with the deck and its header.inc and cells.inc. With no
     netlist the cells come from ip/."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -148,7 +148,7 @@ def prepare(folder, header, netlist=None, params=None, deck_file=DECK):
     if netlist is None or not has_stdcells(netlist):
         lines.append(f".include {STDCELLS}")
     if netlist is None:
-        lines += [f".include {ROOT / 'ip' / (cell + '.sp')}" for cell in CELLS]
+        lines += [f".include {ROOT / 'ip' / (cell + '.sp')}" for cell in cells]
     else:
         lines.append(f".include {netlist}")
     (folder / "cells.inc").write_text("\n".join(lines) + "\n")

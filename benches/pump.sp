@@ -2,6 +2,12 @@ nevlock pump bench: unit current as a share of the control current
 * ---------------------------------------------------------------------------
 * pump.sp: pump copy ratio against the ring's control current
 * ---------------------------------------------------------------------------
+* Run from a folder holding header.inc (a corner's models, as written by
+* benches/lib/header.py) and cells.inc (the kit's standard cells and the
+* cells of ip/), with ngspice -b pump.sp.
+
+.include header.inc
+.include cells.inc
 
 * ---------------------------------------------------------------- supply and levels
 Vdd vdd 0 {vdd}
