@@ -126,7 +126,7 @@ signoff` complete the list.
 The project needs the `signoff` command, which judges every row of the
 specification at each corner of the lock from the project's own benches. Only a
 last line of SIGNOFF PASS is signed off. CI runs `signoff run
-signoff/nevlock.toml` whole, with half the machine's cores as jobs, and prints
+signoff/nevlock.toml` whole, with a quarter of the machine's cores as jobs (at least two), and prints
 signoff/pending, the list of rows, cells and faults not yet met or built, each
 with its reason.
 

@@ -167,3 +167,55 @@ The settling search's lock code moved from 112.250 to 112.375 at typ_1p20V_27C w
 ### What is left
 
 The budget is not met. These runs took 94.8 CPU-minutes for the three corners on this machine, where the baseline at typ_1p20V_27C took twice the CI run's figure. The cuts save about 2 CPU-minutes at typ_1p20V_27C and 1.5 at each other corner on this machine's figures (divider timing 0.85 to 1.1, fit about 0.4, one build 0.25, the upward acquisition run 0.2), which would be roughly 2.5 of the CI run's 57 if the machines scale alike. That is an estimate, since no CI run was made. The transistor run (12 to 13 CPU-minutes here at every corner), the two acquisition runs (15.6 here) and the settling run (5.0 to 6.4 here) hold about three quarters of the bench, and each feeds a row. Their step limits, the transistor top's truncation tolerance, `reltol` and the settling deck's truncation tolerance have all been tried without a saving that kept the figures.
+
+## The floor on this machine
+
+The whole CI run on fd1ccea gave the loop bench 52.94 CPU-minutes at typ_1p20V_27C. The same bench on 12586ae (no circuit or bench change since fd1ccea), run alone with its three workers on an otherwise idle machine, took 38.85 CPU-minutes and 15.6 minutes on the wall, and the model bench at typ_1p20V_27C alone took 5.01 against 8.63 in that CI run. Every run of the bench cost 1.2 to 1.5 times less than in the CI run.
+
+| run at typ_1p20V_27C | CI run on fd1ccea | alone on 12586ae |
+|---|---|---|
+| transistor run (check deck) | 14.84 | 11.08 |
+| acquisition up, down | 9.56, 8.95 | 6.94, 6.96 |
+| settling run | 7.12 | 5.04 |
+| power run at N = 12 | 2.07 | 1.48 |
+| divider timing | 1.85 | 1.28 |
+| transistor free run | 1.36 | 0.94 |
+| the other runs, the logic builds and the script | 7.19 | 5.13 |
+| whole bench | 52.94 | 38.85 |
+
+The rows that the bench judges need, at every corner, one transistor run of ten reference cycles and one settling run. Alone on this machine those two cost about 16 CPU-minutes a corner, 48 for the three, against the aim of 34 for the whole bench. The aim can therefore not be met on this machine by cutting the other runs, and the transistor and settling runs' step limits and tolerances were tried before (sections above and Loop bench: step limit of the fitted-ring decks).
+
+### Where a time point goes
+
+A profile of a settling preset deck (ngspice 45 under perf, typ_1p20V_27C) puts 53% of the time in the PSP model's evaluation and another 15% in the mathematics library's pow, log and exp that it calls, so about 70% is device evaluation. The settling top holds 632 MOSFETs (the DAC 269, detector 120, reference buffer 108, sampler 53, bias 40, pump 38), the whole transistor top 1470 (divider 520, DAC 269, ring 219, detector 120, reference buffer 108, taps 91, sampler 53, bias 40, pump 38, clock buffer 8). Each MOSFET costs about 7 to 10 us of CPU an iteration here, and both tops take 3 to 4 Newton iterations a time point.
+
+| deck, typ_1p20V_27C | time points accepted, rejected | Newton iterations | CPU-s |
+|---|---|---|---|
+| settling preset deck, 34 ns | 571, 105 | 2058 in the transient, 2262 in the operating point | 23.3 |
+| transistor free run, 18 ns | 946, 11 | 3827 in the transient, 909 in the operating point | 59.9 |
+
+The settling run takes about 446 time points a reference cycle: about 120 around the reference's rise, 135 around its fall and the logic clock's edges, and 130 at the 100 ps limit between them.
+
+### Looked at and not kept
+
+Hand runs of single decks, typ_1p20V_27C, schematic, commit 12586ae.
+
+| idea | finding | why not kept |
+|---|---|---|
+| looser Newton tolerances on the transistor free run (abstol 1e-10 with vntol 1e-5, abstol 1e-9, vntol 1e-4, reltol 3e-3) | 3666 to 3743 iterations against 3827, 65.3 to 72.2 CPU-s against 66.3 (five decks side by side) | no saving |
+| the operating point from a saved solution (`.nodeset` on all 409 named nodes) | 32 iterations and 0.35 s in place of 2280 and 11.3 s on the deck that the solution came from, but 2311 iterations on the upward acquisition run's start deck, whose DAC code differs by 6 LSB | helps only a deck that repeats itself exactly |
+| static gmin stepping (gminsteps=20) or source stepping alone | 1538 iterations and 8.0 s; source stepping failed and its fall-back gave no solution | a 30% saving on an operating point that is 3% of a long run |
+| the transient operating point (`optran` with a 1 or 5 ns supply ramp) | 350 to 400 CPU-s with no solution written | much slower |
+
+### Runs beside each other
+
+Copies of the settling preset deck run at once took, each:
+
+| copies | CPU-s of each copy |
+|---|---|
+| 1 | 20.9 to 23.6 |
+| 2 | 22.2 and 23.1 |
+| 4 | 24.2 to 25.9 |
+| 8 | 25.5 to 29.0 |
+
+CI therefore starts a quarter of the cores as sign-off jobs in place of three eighths, two on 8 cores, while the loop bench keeps its own workers, since it sets the run's time on the wall.
