@@ -64,7 +64,6 @@ XCR6  ictl vdd  cap_cmim w=38u l=38u
 XCR7  ictl vdd  cap_cmim w=38u l=38u
 XCR8  ictl vdd  cap_cmim w=38u l=38u
 XCR9  ictl vdd  cap_cmim w=38u l=38u
-XWR   ictl vss  cparasitic c=40f                            $ route over the cap array to the stages
 
 * Replica half cell
 * Drawn as four half cells in parallel. Its load and tail noise reaches vbn
@@ -120,15 +119,4 @@ XB7 p7 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 XB8 p8 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 XB9 p9 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 
-* Phase wiring
-XW0 p0 vss cparasitic c=8f
-XW1 p1 vss cparasitic c=8f
-XW2 p2 vss cparasitic c=8f
-XW3 p3 vss cparasitic c=8f
-XW4 p4 vss cparasitic c=8f
-XW5 p5 vss cparasitic c=8f
-XW6 p6 vss cparasitic c=8f
-XW7 p7 vss cparasitic c=8f
-XW8 p8 vss cparasitic c=8f
-XW9 p9 vss cparasitic c=8f
 .ends vco

@@ -335,6 +335,159 @@ def draw_bank():
     return cell, strap_x
 
 
+
+# ---------------------------------------------------------------- replica amplifier and control node
+def draw_amplifier(top):
+    pair_a = Mos(top, "pmos", 1.0, Y_LOAD, 64, 1, 16)                          # XA1
+    pair_b = Mos(top, "pmos", 24.2, Y_LOAD, 64, 1, 16)                         # XA2
+    source = Mos(top, "pmos", 47.4, Y_LOAD, 16, 0.26, 4)                       # XA5
+    mirror = Mos(top, "pmos", 51.1, Y_LOAD, 128, 0.26, 28)                     # XMR
+    box(top, "pSD", pair_a.left - 0.18, Y_LOAD - 0.3, mirror.right + 0.18, Y_LOAD + 4.87)
+    for device in (source, mirror):
+        device.extend(device.sources(), Y_NTAP + 0.5)
+    mirror.extend(mirror.drains(), mirror.gate_y)
+
+    # atail
+    pair_a.tie(pair_a.sources() + pair_b.sources(), Y_LOAD_SOURCE)
+    hwire(top, "Metal2", pair_b.right - 0.5, 49.1, Y_LOAD_SOURCE, 0.29)
+    source.tie(source.drains(), Y_LOAD_DRAIN)
+    via(top, 48.8, Y_LOAD_SOURCE, "Metal2", "Metal3")
+    via(top, 48.8, Y_LOAD_DRAIN, "Metal2", "Metal3")
+    vwire(top, "Metal3", 48.8, Y_LOAD_SOURCE - 0.15, Y_LOAD_DRAIN + 0.15)
+
+    # ictl gates and the Metal2 line into the replica
+    pair_b.gate_bar(pair_b.left, mirror.right)
+    hwire(top, "Metal2", pair_b.left, AMP_WIDTH, Y_VBP, 0.29)
+    for x in (30.0, 49.0, 56.0, 66.0):
+        via(top, x, Y_VBP, "Metal1", "Metal2")
+
+    # rep to XA1's gate
+    rep_x = (pair_a.left + pair_a.right) / 2
+    via(top, rep_x, pair_a.gate_y, "Metal1", "Metal3")
+    vwire(top, "Metal3", rep_x, Y_REP_ROUTE - 0.15, pair_a.gate_y + 0.15)
+    via(top, rep_x, Y_REP_ROUTE, "Metal3", "Metal4")
+
+    lower = Mos(top, "nmos", 2.0, Y_PAIR, 16, 2, 4)                            # XA3
+    upper = Mos(top, "nmos", 12.6, Y_PAIR, 16, 2, 4)                           # XA4
+    lower.gate_bar(lower.left, upper.right)
+    lower.extend(lower.drains(), lower.gate_y)
+    lower.tie(lower.sources() + upper.sources(), Y_PAIR_SOURCE)
+    via(top, 2.5, Y_PAIR_SOURCE, "Metal2", "Metal3")
+    via(top, 2.5, Y_PTAP + 0.5, "Metal1", "Metal3")
+    vwire(top, "Metal3", 2.5, Y_PTAP + 0.35, Y_PAIR_SOURCE + 0.15)
+
+    # amid
+    pair_a.tie(pair_a.drains(), Y_LOAD_DRAIN)
+    via(top, 5.0, Y_LOAD_DRAIN, "Metal2", "Metal3")
+    via(top, 5.0, lower.gate_y, "Metal1", "Metal3")
+    vwire(top, "Metal3", 5.0, lower.gate_y - 0.15, Y_LOAD_DRAIN + 0.15)
+
+    # vbn, down to XCB
+    box(top, "Metal1", 17.0, Y_VBN - 0.13, AMP_WIDTH, Y_VBN + 0.13)
+    upper.tie(upper.drains(), Y_PAIR_DRAIN)
+    via(top, 20.0, Y_PAIR_DRAIN, "Metal2", "Metal3")
+    via(top, 20.0, Y_VBN, "Metal1", "Metal3")
+    vwire(top, "Metal3", 20.0, CAP_EXIT, Y_PAIR_DRAIN + 0.15)
+    pair_b.tie(pair_b.drains(), Y_LOAD_DRAIN)
+    via(top, 35.0, Y_LOAD_DRAIN, "Metal2", "Metal3")
+    via(top, 35.0, Y_VBN, "Metal1", "Metal3")
+    vwire(top, "Metal3", 35.0, Y_VBN - 0.15, Y_LOAD_DRAIN + 0.15)
+    return rep_x
+
+
+CAP_PITCH = 40.0
+CAP_EXIT = -0.5
+
+
+def draw_control_caps(top):
+    big, small = 38.0, 26.0
+    slots = [(j, 0) for j in range(1, 5)] + [(j, 1) for j in range(5)]
+    for j, row in slots:                                                        # XCR1 to XCR9
+        x, y = 1.0 + j * CAP_PITCH, -40.0 - row * CAP_PITCH
+        place(top, pcell("cmim", w=f"{big}u", l=f"{big}u"), x, y)
+        box(top, "TopMetal1", x + 0.04, y + 17.0, x + big + 2.5, y + 21.0)
+    box(top, "Metal5", 40.4, -41.4, 5 * CAP_PITCH, -1.4)
+    box(top, "Metal5", -2.0, -80.6, 5 * CAP_PITCH, -41.4)
+    for j in range(1, 5):
+        x = 1.0 + j * CAP_PITCH
+        box(top, "TopMetal1", x + 17.0, -42.5, x + 21.0, -37.5)
+    box(top, "TopMetal1", 1.0 + 17.0, -82.0 + 40.0, 1.0 + 21.0, -40.0 - 2.0)
+
+    place(top, pcell("cmim", w=f"{small}u", l=f"{small}u"), 1.0, -40.0)       # XCB
+    box(top, "TopMetal1", 20.0 - 0.82, -40.0 + small - 1.0, 20.0 + 0.82, CAP_EXIT)
+    stack(top, 20.0, CAP_EXIT, "Metal3", "TopMetal1")
+    box(top, "Metal5", 10.0 - 0.35, -14.0, 10.0 + 0.35, CAP_EXIT)
+    stack(top, 10.0, CAP_EXIT - 0.3, "Metal1", "Metal5")
+    box(top, "Metal1", 10.0 - 0.35, CAP_EXIT - 0.3, 10.0 + 0.35, Y_PTAP + 0.5)
+
+    # ictl up to the mirror's gate bar
+    box(top, "TopMetal1", 60.0 - 0.82, -2.5, 60.0 + 0.82, CAP_EXIT)
+    stack(top, 60.0, CAP_EXIT, "Metal3", "TopMetal1")
+    via(top, 60.0, Y_VBP, "Metal1", "Metal3")
+    vwire(top, "Metal3", 60.0, CAP_EXIT, Y_VBP + 0.15)
+    label(top, "Metal3", "ictl", 60.0, 5.0)
+
+    # vdd of the bottom plates, up the left edge to the well strip
+    stack(top, -1.5, -42.0, "Metal3", "Metal5")
+    vwire(top, "Metal3", -1.5, -42.0, Y_NTAP + 0.65)
+    via(top, -1.5, Y_NTAP + 0.5, "Metal1", "Metal3")
+    box(top, "Metal1", -1.85, Y_NTAP + 0.17, 0.5, Y_NTAP + 0.83)
+
+
+# ---------------------------------------------------------------- band decoder
+# cell, thermometer line, pins (band bit, x, y) and output (x, y) in the cell
+DECODER = (
+    ("sg13g2_nand3_1", 7, ((2, 1.95, 1.7), (1, 1.03, 1.7), (0, 0.475, 1.7)), (1.925, 2.76)),
+    ("sg13g2_nand2_1", 6, ((2, 1.435, 1.685), (1, 0.475, 1.685)), (0.96, 2.7)),
+    ("sg13g2_o21ai_1", 5, ((1, 0.42, 1.72), (0, 0.94, 1.72), (2, 1.44, 1.72)), (1.32, 2.8)),
+    ("sg13g2_inv_1", 4, ((2, 0.47, 1.685),), (0.97, 2.7)),
+    ("sg13g2_a21oi_1", 3, ((1, 1.45, 1.61), (0, 1.94, 1.69), (2, 0.46, 1.61)), (0.47, 2.7)),
+    ("sg13g2_nor2_1", 2, ((2, 0.515, 1.685), (1, 1.41, 1.685)), (1.41, 2.7)),
+    ("sg13g2_nor3_1", 1, ((2, 0.48, 1.68), (1, 1.44, 1.68), (0, 1.92, 1.68)), (1.6, 2.52)),
+)
+Y_DECODER = 21.6
+X_DECODER = 53.12
+BAND_LINE = {0: 21.0, 1: 20.4, 2: 19.8}
+
+
+def draw_decoder(top, ring_x):
+    library = pya.Layout()
+    library.read(str(STDCELLS))
+    x = X_DECODER
+    for name, line, pins, output in DECODER:                                    # XD7 to XD1
+        cell = layout.create_cell(name)
+        cell.copy_tree(library.cell(name))
+        place(top, cell, x, Y_DECODER)
+        for bit, px, py in pins:
+            via(top, x + px, Y_DECODER + py, "Metal1", "Metal3")
+            vwire(top, "Metal3", x + px, BAND_LINE[bit] - 0.15, Y_DECODER + py + 0.15, 0.26)
+            via(top, x + px, BAND_LINE[bit], "Metal3", "Metal4")
+        t_y = Y_BANK + (line - 1) * ROW_PITCH + T_LINE
+        ox, oy = x + output[0], Y_DECODER + output[1]
+        via(top, ox, oy, "Metal1", "Metal3")
+        vwire(top, "Metal3", ox, oy - 0.15, t_y + 0.15, 0.26)
+        via(top, ox, t_y, "Metal2", "Metal3")
+        hwire(top, "Metal2", ox - 0.15, ring_x, t_y, 0.3)
+        x += CELL_WIDTH[name]
+    for bit, y in BAND_LINE.items():
+        hwire(top, "Metal4", 0.5, x, y)
+        label(top, "Metal4", f"band{bit}", 1.0, y)
+
+    # rails
+    box(top, "Metal1", 51.7, Y_DECODER - 0.22, X_DECODER, Y_DECODER + 0.22)
+    box(top, "Metal1", 51.7, Y_DECODER + 3.56, X_DECODER, Y_DECODER + 4.0)
+    via(top, 52.0, Y_DECODER, "Metal1", "Metal3")
+    vwire(top, "Metal3", 52.0, Y_PTAP + 0.35, Y_DECODER + 0.15)
+    via(top, 52.0, Y_PTAP + 0.5, "Metal1", "Metal3")
+    via(top, 52.6, Y_DECODER + 3.78, "Metal1", "Metal3")
+    vwire(top, "Metal3", 52.6, Y_NTAP + 0.35, Y_DECODER + 3.93)
+    via(top, 52.6, Y_NTAP + 0.5, "Metal1", "Metal3")
+
+
+CELL_WIDTH = {"sg13g2_nand3_1": 2.4, "sg13g2_nand2_1": 1.92, "sg13g2_o21ai_1": 2.4, "sg13g2_inv_1": 1.44,
+              "sg13g2_a21oi_1": 2.4, "sg13g2_nor2_1": 1.92, "sg13g2_nor3_1": 2.4}
+
+
 # ---------------------------------------------------------------- top cell
 def main():
     top = layout.create_cell("vco")
@@ -348,9 +501,16 @@ def main():
     place(top, pcell("ntap1", w=f"{width:.2f}u", l="1u"), 0, Y_NTAP)
     box(top, "NWell", 0, Y_LOAD - 0.4, width, Y_NTAP + 1.24)
 
-    # replica
+    # replica beside the stages, with its amplifier and the control node's mirror
     for k in range(4):
         place(top, half, AMP_WIDTH + k * HALF_WIDTH, 0)
+    rep_from = draw_amplifier(top)
+    hwire(top, "Metal4", rep_from - 0.15, AMP_WIDTH + rep_x + 0.15, Y_REP_ROUTE)
+    via(top, AMP_WIDTH + rep_x, Y_REP_ROUTE, "Metal3", "Metal4")
+    draw_control_caps(top)
+    draw_decoder(top, ring_x)
+    label(top, "Metal1", "vdd", 5.0, Y_NTAP + 0.5)
+    label(top, "Metal1", "vss", 5.0, Y_PTAP + 0.5)
 
     # stages in folded order, so that no phase wire spans more than two stages
     order = (0, 4, 1, 3, 2)
