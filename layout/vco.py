@@ -167,8 +167,11 @@ Y_LOAD_SOURCE = 14.2
 Y_LOAD_DRAIN = 16.0
 Y_NTAP = 19.8         # well strip, vdd
 Y_BANK = 23.0
-TRACK_Y0 = 0.9        # phase tracks on Metal4
+TRACK_Y0 = 0.9        # phase tracks, Metal4 and Metal5 in turn
 TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.2
+# Tracks that run side by side carry phases whose wires overlap least.
+TRACK_ORDER = (0, 1, 4, 2, 3, 5, 6, 9, 7, 8)
 
 STAGE_WIDTH = 25.6
 HALF_WIDTH = 11.0
@@ -533,19 +536,21 @@ def main():
         else:
             loads[previous], loads[previous + 5] = x + inputs[0], x + inputs[1]
     span = max(abs(drivers[p] - loads[p]) for p in range(10))
-    for phase in range(10):
-        y = TRACK_Y0 + phase * TRACK_PITCH
+    for slot, phase in enumerate(TRACK_ORDER):
+        y = TRACK_Y0 + slot * TRACK_PITCH
+        metal = "Metal4" if slot % 2 == 0 else "Metal5"
         start = min(drivers[phase], loads[phase])
         if start + span > width:
             start = max(drivers[phase], loads[phase]) - span
-        hwire(top, "Metal4", start - 0.15, start + span + 0.15, y)
-        label(top, "Metal4", f"p{phase}", (drivers[phase] + loads[phase]) / 2, y)
-        for x, y_top in ((drivers[phase], Y_BANK - 1.0), (loads[phase], None)):
-            via(top, x, y, "Metal3", "Metal4")
-            if y_top is None:
-                vwire(top, "Metal3", x, y - 0.15, Y_PAIR - 0.33 + 0.15)
-            else:
-                vwire(top, "Metal3", x, y - 0.15, y_top)
+        hwire(top, metal, start - 0.15, start + span + 0.15, y, TRACK_WIDTH)
+        label(top, metal, f"p{phase}", (drivers[phase] + loads[phase]) / 2, y)
+        for x in (drivers[phase], loads[phase]):
+            box(top, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if metal == "Metal5":
+                box(top, "Metal4", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+                box(top, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        vwire(top, "Metal3", drivers[phase], y - 0.15, Y_BANK - 1.0)
+        vwire(top, "Metal3", loads[phase], y - 0.15, Y_PAIR - 0.33 + 0.15)
 
     layout.write(str(OUT))
 
