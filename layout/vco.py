@@ -168,10 +168,13 @@ Y_LOAD_DRAIN = 16.0
 Y_NTAP = 19.8         # well strip, vdd
 Y_BANK = 23.0
 TRACK_Y0 = 0.9        # phase tracks, Metal4 and Metal5 in turn
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.08
 TRACK_WIDTH = 0.2
-# Tracks that run side by side carry phases whose wires overlap least.
-TRACK_ORDER = (0, 1, 4, 2, 3, 5, 6, 9, 7, 8)
+# Track slot of each phase, and the side on which a short wire is lengthened.
+# Wires that share a slot end to end never overlap, and neighbouring slots
+# carry the phases closest in angle where their wires run side by side.
+TRACKS = {0: (0, "right"), 7: (0, "right"), 9: (1, "left"), 8: (1, "right"), 1: (2, "right"),
+          3: (3, "left"), 5: (4, "right"), 2: (4, "right"), 4: (5, "left"), 6: (5, "right")}
 
 STAGE_WIDTH = 25.6
 HALF_WIDTH = 11.0
@@ -515,32 +518,47 @@ def main():
     label(top, "Metal1", "vdd", 5.0, Y_NTAP + 0.5)
     label(top, "Metal1", "vss", 5.0, Y_PTAP + 0.5)
 
-    # stages in folded order, so that no phase wire spans more than two stages
+    # Stages in folded order, so that no phase wire spans more than two stages.
+    # S3 is drawn mirrored, so that the bank straps that face each other across
+    # a column boundary carry phases 36 to 72 degrees apart.
     order = (0, 4, 1, 3, 2)
-    column = {stage_index: ring_x + position * STAGE_WIDTH for position, stage_index in enumerate(order)}
-    for index in range(5):
-        x = column[index]
-        place(top, stage, x, 0)
-        place(top, bank, x + BANK_WIDTH, Y_BANK, mirror=True, rotation=2)
-        place(top, bank, x + BANK_WIDTH, Y_BANK)
-
-    # phase wires, all as long as the longest
+    flipped = {3}
     drivers, loads = {}, {}
-    for index in range(5):
-        x = column[index]
-        drivers[index] = x + outputs[1]
-        drivers[index + 5] = x + outputs[0]
+    for position, index in enumerate(order):
+        x = ring_x + position * STAGE_WIDTH
+        if index in flipped:
+            place(top, stage, x + STAGE_WIDTH, 0, rotation=2, mirror=True)
+            at = {name: x + STAGE_WIDTH - local for name, local in
+                  (("inp", inputs[0]), ("inn", inputs[1]), ("outn", outputs[0]), ("outp", outputs[1]))}
+        else:
+            place(top, stage, x, 0)
+            at = {name: x + local for name, local in
+                  (("inp", inputs[0]), ("inn", inputs[1]), ("outn", outputs[0]), ("outp", outputs[1]))}
+        place(top, bank, x, Y_BANK)
+        place(top, bank, x + STAGE_WIDTH, Y_BANK, mirror=True, rotation=2)
+
+        drivers[index], drivers[index + 5] = at["outp"], at["outn"]
         previous = (index - 1) % 5
         if index == 0:
-            loads[9], loads[4] = x + inputs[0], x + inputs[1]
+            loads[9], loads[4] = at["inp"], at["inn"]
         else:
-            loads[previous], loads[previous + 5] = x + inputs[0], x + inputs[1]
+            loads[previous], loads[previous + 5] = at["inp"], at["inn"]
+
+        # each output up to the bank strap on its own side
+        for output in (at["outp"], at["outn"]):
+            strap = x + strap_x if output < x + BANK_WIDTH else x + STAGE_WIDTH - strap_x
+            box(top, "Via3", output - 0.095, Y_BANK - 1.095, output + 0.095, Y_BANK - 0.905)
+            hwire(top, "Metal4", min(output, strap) - 0.15, max(output, strap) + 0.15, Y_BANK - 1.0,
+                  TRACK_WIDTH)
+
+    # phase wires, all as long as the longest
     span = max(abs(drivers[p] - loads[p]) for p in range(10))
-    for slot, phase in enumerate(TRACK_ORDER):
+    for phase, (slot, side) in TRACKS.items():
         y = TRACK_Y0 + slot * TRACK_PITCH
         metal = "Metal4" if slot % 2 == 0 else "Metal5"
-        start = min(drivers[phase], loads[phase])
-        if start + span > width:
+        if side == "right":
+            start = min(drivers[phase], loads[phase])
+        else:
             start = max(drivers[phase], loads[phase]) - span
         hwire(top, metal, start - 0.15, start + span + 0.15, y, TRACK_WIDTH)
         label(top, metal, f"p{phase}", (drivers[phase] + loads[phase]) / 2, y)
@@ -549,7 +567,7 @@ def main():
             if metal == "Metal5":
                 box(top, "Metal4", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
                 box(top, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        vwire(top, "Metal3", drivers[phase], y - 0.15, Y_BANK - 1.0)
+        vwire(top, "Metal3", drivers[phase], y - 0.15, Y_BANK - 0.85)
         vwire(top, "Metal3", loads[phase], y - 0.15, Y_PAIR - 0.33 + 0.15)
 
     layout.write(str(OUT))
