@@ -12,7 +12,7 @@ export TMPDIR   := /tmp
 CORNER ?= typ_1p20V_27C
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build test lock-run lock-long oscillator freerun idac-start bias-filter oscillator-crossing idac-step idac-carries drift phase-noise-plot signoff clean
+.PHONY: all setup build layout layout-plot ring test lock-run lock-long oscillator freerun idac-start bias-filter oscillator-crossing idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -24,7 +24,38 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
 	touch $@
 
-build: cosim
+build: cosim layout
+
+# ---------------------------------------------------------------- drawn ring
+# PYTHON_EXE is the machine's Python with the klayout module.
+GDS := build/gds/vco.gds
+
+layout: $(GDS)
+
+$(GDS): layout/vco.py
+	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with klayout) is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/vco.py
+
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/plots/vco_layout.png
+
+# The extracted ring at band 7 and code 255 at CORNER and TEMP (default the
+# corner's own), outside CI. The sign-off's ring bench runs the same deck.
+RING_RUN := $(RUN)/ring$(if $(TEMP),_$(TEMP))
+ring: setup
+	signoff extract signoff/vco.toml vco
+	mkdir -p $(RING_RUN)
+	cp benches/lib/spiceinit $(RING_RUN)/.spiceinit
+	$(PY) benches/lib/header.py $(CORNER) $(if $(TEMP),--temp $(TEMP)) > $(RING_RUN)/header.spice
+	cp benches/ring.sp $(RING_RUN)/
+	echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $(RING_RUN)/stdcells.spice
+	cat ip/bias.sp ip/idac.sp ip/taps.sp > $(RING_RUN)/schematics.spice
+	cp build/extracted/vco.spice $(RING_RUN)/cells.spice
+	cd $(RING_RUN) && ngspice -b ring.sp > ring.log 2>&1
+	! grep -iE "^error|failed|aborted" $(RING_RUN)/ring.log
+	$(PY) -c 'import sys; sys.path.insert(0, "benches"); import ring, oscillator; \
+		print(f"f_high_mhz = {ring.ring_frequency_mhz(\"$(RING_RUN)/ring.wave\", \
+		oscillator.header_vdd(\"$(RING_RUN)/header.spice\")):.2f}")'
 
 # ---------------------------------------------------------------- sign-off benches
 # Benches that the sign-off runs go through signoff sim, so that a run here
@@ -152,6 +183,7 @@ test: setup
 
 signoff: setup
 	signoff run signoff/nevlock.toml
+	signoff run signoff/vco.toml
 
 clean:
 	rm -rf build
