@@ -181,6 +181,7 @@ HALF_WIDTH = 11.0
 AMP_WIDTH = 70.5
 ROW_PITCH = 5.3
 BANK_WIDTH = STAGE_WIDTH / 2
+DUMMY_WIDTH = 3.5
 
 # ---------------------------------------------------------------- delay stage
 def draw_stage():
@@ -494,6 +495,26 @@ CELL_WIDTH = {"sg13g2_nand3_1": 2.4, "sg13g2_nand2_1": 1.92, "sg13g2_o21ai_1": 2
               "sg13g2_a21oi_1": 2.4, "sg13g2_nor2_1": 1.92, "sg13g2_nor3_1": 2.4}
 
 
+# ---------------------------------------------------------------- dummies
+def draw_dummies(top, x, loads=True):
+    """Shorted two-finger copies of the tail, input and load devices at x."""
+    tail = Mos(top, "nmos", x, Y_TAIL, 8, 0.5, 2)
+    tail.gate_bar(tail.left, tail.right)
+    tail.extend(tail.strips, Y_PTAP + 0.8)
+    box(top, "Metal1", tail.left, Y_PTAP + 0.5, tail.right, tail.gate_y)
+    pair = Mos(top, "nmos", x, Y_PAIR, 8, 0.13, 2)
+    pair.extend(pair.strips, pair.gate_y)
+    pair.gate_bar(pair.left - 0.8, pair.right)
+    via(top, pair.left - 0.65, pair.gate_y, "Metal1", "Metal3")
+    vwire(top, "Metal3", pair.left - 0.65, Y_PTAP + 0.35, pair.gate_y + 0.15)
+    via(top, pair.left - 0.65, Y_PTAP + 0.5, "Metal1", "Metal3")
+    if loads:
+        load = Mos(top, "pmos", x, Y_LOAD, 12, 0.26, 2)
+        load.gate_bar(load.left, load.right)
+        load.extend(load.strips, load.gate_y)
+        load.extend(load.strips, Y_NTAP + 0.5)
+
+
 # ---------------------------------------------------------------- top cell
 def main():
     top = layout.create_cell("vco")
@@ -503,9 +524,15 @@ def main():
 
     ring_x = AMP_WIDTH + 4 * HALF_WIDTH
     width = ring_x + 5 * STAGE_WIDTH
-    place(top, pcell("ptap1", w=f"{width:.2f}u", l="1u"), 0, Y_PTAP)
-    place(top, pcell("ntap1", w=f"{width:.2f}u", l="1u"), 0, Y_NTAP)
-    box(top, "NWell", 0, Y_LOAD - 0.4, width, Y_NTAP + 1.24)
+    edge = width + DUMMY_WIDTH
+    place(top, pcell("ptap1", w=f"{edge:.2f}u", l="1u"), 0, Y_PTAP)
+    place(top, pcell("ntap1", w=f"{edge:.2f}u", l="1u"), 0, Y_NTAP)
+    box(top, "NWell", 0, Y_LOAD - 0.4, edge, Y_NTAP + 1.24)
+
+    # dummies at both ends of the replica and stage row; the mirror's own
+    # fingers flank the replica's loads
+    draw_dummies(top, AMP_WIDTH - 2.4, loads=False)
+    draw_dummies(top, width + 1.2)
 
     # replica beside the stages, with its amplifier and the control node's mirror
     for k in range(4):
