@@ -47,7 +47,7 @@ Rrst_n rst_n rst_dr 1k
 Xbias  vdd 0 rst_n ibias bias
 Xidac  vdd 0 ibias code7 code6 code5 code4 code3 code2 code1 code0
 + sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 ictl idac
-XWibias ibias 0 cparasitic c=15f
+XWibias ibias 0 cparasitic c=15f                                   $ route from the bias to the DAC
 * The operating point is taken with the bias filter's bypass closed, and the
 * run ends long before the bypass lets go.
 .ic v(xbias.settle)=0
@@ -58,15 +58,15 @@ Xtaps vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt taps
 XMPUMP  pump_d ictl   vdd vdd sg13_lv_pmos w=18.2857u l=0.26u ng=4   $ the pump's copy of the control current
 XMPUMPD pump_d pump_d 0   0   sg13_lv_nmos w=2u l=4u m=8             $ the copy's diode load
 XWictl  ictl 0 cparasitic c=25f                                      $ route from the DAC to the ring
-XLlead  lead_l  lead vdd 0 sg13g2_inv_1
-XLmain  main_l  main vdd 0 sg13g2_inv_1
-XLspine spine_l main vdd 0 sg13g2_inv_1
-XLlag   lag_l   lag  vdd 0 sg13g2_inv_1
-XLcnt   cnt_l   cnt  vdd 0 sg13g2_inv_4
-XWlead lead 0 cparasitic c=12f
-XWmain main 0 cparasitic c=15f
-XWlag  lag  0 cparasitic c=12f
-XWcnt  cnt  0 cparasitic c=12f
+XLlead  lead_l  lead vdd 0 sg13g2_inv_1                             $ the divider's lead input
+XLmain  main_l  main vdd 0 sg13g2_inv_1                             $ the divider's main input
+XLspine spine_l main vdd 0 sg13g2_inv_1                             $ the clock buffer's first stage
+XLlag   lag_l   lag  vdd 0 sg13g2_inv_1                             $ the divider's lag input
+XLcnt   cnt_l   cnt  vdd 0 sg13g2_inv_4                             $ the divider's counter clock
+XWlead lead 0 cparasitic c=12f                                       $ route to the divider
+XWmain main 0 cparasitic c=15f                                       $ route to the divider and clock buffer
+XWlag  lag  0 cparasitic c=12f                                       $ route to the divider
+XWcnt  cnt  0 cparasitic c=12f                                       $ route to the divider
 
 * ---------------------------------------------------------------- start
 * A 0.1 ns current pulse out of p0 sets the ring off from its operating point.

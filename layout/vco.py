@@ -58,7 +58,7 @@ _pcells = {}
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in _pcells:
-        _pcells[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        _pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
     return _pcells[key]
 
 
@@ -182,6 +182,7 @@ AMP_WIDTH = 70.5
 ROW_PITCH = 5.3
 BANK_WIDTH = STAGE_WIDTH / 2
 DUMMY_WIDTH = 3.5
+
 
 # ---------------------------------------------------------------- delay stage
 def draw_stage():
@@ -340,7 +341,6 @@ def draw_bank():
     vwire(cell, "Metal3", PTAP_X + 0.5, Y_PTAP + 0.5 - Y_BANK - 0.15, -0.75)
     via(cell, PTAP_X + 0.5, Y_PTAP + 0.5 - Y_BANK, "Metal1", "Metal3")
     return cell, strap_x
-
 
 
 # ---------------------------------------------------------------- replica amplifier and control node
