@@ -28,12 +28,12 @@ build: cosim layout
 
 # ---------------------------------------------------------------- drawn ring
 # PYTHON_EXE is the machine's Python with the klayout module.
-GDS := build/gds/vco.gds
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS        := build/gds/vco.gds
 
 layout: $(GDS)
 
 $(GDS): layout/vco.py
-	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with klayout) is not set" >&2; exit 1; }
 	$(PYTHON_EXE) layout/vco.py
 
 layout-plot: $(GDS)
@@ -53,9 +53,7 @@ ring: setup
 	cp build/extracted/vco.spice $(RING_RUN)/cells.spice
 	cd $(RING_RUN) && ngspice -b ring.sp > ring.log 2>&1
 	! grep -iE "^error|failed|aborted" $(RING_RUN)/ring.log
-	$(PY) -c 'import sys; sys.path.insert(0, "benches"); import ring, oscillator; \
-		print(f"f_high_mhz = {ring.ring_frequency_mhz(\"$(RING_RUN)/ring.wave\", \
-		oscillator.header_vdd(\"$(RING_RUN)/header.spice\")):.2f}")'
+	$(PY) benches/ring.py --read $(RING_RUN)
 
 # ---------------------------------------------------------------- sign-off benches
 # Benches that the sign-off runs go through signoff sim, so that a run here

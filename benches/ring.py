@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # ring.py: highest frequency of the extracted ring
 # ---------------------------------------------------------------------------
+import argparse
 import os
 import resource
 import shutil
@@ -64,7 +65,25 @@ def ring_frequency_mhz(wave, vdd):
     return segment_frequency(wave, vdd, T_FROM, T_TO) / 1e6
 
 
-def main():
+def read_run(workdir):
+    """Frequency of a run folder of benches/ring.sp that has already run."""
+    workdir = Path(workdir)
+    return ring_frequency_mhz(workdir / "ring.wave", header_vdd(workdir / "header.spice"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--read", type=Path, metavar="RUN",
+                        help="only read the frequency of a run folder simulated by hand")
+    args = parser.parse_args(argv)
+    if args.read:
+        try:
+            print(f"f_high_mhz = {read_run(args.read):.2f}")
+        except (BenchError, MeasureError, OSError, ValueError) as error:
+            print(f"ring.py: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
     if missing:

@@ -86,4 +86,16 @@ def test_missing_netlist_fails(tmp_path):
 def test_unset_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert ring.main() == 2
+    assert ring.main([]) == 2
+
+
+def test_read_run_folder(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.14\n")
+    write_taps(tmp_path / "ring.wave", 650e6)
+    assert ring.read_run(tmp_path) == pytest.approx(650.0, rel=2e-3)
+    assert ring.main(["--read", str(tmp_path)]) == 0
+
+
+def test_read_run_without_wave_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.14\n")
+    assert ring.main(["--read", str(tmp_path)]) == 1
