@@ -118,5 +118,4 @@ XB6 p6 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 XB7 p7 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 XB8 p8 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
 XB9 p9 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_bank
-
 .ends vco

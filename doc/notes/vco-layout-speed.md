@@ -25,4 +25,16 @@ The fixes, in order, with the bench's figure at slow_1p14V_125C and 125 °C afte
 
 With the capacitors at the outer edges a stage's two straps lie 22 µm apart. Straps still face each other across a column boundary, and S3 is drawn mirrored so that those pairs are 36 or 72 degrees apart (p0 and p9, p4 and p6, p1 and p3, p8 and p7), where the coupling costs little. Two wires that never overlap share a track slot, and four short spans are lengthened into the replica or past the last column, so every phase still has a wire of the same length.
 
-The remaining wiring is 20 to 24 fF a phase, mostly to vdd and vss under the tracks and the outputs' Metal3 risers over the loads, and about 3 fF between the straps at each column boundary. The ring bench's figures for the final layout are in the datasheet's table of the drawn ring.
+The remaining wiring is 20 to 23 fF a phase, 10 to 13 fF of it to vdd and vss under the tracks and along the outputs' Metal3 risers over the loads, and about 3 fF between the straps at each column boundary. p2 and p5, at the ends of the row, have no strap beside them and carry 2 to 3 fF less.
+
+## Final layout
+
+The extracted figures come from `signoff run -j 2 signoff/vco.toml` on the layout with the end dummies (capacitance only). The schematic figures come from hand runs of the same deck (benches/ring.sp) on ip/vco.sp as it stood with its estimated wire loads of 8 fF a phase and 40 fF on ictl.
+
+| corner | extracted, −40 / 125 °C | schematic with estimates, −40 / 125 °C | extracted over schematic |
+|---|---|---|---|
+| typ_1p20V_27C | 722.1 / 709.1 MHz | 827.9 / 805.6 MHz | 0.87 / 0.88 |
+| slow_1p14V_125C | 682.3 / 665.1 MHz | 787.2 / 758.7 MHz | 0.87 / 0.88 |
+| fast_1p26V_m40C | 775.4 / 747.9 MHz | 883.6 / 845.4 MHz | 0.88 / 0.88 |
+
+The least margin over the 600 MHz row is 65.1 MHz, at slow_1p14V_125C and 125 °C.
