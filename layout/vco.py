@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # vco.py: drawn ring oscillator, replica bias and band bank
 # ---------------------------------------------------------------------------
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -12,6 +14,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 # The PCell library writes scratch files under fixed names, so every run
 # gets a private temporary folder before the import.
 tempfile.tempdir = tempfile.mkdtemp(prefix="vco_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.path[:0] = [str(PDK / "libs.tech/klayout/python"),
                 str(PDK / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
