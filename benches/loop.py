@@ -392,19 +392,29 @@ def code_for(points, target):
 
 
 # ---------------------------------------------------------------- behavioural blocks
-def control_capacitor(netlist):
-    """The cap_cmim on the ring's control node, as the vco subcircuit draws it."""
+def control_capacitors(netlist):
+    """Every cap_cmim between ictl and vdd in the vco subcircuit, as "w=... l=..."."""
     text = Path(netlist).read_text()
     body = re.search(r"^\.subckt vco .*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise RunError("no vco subcircuit in the netlist")
-    found = re.search(r"^X\S+\s+ictl\s+vdd\s+cap_cmim\s+(w=\S+)\s+(l=\S+)", body.group(0), re.M)
+    found = []
+    for line in body.group(0).splitlines():
+        words = line.split("$", 1)[0].split()
+        if len(words) < 4 or words[0][0] not in "Xx" or words[3] != "cap_cmim":
+            continue
+        if sorted(words[1:3]) != ["ictl", "vdd"]:
+            continue
+        sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise RunError(f"control capacitor without its size: {line.strip()}")
+        found.append(f"w={sizes['w']} l={sizes['l']}")
     if not found:
         raise RunError("no cap_cmim from ictl to vdd in the vco subcircuit")
-    return f"{found.group(1)} {found.group(2)}"
+    return found
 
 
-def fitted_models(fit, timing, capacitor):
+def fitted_models(fit, timing, capacitors):
     """Oscillator, taps and divider for the settling run, fitted to this corner.
 
     The divider's outputs are smooth functions of the ring's phase, counted
@@ -423,7 +433,7 @@ def fitted_models(fit, timing, capacitor):
         "Bload load vss V=beta*pwr(soft*ln(1 + exp(min((v(vdd,ictl) - vth)/soft, 40)))"
         " + max(v(vdd,ictl) - vth - 40*soft, 0), 2)",
         "Bdiode vdd ictl I=v(load,vss)",
-        f"XCpole ictl vdd cap_cmim {capacitor}",
+        *(f"XCpole{index} ictl vdd cap_cmim {size}" for index, size in enumerate(capacitors, 1)),
         f"Bfreq freq vss V=1e-9*{fit['f0']:.6e}*pwr(max(v(load,vss), 1e-9)/{fit['i0']:.6e}, {fit['slope']:.6f})",
         "* phase and count in cycles on 1 nF, fed with 1 nA per Hz",
         "Bphase vss phase I=(time > 0 ? v(freq,vss) : 0)",
@@ -1344,7 +1354,7 @@ def closed_loop_runs(setup, workdir, control, band, mid, near, target, corner):
                                     workdir / "refpath").result()
             free_job = pool.submit(transistor_free_run, setup, workdir / "transistor", fit_eighths)
             timing = timing_job.result()
-            models = fitted_models(fit, timing, control_capacitor(setup["netlist"]))
+            models = fitted_models(fit, timing, control_capacitors(setup["netlist"]))
             searched = Future()
             lane_job = pool.submit(behavioural_lane, setup, workdir, models, code, slope, delay_ref, searched)
             free = free_job.result()

@@ -273,6 +273,7 @@ def ring_session(setup, temp, name, points, text_out=None):
         return ring_session(setup, temp, name, points + [{**points[0], "stop": 3 * points[0]["step"]}],
                             text_out)[:1]
     control = ring_control(points)
+    control.append("set replica_input = ( " + " ".join(replica_inputs(vco_roles(setup["netlist"]))) + " )")
     text = run(setup, "ring.sp", name, temp, {"tmeas": RING_SETTLE, "periods": RING_PERIODS}, control,
                measures_checked=True)
     if text_out is not None:
@@ -596,6 +597,72 @@ def grouped(scale, devices, prefixes=None, excluded=()):
     return total
 
 
+BAND_LINES     = ("band0", "band1", "band2")
+DECODER_LINES  = tuple(f"t{k}" for k in range(1, 8))
+
+
+def vco_roles(netlist):
+    """Group of each MOSFET drawn directly in the vco subcircuit, by the nets it touches.
+
+    A drawn ring's extraction names its devices X0, X1 and so on, flat, but
+    keeps the schematic's net names, so the replica amplifier (xa), replica
+    cells (xr), reference load (xmr) and decoder (xd) are found by their
+    nets. The ring's own devices get no group.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"^\.subckt vco .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("no vco subcircuit in the netlist")
+    lines = []
+    for line in body.group(0).splitlines()[1:]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    roles = {}
+    for line in lines:
+        words = line.split("$", 1)[0].lower().split()
+        if len(words) < 6 or words[0][0] != "x" or not words[5].startswith(("sg13_lv_", "sg13_hv_")):
+            continue
+        drain, gate, source = words[1:4]
+        touched = {drain, gate, source}
+        if touched & {"amid", "atail"}:
+            role = "xa"
+        elif touched & {"rep", "rtail"}:
+            role = "xr"
+        elif gate == "ictl" and "ictl" in (drain, source) and words[5].endswith("pmos"):
+            role = "xmr"
+        elif (gate in BAND_LINES or {drain, source} & set(DECODER_LINES)
+              or any(net.startswith("xd") for net in (drain, source))):
+            role = "xd"
+        else:
+            role = ""
+        roles[words[0]] = (role, drain, gate, source)
+    if not any(role == "xa" for role, *_ in roles.values()):
+        raise BenchError("no replica amplifier device in the vco subcircuit")
+    return roles
+
+
+def with_roles(devices, roles):
+    """Noise by device, each vco device's path led by its group, as the schematic's names are."""
+    named = {}
+    for name, density in devices.items():
+        parts = name.split(".")
+        if len(parts) > 2 and parts[0] == "xvco" and roles.get(parts[1], ("",))[0]:
+            name = ".".join(["xvco", roles[parts[1]][0]] + parts[1:])
+        named[name] = density
+    return named
+
+
+def replica_inputs(roles):
+    """The replica amplifier's input devices, gate on ictl between vbn and atail."""
+    found = sorted(name for name, (role, drain, gate, source) in roles.items()
+                   if role == "xa" and gate == "ictl" and {drain, source} == {"vbn", "atail"})
+    if not found:
+        raise BenchError("no replica amplifier input between vbn and atail in the vco subcircuit")
+    return found
+
+
 def ring_noise(setup, temp, current, sensitivity):
     free, reference = sensitivity["free"], sensitivity["reference"]
     period = sensitivity["period"]
@@ -625,7 +692,8 @@ def ring_noise(setup, temp, current, sensitivity):
     for share, result in zip(shares, by_share):
         spectra.update(zip(share, result))
     results = [spectra[i] for i in indices]
-    sources = [source(frequency, grouped(scale, devices, excluded=RING_EXCLUDED))
+    roles = vco_roles(setup["netlist"])
+    sources = [source(frequency, grouped(scale, with_roles(devices, roles), excluded=RING_EXCLUDED))
                for frequency, scale, devices in results]
     return phases, sources
 
@@ -643,11 +711,13 @@ def control_noise(setup, temp):
     path's devices as their noise at vbn (V^2/Hz)."""
     run(setup, "ctl_noise.sp", "ctl_noise", temp, {"band": NOISE_BAND, "code": 128})
     folder = Path(setup["workdir"]) / "ctl_noise"
+    roles = vco_roles(setup["netlist"])
     frequency, scale, devices = read_noise(folder / "noise_point.txt")
+    devices = with_roles(devices, roles)
     groups = {name: source(frequency, grouped(scale, devices, prefixes))
               for name, prefixes in CONTROL_GROUPS.items()}
     frequency, _, devices = read_noise(folder / "noise_vbn.txt")
-    return groups, source(frequency, grouped(1.0, devices, REPLICA_GROUP))
+    return groups, source(frequency, grouped(1.0, with_roles(devices, roles), REPLICA_GROUP))
 
 
 # ---------------------------------------------------------------- measurement

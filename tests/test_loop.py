@@ -79,18 +79,43 @@ def test_worst_magnitude_of_nothing_fails():
 
 
 # ---------------------------------------------------------------- control capacitor
-def test_control_capacitor_is_read_from_the_vco(tmp_path):
+def test_control_capacitors_are_read_from_the_vco(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt idac vdd vss ictl\nXC ictl vdd cap_cmim w=9u l=9u\n.ends\n"
-                       ".subckt vco vdd vss ictl\nXCR   ictl vdd  cap_cmim w=38u l=37u   $ pole\n.ends vco\n")
-    assert loop.control_capacitor(netlist) == "w=38u l=37u"
+                       ".subckt vco vdd vss ictl\nXCR1  ictl vdd  cap_cmim w=38u l=37u   $ pole\n"
+                       "XCR2  ictl vdd  cap_cmim w=36u l=35u\nXCB vbn vss cap_cmim w=26u l=26u\n.ends vco\n")
+    assert loop.control_capacitors(netlist) == ["w=38u l=37u", "w=36u l=35u"]
+
+
+def test_control_capacitors_of_an_extracted_vco(tmp_path):
+    # the extractor writes l before w, and either plate first
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* vco, extracted\n.subckt vco vdd vss ictl band2\nX6 ictl vdd cap_cmim l=38u w=37u\n"
+                       "X4 p7 xb7_b6 cap_cmim l=2.9u w=2.9u\nX19 vdd ictl cap_cmim l=20u w=21u\n"
+                       "C5 ictl vss 3.1f\n.ends\n")
+    assert loop.control_capacitors(netlist) == ["w=37u l=38u", "w=21u l=20u"]
+
+
+def test_fitted_ring_carries_every_control_capacitor():
+    fit = {"beta": 1e-3, "vt": 0.4, "f0": 5e8, "i0": 1e-4, "slope": 0.8}
+    timing = {"period": 2e-9, "half_rise": 9e-9, "half_fall": 11e-9, "main": 1.9e-10, "lead": -4e-10,
+              "lag": 4e-10, "rise_lead": 3.4e-11, "rise_main": 3.3e-11, "rise_lag": 3.5e-11}
+    text = loop.fitted_models(fit, timing, ["w=38u l=38u"] * 9)
+    assert len([line for line in text.splitlines() if line.startswith("XCpole")]) == 9
 
 
 def test_missing_control_capacitor_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco vdd vss ictl\nXMR ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u\n.ends\n")
     with pytest.raises(loop.RunError):
-        loop.control_capacitor(netlist)
+        loop.control_capacitors(netlist)
+
+
+def test_control_capacitor_without_size_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vdd vss ictl\nXCR ictl vdd cap_cmim w=38u\n.ends\n")
+    with pytest.raises(loop.RunError):
+        loop.control_capacitors(netlist)
 
 
 # ---------------------------------------------------------------- transistor run check

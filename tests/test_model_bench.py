@@ -284,7 +284,8 @@ def test_ring_noise_keeps_the_bias_points_in_order(tmp_path, monkeypatch):
     time = np.linspace(0, 10 * period, 2001)
     free = {"time": time, **{f"v(p{k})": 1 + time / period for k in range(bench.RING_NODES)}}
     sensitivity = {"free": free, "reference": period * np.arange(1, 10), "period": period}
-    phases, sources = bench.ring_noise({"workdir": tmp_path}, 27, 95e-6, sensitivity)
+    phases, sources = bench.ring_noise({"workdir": tmp_path, "netlist": CASES / "vco_schematic.spice"}, 27, 95e-6,
+                                       sensitivity)
     white = np.array([s["white"] for s in sources])
     assert all(len(s["frequency"]) == len(s["density"]) > 10 for s in sources)
     assert len(sessions) == bench.WORKERS and sum(len(s) for s in sessions) == bench.BIAS_POINTS
@@ -312,8 +313,10 @@ def test_lone_ring_point_is_padded_and_read_alone(monkeypatch):
                 "point 1 t_first = 0 t_second = 0 ictl_a = 0\n")
     monkeypatch.setattr(bench, "run", fake_run)
     point = bench.ring_plan(4, 1e-4, 500e6, 1.3)
-    assert bench.ring_session({}, 27, "lone", [point]) == [pytest.approx(bench.RING_PERIODS / 1e-9)]
-    bands, _, steps, stops, _ = sent[0]
+    setup = {"netlist": CASES / "vco_schematic.spice"}
+    assert bench.ring_session(setup, 27, "lone", [point]) == [pytest.approx(bench.RING_PERIODS / 1e-9)]
+    bands, _, steps, stops, _, replica = sent[0]
+    assert replica == "set replica_input = ( xa2 )"
     assert bands == "compose bands values 4 4"
     assert float(stops.split()[-1]) == pytest.approx(3 * float(steps.split()[-1]))
 
@@ -407,3 +410,49 @@ def test_only_the_hot_table_waits_for_the_bypass(monkeypatch, temp, stop):
     assert currents[128] == pytest.approx(9.533702e-5)
     assert f"let topen = {stop:.4g}" in seen
     assert bench.CLOSED_CURRENTS[temp][128] == pytest.approx(9.543702e-5)
+
+
+# ---------------------------------------------------------------- vco device groups
+def test_schematic_vco_devices_keep_their_groups():
+    roles = bench.vco_roles(CASES / "vco_schematic.spice")
+    assert {name: role[0] for name, role in roles.items()} == {
+        "xmr": "xmr", "xr1": "xr", "xr4": "xr", "xr7": "xr", "xa1": "xa", "xa2": "xa", "xa4": "xa", "xa5": "xa"}
+    assert bench.replica_inputs(roles) == ["xa2"]
+
+
+def test_extracted_vco_devices_are_grouped_by_their_nets():
+    roles = bench.vco_roles(CASES / "vco_extracted.spice")
+    groups = {name: role[0] for name, role in roles.items()}
+    assert groups == {"x0": "xr", "x1": "", "x2": "xmr", "x3": "xa", "x7": "", "x8": "xd", "x9": "xd",
+                      "x10": "", "x11": "", "x25": "xr", "x85": "xa", "x90": "xa", "x91": ""}
+    assert bench.replica_inputs(roles) == ["x3", "x85"]
+
+
+def test_extracted_noise_falls_in_the_schematic_groups():
+    roles = bench.vco_roles(CASES / "vco_extracted.spice")
+    density = np.ones(12)
+    devices = {"xvco.x3.nsg13_lv_pmos": density, "xvco.x2.nsg13_lv_pmos": 2 * density,
+               "xvco.x7.nsg13_lv_nmos": 3 * density, "xvco.x8.nsg13_lv_pmos": 4 * density,
+               "xbias.xm1.nsg13_lv_nmos": 5 * density}
+    named = bench.with_roles(devices, roles)
+    assert bench.grouped(1.0, named, bench.REPLICA_GROUP) == pytest.approx(density)
+    assert bench.grouped(1.0, named, ("xvco.xmr",)) == pytest.approx(4 * density)
+    assert bench.grouped(1.0, named, excluded=bench.RING_EXCLUDED + ("xbias.",)) == pytest.approx(9 * density)
+
+
+@pytest.mark.parametrize("text", [
+    "* no vco here\n.subckt idac vdd vss\n.ends\n",
+    ".subckt vco vdd vss ictl\nX7 p6 p0 xs1_tail vss sg13_lv_nmos w=4u l=0.13u\n.ends\n",
+])
+def test_vco_without_its_replica_amplifier_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.vco_roles(netlist)
+
+
+def test_replica_amplifier_without_its_input_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vdd vss ictl\nX90 amid amid vss vss sg13_lv_nmos w=4u l=2u\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.replica_inputs(bench.vco_roles(netlist))

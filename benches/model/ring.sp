@@ -14,6 +14,7 @@ nevlock model bench: ring frequency at a list of bands and control currents
 * compose steps  values 38.6p 35.0p
 * compose stops  values 9.8n  9.3n
 * compose offsets values 0    0
+* set replica_input = ( xa2 )
 * .endc
 * ictls are the DAC's currents at codes, from dac.sp with bias and idac.
 * A bench sink holds each here, because bias and idac double the cost of a
@@ -22,8 +23,9 @@ nevlock model bench: ring frequency at a list of bands and control currents
 * after the kick. One ngspice session runs the whole list, which saves the
 * netlist's parse of every point after the first.
 * A nonzero offset shifts the threshold of the replica amplifier's input
-* device XA2 for that point and the ones after it, so a list with offsets
-* starts with its zero points.
+* devices (XA2, or each of its fingers in a drawn ring's extraction, listed
+* in replica_input) for that point and the ones after it, so a list with
+* offsets starts with its zero points.
 .include corner.inc
 .include point.inc
 
@@ -92,7 +94,9 @@ while k < length(ictls)
   alter isink dc = $&current
   let offset = offsets[k]
   if offset ne 0
-    alter @n.xvco.xa2.nsg13_lv_pmos[delvto] = $&offset
+    foreach device $replica_input
+      alter @n.xvco.{$device}.nsg13_lv_pmos[delvto] = $&offset
+    end
   end
   let t_first = 0
   let t_second = 0
