@@ -11,7 +11,7 @@ RTL_SOURCES := rtl/reset_synchronizer.sv rtl/decision_synchronizer.sv \
                rtl/integral_accumulator.sv rtl/dac_driver.sv rtl/nevlock_core.sv
 LOGIC_SOURCES := $(RTL_SOURCES) rtl/bit_synchronizer.sv rtl/gray_synchronizer.sv \
                  rtl/feedback_counter.sv rtl/reference_watchdog.sv rtl/register_block.sv \
-                 rtl/sequencer.sv rtl/nevlock_logic.sv
+                 rtl/duty_search.sv rtl/sequencer.sv rtl/nevlock_logic.sv
 RTL_DIR     ?= build/rtl
 LOGIC_DIR   ?= build/logic
 COSIM_DIR   ?= build/cosim

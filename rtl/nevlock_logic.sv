@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// nevlock_logic.sv: sequencer, counters, watchdog, registers and core
+// nevlock_logic.sv: sequencer, counters, watchdog, registers, duty and core
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -13,6 +13,7 @@ module nevlock_logic #(
     input  logic       late,
     input  logic       in_window,
     input  logic       div_main,
+    input  logic       slow,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
@@ -23,7 +24,9 @@ module nevlock_logic #(
     output logic [3:0] ndiv,
     output logic       acq,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic [4:0] duty,
+    output logic       duty_swap
 );
 
     logic        reset_n;
@@ -43,6 +46,8 @@ module nevlock_logic #(
     logic [17:0] preset_value;
     logic        locked;
     logic        ref_lost;
+    logic        duty_write;
+    logic [7:0]  duty_status;
 
     // ------------------------------------------------------------- resets
     reset_synchronizer reference_reset (
@@ -117,13 +122,15 @@ module nevlock_logic #(
         .reg_rdata   (reg_rdata),
         .ndiv        (ndiv),
         .ndiv_change (ndiv_change),
+        .duty_write  (duty_write),
         .band        (band),
         .code        (code),
         .sub         (sub),
         .lock        (lock),
         .cal_fail    (cal_fail),
         .ref_lost    (ref_lost),
-        .state       (state)
+        .state       (state),
+        .duty_status (duty_status)
     );
 
     // ------------------------------------------------------------- sequencer
@@ -151,6 +158,20 @@ module nevlock_logic #(
     // The watchdog drops lock at once, since a stopped reference also stops
     // the sequencer's clock.
     assign lock = locked && !watchdog_lost;
+
+    // ------------------------------------------------------------- duty code
+    duty_search duty_control (
+        .clock       (clk_logic),
+        .reset_n     (reset_n),
+        .lock        (locked),
+        .band_search (state == 3'd1),
+        .slow        (slow),
+        .write       (duty_write),
+        .write_data  (reg_wdata),
+        .duty        (duty),
+        .swap        (duty_swap),
+        .status      (duty_status)
+    );
 
     // ------------------------------------------------------------- integral path
     nevlock_core core (

@@ -14,13 +14,15 @@ module register_block #(
     output logic [7:0] reg_rdata,
     output logic [3:0] ndiv,
     output logic       ndiv_change,
+    output logic       duty_write,
     input  logic [2:0] band,
     input  logic [7:0] code,
     input  logic [7:0] sub,
     input  logic       lock,
     input  logic       cal_fail,
     input  logic       ref_lost,
-    input  logic [2:0] state
+    input  logic [2:0] state,
+    input  logic [7:0] duty_status
 );
 
     // register addresses
@@ -29,9 +31,7 @@ module register_block #(
     localparam logic [2:0] ADDR_CODE     = 3'd2;
     localparam logic [2:0] ADDR_SUB      = 3'd3;
     localparam logic [2:0] ADDR_STATUS   = 3'd4;
-
-    // Address 5 is kept for the duty code, which reads 0 until the duty loop
-    // is built.
+    localparam logic [2:0] ADDR_DUTY     = 3'd5;
 
     logic ndiv_legal;
 
@@ -39,6 +39,8 @@ module register_block #(
     // band plan cover no other ratio.
     assign ndiv_legal  = reg_wdata[7:4] == 4'd0 && reg_wdata[3:0] >= 4'd8 && reg_wdata[3:0] <= 4'd12;
     assign ndiv_change = reg_we && reg_addr == ADDR_NDIV && ndiv_legal && reg_wdata[3:0] != ndiv;
+
+    assign duty_write  = reg_we && reg_addr == ADDR_DUTY;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)
@@ -54,6 +56,7 @@ module register_block #(
             ADDR_CODE:     reg_rdata = code;
             ADDR_SUB:      reg_rdata = sub;
             ADDR_STATUS:   reg_rdata = {1'b0, state, 1'b0, ref_lost, cal_fail, lock};
+            ADDR_DUTY:     reg_rdata = duty_status;
             default:       reg_rdata = 8'd0;
         endcase
 

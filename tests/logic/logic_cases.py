@@ -8,6 +8,7 @@ import os
 import cocotb
 import numpy as np
 
+from duty_plant import DutyPlant
 from loop_driver import (ACQUIRE, BAND_SEARCH, FAILED, LOCKED, PLANT_FILE, PRESET, REF_LOST,
                          BenchFailure, LoopBench)
 from model.loop import GAIN_LOCKED
@@ -25,7 +26,16 @@ LOCKED_STEP  = LSB * GAIN_LOCKED
 STEPS        = {0: ACQUIRE_STEP, 1: TRACK_STEP, 2: LOCKED_STEP, 3: 0}
 TRACK_CYCLES = 64
 
-ADDR_NDIV, ADDR_BAND, ADDR_CODE, ADDR_SUB, ADDR_STATUS = range(5)
+ADDR_NDIV, ADDR_BAND, ADDR_CODE, ADDR_SUB, ADDR_STATUS, ADDR_DUTY = range(6)
+
+# duty code loop
+DECISION_CYCLES = 32
+SEARCH_TIME     = 10 * DECISION_CYCLES / TARGET
+PAIR_TIME       = 2 * DECISION_CYCLES / TARGET
+DUTY_SLOPE      = 0.5
+DUTY_OFFSET     = 1.5
+DUTY_NOISE      = 0.15
+DUTY_SEARCH, DUTY_MANUAL, DUTY_RAIL = 0x80, 0x40, 0x20
 
 
 def params():
@@ -492,3 +502,138 @@ async def decision_across_edge(dut):
     check(judged >= 60 and wrong == 0, f"{wrong} of {judged} updates against the decision sampled")
     report(dut, f"decision across the clock edge: {len(records) - 1} updates, each one step; "
                 f"{judged} judged by the decision at their edge, {wrong} wrong")
+
+
+# ---------------------------------------------------------------- duty code
+def duty_state(dut):
+    control = dut.logic_dut.duty_control
+    return int(control.mode.value), int(control.code.value), int(control.status.value)
+
+
+async def duty_lock(dut, plant, ndiv=10):
+    bench = await start(dut, ndiv)
+    bench.duty_plant = plant
+    locked = await bench.run(LOCK_LIMIT + 2e-6, until=lambda r: r.lock == 1)
+    check(locked is not None, "no lock")
+    return bench
+
+
+async def duty_search_done(bench, dut):
+    """Runs through the search that starts at lock, and returns its code."""
+    await bench.run(2 / TARGET)
+    check(duty_state(dut)[2] & DUTY_SEARCH, "no duty search at lock")
+    await bench.run(SEARCH_TIME)
+    mode, code, status = duty_state(dut)
+    check(mode == 2 and not status & DUTY_SEARCH, f"duty search not ended (mode {mode})")
+    return code
+
+
+async def duty_service(bench, dut, pairs):
+    """Codes at every pair's end over pairs, checked one step apart at most."""
+    codes = [duty_state(dut)[1]]
+    for _ in range(pairs):
+        await bench.run(PAIR_TIME)
+        codes.append(duty_state(dut)[1])
+    jumps = [b - a for a, b in zip(codes, codes[1:]) if abs(b - a) > 1]
+    check(not jumps, f"service steps of {jumps} codes in one pair")
+    return codes
+
+
+async def duty_centre_case(dut, centre, offset, seed):
+    plant = DutyPlant(centre, DUTY_SLOPE, offset, DUTY_NOISE, seed)
+    bench = await duty_lock(dut, plant)
+    code = await duty_search_done(bench, dut)
+    ideal = plant.ideal_code()
+    codes = await duty_service(bench, dut, 16)
+    band = abs(offset) / DUTY_SLOPE + 1
+    report(dut, f"duty {centre:.1f}% at mid-code, latch offset {offset:+.1f}%: search code {code} "
+                f"(ideal {ideal:.1f}), service codes {min(codes)} to {max(codes)}, "
+                f"duty {plant.duty(codes[-1]):.2f}%")
+
+    # One search alone would end the offset's 3 codes off; the pair's mean ends within one.
+    check(abs(code - ideal) <= 1, f"search code {code}, ideal {ideal:.1f}")
+    check(all(abs(c - ideal) <= band for c in codes), f"service codes {codes} leave the offset band")
+    check(not duty_state(dut)[2] & DUTY_RAIL, "rail flag inside the range")
+    check(await bench.read(ADDR_DUTY) == codes[-1], "duty read-back")
+
+
+@cocotb.test()
+async def duty_low_part(dut):
+    await duty_centre_case(dut, 44.0, DUTY_OFFSET, seed=21)
+
+
+@cocotb.test()
+async def duty_high_part(dut):
+    await duty_centre_case(dut, 57.0, -DUTY_OFFSET, seed=22)
+
+
+async def duty_rail_case(dut, centre, offset, seed):
+    plant = DutyPlant(centre, DUTY_SLOPE, offset, DUTY_NOISE, seed)
+    bench = await duty_lock(dut, plant)
+    code = await duty_search_done(bench, dut)
+    rail = 31 if centre < 50 else 0
+    codes = await duty_service(bench, dut, 8)
+    status = await bench.read(ADDR_DUTY)
+    report(dut, f"duty {centre:.1f}% at mid-code, out of reach: search code {code}, service codes "
+                f"{min(codes)} to {max(codes)}, register {status:#04x}, duty {plant.duty(codes[-1]):.2f}%")
+    check(abs(code - rail) <= 1, f"search code {code}, not at the rail {rail}")
+    check(all(c == rail for c in codes[2:]), f"code {codes} not held at {rail}")
+    check(status == DUTY_RAIL | rail, f"register {status:#04x}, not the rail flag and code {rail}")
+
+
+@cocotb.test()
+async def duty_rail_top(dut):
+    await duty_rail_case(dut, 38.0, -DUTY_OFFSET, seed=23)
+
+
+@cocotb.test()
+async def duty_rail_bottom(dut):
+    await duty_rail_case(dut, 62.0, DUTY_OFFSET, seed=24)
+
+
+@cocotb.test()
+async def duty_drift_in_service(dut):
+    plant = DutyPlant(47.0, DUTY_SLOPE, DUTY_OFFSET, DUTY_NOISE, seed=25)
+    bench = await duty_lock(dut, plant)
+    code = await duty_search_done(bench, dut)
+
+    # the part falls by 4% of duty, 8 codes, in service
+    plant.centre -= 4.0
+    codes = await duty_service(bench, dut, 16)
+    band = DUTY_OFFSET / DUTY_SLOPE + 1
+    report(dut, f"duty drift of -4% in service: code {code} -> {codes[-1]} (ideal {plant.ideal_code():.1f}) "
+                f"in {sum(1 for a, b in zip(codes, codes[1:]) if a != b)} single steps")
+    check(all(b >= a for a, b in zip(codes, codes[1:])), f"service stepped against the drift: {codes}")
+    check(abs(codes[-1] - plant.ideal_code()) <= band, f"code {codes[-1]} short of {plant.ideal_code():.1f}")
+
+
+@cocotb.test()
+async def duty_register(dut):
+    plant = DutyPlant(46.0, DUTY_SLOPE, DUTY_OFFSET, DUTY_NOISE, seed=26)
+    bench = await duty_lock(dut, plant)
+    await duty_search_done(bench, dut)
+
+    # a manual code holds, with no swap and no step
+    await bench.write(ADDR_DUTY, DUTY_MANUAL | 3)
+    held = []
+    for _ in range(6):
+        await bench.run(PAIR_TIME)
+        held.append((int(dut.duty.value), int(dut.duty_swap.value)))
+    check(all(h == (3, 0) for h in held), f"manual code not held: {held}")
+    check(await bench.read(ADDR_DUTY) == DUTY_MANUAL | 3, "manual read-back")
+
+    # a plain write hands the written code back to service, which walks it in
+    await bench.write(ADDR_DUTY, 3)
+    codes = await duty_service(bench, dut, 24)
+    check(await bench.read(ADDR_DUTY) & DUTY_MANUAL == 0, "manual flag after a plain write")
+    check(codes[0] == 3 and abs(codes[-1] - plant.ideal_code()) <= DUTY_OFFSET / DUTY_SLOPE + 1,
+          f"service from code 3 ended at {codes[-1]}")
+
+    # a change of N runs a new search at the next lock
+    await bench.write(ADDR_NDIV, 11)
+    relocked = await bench.run(LOCK_LIMIT, until=lambda r: r.lock == 1)
+    check(relocked is not None, "no lock at N = 11")
+    code = await duty_search_done(bench, dut)
+    report(dut, f"duty register: manual code 3 held for {len(held)} pairs, service from 3 to {codes[-1]}, "
+                f"new search after a change of N to code {code}")
+    check(abs(code - plant.ideal_code()) <= 1, f"search code {code} after the change of N")

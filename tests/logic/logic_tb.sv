@@ -10,6 +10,7 @@ module logic_tb;
     logic       late      = 1'b0;
     logic       in_window = 1'b0;
     logic       div_main  = 1'b0;
+    logic       slow      = 1'b0;
     logic [2:0] reg_addr  = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we    = 1'b0;
@@ -22,6 +23,8 @@ module logic_tb;
     logic       acq;
     logic       lock;
     logic       cal_fail;
+    logic [4:0] duty;
+    logic       duty_swap;
 
     // clk_logic is the inverted reference, as from refbuf
     assign clk_logic = ~ref_in;
@@ -32,6 +35,7 @@ module logic_tb;
         .late      (late),
         .in_window (in_window),
         .div_main  (div_main),
+        .slow      (slow),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_we    (reg_we),
@@ -42,7 +46,9 @@ module logic_tb;
         .ndiv      (ndiv),
         .acq       (acq),
         .lock      (lock),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .duty      (duty),
+        .duty_swap (duty_swap)
     );
 
 endmodule

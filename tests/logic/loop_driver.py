@@ -75,6 +75,7 @@ class LoopBench:
         self.extra = []
         self.swallow = []
         self.decision = None
+        self.duty_plant = None
         self.release = None
         self.feedback = []
 
@@ -169,6 +170,8 @@ class LoopBench:
         if falling and self.release is not None:
             self.record()
         inputs = self.inputs()
+        if self.duty_plant is not None:
+            self.duty_plant.step(self.dut, start, rising=not falling)
         stop = self.boundary_time(self.boundary + 1)
         frequency = self.plant.dac_frequency(inputs.band, inputs.code, inputs.sub) * self.plant.drift
         edges = self.plant.advance(stop, inputs)

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 SOURCES = ["reset_synchronizer", "decision_synchronizer", "integral_accumulator", "dac_driver",
            "nevlock_core", "bit_synchronizer", "gray_synchronizer", "feedback_counter",
-           "reference_watchdog", "register_block", "sequencer", "nevlock_logic"]
+           "reference_watchdog", "register_block", "duty_search", "sequencer", "nevlock_logic"]
 
 
 def run_bench(build_dir, testcase=None, extra_env=None, module="logic_cases", log=None):

@@ -13,6 +13,7 @@ module nevlock_logic_reset_tb;
     logic       rst_n = 1'b1;
     logic       late;
     logic       in_window;
+    logic       slow;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata;
     logic       reg_we;
@@ -25,6 +26,8 @@ module nevlock_logic_reset_tb;
     logic       acq;
     logic       lock;
     logic       cal_fail;
+    logic [4:0] duty;
+    logic       duty_swap;
 
     int unknowns = 0;
     int checks   = 0;
@@ -35,6 +38,7 @@ module nevlock_logic_reset_tb;
         .late      (late),
         .in_window (in_window),
         .div_main  (div_main),
+        .slow      (slow),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_we    (reg_we),
@@ -45,7 +49,9 @@ module nevlock_logic_reset_tb;
         .ndiv      (ndiv),
         .acq       (acq),
         .lock      (lock),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .duty      (duty),
+        .duty_swap (duty_swap)
     );
 
     // ------------------------------------------------------------- clocks
@@ -85,6 +91,8 @@ module nevlock_logic_reset_tb;
         count_unknown({63'd0, acq}, 1, {when, " acq"});
         count_unknown({63'd0, lock}, 1, {when, " lock"});
         count_unknown({63'd0, cal_fail}, 1, {when, " cal_fail"});
+        count_unknown({59'd0, duty}, 5, {when, " duty"});
+        count_unknown({63'd0, duty_swap}, 1, {when, " duty_swap"});
         for (int address = 0; address < 8; address++) begin
             reg_addr = 3'(address);
             #0.01;
@@ -104,6 +112,7 @@ module nevlock_logic_reset_tb;
             @(negedge ref_in);
             late      = $urandom_range(1);
             in_window = $urandom_range(1);
+            slow      = $urandom_range(1);
             #1 check_all("in reset, clocked");
         end
 
@@ -114,6 +123,7 @@ module nevlock_logic_reset_tb;
             #1 check_all("after release");
             late      = $urandom_range(1);
             in_window = $urandom_range(1);
+            slow      = $urandom_range(1);
         end
 
         $display("reset checks = %0d", checks);
