@@ -146,6 +146,12 @@ detector-duty: setup
 detector-bench: setup
 	$(SIM) detector --corner $(CORNER)
 
+# The kit's OpenROAD flow on the logic, read as the sign-off reads it. The
+# flow's own tree lands under the run folder's work/.
+.PHONY: flow
+flow: setup
+	$(SIM) flow --corner typ_1p20V_27C
+
 # ---------------------------------------------------------------- tests and sign-off
 test: setup
 	$(PY) -m pytest tests -q
