@@ -23,6 +23,10 @@ COUNTS  = ("max_slew_violations", "max_capacitance_violations", "max_fanout_viol
 FIGURE_LINE = re.compile(r"^figure (\w+)(?: (\w+))? = (\S+)$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$")
 PORT_LINE   = re.compile(r"^\s*(input|output)\s+(?:wire\s+)?(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*[;,]")
+INSTANCE    = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+PIN         = re.compile(r"\.(\w+)\(([^()]*)\)")
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
+PASSING     = re.compile(r"sg13g2_(buf|dlygate)\w*")
 
 
 class FlowError(RuntimeError):
@@ -122,6 +126,29 @@ def missing_ports(ports):
     return sorted(missing)
 
 
+def port_loads(text, port):
+    """Cells that a port's level reaches through buffers and delay cells."""
+    loads, outputs = {}, {}
+    for cell, name, body in INSTANCE.findall(text):
+        for pin, net in PIN.findall(body):
+            if pin in OUTPUT_PINS:
+                outputs[name] = net.strip()
+            else:
+                loads.setdefault(net.strip(), []).append((cell, name.strip()))
+    found, nets, seen = [], [port], set()
+    while nets:
+        net = nets.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        for cell, name in loads.get(net, []):
+            if PASSING.fullmatch(cell) and name in outputs:
+                nets.append(outputs[name])
+            else:
+                found.append(name)
+    return sorted(found)
+
+
 def tool_errors(logs):
     """Error lines in the flow's logs."""
     found = []
@@ -164,7 +191,9 @@ def main():
         figures = read_figures(figures_text)
         power = total_power_mw(figures_text)
         markers = route_markers((reports / "5_route_drc.rpt").read_text(errors="replace"))
-        misses += missing_ports(verilog_ports((results / "6_final.v").read_text(errors="replace")))
+        routed = (results / "6_final.v").read_text(errors="replace")
+        misses += missing_ports(verilog_ports(routed))
+        decision = port_loads(routed, "late")
     except (FlowError, OSError) as error:
         print(f"flow.py: {error}", file=sys.stderr)
         return 1
@@ -176,6 +205,7 @@ def main():
 
     for name in misses:
         print(f"# port missing: {name}")
+    print(f"# the sampler's decision reaches {', '.join(decision) or 'no cell'}")
     for corner in CORNERS:
         print(f"# {corner}: setup slack {figures[('setup_slack', corner)]:.3f} ns, "
               f"hold slack {figures[('hold_slack', corner)]:.3f} ns")
@@ -191,6 +221,7 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"area_um2 = {figures[('area_um2', None)]:.1f}")
     print(f"cells = {int(figures[('cells', None)])}")
+    print(f"decision_loads = {len(decision)}")
     print(f"cpu_min = {cpu / 60:.3f}")
     return 0
 

@@ -247,14 +247,67 @@ The register block sits in the clk_logic domain. Its map follows.
      - 0
    * - 5
      - duty
-     - reserved, reads 0
-     - held for the duty-cycle corrector
-     - 0
+     - read, write
+     - [4:0] duty code, read and written; [5] rail, read: the code is held at 0 or 31 while the detector asks
+       beyond it; [6] manual, read and written: 1 holds the written code with no decision; [7] search, read:
+       the search after lock is running. A write with [6] at 0 hands the written code to service.
+     - 16
    * - 6, 7
      - none
      - reads 0
      -
      - 0
+
+4.3 Duty code
+-------------
+
+The logic sets the corrector's code duty[4:0] from the duty detector's
+decision slow, which is 1 while the spine's filtered level lies below its
+complement's, that is while the duty is under 50%. A higher code lengthens the
+spine's high phase, and code 16 is the corrector's middle. The code resets to
+16 and holds while the loop is not locked.
+
+One decision is taken every 32 reference cycles (640 ns). A step of the whole
+code range then settles through the detector's filters to a tenth of a code,
+provided that their slowest time constant is 100 ns or less, which the
+detector is built to. The decision enters through a two-flop synchronizer, so
+the detector's latch may fire on its own clock.
+
+The detector's latch offset is cancelled by swapping its inputs. The logic
+drives the swap line duty_swap, which crosses the latch's inputs after the
+filters on every other decision, and reads each swapped decision inverted. The
+swap sits after the filters, so it costs no settling time. A latch offset of
+10 to 20 mV, usual for a bare latch, is 0.4 to 0.8% of duty against the 24 mV
+that a 1% duty error gives between the filtered spine and its complement, so
+without the swap the offset alone could use most of the 48 to 52% window.
+The detector's own complement and filters are not cancelled by the swap and
+must be matched in their design.
+
+The code is found and held in three steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Step
+     - Action
+   * - search
+     - At the first lock after reset or after band search, two binary searches over the five code bits run
+       in turn, one on straight and one on swapped decisions, each with its own trial code. Each ends at the
+       code where its own threshold lies, and the code is set to the rounded mean of the two, which lies
+       within a code of where the duty crosses 50% whatever the latch's offset. The search takes 10
+       decisions (6.4 us).
+   * - service
+     - Decisions are taken in pairs, straight then swapped, at the same code. A pair that agrees moves the
+       code one step, and a pair that disagrees leaves it, since the duty then lies inside the latch's offset
+       band. A drift of the duty is followed one code a pair (1.28 us).
+   * - rail
+     - A pair that asks for a step beyond code 0 or 31 holds the code there and sets the rail bit of the
+       duty register, which clears at the next pair that does not.
+
+A loss of lock holds the code, and the next lock returns to service without a
+new search unless band search has run in between. A write of the duty register
+sets the code at once (section 4.2).
 
 5. Performance
 ==============

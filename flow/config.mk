@@ -27,12 +27,30 @@ export HOLD_SLACK_MARGIN = 0.1
 # ---------------------------------------------------------------- floorplan and placement
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.50
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
+
+# The platform's decap fillers left markers, so the gaps take plain fill alone.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Two sites of padding each side cut the router's first-pass markers and its
+# passes to clear them, which are most of the flow's time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# Pins stay on the top and bottom edges. On the left and right edges, a Metal3
+# pin at a row's height ended within spacing of the ring's via stack down to the
+# Metal1 rail, a marker that detailed routing never cleared.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # The Liberty fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# ---------------------------------------------------------------- reports
+# The bench reads its own figures from the routed database, so the flow's
+# per-stage metrics and its IR-drop run are left out for time.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
 
 # ---------------------------------------------------------------- routing
 # The platform's tracks miss the cell grid and made routing three times as long.

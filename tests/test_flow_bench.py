@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 import flow
-from flow import FlowError, missing_ports, read_figures, route_markers, total_power_mw, verilog_ports, worst
+from flow import (FlowError, missing_ports, port_loads, read_figures, route_markers, total_power_mw, verilog_ports,
+                  worst)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 FIGURES = (CASES / "figures.log").read_text()
@@ -97,6 +98,18 @@ def test_ports_missing_found():
     assert missing_ports(verilog_ports(text)) == ["late", "sub7"]
 
 
+def test_decision_reaches_its_synchronizer_alone():
+    text = (CASES / "ports.v").read_text()
+    assert port_loads(text, "late") == ["\\core.decision_sync.capture$_DFF_PN0_"]
+    assert port_loads(text, "in_window") == []
+
+
+def test_decision_second_load_found():
+    text = replaced((CASES / "ports.v").read_text(), "endmodule", " sg13g2_nand2_1 _512_ (.A(net4),\n    .B(acq),\n"
+                    "    .Y(_0031_));\nendmodule")
+    assert port_loads(text, "late") == ["\\core.decision_sync.capture$_DFF_PN0_", "_512_"]
+
+
 # ---------------------------------------------------------------- whole bench
 NETLIST = """
 .subckt idac vdd vss ibias code0 code1 code2 code3 code4 code5 code6 code7 sub0 sub1 sub2 sub3 sub4 sub5 sub6 sub7 ictl
@@ -154,6 +167,7 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     assert figures["violations"] == "3"
     assert float(figures["power_mw"]) == pytest.approx(1.88)
     assert figures["cells"] == "2419"
+    assert figures["decision_loads"] == "1"
     assert "cpu_min" in figures
 
 
