@@ -28,7 +28,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.50
 
-# The platform's decap fillers left markers, so the gaps take plain fill alone.
+# fill, without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Two sites of padding each side cut the router's first-pass markers and its
