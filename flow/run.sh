@@ -5,7 +5,7 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(realpath -m "${1:-$here/../build/flow}")
-: "${FLOW_HOME:?the kit's OpenROAD flow is not set up (FLOW_HOME)}"
+: "${FLOW_HOME:?is not set, so the OpenROAD flow cannot be found}"
 
 # signoff gives a command bench one OpenMP thread, which leaves the router
 # single-threaded, so the flow takes its own thread count instead.
