@@ -91,8 +91,9 @@ blocks are listed below with their state in this release.
      - duty-cycle corrector and detector
      - not designed
    * - logic (rtl/)
-     - sequencer, band search, DAC preset, lock detection, watchdog, accumulator, sigma-delta, registers
-     - RTL, not yet through the flow
+     - sequencer, band search, DAC preset, lock detection, watchdog, accumulator, sigma-delta, duty-code
+       search, registers
+     - RTL, routed by the kit's OpenROAD flow (section 4.4)
 
 3. Ports
 ========
@@ -308,6 +309,92 @@ The code is found and held in three steps.
 A loss of lock holds the code, and the next lock returns to service without a
 new search unless band search has run in between. A write of the duty register
 sets the code at once (section 4.2).
+
+Six cases of the logic bench hold the code against a plant whose duty is a
+straight line of 0.5% a code, seen through a 100 ns filter by a latch with an
+offset of 1.5% of duty (3 codes) and 0.15% of noise (fixed seeds). They cover
+a duty low and high at mid-code with the offset of either sign, both rails, a
+drift in service and the register, and all passed (``signoff sim
+signoff/nevlock.toml logic`` on a19302a, 27 cases). The searches ended 0 and 1
+code from the ideal, service held those codes, a part at 38% or 62% at
+mid-code ended held at its rail with the rail bit set, and a drift of 4% was
+followed in 6 single steps to 2 codes of the new ideal, inside the offset band.
+
+4.4 Layout flow
+---------------
+
+The logic goes through the kit's OpenROAD flow (flow/run.sh, ``make flow``)
+from synthesis to routing, with every stage repaired against the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate on
+cell and net delays. clk_logic is constrained at 50 MHz. div_main is
+constrained at 7.8 ns, the ring's highest frequency (932.6 MHz at
+fast_1p26V_m40C and -40 C) over 8 with 10% added, since band search visits the
+top band. The crossings are declared as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Crossing
+     - Constraint
+     - Reason
+   * - feedback count, div_main to clk_logic, and reference count, clk_logic to div_main
+     - 7.8 ns at most on each bit, no hold check
+     - Gray counts, so one bit in flight at a capture is read as one count either way
+   * - late, in_window and slow into their synchronizers
+     - false path
+     - levels from the analog blocks, each held for several cycles of the clock that reads it
+   * - watchdog's acknowledge into div_main
+     - false path
+     - a handshake level held until the watchdog answers
+   * - watchdog's flag to lock, the status register and its synchronizer
+     - false path
+     - it must drop lock while clk_logic is stopped; the customer reads lock through a synchronizer
+   * - rst_n
+     - false path
+     - asserted at once and released through a synchronizer in each domain
+   * - register port
+     - 4 ns in and out, from and to the reference's rising edge
+     - synchronous to the reference, whose rising edge is the falling edge of clk_logic
+
+The routed figures follow, from ``signoff sim signoff/nevlock.toml flow``
+on a19302a (3 threads). Power is OpenSTA's estimate at the typical Liberty
+corner with its default switching activity and both clocks at 50 MHz, as in
+lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - worst setup slack, slow / fast corner (ns)
+     - 1.573 / 4.024
+     - at least 0
+   * - worst hold slack, slow / fast corner (ns)
+     - 0.321 / 0.106
+     - at least 0
+   * - routing markers, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - cells (fill excluded), of them flip-flops
+     - 2588, 292
+     -
+   * - cell area (um2), die (um)
+     - 36491, 367 by 367
+     -
+   * - power (mW)
+     - 2.16
+     -
+   * - flow bench CPU (min)
+     - 4.92
+     - share of 5
+
+The worst setup path runs from the register port through a change of N into
+the sequencer's preset divider, in the half cycle after the reference's rising
+edge. The sampler's decision reaches one cell in the routed netlist, the first
+flop of its synchronizer, after the flow's input buffer.
 
 5. Performance
 ==============
@@ -753,9 +840,14 @@ below.
        balanced decisions, each run ending once its decision has settled
      - phase_error_ps
    * - logic
-     - 21 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
-       test
+     - 27 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, six of them with a duty
+       plant for the duty code, and the Icarus reset test
      - failures, reset_unknowns
+   * - flow
+     - the kit's OpenROAD flow on the logic, synthesis to routing at the slow and fast Liberty corners, then
+       OpenROAD on the routed database with its extracted parasitics
+     - setup_slack_ns, hold_slack_ns (worse corner), violations (routing markers, antenna, slew, capacitance
+       and fanout), power_mw, area_um2, cells and decision_loads (no row)
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
@@ -948,5 +1040,9 @@ limit or a review case stand in signoff/pending.
   -101.3 ppm at typ_1p20V_27C, a cause not yet analysed. A switch and shared resistor held them
   within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* The duty-cycle corrector and its detector are not designed, the logic has not
-  been through the OpenROAD flow, and the ring is not drawn.
+* The logic draws 2.16 mW by the flow's estimate (section 4.4), which the
+  loop's transistor power does not include. With it, 1.4 mW of the 12 mW limit
+  remain at N = 10 for the duty-cycle corrector and its detector.
+* The duty-cycle corrector and its detector are not designed, so the duty
+  code's search and service have run only against the logic bench's plant,
+  and the ring is not drawn.

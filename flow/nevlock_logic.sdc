@@ -45,7 +45,10 @@ set_false_path -to   [get_cells {watchdog.acknowledge_synchronizer.capture*}]
 # The watchdog's flag drops lock at once while clk_logic is stopped, so it
 # reaches the lock and status outputs unsynchronised. Those are read through
 # the customer's own synchronizer; the sequencer takes the flag through one.
-set_false_path -from [get_cells {watchdog.lost*}]
+set watchdog_flag [get_cells {watchdog.lost*}]
+set flag_readers  [get_cells {lost_synchronizer.capture*}]
+set_false_path -from $watchdog_flag -to $flag_readers
+set_false_path -from $watchdog_flag -to [get_ports {lock reg_rdata*}]
 
 # rst_n asserts at once and is released through a synchronizer in each domain.
 set_false_path -from [get_ports rst_n]
