@@ -37,6 +37,7 @@ module duty_search #(
     logic [4:0] straight_trial;
     logic [4:0] swapped_trial;
     logic [4:0] code;
+    logic [4:0] duty_select;
     logic [6:0] threshold_sum;
     logic       slow_sync;
     logic       low;
@@ -65,9 +66,17 @@ module duty_search #(
     // ------------------------------------------------------------- outputs
     always_comb
         case (mode)
-            SEARCH:  duty = swap ? swapped_trial : straight_trial;
-            default: duty = code;
+            SEARCH:  duty_select = swap ? swapped_trial : straight_trial;
+            default: duty_select = code;
         endcase
+
+    // The corrector's lines come straight from flops, so a change of mode or
+    // swap never glitches a clock edge; the cycle of delay is inside the slot.
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            duty <= MID_CODE;
+        else
+            duty <= duty_select;
 
     assign status = {mode == SEARCH, mode == MANUAL, rail, code};
 
