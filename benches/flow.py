@@ -184,7 +184,8 @@ def main():
         work = run_flow(workdir)
         results = work / "results" / "ihp-sg13g2" / DESIGN / "base"
         reports = work / "reports" / "ihp-sg13g2" / DESIGN / "base"
-        errors = tool_errors(sorted((work / "logs" / "ihp-sg13g2" / DESIGN / "base").glob("*.log")))
+        logs = sorted((work / "logs" / "ihp-sg13g2" / DESIGN / "base").glob("*.log")) + [work / "figures.log"]
+        errors = tool_errors(logs)
         if errors:
             raise FlowError("the flow logged errors: " + "; ".join(errors[:5]))
         figures_text = (work / "figures.log").read_text(errors="replace")

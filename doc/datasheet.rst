@@ -277,12 +277,12 @@ the detector's latch may fire on its own clock.
 The detector's latch offset is cancelled by swapping its inputs. The logic
 drives the swap line duty_swap, which crosses the latch's inputs after the
 filters on every other decision, and reads each swapped decision inverted. The
-swap sits after the filters, so it costs no settling time. A latch offset of
-10 to 20 mV, usual for a bare latch, is 0.4 to 0.8% of duty against the 24 mV
-that a 1% duty error gives between the filtered spine and its complement, so
-without the swap the offset alone could use most of the 48 to 52% window.
-The detector's own complement and filters are not cancelled by the swap and
-must be matched in their design.
+swap sits after the filters, so it costs no settling time. A 1% duty error
+gives 24 mV between the filtered spine and its complement, so a bare latch
+with an offset of 10 to 20 mV at one sigma, an estimate for small devices and
+not a run, would be off by 0.4 to 0.8% of duty at one sigma and could use
+most of the 48 to 52% window at three. The detector's own complement and
+filters are not cancelled by the swap and must be matched in their design.
 
 The code is found and held in three steps.
 
@@ -315,7 +315,7 @@ straight line of 0.5% a code, seen through a 100 ns filter by a latch with an
 offset of 1.5% of duty (3 codes) and 0.15% of noise (fixed seeds). They cover
 a duty low and high at mid-code with the offset of either sign, both rails, a
 drift in service and the register, and all passed (``signoff sim
-signoff/nevlock.toml logic`` on a19302a, 27 cases). The searches ended 0 and 1
+signoff/nevlock.toml logic`` on 4ee0804, 27 cases). The searches ended 0 and 1
 code from the ideal, service held those codes, a part at 38% or 62% at
 mid-code ended held at its rail with the rail bit set, and a drift of 4% was
 followed in 6 single steps to 2 codes of the new ideal, inside the offset band.
@@ -358,7 +358,7 @@ top band. The crossings are declared as follows.
      - synchronous to the reference, whose rising edge is the falling edge of clk_logic
 
 The routed figures follow, from ``signoff sim signoff/nevlock.toml flow``
-on a19302a (3 threads). Power is OpenSTA's estimate at the typical Liberty
+on 4ee0804 (3 threads, on an otherwise idle machine). Power is OpenSTA's estimate at the typical Liberty
 corner with its default switching activity and both clocks at 50 MHz, as in
 lock.
 
@@ -370,25 +370,25 @@ lock.
      - Value
      - Limit
    * - worst setup slack, slow / fast corner (ns)
-     - 1.573 / 4.024
+     - 1.958 / 4.178
      - at least 0
    * - worst hold slack, slow / fast corner (ns)
-     - 0.321 / 0.106
+     - 0.324 / 0.107
      - at least 0
    * - routing markers, antenna, slew, capacitance and fanout violations
      - 0
      - 0
    * - cells (fill excluded), of them flip-flops
-     - 2588, 292
+     - 2642, 297
      -
    * - cell area (um2), die (um)
-     - 36491, 367 by 367
+     - 38779, 368 by 368
      -
    * - power (mW)
-     - 2.16
+     - 2.47
      -
    * - flow bench CPU (min)
-     - 4.92
+     - 5.65
      - share of 5
 
 The worst setup path runs from the register port through a change of N into
@@ -847,7 +847,8 @@ below.
      - the kit's OpenROAD flow on the logic, synthesis to routing at the slow and fast Liberty corners, then
        OpenROAD on the routed database with its extracted parasitics
      - setup_slack_ns, hold_slack_ns (worse corner), violations (routing markers, antenna, slew, capacitance
-       and fanout), power_mw, area_um2, cells and decision_loads (no row)
+       and fanout violations, and any port that the analog blocks take from the logic but the routed logic
+       lacks), power_mw, area_um2, cells and decision_loads (no row)
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
@@ -1040,9 +1041,14 @@ limit or a review case stand in signoff/pending.
   -101.3 ppm at typ_1p20V_27C, a cause not yet analysed. A switch and shared resistor held them
   within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* The logic draws 2.16 mW by the flow's estimate (section 4.4), which the
-  loop's transistor power does not include. With it, 1.4 mW of the 12 mW limit
+* The logic draws 2.47 mW by the flow's estimate (section 4.4), which the
+  loop's transistor power does not include. With it, 1.0 mW of the 12 mW limit
   remain at N = 10 for the duty-cycle corrector and its detector.
+* The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4),
+  4.95 of them in the flow's own stages and the rest in make and the flow's
+  scripts between them. Detailed routing took 3.6 of them, since its first
+  pass over the 2,600 cells leaves 450 to 600 markers, and the passes needed
+  to clear them vary from run to run (doc/notes/flow-route-time.md).
 * The duty-cycle corrector and its detector are not designed, so the duty
   code's search and service have run only against the logic bench's plant,
   and the ring is not drawn.
