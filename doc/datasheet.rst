@@ -315,7 +315,8 @@ straight line of 0.5% a code, seen through a 100 ns filter by a latch with an
 offset of 1.5% of duty (3 codes) and 0.15% of noise (fixed seeds). They cover
 a duty low and high at mid-code with the offset of either sign, both rails, a
 drift in service and the register, and all passed (``signoff sim
-signoff/nevlock.toml logic`` on 4ee0804, 27 cases). The searches ended 0 and 1
+signoff/nevlock.toml logic`` on 4ee0804, RTL in Icarus against the plant, 27
+cases). The searches ended 0 and 1
 code from the ideal, service held those codes, a part at 38% or 62% at
 mid-code ended held at its rail with the rail bit set, and a drift of 4% was
 followed in 6 single steps to 2 codes of the new ideal, inside the offset band.
@@ -358,7 +359,8 @@ top band. The crossings are declared as follows.
      - synchronous to the reference, whose rising edge is the falling edge of clk_logic
 
 The routed figures follow, from ``signoff sim signoff/nevlock.toml flow``
-on 4ee0804 (3 threads, on an otherwise idle machine). Power is OpenSTA's estimate at the typical Liberty
+on 4ee0804 (3 threads, on an otherwise idle machine), on the routed layout
+with the flow's extracted parasitics. Power is OpenSTA's estimate at the typical Liberty
 corner with its default switching activity and both clocks at 50 MHz, as in
 lock.
 

@@ -29,6 +29,9 @@ module nevlock_logic #(
     output logic       duty_swap
 );
 
+    // the sequencer's band search state
+    localparam logic [2:0] BAND_SEARCH = 3'd1;
+
     logic        reset_n;
     logic        feedback_reset_n;
     logic [8:0]  feedback_gray;
@@ -164,7 +167,7 @@ module nevlock_logic #(
         .clock       (clk_logic),
         .reset_n     (reset_n),
         .lock        (locked),
-        .band_search (state == 3'd1),
+        .band_search (state == BAND_SEARCH),
         .slow        (slow),
         .write       (duty_write),
         .write_data  (reg_wdata),

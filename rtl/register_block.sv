@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// register_block.sv: ndiv, read-back and status registers
+// register_block.sv: ndiv, duty, read-back and status registers
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
