@@ -316,10 +316,10 @@ offset of 1.5% of duty (3 codes) and 0.15% of noise (fixed seeds). They cover
 a duty low and high at mid-code with the offset of either sign, both rails, a
 drift in service and the register, and all passed (``signoff sim
 signoff/nevlock.toml logic`` on 4ee0804, RTL in Icarus against the plant, 27
-cases). The searches ended 0 and 1
-code from the ideal, service held those codes, a part at 38% or 62% at
-mid-code ended held at its rail with the rail bit set, and a drift of 4% was
-followed in 6 single steps to 2 codes of the new ideal, inside the offset band.
+cases). The searches ended 0 and 1 code from the ideal, service held those
+codes, a part at 38% or 62% at mid-code ended held at its rail with the rail
+bit set, and a drift of 4% was followed in 6 single steps to 2 codes of the
+new ideal, inside the offset band.
 
 4.4 Layout flow
 ---------------
