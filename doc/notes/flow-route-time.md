@@ -14,3 +14,5 @@ Padding the cells by two sites on each side, in global as well as detailed place
 In run 4 the second and third passes left 70 and 58 markers and the fourth none. A run at 20% core use with one site of padding was no faster in its first passes (467 markers, 1.4 CPU-minutes for the first) and was ended for the marker of doc/notes/flow-pin-ring-spacing.md. The settings of run 4 are those of flow/config.mk.
 
 The flow bench's own run of these settings (``signoff sim signoff/nevlock.toml flow`` on a19302a) took 4.92 CPU-minutes, flow and figures together. After the duty code's output went to flops (4ee0804), five more flops moved the placement, the router's passes left 450, 55, 65 and then one marker for two more passes before none, and the bench took 5.65 CPU-minutes, of which 4.95 were in the flow's stages and 3.6 in detailed routing. The flow therefore fits about 5 CPU-minutes only on a good run, and is up to 13% over it otherwise.
+
+The same commit with the flow on 2 threads (FLOW_CORES=2) gave the same layout and figures for 6.6 CPU-minutes, 4.6 of them in detailed routing, so the bench keeps 3 threads.
