@@ -319,7 +319,10 @@ signoff/nevlock.toml logic`` on 4ee0804, RTL in Icarus against the plant, 27
 cases). The searches ended 0 and 1 code from the ideal, service held those
 codes, a part at 38% or 62% at mid-code ended held at its rail with the rail
 bit set, and a drift of 4% was followed in 6 single steps to 2 codes of the
-new ideal, inside the offset band.
+new ideal, inside the offset band. With the code taken from the straight
+search alone, the two mid-range cases and the register case failed, and with
+the swapped decisions read uninverted all six failed (the six cases on edited
+copies of rtl/duty_search.sv of 4ee0804, not committed).
 
 4.4 Layout flow
 ---------------
