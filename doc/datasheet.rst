@@ -91,8 +91,9 @@ blocks are listed below with their state in this release.
      - duty-cycle corrector and detector
      - not designed
    * - logic (rtl/)
-     - sequencer, band search, DAC preset, lock detection, watchdog, accumulator, sigma-delta, registers
-     - RTL, not yet through the flow
+     - sequencer, band search, DAC preset, lock detection, watchdog, accumulator, sigma-delta, duty-code
+       search, registers
+     - RTL, routed by the kit's OpenROAD flow (section 4.4)
 
 3. Ports
 ========
@@ -247,14 +248,158 @@ The register block sits in the clk_logic domain. Its map follows.
      - 0
    * - 5
      - duty
-     - reserved, reads 0
-     - held for the duty-cycle corrector
-     - 0
+     - read, write
+     - [4:0] duty code, read and written; [5] rail, read: the code is held at 0 or 31 while the detector asks
+       beyond it; [6] manual, read and written: 1 holds the written code with no decision; [7] search, read:
+       the search after lock is running. A write with [6] at 0 hands the written code to service.
+     - 16
    * - 6, 7
      - none
      - reads 0
      -
      - 0
+
+4.3 Duty code
+-------------
+
+The logic sets the corrector's code duty[4:0] from the duty detector's
+decision slow, which is 1 while the spine's filtered level lies below its
+complement's, that is while the duty is under 50%. A higher code lengthens the
+spine's high phase, and code 16 is the corrector's middle. The code resets to
+16 and holds while the loop is not locked.
+
+One decision is taken every 32 reference cycles (640 ns). A step of the whole
+code range then settles through the detector's filters to a tenth of a code,
+provided that their slowest time constant is 100 ns or less, which the
+detector is built to. The decision enters through a two-flop synchronizer, so
+the detector's latch may fire on its own clock.
+
+The detector's latch offset is cancelled by swapping its inputs. The logic
+drives the swap line duty_swap, which crosses the latch's inputs after the
+filters on every other decision, and reads each swapped decision inverted. The
+swap sits after the filters, so it costs no settling time. A 1% duty error
+gives 24 mV between the filtered spine and its complement, so a bare latch
+with an offset of 10 to 20 mV at one sigma, an estimate for small devices and
+not a run, would be off by 0.4 to 0.8% of duty at one sigma and could use
+most of the 48 to 52% window at three. The detector's own complement and
+filters are not cancelled by the swap and must be matched in their design.
+
+The code is found and held in three steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Step
+     - Action
+   * - search
+     - At the first lock after reset or after band search, two binary searches over the five code bits run
+       in turn, one on straight and one on swapped decisions, each with its own trial code. Each ends at the
+       code where its own threshold lies, and the code is set to the rounded mean of the two, which lies
+       within a code of where the duty crosses 50% whatever the latch's offset. The search takes 10
+       decisions (6.4 us).
+   * - service
+     - Decisions are taken in pairs, straight then swapped, at the same code. A pair that agrees moves the
+       code one step, and a pair that disagrees leaves it, since the duty then lies inside the latch's offset
+       band. A drift of the duty is followed one code a pair (1.28 us).
+   * - rail
+     - A pair that asks for a step beyond code 0 or 31 holds the code there and sets the rail bit of the
+       duty register, which clears at the next pair that does not.
+
+A loss of lock holds the code, and the next lock returns to service without a
+new search unless band search has run in between. A write of the duty register
+sets the code at once (section 4.2).
+
+Six cases of the logic bench hold the code against a plant whose duty is a
+straight line of 0.5% a code, seen through a 100 ns filter by a latch with an
+offset of 1.5% of duty (3 codes) and 0.15% of noise (fixed seeds). They cover
+a duty low and high at mid-code with the offset of either sign, both rails, a
+drift in service and the register, and all passed (``signoff sim
+signoff/nevlock.toml logic`` on 4ee0804, RTL in Icarus against the plant, 27
+cases). The searches ended 0 and 1 code from the ideal, service held those
+codes, a part at 38% or 62% at mid-code ended held at its rail with the rail
+bit set, and a drift of 4% was followed in 6 single steps to 2 codes of the
+new ideal, inside the offset band. With the code taken from the straight
+search alone, the two mid-range cases and the register case failed, and with
+the swapped decisions read uninverted all six failed (the six cases on edited
+copies of rtl/duty_search.sv of 4ee0804, not committed).
+
+4.4 Layout flow
+---------------
+
+The logic goes through the kit's OpenROAD flow (flow/run.sh, ``make flow``)
+from synthesis to routing, with every stage repaired against the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate on
+cell and net delays. clk_logic is constrained at 50 MHz. div_main is
+constrained at 7.8 ns, the ring's highest frequency (932.6 MHz at
+fast_1p26V_m40C and -40 C) over 8 with 10% added, since band search visits the
+top band. The crossings are declared as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Crossing
+     - Constraint
+     - Reason
+   * - feedback count, div_main to clk_logic, and reference count, clk_logic to div_main
+     - 7.8 ns at most on each bit, no hold check
+     - Gray counts, so one bit in flight at a capture is read as one count either way
+   * - late, in_window and slow into their synchronizers
+     - false path
+     - levels from the analog blocks, each held for several cycles of the clock that reads it
+   * - watchdog's acknowledge into div_main
+     - false path
+     - a handshake level held until the watchdog answers
+   * - watchdog's flag to lock, the status register and its synchronizer
+     - false path
+     - it must drop lock while clk_logic is stopped; the customer reads lock through a synchronizer
+   * - rst_n
+     - false path
+     - asserted at once and released through a synchronizer in each domain
+   * - register port
+     - 4 ns in and out, from and to the reference's rising edge
+     - synchronous to the reference, whose rising edge is the falling edge of clk_logic
+
+The routed figures follow, from ``signoff sim signoff/nevlock.toml flow``
+on 4ee0804 (3 threads, on an otherwise idle machine), on the routed layout
+with the flow's extracted parasitics. Power is OpenSTA's estimate at the typical Liberty
+corner with its default switching activity and both clocks at 50 MHz, as in
+lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - worst setup slack, slow / fast corner (ns)
+     - 1.958 / 4.178
+     - at least 0
+   * - worst hold slack, slow / fast corner (ns)
+     - 0.324 / 0.107
+     - at least 0
+   * - routing markers, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - cells (fill excluded), of them flip-flops
+     - 2642, 297
+     -
+   * - cell area (um2), die (um)
+     - 38779, 368 by 368
+     -
+   * - power (mW)
+     - 2.47
+     -
+   * - flow bench CPU (min)
+     - 5.65
+     - share of 5
+
+The worst setup path runs from the register port through a change of N into
+the sequencer's preset divider, in the half cycle after the reference's rising
+edge. The sampler's decision reaches one cell in the routed netlist, the first
+flop of its synchronizer, after the flow's input buffer.
 
 5. Performance
 ==============
@@ -700,9 +845,15 @@ below.
        balanced decisions, each run ending once its decision has settled
      - phase_error_ps
    * - logic
-     - 21 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, and the Icarus reset
-       test
+     - 27 cocotb cases of the whole logic around the model's plant at typ_1p20V_27C, six of them with a duty
+       plant for the duty code, and the Icarus reset test
      - failures, reset_unknowns
+   * - flow
+     - the kit's OpenROAD flow on the logic, synthesis to routing at the slow and fast Liberty corners, then
+       OpenROAD on the routed database with its extracted parasitics
+     - setup_slack_ns, hold_slack_ns (worse corner), violations (routing markers, antenna, slew, capacitance
+       and fanout violations, and any port that the analog blocks take from the logic but the routed logic
+       lacks), power_mw, area_um2, cells and decision_loads (no row)
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
@@ -895,5 +1046,14 @@ limit or a review case stand in signoff/pending.
   -101.3 ppm at typ_1p20V_27C, a cause not yet analysed. A switch and shared resistor held them
   within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
-* The duty-cycle corrector and its detector are not designed, the logic has not
-  been through the OpenROAD flow, and the ring is not drawn.
+* The logic draws 2.47 mW by the flow's estimate (section 4.4), which the
+  loop's transistor power does not include. With it, 1.0 mW of the 12 mW limit
+  remain at N = 10 for the duty-cycle corrector and its detector.
+* The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4),
+  4.95 of them in the flow's own stages and the rest in make and the flow's
+  scripts between them. Detailed routing took 3.6 of them, since its first
+  pass over the 2,600 cells leaves 450 to 600 markers, and the passes needed
+  to clear them vary from run to run (doc/notes/flow-route-time.md).
+* The duty-cycle corrector and its detector are not designed, so the duty
+  code's search and service have run only against the logic bench's plant,
+  and the ring is not drawn.
