@@ -12,7 +12,7 @@ export TMPDIR   := /tmp
 CORNER ?= typ_1p20V_27C
 RUN    := build/runs/$(CORNER)
 
-.PHONY: all setup build layout layout-plot ring test lock-run lock-long oscillator freerun idac-start bias-filter oscillator-crossing idac-step idac-carries drift phase-noise-plot signoff clean
+.PHONY: all setup build layout extracted layout-plot ring test lock-run lock-long oscillator freerun idac-start bias-filter oscillator-crossing idac-step idac-carries drift phase-noise-plot signoff clean
 
 all: setup lock-run
 
@@ -24,7 +24,7 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
 	touch $@
 
-build: cosim layout
+build: cosim layout extracted
 
 # ---------------------------------------------------------------- drawn ring
 # PYTHON_EXE is the machine's Python with the klayout module.
@@ -35,6 +35,16 @@ layout: $(GDS)
 
 $(GDS): layout/vco.py
 	$(PYTHON_EXE) layout/vco.py
+
+# The sign-off's extraction with its identical parallel fingers merged by m,
+# which every bench simulates.
+EXTRACTED := build/extracted/vco_parallel.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/parallel.py
+	signoff extract signoff/vco.toml vco
+	$(PYTHON_SYS) layout/parallel.py build/extracted/vco.spice $@
 
 layout-plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/plots/vco_layout.png
