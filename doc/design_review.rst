@@ -108,7 +108,8 @@ run does not exist yet and the item stands in signoff/pending.
      - A two-flop synchronizer that is the decision's only load.
      - The Icarus testbench moves the decision across the clock edge in 50 ps steps and sees exactly one step
        each time. The logic bench does the same in lock around the plant, and each update matches the decision
-       sampled at its edge.
+       sampled at its edge. The flow bench checks in the routed netlist that the decision reaches the first flop
+       of its synchronizer and nothing else.
    * - DR-10
      - A preset coarser than the proportional hold-in doubles acquisition.
      - medium

@@ -98,10 +98,15 @@ Run the tests (about two minutes):
     make test
 
 `make setup` makes a Python environment in .venv (numpy, scipy, matplotlib,
-pytest and cocotb from PyPI) and builds the logic for ngspice's d_cosim with
-Verilator. The machine must have ngspice 45 with its XSPICE code models and
-vlnggen script, Verilator, Icarus Verilog 13 (for the logic's testbench and
-cocotb), GNU make and the IHP SG13G2 kit under $PDK_ROOT. Other targets run one
+pytest and cocotb from PyPI), builds the logic for ngspice's d_cosim with
+Verilator, draws the ring (build/gds/vco.gds, from layout/vco.py) and writes its
+extraction with identical parallel fingers merged (build/extracted/). The
+machine must have ngspice 45 with its XSPICE code models and vlnggen script,
+Verilator, Icarus Verilog 13 (for the logic's testbench and cocotb), OpenROAD
+with Yosys and the OpenROAD flow scripts under $FLOW_HOME (default
+/opt/orfs/flow), a Python with the klayout module as $PYTHON_EXE (default
+/opt/eda/bin/python3), GNU make and the IHP SG13G2 kit under $PDK_ROOT. Other
+targets run one
 bench at CORNER. A bench that the sign-off also runs is run through `signoff sim
 signoff/nevlock.toml BENCH --corner CORNER`, with the sign-off's own header, and
 leaves its runs under build/signoff: `make lock-run` (the loop bench that `make
@@ -118,17 +123,21 @@ oscillator bench at a crossing of process, supply and passives, with SPLIT=1 the
 ring's and the bias and DAC's shares of the supply pushing), `make drift POINT=...` (the fixed-code frequency over temperature),
 `make freerun` (1 us of the free ring) and `make detector-duty` (the detector's
 sign over a reference period at 30, 50 and 70% duty). `make logic-duty` (the
-logic's start-up over duty, phase and preset error), `make lock-time` and `make
-signoff` complete the list.
+logic's start-up over duty, phase and preset error), `make flow` (the logic's
+OpenROAD flow and its slack, violations, area and power), `make ring
+CORNER=... TEMP=...` (the extracted ring alone at band 7 and code 255),
+`make layout-plot` (doc/plots/vco_layout.png from the GDS), `make lock-time`
+and `make signoff` complete the list.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the
 specification at each corner of the lock from the project's own benches. Only a
 last line of SIGNOFF PASS is signed off. CI runs `signoff run
-signoff/nevlock.toml` whole, with a quarter of the machine's cores as jobs (at least two), and prints
-signoff/pending, the list of rows, cells and faults not yet met or built, each
-with its reason.
+signoff/nevlock.toml` whole, with a quarter of the machine's cores as jobs (at
+least two), then `signoff run signoff/vco.toml` (the drawn ring's DRC, LVS and
+ring bench), and prints signoff/pending, the list of rows, cells and faults not
+yet met or built, each with its reason.
 
 ## Repository
 
@@ -136,7 +145,9 @@ with its reason.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit for each block, ip/nevlock.sp on top |
 | rtl/ | the logic in SystemVerilog |
+| layout/ | the drawn ring's KLayout script, its plot and the extraction's finger merge |
+| flow/ | the logic's OpenROAD flow script, configuration and constraints |
 | benches/ | bench scripts, decks, sizing sweeps, measurement code and bring-up models |
-| signoff/ | the sign-off configuration, the lock's copy of the limits and the pending list |
+| signoff/ | the sign-off configurations (nevlock.toml, vco.toml), the lock's copies of the limits and the pending list |
 | doc/ | datasheet, design review record, notes of design failures, plots |
 | tests/ | pytest tests, their inputs (cases/) and the logic's testbench |
