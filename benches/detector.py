@@ -182,6 +182,18 @@ def hand_header(folder, corner, options):
     return path
 
 
+def run_inputs(corner, hand_folder):
+    """Run folder, header and netlist: a hand run at corner, or else the sign-off's run."""
+    if corner:
+        folder = hand_folder.resolve()
+        return folder, hand_header(folder, corner, []), None
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise RunError("no --corner and no " + ", ".join(missing))
+    return (Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="hand run at this corner of the lock, "
@@ -193,17 +205,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in args.param)
 
-    if args.corner:
-        folder = args.run.resolve()
-        header, netlist = hand_header(folder, args.corner, []), None
-    else:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-                   if not os.environ.get(name)]
-        if missing:
-            raise RunError("no --corner and no " + ", ".join(missing))
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder, header, netlist = run_inputs(args.corner, args.run)
 
     prepare(folder, header, netlist, params)
     text, cpu = run(folder)

@@ -2,7 +2,6 @@
 # pump.py: runs the pump bench deck and reads its copy ratios
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from detector import RunError, hand_header, prepare, run  # noqa: E402
+from detector import RunError, prepare, run, run_inputs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "pump.sp"
@@ -47,17 +46,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("/tmp/pump_bench"), help="run folder of a hand run")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        folder = args.run.resolve()
-        header, netlist = hand_header(folder, args.corner, []), None
-    else:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-                   if not os.environ.get(name)]
-        if missing:
-            raise RunError("no --corner and no " + ", ".join(missing))
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder, header, netlist = run_inputs(args.corner, args.run)
 
     prepare(folder, header, netlist, deck_file=DECK, cells=CELLS)
     text, cpu = run(folder, deck_file=DECK, mark="pump bench:")

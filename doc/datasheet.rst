@@ -68,7 +68,7 @@ blocks are listed below with their state in this release.
    * - vco
      - five symmetric-load stages with 8 um input pairs, a 128 um reference load on a 19.8 pF control node,
        replica bias with a PMOS amplifier pair and four half cells, 3-bit band bank with held plates
-     - schematic
+     - drawn (layout/vco.py, 37,324 um2), extracted with capacitance only, in every bench (section 5.1)
    * - taps
      - differential-to-CMOS converters for lead, main, lag and cnt
      - schematic
