@@ -404,20 +404,22 @@ flop of its synchronizer, after the flow's input buffer.
 5. Performance
 ==============
 
-The figures below come from the schematic, with the kit's junction areas and
-estimated wire loads, at the corners of signoff/nevlock.limits.toml. The loop
-dynamics and jitter come from the phase-domain model, whose parameters the
-model bench measures on the schematic at the same corner. No figure comes from
-an extracted layout yet. Random jitter is an estimate from the ring's impulse
-sensitivity and the devices' noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+The ring (vco) is drawn and every bench simulates its extraction, capacitance
+only (section 5.1). The other blocks are schematics with the kit's junction
+areas and estimated wire loads, at the corners of signoff/nevlock.limits.toml.
+The loop dynamics and jitter come from the phase-domain model, whose
+parameters the model bench measures on these netlists at the same corner.
+Random jitter is an estimate from the ring's impulse sensitivity and the
+devices' noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
 
-Every figure below comes from one whole ``signoff run signoff/nevlock.toml`` in .ci/run on a
-clean clone of commit fd1ccea, which ended SIGNOFF OPEN in 51.6 minutes on 8 cores with three
-sign-off jobs and 185.9 CPU-minutes (spec group 2539 s, faults 414 s). This machine ran the same
-decks about twice as slowly as the one of the earlier runs named in this datasheet. The pump copies
-1/7 of the control current and the locked integral step is 1/512 LSB. The margin is the least
-distance of a met row's worst figure from its limit. The performance table follows.
+Every figure below comes from one whole .ci/run on a clean clone of commit
+7997f4d, which ended SIGNOFF OPEN for signoff/nevlock.toml (the duty row open)
+and SIGNOFF PASS for signoff/vco.toml in 64.3 minutes on 8 cores with two
+sign-off jobs and 166.1 CPU-minutes (spec group 3210 s, faults 456 s). The
+pump copies 1/7 of the control current and the locked integral step is 1/512
+LSB. The margin is the least distance of a met row's worst figure from its
+limit. The performance table follows.
 
 .. list-table::
    :header-rows: 1
@@ -427,85 +429,99 @@ distance of a met row's worst figure from its limit. The performance table follo
      - typ_1p20V_27C
      - slow_1p14V_125C
      - fast_1p26V_m40C
-     - Limit
-     - Margin
-     - Bench, kind
+     - limit
+     - margin
+     - bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 248.65 / 265.90
-     - 216.98 / 230.30
-     - 289.29 / 305.07
+     - 242.24 / 258.78
+     - 211.97 / 224.77
+     - 280.93 / 296.02
      - at most 400
-     - 94.93
-     - oscillator, schematic
+     - 103.98
+     - oscillator, extracted ring
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
-     - 823.94 / 802.82
-     - 783.73 / 756.00
-     - 880.23 / 843.16
+     - 719.67 / 707.70
+     - 679.30 / 663.68
+     - 772.86 / 745.85
      - at least 600
-     - 156.00
-     - oscillator, schematic
+     - 63.68
+     - oscillator, extracted ring
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 70.06 / 66.90
-     - 67.59 / 65.73
-     - 71.13 / 67.44
+     - 73.91 / 70.94
+     - 72.60 / 70.22
+     - 75.24 / 71.81
      - at least 10
-     - 55.73
-     - oscillator, schematic
+     - 60.22
+     - oscillator, extracted ring
    * - supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV)
-     - 0.213 / 0.129
-     - 0.043 / 0.064
-     - 0.263 / 0.187
+     - 0.228 / 0.127
+     - 0.285 / 0.180
+     - 0.274 / 0.213
      - at most 0.5
-     - 0.237
-     - oscillator, schematic
+     - 0.215
+     - oscillator, extracted ring
+   * - highest frequency of the ring alone, band 7, code 255, at -40 / 125 C (MHz)
+     - 722.1 / 709.1
+     - 682.3 / 665.1
+     - 775.4 / 747.9
+     - at least 600
+     - 65.1
+     - ring (signoff/vco.toml), extracted
+   * - drawn ring's area (um2)
+     - 37,324
+     -
+     -
+     - reported
+     -
+     - vco configuration's LVS
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 10.15
-     - 10.91
-     - 8.85
+     - 10.14
+     - 11.39
+     - 9.20
      - at most 15 at typ (10 stretch)
-     - 4.85 (stretch missed by 0.15)
+     - 4.86 (stretch missed by 0.14)
      - model
    * - jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms)
-     - 0.77, 5.41, 5.56, 3.13, 2.39, 5.03
-     - 0.65, 5.79, 5.00, 3.23, 2.40, 6.49
-     - 0.76, 4.74, 5.24, 2.86, 2.16, 3.69
+     - 0.73, 5.32, 5.69, 3.09, 2.37, 4.98
+     - 0.68, 5.96, 6.01, 3.32, 2.47, 6.22
+     - 0.74, 4.78, 5.31, 2.89, 2.20, 4.26
      -
      -
      - model
    * - proportional bandwidth (MHz)
-     - 2.093
+     - 2.101
      - 1.900
-     - 2.270
+     - 2.282
      - 1 to 3
-     - 0.730
+     - 0.718
      - model
    * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
-     - 2.248 / 2.397
-     - 2.064 / 2.222
-     - 2.445 / 2.612
+     - 2.276 / 2.443
+     - 2.041 / 2.191
+     - 2.446 / 2.604
      - under 3 at 0.5 sigma
-     - 0.388
+     - 0.396
      - model
    * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
-     - 1.014
-     - 1.031
-     - 1.038
+     - 1.008
+     - 0.987
+     - 1.002
      - at most 2
-     - 0.962
+     - 0.992
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 14.51
-     - 14.65
-     - 14.01
+     - 14.25
+     - 14.33
+     - 14.35
      - at most 20
-     - 5.35
+     - 5.65
      - model, logic in Icarus
    * - temperature ramp headroom from either rail (LSB)
-     - 43.61
-     - 49.49
-     - 56.01
+     - 48.04
+     - 54.91
+     - 58.70
      - at least 16
-     - 27.61
+     - 32.04
      - model
    * - detector gain, measured / ideal (uA/rad)
      - 34.337 / 34.313
@@ -515,26 +531,19 @@ distance of a met row's worst figure from its limit. The performance table follo
      -
      - model bench, schematic
    * - pump's unit step over the control current, late / early pulse
-     - 0.1415 / 0.1415
-     - 0.1348 / 0.1348
+     - 0.1416 / 0.1416
+     - 0.1349 / 0.1349
      - 0.1489 / 0.1489
      - 0.125 to 0.1667
-     - 0.0098
-     - pump, schematic
-   * - ring's d ln f/d vbn, and per volt of replica offset (1/V)
-     - 5.345, -2.407
-     - 3.271, -1.695
-     - 6.887, -2.829
+     - 0.0099
+     - pump, schematic with extracted ring
+   * - ring's d ln f/d vbn (1/V)
+     - 5.530
+     - 3.941
+     - 7.007
      - reported
      -
-     - model bench, schematic
-   * - DAC table at 125 C, worst change once the bias filter's bypass opens (%)
-     - -0.0011
-     - -0.0110
-     - 0.0928
-     - reported
-     -
-     - model bench, schematic
+     - model bench, extracted ring
    * - static phase error with mismatch, 3 sigma low / high (ps)
      - -37.4 / 23.4
      - -51.1 / 46.2
@@ -548,48 +557,48 @@ distance of a met row's worst figure from its limit. The performance table follo
      - 1
      - 1
      -
-     - loop, schematic
+     - loop, extracted ring
    * - settling time of a 300 ps step to 5 ps (us)
      - 0.340
-     - 0.361
+     - 0.381
      - 0.300
      - at most 0.6 at typ
      - 0.260
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -63.86 / -42.48
-     - -55.03 / -45.08
-     - -60.87 / -43.02
+     - -54.29 / -44.12
+     - -54.59 / -46.79
+     - -53.47 / -43.36
      - at most -30
-     - 12.48
+     - 13.36
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.781, 14.8
-     - 0.790, 17.1
-     - 0.758, -3.5
+     - 0.775, -2.3
+     - 0.790, -10.3
+     - 0.760, -14.1
      - ratio at most 0.95
      - 0.160
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.217 / 0.219
-     - 0.191 / 0.210
-     - 0.232 / 0.242
+     - 0.219 / 0.225
+     - 0.195 / 0.210
+     - 0.233 / 0.240
      -
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 0.7
-     - 9.3
-     - 4.1
+     - 2.4
+     - 7.2
+     - 3.1
      - at most 20
-     - 10.7
+     - 12.8
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
-     - 8.484 / 8.297
-     - 7.268
-     - 9.521
+     - 8.342 / 8.420
+     - 7.195
+     - 9.321
      - at most 12 at typ
-     - 3.516
+     - 3.580
      - loop: transistor and 600 MHz runs
    * - integral path, residual at the acquisition gain (LSB)
      - 0.250
@@ -599,31 +608,127 @@ distance of a met row's worst figure from its limit. The performance table follo
      - 0.750
      - loop: acquisition runs
    * - logic bench cases, failures, reset unknowns
-     - 21, 0, 0
+     - 27, 0, 0
      -
      -
      - 0 failures, 0 unknowns
      -
      - logic, model plant at typ
-   * - bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), loop
-     - 3.62 / 3.50, 8.63, 5.37, 52.94
-     - 3.54 / 3.43, 5.82, 6.07, 27.80
-     - 4.40 / 4.09, 6.44, 5.23, 31.80
+   * - logic flow: setup / hold slack, worse of slow and fast Liberty, 5% derate (ns); violations
+     - 1.958 / 0.107; 0
+     -
+     -
+     - at least 0; 0
+     - 0.107
+     - flow, routed
+   * - logic flow: cells, power at 50 MHz (mW)
+     - 2642, 2.47
+     -
+     -
+     - reported
+     -
+     - flow, OpenSTA estimate
+   * - bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop
+     - 3.76 / 3.69, 7.46, 4.38, 0.38, 41.62
+     - 3.65 / 3.40, 5.38, 4.99, 0.31, 21.69
+     - 4.06 / 4.06, 6.33, 4.03, 0.33, 24.22
      -
      -
      -
-   * - loop bench on the wall (min)
-     - 21.25
-     - 17.76
-     - 20.61
-     -
-     -
-     - loop, whole CI run
+
+The drawn ring against its schematic is listed below, at -40 / 125 C for the
+oscillator rows. The schematic columns are the whole CI run on fd1ccea
+(schematic ring with its estimated wire loads) and the extracted columns the
+run above. The extracted columns' settling runs also carry the ring's whole
+control capacitor, where the fitted ring had one of its nine capacitors before
+(doc/notes/loop-fitted-control-capacitor.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - figure
+     - typ, schematic
+     - typ, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - highest frequency (MHz)
+     - 823.94 / 802.82
+     - 719.67 / 707.70
+     - 783.73 / 756.00
+     - 679.30 / 663.68
+     - 880.23 / 843.16
+     - 772.86 / 745.85
+   * - lowest frequency (MHz)
+     - 248.65 / 265.90
+     - 242.24 / 258.78
+     - 216.98 / 230.30
+     - 211.97 / 224.77
+     - 289.29 / 305.07
+     - 280.93 / 296.02
+   * - least overlap (%)
+     - 70.06 / 66.90
+     - 73.91 / 70.94
+     - 67.59 / 65.73
+     - 72.60 / 70.22
+     - 71.13 / 67.44
+     - 75.24 / 71.81
+   * - supply pushing (% per 100 mV)
+     - 0.213 / 0.129
+     - 0.228 / 0.127
+     - 0.043 / 0.064
+     - 0.285 / 0.180
+     - 0.263 / 0.187
+     - 0.274 / 0.213
+   * - lock band and code
+     - 4, 128.875
+     - 5, 112.500
+     - 5, 102.875
+     - 6, 93.375
+     - 3, 131.875
+     - 4, 111.000
+   * - settling time (us)
+     - 0.340
+     - 0.340
+     - 0.361
+     - 0.381
+     - 0.300
+     - 0.300
+   * - spur, settling / transistor run (dBc)
+     - -63.86 / -42.48
+     - -54.29 / -44.12
+     - -55.03 / -45.08
+     - -54.59 / -46.79
+     - -60.87 / -43.02
+     - -53.47 / -43.36
+   * - model_error_pct (%)
+     - 0.7
+     - 2.4
+     - 9.3
+     - 7.2
+     - 4.1
+     - 3.1
+   * - power at N = 10 (mW)
+     - 8.484
+     - 8.342
+     - 7.268
+     - 7.195
+     - 9.521
+     - 9.321
+   * - jitter (ps rms, estimate)
+     - 10.15
+     - 10.14
+     - 10.91
+     - 11.39
+     - 8.85
+     - 9.20
 
 The integrated jitter by source is listed below in ps rms from 10 kHz to 25 MHz
-(model estimate on schematic block figures). The first column is the whole CI
-run on 4660a06, before the noise plan's circuits, and the other three come
-from the CI run above.
+(model estimate). The first column is the whole CI run on 4660a06, before the
+noise plan's circuits, on schematic block figures, and the other three come
+from the CI run above, with the extracted ring.
 
 .. list-table::
    :header-rows: 1
@@ -636,49 +741,49 @@ from the CI run above.
      - fast_1p26V_m40C
    * - bias
      - 73.91
-     - 0.77
-     - 0.65
-     - 0.76
+     - 0.73
+     - 0.68
+     - 0.74
    * - reference load
      - 16.87
-     - 5.41
-     - 5.79
-     - 4.74
+     - 5.32
+     - 5.96
+     - 4.78
    * - replica amplifier and half cell
      - 14.22
-     - 5.56
-     - 5.00
-     - 5.24
+     - 5.69
+     - 6.01
+     - 5.31
    * - pump
      - 10.77
-     - 3.13
-     - 3.23
-     - 2.86
+     - 3.09
+     - 3.32
+     - 2.89
    * - DAC
      - 10.52
-     - 2.39
-     - 2.40
-     - 2.16
+     - 2.37
+     - 2.47
+     - 2.20
    * - ring devices
      - 4.41
-     - 5.03
-     - 6.49
-     - 3.69
+     - 4.98
+     - 6.22
+     - 4.26
    * - bang-bang decisions
      - 2.53
-     - 0.71
-     - 0.78
-     - 0.64
+     - 0.74
+     - 0.79
+     - 0.69
    * - sub-LSB modulator
      - 0.97
-     - 1.01
-     - 1.03
-     - 1.00
+     - 1.10
+     - 1.04
+     - 1.13
    * - total
      - 78.75
-     - 10.15
-     - 10.91
-     - 8.85
+     - 10.14
+     - 11.39
+     - 9.20
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic, ``make
@@ -689,10 +794,11 @@ the typical-corner settling run of ``make lock-run`` on the cells of 69efe37
 divider).
 doc/plots/phase_noise.png shows the output phase noise by source at
 typ_1p20V_27C from the model bench of the CI run above (model estimate on
-schematic block figures; the run is named in the plot).
+block figures of the schematic blocks and the extracted ring; the run is named
+in the plot). doc/plots/vco_layout.png shows the drawn ring (section 5.1).
 
 The ring's frequency at band 4 and code 128 moves with the supply by at most
-0.263% per 100 mV at the lock's corners (oscillator bench, runs at the
+0.285% per 100 mV at the lock's corners (oscillator bench, runs at the
 corner's supply and 50 mV either side at both temperature ends, table above).
 The bench also prints the pushing over the 50 mV steps that lie inside the
 specification's 1.14 to 1.26 V, which carries no row. The oscillator bench was
@@ -781,10 +887,67 @@ where it removes the movement each cycle. That error must stay inside the
 window (T_vco/5) less the 105 ps static phase error budget. The largest step
 that the loop holds, from the worse pushing of each corner's two temperature
 ends and the model's proportional share at the corner's lock point, is listed
-below (model on schematic block figures). A larger step leaves the window until
+below (model on the CI run's block figures, extracted ring). A larger step leaves the window until
 the integral path has moved the code.
 
 .. include:: tables/supply_step.rst
+
+5.1 Drawn ring
+--------------
+
+The ring (vco) is the one drawn block of this release. layout/vco.py places
+the kit's PCells and the decoder's standard cells and draws every wire from
+coordinates in the script. The main row holds, from left to right, the replica
+amplifier and the reference load, the four replica half cells and the five
+stages in the folded order S0, S4, S1, S3, S2, so that no phase wire spans
+more than two stages. The replica cells use the stages' own devices and
+orientation. Each stage's two bank columns sit above it, their capacitors at
+the column's outer edges, and S3 is mirrored so that straps facing each other
+across a column boundary carry phases 36 or 72 degrees apart. The ten phase
+wires are drawn equally long, 0.2 um wide on Metal4 and Metal5 in turn. The
+control node's nine capacitors and XCB lie in two rows under the block, away
+from the phase wires. Substrate and well strips run along the row, shorted
+dummies stand at both ends, and every port is labelled on metal in the top
+cell. doc/plots/vco_layout.png shows the layout (generated from the GDS by
+layout/plot.py).
+
+The drawn ring has no DRC error in the kit's deck and matches its schematic in
+LVS. Its area is 37,324 um2 (vco.area_um2). Each phase carries 20 to 23 fF of
+extracted wiring (doc/notes/vco-layout-speed.md). The extraction writes each
+finger as a device of its own, and layout/parallel.py merges identical parallel
+fingers by m for the models configuration, which reads the same
+(doc/notes/vco-extraction-fingers.md).
+
+The vco configuration's ring bench feeds the extracted ring from the schematic
+bias and DAC at code 255 in band 7 and loads every phase with the taps. Its
+figures in the CI run above, with the schematic with its former estimated wire
+loads (8 fF a phase, 40 fF on ictl; hand runs of the same deck on fd1ccea's
+cells, doc/notes/vco-layout-speed.md), are listed below in MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - extracted, -40 / 125 C
+     - schematic, -40 / 125 C
+     - extracted over schematic
+   * - typ_1p20V_27C
+     - 722.14 / 709.14
+     - 827.9 / 805.6
+     - 0.87 / 0.88
+   * - slow_1p14V_125C
+     - 682.27 / 665.06
+     - 787.2 / 758.7
+     - 0.87 / 0.88
+   * - fast_1p26V_m40C
+     - 775.41 / 747.91
+     - 883.6 / 845.4
+     - 0.88 / 0.88
+
+The least margin over the 600 MHz row (drawn_range_high) is 65.1 MHz, at
+slow_1p14V_125C and 125 C. The layout's fault (tests/faults/vco_bank_plate_open.patch,
+a bank row's bottom plate left off its link) is caught by LVS.
 
 6. Verification
 ===============
@@ -792,8 +955,9 @@ the integral path has moved the code.
 6.1 Benches
 -----------
 
-Every bench is a command bench of signoff/nevlock.toml that includes the
-corner's model header and the blocks' netlists, prints its figures as
+Every bench is a command bench of signoff/nevlock.toml, or for the drawn ring of
+signoff/vco.toml, that includes the corner's model header and the blocks'
+netlists (the ring's as extracted), prints its figures as
 ``name = value`` lines and its CPU time as cpu_min. The benches are listed
 below.
 
@@ -857,6 +1021,11 @@ below.
    * - idac_carries
      - the DAC stepped up and back across every unary carry into the control node's load
      - worst overshoot (LSB), settling (ns) and error from 20 ns after each step (LSB)
+   * - ring (signoff/vco.toml)
+     - the drawn ring's extraction alone, fed by the schematic bias and DAC at code 255 in band 7, every phase
+       loaded by the taps and their next stages, at -40 and 125 C, after the configuration's DRC, LVS and
+       extraction
+     - f_high_mhz (drawn_range_high), vco.area_um2 from LVS
 
 Besides the specification's rows, signoff/nevlock.toml holds five of the
 project's own. The settling row holds a 300 ps step to 5 ps within 0.6 us in the
@@ -903,9 +1072,11 @@ run's share.
 6.2 Faults
 ----------
 
-Three planted faults come with the parts they test. Each is a patch applied by
+Four planted faults come with the parts they test. Each is a patch applied by
 the sign-off to a copy of the project, and one of them moves a row of the
-model.
+model. In the CI run of section 5 every one was caught: the pump's copy read
+0.074, 0.071 and 0.077, the bias bypass's jitter 66.0 ps, the logic bench
+failed, and the layout's LVS failed.
 
 .. list-table::
    :header-rows: 1
@@ -923,6 +1094,9 @@ model.
    * - tests/faults/bias_bypass_swapped.patch
      - the gate lines of the bias filter's bypass swapped, so the filter is shorted in service
      - jitter (model bench at typ_1p20V_27C, the one corner where the row is judged)
+   * - tests/faults/vco_bank_plate_open.patch
+     - a bank row's bottom plate left off its Metal5 link in layout/vco.py, so the plate floats
+     - LVS of signoff/vco.toml
 
 7. Block figures
 ================
@@ -1005,23 +1179,25 @@ lock times are the model's, with the logic in Icarus against the model's plant.
 8. Limitations
 ==============
 
-The release is a schematic. The points below are known, and those that miss a
-limit or a review case stand in signoff/pending.
+The ring is drawn and extracted, and every other block is a schematic. The
+points below are known, and those that miss a limit or a review case stand in
+signoff/pending.
 
-* The integrated jitter at typ_1p20V_27C is 10.15 ps, within the 15 ps limit
-  but 0.15 ps over the 10 ps stretch goal (model bench in the whole CI run
-  named in section 5). It was 9.43 ps before the bias's mirrors went to half
+* The integrated jitter at typ_1p20V_27C is 10.14 ps, within the 15 ps limit
+  but 0.14 ps over the 10 ps stretch goal (model bench in the whole CI run
+  named in section 5, extracted ring). It was 9.43 ps before the bias's mirrors went to half
   density for the low supply, which raised the bias's and the DAC's shares.
-* The whole CI run took 185.9 CPU-minutes on 8 cores, against the 100 that
-  CI's plan allows, and the loop bench 112.5 of them against its share of 40.
-  The machine ran the same decks about twice as slowly as the one of the run on
-  69efe37 (92.4 CPU-minutes), so the cuts of doc/notes/loop-bench-cpu.md did
-  not bring the run within its budget.
+* The whole CI run took 166.1 CPU-minutes on 8 cores, against the 100 that
+  CI's plan allows, and the loop bench 87.5 of them against its share of 40.
+  One transistor run and one settling run a corner, which its rows need, cost
+  about 48 CPU-minutes on this machine alone (doc/notes/loop-bench-cpu.md), so
+  the bench cannot meet its share here, and the drawn ring's extraction costs
+  more than the schematic ring (doc/notes/vco-extraction-fingers.md).
 * The bias and DAC drew 2.65 mW with the control current at typ_1p20V_27C,
   and the pump 1.30 mW, on the cells of 69efe37, against the power plan's 1.2 mW
   for bias and DAC and 1.3 mW for the reference path, detector, pump and
-  sampler together. The whole loop draws 8.48 and 8.30 mW at N = 10 and 12
-  (section 5), so 3.5 mW remain for the duty-cycle corrector and its detector
+  sampler together. The whole loop draws 8.34 and 8.42 mW at N = 10 and 12
+  (section 5), so 3.6 mW remain for the duty-cycle corrector and its detector
   under the 12 mW limit. The DAC's carry steps were not run again on the
   present cells, whose thick-oxide mirrors feed the cell reference.
 * The DAC's code step across a unary carry lies up to 0.81 LSB from its final
@@ -1047,13 +1223,17 @@ limit or a review case stand in signoff/pending.
   within 18 mV (hand runs, schematic, doc/notes/vco-bank-holders.md) but slowed the ring's settling after start-up and band changes
   to 60 to 75 ns, and was withdrawn.
 * The logic draws 2.47 mW by the flow's estimate (section 4.4), which the
-  loop's transistor power does not include. With it, 1.0 mW of the 12 mW limit
-  remain at N = 10 for the duty-cycle corrector and its detector.
-* The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4),
-  4.95 of them in the flow's own stages and the rest in make and the flow's
-  scripts between them. Detailed routing took 3.6 of them, since its first
+  loop's transistor power does not include. With it, 1.1 mW of the 12 mW limit
+  remain at N = 12 (8.42 mW, section 5) for the duty-cycle corrector and its
+  detector.
+* The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4)
+  in one run and 4.93 in the CI run of section 5, 4.95 of them in the flow's own
+  stages and the rest in make and the flow's scripts between them. Detailed routing took 3.6 of them, since its first
   pass over the 2,600 cells leaves 450 to 600 markers, and the passes needed
   to clear them vary from run to run (doc/notes/flow-route-time.md).
-* The duty-cycle corrector and its detector are not designed, so the duty
-  code's search and service have run only against the logic bench's plant,
-  and the ring is not drawn.
+* The duty-cycle corrector and its detector are not in the top level, so the
+  duty code's search and service have run only against the logic bench's
+  plant, and the duty row is open.
+* Only the ring is drawn; the other blocks carry estimated wire loads. The
+  oscillator and loop benches still build their decks in Python rather than
+  from deck files that a designer runs by hand.

@@ -27,69 +27,87 @@ five-stage symmetric-load ring with replica bias and a 3-bit band bank.
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads. The loop
-dynamics, lock time, temperature hold and jitter come from the phase-domain
-model, whose parameters the model bench measures on the schematic at the same
-corner. Every figure comes from one whole `signoff run signoff/nevlock.toml` in
-`.ci/run` on a clean clone of commit fd1ccea, which ended SIGNOFF OPEN in
-51.6 minutes on 8 cores with three sign-off jobs (185.9 CPU-minutes, user
-and system; 640 tests). This machine ran the same decks about twice as slowly as
-the one that ran the datasheet's earlier figures, so the CPU column of each
-bench is not comparable with those runs.
-Random jitter is an estimate from the ring's impulse sensitivity and device
-noise, not from a transient. The pump copies 1/7 of the control current and the
-locked integral step is 1/512 LSB. The margin is the least distance of a met
-row's worst figure from its limit.
+The ring (vco) is drawn (layout/vco.py) and every bench simulates its
+extraction, capacitance only; the other blocks are schematics with the kit's
+junction areas and estimated wire loads. The loop dynamics, lock time,
+temperature hold and jitter come from the phase-domain model, whose parameters
+the model bench measures on these netlists at the same corner. Every figure
+below comes from one whole `.ci/run` on a clean clone of commit 7997f4d, which
+ended SIGNOFF OPEN for signoff/nevlock.toml and SIGNOFF PASS for
+signoff/vco.toml in 64.3 minutes on 8 cores with two sign-off jobs (166.1
+CPU-minutes, user and system; 702 tests). Random jitter is an estimate from the
+ring's impulse sensitivity and device noise, not from a transient. The pump
+copies 1/7 of the control current and the locked integral step is 1/512 LSB.
+The margin is the least distance of a met row's worst figure from its limit.
 
 | figure | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | limit | margin | bench, kind |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 248.65 / 265.90 | 216.98 / 230.30 | 289.29 / 305.07 | at most 400 | 94.93 | oscillator, schematic |
-| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 823.94 / 802.82 | 783.73 / 756.00 | 880.23 / 843.16 | at least 600 | 156.00 | oscillator, schematic |
-| least band overlap at -40 / 125 C (% of narrower span) | 70.06 / 66.90 | 67.59 / 65.73 | 71.13 / 67.44 | at least 10 | 55.73 | oscillator, schematic |
-| supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV) | 0.213 / 0.129 | 0.043 / 0.064 | 0.263 / 0.187 | at most 0.5 | 0.237 | oscillator, schematic |
-| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 10.15 | 10.91 | 8.85 | at most 15 at typ (10 stretch) | 4.85 (stretch missed by 0.15) | model |
-| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 0.77, 5.41, 5.56, 3.13, 2.39, 5.03 | 0.65, 5.79, 5.00, 3.23, 2.40, 6.49 | 0.76, 4.74, 5.24, 2.86, 2.16, 3.69 |  |  | model |
-| proportional bandwidth (MHz) | 2.093 | 1.900 | 2.270 | 1 to 3 | 0.730 | model |
-| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.248 / 2.397 | 2.064 / 2.222 | 2.445 / 2.612 | under 3 at 0.5 sigma | 0.388 | model |
-| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 1.014 | 1.031 | 1.038 | at most 2 | 0.962 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 14.51 | 14.65 | 14.01 | at most 20 | 5.35 | model, logic in Icarus |
-| temperature ramp headroom from either rail (LSB) | 43.61 | 49.49 | 56.01 | at least 16 | 27.61 | model |
+| lowest frequency, band 0, code 0, at -40 / 125 C (MHz) | 242.24 / 258.78 | 211.97 / 224.77 | 280.93 / 296.02 | at most 400 | 103.98 | oscillator, extracted ring |
+| highest frequency, band 7, code 255, at -40 / 125 C (MHz) | 719.67 / 707.70 | 679.30 / 663.68 | 772.86 / 745.85 | at least 600 | 63.68 | oscillator, extracted ring |
+| least band overlap at -40 / 125 C (% of narrower span) | 73.91 / 70.94 | 72.60 / 70.22 | 75.24 / 71.81 | at least 10 | 60.22 | oscillator, extracted ring |
+| supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV) | 0.228 / 0.127 | 0.285 / 0.180 | 0.274 / 0.213 | at most 0.5 | 0.215 | oscillator, extracted ring |
+| highest frequency of the ring alone, band 7, code 255, at -40 / 125 C (MHz) | 722.1 / 709.1 | 682.3 / 665.1 | 775.4 / 747.9 | at least 600 | 65.1 | ring (signoff/vco.toml), extracted |
+| drawn ring's area (um2) | 37,324 | | | reported | | vco configuration's LVS |
+| integrated jitter, 10 kHz to 25 MHz (ps rms, estimate) | 10.14 | 11.39 | 9.20 | at most 15 at typ (10 stretch) | 4.86 (stretch missed by 0.14) | model |
+| jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms) | 0.73, 5.32, 5.69, 3.09, 2.37, 4.98 | 0.68, 5.96, 6.01, 3.32, 2.47, 6.22 | 0.74, 4.78, 5.31, 2.89, 2.20, 4.26 |  |  | model |
+| proportional bandwidth (MHz) | 2.101 | 1.900 | 2.282 | 1 to 3 | 0.718 | model |
+| whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.276 / 2.443 | 2.041 / 2.191 | 2.446 / 2.604 | under 3 at 0.5 sigma | 0.396 | model |
+| jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 1.008 | 0.987 | 1.002 | at most 2 | 0.992 | model |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.25 | 14.33 | 14.35 | at most 20 | 5.65 | model, logic in Icarus |
+| temperature ramp headroom from either rail (LSB) | 48.04 | 54.91 | 58.70 | at least 16 | 32.04 | model |
 | detector gain, measured / ideal (uA/rad) | 34.337 / 34.313 | 30.995 / 30.609 | 37.640 / 37.614 | reported |  | model bench, schematic |
-| pump's unit step over the control current, late / early pulse | 0.1415 / 0.1415 | 0.1348 / 0.1348 | 0.1489 / 0.1489 | 0.125 to 0.1667 | 0.0098 | pump, schematic |
-| ring's d ln f/d vbn, and per volt of replica offset (1/V) | 5.345, -2.407 | 3.271, -1.695 | 6.887, -2.829 | reported |  | model bench, schematic |
-| DAC table at 125 C, worst change once the bias filter's bypass opens (%) | -0.0011 | -0.0110 | 0.0928 | reported |  | model bench, schematic |
+| pump's unit step over the control current, late / early pulse | 0.1416 / 0.1416 | 0.1349 / 0.1349 | 0.1489 / 0.1489 | 0.125 to 0.1667 | 0.0099 | pump, schematic with extracted ring |
+| ring's d ln f/d vbn (1/V) | 5.530 | 3.941 | 7.007 | reported |  | model bench, extracted ring |
 | static phase error with mismatch, 3 sigma low / high (ps) | -37.4 / 23.4 | -51.1 / 46.2 | -38.5 / 13.5 | within +-150 (+-60 stretch) | 98.9 (stretch met) | detector, schematic, 10 samples |
-| locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 |  | loop, schematic |
-| settling time of a 300 ps step to 5 ps (us) | 0.340 | 0.361 | 0.300 | at most 0.6 at typ | 0.260 | loop: settling run |
-| reference spur, settling / transistor run (dBc) | -63.86 / -42.48 | -55.03 / -45.08 | -60.87 / -43.02 | at most -30 | 12.48 | loop: both runs |
-| transistor run: error kept a cycle, fitted lock point (ps) | 0.781, 14.8 | 0.790, 17.1 | 0.758, -3.5 | ratio at most 0.95 | 0.160 | loop: transistor run |
-| share of the error removed a cycle, model / transistor run | 0.217 / 0.219 | 0.191 / 0.210 | 0.232 / 0.242 |  |  | loop: model and transistor run |
-| model_error_pct (%) | 0.7 | 9.3 | 4.1 | at most 20 | 10.7 | loop: model against transistor run |
-| power at N = 10 / N = 12, corrector excluded (mW) | 8.484 / 8.297 | 7.268 | 9.521 | at most 12 at typ | 3.516 | loop: transistor and 600 MHz runs |
+| locked, settling and transistor runs (1 = yes) | 1 | 1 | 1 | 1 |  | loop, extracted ring |
+| settling time of a 300 ps step to 5 ps (us) | 0.340 | 0.381 | 0.300 | at most 0.6 at typ | 0.260 | loop: settling run |
+| reference spur, settling / transistor run (dBc) | -54.29 / -44.12 | -54.59 / -46.79 | -53.47 / -43.36 | at most -30 | 13.36 | loop: both runs |
+| transistor run: error kept a cycle, fitted lock point (ps) | 0.775, -2.3 | 0.790, -10.3 | 0.760, -14.1 | ratio at most 0.95 | 0.160 | loop: transistor run |
+| share of the error removed a cycle, model / transistor run | 0.219 / 0.225 | 0.195 / 0.210 | 0.233 / 0.240 |  |  | loop: model and transistor run |
+| model_error_pct (%) | 2.4 | 7.2 | 3.1 | at most 20 | 12.8 | loop: model against transistor run |
+| power at N = 10 / N = 12, corrector excluded (mW) | 8.342 / 8.420 | 7.195 | 9.321 | at most 12 at typ | 3.580 | loop: transistor and 600 MHz runs |
 | integral path, residual at the acquisition gain (LSB) | 0.250 | not run | not run | at most 1 at typ | 0.750 | loop: acquisition runs |
-| logic bench cases, failures, reset unknowns | 21, 0, 0 |  |  | 0 failures, 0 unknowns |  | logic, model plant at typ |
-| bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), loop | 3.62 / 3.50, 8.63, 5.37, 52.94 | 3.54 / 3.43, 5.82, 6.07, 27.80 | 4.40 / 4.09, 6.44, 5.23, 31.80 |  |  |  |
-| loop bench on the wall (min) | 21.25 | 17.76 | 20.61 |  |  | loop, whole CI run |
+| logic bench cases, failures, reset unknowns | 27, 0, 0 |  |  | 0 failures, 0 unknowns |  | logic, model plant at typ |
+| logic flow: setup / hold slack, worse of slow and fast Liberty, 5% derate (ns); violations | 1.958 / 0.107; 0 |  |  | at least 0; 0 | 0.107 | flow, routed |
+| logic flow: cells, power at 50 MHz (mW) | 2642, 2.47 |  |  | reported |  | flow, OpenSTA estimate |
+| bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop | 3.76 / 3.69, 7.46, 4.38, 0.38, 41.62 | 3.65 / 3.40, 5.38, 4.99, 0.31, 21.69 | 4.06 / 4.06, 6.33, 4.03, 0.33, 24.22 |  |  |  |
 
-The supply pushing holds at every crossing of process, supply, passives and
-temperature, at most 0.325% per 100 mV (datasheet section 5). The jitter row is
-met at the typical corner with every source printed, and the stretch goal of
-10 ps is missed by 0.15 ps since the bias's mirrors went to half density for
-the low supply. Every row still open is in signoff/pending with its reason,
-and doc/plots/phase_noise.png shows the phase noise by source from the same
-run's typical corner.
+The drawn ring against its schematic, at -40 / 125 C for the oscillator rows:
+the schematic column is the whole CI run on fd1ccea (schematic ring with its
+estimated wire loads), the extracted column the run above.
 
-The whole CI run took 185.9 CPU-minutes on this machine, against the 100 that
-CI's plan allows and the 78 it aims at before the drawn ring, the flow and the
-corrector arrive; the loop bench alone took 112.5, against a share of 40 and an
-aim of 34. That is listed in signoff/pending (loop_bench_cpu and ci_cpu).
+| figure | typ, schematic | typ, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| highest frequency (MHz) | 823.94 / 802.82 | 719.67 / 707.70 | 783.73 / 756.00 | 679.30 / 663.68 | 880.23 / 843.16 | 772.86 / 745.85 |
+| lowest frequency (MHz) | 248.65 / 265.90 | 242.24 / 258.78 | 216.98 / 230.30 | 211.97 / 224.77 | 289.29 / 305.07 | 280.93 / 296.02 |
+| least overlap (%) | 70.06 / 66.90 | 73.91 / 70.94 | 67.59 / 65.73 | 72.60 / 70.22 | 71.13 / 67.44 | 75.24 / 71.81 |
+| supply pushing (% per 100 mV) | 0.213 / 0.129 | 0.228 / 0.127 | 0.043 / 0.064 | 0.285 / 0.180 | 0.263 / 0.187 | 0.274 / 0.213 |
+| lock band and code | 4, 128.875 | 5, 112.500 | 5, 102.875 | 6, 93.375 | 3, 131.875 | 4, 111.000 |
+| settling time (us) | 0.340 | 0.340 | 0.361 | 0.381 | 0.300 | 0.300 |
+| spur, settling / transistor run (dBc) | -63.86 / -42.48 | -54.29 / -44.12 | -55.03 / -45.08 | -54.59 / -46.79 | -60.87 / -43.02 | -53.47 / -43.36 |
+| model_error_pct (%) | 0.7 | 2.4 | 9.3 | 7.2 | 4.1 | 3.1 |
+| power at N = 10 (mW) | 8.484 | 8.342 | 7.268 | 7.195 | 9.521 | 9.321 |
+| jitter (ps rms, estimate) | 10.15 | 10.14 | 10.91 | 11.39 | 8.85 | 9.20 |
+
+The settling runs of the extracted column also carry the ring's whole control
+capacitor, where the fitted ring had one of its nine capacitors before
+(doc/notes/loop-fitted-control-capacitor.md), so their settling spur is not
+the extracted ring's alone. The ring-alone row comes from the vco
+configuration's ring bench in the same CI run, where the drawn ring also
+passed DRC, LVS and its layout fault (doc/notes/vco-layout-speed.md).
+
+The whole CI run took 166.1 CPU-minutes on this machine, against the 100 that
+CI's plan allows; the loop bench took 87.5 against a share of 40. That is
+listed in signoff/pending (loop_bench_cpu, ci_cpu and flow_bench_cpu), with
+the analysis in doc/notes/loop-bench-cpu.md and doc/notes/ci-time.md. The duty
+row stays open until the corrector is in the top level.
 
 ## Commands
 
 Set up and run the main job, the closed loop at the typical corner, which
-prints its figures and writes build/plots/lock_transient.png. It took 52.9
-CPU-minutes and 21.3 minutes on the wall with three workers within the whole CI
-run on fd1ccea:
+prints its figures and writes build/plots/lock_transient.png. It took 41.6
+CPU-minutes and 16.6 minutes on the wall with three workers within the whole CI
+run on 7997f4d:
 
     make all
 

@@ -105,3 +105,21 @@ The whole `.ci/run` on a clean clone of fd1ccea, with shared/ beside it, an empt
 The faults group (pump bench at three corners, the logic bench, and the model bench at typ_1p20V_27C for the bias filter's bypass) took 414 s on the wall. Every bench took about twice its CPU of the run on 69efe37, with the same decks or nearly so (the model bench at typ_1p20V_27C took 7.54 CPU-minutes on 8a0f046 here beside one other run, against 3.75 there), so this machine runs the decks about twice as slowly as the one that made the earlier figures. The loop bench's cuts of this change (doc/notes/loop-bench-cpu.md) saved about 2 CPU-minutes at typ_1p20V_27C and 1.5 at each other corner in hand runs here, and the new fault added one model bench at one corner. The budget of 100 CPU-minutes is not met on this machine. A 2-core machine of this speed would need about 95 to 100 minutes on the wall (an estimate, not a run).
 
 Two statements above are superseded: the divider timing deck now releases its divider at 4 ns from a running ring's operating point, and the acquisition runs end a cycle after the hunt's third turn, read by the deck's own control block.
+
+## With the drawn ring, the flow and two sign-off jobs
+
+The whole `.ci/run` on a clean clone of 7997f4d, with shared/ beside it, an empty HOME and nothing else running, ended SIGNOFF OPEN for signoff/nevlock.toml (24 of 25 rows met, the duty row open) and SIGNOFF PASS for signoff/vco.toml, in 64.3 minutes on 8 cores and 166.1 CPU-minutes (user 165.0, sys 1.1; spec group 3210 s, faults 456 s, 702 tests). It starts a quarter of the cores as sign-off jobs, two here, in place of three eighths. Every bench simulates the drawn ring's extraction with identical parallel fingers merged by m (doc/notes/vco-extraction-fingers.md); without the merge the model bench took 13.68 CPU-minutes at typ_1p20V_27C beside other runs, with it 7.46 in this run.
+
+| bench | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | sum | share |
+|---|---|---|---|---|---|
+| loop | 41.62 | 21.69 | 24.22 | 87.53 | 40 |
+| oscillator, -40 and 125 C | 7.45 | 7.05 | 8.12 | 22.62 | 10 |
+| model | 7.46 | 5.38 | 6.33 | 19.17 | 11 |
+| detector, 10 samples | 4.38 | 4.99 | 4.03 | 13.40 | 8 |
+| pump | 0.38 | 0.31 | 0.33 | 1.03 | 1 |
+| flow | 4.93 | | | 4.93 | 5 |
+| logic | 0.72 | | | 0.72 | 2 |
+
+The faults took 9.2 CPU-minutes (the bias bypass's model bench 7.43, the pump bench at three corners 1.03, the logic bench 0.75), and the vco configuration's ring bench 3.4 at the three corners and both temperatures, beside its DRC, LVS and layout fault. The flow bench took 4.93 here against 5.65 and 4.92 in two runs of the same settings outside CI, since its detailed router needs a varying number of passes.
+
+Against the run on fd1ccea (three jobs, schematic ring) every bench but the detector took less CPU, the drawn ring's larger device count included, because fewer runs shared the machine: the loop bench 87.5 against 112.5, the model bench 19.2 against 20.9. The run took 12.7 minutes longer on the wall. The budget of 100 CPU-minutes is still not met on this machine; the loop bench alone is over its share by more than the rest of the run's slack (doc/notes/loop-bench-cpu.md, section The floor on this machine).
