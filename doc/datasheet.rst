@@ -117,7 +117,8 @@ runs beside it in ngspice's d_cosim.
      - 50 MHz reference
    * - rst_n
      - in
-     - asynchronous reset, released synchronously in the logic
+     - asynchronous reset, released synchronously in the logic. Hold low while vdd ramps and for at least
+       1 us after vdd is within its range.
    * - spine
      - out
      - clock into the 0.5 pF spine
@@ -805,7 +806,8 @@ specification's 1.14 to 1.26 V, which carries no row. The oscillator bench was
 run outside CI at six crossings of process, supply, passives and temperature
 (``make oscillator-crossing POINT=P CROSSING_TEMP=T SPLIT=1``, schematic, on
 the cells of e0193f2, which the CI run above carries unchanged, 4.9 to 5.9
-CPU-minutes each). The split runs move the ring's supply alone, with the bias
+CPU-minutes each). These runs are of the schematic ring; the drawn ring was
+not run at the crossings. The split runs move the ring's supply alone, with the bias
 and DAC on a supply of their own at the corner's value, and then the bias and
 DAC's supply alone. The crossings are listed below, with the pushing in % per
 100 mV.
@@ -872,7 +874,8 @@ DAC's supply alone. The crossings are listed below, with the pushing in % per
      - 0.306
 
 Slow and cold with wcs passives is the slow corner's own -40 C point in the
-table above. The range, the overlap and the pushing hold at every crossing.
+table above. On the schematic ring the range, the overlap and the pushing hold
+at every crossing; the drawn ring was not run at the crossings.
 Before the present cells the crossing of ss with bcs passives moved 1.75% and
 1.32% per 100 mV at -40 and 125 C, nearly all between 1.09 and 1.14 V. The
 split at -40 C gave 2.74% from the ring and -1.10% from the bias and DAC. The
@@ -1234,6 +1237,9 @@ signoff/pending.
 * The duty-cycle corrector and its detector are not in the top level, so the
   duty code's search and service have run only against the logic bench's
   plant, and the duty row is open.
+* A release of rst_n while vdd ramps fails, because the bias misses its
+  precharge and the control current settles through the filter, so band search
+  runs on a wrong current.
 * Only the ring is drawn; the other blocks carry estimated wire loads. The
   oscillator and loop benches still build their decks in Python rather than
   from deck files that a designer runs by hand.
