@@ -29,6 +29,8 @@ from model.loop import ModelError  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 from lib.cores import CoresError, bench_workers  # noqa: E402
+from measure import dac_lines  # noqa: E402
+from measure.wave import read_wrdata  # noqa: E402
 
 DECKS     = ROOT / "benches" / "model"
 SPICEINIT = ROOT / "benches" / "lib" / "spiceinit"
@@ -72,6 +74,12 @@ KICK_STEPS    = 40
 BIAS_POINTS   = 8
 RING_NODES    = 10
 REPLICA_OFFSET = 2e-3
+
+# The DAC's line steps: each change held long enough for the slow corner's
+# output mirror, and the jumps between carries longer for their larger move.
+DAC_STEP_START = 300e-9
+DAC_STEP_HOLD  = 80e-9
+DAC_STEP_LEAD  = 150e-9
 
 SWEEP_WINDOWS = (-1.5, -0.5, -0.25, 0.0, 0.25, 0.5, 1.5)
 LINEAR_SPAN   = 0.5
@@ -222,6 +230,28 @@ def dac_currents(setup, temp, codes=CODES):
     currents, voltages = read_codes(text, codes, f"dac.sp at {temp} C", closed)
     CLOSED_CURRENTS[temp] = closed
     return currents, voltages
+
+
+def dac_steps(setup, temp):
+    """Each DAC line's step at the control node at temp, as the plant takes it."""
+    folder = f"dac_step_{temp}"
+    run(setup, "dac_step.sp", folder, temp,
+        {"start": DAC_STEP_START, "hold": DAC_STEP_HOLD, "lead": DAC_STEP_LEAD})
+    wave = read_wrdata(Path(setup["workdir"]) / folder / "dac_step.txt", ["i(vring)"])
+    grid, table, lsb = dac_lines.measure(wave["time"], wave["i(vring)"], DAC_STEP_START, DAC_STEP_HOLD,
+                                         DAC_STEP_LEAD)
+    return {"grid_s": float(grid[1] - grid[0]), "lsb_a": lsb,
+            "lines": {line: {d: [round(float(v), 5) for v in step["share"]] for d, step in steps.items()}
+                      for line, steps in table.items()},
+            "t10_s": {line: {d: step["t10_s"] for d, step in steps.items()} for line, steps in table.items()},
+            "t63_s": {line: {d: step["t63_s"] for d, step in steps.items()} for line, steps in table.items()},
+            "move_lsb": {line: {d: step["move_lsb"] for d, step in steps.items()} for line, steps in table.items()}}
+
+
+def netlist_kind(netlist):
+    """How the blocks of a sign-off netlist were made."""
+    text = Path(netlist).read_text(errors="replace")
+    return "schematic with the extracted ring" if re.search(r"^\* vco, extracted", text, flags=re.M) else "schematic"
 
 
 def band_guess(band, code):
@@ -446,6 +476,27 @@ def fill_codes(table, currents):
         filled[band] = {c: (row[c] if c in row else float(np.exp(np.polyval(fit, math.log(currents[c])))))
                         for c in sorted(currents)}
     return filled
+
+
+def lock_temps(temp):
+    """The lock sweep's temperatures: the corner's own and every end of the range other than it."""
+    return [temp] + [end for end in END_TEMPS if end != temp]
+
+
+def lock_bands(setup, params, table):
+    """Every band at the end temperatures, which band search may count at lock from reset.
+
+    The ramp tables hold only the bands that a ramp can keep; the others are
+    run here at the rails and filled like them.
+    """
+    for end in lock_temps(params["temp"])[1:]:
+        known = params["tuning"][str(end)]
+        missing = [b for b in BANDS if b not in known]
+        if not missing:
+            continue
+        currents = params["currents"][str(end)]
+        found, _, _ = tuning_table(setup, end, END_CODES, table, missing, currents)
+        params["tuning"][str(end)] = dict(sorted({**known, **fill_codes(found, currents)}.items()))
 
 
 # ---------------------------------------------------------------- pump and detector
@@ -730,13 +781,16 @@ def measure(setup, full=True):
     """
     temp = setup["temp"]
     table, currents, voltages = tuning_table(setup, temp, CODES)
-    params = {"corner": setup["corner"], "kind": "schematic", "source": "benches/model.py",
+    params = {"corner": setup["corner"], "kind": netlist_kind(setup["netlist"]), "source": "benches/model.py",
               "temp": temp, "f_ref_hz": F_REF, "codes": list(CODES),
               "tuning": {str(temp): table}, "currents": {str(temp): currents},
               "vctl": voltages}
     for end, (end_table, end_currents) in (ramp_tables(setup, temp, table) if full else {}).items():
         params["tuning"][str(end)] = end_table
         params["currents"][str(end)] = end_currents
+    if full:
+        lock_bands(setup, params, table)
+        params["dac_step"] = {str(t): dac_steps(setup, t) for t in lock_temps(temp)}
     for end in END_TEMPS:
         if end == temp:
             params["tuning"][str(end)] = table
@@ -783,36 +837,56 @@ def phase_step_share(params, band, code, n_div, i_ctl=None):
 
 
 # ---------------------------------------------------------------- lock time
-def plant_file(params, path):
-    """The per-cycle plant's parameters, as agreed with the logic's runner."""
-    temp = str(params["temp"])
-    bands = [[params["tuning"][temp][b][c] for c in CODES] for b in BANDS]
-    slope = pll.local_slope(params, params["temp"], params["lock_point"]["band"], 128)
-    data = {"corner": params["corner"], "kind": "schematic", "source": params["source"],
+def plant_file(params, path, temp=None):
+    """The per-cycle plant's parameters at temp, as agreed with the logic's runner.
+
+    The pump's shares of the control current, the detector's gain and the
+    sampler's threshold are the corner's own at every temperature; the ring
+    and the DAC's line steps are those measured at temp.
+    """
+    temp = params["temp"] if temp is None else temp
+    bands = [[params["tuning"][str(temp)][b][c] for c in CODES] for b in BANDS]
+    slope = pll.local_slope(params, temp, params["lock_point"]["band"], 128)
+    corner = params["corner"] if temp == params["temp"] else f"{params['corner']} at {temp} C"
+    data = {"corner": corner, "kind": params.get("kind", "schematic"), "source": params["source"],
             "f_ref_hz": F_REF, "codes": list(CODES), "bands": bands, "slope": slope,
             "pump_fraction": params["pump"]["ich"] / params["pump"]["i_ctl"],
             "pump_fraction_acq": params["pump"]["ich_acq"] / params["pump"]["i_ctl"],
             "detector_gain_ratio": pll.gain_ratio(params),
             "sampler_offset_s": params["sampler_offset_s"],
             "sampler_noise_s": params.get("sigma_s", 0.0)}
+    step = params.get("dac_step", {}).get(str(temp))
+    if step is not None:
+        data["dac_step"] = {"grid_s": step["grid_s"], "lines": step["lines"]}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
     return path
 
 
-def lock_time(params, workdir):
+def lock_time(params, workdir, temp=None):
+    """Worst lock time (us) and lock drops of the lock sweep at temp."""
     if not LOCK_TIME.is_file():
         raise BenchError(f"{LOCK_TIME} is missing, so the lock time can't be run")
-    path = plant_file(params, Path(workdir) / "plant.json")
-    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(path)], cwd=ROOT,
-                            capture_output=True, text=True)
-    (Path(workdir) / "lock_time.log").write_text(result.stdout + result.stderr)
+    temp = params["temp"] if temp is None else temp
+    folder = Path(workdir) / f"lock_time_{temp}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = plant_file(params, folder / "plant.json", temp)
+    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(path), "--work", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    (folder / "lock_time.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"lock_time.py failed ({result.returncode}), see lock_time.log")
-    return read_values(result.stdout, ["lock_time_us"], "lock_time.py")["lock_time_us"]
+        raise BenchError(f"lock_time.py failed ({result.returncode}), see {folder.name}/lock_time.log")
+    values = read_values(result.stdout, ["lock_time_us", "lock_drops"], "lock_time.py")
+    notes = [line for line in result.stdout.splitlines() if line.startswith("#")]
+    return values["lock_time_us"], int(values["lock_drops"]), notes
+
+
+def lock_sweeps(params, workdir):
+    """The lock sweep at every lock temperature, by temperature."""
+    return {temp: lock_time(params, workdir, temp) for temp in lock_temps(params["temp"])}
 
 
 # ---------------------------------------------------------------- report
-def report(params, figures, headroom, lock_us):
+def report(params, figures, headroom, sweeps):
     ideal = pll.loop_ideal(params)
     replica = params["replica"]
     lines = [
@@ -829,8 +903,16 @@ def report(params, figures, headroom, lock_us):
         f"replica_dlnf_dvbn_per_v = {replica['sensitivity_per_v']:.4f}",
         f"replica_dlnf_doffset_per_v = {replica['offset_sensitivity_per_v']:.4f}",
     ]
-    if lock_us is not None:
-        lines.append(f"lock_time_us = {lock_us:.3f}")
+    if sweeps is not None:
+        own = params["temp"]
+        ends = [temp for temp in sweeps if temp != own]
+        lines.append(f"lock_time_us = {sweeps[own][0]:.3f}")
+        lines.append(f"lock_time_ends_us = {max(sweeps[temp][0] for temp in ends):.3f}")
+        lines.append(f"lock_drops = {sum(result[1] for result in sweeps.values())}")
+        for temp, (worst, dropped, notes) in sweeps.items():
+            lines.append(f"# lock sweep at {temp} C: worst {worst:.2f} us, lock dropped {dropped} times")
+            lines += notes
+        lines += dac_step_lines(params)
     for name, value in figures["jitter_by_source"].items():
         lines.append(f"jitter_{name}_ps = {value * 1e12:.3f}")
     lines.append("# each source's simulated spectrum is integrated on its own points; the white and flicker fit")
@@ -870,6 +952,19 @@ def report(params, figures, headroom, lock_us):
         least, (target, band, first, last) = headroom[name]
         lines.append(f"# ramp {name}: {least:.1f} LSB at {target / 1e6:.2f} MHz, band {band}, "
                      f"code {first:.1f} then {last:.1f}")
+    return lines
+
+
+def dac_step_lines(params):
+    """Each DAC line's time to 63% of its move at every lock temperature."""
+    lines = []
+    for temp, step in params.get("dac_step", {}).items():
+        t63 = step["t63_s"]
+        slowest = max(value for line in t63.values() for value in line.values())
+        lines.append(f"# DAC line steps at {temp} C, 63% of the move (ns, rise/fall): " + ", ".join(
+            f"{line} {t63[line]['rise'] * 1e9:.1f}/{t63[line]['fall'] * 1e9:.1f}" for line in t63)
+            + f"; LSB {step['lsb_a'] * 1e6:.3f} uA")
+        lines.append(f"dac_step_t63_{temp.replace('-', 'm')}_ns = {slowest * 1e9:.2f}")
     return lines
 
 
@@ -920,10 +1015,10 @@ def main(argv=None):
         if args.params:
             args.params.write_text(saved)
         try:
-            lock_us = lock_time(params, setup["workdir"])
+            sweeps = lock_sweeps(params, setup["workdir"])
         except (BenchError, OSError) as error:
-            lock_us, failure = None, error
-        lines = report(params, figures, headroom, lock_us)
+            sweeps, failure = None, error
+        lines = report(params, figures, headroom, sweeps)
     except (BenchError, ModelError, CoresError, OSError, KeyError, ValueError) as error:
         failure = error
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -14,10 +14,15 @@ KEYS = {
     "slope": float, "pump_fraction": float, "pump_fraction_acq": float,
     "detector_gain_ratio": float, "sampler_offset_s": float, "sampler_noise_s": float,
 }
-OPTIONAL = {"generated": str}
+OPTIONAL = {"generated": str, "dac_step": dict}
 BANDS        = 8
 WINDOW_SHARE = 1 / 5
 LATCH_DELAY  = 100e-12
+
+# DAC lines: eight code bits and eight sub-LSB cells, each cell an eighth of
+# an LSB with the sub cells' measured response.
+DAC_LINES    = tuple(f"code{k}" for k in range(8)) + ("sub",)
+SUBSTEP      = 0.25e-9
 
 
 class PlantError(ValueError):
@@ -72,7 +77,44 @@ def check_params(params):
         raise PlantError(f"detector_gain_ratio {checked['detector_gain_ratio']} lies outside 0 to 2")
     if abs(checked["sampler_offset_s"]) > 1e-9 or not 0 <= checked["sampler_noise_s"] < 1e-9:
         raise PlantError("sampler offset and noise must lie within 1 ns")
+    if "dac_step" in checked:
+        checked["dac_step"] = check_dac_step(checked["dac_step"])
     return checked
+
+
+def check_dac_step(step):
+    """The DAC's line responses: a time grid and, per line and direction, the share of the final move."""
+    if set(step) != {"grid_s", "lines"}:
+        raise PlantError(f"dac_step needs grid_s and lines, not {sorted(step)}")
+    grid = step["grid_s"]
+    if isinstance(grid, np.floating):
+        grid = float(grid)
+    if isinstance(grid, bool) or not isinstance(grid, (int, float)) or not 0 < grid < 1e-8:
+        raise PlantError(f"dac_step grid_s {grid!r} is not a step under 10 ns")
+    lines = step["lines"]
+    if not isinstance(lines, dict) or set(lines) != set(DAC_LINES):
+        raise PlantError(f"dac_step lines must be {list(DAC_LINES)}")
+    tables = {}
+    length = None
+    for line in DAC_LINES:
+        if not isinstance(lines[line], dict) or set(lines[line]) != {"rise", "fall"}:
+            raise PlantError(f"dac_step {line} needs rise and fall")
+        tables[line] = {}
+        for direction in ("rise", "fall"):
+            share = lines[line][direction]
+            if isinstance(share, np.ndarray):
+                share = share.tolist()
+            if not isinstance(share, list) or len(share) < 4 or not all(
+                    isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in share):
+                raise PlantError(f"dac_step {line} {direction} is not a list of numbers")
+            if length is None:
+                length = len(share)
+            if len(share) != length:
+                raise PlantError(f"dac_step {line} {direction} has {len(share)} points, not {length}")
+            if abs(share[0]) > 0.25 or abs(share[-1] - 1) > 0.1:
+                raise PlantError(f"dac_step {line} {direction} runs from {share[0]} to {share[-1]}, not 0 to 1")
+            tables[line][direction] = np.array(share, dtype=float)
+    return {"grid_s": float(grid), "lines": tables}
 
 
 def load_params(path):
@@ -103,6 +145,55 @@ class Reference:
         last = math.floor((time + span) / self.period)
         return [k * self.period for k in range(first, last + 1)
                 if k >= 0 and self.running(k * self.period)]
+
+
+# ---------------------------------------------------------------- DAC
+class DacLines:
+    """The DAC's level in LSB, each line moving by its own measured response.
+
+    A line that changes adds its weight times its response's share from the
+    change on, so a line that changes again before it has settled sums both.
+    """
+
+    def __init__(self, step):
+        self.grid = step["grid_s"]
+        self.tables = step["lines"]
+        self.span = self.grid * (len(self.tables["sub"]["rise"]) - 1)
+        self.times = np.arange(len(self.tables["sub"]["rise"])) * self.grid
+        self.bits = None
+        self.final = 0.0
+        self.moves = []
+
+    @staticmethod
+    def weights(code, sub):
+        """(line, table, weight) of every line that is on at code and sub."""
+        on = [(f"code{k}", f"code{k}", 2.0 ** k) for k in range(8) if code >> k & 1]
+        on += [(f"sub{k}", "sub", 1 / 8) for k in range(8) if sub >> k & 1]
+        return on
+
+    def set(self, time, code, sub):
+        bits = {line: (table, weight) for line, table, weight in self.weights(code, sub)}
+        self.final = float(sum(weight for _, weight in bits.values()))
+        if self.bits is not None:
+            for line in set(bits) | set(self.bits):
+                if (line in bits) != (line in self.bits):
+                    table, weight = bits.get(line) or self.bits[line]
+                    direction = "rise" if line in bits else "fall"
+                    sign = 1.0 if line in bits else -1.0
+                    self.moves.append((time, sign * weight, self.tables[table][direction]))
+        self.bits = bits
+
+    def settled(self, time):
+        self.moves = [move for move in self.moves if time - move[0] < self.span]
+        return not self.moves
+
+    def level(self, time):
+        level = self.final
+        for start, weight, share in self.moves:
+            age = time - start
+            if age < self.span:
+                level -= weight * (1.0 - float(np.interp(age, self.times, share)))
+        return level
 
 
 # ---------------------------------------------------------------- plant
@@ -137,6 +228,7 @@ class Plant:
         self.late = False
         self.in_window = False
         self.drift = 1.0
+        self.dac = DacLines(self.p["dac_step"]) if "dac_step" in self.p else None
 
     # ring frequency
     def dac_frequency(self, band, code, sub):
@@ -146,6 +238,10 @@ class Plant:
         eighths = bin(sub & 0x7F).count("1") + (sub >> 7)
         level = min(code + eighths / 8, 255.0)
         return float(np.interp(level, self.codes, self.p["bands"][band]))
+
+    def level_frequency(self, band, level):
+        """Ring frequency at a DAC level in LSB."""
+        return float(np.interp(min(max(level, 0.0), 255.0), self.codes, self.p["bands"][band]))
 
     def fraction(self, acq):
         return self.p["pump_fraction_acq"] if acq else self.p["pump_fraction"]
@@ -173,27 +269,39 @@ class Plant:
 
     # phase over an interval of fixed inputs
     def advance(self, stop, inputs):
-        """Main edges from the present time to stop, with the inputs held."""
+        """Main edges from the present time to stop, with the inputs held.
+
+        With the DAC's line responses the frequency is held over steps of
+        SUBSTEP while any line is still moving, at its value mid-step.
+        """
         if stop < self.time:
             raise PlantError("time runs backwards")
         if inputs.ndiv < 1:
             raise PlantError(f"ndiv {inputs.ndiv} is not a ratio")
-        frequency = self.dac_frequency(inputs.band, inputs.code, inputs.sub) * self.drift
+        settled = self.dac_frequency(inputs.band, inputs.code, inputs.sub) * self.drift
+        if self.dac is not None:
+            self.dac.set(self.time, inputs.code, inputs.sub)
         if self.next_edge is None:
             self.next_edge = inputs.ndiv * math.floor(self.phase / inputs.ndiv + 1)
         edges = []
-        while True:
+        while self.time < stop:
+            if self.dac is None or self.dac.settled(self.time):
+                end, frequency = stop, settled
+            else:
+                end = min(stop, self.time + SUBSTEP)
+                level = self.dac.level((self.time + end) / 2)
+                frequency = self.level_frequency(inputs.band, level) * self.drift
             arrival = self.time + (self.next_edge - self.phase) / frequency
-            if arrival >= stop:
-                break
+            if arrival >= end:
+                self.phase += (end - self.time) * frequency
+                self.time = end
+                continue
             self.time, self.phase = arrival, self.next_edge
             edge, kick = self.main_edge(arrival, frequency, inputs.acq)
             self.phase += kick
             self.next_edge += inputs.ndiv
             self.late, self.in_window = edge.late, edge.in_window
             edges.append(edge)
-        self.phase += (stop - self.time) * frequency
-        self.time = stop
         return edges
 
     def cycle(self, inputs):

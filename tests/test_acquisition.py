@@ -139,3 +139,81 @@ def test_garbled_parameter_file_fails(name):
 def test_generated_file_loads():
     params = load_params(CASES / "plant_typ.json")
     assert params["kind"] == "schematic" and params["corner"] == "typ_1p20V_27C"
+
+
+# ---------------------------------------------------------------- DAC line responses
+GRID = 0.5e-9
+
+
+def lagged(tau, points=141):
+    return [1 - math.exp(-k * GRID / tau) for k in range(points)]
+
+
+def with_steps(rise_tau, fall_tau):
+    p = flat()
+    tables = {"rise": lagged(rise_tau), "fall": lagged(fall_tau)}
+    p["dac_step"] = {"grid_s": GRID, "lines": {line: dict(tables) for line in
+                                               [f"code{k}" for k in range(8)] + ["sub"]}}
+    return load_params_dict(p)
+
+
+def load_params_dict(p):
+    from model.acquisition import check_params
+    return check_params(p)
+
+
+def ring_phase(params, first, second, time):
+    """Ring phase at time after the code moves from first to second at time 0, no main edge met."""
+    plant = Plant(params, phase=-1e6)
+    plant.next_edge = 1e9
+    plant.advance(0.0, Inputs(band=0, code=first, sub=0, acq=0, ndiv=10))
+    start = plant.phase
+    plant.advance(time, Inputs(band=0, code=second, sub=0, acq=0, ndiv=10))
+    return plant.phase - start
+
+
+@pytest.mark.parametrize("first, second, tau", [(128, 129, 12e-9), (129, 128, 4e-9)])
+def test_code_step_follows_its_line_response(first, second, tau):
+    # 50 MHz over 64 codes; the settled part less the lag's missing area
+    params = with_steps(12e-9, 4e-9)
+    time = 30e-9
+    f0, f1 = 500e6 + (first - 128) * 50e6 / 64, 500e6 + (second - 128) * 50e6 / 64
+    expected = f1 * time - (f1 - f0) * tau * (1 - math.exp(-time / tau))
+    assert ring_phase(params, first, second, time) == pytest.approx(expected, abs=2e-4)
+    assert ring_phase(flat(), first, second, time) == pytest.approx(f1 * time, abs=1e-9)
+
+
+def test_carry_with_equal_lines_moves_like_one_lsb():
+    params = with_steps(10e-9, 10e-9)
+    carry = ring_phase(params, 127, 128, 40e-9)
+    single = ring_phase(params, 128, 129, 40e-9) - 40e-9 * 50e6 / 64
+    assert carry == pytest.approx(single, abs=1e-4)
+
+
+def test_line_that_settles_is_dropped():
+    params = with_steps(2e-9, 2e-9)
+    plant = Plant(params)
+    plant.advance(10e-9, Inputs(band=0, code=128, sub=0, acq=0, ndiv=10))
+    plant.advance(20e-9, Inputs(band=0, code=129, sub=0x07, acq=0, ndiv=10))
+    assert len(plant.dac.moves) == 4
+    plant.advance(100e-9, Inputs(band=0, code=129, sub=0x07, acq=0, ndiv=10))
+    assert plant.dac.settled(100e-9) and plant.dac.level(100e-9) == pytest.approx(129 + 3 / 8)
+
+
+@pytest.mark.parametrize("change", ["missing line", "short table", "no final", "text"])
+def test_garbled_dac_steps_fail(change):
+    from model.acquisition import check_params
+    p = flat()
+    tables = {line: {"rise": lagged(5e-9), "fall": lagged(5e-9)} for line in
+              [f"code{k}" for k in range(8)] + ["sub"]}
+    if change == "missing line":
+        del tables["code7"]
+    elif change == "short table":
+        tables["code3"]["fall"] = tables["code3"]["fall"][:50]
+    elif change == "no final":
+        tables["sub"]["rise"] = [0.0] * 141
+    else:
+        tables["code0"]["rise"][10] = "0.5"
+    p["dac_step"] = {"grid_s": GRID, "lines": tables}
+    with pytest.raises(PlantError):
+        check_params(p)

@@ -42,27 +42,36 @@ def test_interface_joins_continuation_lines(tmp_path):
     assert ports["idac"][-1] == "ictl" and len(ports["idac"]) == 19
 
 
-def sweep(times):
-    return [f"lock {n} {seed} 0.0 {t}" for (n, seed), t in times.items()]
+def sweep(times, drops=None):
+    drops = drops or {}
+    return [f"lock {n} {seed} 0.0 {t} {drops.get((n, seed), 0) if t != 'none' else 0}"
+            for (n, seed), t in times.items()]
 
 
 def test_worst_lock_takes_the_largest_in_either_order():
     times = {(n, seed): 10.0 + n / 100 + seed / 1000 for n in range(8, 13) for seed in (1, 2, 3)}
     times[(9, 2)] = 17.5
-    worst, _ = lock_time.worst_lock(sweep(times))
-    assert worst == 17.5
-    worst, _ = lock_time.worst_lock(list(reversed(sweep(times))))
-    assert worst == 17.5
+    for lines in (sweep(times), list(reversed(sweep(times)))):
+        worst, unlocked = lock_time.worst_lock(lock_time.sweep_results(lines))
+        assert worst == 17.5 and unlocked == []
 
 
-def test_worst_lock_fails_without_lock_or_with_missing_runs():
+def test_a_run_without_lock_gives_the_limit_and_drops_add_up():
+    times = {(n, seed): 12.0 for n in range(8, 13) for seed in (1, 2, 3)}
+    times[(12, 3)] = "none"
+    runs = lock_time.sweep_results(sweep(times, {(11, 1): 4, (8, 2): 1}))
+    worst, unlocked = lock_time.worst_lock(runs)
+    assert worst == lock_time.LIMIT * 1e6 and unlocked == [("12", "3", "0.0")]
+    assert sum(d for _, d in runs.values()) == 5
+
+
+def test_sweep_fails_on_missing_repeated_or_garbled_runs():
     lines = sweep({(n, seed): 12.0 for n in range(8, 13) for seed in (1, 2, 3)})
-    with pytest.raises(ValueError):
-        lock_time.worst_lock(lines[:-1])
-    with pytest.raises(ValueError):
-        lock_time.worst_lock(lines[:-1] + ["lock 12 3 0.0 none"])
-    with pytest.raises(ValueError):
-        lock_time.worst_lock(lines + ["lock 12 3"])
+    for bad in (lines[:-1], lines + [lines[0]], lines[:-1] + ["lock 12 3 0.0 12.0"],
+                lines[:-1] + ["lock 12 3 0.0 twelve 0"], lines[:-1] + ["lock 12 3 0.0 none 2"],
+                lines[:-1] + ["lock 12 3 0.0 -1.0 0"], lines[:-1] + ["lock 12 3 0.0 12.0 -1"]):
+        with pytest.raises(ValueError):
+            lock_time.sweep_results(bad)
 
 
 # ---------------------------------------------------------------- plant pump shares

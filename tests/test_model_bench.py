@@ -456,3 +456,12 @@ def test_replica_amplifier_without_its_input_fails(tmp_path):
     netlist.write_text(".subckt vco vdd vss ictl\nX90 amid amid vss vss sg13_lv_nmos w=4u l=2u\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.replica_inputs(bench.vco_roles(netlist))
+
+
+def test_netlist_kind_names_the_extracted_ring(tmp_path):
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* The cells of bench model\n* vco, extracted by the project\n.subckt vco a b\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("* The cells of bench model\n* vco\n.subckt vco a b\n* extracted later\n.ends\n")
+    assert bench.netlist_kind(drawn) == "schematic with the extracted ring"
+    assert bench.netlist_kind(schematic) == "schematic"

@@ -8,6 +8,12 @@ from loop_driver import BenchFailure
 
 STARTS = [(1, 0.0), (2, 0.37), (3, 0.71)]
 LIMIT  = 60e-6
+HOLD   = 10e-6
+
+
+def drops(records):
+    """Times at which lock fell after it was first asserted."""
+    return [record.time for before, record in zip(records, records[1:]) if before.lock == 1 and record.lock == 0]
 
 
 @cocotb.test()
@@ -18,6 +24,8 @@ async def lock_time_sweep(dut):
             try:
                 bench, lock_time = await lock_from_reset(dut, ndiv, f_ref=f_ref, seed=seed,
                                                          phase=share * ndiv, limit=LIMIT * TARGET / f_ref)
-                report(dut, f"lock {ndiv} {seed} {share} {lock_time * 1e6:.3f}")
             except BenchFailure:
-                report(dut, f"lock {ndiv} {seed} {share} none")
+                report(dut, f"lock {ndiv} {seed} {share} none 0")
+                continue
+            await bench.run(HOLD * TARGET / f_ref)
+            report(dut, f"lock {ndiv} {seed} {share} {lock_time * 1e6:.3f} {len(drops(bench.records))}")
