@@ -986,16 +986,19 @@ below.
    * - model
      - the DAC's current at five codes in transients that take the operating point with the bias filter's
        bypass held closed, and at 125 C let it open and the filter settle for 600 us before the second
-       reading; Kvco at five codes of every band at the corner and of the bands that bracket 400 to 600 MHz at both
-       temperature ends, the pump current, the
+       reading; Kvco at five codes of every band at the corner and at codes 0 and 255 of every band at the other
+       ends of the temperature range, each DAC line's step at the ring's control node at those temperatures
+       (benches/model/dac_step.sp), the pump current, the
        detector gain from a phase sweep of detector and pump, the sampler's threshold, the ring's impulse
        sensitivity from charge kicks and its devices' .noise at the cycle's bias points, the control current's
        .noise at ictl, the replica amplifier's and half cell's .noise at vbn with the ring's d ln f/d vbn from
        threshold offsets of 0 and ±2 mV at the amplifier's input; then the model, which integrates each
-       source's simulated spectrum on its own points, and the logic under cocotb against the model's plant
-       for the lock time
+       source's simulated spectrum on its own points, and the logic under cocotb against the model's plant,
+       with the DAC's measured line steps, for the lock time at each of those temperatures and the lock drops
+       in the 10 us after lock
      - jitter_ps and jitter by source, bandwidth_mhz, the whole loop's -3 dB point at 1 and 0.5 sigma,
-       peaking_db (worst over N at 0.5, 1 and 2 sigma), lock_time_us, ramp_headroom_lsb, detector gains,
+       peaking_db (worst over N at 0.5, 1 and 2 sigma), lock_time_us, lock_time_ends_us, lock_drops,
+       dac_step_t63 at each temperature, ramp_headroom_lsb, detector gains,
        replica sensitivities, the 125 C DAC table with the bypass closed and open
    * - loop
      - the two-run form: a settling run with ring, taps and divider behavioural, fitted to the corner's

@@ -262,7 +262,9 @@ failing case. The table gives the fix and the test or run that covers it.
        mirror reached 0.237, 0.204 and 0.198 LSB but 0.329 LSB at fast and 125 C, and was not kept (commit
        8d91cdb); tried again on the loop bench's running-ring start, the loop locked at every corner but the
        oscillator bench's start deck found no operating point at slow_1p14V_125C and -40 C
-       (doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step).
+       (doc/notes/idac-carry-step.md). Listed in signoff/pending (dac_carry_step). The model bench's lock
+       sweep takes each DAC line's measured step at the corner's temperature and the other ends
+       (lock_time_temperature_ends, lock_held; doc/notes/lock-dac-line-steps.md).
 
 4. Review of the calibrated loop
 ================================
