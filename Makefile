@@ -115,6 +115,25 @@ oscillator-crossing: setup
 		SIGNOFF_DIR=$(CROSSING_RUN) $(PY) benches/oscillator.py $(if $(SPLIT),--split) \
 		| tee $(CROSSING_RUN)/figures.txt; test $${PIPESTATUS[0]} -eq 0
 
+# The settling deck at the acquisition gain for CYCLES reference cycles at
+# CORNER, TEMP (default the corner's own) and N = NDIV, outside CI. Each run
+# starts at the preset search's lock code plus one of OFFSETS (LSB), and
+# WORKERS runs them side by side. A stopped run is read again with
+# `$(PY) benches/acquire_long.py --read FOLDER --data acquire_part.txt`.
+NDIV    ?= 12
+CYCLES  ?= 400
+OFFSETS ?= 0
+ACQUIRE_RUN := $(RUN)/acquire_long_n$(NDIV)_c$(CYCLES)$(if $(TEMP),_$(TEMP))
+.PHONY: acquire-long
+acquire-long: setup
+	mkdir -p $(ACQUIRE_RUN)
+	$(PY) benches/lib/header.py $(CORNER) $(if $(TEMP),--temp $(TEMP)) > $(ACQUIRE_RUN)/header.spice
+	cat $(EXTRACTED) $(foreach cell,bias idac taps dffr refbuf divider detector pump sampler clkbuf,ip/$(cell).sp) \
+		> $(ACQUIRE_RUN)/cells.spice
+	$(PY) benches/acquire_long.py --header $(ACQUIRE_RUN)/header.spice --netlist $(ACQUIRE_RUN)/cells.spice \
+		--dir $(ACQUIRE_RUN) --n-div $(NDIV) --cycles $(CYCLES) --offsets $(OFFSETS) --workers $(WORKERS) \
+		| tee $(ACQUIRE_RUN)/figures.txt; test $${PIPESTATUS[0]} -eq 0
+
 # ---------------------------------------------------------------- hand decks
 $(RUN)/header.spice: signoff/nevlock.limits.toml benches/lib/header.py
 	mkdir -p $(RUN)

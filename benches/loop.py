@@ -414,18 +414,19 @@ def control_capacitors(netlist):
     return found
 
 
-def fitted_models(fit, timing, capacitors):
+def fitted_models(fit, timing, capacitors, n_div=N_DIV):
     """Oscillator, taps and divider for the settling run, fitted to this corner.
 
     The divider's outputs are smooth functions of the ring's phase, counted
     from the reset release, so the run carries no digital events at the ring's
     rate. div_main follows the main tap by the measured delay, and div_lead,
     div_lag and div_half sit where the transistor divider puts them relative
-    to div_main, in cycles of the ring at the measured period.
+    to div_main, in cycles of the ring at the measured period. n_div sets the
+    model's count, for runs at a divide ratio other than the bench's own.
     """
     period = timing["period"]
-    centre = 0.5 * (timing["half_rise"] + timing["half_fall"]) / (N_DIV * period)
-    width = 0.5 * (timing["half_fall"] - timing["half_rise"]) / (N_DIV * period)
+    centre = 0.5 * (timing["half_rise"] + timing["half_fall"]) / (n_div * period)
+    width = 0.5 * (timing["half_fall"] - timing["half_rise"]) / (n_div * period)
     lines = [
         ".subckt ring_model vdd vss ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 lead main lag cnt",
         "+ div_lead div_main div_lag div_half",
@@ -443,7 +444,7 @@ def fitted_models(fit, timing, capacitors):
         "Ccount count vss 1n",
         "Rcount count vss 1e18",
         "Bshift shift vss V=delay*1e9*v(freq,vss)",
-        f"Bgate gate vss V=0.5*(1 + tanh(20*(v(count,vss) - {N_DIV / 2 + 0.45:.3f})))",
+        f"Bgate gate vss V=0.5*(1 + tanh(20*(v(count,vss) - {n_div / 2 + 0.45:.3f})))",
     ]
     lines += [
         "* The ring's phases feed nothing outside the model, so they are held at",
@@ -456,11 +457,11 @@ def fitted_models(fit, timing, capacitors):
     lines.append("* since the detector's gate delays depend on it: steep = 1.386 N T / (2 pi t_rise).")
     for name, place in (("lead", 0.2 + timing["lead"] / period), ("main", 0.2),
                         ("lag", 0.2 + timing["lag"] / period)):
-        steep = 1.386 * N_DIV * period / (2 * math.pi * timing[f"rise_{name}"])
+        steep = 1.386 * n_div * period / (2 * math.pi * timing[f"rise_{name}"])
         lines.append(f"Bdiv_{name} div_{name} vss V=v(vdd,vss)*v(gate,vss)*0.5*(1 + tanh({steep:.2f}*sin(6.283185307179586*"
-                     f"((v(count,vss) - {place:.5f} - v(shift,vss))/{N_DIV} - 1))))")
+                     f"((v(count,vss) - {place:.5f} - v(shift,vss))/{n_div} - 1))))")
     lines.append("Bdiv_half div_half vss V=v(vdd,vss)*(1 - v(gate,vss) + v(gate,vss)*0.5*(1 + tanh(400*("
-                 f"cos(6.283185307179586*((v(count,vss) - 0.2 - v(shift,vss))/{N_DIV} - {centre:.5f}))"
+                 f"cos(6.283185307179586*((v(count,vss) - 0.2 - v(shift,vss))/{n_div} - {centre:.5f}))"
                  f" - {math.cos(2 * math.pi * width):.6f}))))")
     lines.append(".ends ring_model")
     return "\n".join(lines) + "\n"

@@ -104,6 +104,22 @@ def test_fitted_ring_carries_every_control_capacitor():
     assert len([line for line in text.splitlines() if line.startswith("XCpole")]) == 9
 
 
+@pytest.mark.parametrize("n_div, gate", [(None, "5.450"), (12, "6.450")])
+def test_fitted_divider_counts_the_ratio_given(n_div, gate):
+    fit = {"beta": 1e-3, "vt": 0.4, "f0": 6e8, "i0": 1e-4, "slope": 0.8}
+    timing = {"period": 1.667e-9, "half_rise": 9e-9, "half_fall": 11e-9, "main": 1.9e-10, "lead": -3.3e-10,
+              "lag": 3.3e-10, "rise_lead": 3.4e-11, "rise_main": 3.3e-11, "rise_lag": 3.5e-11}
+    options = {} if n_div is None else {"n_div": n_div}
+    text = loop.fitted_models(fit, timing, ["w=38u l=38u"], **options)
+    count = n_div or 10
+    assert f"v(count,vss) - {gate})" in text
+    divider = [line for line in text.splitlines() if line.startswith(("Bdiv_lead", "Bdiv_main", "Bdiv_lag",
+                                                                      "Bdiv_half"))]
+    assert len(divider) == 4
+    assert all(f"/{count} - " in line for line in divider)
+    assert not any(f"/{22 - count} - " in line for line in divider)
+
+
 def test_missing_control_capacitor_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco vdd vss ictl\nXMR ictl ictl vdd vdd sg13_lv_pmos w=16u l=0.26u\n.ends\n")
