@@ -139,6 +139,9 @@ reset), `make bias-filter` (the bias filter's corner, drop and bypass release,
 at CORNER or TEMP), `make oscillator-crossing POINT=... CROSSING_TEMP=...` (the
 oscillator bench at a crossing of process, supply and passives, with SPLIT=1 the
 ring's and the bias and DAC's shares of the supply pushing), `make drift POINT=...` (the fixed-code frequency over temperature),
+`make acquire-long TEMP=... NDIV=... CYCLES=...` (the settling deck at the
+acquisition gain for a count of reference cycles from the lock code, with
+in_window's runs and the code's hunt),
 `make freerun` (1 us of the free ring) and `make detector-duty` (the detector's
 sign over a reference period at 30, 50 and 70% duty). `make logic-duty` (the
 logic's start-up over duty, phase and preset error), `make flow` (the logic's
