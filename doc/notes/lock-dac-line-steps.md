@@ -34,7 +34,7 @@ Lock sweep with these steps, N = 8 to 12, three start phases, 10 us held after l
 
 At N = 12 and -40 C, four further start phases at typ and at slow each locked in 13.8 to 14.6 us and held for about 25 us. With the failing plant's own line times put in (code lines 11 ns with 4 ns dead time, sub cells 3 ns), the typ, -40 C sweep still locked in 14.47 us with no drop. The acquisition there lasts about 90 reference cycles, since the preset lands within 1 LSB, and the phase error stays within 140 ps.
 
-The settling deck (ring and divider fitted, DAC, pump, detector, sampler and the integral logic on transistors and in d_cosim) was run at tt, 1.20 V, -40 C, N = 12, band 7, at the acquisition gain with the acquisition leg on, for 320 reference cycles from the lock code (``make acquire-long``, doc/notes/loop-acquisition-cold.md): in_window was high at all 320 logic clocks, and the code hunted 104.9 to 108.9 LSB with the main edge within -74 and +58 ps of the reference.
+The settling deck (ring and divider fitted, DAC, pump, detector, sampler and the integral logic on transistors and in d_cosim) was run at tt, 1.20 V, -40 C, N = 12, band 7, at the acquisition gain with the acquisition leg on, for 320 reference cycles from the lock code (``make acquire-long``, doc/notes/loop-acquisition-cold.md): in_window was high at all 320 logic clocks, and the code hunted 104.9 to 108.9 LSB with the main edge within -74 and +58 ps of the reference. Started 6 LSB above and 6 LSB below the lock code, 120 cycles each, in_window was high at every clock from the first, with the same hunt.
 
 ## Conclusion
 
