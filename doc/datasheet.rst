@@ -415,9 +415,9 @@ devices' noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient.
 
 Every figure below comes from one whole .ci/run on a clean clone of commit
-7997f4d, which ended SIGNOFF OPEN for signoff/nevlock.toml (the duty row open)
-and SIGNOFF PASS for signoff/vco.toml in 64.3 minutes on 8 cores with two
-sign-off jobs and 166.1 CPU-minutes (spec group 3210 s, faults 456 s). The
+8c4bdf5, which ended SIGNOFF OPEN for signoff/nevlock.toml (the duty row open)
+and SIGNOFF PASS for signoff/vco.toml in 85.0 minutes on 8 cores with two
+sign-off jobs and 210.1 CPU-minutes (spec group 4199 s, faults 689 s). The
 pump copies 1/7 of the control current and the locked integral step is 1/512
 LSB. The margin is the least distance of a met row's worst figure from its
 limit. The performance table follows.
@@ -511,12 +511,33 @@ limit. The performance table follows.
      - 0.992
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
-     - 14.25
      - 14.33
-     - 14.35
+     - 14.53
+     - 14.43
      - at most 20
-     - 5.65
+     - 5.47
      - model, logic in Icarus
+   * - lock time from reset at the other temperature ends, -40 / 125 C (us)
+     - 14.55 / 14.55
+     - 14.61 /
+     - / 14.65
+     - at most 20
+     - 5.35
+     - model, logic in Icarus
+   * - lock drops in the 10 us after lock, every lock run
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - model, logic in Icarus
+   * - DAC line step to 63% at the control node, slowest line, own / other temperatures (ns)
+     - 18.74 / 15.31, 25.03
+     - 25.17 / 15.44
+     - 15.04 / 24.98
+     - reported
+     -
+     - model bench, schematic
    * - temperature ramp headroom from either rail (LSB)
      - 48.04
      - 54.91
@@ -630,9 +651,9 @@ limit. The performance table follows.
      -
      - flow, OpenSTA estimate
    * - bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop
-     - 3.76 / 3.69, 7.46, 4.38, 0.38, 41.62
-     - 3.65 / 3.40, 5.38, 4.99, 0.31, 21.69
-     - 4.06 / 4.06, 6.33, 4.03, 0.33, 24.22
+     - 4.69 / 4.51, 13.99, 4.67, 0.58, 49.37
+     - 4.71 / 4.33, 9.51, 5.59, 0.44, 24.68
+     - 5.24 / 5.07, 10.47, 4.48, 0.49, 26.63
      -
      -
      -
@@ -1193,8 +1214,8 @@ signoff/pending.
   but 0.14 ps over the 10 ps stretch goal (model bench in the whole CI run
   named in section 5, extracted ring). It was 9.43 ps before the bias's mirrors went to half
   density for the low supply, which raised the bias's and the DAC's shares.
-* The whole CI run took 166.1 CPU-minutes on 8 cores, against the 100 that
-  CI's plan allows, and the loop bench 87.5 of them against its share of 40.
+* The whole CI run took 210.1 CPU-minutes on 8 cores, against the 100 that
+  CI's plan allows, and the loop bench 100.7 of them against its share of 40.
   One transistor run and one settling run a corner, which its rows need, cost
   about 48 CPU-minutes on this machine alone (doc/notes/loop-bench-cpu.md), so
   the bench cannot meet its share here, and the drawn ring's extraction costs
@@ -1233,8 +1254,10 @@ signoff/pending.
   remain at N = 12 (8.42 mW, section 5) for the duty-cycle corrector and its
   detector.
 * The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4)
-  in one run and 4.93 in the CI run of section 5, 4.95 of them in the flow's own
-  stages and the rest in make and the flow's scripts between them. Detailed routing took 3.6 of them, since its first
+  in one run, 4.95 of them in the flow's own stages and the rest in make and
+  the flow's scripts between them, and 7.76 in the CI run of section 5, where every
+  unchanged bench took 10 to 57% more CPU than in the run on 7997f4d.
+  Detailed routing took 3.6 of the 5.65, since its first
   pass over the 2,600 cells leaves 450 to 600 markers, and the passes needed
   to clear them vary from run to run (doc/notes/flow-route-time.md).
 * The duty-cycle corrector and its detector are not in the top level, so the

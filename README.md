@@ -32,10 +32,10 @@ extraction, capacitance only; the other blocks are schematics with the kit's
 junction areas and estimated wire loads. The loop dynamics, lock time,
 temperature hold and jitter come from the phase-domain model, whose parameters
 the model bench measures on these netlists at the same corner. Every figure
-below comes from one whole `.ci/run` on a clean clone of commit 7997f4d, which
+below comes from one whole `.ci/run` on a clean clone of commit 8c4bdf5, which
 ended SIGNOFF OPEN for signoff/nevlock.toml and SIGNOFF PASS for
-signoff/vco.toml in 64.3 minutes on 8 cores with two sign-off jobs (166.1
-CPU-minutes, user and system; 702 tests). Random jitter is an estimate from the
+signoff/vco.toml in 85.0 minutes on 8 cores with two sign-off jobs (210.1
+CPU-minutes, user and system; 741 tests). Random jitter is an estimate from the
 ring's impulse sensitivity and device noise, not from a transient. The pump
 copies 1/7 of the control current and the locked integral step is 1/512 LSB.
 The margin is the least distance of a met row's worst figure from its limit.
@@ -53,7 +53,10 @@ The margin is the least distance of a met row's worst figure from its limit.
 | proportional bandwidth (MHz) | 2.101 | 1.900 | 2.282 | 1 to 3 | 0.718 | model |
 | whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz) | 2.276 / 2.443 | 2.041 / 2.191 | 2.446 / 2.604 | under 3 at 0.5 sigma | 0.396 | model |
 | jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB) | 1.008 | 0.987 | 1.002 | at most 2 | 0.992 | model |
-| lock time from reset, worst over N = 8 to 12 (us) | 14.25 | 14.33 | 14.35 | at most 20 | 5.65 | model, logic in Icarus |
+| lock time from reset, worst over N = 8 to 12 (us) | 14.33 | 14.53 | 14.43 | at most 20 | 5.47 | model, logic in Icarus |
+| lock time from reset at the other temperature ends, -40 / 125 C (us) | 14.55 / 14.55 | 14.61 / | / 14.65 | at most 20 | 5.35 | model, logic in Icarus |
+| lock drops in the 10 us after lock, every lock run | 0 | 0 | 0 | 0 | | model, logic in Icarus |
+| DAC line step to 63% at the control node, slowest line, own / other temperatures (ns) | 18.74 / 15.31, 25.03 | 25.17 / 15.44 | 15.04 / 24.98 | reported | | model bench, schematic |
 | temperature ramp headroom from either rail (LSB) | 48.04 | 54.91 | 58.70 | at least 16 | 32.04 | model |
 | detector gain, measured / ideal (uA/rad) | 34.337 / 34.313 | 30.995 / 30.609 | 37.640 / 37.614 | reported |  | model bench, schematic |
 | pump's unit step over the control current, late / early pulse | 0.1416 / 0.1416 | 0.1349 / 0.1349 | 0.1489 / 0.1489 | 0.125 to 0.1667 | 0.0099 | pump, schematic with extracted ring |
@@ -70,7 +73,7 @@ The margin is the least distance of a met row's worst figure from its limit.
 | logic bench cases, failures, reset unknowns | 27, 0, 0 |  |  | 0 failures, 0 unknowns |  | logic, model plant at typ |
 | logic flow: setup / hold slack, worse of slow and fast Liberty, 5% derate (ns); violations | 1.958 / 0.107; 0 |  |  | at least 0; 0 | 0.107 | flow, routed |
 | logic flow: cells, power at 50 MHz (mW) | 2642, 2.47 |  |  | reported |  | flow, OpenSTA estimate |
-| bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop | 3.76 / 3.69, 7.46, 4.38, 0.38, 41.62 | 3.65 / 3.40, 5.38, 4.99, 0.31, 21.69 | 4.06 / 4.06, 6.33, 4.03, 0.33, 24.22 |  |  |  |
+| bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop | 4.69 / 4.51, 13.99, 4.67, 0.58, 49.37 | 4.71 / 4.33, 9.51, 5.59, 0.44, 24.68 | 5.24 / 5.07, 10.47, 4.48, 0.49, 26.63 |  |  |  |
 
 The drawn ring against its schematic, at -40 / 125 C for the oscillator rows:
 the schematic column is the whole CI run on fd1ccea (schematic ring with its
@@ -96,10 +99,10 @@ the extracted ring's alone. The ring-alone row comes from the vco
 configuration's ring bench in the same CI run, where the drawn ring also
 passed DRC, LVS and its layout fault (doc/notes/vco-layout-speed.md).
 
-The whole CI run took 166.1 CPU-minutes on this machine, against the 100 that
-CI's plan allows; the loop bench took 87.5 against a share of 40. That is
-listed in signoff/pending (loop_bench_cpu, ci_cpu and flow_bench_cpu), with
-the analysis in doc/notes/loop-bench-cpu.md and doc/notes/ci-time.md. The duty
+The whole CI run took 210.1 CPU-minutes on this machine, against the 100 that
+CI's plan allows; the loop bench took 100.7 against a share of 40. That is
+listed in signoff/pending (loop_bench_cpu and ci_cpu), with the analysis in
+doc/notes/loop-bench-cpu.md and doc/notes/ci-time.md. The duty
 row stays open until the corrector is in the top level.
 
 ## Commands

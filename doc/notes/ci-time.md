@@ -123,3 +123,19 @@ The whole `.ci/run` on a clean clone of 7997f4d, with shared/ beside it, an empt
 The faults took 9.2 CPU-minutes (the bias bypass's model bench 7.43, the pump bench at three corners 1.03, the logic bench 0.75), and the vco configuration's ring bench 3.4 at the three corners and both temperatures, beside its DRC, LVS and layout fault. The flow bench took 4.93 here against 5.65 and 4.92 in two runs of the same settings outside CI, since its detailed router needs a varying number of passes.
 
 Against the run on fd1ccea (three jobs, schematic ring) every bench but the detector took less CPU, the drawn ring's larger device count included, because fewer runs shared the machine: the loop bench 87.5 against 112.5, the model bench 19.2 against 20.9. The run took 12.7 minutes longer on the wall. The budget of 100 CPU-minutes is still not met on this machine; the loop bench alone is over its share by more than the rest of the run's slack (doc/notes/loop-bench-cpu.md, section The floor on this machine).
+
+## With the DAC's line steps and the lock sweep at both temperature ends
+
+The whole `.ci/run` on a clean clone of 8c4bdf5, with shared/ beside it, an empty HOME and nothing else running, ended SIGNOFF OPEN for signoff/nevlock.toml (26 of 27 rows met, the duty row open) and SIGNOFF PASS for signoff/vco.toml, in 85.0 minutes on 8 cores and 210.1 CPU-minutes (user 208.5, sys 1.6; spec group 4199 s, faults 689 s, 741 tests). The model bench now also runs every band at codes 0 and 255 at the other temperature ends, the DAC's line steps (dac_step.sp) at each lock temperature, and the lock sweep at each of them (doc/notes/lock-dac-line-steps.md).
+
+| bench | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | sum | on 7997f4d | share |
+|---|---|---|---|---|---|---|
+| loop | 49.37 | 24.68 | 26.63 | 100.68 | 87.53 | 40 |
+| oscillator, -40 and 125 C | 9.20 | 9.04 | 10.31 | 28.55 | 22.62 | 10 |
+| model | 13.99 | 9.51 | 10.47 | 33.97 | 19.17 | 11 |
+| detector, 10 samples | 4.67 | 5.59 | 4.48 | 14.74 | 13.40 | 8 |
+| pump | 0.58 | 0.44 | 0.49 | 1.50 | 1.03 | 1 |
+| flow | 7.76 | | | 7.76 | 4.93 | 5 |
+| logic | 1.11 | | | 1.11 | 0.72 | 2 |
+
+The faults took 13.2 CPU-minutes (the bias bypass's model bench 11.29, the pump bench at three corners 1.14, the logic bench 0.76), and the vco configuration's ring bench 4.1. Every bench whose decks did not change took 10 to 57% more CPU than on 7997f4d, so this machine ran slower than that run's. Of the model bench's 33.97, dac_step.sp took 3.54 and ring.sp 13.75, which now includes every band at the other ends; each lock sweep takes about 0.6 CPU-minutes. The earlier run's per-deck figures were not kept, so the new decks' share of the rise is not split from the machine's. The budget of 100 CPU-minutes is not met; a 2-core machine of this speed would need about 110 to 120 minutes on the wall (an estimate, not a run), at the edge of the 120 that a landing allows.
