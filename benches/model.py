@@ -904,11 +904,10 @@ def report(params, figures, headroom, sweeps):
         f"replica_dlnf_doffset_per_v = {replica['offset_sensitivity_per_v']:.4f}",
     ]
     if sweeps is not None:
-        own = params["temp"]
-        ends = [temp for temp in sweeps if temp != own]
-        lines.append(f"lock_time_us = {sweeps[own][0]:.3f}")
-        lines.append(f"lock_time_ends_us = {max(sweeps[temp][0] for temp in ends):.3f}")
-        lines.append(f"lock_drops = {sum(result[1] for result in sweeps.values())}")
+        own, ends, drops = lock_figures(sweeps, params["temp"])
+        lines.append(f"lock_time_us = {own:.3f}")
+        lines.append(f"lock_time_ends_us = {ends:.3f}")
+        lines.append(f"lock_drops = {drops}")
         for temp, (worst, dropped, notes) in sweeps.items():
             lines.append(f"# lock sweep at {temp} C: worst {worst:.2f} us, lock dropped {dropped} times")
             lines += notes
@@ -953,6 +952,14 @@ def report(params, figures, headroom, sweeps):
         lines.append(f"# ramp {name}: {least:.1f} LSB at {target / 1e6:.2f} MHz, band {band}, "
                      f"code {first:.1f} then {last:.1f}")
     return lines
+
+
+def lock_figures(sweeps, own):
+    """Lock time at the corner's own temperature, the worst at the others, and every drop."""
+    ends = [temp for temp in sweeps if temp != own]
+    if own not in sweeps or not ends:
+        raise BenchError(f"lock sweeps at {sorted(sweeps)} C lack the corner's {own} C or another end")
+    return sweeps[own][0], max(sweeps[temp][0] for temp in ends), sum(result[1] for result in sweeps.values())
 
 
 def dac_step_lines(params):

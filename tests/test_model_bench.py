@@ -465,3 +465,14 @@ def test_netlist_kind_names_the_extracted_ring(tmp_path):
     schematic.write_text("* The cells of bench model\n* vco\n.subckt vco a b\n* extracted later\n.ends\n")
     assert bench.netlist_kind(drawn) == "schematic with the extracted ring"
     assert bench.netlist_kind(schematic) == "schematic"
+
+
+def test_lock_figures_take_the_worst_end_in_either_order_and_add_the_drops():
+    runs = [(27, (14.2, 0, [])), (-40, (16.5, 2, [])), (125, (14.9, 1, []))]
+    for order in (runs, list(reversed(runs))):
+        assert bench.lock_figures(dict(order), 27) == (14.2, 16.5, 3)
+    assert bench.lock_figures({-40: (15.0, 0, []), 125: (14.0, 0, [])}, -40) == (15.0, 14.0, 0)
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures({27: (14.2, 0, [])}, 27)
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures({-40: (15.0, 0, []), 125: (14.0, 0, [])}, 27)
