@@ -61,18 +61,6 @@ def window_runs(time, clock_signal, flag, vdd, after):
             "locks": sum(1 for length in lengths if length >= LOCK_CYCLES), "runs": lengths, "margin": margin}
 
 
-def dac_codes(table, reads, vdd):
-    """The DAC's code in LSB, integer lines plus eighths, at each read time."""
-    half = vdd / 2
-    time = table["time"]
-    codes = []
-    for read in reads:
-        code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
-        eighths = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
-        codes.append(code + eighths / 8)
-    return np.array(codes)
-
-
 def late_hunt(codes):
     """Mean, lowest and highest code over the last half of the reads."""
     values = np.asarray(codes, dtype=float)
@@ -106,7 +94,7 @@ def read_run(folder, data=None):
     run, table = load_run(folder, data)
     vdd = run["vdd"]
     window = window_runs(table["time"], table["v(clk_logic)"], table["v(in_window)"], vdd, run["start"])
-    codes = dac_codes(table, window["clocks"] + CODE_DELAY, vdd)
+    codes = loop.dac_codes(table, window["clocks"] + CODE_DELAY, vdd)
     codes = codes[window["clocks"] + CODE_DELAY < table["time"][-1]]
     hunt = late_hunt(codes)
     _, _, offsets = loop.offsets_of(table, vdd / 2, run["start"])

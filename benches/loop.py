@@ -1169,18 +1169,26 @@ def acquire_run(setup, folder, models, eighths, delay_ref, offset_lsb):
     reads = reads[reads < time[-1]]
     if len(reads) < 8:
         raise RunError(f"{folder.name}: too few logic clocks to read the DAC code")
-    codes = []
-    for read in reads:
-        code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
-        subs = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
-        codes.append(code + subs / 8)
-    hunt = lock.hunt_centre(codes)
+    codes = dac_codes(table, reads, setup["vdd"])
+    hunt = lock.hunt_centre(codes.tolist())
     if ended["turns"] < 3 and time[-1] < stop - 1e-12:
         raise RunError(f"{folder.name}: the run ended at {time[-1] * 1e6:.3f} us after {ended['turns']} turns")
     ref_t, div, offsets = offsets_of(table, half, start)
     return {"start": start_code / 8, "final": hunt["mean"], "offsets": offsets,
             "hunt_start": float(reads[hunt["start"]] - start), "cycles": hunt["cycles"],
             "swing": (hunt["low"], hunt["high"]), "end": float(time[-1] - start), "turns": ended["turns"]}
+
+
+def dac_codes(table, reads, vdd):
+    """The DAC's code in LSB, integer lines plus eighths, at each read time."""
+    half = vdd / 2
+    time = table["time"]
+    codes = []
+    for read in reads:
+        code = sum(int(np.interp(read, time, table[f"v(code{k})"]) > half) << k for k in range(8))
+        eighths = sum(int(np.interp(read, time, table[f"v(sub{k})"]) > half) for k in range(8))
+        codes.append(code + eighths / 8)
+    return np.array(codes)
 
 
 def behavioural_lane(setup, workdir, models, code, slope, delay_ref, searched):

@@ -124,7 +124,7 @@ def test_codes_add_the_eighths_to_the_integer_lines():
     for k in range(8):
         table[f"v(code{k})"] = np.array([0.0, VDD * ((137 >> k) & 1), VDD * ((200 >> k) & 1)])
         table[f"v(sub{k})"] = np.array([0.0, VDD * (k < 3), VDD * (k < 8)])
-    codes = acquire_long.dac_codes(table, [0.0, 1.0, 2.0], VDD)
+    codes = acquire_long.loop.dac_codes(table, [0.0, 1.0, 2.0], VDD)
     assert list(codes) == [0.0, 137.375, 201.0]
 
 
