@@ -12,27 +12,31 @@ A per-reference-edge plant of the same RTL, with the DAC's code lines given thei
 
 All figures are from the extracted ring with the other blocks schematic.
 
-Each line's time to 63% of its move (model bench, typ_1p20V_27C by hand at 27 and -40 C, signoff sim at slow_1p14V_125C):
+Each line's time to 63% of its move, rising and falling, from the model bench in the whole CI run on 8c4bdf5 (dac_step.sp, hold 80 ns):
 
-| temperature | code0 to code7 (ns) | sub-LSB cells (ns) |
-|---|---|---|
-| typ, 27 C | 17.9 to 18.6 | 15.0 / 17.3 rise / fall |
-| typ, -40 C | 14.4 to 15.2 | 12.3 / 13.7 |
-| slow, 125 C | 23.9 to 24.9 | 21.7 / 23.1 |
-| slow, -40 C | 14.4 to 15.4 | 12.9 / 14.3 |
+| corner, temperature | code0 to code7 (ns) | sub-LSB cells, rise / fall (ns) | LSB (uA) |
+|---|---|---|---|
+| typ, 27 C | 18.0 to 18.7 | 15.6 / 17.0 | 1.239 |
+| typ, -40 C | 14.5 to 15.3 | 12.0 / 14.3 | 1.307 |
+| typ, 125 C | 23.9 to 25.0 | 21.5 / 22.9 | 1.111 |
+| slow, 125 C | 24.1 to 25.2 | 21.9 / 23.3 | 1.118 |
+| slow, -40 C | 14.4 to 15.4 | 12.9 / 14.6 | 1.307 |
+| fast, -40 C | 14.3 to 15.0 | 11.1 / 13.6 | 1.309 |
+| fast, 125 C | 22.7 to 25.0 | 20.1 / 22.2 | 1.066 |
 
-One sub-LSB cell stepped alone (a diagnostic copy of the deck, typ, 27 C) moves 0.155 uA and reaches 63% in 15.0 and 16.8 ns, as the eight together do: every line passes the same output mirror, whose gate sets the step. The lines differ by under 1 ns, so a carry adds no glitch of its own in the plant, and the transistor carries of ``make idac-carries`` stay within 1 LSB.
+One sub-LSB cell stepped alone (a diagnostic copy of the deck with hold 70 ns and a 200 ps step limit, run by hand at typ, 27 C, not committed) moves 0.155 uA and reaches 63% in 15.0 and 16.8 ns, as the eight together do: every line passes the same output mirror, whose gate sets the step. The code lines lie within 1.1 ns of each other, 2.3 ns at fast and 125 C, so a carry adds almost no glitch of its own in the plant, and the transistor carries of ``make idac-carries`` stay within 1 LSB.
 
-Lock sweep with these steps, N = 8 to 12, three start phases, 10 us held after lock:
+Lock sweep with these steps, N = 8 to 12, three start phases, 10 us held after lock (model bench, the same CI run):
 
-| plant | worst lock (us) | drops |
-|---|---|---|
-| typ, 27 C | 14.33 | 0 |
-| typ, -40 C | 14.53 | 0 |
-| slow, 125 C | 14.53 | 0 |
-| slow, -40 C | 14.61 | 0 |
+| corner | own temperature (us) | other ends (us) | drops |
+|---|---|---|---|
+| typ, 27 C | 14.33 | 14.55 at -40 C, 14.55 at 125 C | 0 |
+| slow, 125 C | 14.53 | 14.61 at -40 C | 0 |
+| fast, -40 C | 14.43 | 14.65 at 125 C | 0 |
 
-At N = 12 and -40 C, four further start phases at typ and at slow each locked in 13.8 to 14.6 us and held for about 25 us. With the failing plant's own line times put in (code lines 11 ns with 4 ns dead time, sub cells 3 ns), the typ, -40 C sweep still locked in 14.47 us with no drop. The acquisition there lasts about 90 reference cycles, since the preset lands within 1 LSB, and the phase error stays within 140 ps.
+The ideal DAC gave 14.25, 14.33 and 14.35 us at the corners' own temperatures (whole CI run on 7997f4d).
+
+In hand runs of the lock sweep's plant files from `signoff sim` at typ_1p20V_27C and slow_1p14V_125C, four further start phases at N = 12 and -40 C, at typ and at slow, each locked in 13.8 to 14.6 us and held for about 25 us. With the failing plant's own line times put in (code lines 11 ns with 4 ns dead time, sub cells 3 ns), the typ, -40 C sweep still locked in 14.47 us with no drop. The acquisition there lasts about 90 reference cycles, since the preset lands within 1 LSB, and the phase error stays within 140 ps.
 
 The settling deck (ring and divider fitted, DAC, pump, detector, sampler and the integral logic on transistors and in d_cosim) was run at tt, 1.20 V, -40 C, N = 12, band 7, at the acquisition gain with the acquisition leg on, for 320 reference cycles from the lock code (``make acquire-long``, doc/notes/loop-acquisition-cold.md): in_window was high at all 320 logic clocks, and the code hunted 104.9 to 108.9 LSB with the main edge within -74 and +58 ps of the reference. Started 6 LSB above and 6 LSB below the lock code, 120 cycles each, in_window was high at every clock from the first, with the same hunt.
 
