@@ -2,6 +2,7 @@
 # vco.py: drawn ring oscillator, replica bias and band bank
 # ---------------------------------------------------------------------------
 import atexit
+import math
 import os
 import shutil
 import sys
@@ -287,14 +288,34 @@ HOLDER_X = 10.45
 NTAP_X = 11.35
 B_LINE = 4.25
 T_LINE = 1.85
+CAP_Y = 0.7           # capacitor above its row's foot
+PLATE_SPACE = 0.24    # Metal5 plates wider than 0.39 um side by side over 1 um (kit layout rules 5.17, Mn.e)
+
+
+def plate_rows(caps):
+    """Height of each row's capacitor: CAP_Y above the row's foot, or lower
+    where its Metal5 bottom plate would come within PLATE_SPACE of the plate of
+    the row above, so the largest capacitor keeps Mn.e to its neighbour."""
+    heights = [0.0] * len(caps)
+    ceiling = None
+    for k in reversed(range(len(caps))):
+        plate = caps[k].dbbox_per_layer(LAYER["Metal5"])
+        y = k * ROW_PITCH + CAP_Y
+        if ceiling is not None:
+            y = min(y, math.floor((ceiling - PLATE_SPACE - plate.top) / 0.005 + 1e-6) * 0.005)
+        heights[k] = y
+        ceiling = y + plate.bottom
+    return heights
 
 
 def draw_bank():
     cell = layout.create_cell("band_bank")
     height = len(CAPS) * ROW_PITCH
+    caps = [pcell("cmim", w=f"{side}u", l=f"{side}u") for side in CAPS]
+    cap_y = plate_rows(caps)
     for k, (side, width) in enumerate(zip(CAPS, SWITCHES)):
         base = k * ROW_PITCH
-        place(cell, pcell("cmim", w=f"{side}u", l=f"{side}u"), CAP_X, base + 0.7)   # XCk
+        place(cell, caps[k], CAP_X, cap_y[k])                                        # XCk
         box(cell, "Metal5", CAP_X + side - 0.4, base + B_LINE - 0.31, B_STACK_X + 0.35, base + B_LINE + 0.31)
         stack(cell, B_STACK_X, base + B_LINE, "Metal1", "Metal5")
 
