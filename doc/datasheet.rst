@@ -936,10 +936,19 @@ cell. doc/plots/vco_layout.png shows the layout (generated from the GDS by
 layout/plot.py).
 
 The drawn ring has no DRC error in the kit's deck and matches its schematic in
-LVS. Its area is 37,324 um2 (vco.area_um2). Each phase carries 20 to 23 fF of
-extracted wiring (doc/notes/vco-layout-speed.md). The extraction writes each
-finger as a device of its own, and layout/parallel.py merges identical parallel
-fingers by m for the models configuration, which reads the same
+LVS. That deck, as the sign-off runs it here, does not report the wide-line
+spacing rule Mn.e (kit layout rules, section 5.17) between two wide Metal5
+plates 0.235 um apart over their width (a layout with the bank's plates so
+placed gave no error), because KLayout's default shielding drops such pairs in
+its check of a metal against its own wide part. layout/vco.py keeps the bank's
+Metal5 plates 0.24 um apart by construction, and KLayout's separation check
+without shielding, of Metal1 to Metal5 against their parts wider than 0.39 um
+at 0.24 um over runs of more than 1 um, found no place on the GDS of d4a86b9 (a
+hand run; doc/notes/vco-layout-drc-lvs.md). Its area is 37,324 um2
+(vco.area_um2). Each phase carries 20 to 23 fF of extracted wiring
+(doc/notes/vco-layout-speed.md). The extraction writes each finger as a device
+of its own, and layout/parallel.py merges identical parallel fingers by m for
+the models configuration, which reads the same
 (doc/notes/vco-extraction-fingers.md).
 
 The vco configuration's ring bench feeds the extracted ring from the schematic
