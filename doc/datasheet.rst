@@ -415,9 +415,9 @@ devices' noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient.
 
 Every figure below comes from one whole .ci/run on a clean clone of commit
-8c4bdf5, which ended SIGNOFF OPEN for signoff/nevlock.toml (the duty row open)
-and SIGNOFF PASS for signoff/vco.toml in 85.0 minutes on 8 cores with two
-sign-off jobs and 210.1 CPU-minutes (spec group 4199 s, faults 689 s). The
+047ad79, which ended SIGNOFF OPEN for signoff/nevlock.toml (the duty row open)
+and SIGNOFF PASS for signoff/vco.toml in 48.8 minutes on 8 cores with two
+sign-off jobs and 121.5 CPU-minutes (spec group 2393 s, faults 399 s). The
 pump copies 1/7 of the control current and the locked integral step is 1/512
 LSB. The margin is the least distance of a met row's worst figure from its
 limit. The performance table follows.
@@ -434,32 +434,32 @@ limit. The performance table follows.
      - margin
      - bench, kind
    * - lowest frequency, band 0, code 0, at -40 / 125 C (MHz)
-     - 242.24 / 258.78
-     - 211.97 / 224.77
-     - 280.93 / 296.02
+     - 242.20 / 258.63
+     - 212.04 / 224.82
+     - 281.01 / 295.97
      - at most 400
-     - 103.98
+     - 104.03
      - oscillator, extracted ring
    * - highest frequency, band 7, code 255, at -40 / 125 C (MHz)
-     - 719.67 / 707.70
-     - 679.30 / 663.68
-     - 772.86 / 745.85
+     - 720.08 / 707.24
+     - 679.29 / 663.69
+     - 772.25 / 746.23
      - at least 600
-     - 63.68
+     - 63.69
      - oscillator, extracted ring
    * - least band overlap at -40 / 125 C (% of narrower span)
-     - 73.91 / 70.94
-     - 72.60 / 70.22
-     - 75.24 / 71.81
+     - 73.67 / 70.96
+     - 72.63 / 70.24
+     - 74.83 / 71.92
      - at least 10
-     - 60.22
+     - 60.24
      - oscillator, extracted ring
    * - supply pushing at band 4, code 128, at -40 / 125 C (% per 100 mV)
-     - 0.228 / 0.127
-     - 0.285 / 0.180
-     - 0.274 / 0.213
+     - 0.224 / 0.145
+     - 0.290 / 0.169
+     - 0.274 / 0.184
      - at most 0.5
-     - 0.215
+     - 0.210
      - oscillator, extracted ring
    * - highest frequency of the ring alone, band 7, code 255, at -40 / 125 C (MHz)
      - 722.1 / 709.1
@@ -476,39 +476,39 @@ limit. The performance table follows.
      -
      - vco configuration's LVS
    * - integrated jitter, 10 kHz to 25 MHz (ps rms, estimate)
-     - 10.14
-     - 11.39
-     - 9.20
+     - 10.31
+     - 11.37
+     - 9.28
      - at most 15 at typ (10 stretch)
-     - 4.86 (stretch missed by 0.14)
+     - 4.69 (stretch missed by 0.31)
      - model
    * - jitter by source: bias, reference load, replica, pump, DAC, ring (ps rms)
-     - 0.73, 5.32, 5.69, 3.09, 2.37, 4.98
-     - 0.68, 5.96, 6.01, 3.32, 2.47, 6.22
-     - 0.74, 4.78, 5.31, 2.89, 2.20, 4.26
+     - 0.73, 5.33, 5.70, 3.09, 2.37, 5.30
+     - 0.68, 5.96, 6.00, 3.32, 2.47, 6.20
+     - 0.75, 4.79, 5.30, 2.90, 2.19, 4.43
      -
      -
      - model
    * - proportional bandwidth (MHz)
      - 2.101
      - 1.900
-     - 2.282
+     - 2.283
      - 1 to 3
-     - 0.718
+     - 0.717
      - model
    * - whole loop's -3 dB point at 1 / 0.5 sigma, widest over N (MHz)
-     - 2.276 / 2.443
+     - 2.272 / 2.437
      - 2.041 / 2.191
-     - 2.446 / 2.604
+     - 2.446 / 2.603
      - under 3 at 0.5 sigma
-     - 0.396
+     - 0.397
      - model
    * - jitter-transfer peaking, worst at 0.5, 1 and 2 sigma (dB)
-     - 1.008
-     - 0.987
-     - 1.002
+     - 0.994
+     - 0.988
+     - 0.995
      - at most 2
-     - 0.992
+     - 1.005
      - model
    * - lock time from reset, worst over N = 8 to 12 (us)
      - 14.33
@@ -520,9 +520,9 @@ limit. The performance table follows.
    * - lock time from reset at the other temperature ends, -40 / 125 C (us)
      - 14.55 / 14.55
      - 14.61 /
-     - / 14.65
+     - / 14.71
      - at most 20
-     - 5.35
+     - 5.29
      - model, logic in Icarus
    * - lock drops in the 10 us after lock, every lock run
      - 0
@@ -539,11 +539,11 @@ limit. The performance table follows.
      -
      - model bench, schematic
    * - temperature ramp headroom from either rail (LSB)
-     - 48.04
-     - 54.91
-     - 58.70
+     - 48.03
+     - 54.92
+     - 58.76
      - at least 16
-     - 32.04
+     - 32.03
      - model
    * - detector gain, measured / ideal (uA/rad)
      - 34.337 / 34.313
@@ -561,8 +561,8 @@ limit. The performance table follows.
      - pump, schematic with extracted ring
    * - ring's d ln f/d vbn (1/V)
      - 5.530
-     - 3.941
-     - 7.007
+     - 3.937
+     - 7.001
      - reported
      -
      - model bench, extracted ring
@@ -588,32 +588,32 @@ limit. The performance table follows.
      - 0.260
      - loop: settling run
    * - reference spur, settling / transistor run (dBc)
-     - -54.29 / -44.12
-     - -54.59 / -46.79
-     - -53.47 / -43.36
+     - -54.28 / -43.90
+     - -54.46 / -46.75
+     - -53.49 / -43.34
      - at most -30
-     - 13.36
+     - 13.34
      - loop: both runs
    * - transistor run: error kept a cycle, fitted lock point (ps)
-     - 0.775, -2.3
-     - 0.790, -10.3
-     - 0.760, -14.1
+     - 0.777, -2.8
+     - 0.791, -11.0
+     - 0.760, -13.2
      - ratio at most 0.95
-     - 0.160
+     - 0.159
      - loop: transistor run
    * - share of the error removed a cycle, model / transistor run
-     - 0.219 / 0.225
-     - 0.195 / 0.210
+     - 0.219 / 0.223
+     - 0.195 / 0.208
      - 0.233 / 0.240
      -
      -
      - loop: model and transistor run
    * - model_error_pct (%)
-     - 2.4
-     - 7.2
-     - 3.1
+     - 1.8
+     - 6.7
+     - 2.9
      - at most 20
-     - 12.8
+     - 13.3
      - loop: model against transistor run
    * - power at N = 10 / N = 12, corrector excluded (mW)
      - 8.342 / 8.420
@@ -651,9 +651,9 @@ limit. The performance table follows.
      -
      - flow, OpenSTA estimate
    * - bench CPU (min): oscillator (-40 / 125 C), model, detector (10 samples), pump, loop
-     - 4.69 / 4.51, 13.99, 4.67, 0.58, 49.37
-     - 4.71 / 4.33, 9.51, 5.59, 0.44, 24.68
-     - 5.24 / 5.07, 10.47, 4.48, 0.49, 26.63
+     - 2.16 / 2.17, 7.12, 3.09, 0.29, 29.37
+     - 2.24 / 2.08, 5.02, 4.00, 0.20, 15.58
+     - 2.57 / 2.56, 5.50, 2.96, 0.24, 17.88
      -
      -
      -
@@ -678,32 +678,32 @@ control capacitor, where the fitted ring had one of its nine capacitors before
      - fast, extracted
    * - highest frequency (MHz)
      - 823.94 / 802.82
-     - 719.67 / 707.70
+     - 720.08 / 707.24
      - 783.73 / 756.00
-     - 679.30 / 663.68
+     - 679.29 / 663.69
      - 880.23 / 843.16
-     - 772.86 / 745.85
+     - 772.25 / 746.23
    * - lowest frequency (MHz)
      - 248.65 / 265.90
-     - 242.24 / 258.78
+     - 242.20 / 258.63
      - 216.98 / 230.30
-     - 211.97 / 224.77
+     - 212.04 / 224.82
      - 289.29 / 305.07
-     - 280.93 / 296.02
+     - 281.01 / 295.97
    * - least overlap (%)
      - 70.06 / 66.90
-     - 73.91 / 70.94
+     - 73.67 / 70.96
      - 67.59 / 65.73
-     - 72.60 / 70.22
+     - 72.63 / 70.24
      - 71.13 / 67.44
-     - 75.24 / 71.81
+     - 74.83 / 71.92
    * - supply pushing (% per 100 mV)
      - 0.213 / 0.129
-     - 0.228 / 0.127
+     - 0.224 / 0.145
      - 0.043 / 0.064
-     - 0.285 / 0.180
+     - 0.290 / 0.169
      - 0.263 / 0.187
-     - 0.274 / 0.213
+     - 0.274 / 0.184
    * - lock band and code
      - 4, 128.875
      - 5, 112.500
@@ -720,18 +720,18 @@ control capacitor, where the fitted ring had one of its nine capacitors before
      - 0.300
    * - spur, settling / transistor run (dBc)
      - -63.86 / -42.48
-     - -54.29 / -44.12
+     - -54.28 / -43.90
      - -55.03 / -45.08
-     - -54.59 / -46.79
+     - -54.46 / -46.75
      - -60.87 / -43.02
-     - -53.47 / -43.36
+     - -53.49 / -43.34
    * - model_error_pct (%)
      - 0.7
-     - 2.4
+     - 1.8
      - 9.3
-     - 7.2
+     - 6.7
      - 4.1
-     - 3.1
+     - 2.9
    * - power at N = 10 (mW)
      - 8.484
      - 8.342
@@ -741,11 +741,11 @@ control capacitor, where the fitted ring had one of its nine capacitors before
      - 9.321
    * - jitter (ps rms, estimate)
      - 10.15
-     - 10.14
+     - 10.31
      - 10.91
-     - 11.39
+     - 11.37
      - 8.85
-     - 9.20
+     - 9.28
 
 The integrated jitter by source is listed below in ps rms from 10 kHz to 25 MHz
 (model estimate). The first column is the whole CI run on 4660a06, before the
@@ -765,32 +765,32 @@ from the CI run above, with the extracted ring.
      - 73.91
      - 0.73
      - 0.68
-     - 0.74
+     - 0.75
    * - reference load
      - 16.87
-     - 5.32
+     - 5.33
      - 5.96
-     - 4.78
+     - 4.79
    * - replica amplifier and half cell
      - 14.22
-     - 5.69
-     - 6.01
-     - 5.31
+     - 5.70
+     - 6.00
+     - 5.30
    * - pump
      - 10.77
      - 3.09
      - 3.32
-     - 2.89
+     - 2.90
    * - DAC
      - 10.52
      - 2.37
      - 2.47
-     - 2.20
+     - 2.19
    * - ring devices
      - 4.41
-     - 4.98
-     - 6.22
-     - 4.26
+     - 5.30
+     - 6.20
+     - 4.43
    * - bang-bang decisions
      - 2.53
      - 0.74
@@ -803,9 +803,19 @@ from the CI run above, with the extracted ring.
      - 1.13
    * - total
      - 78.75
-     - 10.14
-     - 11.39
-     - 9.20
+     - 10.31
+     - 11.37
+     - 9.28
+
+The estimate carries a numerical spread of a few percent. The whole CI runs on
+8c4bdf5 and 047ad79 differ in their circuits, layout and decks only in the
+drawn ring's largest band capacitor, 5 nm lower in the second, which takes 0.02
+fF from the coupling between two bank plates and reorders the extracted
+netlist's devices. Between them the ring devices' share moved from 4.98 to 5.30
+ps at typ_1p20V_27C, 6.22 to 6.20 ps at slow_1p14V_125C and 4.26 to 4.43 ps at
+fast_1p26V_m40C, and the total from 10.14 to 10.31, 11.39 to 11.37 and 9.20 to
+9.28 ps, while every other source moved by 0.01 ps at most. No run separated
+the two changes.
 
 doc/plots/tuning.png shows every band's frequency against DAC code at
 typ_1p20V_27C from the oscillator bench's --plot option (schematic, ``make
@@ -820,7 +830,7 @@ block figures of the schematic blocks and the extracted ring; the run is named
 in the plot). doc/plots/vco_layout.png shows the drawn ring (section 5.1).
 
 The ring's frequency at band 4 and code 128 moves with the supply by at most
-0.285% per 100 mV at the lock's corners (oscillator bench, runs at the
+0.290% per 100 mV at the lock's corners (oscillator bench, runs at the
 corner's supply and 50 mV either side at both temperature ends, table above).
 The bench also prints the pushing over the 50 mV steps that lie inside the
 specification's 1.14 to 1.26 V, which carries no row. The oscillator bench was
@@ -1219,12 +1229,12 @@ The ring is drawn and extracted, and every other block is a schematic. The
 points below are known, and those that miss a limit or a review case stand in
 signoff/pending.
 
-* The integrated jitter at typ_1p20V_27C is 10.14 ps, within the 15 ps limit
-  but 0.14 ps over the 10 ps stretch goal (model bench in the whole CI run
+* The integrated jitter at typ_1p20V_27C is 10.31 ps, within the 15 ps limit
+  but 0.31 ps over the 10 ps stretch goal (model bench in the whole CI run
   named in section 5, extracted ring). It was 9.43 ps before the bias's mirrors went to half
   density for the low supply, which raised the bias's and the DAC's shares.
-* The whole CI run took 210.1 CPU-minutes on 8 cores, against the 100 that
-  CI's plan allows, and the loop bench 100.7 of them against its share of 40.
+* The whole CI run took 121.5 CPU-minutes on 8 cores, against the 100 that
+  CI's plan allows, and the loop bench 62.8 of them against its share of 40.
   One transistor run and one settling run a corner, which its rows need, cost
   about 48 CPU-minutes on this machine alone (doc/notes/loop-bench-cpu.md), so
   the bench cannot meet its share here, and the drawn ring's extraction costs
@@ -1264,8 +1274,9 @@ signoff/pending.
   detector.
 * The flow bench took 5.65 CPU-minutes against its share of 5 (section 4.4)
   in one run, 4.95 of them in the flow's own stages and the rest in make and
-  the flow's scripts between them, and 7.76 in the CI run of section 5, where every
-  unchanged bench took 10 to 57% more CPU than in the run on 7997f4d.
+  the flow's scripts between them, and 3.29 in the CI run of section 5, where every
+  bench took a third to two thirds less CPU than in the run on 8c4bdf5 with the
+  same decks.
   Detailed routing took 3.6 of the 5.65, since its first
   pass over the 2,600 cells leaves 450 to 600 markers, and the passes needed
   to clear them vary from run to run (doc/notes/flow-route-time.md).

@@ -473,8 +473,8 @@ in it. The table gives each fault, its fix and the test or run that covers it.
      - medium
      - The datasheet states the largest supply step that the proportional path holds inside the window at
        N = 8 and N = 12 at each corner, from the measured pushing and gains.
-     - doc/tables/supply_step.py on the whole CI run on fd1ccea (model on schematic block figures), with tests of
-       its known answers.
+     - doc/tables/supply_step.py on the whole CI run on 047ad79 (model on block figures of the schematic blocks
+       and the extracted ring), with tests of its known answers.
    * - NR-8
      - The plan's block table (section 4) kept the first cut's pump fraction and DAC span.
      - low

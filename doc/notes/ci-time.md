@@ -139,3 +139,19 @@ The whole `.ci/run` on a clean clone of 8c4bdf5, with shared/ beside it, an empt
 | logic | 1.11 | | | 1.11 | 0.72 | 2 |
 
 The faults took 13.2 CPU-minutes (the bias bypass's model bench 11.29, the pump bench at three corners 1.14, the logic bench 0.76), and the vco configuration's ring bench 4.1. Every bench whose decks did not change took 10 to 57% more CPU than on 7997f4d, so this machine ran slower than that run's. Of the model bench's 33.97, dac_step.sp took 3.54 and ring.sp 13.75, which now includes every band at the other ends; each lock sweep takes about 0.6 CPU-minutes. The earlier run's per-deck figures were not kept, so the new decks' share of the rise is not split from the machine's. The budget of 100 CPU-minutes is not met; a 2-core machine of this speed would need about 110 to 120 minutes on the wall (an estimate, not a run), at the edge of the 120 that a landing allows.
+
+## With the band bank's plates kept 0.24 um apart
+
+The whole `.ci/run` on a clean clone of 047ad79, with shared/ beside it, an empty HOME and nothing else running, ended SIGNOFF OPEN for signoff/nevlock.toml (26 of 27 rows met, the duty row open) and SIGNOFF PASS for signoff/vco.toml, in 48.8 minutes on 8 cores and 121.5 CPU-minutes (user 120.2, sys 1.3; spec group 2393 s, faults 399 s, 742 tests). Its decks are those of 8c4bdf5; only the drawn ring's largest band capacitor sits 5 nm lower, which reorders the extracted netlist's devices.
+
+| bench | typ_1p20V_27C | slow_1p14V_125C | fast_1p26V_m40C | sum | on 8c4bdf5 | share |
+|---|---|---|---|---|---|---|
+| loop | 29.37 | 15.58 | 17.88 | 62.83 | 100.68 | 40 |
+| oscillator, -40 and 125 C | 4.33 | 4.32 | 5.13 | 13.78 | 28.55 | 10 |
+| model | 7.12 | 5.02 | 5.50 | 17.64 | 33.97 | 11 |
+| detector, 10 samples | 3.09 | 4.00 | 2.96 | 10.05 | 14.74 | 8 |
+| pump | 0.29 | 0.20 | 0.24 | 0.73 | 1.50 | 1 |
+| flow | 3.29 | | | 3.29 | 7.76 | 5 |
+| logic | 0.39 | | | 0.39 | 1.11 | 2 |
+
+The faults took 7.5 CPU-minutes (the bias bypass's model bench 6.52, the pump bench at three corners 0.62, the logic bench 0.39), and the vco configuration's ring bench 2.2 at the three corners and both temperatures. Every bench took a third to two thirds less CPU than on 8c4bdf5 with the same decks, so this machine ran that much faster, and machines here differ by up to about twofold. The budget of 100 CPU-minutes is not met: the loop bench alone is 22.8 over its share. A 2-core machine of this run's speed would need about 65 to 70 minutes on the wall, and one of 8c4bdf5's run about 110 to 120 (estimates from the CPU-minutes, not runs).
